@@ -8,7 +8,7 @@ BLOCKS  := refbuf dtline pulser ring sampler divider pfd cp dac bias outbuf
 RTL     := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all build deps kit rtl synth test test-measure test-logic blocks block-% \
-        ring loop loop-behavioural phase-check plots signoff pending clean
+        ring loop loop-behavioural phase-check step-check plots signoff pending clean
 
 all: build
 
@@ -71,6 +71,9 @@ loop-behavioural: kit
 
 phase-check: kit
 	$(PYTHON) bench/phase_check.py $(CORNER)
+
+step-check: kit
+	$(PYTHON) bench/step_check.py tt
 
 plots:
 	$(PYTHON) scripts/plots.py run/loop-$(CORNER)

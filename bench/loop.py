@@ -2,16 +2,18 @@
 # ============================================================================
 # loop.py  closed-loop run of the whole PLL at one corner
 # ============================================================================
-"""Presets on transistors, then the closed loop with the logic in d_cosim.
+"""Fit and model at the corner, presets on transistors, then the closed loop.
 
 Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR; on its
 own it takes --corner and writes run/loop-CORNER.
 """
 
 import argparse
+import importlib.util
 import json
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -21,6 +23,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit as block_fit  # noqa: E402
 import measure  # noqa: E402
 import netlist  # noqa: E402
 import sim  # noqa: E402
@@ -35,14 +38,11 @@ ON_CYCLES      = 40       # injection on, pump parked
 STEP_PS        = 30.0     # reference phase step at the first injected edge
 LOCK_CYCLES    = 10       # lock_ps window at the end
 SPUR_CYCLES    = 8        # spur and power window at the end
-NDIV           = 16
 EDGE_PS        = 30.0     # reference source edges
 DAC_BITS       = 10
 BAND_BITS      = 5
-ICP_RP_V       = 1.0      # Icp x Rp set by the bias ratio (20 uA x 50 kOhm)
-MAX_STEP       = "1p"       # 200 points a ring period; presets and loop share it
-APERTURE_PS    = {"tt": -3.15, "ss": -8.14, "ff": -1.39}  # sampler decision after samp, sampler bench
-RING_INJ_SHARE = 0.4      # share of the phase error one pulse corrects, ring bench
+POLISH_RUNS    = 3        # transistor ring runs that polish the fitted DAC code
+MAX_STEP       = "2p"     # 100 points a ring period; 1p is compared by make step-check
 
 
 class LoopError(RuntimeError):
@@ -65,6 +65,7 @@ class Corner:
         self.ndiv = int(float(os.environ.get("SIGNOFF_NDIV", params["ndiv"])))
         self.tref = 1.0 / self.fref
         self.target = self.ndiv * self.fref
+        self.step = MAX_STEP
 
     def level(self, bit):
         return f"{self.vdd if bit else 0.0:.4f}"
@@ -221,7 +222,7 @@ def ring_deck(corner, band, code, dvp=0.0, stop="3.2n", extra=(), record=False):
                   "Evp vp_force 0 vmid 0 1", f"Vdvp vp vp_force {dvp:.4f}"]
     lines += [".ic v(p1)={vdd} v(n1)=0 v(p2)={vdd/2} v(n2)={vdd/2}"]
     lines += list(extra)
-    lines += [".control", f"tran {MAX_STEP} {stop} 0 {MAX_STEP}"]
+    lines += [".control", f"tran {corner.step} {stop} 0 {corner.step}"]
     if record:
         lines += ["set filetype=binary", "write prerun.raw"]
     else:
@@ -260,52 +261,107 @@ def ring_run(corner, band, code, dvp=0.0):
     return found
 
 
-def ring_frequency(corner, band, code, dvp=0.0):
-    return ring_run(corner, band, code, dvp)["f_ring"]
+def operating_point(fitted, fref):
+    for entry in fitted["ring"]["operating"]:
+        if abs(entry["fref"] - fref) <= 1e-6 * fref:
+            return entry
+    raise LoopError(f"the fit holds no operating point at {fref / 1e6:.1f} MHz")
 
 
-def find_presets(corner, log):
+def fitted_slope(operating, near):
+    """Ring frequency per DAC code from the fitted table, near a code."""
+    codes = np.asarray(operating["code"], dtype=float)
+    frequencies = np.asarray(operating["hz"], dtype=float)
+    index = int(np.clip(np.searchsorted(codes, near) - 1, 0, len(codes) - 2))
+    slope = (frequencies[index + 1] - frequencies[index]) / (codes[index + 1] - codes[index])
+    if not slope < 0:
+        raise LoopError(f"fitted ring frequency does not fall with the DAC code near {near:.0f}")
+    return slope
+
+
+def find_presets(corner, fitted, calibration, log):
+    """DAC codes on the transistor ring from the fitted table and the model.
+
+    The fitted null is polished with a few transistor ring runs. The
+    injection-off window then holds the model's calibration offset from its
+    null, and TRACK starts at the model's settled FTL offset (V1, S2).
+    """
     presets = Presets()
-    mid = 1 << (DAC_BITS - 1)
+    operating = operating_point(fitted, corner.fref)
+    top = (1 << DAC_BITS) - 1
+    band = calibration["band"]
+    if band != operating["band"]:
+        raise LoopError(f"the model's band search chose band {band}, the fit's table is of band "
+                        f"{operating['band']}")
+    slope = fitted_slope(operating, calibration["code_cal"])
+    model_null = calibration["code_cal"] - calibration["held_residual_hz"] / slope
 
-    # band nearest the target at mid code
-    band_frequency = {}
+    # polish the null on transistors
+    measured = {}
+    code = int(np.clip(round(model_null), 0, top))
+    for _ in range(POLISH_RUNS):
+        if code in measured:
+            break
+        measured[code] = ring_run(corner, band, code)
+        codes = sorted(measured)
+        if len(codes) >= 2 and codes[-1] - codes[0] >= 2:
+            slope = ((measured[codes[-1]]["f_ring"] - measured[codes[0]]["f_ring"])
+                     / (codes[-1] - codes[0]))
+        nearest = min(measured, key=lambda key: abs(measured[key]["f_ring"] - corner.target))
+        null = nearest + (corner.target - measured[nearest]["f_ring"]) / slope
+        code = int(np.clip(round(null), 0, top))
+    nearest = min(measured, key=lambda key: abs(measured[key]["f_ring"] - corner.target))
+    null = nearest + (corner.target - measured[nearest]["f_ring"]) / slope
+    if not 0 < null < top:
+        raise LoopError(f"DAC null {null:.1f} outside the code range: band {band} cannot reach "
+                        f"{corner.target / 1e9} GHz")
+    log(f"DAC null on transistors {null:.2f} (model {model_null:.2f}), {len(measured)} ring runs, "
+        f"{slope / 1e6:.4f} MHz a code")
 
-    def at_band(band):
-        if band not in band_frequency:
-            band_frequency[band] = ring_frequency(corner, band, mid)
-        return band_frequency[band]
-
-    band, _, calls = measure.bisect_code(at_band, corner.target, 0, (1 << BAND_BITS) - 1)
-    log(f"band search: band {band} at {at_band(band) / 1e9:.4f} GHz, {calls} runs")
-
-    # DAC code to one LSB
-    code, frequency, calls = measure.bisect_code(
-        lambda value: ring_frequency(corner, band, value), corner.target, 0, (1 << DAC_BITS) - 1)
-    log(f"DAC bisection: code {code} at {frequency / 1e9:.5f} GHz, {calls} runs")
-    if code in (0, (1 << DAC_BITS) - 1):
-        raise LoopError(f"DAC code {code} at a rail: band {band} cannot reach {corner.target / 1e9} GHz")
-
-    # gains around the preset
-    plus = ring_frequency(corner, band, code, dvp=+0.02)
-    minus = ring_frequency(corner, band, code, dvp=-0.02)
-    presets.kvp = (plus - minus) / 0.04
-    here = ring_run(corner, band, code)
-    step = ring_run(corner, band, min(code + 16, (1 << DAC_BITS) - 1))
-    presets.lsb = (step["f_ring"] - frequency) / 16
-    presets.band, presets.code, presets.frequency = band, code, frequency
-    presets.residual = frequency - corner.target
-    # stage 2 sign at a rising p1/n1 crossing sets the early/late meaning of the XOR
-    presets.stage2_high_at_rise = here["p2_at_rise"] > 0
-    presets.fit = {"f0": frequency, "kvp": presets.kvp, "vp0": here["vmid_mean"],
-                   "kvi": (step["f_ring"] - frequency) / (step["vi_mean"] - here["vi_mean"]),
-                   "vi0": here["vi_mean"], "p2_sign": 1 if presets.stage2_high_at_rise else -1,
-                   "inj_share": RING_INJ_SHARE, "inj_width": 0.25 / corner.target}
-    log(f"Kvco on vp {presets.kvp / 1e6:.1f} MHz/V, DAC LSB {presets.lsb / 1e6:.3f} MHz, "
-        f"residual {presets.residual / 1e6:+.3f} MHz")
+    presets.band = band
+    presets.null = null
+    presets.code = int(np.clip(round(null + calibration["code_cal"] - model_null), 0, top))
+    presets.code_track = int(np.clip(round(null + calibration["code_track"] - model_null), 0, top))
+    presets.lsb = slope
+    presets.residual = (presets.code - null) * slope
+    presets.kvp = operating["kvp"]
+    presets.icp_rp = fitted["cp"]["icp"] * fitted["cp"]["rp"]
+    here = measured[nearest]
+    presets.stage2_high_at_rise = bool(here["p2_at_rise"] > 0)
+    vi_slope = np.polyfit(fitted["dac"]["code"], fitted["dac"]["vi"], 1)[0]
+    presets.fit = {"f0": corner.target + presets.residual, "kvp": presets.kvp,
+                   "vp0": here["vmid_mean"], "kvi": slope / vi_slope,
+                   "vi0": here["vi_mean"] + (presets.code - nearest) * vi_slope,
+                   "p2_sign": 1 if presets.stage2_high_at_rise else -1,
+                   "inj_share": fitted["ring"]["inj_share"],
+                   "inj_width": fitted["pulser"]["width"][fitted["pulser"]["pw_code"]]}
+    log(f"DAC code {presets.code} with injection off ({presets.code - null:+.2f} codes from the "
+        f"null, residual {presets.residual / 1e6:+.3f} MHz), {presets.code_track} in TRACK")
     if presets.kvp >= 0:
         raise LoopError("ring frequency does not fall with vp: pump polarity would be wrong")
     return presets
+
+
+def logic_polarity():
+    """The logic's FTL_POLARITY constant, read from its source."""
+    text = (ROOT / "rtl" / "pll_logic.sv").read_text()
+    match = re.search(r"parameter\s+bit\s+FTL_POLARITY\s*=\s*1'b([01])", text)
+    if not match:
+        raise LoopError("rtl/pll_logic.sv declares no FTL_POLARITY constant")
+    return int(match.group(1))
+
+
+def check_polarity(presets, log):
+    """The XOR sign's meaning on the transistor ring against the logic (R5).
+
+    With p2 above n2 at a rising p1/n1 crossing, sign1 XOR sign2 is high when
+    the ring is late, which is the logic's polarity 0.
+    """
+    needed = 0 if presets.stage2_high_at_rise else 1
+    constant = logic_polarity()
+    log(f"XOR polarity: the transistor ring needs {needed}, the logic holds {constant}")
+    if needed != constant:
+        raise LoopError("the logic's FTL_POLARITY disagrees with the transistor ring")
 
 
 def static_offset(corner, presets):
@@ -315,73 +371,27 @@ def static_offset(corner, presets):
     net dn width of dvp x Tref / (Icp Rp) each cycle.
     """
     dvp = presets.residual / abs(presets.kvp)
-    return dvp * corner.tref / ICP_RP_V
-
-
-# ----------------------------------------------------------------------------
-# Reference path timing
-# ----------------------------------------------------------------------------
-
-SOURCE_RISE = 400e-12
-
-
-def timing_deck(corner, dt_code, pw_code):
-    # Started from zero with the supplies ramped, because the delay line's
-    # select inverters and the PFD's dynamic nodes leave the operating point
-    # without a unique solution.
-    half = corner.vdd / 2
-    ramp = f"PWL(0 0 50p {corner.vdd})"
-    lines = head(f"reference path delta-T code {dt_code}")
-    lines += [f"Vdda vdda 0 {ramp}", f"Vddd vddd 0 {ramp}", f"Vddl vddl 0 {ramp}"]
-    lines += levels(corner, "dtc", dt_code >> 4, 4) + levels(corner, "dtf", dt_code & 15, 4)
-    lines += levels(corner, "pw", pw_code, 2)
-    lines += [f"Vinj_en inj_en 0 {corner.level(1)}", f"Vring_en ring_en 0 {corner.level(0)}",
-              "Vvp vp 0 {vdd/2}", "Vvi vi 0 {vdd/2}", "Vfbq fb 0 0"]
-    lines += levels(corner, "band", 16, BAND_BITS)
-    lines += [pwl_edges(corner, [SOURCE_RISE], 2 * corner.tref)]
-    lines += reference_path()
-    lines += ["* switch, samplers and PFD as the loads of the reference path",
-              f"xring vp vi {bus('band', BAND_BITS)} inj ring_en p1 n1 p2 n2 vdda 0 ring",
-              "xsamp1 p1 n1 samp sign1 vdda 0 sampler",
-              "xsamp2 p2 n2 samp sign2 vdda 0 sampler",
-              "xpfd ref fb up upb dn dnb early vdda 0 pfd",
-              ".control", f"tran {MAX_STEP} 1.6n 0 {MAX_STEP} uic",
-              f"meas tran t_ref when v(ref)={half} rise=1 td=300p",
-              f"meas tran t_inj_rise when v(inj)={half} rise=1 td=300p",
-              f"meas tran t_inj_fall when v(inj)={half} fall=1 td=300p",
-              f"meas tran t_samp when v(samp)={half} rise=1 td=300p",
-              f"let d_ref = t_ref - {SOURCE_RISE}",
-              f"let d_centre = (t_inj_rise + t_inj_fall)/2 - {SOURCE_RISE}",
-              f"let d_samp = t_samp - {SOURCE_RISE}",
-              "let width = t_inj_fall - t_inj_rise",
-              "echo d_ref = $&d_ref", "echo d_centre = $&d_centre",
-              "echo d_samp = $&d_samp", "echo width = $&width",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def path_timing(corner, dt_code, pw_code):
-    text = sim.run_deck(timing_deck(corner, dt_code, pw_code), corner.folder, "preset_timing")
-    found = dict(sim.figures(text))
-    for key in ("d_ref", "d_centre", "d_samp", "width"):
-        if key not in found:
-            raise LoopError(f"timing deck printed no {key}")
-    return found
+    return dvp * corner.tref / presets.icp_rp
 
 
 # ----------------------------------------------------------------------------
 # Ring and divider phase
 # ----------------------------------------------------------------------------
 
-PRE_STOP = 14e-9
+SETTLE = 3e-9
 
 
 def prerun(corner, presets):
-    """Free-running ring and divider, every node recorded."""
+    """Free-running ring and divider, every node recorded.
+
+    The snapshot sits 0.75 of a reference period before an fb edge and at
+    least SETTLE into the run, so the run ends one reference period later.
+    """
+    stop = SETTLE + 1.75 * corner.tref + 0.3e-9
     extra = [behavioural_cells(corner, presets.fit)] if corner.behavioural else []
-    deck = ring_deck(corner, presets.band, presets.code, stop=f"{PRE_STOP:.3e}", extra=extra, record=True)
+    deck = ring_deck(corner, presets.band, presets.code, stop=f"{stop:.4e}", extra=extra, record=True)
     sim.run_deck(deck, corner.folder, "preset_prerun")
-    return netlist.read_raw(corner.folder / "prerun.raw")
+    return netlist.read_raw(corner.folder / "prerun.raw"), stop
 
 
 def snapshot(data, when, prefixes):
@@ -400,59 +410,35 @@ def snapshot(data, when, prefixes):
     return lines
 
 
-def choose_width(corner, presets, log):
-    """Pulse width code nearest a quarter of the ring period."""
-    period = 1.0 / corner.target
-    widths = {}
-    for code in range(4):
-        widths[code] = path_timing(corner, 128, code)
-    pw_code = min(widths, key=lambda code: abs(widths[code]["width"] - 0.25 * period))
-    log("pulse widths (ps): " + " ".join(f"pw{code} {widths[code]['width'] * 1e12:.1f}" for code in widths)
-        + f", using pw {pw_code}")
-    return pw_code, widths[pw_code]
-
-
-def place_edges(corner, presets, offset, pw_code, timing, phase_shift, log):
-    """Reference edges, delta-T code and .ic lines that start the loop in lock.
+def place_edges(corner, presets, offset, fitted, calibration, phase_shift, log):
+    """Reference edges and .ic lines that start the loop in lock.
 
     The ring and divider start at a snapshot of a free-running run, 0.75 of
     a reference period before a fb edge. The reference is placed so that it
-    trails fb by the settled offset, and the delta-T code puts the pulse
-    centre on the p1/n1 crossing nearest the middle of the delay range.
+    trails fb by the settled offset.
     """
-    data = prerun(corner, presets)
+    data, stop = prerun(corner, presets)
     time_axis = data["time"]
     fb_rises = measure.crossings(time_axis, data["v(fb)"], corner.vdd / 2, "rise")
-    fb_rises = fb_rises[(fb_rises > 8e-9) & (fb_rises < PRE_STOP - 2e-9)]
+    fb_rises = fb_rises[(fb_rises >= SETTLE + 0.75 * corner.tref) & (fb_rises < stop - 0.2e-9)]
     if len(fb_rises) == 0:
         raise LoopError("the divider gave no fb edge in the settled part of the free run")
     snap = fb_rises[0] - 0.75 * corner.tref + phase_shift
     first_fb = fb_rises[0] - snap
-    crossings = measure.crossings(time_axis, data["v(p1)"] - data["v(n1)"], 0.0, "both") - snap
-    first = first_fb + offset - timing["d_ref"]
+    first = first_fb + offset - fitted["refbuf"]["delay"]
     log(f"snapshot at {snap * 1e9:.4f} ns of the free run; first fb edge at {first_fb * 1e9:.4f} ns, "
         f"first reference source edge at {first * 1e9:.4f} ns")
 
-    # delta-T as calibration would find it: the samplers' decision instant,
-    # samp plus their aperture delay, on the crossing
-    aperture = APERTURE_PS[corner.name] * 1e-12
+    # where the model's code puts the samplers' decision on the free run
+    line = fitted["dtline"]
+    decision = (first + line["centre0"] + line["coarse"][calibration["dtc"]]
+                + line["fine"][calibration["dtf"]] + fitted["sampler"]["decision_minus_centre"])
+    crossings = measure.crossings(time_axis, data["v(p1)"] - data["v(n1)"], 0.0, "both") - snap
+    error = measure.nearest_offsets([decision], crossings)[0]
+    log(f"delta-T code {calibration['dtc']}/{calibration['dtf']} from the model's calibration: "
+        f"fitted decision {(decision - first) * 1e12:.1f} ps after the source edge, "
+        f"free-run crossing {error * 1e12:+.1f} ps from it")
 
-    def decision(code):
-        return path_timing(corner, code, pw_code)["d_samp"] + aperture
-
-    low, high = decision(0), decision(255)
-    candidates = crossings[(crossings - first > low) & (crossings - first < high)] - first
-    if len(candidates) == 0:
-        raise LoopError(f"no p1/n1 crossing within the delta-T range {low * 1e12:.0f}-{high * 1e12:.0f} ps")
-    wanted = candidates[np.argmin(np.abs(candidates - (low + high) / 2))]
-    coarse, _, _ = measure.bisect_code(lambda code: decision(16 * code + 8), wanted, 0, 15)
-    fine, reached, _ = measure.bisect_code(lambda code: decision(16 * coarse + code), wanted, 0, 15)
-    dt_code = 16 * coarse + fine
-    log(f"delta-T code {coarse}/{fine}: sampler decision {reached * 1e12:.1f} ps after the source edge, "
-        f"crossing at {wanted * 1e12:.1f} ps (range {low * 1e12:.0f}-{high * 1e12:.0f} ps, "
-        f"aperture {aperture * 1e12:.2f} ps from the sampler bench)")
-
-    timing = path_timing(corner, dt_code, pw_code)
     rises = reference_rises(corner, first)
     # Every block of the free run starts from it: the DAC's output pole is
     # slow, and the PFD's dynamic nodes leave the operating point without a
@@ -460,22 +446,37 @@ def place_edges(corner, presets, offset, pw_code, timing, phase_shift, log):
     prefixes = ["xring", "xdiv", "xtapn", "xdac", "p1", "n1", "p2", "n2", "fb", "vi", "vp",
                 "vmid", "ringphase", "xpfd", "up", "upb", "dn", "dnb", "early", "xcp", "xbias",
                 "xsamp1", "xsamp2", "sign1", "sign2", "xout", "clk_p", "clk_n"]
-    return dt_code, rises, snapshot(data, snap, prefixes), timing
+    return rises, snapshot(data, snap, prefixes)
+
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+def load_model():
+    """model/run.py, the model's build, calibration and step response."""
+    path = ROOT / "model" / "run.py"
+    spec = importlib.util.spec_from_file_location("model_run", path)
+    if spec is None or not path.exists():
+        raise LoopError(f"{path} is missing")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
 
-def cosim_build(corner, presets, dt_code, pw_code):
+def cosim_build(corner, presets, calibration, pw_code):
     target = corner.folder / "loop_cosim.vvp"
     sources = [str(ROOT / "tb" / "loop_cosim.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     # inj_en rises on the (SETTLE_RESET + 2)th clk edge after rst_n, two of
     # them spent in the reset synchroniser
     overrides = {"BAND_RESET": presets.band, "DAC_RESET": presets.code,
-                 "DTC_RESET": dt_code >> 4, "DTF_RESET": dt_code & 15, "PW_RESET": pw_code,
-                 "WARM_RESET": 1, "SKIP_CAL_RESET": 1, "SETTLE_RESET": OFF_CYCLES - 1,
-                 "FTL_POLARITY": 0 if presets.stage2_high_at_rise else 1}
+                 "DAC_TRACK": presets.code_track,
+                 "DTC_RESET": calibration["dtc"], "DTF_RESET": calibration["dtf"], "PW_RESET": pw_code,
+                 "WARM_RESET": 1, "SKIP_CAL_RESET": 1, "SETTLE_RESET": OFF_CYCLES - 1}
     command = ["iverilog", "-g2012", "-o", str(target)]
     command += [f"-Ploop_cosim.{key}={value}" for key, value in overrides.items()]
     result = subprocess.run(command + sources, capture_output=True, text=True)
@@ -484,11 +485,11 @@ def cosim_build(corner, presets, dt_code, pw_code):
     return target.name
 
 
-def loop_deck(corner, presets, dt_code, pw_code, rises, stop, ic_lines, vvp, extra_cells=""):
+def loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp, extra_cells=""):
     vdd = corner.vdd
     lines = head(f"closed loop at {corner.name}") + supplies()
     lines += levels(corner, "band", presets.band, BAND_BITS)
-    lines += levels(corner, "dtc", dt_code >> 4, 4) + levels(corner, "dtf", dt_code & 15, 4)
+    lines += levels(corner, "dtc", calibration["dtc"], 4) + levels(corner, "dtf", calibration["dtf"], 4)
     lines += levels(corner, "pw", pw_code, 2)
     lines += [f"Vbias_en bias_en 0 {corner.level(1)}", f"Vring_en ring_en 0 {corner.level(1)}",
               f"Vdiv_en div_en 0 {corner.level(1)}",
@@ -533,7 +534,7 @@ def loop_deck(corner, presets, dt_code, pw_code, rises, stop, ic_lines, vvp, ext
               "save v(p1) v(n1) v(p2) v(n2) v(clk_p) v(clk_n) v(ref) v(fb) v(inj) v(samp) "
               "v(vp) v(vi) v(up) v(dn) v(inj_en) v(cp_en) v(sign1) v(sign2) i(vdda) "
               + " ".join(f"v(d{index})" for index in range(DAC_BITS)),
-              f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
+              f"tran {corner.step} {stop:.6e} 0 {corner.step}",
               "write loop.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -546,7 +547,29 @@ def reference_rises(corner, first):
     return rises
 
 
-def analyse(corner, data, rises, timing, log):
+def centre_after_samp(corner, data, rises):
+    """Pulse centre minus samp rise, from the injected cycles of the run."""
+    time_axis = data["time"]
+    half = corner.vdd / 2
+    samp_rises = measure.crossings(time_axis, data["v(samp)"], half, "rise")
+    inj_rises = measure.crossings(time_axis, data["v(inj)"], half, "rise")
+    inj_falls = measure.crossings(time_axis, data["v(inj)"], half, "fall")
+    shifts = []
+    for index in range(OFF_CYCLES, len(rises) - 1):
+        samp = edges_in(samp_rises, rises[index] + 10e-12, rises[index + 1])
+        rise = edges_in(inj_rises, rises[index] + 10e-12, rises[index + 1])
+        if len(samp) == 0 or len(rise) == 0:
+            continue
+        fall = inj_falls[inj_falls > rise[0]]
+        if len(fall) == 0:
+            continue
+        shifts.append((rise[0] + fall[0]) / 2 - samp[0])
+    if not shifts:
+        raise LoopError("no injection pulse with its sampling edge in the run")
+    return float(np.mean(shifts))
+
+
+def analyse(corner, data, rises, log):
     """Figures of the loop run from its recorded waveforms."""
     time_axis = data["time"]
     diff1 = data["v(p1)"] - data["v(n1)"]
@@ -556,8 +579,8 @@ def analyse(corner, data, rises, timing, log):
     results = {}
 
     # injection off: pulse centre against the nearest p1/n1 crossing
+    centre_shift = centre_after_samp(corner, data, rises)
     samp_rises = measure.crossings(time_axis, data["v(samp)"], half, "rise")
-    centre_shift = timing["d_centre"] - timing["d_samp"]
     crossings1 = measure.crossings(time_axis, diff1, 0.0, "both")
     centres = []
     for index in range(min(OFF_CYCLES, len(rises) - 1)):
@@ -569,7 +592,8 @@ def analyse(corner, data, rises, timing, log):
     results["inj_error_ps"] = abs(measure.worst_magnitude(errors))
     results["inj_error_signed_ps"] = measure.worst_magnitude(errors)
     results["drift_ps_per_cycle"] = measure.drift_per_cycle(errors)
-    log("injection-off errors (ps): " + " ".join(f"{value:+.2f}" for value in errors))
+    log(f"pulse centre {centre_shift * 1e12:+.2f} ps from the samp edge (injected cycles); "
+        "injection-off errors (ps): " + " ".join(f"{value:+.2f}" for value in errors))
 
     cycles = len(rises) - 1
     end = rises[-1]
@@ -590,17 +614,19 @@ def analyse(corner, data, rises, timing, log):
         log(f"shortened run of {cycles} cycles: lock, spur and power only where the run holds "
             "their windows")
 
-    # response to the step, logged for the model comparison
+    # ring phase against the reference grid, one value a cycle
     all_edges = measure.crossings(time_axis, diff2, 0.0, "rise")
     response = []
     for index in range(len(rises) - 1):
         window = edges_in(all_edges, rises[index], rises[index + 1])
-        if len(window):
-            grid = rises[index] + np.arange(len(window)) * corner.tref / corner.ndiv
-            response.append(float(np.mean(window - grid)) * 1e12)
+        if len(window) == 0:
+            raise LoopError(f"no ring edge in reference cycle {index}")
+        grid = rises[index] + np.arange(len(window)) * corner.tref / corner.ndiv
+        response.append(float(np.mean(window - grid)))
+    response = list(measure.unwrap_phase(response, 1.0 / corner.target))
     log("ring phase against the reference grid, per cycle (ps): "
-        + " ".join(f"{value:.2f}" for value in response))
-    return results
+        + " ".join(f"{value * 1e12:.2f}" for value in response))
+    return results, response
 
 
 def edges_in(edges, start, stop):
@@ -611,14 +637,22 @@ def edges_in(edges, start, stop):
 # Main
 # ----------------------------------------------------------------------------
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir")
     parser.add_argument("--behavioural", action="store_true")
+    parser.add_argument("--step", default=MAX_STEP, help="largest time step of every ring and loop run")
     parser.add_argument("--cycles", type=int, help="shorter run for debugging (total cycles)")
-    parser.add_argument("--presets", help="presets.json of an earlier run at the same corner, "
-                        "to skip the search while debugging")
+    parser.add_argument("--fit", help="fit.json of an earlier run at the same corner, to skip the fit")
+    parser.add_argument("--calibration", help="calibration.json of an earlier run at the same "
+                        "corner, to skip the model's calibration")
     parser.add_argument("--phase-ps", type=float, default=0.0,
                         help="extra starting phase of the reference, for the starting-phase check")
     args = parser.parse_args()
@@ -627,6 +661,7 @@ def main():
                   or ROOT / "run" / f"loop{'-behavioural' if args.behavioural else ''}-{args.corner}")
     corner = Corner(args.corner, folder, args.behavioural)
     transistor = Corner(args.corner, folder, False)
+    corner.step = transistor.step = args.step
     sim.prepare(folder, args.corner, os.environ.get("SIGNOFF_HEADER"), None)
     cells = (Path(os.environ["SIGNOFF_NETLIST"]).read_text() if os.environ.get("SIGNOFF_NETLIST")
              else sim.cells_text(kit=False))
@@ -641,49 +676,76 @@ def main():
         logfile.flush()
 
     log(f"corner {corner.name}: vdd {corner.vdd} V, fref {corner.fref / 1e6:.1f} MHz, "
-        f"target {corner.target / 1e9:.3f} GHz")
+        f"target {corner.target / 1e9:.3f} GHz, time step {corner.step}")
     started = time.time()
+    cpu_start = cpu_seconds()
+    results = {}
     try:
-        if args.presets:
-            presets = Presets()
-            presets.__dict__.update(json.loads(Path(args.presets).read_text()))
-            log(f"presets read from {args.presets}, not searched")
+        # fit and model at the corner
+        if args.fit:
+            fitted = json.loads(Path(args.fit).read_text())
+            log(f"fit read from {args.fit}, not measured")
         else:
-            presets = find_presets(transistor, log)
+            fitted = block_fit.run(folder / "fit", corner.name, log)
+        model = load_model()
+        if args.calibration:
+            calibration = json.loads(Path(args.calibration).read_text())
+            log(f"calibration read from {args.calibration}, not run")
+        else:
+            calibration = model.calibrate(folder / "model", fitted, corner.fref, log)
+        (folder / "calibration.json").write_text(json.dumps(calibration, indent=1))
+        log(f"model: band {calibration['band']}, delta-T {calibration['dtc']}/{calibration['dtf']}, "
+            f"DAC {calibration['code_cal']} in CAL_DT and {calibration['code_track']} in TRACK, "
+            f"held residual {calibration['held_residual_hz'] / 1e6:+.3f} MHz")
+        results["fit_model_cpu_s"] = cpu_seconds() - cpu_start
+
+        # presets on transistors
+        presets = find_presets(transistor, fitted, calibration, log)
+        check_polarity(presets, log)
         (folder / "presets.json").write_text(json.dumps(presets.__dict__, indent=1))
         offset = static_offset(corner, presets)
         log(f"settled fb lead over ref for the residual: {offset * 1e12:+.2f} ps")
-
-        pw_code, timing = choose_width(transistor, presets, log)
-        presets.fit["inj_width"] = timing["width"]
-        dt_code, rises, ic_lines, timing = place_edges(corner, presets, offset, pw_code, timing,
-                                                       args.phase_ps * 1e-12, log)
+        pw_code = fitted["pulser"]["pw_code"]
+        rises, ic_lines = place_edges(corner, presets, offset, fitted, calibration,
+                                      args.phase_ps * 1e-12, log)
         if args.cycles:
             rises = rises[:args.cycles + 1]
-        vvp = cosim_build(corner, presets, dt_code, pw_code)
+        vvp = cosim_build(corner, presets, calibration, pw_code)
         stop = rises[-1] + 0.25 * corner.tref
         extra = behavioural_cells(corner, presets.fit, start=False) if corner.behavioural else ""
-        deck = loop_deck(corner, presets, dt_code, pw_code, rises, stop, ic_lines, vvp, extra)
+        deck = loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp, extra)
         (folder / "loop_deck.sp").write_text(deck)
         transistors = netlist.count_transistors(netlist.expand_includes(folder / "loop_deck.sp"))
         log(f"loop deck: {transistors} transistors, {len(rises) - 1} reference cycles")
 
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        # closed loop
+        before = cpu_seconds()
         sim.run_deck(deck, folder, "loop_run")
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-
+        deck_cpu = cpu_seconds() - before
         data = netlist.read_raw(folder / "loop.raw")
-        results = analyse(corner, data, rises, timing, log)
-    except (LoopError, RuntimeError, measure.MeasureError, netlist.NetlistError) as error:
-        log(f"loop run failed: {error}")
+        figures, response = analyse(corner, data, rises, log)
+        results.update(figures)
+
+        # model against transistors over the injected cycles
+        if len(response) >= OFF_CYCLES + ON_CYCLES:
+            expected = model.step_response(folder / "model", fitted, corner.fref, calibration,
+                                           STEP_PS * 1e-12, ON_CYCLES, log)
+            expected = list(measure.unwrap_phase(expected, 1.0 / corner.target))
+            measured = response[OFF_CYCLES:OFF_CYCLES + ON_CYCLES]
+            log("model phase against the reference grid, per cycle (ps): "
+                + " ".join(f"{value * 1e12:.2f}" for value in expected))
+            results["step_agree_pct"] = measure.step_agreement(expected, measured, STEP_PS * 1e-12)
+    except (LoopError, RuntimeError, KeyError, ValueError, measure.MeasureError,
+            netlist.NetlistError) as error:
+        log(f"loop run failed: {type(error).__name__}: {error}")
         return 1
 
     kind = "behavioural ring and divider" if corner.behavioural else "transistors"
-    log(f"figures from the {kind}, corner {corner.name}; the delta-T code comes from the "
-        "transistor reference-path, ring and divider runs above (no model yet)")
+    log(f"figures from the {kind}, corner {corner.name}; the delta-T code and DAC offsets come "
+        "from the model's calibration on the fit of this run")
     results["transistors"] = transistors
-    results["cpu_s_per_cycle"] = cpu / (len(rises) - 1)
+    results["cpu_s_per_cycle"] = deck_cpu / (len(rises) - 1)
+    results["loop_cpu_min"] = (cpu_seconds() - cpu_start) / 60
     results["wall_s"] = time.time() - started
     for key, value in results.items():
         print(f"{key} = {value:.6g}")

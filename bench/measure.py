@@ -168,6 +168,52 @@ def average_power(time, current, supply, t_start, t_stop):
 
 
 # ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+
+SETTLED_VALUES = 4
+
+
+def unwrap_phase(values, period):
+    """Phase values a cycle, each moved by whole periods next to the last.
+
+    A cycle's mean edge offset jumps by a ring period when an edge slips
+    across the reference edge that opens its window.
+    """
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no phase values, or one that is not finite")
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    result = [values[0]]
+    for value in values[1:]:
+        result.append(value - round((value - result[-1]) / period) * period)
+    return np.array(result)
+
+
+def step_agreement(first, second, step):
+    """Largest difference of two step responses, in percent of the step.
+
+    Each response is taken about its own settled value (the mean of its last
+    SETTLED_VALUES entries), so a constant offset between the two is not
+    counted but a different decay, overshoot or final slip is.
+    """
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if len(first) != len(second):
+        raise MeasureError(f"responses of {len(first)} and {len(second)} cycles")
+    if len(first) <= SETTLED_VALUES:
+        raise MeasureError("responses too short to settle")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError("response holds a value that is not finite")
+    if not step:
+        raise MeasureError("zero step")
+    first = first - first[-SETTLED_VALUES:].mean()
+    second = second - second[-SETTLED_VALUES:].mean()
+    return float(np.max(np.abs(first - second)) / abs(step) * 100.0)
+
+
+# ----------------------------------------------------------------------------
 # Code search
 # ----------------------------------------------------------------------------
 

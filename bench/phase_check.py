@@ -15,11 +15,12 @@ LIMIT_PS = 2.0
 CYCLES   = 7
 
 
-def run(corner, shift, folder, presets=None):
+def run(corner, shift, folder, earlier=None):
     command = [sys.executable, str(sim.ROOT / "bench" / "loop.py"), "--corner", corner,
                "--cycles", str(CYCLES), "--phase-ps", str(shift), "--dir", str(folder)]
-    if presets:
-        command += ["--presets", str(presets)]
+    if earlier:
+        command += ["--fit", str(earlier / "fit" / "fit.json"),
+                    "--calibration", str(earlier / "calibration.json")]
     result = subprocess.run(command, capture_output=True, text=True)
     (folder.parent / f"{folder.name}.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -34,7 +35,7 @@ def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     base = sim.ROOT / "run"
     first = run(corner, 0.0, base / f"phase-0-{corner}")
-    second = run(corner, SHIFT_PS, base / f"phase-20-{corner}", base / f"phase-0-{corner}" / "presets.json")
+    second = run(corner, SHIFT_PS, base / f"phase-20-{corner}", base / f"phase-0-{corner}")
     difference = abs(second - first)
     print(f"inj_error_start0_ps = {first:.3f}")
     print(f"inj_error_start20_ps = {second:.3f}")

@@ -6,13 +6,13 @@
 module loop_cosim #(
   parameter logic [4:0] BAND_RESET     = 5'd16,
   parameter logic [9:0] DAC_RESET      = 10'd512,
+  parameter logic [9:0] DAC_TRACK      = 10'd512,
   parameter logic [3:0] DTC_RESET      = 4'd8,
   parameter logic [3:0] DTF_RESET      = 4'd8,
   parameter logic [1:0] PW_RESET       = 2'd1,
   parameter bit         WARM_RESET     = 1'b1,
   parameter bit         SKIP_CAL_RESET = 1'b1,
-  parameter logic [7:0] SETTLE_RESET   = 8'd6,
-  parameter bit         FTL_POLARITY   = 1'b0
+  parameter logic [7:0] SETTLE_RESET   = 8'd6
 ) (
   input  logic [5:0]  in,
   output logic [13:0] out
@@ -27,6 +27,62 @@ module loop_cosim #(
   assign {clk, rst_n, fb, early, sign1, sign2} = in;
   assign out = {dac, inj_en, cp_en, ring_en, div_en};
 
+  // ==========================================================================
+  // TRACK entry code
+  // ==========================================================================
+
+  // The integral path enters TRACK at the code where the model's FTL settles
+  // with injection on. DAC_SET is written after reset and the dac override
+  // is pulsed for one cycle once inj_en rises, as firmware would do it.
+
+  localparam logic [3:0] OVERRIDE     = 4'h1;
+  localparam logic [3:0] DAC_SET_HIGH = 4'h3;
+  localparam logic [3:0] DAC_SET_LOW  = 4'h4;
+
+  localparam logic [2:0] SYNC_WAIT  = 3'd0;
+  localparam logic [2:0] WRITE_HIGH = 3'd2;
+  localparam logic [2:0] WRITE_LOW  = 3'd3;
+  localparam logic [2:0] WAIT_INJ   = 3'd4;
+  localparam logic [2:0] LOAD       = 3'd5;
+  localparam logic [2:0] RELEASE    = 3'd6;
+  localparam logic [2:0] DONE       = 3'd7;
+
+  logic [2:0] load_step;
+  logic [3:0] reg_addr;
+  logic [7:0] reg_wdata;
+  logic       reg_we;
+
+  // two idle cycles cover the logic's reset synchroniser
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      load_step <= SYNC_WAIT;
+    else if (load_step != DONE && (load_step != WAIT_INJ || inj_en))
+      load_step <= load_step + 3'd1;
+
+  always_comb begin
+    reg_we    = 1'b0;
+    reg_addr  = OVERRIDE;
+    reg_wdata = 8'h00;
+    case (load_step)
+      WRITE_HIGH: begin
+        reg_we    = 1'b1;
+        reg_addr  = DAC_SET_HIGH;
+        reg_wdata = DAC_TRACK[9:2];
+      end
+      WRITE_LOW: begin
+        reg_we    = 1'b1;
+        reg_addr  = DAC_SET_LOW;
+        reg_wdata = {6'd0, DAC_TRACK[1:0]};
+      end
+      LOAD: begin
+        reg_we    = 1'b1;
+        reg_wdata = 8'h02;
+      end
+      RELEASE: reg_we = 1'b1;
+      default: ;
+    endcase
+  end
+
   pll_logic #(
     .BAND_RESET     (BAND_RESET),
     .DAC_RESET      (DAC_RESET),
@@ -35,8 +91,7 @@ module loop_cosim #(
     .PW_RESET       (PW_RESET),
     .WARM_RESET     (WARM_RESET),
     .SKIP_CAL_RESET (SKIP_CAL_RESET),
-    .SETTLE_RESET   (SETTLE_RESET),
-    .FTL_POLARITY   (FTL_POLARITY)
+    .SETTLE_RESET   (SETTLE_RESET)
   ) u_logic (
     .clk       (clk),
     .rst_n     (rst_n),
@@ -44,9 +99,9 @@ module loop_cosim #(
     .early     (early),
     .sign1     (sign1),
     .sign2     (sign2),
-    .reg_addr  (4'd0),
-    .reg_wdata (8'd0),
-    .reg_we    (1'b0),
+    .reg_addr  (reg_addr),
+    .reg_wdata (reg_wdata),
+    .reg_we    (reg_we),
     .reg_rdata (),
     .band      (),
     .dac       (dac),

@@ -186,3 +186,57 @@ def test_read_wrdata_garbled(tmp_path):
     path.write_text(" 0 1 0\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["a", "b"])
+
+
+# ----------------------------------------------------------------------------
+# Step agreement
+# ----------------------------------------------------------------------------
+
+def decay(share, cycles=40, step=-30e-12, offset=0.0):
+    return offset + step * (1 - share) ** np.arange(cycles)
+
+
+def test_step_agreement_known_answer():
+    # widest apart at the third cycle, -7.5 ps against -14.7 ps: 24 % of 30 ps
+    fast, slow = decay(0.5), decay(0.3)
+    assert measure.step_agreement(fast, slow, 30e-12) == pytest.approx(24.0, abs=0.01)
+
+
+def test_step_agreement_same_in_both_orders_and_ignores_offset():
+    fast, slow = decay(0.5), decay(0.3, offset=7e-12)
+    assert measure.step_agreement(fast, slow, 30e-12) == pytest.approx(
+        measure.step_agreement(slow, fast, 30e-12))
+    assert measure.step_agreement(fast, decay(0.5, offset=7e-12), 30e-12) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_agreement_sees_a_swapped_sign():
+    assert measure.step_agreement(decay(0.5), -decay(0.5), 30e-12) == pytest.approx(200.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [
+    (decay(0.5), decay(0.5)[:-1]),
+    (decay(0.5)[:3], decay(0.5)[:3]),
+    (np.append(decay(0.5)[:-1], np.nan), decay(0.5)),
+])
+def test_step_agreement_fails_on_bad_input(first, second):
+    with pytest.raises(measure.MeasureError):
+        measure.step_agreement(first, second, 30e-12)
+
+
+def test_unwrap_phase_removes_whole_period_slips_both_ways():
+    period = 208e-12
+    values = np.array([10e-12, -20e-12 + period, 1e-12 + period, 6e-12, 8e-12 - period])
+    assert measure.unwrap_phase(values, period) == pytest.approx(
+        [10e-12, -20e-12, 1e-12, 6e-12, 8e-12], abs=1e-18)
+
+
+def test_unwrap_phase_keeps_a_half_period_move():
+    period = 208e-12
+    values = np.array([0.0, 90e-12, 180e-12])
+    assert measure.unwrap_phase(values, period) == pytest.approx(values, abs=1e-18)
+
+
+@pytest.mark.parametrize("values, period", [([], 208e-12), ([0.0, np.nan], 208e-12), ([0.0, 1e-12], 0.0)])
+def test_unwrap_phase_fails_on_bad_input(values, period):
+    with pytest.raises(measure.MeasureError):
+        measure.unwrap_phase(values, period)
