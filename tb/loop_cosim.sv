@@ -32,55 +32,39 @@ module loop_cosim #(
   // ==========================================================================
 
   // The integral path enters TRACK at the code where the model's FTL settles
-  // with injection on. DAC_SET is written after reset and the dac override
-  // is pulsed for one cycle once inj_en rises, as firmware would do it.
+  // with injection on. DAC_SET is written once the reset synchroniser has
+  // let go, and the dac override is held for the one cycle before the edge
+  // that raises inj_en, so the new code and injection start on the same edge.
 
   localparam logic [3:0] OVERRIDE     = 4'h1;
   localparam logic [3:0] DAC_SET_HIGH = 4'h3;
   localparam logic [3:0] DAC_SET_LOW  = 4'h4;
 
-  localparam logic [2:0] SYNC_WAIT  = 3'd0;
-  localparam logic [2:0] WRITE_HIGH = 3'd2;
-  localparam logic [2:0] WRITE_LOW  = 3'd3;
-  localparam logic [2:0] WAIT_INJ   = 3'd4;
-  localparam logic [2:0] LOAD       = 3'd5;
-  localparam logic [2:0] RELEASE    = 3'd6;
-  localparam logic [2:0] DONE       = 3'd7;
-
-  logic [2:0] load_step;
+  logic [7:0] edges;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata;
   logic       reg_we;
 
-  // two idle cycles cover the logic's reset synchroniser
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      load_step <= SYNC_WAIT;
-    else if (load_step != DONE && (load_step != WAIT_INJ || inj_en))
-      load_step <= load_step + 3'd1;
+      edges <= 8'd0;
+    else if (edges != 8'hff)
+      edges <= edges + 8'd1;
 
   always_comb begin
-    reg_we    = 1'b0;
+    reg_we    = 1'b1;
     reg_addr  = OVERRIDE;
     reg_wdata = 8'h00;
-    case (load_step)
-      WRITE_HIGH: begin
-        reg_we    = 1'b1;
-        reg_addr  = DAC_SET_HIGH;
-        reg_wdata = DAC_TRACK[9:2];
-      end
-      WRITE_LOW: begin
-        reg_we    = 1'b1;
-        reg_addr  = DAC_SET_LOW;
-        reg_wdata = {6'd0, DAC_TRACK[1:0]};
-      end
-      LOAD: begin
-        reg_we    = 1'b1;
-        reg_wdata = 8'h02;
-      end
-      RELEASE: reg_we = 1'b1;
-      default: ;
-    endcase
+    if (edges == 8'd2) begin
+      reg_addr  = DAC_SET_HIGH;
+      reg_wdata = DAC_TRACK[9:2];
+    end else if (edges == 8'd3) begin
+      reg_addr  = DAC_SET_LOW;
+      reg_wdata = {6'd0, DAC_TRACK[1:0]};
+    end else if (edges == SETTLE_RESET)
+      reg_wdata = 8'h02;
+    else if (edges != SETTLE_RESET + 8'd1)
+      reg_we = 1'b0;
   end
 
   pll_logic #(
