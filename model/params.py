@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+# ============================================================================
+# params.py  fitted block figures to the model include file
+# ============================================================================
+"""Writes model_params.svh for pll_model from fit.json and jitter.json.
+
+python3 model/params.py FIT.json [--jitter JITTER.json] -o RUN/model_params.svh
+"""
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+BANDS = 32
+DELAY_CODES = 16
+WIDTH_CODES = 4
+
+
+class ParamsError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Checked reads
+# ----------------------------------------------------------------------------
+
+def entry(table, key, where):
+    if not isinstance(table, dict) or key not in table:
+        raise ParamsError(f"{where}: no key {key}")
+    return table[key]
+
+
+def number(table, key, where):
+    value = entry(table, key, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamsError(f"{where}.{key}: {value!r} is not a finite number")
+    return float(value)
+
+
+def positive(table, key, where):
+    value = number(table, key, where)
+    if value <= 0:
+        raise ParamsError(f"{where}.{key}: {value!r} is not positive")
+    return value
+
+
+def numbers(table, key, where, length=None):
+    values = entry(table, key, where)
+    if not isinstance(values, list) or not values:
+        raise ParamsError(f"{where}.{key}: not a list of numbers")
+    if length is not None and len(values) != length:
+        raise ParamsError(f"{where}.{key}: {len(values)} values, expected {length}")
+    return [number({"value": value}, "value", f"{where}.{key}") for value in values]
+
+
+def flag(table, key, where):
+    value = entry(table, key, where)
+    if not isinstance(value, bool):
+        raise ParamsError(f"{where}.{key}: {value!r} is not true or false")
+    return value
+
+
+def rising(values, where):
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise ParamsError(f"{where}: values do not rise")
+
+
+# ----------------------------------------------------------------------------
+# Fit to parameters
+# ----------------------------------------------------------------------------
+
+def collect(fit, crossing_sigma=0.0):
+    """Every model parameter from a fit.json dict, checked."""
+    ring = entry(fit, "ring", "fit")
+    dac = entry(fit, "dac", "fit")
+    pump = entry(fit, "cp", "fit")
+    pulser = entry(fit, "pulser", "fit")
+    line = entry(fit, "dtline", "fit")
+    sampler = entry(fit, "sampler", "fit")
+
+    found = {
+        "corner": str(entry(fit, "corner", "fit")),
+        "VDD": positive(fit, "vdd", "fit"),
+        "TEMP": number(fit, "temp", "fit"),
+        "NDIV": int(positive(fit, "ndiv", "fit")),
+        "BAND_HZ": numbers(ring, "band_hz", "ring", BANDS),
+        "INJ_SHARE": number(ring, "inj_share", "ring"),
+        "STAGE2_HIGH_AT_RISE": flag(ring, "stage2_high_at_rise", "ring"),
+        "DAC_CODE": numbers(dac, "code", "dac"),
+        "DAC_VI": numbers(dac, "vi", "dac"),
+        "DAC_POLE_HZ": positive(dac, "pole_hz", "dac"),
+        "CP_ICP": positive(pump, "icp", "cp"),
+        "CP_RP": positive(pump, "rp", "cp"),
+        "CP_CP": positive(pump, "cp", "cp"),
+        "CP_VMID": positive(pump, "vmid", "cp"),
+        "CP_MISMATCH": number(pump, "mismatch", "cp"),
+        "PFD_RESET": positive(entry(fit, "pfd", "fit"), "reset", "pfd"),
+        "DIVIDER_DELAY": positive(entry(fit, "divider", "fit"), "delay", "divider"),
+        "REFBUF_DELAY": positive(entry(fit, "refbuf", "fit"), "delay", "refbuf"),
+        "PW_CODE": int(number(pulser, "pw_code", "pulser")),
+        "PULSER_WIDTH": numbers(pulser, "width", "pulser", WIDTH_CODES),
+        "DTLINE_CENTRE0": positive(line, "centre0", "dtline"),
+        "DTLINE_COARSE": numbers(line, "coarse", "dtline", DELAY_CODES),
+        "DTLINE_FINE": numbers(line, "fine", "dtline", DELAY_CODES),
+        "DTLINE_FINE_PER_COARSE": positive(line, "fine_per_coarse", "dtline"),
+        "DECISION_MINUS_CENTRE": number(sampler, "decision_minus_centre", "sampler"),
+        "OFFSET_SIGMA": number(sampler, "offset_sigma", "sampler"),
+        "CROSSING_SIGMA": float(crossing_sigma),
+    }
+
+    # value ranges
+    if not 0 < found["INJ_SHARE"] < 1:
+        raise ParamsError(f"ring.inj_share: {found['INJ_SHARE']} is outside 0 to 1")
+    if found["PW_CODE"] not in range(WIDTH_CODES):
+        raise ParamsError(f"pulser.pw_code: {found['PW_CODE']} is not a width code")
+    if min(found["BAND_HZ"] + found["PULSER_WIDTH"]) <= 0:
+        raise ParamsError("ring.band_hz or pulser.width holds a value that is not positive")
+    if found["OFFSET_SIGMA"] < 0 or found["CROSSING_SIGMA"] < 0:
+        raise ParamsError("a sigma is negative")
+    if len(found["DAC_CODE"]) != len(found["DAC_VI"]) or len(found["DAC_CODE"]) < 2:
+        raise ParamsError("dac.code and dac.vi differ in length or hold one point")
+    rising(found["DAC_CODE"], "dac.code")
+
+    # operating points, one a reference end
+    operating = entry(ring, "operating", "ring")
+    if not isinstance(operating, list) or not operating:
+        raise ParamsError("ring.operating: not a list of operating points")
+    points = None
+    found.update(OPERATING_FREF=[], OPERATING_BAND=[], OPERATING_CODE=[], OPERATING_HZ=[],
+                 OPERATING_KVP=[], OPERATING_CODE_NULL=[])
+    for index, point in enumerate(operating):
+        where = f"ring.operating[{index}]"
+        codes = numbers(point, "code", where)
+        frequencies = numbers(point, "hz", where, len(codes))
+        rising(codes, f"{where}.code")
+        if points is not None and len(codes) != points:
+            raise ParamsError(f"{where}: {len(codes)} codes, the first point has {points}")
+        points = len(codes)
+        band = int(number(point, "band", where))
+        if band not in range(BANDS):
+            raise ParamsError(f"{where}.band: {band} is not a band code")
+        found["OPERATING_FREF"].append(positive(point, "fref", where))
+        found["OPERATING_BAND"].append(band)
+        found["OPERATING_CODE"] += codes
+        found["OPERATING_HZ"] += frequencies
+        found["OPERATING_KVP"].append(number(point, "kvp", where))
+        found["OPERATING_CODE_NULL"].append(number(point, "code_null", where))
+    found["OPERATING"] = len(operating)
+    found["OPERATING_POINTS"] = points
+    found["DAC_POINTS"] = len(found["DAC_CODE"])
+    return found
+
+
+def crossing_sigma_of(jitter):
+    """crossing_sigma of a jitter.json dict; 0 when the file gave none."""
+    if jitter is None:
+        return 0.0
+    value = number(jitter, "crossing_sigma", "jitter")
+    if value < 0:
+        raise ParamsError(f"jitter.crossing_sigma: {value} is negative")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Include file
+# ----------------------------------------------------------------------------
+
+INTEGERS = ("NDIV", "PW_CODE", "OPERATING", "OPERATING_POINTS", "DAC_POINTS")
+SCALARS = ("VDD", "TEMP", "INJ_SHARE", "DAC_POLE_HZ", "CP_ICP", "CP_RP", "CP_CP", "CP_VMID",
+           "CP_MISMATCH", "PFD_RESET", "DIVIDER_DELAY", "REFBUF_DELAY", "DTLINE_CENTRE0",
+           "DTLINE_FINE_PER_COARSE", "DECISION_MINUS_CENTRE", "OFFSET_SIGMA", "CROSSING_SIGMA")
+ARRAYS = ("BAND_HZ", "DAC_CODE", "DAC_VI", "PULSER_WIDTH", "DTLINE_COARSE", "DTLINE_FINE",
+          "OPERATING_FREF", "OPERATING_CODE", "OPERATING_HZ", "OPERATING_KVP",
+          "OPERATING_CODE_NULL")
+
+
+def real(value):
+    return f"{value:.10g}"
+
+
+def lines(found):
+    """Text lines of model_params.svh for collected parameters."""
+    width = max(len(name) for name in INTEGERS + SCALARS + ARRAYS + ("STAGE2_HIGH_AT_RISE",))
+    text = ["// " + "=" * 76,
+            f"// model_params.svh  model parameters fitted at corner {found['corner']}",
+            "// " + "=" * 76]
+    text.append(f"localparam bit  {'STAGE2_HIGH_AT_RISE':<{width}} = 1'b{int(found['STAGE2_HIGH_AT_RISE'])};")
+    for name in INTEGERS:
+        text.append(f"localparam int  {name:<{width}} = {found[name]};")
+    for name in SCALARS:
+        text.append(f"localparam real {name:<{width}} = {real(found[name])};")
+
+    # Icarus takes no unpacked array parameters, so the tables are variables
+    # with initialisers.
+    text.append(f"int  {'OPERATING_BAND':<{width}} [0:{found['OPERATING'] - 1}] = '{{"
+                + ", ".join(str(band) for band in found["OPERATING_BAND"]) + "};")
+    for name in ARRAYS:
+        values = found[name]
+        text.append(f"real {name:<{width}} [0:{len(values) - 1}] = '{{"
+                    + ", ".join(real(value) for value in values) + "};")
+    return text
+
+
+def write(fit_path, output, jitter_path=None, crossing_sigma=None):
+    fit = read_json(fit_path)
+    sigma = crossing_sigma_of(read_json(jitter_path) if jitter_path else None)
+    if crossing_sigma is not None:
+        sigma = crossing_sigma
+    found = collect(fit, sigma)
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text("\n".join(lines(found)) + "\n")
+    return found
+
+
+def read_json(path):
+    path = Path(path)
+    if not path.exists():
+        raise ParamsError(f"{path}: no such file")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ParamsError(f"{path}: {error}") from None
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("fit")
+    parser.add_argument("--jitter")
+    parser.add_argument("--crossing-sigma", type=float,
+                        help="crossing noise in s, in place of jitter.json")
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args()
+    try:
+        write(args.fit, args.output, args.jitter, args.crossing_sigma)
+    except ParamsError as error:
+        print(f"params.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,647 @@
+// ============================================================================
+// pll_model.sv  real-number model of the PLL around its logic
+// ============================================================================
+`timescale 1ns/1fs
+
+module pll_model #(
+  parameter int         SEED            = 1,
+  parameter real        FREF            = 300e6,
+  parameter bit         START_LOCKED    = 1'b0,
+  parameter real        START_LEAD      = 0.0,
+  parameter logic [4:0] BAND_RESET      = 5'd16,
+  parameter logic [9:0] DAC_RESET       = 10'd512,
+  parameter logic [3:0] DTC_RESET       = 4'd8,
+  parameter logic [3:0] DTF_RESET       = 4'd8,
+  parameter logic [1:0] PW_RESET        = 2'd1,
+  parameter bit         WARM_RESET      = 1'b0,
+  parameter bit         SKIP_CAL_RESET  = 1'b0,
+  parameter logic [7:0] SETTLE_RESET    = 8'd6,
+  parameter int         FINE_PER_COARSE = 11
+) (
+  input  logic       rst_n,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  input  real        ref_phase,
+  input  real        drift,
+  input  real        noise_scale,
+  input  real        offset_scale,
+
+  output logic       clk,
+  output logic       fb,
+  output logic       early,
+  output logic       sign1,
+  output logic       sign2,
+  output logic [7:0] reg_rdata,
+  output logic [4:0] band,
+  output logic [9:0] dac,
+  output logic [3:0] dtc,
+  output logic [3:0] dtf,
+  output logic [1:0] pw,
+  output logic       inj_en,
+  output logic       cp_en,
+  output logic       ring_en,
+  output logic       div_en,
+  output logic       bias_en,
+  output logic       locked,
+  output logic       lost,
+  output logic       cal_fail,
+  output logic       inverted,
+  output logic [2:0] state,
+
+  output int         cycle,
+  output real        source_edge,
+  output real        phase,
+  output real        pulse_error,
+  output real        fb_lead,
+  output real        vp,
+  output real        vi,
+  output real        ring_hz,
+  output int         failures
+);
+
+  `include "model_params.svh"
+
+  // ==========================================================================
+  // Constants
+  // ==========================================================================
+
+  localparam real PI          = 3.14159265358979;
+  localparam real TREF        = 1.0 / FREF;
+  localparam real FIRST_EDGE  = TREF;
+  localparam real NEVER       = 1.0e6;
+  localparam real LOGIC_DELAY = 10e-12;
+  localparam real TAU_PUMP    = CP_RP * CP_CP;
+  localparam real TAU_DAC     = 1.0 / (2.0 * PI * DAC_POLE_HZ);
+  localparam real I_UP        = CP_ICP * (1.0 + CP_MISMATCH / 2.0);
+  localparam real I_DOWN      = CP_ICP * (1.0 - CP_MISMATCH / 2.0);
+  localparam int  HALF_DIVIDE = NDIV / 2;
+
+  // The stopped ring holds p1 high and n1 low, a quarter cycle past a rising
+  // p1-n1 crossing, and starts from there.
+  localparam real REST_PHASE  = 0.25;
+
+  // rising p2-n2 crossing within a ring cycle
+  localparam real STAGE2_RISE = STAGE2_HIGH_AT_RISE ? 0.75 : 0.25;
+
+  localparam logic [2:0] BAND     = 3'd0;
+  localparam logic [2:0] ACQUIRE  = 3'd1;
+  localparam logic [2:0] CAL_DT   = 3'd2;
+  localparam logic [2:0] TRACK    = 3'd3;
+  localparam logic [2:0] STANDBY  = 3'd4;
+  localparam logic [2:0] CAL_FAIL = 3'd5;
+
+  // ==========================================================================
+  // Control logic
+  // ==========================================================================
+
+  pll_logic #(
+    .BAND_RESET      (BAND_RESET),
+    .DAC_RESET       (DAC_RESET),
+    .DTC_RESET       (DTC_RESET),
+    .DTF_RESET       (DTF_RESET),
+    .PW_RESET        (PW_RESET),
+    .WARM_RESET      (WARM_RESET),
+    .SKIP_CAL_RESET  (SKIP_CAL_RESET),
+    .SETTLE_RESET    (SETTLE_RESET),
+    .FINE_PER_COARSE (FINE_PER_COARSE)
+  ) u_logic (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .fb        (fb),
+    .early     (early),
+    .sign1     (sign1),
+    .sign2     (sign2),
+    .reg_addr  (reg_addr),
+    .reg_wdata (reg_wdata),
+    .reg_we    (reg_we),
+    .reg_rdata (reg_rdata),
+    .band      (band),
+    .dac       (dac),
+    .dtc       (dtc),
+    .dtf       (dtf),
+    .pw        (pw),
+    .inj_en    (inj_en),
+    .cp_en     (cp_en),
+    .ring_en   (ring_en),
+    .div_en    (div_en),
+    .bias_en   (bias_en),
+    .locked    (locked),
+    .lost      (lost),
+    .cal_fail  (cal_fail),
+    .inverted  (inverted),
+    .state     (state)
+  );
+
+  // ==========================================================================
+  // Ring frequency table
+  // ==========================================================================
+
+  // Each band takes the code curve of the nearest operating point, scaled to
+  // the band's frequency at mid code. The operating bands are anchored so
+  // that the fitted null code gives exactly NDIV x fref.
+
+  int  band_point [0:31];
+  real band_scale [0:31];
+  real point_kvp  [0:OPERATING-1];
+  real share      [0:3];
+
+  // Both tables are searched from the segment used last, because the code
+  // moves by a fraction of an LSB between calls.
+  int dac_segment   = 0;
+  int curve_segment = 0;
+
+  function automatic real dac_vi(input real code);
+    int i;
+    i = dac_segment;
+    while (i > 0 && code < DAC_CODE[i]) i--;
+    while (i < DAC_POINTS - 2 && code > DAC_CODE[i + 1]) i++;
+    dac_segment = i;
+    return DAC_VI[i] + (DAC_VI[i + 1] - DAC_VI[i]) * (code - DAC_CODE[i]) / (DAC_CODE[i + 1] - DAC_CODE[i]);
+  endfunction
+
+  function automatic real curve_hz(input int point, input real code);
+    int base, i;
+    base = point * OPERATING_POINTS;
+    i    = curve_segment;
+    while (i > 0 && code < OPERATING_CODE[base + i]) i--;
+    while (i < OPERATING_POINTS - 2 && code > OPERATING_CODE[base + i + 1]) i++;
+    curve_segment = i;
+    return OPERATING_HZ[base + i] + (OPERATING_HZ[base + i + 1] - OPERATING_HZ[base + i])
+         * (code - OPERATING_CODE[base + i]) / (OPERATING_CODE[base + i + 1] - OPERATING_CODE[base + i]);
+  endfunction
+
+  function automatic real free_running_hz(input int band_code, input real code);
+    return band_scale[band_code] * curve_hz(band_point[band_code], code);
+  endfunction
+
+  task automatic build_tables();
+    int point, distance;
+    for (int p = 0; p < OPERATING; p++)
+      point_kvp[p] = OPERATING_KVP[p] / curve_hz(p, 512.0);
+    for (int b = 0; b < 32; b++) begin
+      point    = 0;
+      distance = 32;
+      for (int p = 0; p < OPERATING; p++)
+        if ((OPERATING_BAND[p] > b ? OPERATING_BAND[p] - b : b - OPERATING_BAND[p]) < distance) begin
+          point    = p;
+          distance = OPERATING_BAND[p] > b ? OPERATING_BAND[p] - b : b - OPERATING_BAND[p];
+        end
+      band_point[b] = point;
+      if (distance == 0)
+        band_scale[b] = NDIV * OPERATING_FREF[point] / curve_hz(point, OPERATING_CODE_NULL[point]);
+      else
+        band_scale[b] = BAND_HZ[b] / curve_hz(point, 512.0);
+    end
+
+    // Injection share of the other widths, as one pulse of the fitted width
+    // acting for a longer or shorter time
+    for (int k = 0; k < 4; k++)
+      share[k] = 1.0 - $pow(1.0 - INJ_SHARE, PULSER_WIDTH[k] / PULSER_WIDTH[PW_CODE]);
+  endtask
+
+  // ==========================================================================
+  // Analog state
+  // ==========================================================================
+
+  real now;          // model time, s
+  real theta;        // ring phase in cycles, rising p1-n1 crossings at integers
+  real code_seen;    // DAC code through the output pole
+  real code_target;
+  real pump;         // pump current into vp
+  bit  running;
+  int  band_now;
+  real frequency_scale;
+  real kvp_relative;
+  int  point_now;
+  real f_now;
+
+  // vp relaxes to vmid through Rp while the pump drives Cp
+  function automatic real vp_at(input real dt);
+    real settled;
+    settled = CP_VMID + pump * CP_RP;
+    return settled + (vp - settled) * $exp(-dt / TAU_PUMP);
+  endfunction
+
+  function automatic real code_at(input real dt);
+    return code_target + (code_seen - code_target) * $exp(-dt / TAU_DAC);
+  endfunction
+
+  function automatic real frequency_at(input real dt);
+    if (!running)
+      return 0.0;
+    return frequency_scale * curve_hz(point_now, code_at(dt))
+         * (1.0 + kvp_relative * (vp_at(dt) - CP_VMID)) * (1.0 + drift);
+  endfunction
+
+  // Phase gained in dt: the vp term exactly, the slow DAC code at the midpoint
+  function automatic real phase_gain(input real dt);
+    real settled, area;
+    if (!running)
+      return 0.0;
+    settled = CP_VMID + pump * CP_RP;
+    area    = (settled - CP_VMID) * dt + (vp - settled) * TAU_PUMP * (1.0 - $exp(-dt / TAU_PUMP));
+    return frequency_scale * curve_hz(point_now, code_at(dt / 2.0))
+         * (dt + kvp_relative * area) * (1.0 + drift);
+  endfunction
+
+  // Time at which theta reaches target, or NEVER if that lies past limit
+  function automatic real time_of_phase(input real target, input real limit);
+    real dt;
+    if (f_now <= 0.0)
+      return NEVER;
+    dt = (target - theta) / f_now;
+    if (dt <= 0.0)
+      return now;
+    if (now + 0.9 * dt > limit)
+      return NEVER;
+    repeat (4)
+      dt = dt - (theta + phase_gain(dt) - target) / frequency_at(dt);
+    return (now + dt <= limit) ? now + dt : NEVER;
+  endfunction
+
+  // ==========================================================================
+  // Phase against the reference grid
+  // ==========================================================================
+
+  real cycle_start;
+  real phase_sum;
+  int  phase_count;
+  real pulse_error_now;
+
+  task automatic advance(input real t);
+    real dt, theta_end, first, crossings;
+    dt = t - now;
+    if (dt <= 0.0)
+      return;
+    theta_end = theta + phase_gain(dt);
+
+    // Rising p2-n2 crossings, placed by linear interpolation within the
+    // step. Their sum against the grid is taken in closed form.
+    first = $floor(theta - STAGE2_RISE) + 1.0 + STAGE2_RISE;
+    if (first <= theta_end) begin
+      crossings    = $floor(theta_end - first) + 1.0;
+      phase_sum   += crossings * (now + dt * (first - theta) / (theta_end - theta))
+                   + dt / (theta_end - theta) * crossings * (crossings - 1.0) / 2.0
+                   - crossings * (cycle_start + phase_count * TREF / NDIV)
+                   - TREF / NDIV * crossings * (crossings - 1.0) / 2.0;
+      phase_count += int'(crossings);
+    end
+
+    vp        = vp_at(dt);
+    code_seen = code_at(dt);
+    theta     = theta_end;
+    now       = t;
+    if (vp < 0.0) vp = 0.0;
+    if (vp > VDD) vp = VDD;
+  endtask
+
+  // ==========================================================================
+  // Assertions
+  // ==========================================================================
+
+  logic [2:0] state_before;
+  bit         track_seen;
+  bit         fail_seen;
+  bit         restart_next;
+  bit         restart_now;
+  bit         reset_seen;
+
+  task automatic fail(input string message);
+    failures += 1;
+    $error("pll_model: %s at %0.3f ns", message, now * 1e9);
+  endtask
+
+  always @(negedge rst_n) reset_seen = 1'b1;
+
+  task automatic check_codes();
+    if ((^{band, dac, dtc, dtf, pw, state, inj_en, cp_en, ring_en, div_en}) === 1'bx) begin
+      fail("unknown code or enable from the logic");
+      return;
+    end
+    if (state > CAL_FAIL)
+      fail($sformatf("state code %0d out of range", state));
+
+    // State order
+    if (reset_seen || !rst_n) begin
+      track_seen = 1'b0;
+      fail_seen  = 1'b0;
+      reset_seen = 1'b0;
+    end else if (state != state_before) begin
+      case (state)
+        BAND:     if (state_before == STANDBY && track_seen && !fail_seen && !restart_now)
+                    fail("wake went to BAND although TRACK was reached and CAL_FAIL is clear");
+        ACQUIRE:  if (state_before != BAND)
+                    fail($sformatf("ACQUIRE entered from state %0d", state_before));
+        CAL_DT:   if (state_before != ACQUIRE && !restart_now)
+                    fail($sformatf("CAL_DT entered from state %0d", state_before));
+        TRACK:    if (!(state_before == CAL_DT || (state_before == STANDBY && track_seen && !fail_seen)))
+                    fail($sformatf("TRACK entered from state %0d without a passed calibration", state_before));
+        CAL_FAIL: if (state_before != CAL_DT)
+                    fail($sformatf("CAL_FAIL entered from state %0d", state_before));
+        default: ;
+      endcase
+      if (state_before == STANDBY && state != TRACK && state != BAND)
+        fail($sformatf("wake into state %0d", state));
+      if (state == BAND || state == CAL_DT) begin
+        track_seen = 1'b0;
+        fail_seen  = 1'b0;
+      end
+      if (state == TRACK)    track_seen = 1'b1;
+      if (state == CAL_FAIL) fail_seen  = 1'b1;
+    end
+    if (!bias_en)
+      track_seen = 1'b0;
+    state_before = state;
+
+    // Injection only after a passed calibration
+    if (inj_en && (state == STANDBY || !track_seen || fail_seen))
+      fail($sformatf("injection enabled in state %0d (TRACK reached %0d, CAL_FAIL %0d)",
+                     state, track_seen, fail_seen));
+  endtask
+
+  // ==========================================================================
+  // Event loop
+  // ==========================================================================
+
+  // Each event is handled at its exact real time. The loop integrates the
+  // analog state up to it, then waits for simulation time to catch up, so
+  // the logic sees its edges in order while the analog figures keep full
+  // precision.
+
+  real t_source, t_ref, t_codes, t_decide, t_centre, t_reset, t_fb;
+  real up_time, down_time;
+  bit  up_state, down_state;
+  bit  divider_on;
+  real fb_high;
+  real divider_next;
+  int  source_index;
+  real noise_now;
+  real sampler_offset [0:1];
+  int  noise_seed, offset_seed;
+  bit  pump_on, inject_on;
+
+  // unit gaussian draws from the two fixed seeds
+  function automatic real noise_draw();
+    return $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  function automatic real offset_draw();
+    return $dist_normal(offset_seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  task automatic update_pump();
+    pump = 0.0;
+    if (pump_on)
+      pump = (down_state ? I_DOWN : 0.0) - (up_state ? I_UP : 0.0);
+  endtask
+
+  task automatic read_codes();
+    if (band !== band_now && !$isunknown(band)) begin
+      band_now        = band;
+      point_now       = band_point[band_now];
+      frequency_scale = band_scale[band_now];
+      kvp_relative    = point_kvp[point_now];
+    end
+    if (!$isunknown(dac))
+      code_target = dac;
+    pump_on = cp_en === 1'b1;
+    update_pump();
+
+    // Standby stops the ring in a fixed state and resets the divider
+    if (ring_en !== 1'b1 && running) begin
+      running = 1'b0;
+      theta   = $ceil(theta) + REST_PHASE;
+    end else if (ring_en === 1'b1 && !running)
+      running = 1'b1;
+    if (div_en !== 1'b1 && divider_on) begin
+      divider_on = 1'b0;
+      fb         = 1'b0;
+      t_fb       = NEVER;
+    end else if (div_en === 1'b1 && !divider_on) begin
+      divider_on   = 1'b1;
+      divider_next = $floor(theta) + HALF_DIVIDE;
+    end
+  endtask
+
+  task automatic set_up();
+    if (!up_state) begin
+      up_state = 1'b1;
+      up_time  = now;
+      if (down_state)
+        t_reset = now + PFD_RESET;
+    end
+  endtask
+
+  task automatic set_down();
+    if (!down_state) begin
+      down_state = 1'b1;
+      down_time  = now;
+      if (up_state)
+        t_reset = now + PFD_RESET;
+    end
+  endtask
+
+  task automatic start_state();
+    real f0, aligned;
+    now         = 0.0;
+    pump        = 0.0;
+    pump_on     = 1'b0;
+    vp          = CP_VMID;
+    code_target = DAC_RESET;
+    code_seen   = DAC_RESET;
+    band_now    = BAND_RESET;
+    point_now       = band_point[band_now];
+    frequency_scale = band_scale[band_now];
+    kvp_relative    = point_kvp[point_now];
+    running     = 1'b1;
+    divider_on  = 1'b1;
+    if (START_LOCKED) begin
+      // first fb rise START_LEAD ahead of the first ref edge
+      f0           = frequency_at(0.0);
+      aligned      = f0 * (FIRST_EDGE + ref_phase + REFBUF_DELAY - START_LEAD - DIVIDER_DELAY);
+      divider_next = $ceil(aligned);
+      theta        = divider_next - aligned;
+    end else begin
+      theta        = REST_PHASE;
+      divider_next = HALF_DIVIDE;
+    end
+  endtask
+
+  // Falling edges carry no timing, so they are left to their own processes
+  always @(posedge clk) #(TREF / 2.0 * 1.0e9) clk = 1'b0;
+  always @(posedge fb)  #(fb_high * 1.0e9) fb = 1'b0;
+
+  initial begin
+    real t_next, t_boundary, error, shifted;
+    build_tables();
+
+    failures     = 0;
+    cycle        = -1;
+    source_edge  = 0.0;
+    phase        = 0.0;
+    pulse_error  = 0.0;
+    fb_lead      = 0.0;
+    clk          = 1'b0;
+    fb           = 1'b0;
+    early        = 1'b0;
+    sign1        = 1'b0;
+    sign2        = 1'b0;
+    up_state     = 1'b0;
+    down_state   = 1'b0;
+    state_before = WARM_RESET ? CAL_DT : BAND;
+    track_seen   = 1'b0;
+    fail_seen    = 1'b0;
+    restart_next = 1'b0;
+    restart_now  = 1'b0;
+    reset_seen   = 1'b0;
+    noise_seed   = SEED;
+    offset_seed  = SEED + 7919;
+    noise_now    = 0.0;
+    for (int i = 0; i < 2; i++)
+      sampler_offset[i] = OFFSET_SIGMA * offset_draw();
+
+    // The XOR meaning is a constant of the logic, so a ring turning the
+    // other way must stop the run rather than be matched by the model.
+    if (u_logic.FTL_POLARITY != !STAGE2_HIGH_AT_RISE)
+      fail($sformatf("fitted stage2_high_at_rise %0d disagrees with the logic's FTL_POLARITY %0d",
+                     STAGE2_HIGH_AT_RISE, u_logic.FTL_POLARITY));
+
+    start_state();
+    vi          = dac_vi(code_seen);
+    ring_hz     = frequency_at(0.0);
+    source_index = 0;
+    cycle_start = 0.0;
+    phase_sum   = 0.0;
+    phase_count = 0;
+    pulse_error_now = 0.0;
+    t_source    = FIRST_EDGE + ref_phase;
+    t_ref       = NEVER;
+    t_codes     = NEVER;
+    t_decide    = NEVER;
+    t_centre    = NEVER;
+    t_reset     = NEVER;
+    t_fb        = NEVER;
+    f_now       = frequency_at(0.0);
+
+    forever begin
+
+      // Next event
+      t_next = t_source;
+      if (t_ref    < t_next) t_next = t_ref;
+      if (t_codes  < t_next) t_next = t_codes;
+      if (t_decide < t_next) t_next = t_decide;
+      if (t_centre < t_next) t_next = t_centre;
+      if (t_reset  < t_next) t_next = t_reset;
+      if (t_fb     < t_next) t_next = t_fb;
+      t_boundary = NEVER;
+      if (running && divider_on && t_fb == NEVER)
+        t_boundary = time_of_phase(divider_next, t_next);
+      if (t_boundary < t_next)
+        t_next = t_boundary;
+
+      advance(t_next);
+      f_now = frequency_at(0.0);
+      if (t_next * 1.0e9 > $realtime)
+        #(t_next * 1.0e9 - $realtime);
+
+      // Divider. Only the rising edge is timed from the ring phase, because
+      // the PFD and the count use no other.
+      if (t_boundary == now) begin
+        t_fb = now + DIVIDER_DELAY + CROSSING_SIGMA * noise_scale * noise_draw();
+        if (t_fb < now)
+          t_fb = now;
+        divider_next += NDIV;
+      end
+      if (t_fb == now) begin
+        t_fb    = NEVER;
+        fb_high = HALF_DIVIDE / f_now;
+        fb      = 1'b1;
+        early   = up_state;
+        set_down();
+        update_pump();
+      end
+
+      // PFD reset
+      if (t_reset == now) begin
+        t_reset    = NEVER;
+        fb_lead    = up_time - down_time;
+        up_state   = 1'b0;
+        down_state = 1'b0;
+        update_pump();
+      end
+
+      // Reference source edge, and the figures of the cycle it closes
+      if (t_source == now) begin
+        if (source_index > 0) begin
+          phase       = phase_count > 0 ? phase_sum / phase_count : 0.0;
+          pulse_error = pulse_error_now;
+          source_edge = cycle_start;
+          cycle       = source_index - 1;
+        end
+        vi           = dac_vi(code_seen);
+        ring_hz      = f_now;
+        cycle_start  = now;
+        phase_sum    = 0.0;
+        phase_count  = 0;
+        source_index += 1;
+        t_source     = NEVER;
+        t_ref        = now + REFBUF_DELAY;
+        noise_now    = CROSSING_SIGMA * noise_scale * noise_draw();
+      end
+
+      // Buffered reference: logic clock and PFD. The next source edge is
+      // placed here, so a phase written when cycle changes moves that edge.
+      if (t_ref == now) begin
+        t_ref        = NEVER;
+        t_source     = FIRST_EDGE + source_index * TREF + ref_phase;
+        if (t_source < now + TREF / 2.0)
+          t_source = now + TREF / 2.0;
+        t_codes      = now + LOGIC_DELAY;
+        restart_now  = restart_next;
+        restart_next = reg_we === 1'b1 && reg_addr === 4'h0 && reg_wdata[4] === 1'b1;
+        clk          = 1'b1;
+        set_up();
+        update_pump();
+      end
+
+      // Codes of this cycle, and the pulse they place
+      if (t_codes == now) begin
+        t_codes = NEVER;
+        read_codes();
+        check_codes();
+        inject_on = inj_en === 1'b1;
+        t_centre  = cycle_start + DTLINE_CENTRE0 + DTLINE_COARSE[dtc] + DTLINE_FINE[dtf]
+                  + (PULSER_WIDTH[pw] - PULSER_WIDTH[PW_CODE]) / 2.0;
+        t_decide  = t_centre + DECISION_MINUS_CENTRE;
+        if (t_decide < now) t_decide = now;
+        if (t_centre < now) t_centre = now;
+      end
+
+      // Samplers
+      if (t_decide == now) begin
+        t_decide = NEVER;
+        shifted  = theta + f_now * (sampler_offset[0] * offset_scale + noise_now);
+        sign1    = shifted - $floor(shifted) < 0.5;
+        shifted  = theta + f_now * (sampler_offset[1] * offset_scale + noise_now);
+        shifted  = shifted - $floor(shifted);
+        sign2    = STAGE2_HIGH_AT_RISE ? (shifted < 0.25 || shifted > 0.75)
+                                       : (shifted > 0.25 && shifted < 0.75);
+      end
+
+      // Injection toward the nearest p1-n1 crossing
+      if (t_centre == now) begin
+        t_centre = NEVER;
+        error    = theta - $floor(2.0 * theta + 0.5) / 2.0;
+        pulse_error_now = f_now > 0.0 ? error / f_now : 0.0;
+        if (inject_on && running) begin
+          if (state != TRACK)
+            fail($sformatf("pulse injected in state %0d", state));
+          theta -= share[pw] * error;
+        end
+      end
+
+    end
+  end
+
+endmodule
