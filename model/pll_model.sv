@@ -8,6 +8,7 @@ module pll_model #(
   parameter real        FREF            = 300e6,
   parameter bit         START_LOCKED    = 1'b0,
   parameter real        START_LEAD      = 0.0,
+  parameter real        WAKE_PHASE      = 0.25,
   parameter logic [4:0] BAND_RESET      = 5'd16,
   parameter logic [9:0] DAC_RESET       = 10'd512,
   parameter logic [3:0] DTC_RESET       = 4'd8,
@@ -76,10 +77,6 @@ module pll_model #(
   localparam real I_UP        = CP_ICP * (1.0 + CP_MISMATCH / 2.0);
   localparam real I_DOWN      = CP_ICP * (1.0 - CP_MISMATCH / 2.0);
   localparam int  HALF_DIVIDE = NDIV / 2;
-
-  // The stopped ring holds p1 high and n1 low, a quarter cycle past a rising
-  // p1-n1 crossing, and starts from there.
-  localparam real REST_PHASE  = 0.25;
 
   // rising p2-n2 crossing within a ring cycle
   localparam real STAGE2_RISE = STAGE2_HIGH_AT_RISE ? 0.75 : 0.25;
@@ -408,10 +405,12 @@ module pll_model #(
     pump_on = cp_en === 1'b1;
     update_pump();
 
-    // Standby stops the ring in a fixed state and resets the divider
+    // Standby stops the ring in a fixed state and resets the divider. The
+    // state is WAKE_PHASE cycles past a rising p1-n1 crossing (a quarter
+    // cycle holds p1 high and n1 low), and the ring restarts from it.
     if (ring_en !== 1'b1 && running) begin
       running = 1'b0;
-      theta   = $ceil(theta) + REST_PHASE;
+      theta   = $ceil(theta) + WAKE_PHASE;
     end else if (ring_en === 1'b1 && !running)
       running = 1'b1;
     if (div_en !== 1'b1 && divider_on) begin
@@ -463,7 +462,7 @@ module pll_model #(
       divider_next = $ceil(aligned);
       theta        = divider_next - aligned;
     end else begin
-      theta        = REST_PHASE;
+      theta        = WAKE_PHASE;
       divider_next = HALF_DIVIDE;
     end
   endtask

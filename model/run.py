@@ -34,8 +34,8 @@ class ModelError(RuntimeError):
 # Build
 # ----------------------------------------------------------------------------
 
-def sources():
-    return [MODEL / "tb_model.sv", MODEL / "pll_model.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+def sources(rtl=None):
+    return [MODEL / "tb_model.sv", MODEL / "pll_model.sv"] + sorted(Path(rtl or ROOT / "rtl").glob("*.sv"))
 
 
 def build(folder, fit, jitter=None):
@@ -50,11 +50,11 @@ def build(folder, fit, jitter=None):
     return compile_bench(folder, "tb_model", {"PW_RESET": found["PW_CODE"]})
 
 
-def compile_bench(folder, name, parameters):
+def compile_bench(folder, name, parameters, rtl=None):
     target = Path(folder).resolve() / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(target)]
     command += [f"-Ptb_model.{key}={value}" for key, value in parameters.items()]
-    result = subprocess.run(command + [str(path) for path in sources()], capture_output=True, text=True)
+    result = subprocess.run(command + [str(path) for path in sources(rtl)], capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed:\n{result.stderr}")
     return target
@@ -129,8 +129,8 @@ def calibrate(folder, fit, fref, log=print):
     return result
 
 
-def step_response(folder, fit, fref, cal, step_s=30e-12, cycles=40, log=print):
-    """Ring phase against the reference grid after a reference step, in s.
+def step_run(folder, fit, fref, cal, step_s=30e-12, cycles=40):
+    """Every figure of the step run: before_k, response_k and error_k.
 
     The run starts in lock at the calibrated codes with the pump on, enables
     injection and parks the pump after OFF_CYCLES cycles, moves the DAC to the
@@ -147,13 +147,19 @@ def step_response(folder, fit, fref, cal, step_s=30e-12, cycles=40, log=print):
     plusargs = ["mode=step", f"step={step_s:.6e}", f"cycles={cycles}",
                 f"track_code={int(round(cal['code_track']))}"]
     figures = simulate(folder, vvp, plusargs, "step")
-    keys = [f"response_{index}" for index in range(cycles)]
+    keys = [f"response_{index}" for index in range(cycles)] + [f"error_{index}" for index in range(cycles)]
     need(figures, keys + ["injection_before_step", "injection_at_step", "final_state"], "step")
     if figures["injection_before_step"] != 0 or figures["injection_at_step"] != 1:
         raise ModelError("injection was not enabled exactly at the stepped reference edge")
     if figures["final_state"] != 3:
         raise ModelError(f"the step run left TRACK (state {int(figures['final_state'])})")
-    response = [figures[key] for key in keys]
+    return figures
+
+
+def step_response(folder, fit, fref, cal, step_s=30e-12, cycles=40, log=print):
+    """Ring phase against the reference grid after a reference step, in s."""
+    figures = step_run(folder, fit, fref, cal, step_s, cycles)
+    response = [figures[f"response_{index}"] for index in range(cycles)]
     log(f"model step response ({step_s * 1e12:.1f} ps at {fref / 1e6:.1f} MHz), ps: "
         + " ".join(f"{value * 1e12:.2f}" for value in response))
     return response

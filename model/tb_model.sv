@@ -1,5 +1,5 @@
 // ============================================================================
-// tb_model.sv  cold-start calibration and step response of the model
+// tb_model.sv  cold start, step response and free run of the model
 // ============================================================================
 `timescale 1ns/1fs
 
@@ -8,6 +8,7 @@ module tb_model #(
   parameter real        FREF            = 300e6,
   parameter bit         START_LOCKED    = 1'b0,
   parameter real        START_LEAD      = 0.0,
+  parameter real        WAKE_PHASE      = 0.25,
   parameter logic [4:0] BAND_RESET      = 5'd16,
   parameter logic [9:0] DAC_RESET       = 10'd512,
   parameter logic [3:0] DTC_RESET       = 4'd8,
@@ -54,6 +55,7 @@ module tb_model #(
 
   pll_model #(
     .SEED (SEED), .FREF (FREF), .START_LOCKED (START_LOCKED), .START_LEAD (START_LEAD),
+    .WAKE_PHASE (WAKE_PHASE),
     .BAND_RESET (BAND_RESET), .DAC_RESET (DAC_RESET), .DTC_RESET (DTC_RESET), .DTF_RESET (DTF_RESET),
     .PW_RESET (PW_RESET), .WARM_RESET (WARM_RESET), .SKIP_CAL_RESET (SKIP_CAL_RESET),
     .SETTLE_RESET (SETTLE_RESET)
@@ -222,16 +224,46 @@ module tb_model #(
       end
     join_none
 
-    wait (cycle == first - 1);
+    while (cycle < first - 1) begin
+      @(cycle);
+      $display("before_%0d = %0.6e", cycle, phase);
+    end
     $display("injection_before_step = %0d", inj_en);
     while (cycle < first + cycles - 1) begin
       @(cycle);
       if (cycle == first)
         $display("injection_at_step = %0d", inj_en && state == TRACK);
-      if (cycle >= first)
+      if (cycle >= first) begin
         $display("response_%0d = %0.6e", cycle - first, phase);
+        $display("error_%0d = %0.6e", cycle - first, pulse_error);
+      end
     end
     $display("final_state = %0d", state);
+  endtask
+
+  // ==========================================================================
+  // Free run with standby and wake
+  // ==========================================================================
+
+  // Every cycle is printed, so that a test can follow the state, the phase
+  // and the pump through a sequence of register writes.
+  task automatic free_run(input int cycles, input int standby_at, input int wake_at);
+    fork
+      if (standby_at >= 0) begin
+        write_at(standby_at, 4'h0, 8'h03);
+        write_at(wake_at, 4'h0, 8'h01);
+      end
+    join_none
+    while (cycle < cycles - 1) begin
+      @(cycle);
+      $display("state_%0d = %0d", cycle, state);
+      $display("phase_%0d = %0.6e", cycle, phase);
+      $display("error_%0d = %0.6e", cycle, pulse_error);
+      $display("lead_%0d = %0.6e", cycle, fb_lead);
+      $display("vp_%0d = %0.6e", cycle, vp);
+      $display("hz_%0d = %0.6e", cycle, ring_hz);
+      $display("dac_%0d = %0d", cycle, dac);
+    end
   endtask
 
   // ==========================================================================
@@ -241,18 +273,22 @@ module tb_model #(
   initial begin
     string mode;
     real   step;
-    int    cycles, track_code;
+    int    cycles, track_code, standby_at, wake_at;
     if (!$value$plusargs("mode=%s", mode)) mode = "calibrate";
     if (!$value$plusargs("step=%f", step)) step = 30e-12;
     if (!$value$plusargs("cycles=%d", cycles)) cycles = 40;
     if (!$value$plusargs("track_code=%d", track_code)) track_code = -1;
     if (!$value$plusargs("noise=%f", noise_scale)) noise_scale = 0.0;
     if (!$value$plusargs("offsets=%f", offset_scale)) offset_scale = 0.0;
+    if (!$value$plusargs("standby_at=%d", standby_at)) standby_at = -1;
+    if (!$value$plusargs("wake_at=%d", wake_at)) wake_at = -1;
 
     if (mode == "calibrate")
       calibrate();
     else if (mode == "step")
       step_response(step, cycles, track_code);
+    else if (mode == "run")
+      free_run(cycles, standby_at, wake_at);
     else
       $display("unknown mode %s", mode);
 

@@ -1,0 +1,169 @@
+# ============================================================================
+# test_model.py  known-answer and assertion tests of the real-number model
+# ============================================================================
+
+import copy
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import params  # noqa: E402
+import run  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "model_tt.json"
+FREF = 300e6
+
+
+def nominal():
+    return json.loads(CASE.read_text())
+
+
+def curve(point, code):
+    """Ring frequency along an operating point's code curve, as the model reads it."""
+    codes, frequencies = point["code"], point["hz"]
+    for i in range(len(codes) - 1):
+        if code <= codes[i + 1] or i == len(codes) - 2:
+            return frequencies[i] + (frequencies[i + 1] - frequencies[i]) * (code - codes[i]) \
+                / (codes[i + 1] - codes[i])
+
+
+@pytest.fixture(scope="module")
+def calibrated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("calibrate")
+    return folder, run.calibrate(folder, nominal(), FREF, log=lambda message: None)
+
+
+# ----------------------------------------------------------------------------
+# Cold start at tt, 300 MHz
+# ----------------------------------------------------------------------------
+
+def test_cold_start_holds_the_null_code_and_the_pump_static_phase(calibrated):
+    _, cal = calibrated
+    fit = nominal()
+    point = fit["ring"]["operating"][1]
+    assert cal["band"] == point["band"]
+    assert abs(cal["code_cal"] - point["code_null"]) < 1.0
+
+    # residual of the held code on the anchored curve
+    target = 16 * FREF
+    frequency = target * curve(point, cal["code_cal"]) / curve(point, point["code_null"])
+    assert cal["held_residual_hz"] == pytest.approx(frequency - target, rel=0.02)
+
+    # fb lead that gives the pump's mean current for that residual, with the
+    # up/down mismatch over the reset overlap
+    pump = fit["cp"]
+    relative_kvp = point["kvp"] / curve(point, 512)
+    vp_offset = (target / frequency - 1) / relative_kvp
+    up = pump["icp"] * (1 + pump["mismatch"] / 2)
+    down = pump["icp"] * (1 - pump["mismatch"] / 2)
+    charge = vp_offset / pump["rp"] / FREF + (up - down) * fit["pfd"]["reset"]
+    assert cal["static_phase_s"] == pytest.approx(charge / down, rel=0.1)
+    assert cal["static_phase_s"] > 0
+
+
+def test_ftl_settles_where_the_sampler_is_nulled(calibrated):
+    # The FTL balances the samplers, which decide before the pulse centre, so
+    # the ring runs fast by inj_share x delta x f0 x fref.
+    _, cal = calibrated
+    fit = nominal()
+    point = fit["ring"]["operating"][1]
+    lsb = (curve(point, 512) - curve(point, 256)) / 256 * 16 * FREF / curve(point, point["code_null"])
+    residual = fit["ring"]["inj_share"] * -fit["sampler"]["decision_minus_centre"] * 16 * FREF * FREF
+    assert cal["code_track"] - point["code_null"] == pytest.approx(residual / lsb, abs=0.15)
+    assert abs(cal["track_pulse_error_mean_s"] + fit["sampler"]["decision_minus_centre"]) < 0.2e-12
+
+
+# ----------------------------------------------------------------------------
+# Step with injection on
+# ----------------------------------------------------------------------------
+
+def test_step_is_removed_by_the_injection_share_each_cycle(calibrated):
+    folder, cal = calibrated
+    fit = nominal()
+    figures = run.step_run(folder, fit, FREF, cal, step_s=30e-12, cycles=40)
+    share = fit["ring"]["inj_share"]
+
+    # the pulse lands 30 ps late on the ring, then the error shrinks by the share
+    assert figures["error_0"] == pytest.approx(30e-12, abs=2e-12)
+    for index in range(3):
+        ratio = figures[f"error_{index + 1}"] / figures[f"error_{index}"]
+        assert ratio == pytest.approx(1 - share, abs=0.04)
+    assert abs(figures["error_39"]) < 1e-12
+
+    # Against the stepped grid the ring reads early by the error before the
+    # cycle's pulse for the crossings ahead of it, and by the next error for
+    # the rest. It returns to within the pump's static phase of where it was
+    # before the step.
+    final = figures["response_39"]
+    for index in range(1, 4):
+        early = figures[f"response_{index}"] - final
+        assert -(figures[f"error_{index}"] - figures["error_39"]) - 0.3e-12 < early
+        assert early < -(figures[f"error_{index + 1}"] - figures["error_39"]) + 0.3e-12
+    assert final == pytest.approx(figures["before_4"], abs=2e-12)
+
+
+def test_step_response_is_a_list_of_seconds(calibrated):
+    folder, cal = calibrated
+    response = run.step_response(folder, nominal(), FREF, cal, cycles=12, log=lambda message: None)
+    assert len(response) == 12
+    assert all(abs(value) < 1.0 / (16 * FREF) * 2 for value in response)
+
+
+# ----------------------------------------------------------------------------
+# Assertions
+# ----------------------------------------------------------------------------
+
+def free_run(folder, fit, parameters, plusargs, rtl=None):
+    run.build(folder, fit)
+    vvp = run.compile_bench(folder, "tb_run", {"FREF": FREF, **parameters}, rtl)
+    return run.simulate(folder, vvp, ["mode=run"] + plusargs, "run")
+
+
+def test_standby_in_band_wakes_to_band_without_a_failure(tmp_path):
+    figures = free_run(tmp_path, nominal(), {}, ["cycles=40", "standby_at=10", "wake_at=20"])
+    assert figures["state_15"] == 4 and figures["error_15"] == 0.0
+    assert figures["state_30"] == 0
+
+
+def test_ring_turning_the_other_way_fails_the_run(tmp_path):
+    fit = copy.deepcopy(nominal())
+    fit["ring"]["stage2_high_at_rise"] = False
+    with pytest.raises(run.ModelError, match="assertions failed.*FTL_POLARITY"):
+        free_run(tmp_path, fit, {}, ["cycles=4"])
+
+
+def patched_rtl(folder, old, new):
+    rtl = folder / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    text = (rtl / "sequencer.sv").read_text()
+    assert text.count(old) == 1
+    note = "// Deliberate test bug: a planted fault for the model's assertions.\n"
+    (rtl / "sequencer.sv").write_text(note + text.replace(old, new))
+    return rtl
+
+
+def test_injection_before_calibration_is_caught(tmp_path):
+    rtl = patched_rtl(tmp_path, "inj_en  <= next_state == TRACK;",
+                      "inj_en  <= next_state == TRACK || next_state == CAL_DT;")
+    with pytest.raises(run.ModelError, match="assertions failed.*(injection|injected)"):
+        free_run(tmp_path, nominal(), {"WARM_RESET": 1}, ["cycles=6"], rtl)
+
+
+def test_wake_into_track_without_calibration_is_caught(tmp_path):
+    rtl = patched_rtl(tmp_path, "STANDBY:  next_state = (track_reached && !cal_fail) ? TRACK : BAND;",
+                      "STANDBY:  next_state = TRACK;")
+    with pytest.raises(run.ModelError, match="assertions failed.*TRACK entered from state 4"):
+        free_run(tmp_path, nominal(), {}, ["cycles=40", "standby_at=10", "wake_at=20"], rtl)
+
+
+def test_nominal_parameter_sets_are_accepted():
+    for corner in ("tt", "ss", "ff"):
+        fit = json.loads((ROOT / "tests" / "cases" / f"model_{corner}.json").read_text())
+        assert "not a fit" in fit["source"]
+        found = params.collect(fit)
+        assert found["corner"] == corner
