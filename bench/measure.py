@@ -197,3 +197,170 @@ def bisect_code(measure, target, low, high):
             hi = middle
     best = min((lo, hi), key=lambda code: abs(value(code) - target))
     return best, value(best), len(cache)
+
+
+# ----------------------------------------------------------------------------
+# Model traces
+# ----------------------------------------------------------------------------
+
+def read_table(path, columns):
+    """Columns of a text table whose first line names them.
+
+    Lines starting with '#' after the header are skipped. Every row must hold
+    one finite number for each column.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: no such table")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty table")
+    header = lines[0].split()
+    if header != list(columns):
+        raise MeasureError(f"{path}: columns {header}, expected {list(columns)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: value not finite")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    data = np.array(rows)
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+# ----------------------------------------------------------------------------
+# Loop transfer
+# ----------------------------------------------------------------------------
+
+def tone_phasor(time, value, frequency):
+    """Complex amplitude of one tone, fitted by least squares.
+
+    An offset and a straight-line drift are fitted with it, so a slowly moving
+    integral path does not leak into the tone. value = Re(phasor e^(j w t)).
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) != len(value) or len(time) < 8:
+        raise MeasureError("fewer than 8 samples for a tone")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("tone samples not finite")
+    if frequency <= 0 or (time[-1] - time[0]) * frequency < 1.0 - 1e-6:
+        raise MeasureError(f"window of {time[-1] - time[0]:.3g} s holds less than one period "
+                           f"at {frequency:.4g} Hz")
+    centred = time - time.mean()
+    angle = 2 * math.pi * frequency * time
+    basis = np.column_stack([np.ones_like(time), centred / np.ptp(time),
+                             np.cos(angle), np.sin(angle)])
+    weights, _, rank, _ = np.linalg.lstsq(basis, value, rcond=None)
+    if rank < 4:
+        raise MeasureError("tone fit is singular (samples alias the tone)")
+    return complex(weights[2], -weights[3])
+
+
+def transfer(time, stimulus, response, frequency):
+    """Ratio of the response tone to the stimulus tone at one frequency."""
+    drive = tone_phasor(time, stimulus, frequency)
+    if abs(drive) == 0:
+        raise MeasureError(f"no stimulus tone at {frequency:.4g} Hz")
+    return tone_phasor(time, response, frequency) / drive
+
+
+def bandwidth_3db(frequency, gain):
+    """Frequency above which |gain| stays below -3 dB, interpolated.
+
+    gain is the magnitude of a low-pass transfer whose low-frequency value is
+    one. A dip under -3 dB that recovers at a higher frequency is passed over.
+    The interpolation is linear in dB against log frequency. Fails when the
+    sweep starts below -3 dB or does not end there.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if len(frequency) != len(gain) or len(frequency) < 2:
+        raise MeasureError("transfer needs at least two points of frequency and gain")
+    if np.any(np.diff(frequency) <= 0) or np.any(frequency <= 0):
+        raise MeasureError("transfer frequencies must be positive and rising")
+    if not np.all(np.isfinite(gain)) or np.any(gain <= 0):
+        raise MeasureError("transfer gain must be finite and positive")
+    level = 20 * np.log10(gain)
+    if level[-1] >= -3.0:
+        raise MeasureError(f"gain is above -3 dB at {frequency[-1]:.4g} Hz, the end of the sweep")
+    above = np.nonzero(level >= -3.0)[0]
+    if len(above) == 0 or above[0] != 0:
+        raise MeasureError(f"gain is below -3 dB already at {frequency[0]:.4g} Hz")
+    index = above[-1] + 1
+    x0, x1 = math.log(frequency[index - 1]), math.log(frequency[index])
+    y0, y1 = level[index - 1], level[index]
+    return math.exp(x0 + (-3.0 - y0) * (x1 - x0) / (y1 - y0))
+
+
+def peaking_db(gain):
+    """Largest gain in dB, or 0 when the transfer never rises above one."""
+    gain = np.asarray(gain, dtype=float)
+    if len(gain) == 0 or not np.all(np.isfinite(gain)) or np.any(gain <= 0):
+        raise MeasureError("peaking needs finite positive gains")
+    return max(0.0, float(20 * np.log10(gain.max())))
+
+
+def pick_worst(cases, pick):
+    """(label, value) of the least or greatest value of a dict of cases."""
+    if pick not in ("least", "greatest"):
+        raise MeasureError(f"unknown pick {pick}")
+    if not cases:
+        raise MeasureError("no case to pick a worst from")
+    for label, value in cases.items():
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"case {label} has no value")
+    choose = min if pick == "least" else max
+    label = choose(cases, key=lambda key: cases[key])
+    return label, float(cases[label])
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def fold(values, centre, period):
+    """Values moved by whole periods to within half a period of centre."""
+    values = np.asarray(values, dtype=float)
+    if period <= 0 or not math.isfinite(period):
+        raise MeasureError("fold period must be positive")
+    return values - period * np.round((values - centre) / period)
+
+
+def settle_time(time, value, settled, tolerance, hold):
+    """Time after time[0] from which value stays within tolerance of settled.
+
+    The instant is interpolated between the last sample outside the band and
+    the next one. Fails unless the last `hold` samples are inside the band.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) != len(value) or hold < 1 or len(time) < hold:
+        raise MeasureError(f"{len(time)} samples are too few to hold {hold}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or not math.isfinite(settled):
+        raise MeasureError("settling samples not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("settling times must rise")
+    if tolerance <= 0:
+        raise MeasureError("settling tolerance must be positive")
+    distance = np.abs(value - settled)
+    outside = np.nonzero(distance > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last >= len(time) - hold:
+        raise MeasureError(f"trace is not within {tolerance:.3g} of {settled:.4g} "
+                           f"over its last {hold} samples")
+    d0, d1 = distance[last], distance[last + 1]
+    crossing = time[last] + (d0 - tolerance) * (time[last + 1] - time[last]) / (d0 - d1)
+    return float(crossing - time[0])

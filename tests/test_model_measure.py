@@ -1,0 +1,231 @@
+# ============================================================================
+# test_model_measure.py  known-answer tests of the model bench measurements
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import measure  # noqa: E402
+
+FN = 2e6
+FREF = 250e6
+
+
+def second_order(frequency, natural, zeta):
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    wn = 2 * math.pi * natural
+    return wn ** 2 / (s ** 2 + 2 * zeta * wn * s + wn ** 2)
+
+
+def exact_bandwidth(natural, zeta):
+    inner = 1 - 2 * zeta ** 2
+    return natural * math.sqrt(inner + math.sqrt(inner ** 2 + 1))
+
+
+# ----------------------------------------------------------------------------
+# Tone by correlation
+# ----------------------------------------------------------------------------
+
+def test_tone_phasor_known_amplitude_and_phase():
+    time = np.arange(2000) / FREF
+    value = 3e-12 * np.cos(2 * math.pi * 1e6 * time + 0.7) + 5e-12 + 1e-3 * time
+    phasor = measure.tone_phasor(time, value, 1e6)
+    assert abs(phasor) == pytest.approx(3e-12, rel=1e-6)
+    assert np.angle(phasor) == pytest.approx(0.7, abs=1e-6)
+
+
+def test_tone_phasor_sign_of_phase():
+    time = np.arange(2000) / FREF
+    early = measure.tone_phasor(time, np.sin(2 * math.pi * 1e6 * time), 1e6)
+    late = measure.tone_phasor(time, -np.sin(2 * math.pi * 1e6 * time), 1e6)
+    assert np.angle(early) == pytest.approx(-math.pi / 2, abs=1e-6)
+    assert np.angle(late) == pytest.approx(math.pi / 2, abs=1e-6)
+
+
+def test_tone_phasor_rejects_short_or_garbled_window():
+    time = np.arange(100) / FREF
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasor(time, np.cos(2 * math.pi * 1e6 * time), 1e6)
+    time = np.arange(2000) / FREF
+    value = np.cos(2 * math.pi * 1e6 * time)
+    value[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasor(time, value, 1e6)
+
+
+def test_transfer_of_a_known_gain_and_delay():
+    time = np.arange(3000) / FREF
+    frequency = 2e6
+    stimulus = 30e-12 * np.sin(2 * math.pi * frequency * time)
+    response = 15e-12 * np.sin(2 * math.pi * frequency * (time - 25e-9)) + 100e-12
+    ratio = measure.transfer(time, stimulus, response, frequency)
+    assert abs(ratio) == pytest.approx(0.5, rel=1e-6)
+    assert np.angle(ratio) == pytest.approx(-2 * math.pi * frequency * 25e-9, abs=1e-6)
+    swapped = measure.transfer(time, response, stimulus, frequency)
+    assert abs(swapped) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_transfer_needs_a_stimulus():
+    time = np.arange(3000) / FREF
+    with pytest.raises(measure.MeasureError):
+        measure.transfer(time, np.zeros(3000), np.sin(2 * math.pi * 2e6 * time), 2e6)
+
+
+# ----------------------------------------------------------------------------
+# Bandwidth and peaking
+# ----------------------------------------------------------------------------
+
+def test_bandwidth_and_peaking_of_second_order():
+    frequency = np.logspace(math.log10(0.2e6), math.log10(20e6), 400)
+    gain = np.abs(second_order(frequency, FN, 0.5))
+    # zeta 0.5: -3 dB at 1.272 fn, peak 1 / (2 zeta sqrt(1 - zeta^2)) = 1.249 dB
+    assert measure.bandwidth_3db(frequency, gain) == pytest.approx(exact_bandwidth(FN, 0.5), rel=2e-3)
+    assert exact_bandwidth(FN, 0.5) == pytest.approx(2.544e6, rel=1e-3)
+    assert measure.peaking_db(gain) == pytest.approx(1.249, abs=0.01)
+
+
+def test_bandwidth_on_a_coarse_sweep():
+    frequency = np.logspace(math.log10(0.2e6), math.log10(20e6), 12)
+    gain = np.abs(second_order(frequency, FN, 0.8))
+    assert measure.bandwidth_3db(frequency, gain) == pytest.approx(exact_bandwidth(FN, 0.8), rel=0.05)
+    assert measure.bandwidth_3db(frequency, np.abs(second_order(frequency, 2 * FN, 0.8))) == \
+        pytest.approx(exact_bandwidth(2 * FN, 0.8), rel=0.05)
+
+
+def test_bandwidth_passes_over_a_recovered_dip():
+    frequency = [0.2e6, 0.4e6, 0.8e6, 1.6e6, 3.2e6]
+    gain = 10 ** (np.array([0.0, -5.0, 1.0, -1.0, -7.0]) / 20)
+    # -3 dB is 2/6 of the way from -1 dB to -7 dB in log frequency
+    assert measure.bandwidth_3db(frequency, gain) == pytest.approx(1.6e6 * 2 ** (2 / 6), rel=1e-9)
+
+
+def test_no_peaking_reads_zero():
+    frequency = np.logspace(5, 8, 50)
+    assert measure.peaking_db(np.abs(second_order(frequency, FN, 1.0))) == 0.0
+
+
+def test_bandwidth_fails_outside_the_sweep():
+    frequency = np.logspace(math.log10(0.2e6), math.log10(20e6), 12)
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth_3db(frequency, np.abs(second_order(frequency, 50e6, 0.7)))
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth_3db(frequency, np.abs(second_order(frequency, 0.05e6, 0.7)))
+
+
+def test_bandwidth_rejects_garbled_sweep():
+    frequency = np.logspace(5, 8, 12)
+    gain = np.abs(second_order(frequency, FN, 0.7))
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth_3db(frequency[::-1], gain)
+    broken = gain.copy()
+    broken[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth_3db(frequency, broken)
+    with pytest.raises(measure.MeasureError):
+        measure.peaking_db(broken)
+
+
+def test_pick_worst_both_orders():
+    assert measure.pick_worst({"a": 1.5, "b": 3.2}, "least") == ("a", 1.5)
+    assert measure.pick_worst({"b": 3.2, "a": 1.5}, "least") == ("a", 1.5)
+    assert measure.pick_worst({"a": 1.5, "b": 3.2}, "greatest") == ("b", 3.2)
+    assert measure.pick_worst({"b": 3.2, "a": 1.5}, "greatest") == ("b", 3.2)
+
+
+def test_pick_worst_fails_on_missing_case():
+    with pytest.raises(measure.MeasureError):
+        measure.pick_worst({}, "least")
+    with pytest.raises(measure.MeasureError):
+        measure.pick_worst({"a": 1.0, "b": None}, "greatest")
+    with pytest.raises(measure.MeasureError):
+        measure.pick_worst({"a": 1.0}, "worst")
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def test_fold_to_nearest_copy():
+    half = 104.17e-12
+    folded = measure.fold([99.6e-12 + half + 0.3e-12, 99.6e-12 - 2 * half - 1e-12, 160e-12],
+                          99.6e-12, half)
+    assert folded == pytest.approx([99.9e-12, 98.6e-12, 160e-12 - half], abs=1e-18)
+    with pytest.raises(measure.MeasureError):
+        measure.fold([1.0], 0.0, 0.0)
+
+
+def test_settle_time_of_exponential_decay():
+    time = np.arange(1000) / FREF
+    tau = 200e-9
+    for start in (30e-12, -30e-12):
+        value = 7e-12 + start * np.exp(-time / tau)
+        expected = tau * math.log(30 / 5)
+        assert measure.settle_time(time, value, 7e-12, 5e-12, 50) == pytest.approx(expected, abs=1 / FREF)
+
+
+def test_settle_time_against_a_wrong_settled_value():
+    time = np.arange(1000) / FREF
+    value = 7e-12 + 30e-12 * np.exp(-time / 200e-9)
+    # settled 3 ps above the end value puts the band's edge 8 ps above it
+    assert measure.settle_time(time, value, 10e-12, 5e-12, 50) == pytest.approx(
+        200e-9 * math.log(30 / 8), abs=1 / FREF)
+
+
+def test_settle_time_counts_the_last_exit():
+    time = np.arange(400) / FREF
+    value = np.zeros(400)
+    value[10] = 8e-12
+    value[120] = -6e-12
+    assert measure.settle_time(time, value, 0.0, 5e-12, 50) == pytest.approx(
+        (120 + 1 / 6) / FREF, abs=1e-12)
+    assert measure.settle_time(time[5:], value[5:], 0.0, 5e-12, 50) == pytest.approx(
+        (115 + 1 / 6) / FREF, abs=1e-12)
+
+
+def test_settle_time_fails_when_not_settled():
+    time = np.arange(400) / FREF
+    value = 10e-12 * np.sin(2 * math.pi * 3e6 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 0.0, 5e-12, 50)
+    value = np.zeros(400)
+    value[-10] = 6e-12
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 0.0, 5e-12, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time[:20], value[:20], 0.0, 5e-12, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.full(400, np.nan), 0.0, 5e-12, 50)
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def test_read_table_round_trip(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("time phase\n# comment\n0 1.5e-12\n4e-9 -2e-12\n")
+    table = measure.read_table(path, ["time", "phase"])
+    assert list(table["phase"]) == [1.5e-12, -2e-12]
+
+
+def test_read_table_missing_or_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "none.txt", ["time", "phase"])
+    path = tmp_path / "trace.txt"
+    path.write_text("time ring\n0 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["time", "phase"])
+    path.write_text("time phase\n0 1\n4e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["time", "phase"])
+    path.write_text("time phase\n0 nan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["time", "phase"])
+    path.write_text("time phase\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["time", "phase"])
