@@ -71,7 +71,11 @@ module pll_model #(
   localparam real TREF        = 1.0 / FREF;
   localparam real FIRST_EDGE  = TREF;
   localparam real NEVER       = 1.0e6;
+
+  // Codes from the logic reach the analog blocks this long after the clk
+  // edge, a flop and a driver, so that they never race the edge itself.
   localparam real LOGIC_DELAY = 10e-12;
+
   localparam real TAU_PUMP    = CP_RP * CP_CP;
   localparam real TAU_DAC     = 1.0 / (2.0 * PI * DAC_POLE_HZ);
   localparam real I_UP        = CP_ICP * (1.0 + CP_MISMATCH / 2.0);
@@ -143,10 +147,12 @@ module pll_model #(
   real point_kvp  [0:OPERATING-1];
   real share      [0:3];
 
-  // Both tables are searched from the segment used last, because the code
-  // moves by a fraction of an LSB between calls.
-  int dac_segment   = 0;
-  int curve_segment = 0;
+  // The DAC table is searched from the segment used last, because the code
+  // moves by a fraction of an LSB between calls. The ring curve keeps the
+  // line of its last segment, since it is read several times an event.
+  int  dac_segment   = 0;
+  int  curve_point   = -1;
+  real curve_low, curve_high, curve_offset, curve_slope;
 
   function automatic real dac_vi(input real code);
     int i;
@@ -159,13 +165,18 @@ module pll_model #(
 
   function automatic real curve_hz(input int point, input real code);
     int base, i;
-    base = point * OPERATING_POINTS;
-    i    = curve_segment;
-    while (i > 0 && code < OPERATING_CODE[base + i]) i--;
-    while (i < OPERATING_POINTS - 2 && code > OPERATING_CODE[base + i + 1]) i++;
-    curve_segment = i;
-    return OPERATING_HZ[base + i] + (OPERATING_HZ[base + i + 1] - OPERATING_HZ[base + i])
-         * (code - OPERATING_CODE[base + i]) / (OPERATING_CODE[base + i + 1] - OPERATING_CODE[base + i]);
+    if (point != curve_point || code < curve_low || code > curve_high) begin
+      base = point * OPERATING_POINTS;
+      i    = 0;
+      while (i < OPERATING_POINTS - 2 && code > OPERATING_CODE[base + i + 1]) i++;
+      curve_point  = point;
+      curve_low    = i == 0 ? -1.0e9 : OPERATING_CODE[base + i];
+      curve_high   = i == OPERATING_POINTS - 2 ? 1.0e9 : OPERATING_CODE[base + i + 1];
+      curve_slope  = (OPERATING_HZ[base + i + 1] - OPERATING_HZ[base + i])
+                   / (OPERATING_CODE[base + i + 1] - OPERATING_CODE[base + i]);
+      curve_offset = OPERATING_HZ[base + i] - curve_slope * OPERATING_CODE[base + i];
+    end
+    return curve_offset + curve_slope * code;
   endfunction
 
   function automatic real free_running_hz(input int band_code, input real code);
@@ -229,6 +240,13 @@ module pll_model #(
       return 0.0;
     return frequency_scale * curve_hz(point_now, code_at(dt))
          * (1.0 + kvp_relative * (vp_at(dt) - CP_VMID)) * (1.0 + drift);
+  endfunction
+
+  function automatic real frequency_now();
+    if (!running)
+      return 0.0;
+    return frequency_scale * curve_hz(point_now, code_seen)
+         * (1.0 + kvp_relative * (vp - CP_VMID)) * (1.0 + drift);
   endfunction
 
   // Phase gained in dt: the vp term exactly, the slow DAC code at the midpoint
@@ -445,7 +463,7 @@ module pll_model #(
     real f0, aligned;
     now         = 0.0;
     pump        = 0.0;
-    pump_on     = 1'b0;
+    pump_on     = WARM_RESET;  // cp_en while the logic is in reset
     vp          = CP_VMID;
     code_target = DAC_RESET;
     code_seen   = DAC_RESET;
@@ -521,7 +539,7 @@ module pll_model #(
     t_centre    = NEVER;
     t_reset     = NEVER;
     t_fb        = NEVER;
-    f_now       = frequency_at(0.0);
+    f_now       = frequency_now();
 
     forever begin
 
@@ -540,7 +558,7 @@ module pll_model #(
         t_next = t_boundary;
 
       advance(t_next);
-      f_now = frequency_at(0.0);
+      f_now = frequency_now();
       if (t_next * 1.0e9 > $realtime)
         #(t_next * 1.0e9 - $realtime);
 
