@@ -8,7 +8,7 @@ BLOCKS  := refbuf dtline pulser ring sampler divider pfd cp dac bias outbuf
 RTL     := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all build deps kit rtl synth test test-measure test-logic blocks block-% \
-        ring loop loop-behavioural phase-check plots signoff pending clean
+        ring loop loop-behavioural phase-check model-smoke plots signoff pending clean
 
 all: build
 
@@ -71,6 +71,9 @@ loop-behavioural: kit
 
 phase-check: kit
 	$(PYTHON) bench/phase_check.py $(CORNER)
+
+model-smoke:
+	$(PYTHON) model/run.py --dir run/core-smoke
 
 plots:
 	$(PYTHON) scripts/plots.py run/loop-$(CORNER)
