@@ -8,7 +8,8 @@ BLOCKS  := refbuf dtline pulser ring sampler divider pfd cp dac bias outbuf
 RTL     := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all build deps kit rtl synth test test-measure test-logic blocks block-% \
-        ring loop loop-behavioural phase-check step-check plots signoff pending clean
+        ring loop loop-behavioural phase-check step-check model-smoke plots signoff \
+        pending clean
 
 all: build
 
@@ -74,6 +75,9 @@ phase-check: kit
 
 step-check: kit
 	$(PYTHON) bench/step_check.py tt
+
+model-smoke:
+	$(PYTHON) model/run.py --dir run/core-smoke
 
 plots:
 	$(PYTHON) scripts/plots.py run/loop-$(CORNER)
