@@ -101,21 +101,28 @@ def operating_point(fit, fref):
     raise ModelBenchError(f"the fit has no operating point at {fref / 1e6:.1f} MHz")
 
 
-def measured_fit(folder, corner_name, log):
+def load_bench(name):
     try:
-        fit_bench = importlib.import_module("fit")
+        return importlib.import_module(name)
     except ImportError as error:
-        raise ModelBenchError(f"bench/fit.py cannot be loaded ({error})") from None
-    return fit_bench.run(folder, corner_name, log)
+        raise ModelBenchError(f"bench/{name}.py cannot be loaded ({error})") from None
+
+
+def measured_fit(folder, corner_name, log):
+    fit_bench = load_bench("fit")
+    try:
+        return fit_bench.run(folder, corner_name, log)
+    except Exception as error:
+        raise ModelBenchError(f"the fit failed: {type(error).__name__}: {error}") from error
 
 
 def measured_jitter(folder, corner_name, fit, log):
+    """jitter.json of this run, or None when the budget cannot be made."""
     try:
-        jitter_bench = importlib.import_module("jitter")
-    except ImportError as error:
-        log(f"no jitter budget: bench/jitter.py cannot be loaded ({error})")
+        return load_bench("jitter").run(folder, corner_name, fit, log)
+    except Exception as error:
+        log(f"no jitter budget: {type(error).__name__}: {error}")
         return None
-    return jitter_bench.run(folder, corner_name, fit, log)
 
 
 def jitter_figures(jitter):
@@ -175,7 +182,7 @@ class Runner:
         figures = dict(sim.figures(text))
         if "failures" not in figures:
             raise ModelBenchError(f"{name}: the testbench printed no failure count")
-        return figures, int(figures["failures"]) + (len(errors) if figures["failures"] == 0 else 0)
+        return figures, max(int(figures["failures"]), len(errors))
 
 
 def sweep_plan(fref, stimuli):
@@ -341,7 +348,8 @@ def main():
         if jitter is None:
             complete = False
             stimuli = STIMULI[:2]
-            log("crossing noise is 0 without a jitter budget: the noise stimulus and rj_ps are missing")
+            log("without a jitter budget the crossing noise is 0, so the noise stimulus and rj_ps "
+                "are missing and the bench fails")
         else:
             results.update(jitter_figures(jitter))
         found = runner.write_params(fit, crossing_sigma)

@@ -2,6 +2,7 @@
 # test_model_measure.py  known-answer tests of the model bench measurements
 # ============================================================================
 
+import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -9,8 +10,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+BENCH = Path(__file__).resolve().parent.parent / "bench"
+sys.path.insert(0, str(BENCH))
 import measure  # noqa: E402
+
+# loaded by path, because the model/ folder would shadow the name
+SPEC = importlib.util.spec_from_file_location("model_bench", BENCH / "model.py")
+model = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(model)
 
 FN = 2e6
 FREF = 250e6
@@ -229,3 +236,74 @@ def test_read_table_missing_or_garbled(tmp_path):
     path.write_text("time phase\n")
     with pytest.raises(measure.MeasureError):
         measure.read_table(path, ["time", "phase"])
+
+
+# ----------------------------------------------------------------------------
+# Model bench tables
+# ----------------------------------------------------------------------------
+
+def relock_table(cases):
+    columns = {"case": [], "restart": [], "error": [], "time": [], "phase": []}
+    for index, (restart, error, phases) in enumerate(cases):
+        for count, value in enumerate(phases):
+            columns["case"].append(index)
+            columns["restart"].append(restart)
+            columns["error"].append(error)
+            columns["time"].append((count + 1) / FREF)
+            columns["phase"].append(value)
+    return {key: np.array(values, dtype=float) for key, values in columns.items()}
+
+
+def test_relock_times_on_either_crossing():
+    settled = 100e-12
+    half = 0.5 / (16 * FREF)
+    decay = 40e-12 * np.exp(-np.arange(200) / 20.0)
+    table = relock_table([(0, 0.0, settled + decay), (1, 1e-3, settled + half - decay)])
+    found = model.relock_times(table, settled, FREF, 16)
+    # 40 ps down to 5 ps takes ln(8) time constants of 20 cycles after the first sample
+    expected = (1 + 20 * math.log(8)) / FREF
+    assert found[(0, 0.0)][0] == pytest.approx(expected, abs=0.05 / FREF)
+    assert found[(1, 1e-3)][0] == pytest.approx(expected, abs=0.05 / FREF)
+    assert found[(0, 0.0)][1] and found[(1, 1e-3)][1]
+
+
+def test_relock_times_flag_an_unsettled_wake():
+    settled = 100e-12
+    table = relock_table([(0, -1e-3, settled + np.full(100, 8e-12))])
+    value, settled_flag = model.relock_times(table, settled, FREF, 16)[(0, -1e-3)]
+    assert not settled_flag
+    assert value == pytest.approx(100 / FREF)
+
+
+def sweep_table(frequencies, gain, fref):
+    columns = {"stimulus": [], "frequency": [], "cycle": [], "edge": [], "input": [], "phase": []}
+    cycle = 1000
+    for frequency in frequencies:
+        count = np.arange(int(2e-6 * fref) + 1)
+        time = (cycle + count + 1) / fref
+        stimulus = 3e-12 * np.sin(2 * math.pi * frequency * time)
+        ring = gain(frequency) * stimulus
+        columns["stimulus"] += [0] * len(count)
+        columns["frequency"] += [frequency] * len(count)
+        columns["cycle"] += list(cycle + count)
+        columns["edge"] += list(time + stimulus)
+        columns["input"] += list(stimulus)
+        columns["phase"] += list(ring - stimulus)
+        cycle += len(count) + 100
+    return {key: np.array(values, dtype=float) for key, values in columns.items()}
+
+
+def test_transfers_read_a_known_gain(monkeypatch):
+    monkeypatch.setattr(model, "SWEEP_POINTS", 3)
+    frequencies = [0.5e6, 2e6, 8e6]
+    table = sweep_table(frequencies, lambda f: 1.0 / (1.0 + f / 2e6), FREF)
+    found = model.transfers(table, FREF, 1 / (16 * FREF), [("3ps", 3e-12, 0.0, 2e-6)])
+    assert found["3ps"][1] == pytest.approx([0.8, 0.5, 0.2], rel=1e-6)
+
+
+def test_transfers_reject_edges_that_miss_the_stimulus(monkeypatch):
+    monkeypatch.setattr(model, "SWEEP_POINTS", 3)
+    table = sweep_table([0.5e6, 2e6, 8e6], lambda f: 1.0, FREF)
+    table["edge"][50] += 1e-12
+    with pytest.raises(model.ModelBenchError):
+        model.transfers(table, FREF, 1 / (16 * FREF), [("3ps", 3e-12, 0.0, 2e-6)])
