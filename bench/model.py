@@ -110,6 +110,7 @@ def load_bench(name):
 
 def measured_fit(folder, corner_name, log):
     fit_bench = load_bench("fit")
+    folder.mkdir(parents=True, exist_ok=True)
     try:
         return fit_bench.run(folder, corner_name, log)
     except Exception as error:
@@ -118,6 +119,7 @@ def measured_fit(folder, corner_name, log):
 
 def measured_jitter(folder, corner_name, fit, log):
     """jitter.json of this run, or None when the budget cannot be made."""
+    folder.mkdir(parents=True, exist_ok=True)
     try:
         return load_bench("jitter").run(folder, corner_name, fit, log)
     except Exception as error:
@@ -333,12 +335,12 @@ def main():
             fit = read_json(args.fit, "fit")
             log(f"fit read from {args.fit}, not measured in this run")
         else:
-            fit = measured_fit(folder, args.corner, log)
+            fit = measured_fit(folder / "fit", args.corner, log)
         if args.jitter:
             jitter = read_json(args.jitter, "jitter")
             log(f"jitter budget read from {args.jitter}, not computed in this run")
         else:
-            jitter = measured_jitter(folder, args.corner, fit, log)
+            jitter = measured_jitter(folder / "jitter", args.corner, fit, log)
 
         try:
             crossing_sigma = params.crossing_sigma_of(jitter)

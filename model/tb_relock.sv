@@ -26,6 +26,7 @@ module tb_relock #(
   localparam int TRACK_SETTLE  = 1024;
   localparam int TRACK_AVERAGE = 256;
   localparam int SLEEP_CYCLES  = 8;
+  localparam int STATE_LIMIT   = 8;
   localparam int PHASES        = 16;
 
   // ==========================================================================
@@ -130,16 +131,30 @@ module tb_relock #(
     real t_wake, distance, half;
 
     write_register(CONTROL, SLEEP);
-    while (state !== STANDBY) @(cycle);
+    count = 0;
+    while (state !== STANDBY && count < STATE_LIMIT) begin
+      @(cycle);
+      count += 1;
+    end
+    if (state !== STANDBY) begin
+      track_errors += 1;
+      return;
+    end
     repeat (SLEEP_CYCLES) @(cycle);
     u_model.theta = u_model.theta + real'(restart) / PHASES;
     drift = u_model.NDIV * FREF * (1.0 + error) / u_model.free_running_hz(band, dac) - 1.0;
     write_register(CONTROL, RUN);
 
     woken = 0;
-    while (!woken) begin
+    count = 0;
+    while (!woken && count < STATE_LIMIT) begin
       @(cycle);
       woken = ring_en === 1'b1;
+      count += 1;
+    end
+    if (!woken) begin
+      track_errors += 1;
+      return;
     end
     t_wake = source_edge;
     half   = TREF / u_model.NDIV / 2.0;
