@@ -8,7 +8,8 @@ BLOCKS  := refbuf dtline pulser ring sampler divider pfd cp dac bias outbuf
 RTL     := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all build deps kit rtl synth test test-measure test-logic blocks block-% \
-        ring loop loop-behavioural phase-check model-smoke plots signoff pending clean
+        ring loop loop-behavioural phase-check model-smoke plots signoff pending clean \
+        logic-bench reset-test fault-logic
 
 all: build
 
@@ -42,7 +43,7 @@ build/rtl/synth.log: scripts/synth_check.ys $(RTL)
 # Tests
 # ----------------------------------------------------------------------------
 
-test: build test-measure test-logic
+test: build test-measure test-logic reset-test
 
 test-measure:
 	$(PYTHON) -m pytest -q tests
@@ -50,6 +51,28 @@ test-measure:
 test-logic: build/rtl/smoke.vvp
 	vvp -n build/rtl/smoke.vvp | tee build/rtl/smoke.log
 	@grep -Eq '^[0-9]+ passed, 0 failed' build/rtl/smoke.log
+
+reset-test: build/rtl/reset.vvp
+	vvp -n build/rtl/reset.vvp
+
+build/rtl/reset.vvp: tb/tb_reset.sv $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ tb/tb_reset.sv $(RTL)
+
+# ----------------------------------------------------------------------------
+# Logic bench and its fault
+# ----------------------------------------------------------------------------
+
+logic-bench:
+	$(PYTHON) bench/logic.py --dir run/logic-bench
+
+# The patch goes into a copy of the tree, never into rtl/ itself
+fault-logic:
+	rm -rf run/logic-fault && mkdir -p run/logic-fault/tree
+	tar --exclude=./run --exclude=./build --exclude=./.git -cf - . | tar -xf - -C run/logic-fault/tree
+	cd run/logic-fault/tree && patch -p1 < tests/faults/logic_early_injection.patch
+	cd run/logic-fault/tree && $(PYTHON) bench/logic.py --dir ../bench | tee ../bench.log
+	grep -q 'FAIL .*injection only in TRACK' run/logic-fault/bench.log
 
 # ----------------------------------------------------------------------------
 # Benches at one corner
