@@ -279,3 +279,13 @@ Behavioural divider at mid-rail
    The behavioural fb started exactly at mid-rail (ring phase 0), which left
    the PFD flops without an operating point. The model phase starts a
    quarter fb period away.
+
+Calibration after a wake (open)
+   After a standby wake the divider restarts half a reference period away
+   from the reference edge, which does no harm in TRACK with the pump
+   parked. A warm restart from there opens CAL_DT while the pump is still
+   pulling fb in, the walk reverses while the crossing moves, and the mean
+   taken from that first reversal ended 2.0 to 3.7 ps short of the code of
+   a settled start (logic bench, cases logic_tt, logic_ss and logic_slow at
+   250 MHz). CAL_DT must hold the walk until the pump has settled, or count
+   its 512 cycles from a reversal after that.
