@@ -101,21 +101,30 @@ def operating_point(fit, fref):
     raise ModelBenchError(f"the fit has no operating point at {fref / 1e6:.1f} MHz")
 
 
-def measured_fit(folder, corner_name, log):
+def load_bench(name):
     try:
-        fit_bench = importlib.import_module("fit")
+        return importlib.import_module(name)
     except ImportError as error:
-        raise ModelBenchError(f"bench/fit.py cannot be loaded ({error})") from None
-    return fit_bench.run(folder, corner_name, log)
+        raise ModelBenchError(f"bench/{name}.py cannot be loaded ({error})") from None
+
+
+def measured_fit(folder, corner_name, log):
+    fit_bench = load_bench("fit")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        return fit_bench.run(folder, corner_name, log)
+    except Exception as error:
+        raise ModelBenchError(f"the fit failed: {type(error).__name__}: {error}") from error
 
 
 def measured_jitter(folder, corner_name, fit, log):
+    """jitter.json of this run, or None when the budget cannot be made."""
+    folder.mkdir(parents=True, exist_ok=True)
     try:
-        jitter_bench = importlib.import_module("jitter")
-    except ImportError as error:
-        log(f"no jitter budget: bench/jitter.py cannot be loaded ({error})")
+        return load_bench("jitter").run(folder, corner_name, fit, log)
+    except Exception as error:
+        log(f"no jitter budget: {type(error).__name__}: {error}")
         return None
-    return jitter_bench.run(folder, corner_name, fit, log)
 
 
 def jitter_figures(jitter):
@@ -175,7 +184,7 @@ class Runner:
         figures = dict(sim.figures(text))
         if "failures" not in figures:
             raise ModelBenchError(f"{name}: the testbench printed no failure count")
-        return figures, int(figures["failures"]) + (len(errors) if figures["failures"] == 0 else 0)
+        return figures, max(int(figures["failures"]), len(errors))
 
 
 def sweep_plan(fref, stimuli):
@@ -326,12 +335,12 @@ def main():
             fit = read_json(args.fit, "fit")
             log(f"fit read from {args.fit}, not measured in this run")
         else:
-            fit = measured_fit(folder, args.corner, log)
+            fit = measured_fit(folder / "fit", args.corner, log)
         if args.jitter:
             jitter = read_json(args.jitter, "jitter")
             log(f"jitter budget read from {args.jitter}, not computed in this run")
         else:
-            jitter = measured_jitter(folder, args.corner, fit, log)
+            jitter = measured_jitter(folder / "jitter", args.corner, fit, log)
 
         try:
             crossing_sigma = params.crossing_sigma_of(jitter)
@@ -341,7 +350,8 @@ def main():
         if jitter is None:
             complete = False
             stimuli = STIMULI[:2]
-            log("crossing noise is 0 without a jitter budget: the noise stimulus and rj_ps are missing")
+            log("without a jitter budget the crossing noise is 0, so the noise stimulus and rj_ps "
+                "are missing and the bench fails")
         else:
             results.update(jitter_figures(jitter))
         found = runner.write_params(fit, crossing_sigma)
