@@ -146,7 +146,13 @@ module pll_logic #(
     .count          (count_value)
   );
 
-  assign bias_en = enable;
+  // bias_en falls with the state change to STANDBY, so injection is never
+  // on with the bias off
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n)
+      bias_en <= 1'b1;
+    else
+      bias_en <= enable;
 
   // ==========================================================================
   // Sequencer

@@ -78,6 +78,7 @@ module sequencer #(
   localparam logic [8:0]  BALANCE_LOW    = 9'd32;
   localparam logic [8:0]  BALANCE_HIGH   = 9'd224;
   localparam logic [11:0] CAL_TIMEOUT    = 12'd4095;
+  localparam logic [11:0] CAL_HOLD       = 12'd511;
   localparam logic [4:0]  WALK_THRESHOLD = 5'd16;
   localparam logic [3:0]  CARRY_UP_FINE  = 4'(16 - FINE_PER_COARSE);
   localparam logic [3:0]  CARRY_DOWN_FINE = 4'(FINE_PER_COARSE - 1);
@@ -167,10 +168,17 @@ module sequencer #(
   assign at_bottom = (dtc == 4'h0) && (dtf == 4'h0);
   assign vote_next = walk_vote + (late ? 6'sd1 : -6'sd1);
 
+  // The walk waits CAL_HOLD cycles after entry, because after a wake or a
+  // restart the pump is still pulling the ring in and its phase would bias
+  // the first reversal.
+  logic walk_ready;
+
+  assign walk_ready = cal_timer >= CAL_HOLD;
+
   always_comb begin
     step_up   = 1'b0;
     step_down = 1'b0;
-    if (state == CAL_DT && !skip_cal) begin
+    if (state == CAL_DT && !skip_cal && walk_ready) begin
       if (applying) begin
         step_up   = apply_steps > 0;
         step_down = apply_steps < 0;
@@ -413,7 +421,7 @@ module sequencer #(
             else if (applying) begin
               if (step_up)   apply_steps <= apply_steps - 8'sd1;
               if (step_down) apply_steps <= apply_steps + 8'sd1;
-            end else begin
+            end else if (walk_ready) begin
               walk_vote <= (step_up || step_down) ? 6'sd0 : vote_next;
               if (step_up || step_down) begin
                 walked  <= 1'b1;
