@@ -8,7 +8,7 @@ BLOCKS  := refbuf dtline pulser ring sampler divider pfd cp dac bias outbuf
 RTL     := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all build deps kit rtl synth test test-measure test-logic blocks block-% \
-        ring loop loop-behavioural phase-check plots signoff pending clean
+        ring loop loop-behavioural phase-check plots jitter phase-noise-plot signoff pending clean
 
 all: build
 
@@ -74,6 +74,12 @@ phase-check: kit
 
 plots:
 	$(PYTHON) scripts/plots.py run/loop-$(CORNER)
+
+jitter: kit
+	$(PYTHON) bench/jitter.py --corner $(CORNER) --dir run/jitter-$(CORNER)
+
+phase-noise-plot:
+	$(PYTHON) scripts/phase_noise_plot.py run/jitter-tt doc/plots/phase_noise.png
 
 # ----------------------------------------------------------------------------
 # Sign-off

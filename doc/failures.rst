@@ -279,3 +279,49 @@ Behavioural divider at mid-rail
    The behavioural fb started exactly at mid-rail (ring phase 0), which left
    the PFD flops without an operating point. The model phase starts a
    quarter fb period away.
+
+4. Jitter budget
+================
+
+Ring share over its budget (open)
+   The estimate at tt (bench/jitter.py by hand, run/jitter-tt, band 17 at
+   4.89 GHz, DAC code 512) puts the ring's share of the random jitter at
+   7.4 ps rms against 1.5 ps, and the total at 7.4 ps against the
+   specification's 3.5 ps. The ring devices alone give 3.5 ps. The ring draws
+   36 uW, and its noise power falls as 1/N when every device and node load is
+   scaled N times in fins at the same frequency, so the devices alone need N
+   of about 5.5 and the ring with its band bias as it is about 24 (0.87 mW).
+   At ss the estimate is 23 ps (run/jitter-ss).
+
+Injection share outside 0.3-0.5 at ss and ff (open)
+   Three pulses of a quarter period from a kit buffer after the kicks give a
+   share of 0.445 at tt, 0.136 at ss and 0.691 at ff (run/jitter-CORNER),
+   against 0.3-0.5. The injection corner at ss falls to 6 MHz, which passes
+   three times the tt ring jitter. At ss a pulse 32 ps after the crossing
+   moved the ring by less than 0.1 ps, so the pull range is also narrow
+   there, which fits the sliding loop at ss. The switch's strength must track
+   the corners, for example by sizing it from the ring's own bias.
+
+Band bias noise reaches every leg (open)
+   The band legs mirror vband through one 1-fin select switch a bit, so every
+   leg of all four nodes sees the same gate-line noise, and it moves the
+   frequency as the band code does. At band 17 it gives 6.5 ps of the 7.4 ps.
+   Of its noise at 100 kHz, 56 % is the select switch's channel noise, 37 %
+   the 4-fin bias diode and 6 % the 165 kOhm resistor, and Cbias (200 fF)
+   leaves its pole above the injection corner (about 18 MHz). A capacitor of
+   about 1 pF from each gate line to vdd and a larger Cbias would put both
+   poles well below that corner.
+
+Stacked devices counted in full (fixed)
+   The first reference-path estimate froze every device of a stage on its
+   own, so the enable devices of the delay-line multiplexers, in triode, added
+   their whole channel noise (260 fs a stage). The inner nodes of each stack
+   are now left free in the frozen circuit, which gives 70 fs a stage.
+
+vp gain from the conductance alone (fixed)
+   With the transconductance of the vp loads alone the ISF predicted
+   -508 MHz/V, against -203 MHz/V from two ring runs at vp = vmid +- 10 mV
+   (band 14). The long vp and vi loads change their gate-to-drain charge over
+   the cycle. With that term, from an AC analysis of each frozen load, the
+   prediction is -187 MHz/V at band 17, and the ring's testbench reports
+   185 MHz/V at band 16.
