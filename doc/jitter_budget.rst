@@ -65,8 +65,8 @@ fref folds in through G B. The -3 dB corner of the high-pass falls a little
 under beta fref / 2 pi, at 17.8 MHz for beta = 0.445 and 300 MHz.
 
 The injection share comes from the fit. Without a fit, three pulses follow
-the kicks in the kicked run, and beta is the slope of their phase steps
-against their timing error.
+the kicks in the kicked run, and beta is the slope of the phase step against
+the timing error between the two pulses that bracket the lock point.
 
 2. Results
 ==========
