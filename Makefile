@@ -8,8 +8,8 @@ BLOCKS  := refbuf dtline pulser ring sampler divider pfd cp dac bias outbuf
 RTL     := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all build deps kit rtl synth test test-measure test-logic blocks block-% \
-        ring loop loop-behavioural phase-check step-check model-smoke plots signoff \
-        pending clean logic-bench reset-test fault-logic
+        ring loop loop-behavioural phase-check step-check model-smoke plots jitter \
+        phase-noise-plot signoff pending clean logic-bench reset-test fault-logic
 
 all: build
 
@@ -103,6 +103,12 @@ model-smoke:
 
 plots:
 	$(PYTHON) scripts/plots.py run/loop-$(CORNER)
+
+jitter: kit
+	$(PYTHON) bench/jitter.py --corner $(CORNER) --dir run/jitter-$(CORNER)
+
+phase-noise-plot:
+	$(PYTHON) scripts/phase_noise_plot.py run/jitter-tt doc/plots/phase_noise.png
 
 # ----------------------------------------------------------------------------
 # Sign-off
