@@ -23,7 +23,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import fit as block_fit  # noqa: E402
 import measure  # noqa: E402
 import netlist  # noqa: E402
 import sim  # noqa: E402
@@ -274,8 +273,8 @@ def fitted_slope(operating, near):
     frequencies = np.asarray(operating["hz"], dtype=float)
     index = int(np.clip(np.searchsorted(codes, near) - 1, 0, len(codes) - 2))
     slope = (frequencies[index + 1] - frequencies[index]) / (codes[index + 1] - codes[index])
-    if not slope < 0:
-        raise LoopError(f"fitted ring frequency does not fall with the DAC code near {near:.0f}")
+    if not slope > 0:
+        raise LoopError(f"fitted ring frequency does not rise with the DAC code near {near:.0f}")
     return slope
 
 
@@ -686,6 +685,7 @@ def main():
             fitted = json.loads(Path(args.fit).read_text())
             log(f"fit read from {args.fit}, not measured")
         else:
+            import fit as block_fit
             fitted = block_fit.run(folder / "fit", corner.name, log)
         model = load_model()
         if args.calibration:
