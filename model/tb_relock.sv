@@ -89,9 +89,10 @@ module tb_relock #(
   // A warm reset enters CAL_DT with the stored band and DAC codes, so the
   // delay code comes from the logic's own calibration walk.
   task automatic reach_track(output bit reached, output real settled);
-    real sum;
+    real sum, first, distance, period;
     reached = 1'b0;
     settled = 0.0;
+    period  = TREF / u_model.NDIV;
     while (cycle < TRACK_LIMIT && !reached) begin
       @(cycle);
       reached = state == TRACK;
@@ -103,13 +104,17 @@ module tb_relock #(
     $display("dtf = %0d", dtf);
     $display("held_residual_hz = %0.6e", u_model.free_running_hz(band, DAC_RESET) - u_model.NDIV * FREF);
 
+    // The phase wraps once a ring period, so it is averaged as a distance
+    // from its first value.
     repeat (TRACK_SETTLE) @(cycle);
-    sum = 0.0;
+    first = phase;
+    sum   = 0.0;
     repeat (TRACK_AVERAGE) begin
       @(cycle);
-      sum += phase;
+      distance = phase - first;
+      sum     += distance - period * $floor(distance / period + 0.5);
     end
-    settled = sum / TRACK_AVERAGE;
+    settled = first + sum / TRACK_AVERAGE;
     $display("code_track = %0d", dac);
     $display("settled_phase_s = %0.9e", settled);
   endtask
