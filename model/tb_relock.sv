@@ -16,7 +16,10 @@ module tb_relock #(
   localparam logic [2:0] TRACK   = 3'd3;
   localparam logic [2:0] STANDBY = 3'd4;
 
-  localparam logic [3:0] CONTROL = 4'h0;
+  localparam logic [3:0] CONTROL      = 4'h0;
+  localparam logic [3:0] OVERRIDE     = 4'h1;
+  localparam logic [3:0] DAC_SET_HIGH = 4'h3;
+  localparam logic [3:0] DAC_SET_LOW  = 4'h4;
 
   // CONTROL values, warm kept set
   localparam logic [7:0] RUN     = 8'h05;
@@ -25,7 +28,7 @@ module tb_relock #(
   localparam int TRACK_LIMIT   = 6000;
   localparam int TRACK_SETTLE  = 1024;
   localparam int TRACK_AVERAGE = 256;
-  localparam int SLEEP_CYCLES  = 8;
+  localparam int SLEEP_CYCLES  = 128;
   localparam int STATE_LIMIT   = 8;
   localparam int PHASES        = 16;
 
@@ -88,10 +91,11 @@ module tb_relock #(
 
   // A warm reset enters CAL_DT with the stored band and DAC codes, so the
   // delay code comes from the logic's own calibration walk.
-  task automatic reach_track(output bit reached, output real settled);
-    real sum, first, distance, period;
+  task automatic reach_track(output bit reached, output real settled, output int code);
+    real sum, first, distance, period, code_sum;
     reached = 1'b0;
     settled = 0.0;
+    code    = DAC_RESET;
     period  = TREF / u_model.NDIV;
     while (cycle < TRACK_LIMIT && !reached) begin
       @(cycle);
@@ -107,15 +111,18 @@ module tb_relock #(
     // The phase wraps once a ring period, so it is averaged as a distance
     // from its first value.
     repeat (TRACK_SETTLE) @(cycle);
-    first = phase;
-    sum   = 0.0;
+    first    = phase;
+    sum      = 0.0;
+    code_sum = 0.0;
     repeat (TRACK_AVERAGE) begin
       @(cycle);
-      distance = phase - first;
-      sum     += distance - period * $floor(distance / period + 0.5);
+      distance  = phase - first;
+      sum      += distance - period * $floor(distance / period + 0.5);
+      code_sum += dac;
     end
     settled = first + sum / TRACK_AVERAGE;
-    $display("code_track = %0d", dac);
+    code    = $rtoi(code_sum / TRACK_AVERAGE + 0.5);
+    $display("code_track = %0d", code);
     $display("settled_phase_s = %0.9e", settled);
   endtask
 
@@ -126,12 +133,14 @@ module tb_relock #(
   int out;
   int track_errors = 0;
 
-  // The stopped ring restarts from the state it holds, so the wake phase is
-  // set by moving that state along the ring cycle while it is stopped, as a
-  // different WAKE_PHASE would, without a new build for each phase. The
-  // frequency error is set against the code held through standby.
+  // Every wake starts from the state TRACK settled in: the DAC code is
+  // loaded back through the override while the ring is stopped, and standby
+  // lasts long enough for the DAC's output pole. The stopped ring restarts
+  // from the state it holds, so the wake phase is set by moving that state
+  // along the ring cycle, as a different WAKE_PHASE would, without a new
+  // build for each phase. The frequency error is set against the held code.
   task automatic wake(input int index, input int restart, input real error, input real settled,
-                      input real tolerance, input int hold, input int limit);
+                      input int code, input real tolerance, input int hold, input int limit);
     int  steady, count, woken;
     real t_wake, distance, half;
 
@@ -145,6 +154,10 @@ module tb_relock #(
       track_errors += 1;
       return;
     end
+    write_register(DAC_SET_HIGH, code[9:2]);
+    write_register(DAC_SET_LOW, {6'd0, code[1:0]});
+    write_register(OVERRIDE, 8'h02);
+    write_register(OVERRIDE, 8'h00);
     repeat (SLEEP_CYCLES) @(cycle);
     u_model.theta = u_model.theta + real'(restart) / PHASES;
     drift = u_model.NDIV * FREF * (1.0 + error) / u_model.free_running_hz(band, dac) - 1.0;
@@ -185,7 +198,7 @@ module tb_relock #(
   initial begin
     string out_name;
     real   settled, error, tolerance;
-    int    hold, limit, index;
+    int    hold, limit, index, code;
     bit    reached;
     real   errors [0:2];
 
@@ -206,13 +219,13 @@ module tb_relock #(
     $fdisplay(out, "case restart error time phase");
 
     wait (rst_n === 1'b1);
-    reach_track(reached, settled);
+    reach_track(reached, settled, code);
     $display("tracking = %0d", reached);
     if (reached) begin
       index = 0;
       for (int restart = 0; restart < PHASES; restart++)
         for (int e = 0; e < 3; e++) begin
-          wake(index, restart, errors[e], settled, tolerance, hold, limit);
+          wake(index, restart, errors[e], settled, code, tolerance, hold, limit);
           index += 1;
         end
     end
