@@ -108,6 +108,14 @@ def load_bench(name):
         raise ModelBenchError(f"bench/{name}.py cannot be loaded ({error})") from None
 
 
+def lsb_hz(point):
+    """Ring frequency step of one DAC code at the null code, from the fit's table."""
+    codes = np.array(point["code"], dtype=float)
+    frequencies = np.array(point["hz"], dtype=float)
+    index = int(np.clip(np.searchsorted(codes, point["code_null"]) - 1, 0, len(codes) - 2))
+    return float((frequencies[index + 1] - frequencies[index]) / (codes[index + 1] - codes[index]))
+
+
 def measured_fit(folder, corner_name, log):
     fit_bench = load_bench("fit")
     folder.mkdir(parents=True, exist_ok=True)
@@ -363,9 +371,15 @@ def main():
         results["pole_mhz"] = 1.0 / (2 * math.pi * pump["rp"] * pump["cp"]) / 1e6
         for fref in frefs:
             tag = f"{fref / 1e6:.0f}"
-            kvco = abs(operating_point(fit, fref)["kvp"])
+            point = operating_point(fit, fref)
+            kvco = abs(point["kvp"])
+            step = lsb_hz(point)
             results[f"kvco_mhz_per_v_{tag}"] = kvco / 1e6
             results[f"fc_mhz_{tag}"] = pump["icp"] * pump["rp"] * kvco / (2 * math.pi * fit["ndiv"]) / 1e6
+            # the pump's static phase that one DAC code moves, the size of the
+            # integral path's limit cycle at its lowest gain
+            results[f"dac_lsb_khz_{tag}"] = step / 1e3
+            results[f"lsb_phase_ps_{tag}"] = abs(step) / (fref * kvco * pump["icp"] * pump["rp"]) * 1e12
 
         # bandwidth and peaking, worst over stimuli and reference ends
         bandwidths, peakings = {}, {}

@@ -307,3 +307,9 @@ def test_transfers_reject_edges_that_miss_the_stimulus(monkeypatch):
     table["edge"][50] += 1e-12
     with pytest.raises(model.ModelBenchError):
         model.transfers(table, FREF, 1 / (16 * FREF), [("3ps", 3e-12, 0.0, 2e-6)])
+
+
+def test_lsb_of_the_segment_holding_the_null():
+    point = {"code": [0, 256, 512, 768, 1023], "hz": [3.95e9, 3.96e9, 4.0e9, 4.1e9, 4.35e9]}
+    for null, step in ((600.0, 0.1e9 / 256), (300.0, 0.04e9 / 256), (1000.0, 0.25e9 / 255)):
+        assert model.lsb_hz(dict(point, code_null=null)) == pytest.approx(step, rel=1e-12)
