@@ -83,6 +83,7 @@ module sequencer #(
   localparam logic [3:0]  CARRY_UP_FINE  = 4'(16 - FINE_PER_COARSE);
   localparam logic [3:0]  CARRY_DOWN_FINE = 4'(FINE_PER_COARSE - 1);
   localparam logic [3:0]  WAKE_CHECK     = 4'd15;
+  localparam logic [3:0]  WAKE_BOOST     = 4'd3;
 
   localparam logic [2:0]  RESET_STATE    = WARM_RESET ? CAL_DT : BAND;
 
@@ -129,6 +130,7 @@ module sequencer #(
   logic        crossing_type;
   logic        wake_check;
   logic [3:0]  wake_timer;
+  logic [7:0]  boost_timer;
 
   // ==========================================================================
   // Acquisition gain schedule
@@ -242,7 +244,12 @@ module sequencer #(
       TRACK: begin
         filter_enable = 1'b1;
         filter_raise  = late;
+        // For 256 cycles after a wake the FTL steps 8 times faster, because
+        // the frequency that drifted in standby otherwise holds several ps
+        // of static error under the injection for over a microsecond.
         filter_shift  = track_shift;
+        if (boost_timer != 8'd0)
+          filter_shift = (track_shift > 4'd12 - WAKE_BOOST) ? 4'd12 : track_shift + WAKE_BOOST;
       end
       CAL_FAIL: filter_enable = 1'b1;
       default: ;
@@ -293,6 +300,7 @@ module sequencer #(
       crossing_type  <= 1'b0;
       wake_check     <= 1'b0;
       wake_timer     <= '0;
+      boost_timer    <= '0;
     end else begin
       state         <= next_state;
       count_restart <= 1'b0;
@@ -345,8 +353,9 @@ module sequencer #(
             track_reached <= 1'b1;
             if (state == CAL_DT)
               crossing_type <= crossing;
-            wake_check <= state == STANDBY;
-            wake_timer <= '0;
+            wake_check  <= state == STANDBY;
+            wake_timer  <= '0;
+            boost_timer <= (state == STANDBY) ? 8'hff : 8'd0;
           end
           CAL_FAIL: cal_fail <= 1'b1;
           STANDBY:  if (!enable) track_reached <= 1'b0;
@@ -459,7 +468,9 @@ module sequencer #(
           end
 
           // Wake crossing check
-          TRACK:
+          TRACK: begin
+            if (boost_timer != 8'd0)
+              boost_timer <= boost_timer - 8'd1;
             if (wake_check) begin
               wake_timer <= wake_timer + 4'd1;
               if (wake_timer == WAKE_CHECK) begin
@@ -467,6 +478,7 @@ module sequencer #(
                 wake_check <= 1'b0;
               end
             end
+          end
 
           STANDBY: if (!enable) track_reached <= 1'b0;
 
