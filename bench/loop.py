@@ -319,7 +319,8 @@ def find_presets(corner, fitted, calibration, log):
 
     presets.band = band
     presets.null = null
-    presets.code = int(np.clip(round(null + calibration["code_cal"] - model_null), 0, top))
+    presets.code = float(np.clip(null + calibration["code_cal"] - model_null, 0, top))
+    presets.whole = int(np.floor(presets.code))
     presets.code_track = int(np.clip(round(null + calibration["code_track"] - model_null), 0, top))
     presets.lsb = slope
     presets.residual = (presets.code - null) * slope
@@ -334,7 +335,8 @@ def find_presets(corner, fitted, calibration, log):
                    "p2_sign": 1 if presets.stage2_high_at_rise else -1,
                    "inj_share": fitted["ring"]["inj_share"],
                    "inj_width": fitted["pulser"]["width"][fitted["pulser"]["pw_code"]]}
-    log(f"DAC code {presets.code} with injection off ({presets.code - null:+.2f} codes from the "
+    presets.vi_slope = vi_slope
+    log(f"DAC code {presets.code:.3f} with injection off ({presets.code - null:+.2f} codes from the "
         f"null, residual {presets.residual / 1e6:+.3f} MHz), {presets.code_track} in TRACK")
     if presets.kvp >= 0:
         raise LoopError("ring frequency does not fall with vp: pump polarity would be wrong")
@@ -388,7 +390,7 @@ def prerun(corner, presets):
     """
     stop = SETTLE + 1.75 * corner.tref + 0.3e-9
     extra = [behavioural_cells(corner, presets.fit)] if corner.behavioural else []
-    deck = ring_deck(corner, presets.band, presets.code, stop=f"{stop:.4e}", extra=extra, record=True)
+    deck = ring_deck(corner, presets.band, presets.whole, stop=f"{stop:.4e}", extra=extra, record=True)
     sim.run_deck(deck, corner.folder, "preset_prerun")
     return netlist.read_raw(corner.folder / "prerun.raw"), stop
 
@@ -445,7 +447,13 @@ def place_edges(corner, presets, offset, fitted, calibration, phase_shift, log):
     prefixes = ["xring", "xdiv", "xtapn", "xdac", "p1", "n1", "p2", "n2", "fb", "vi", "vp",
                 "vmid", "ringphase", "xpfd", "up", "upb", "dn", "dnb", "early", "xcp", "xbias",
                 "xsamp1", "xsamp2", "sign1", "sign2", "xout", "clk_p", "clk_n"]
-    return rises, snapshot(data, snap, prefixes)
+    # The free run holds the whole code, and the delta-sigma's fraction is
+    # added to vi, because the DAC's output pole is far slower than the run.
+    lines = snapshot(data, snap, prefixes)
+    vi_shift = (presets.code - presets.whole) * presets.vi_slope
+    lines = [f".ic v(vi)={float(np.interp(snap, time_axis, data['v(vi)'])) + vi_shift:.5f}"
+             if line.startswith(".ic v(vi)=") else line for line in lines]
+    return rises, lines
 
 
 # ----------------------------------------------------------------------------
@@ -467,12 +475,13 @@ def load_model():
 # Closed loop
 # ----------------------------------------------------------------------------
 
-def cosim_build(corner, presets, calibration, pw_code):
+def cosim_build(corner, presets, calibration, pw_code, model):
     target = corner.folder / "loop_cosim.vvp"
     sources = [str(ROOT / "tb" / "loop_cosim.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     # inj_en rises on the (SETTLE_RESET + 2)th clk edge after rst_n, two of
     # them spent in the reset synchroniser
-    overrides = {"BAND_RESET": presets.band, "DAC_RESET": presets.code,
+    whole, fraction = model.split_code(presets.code)
+    overrides = {"BAND_RESET": presets.band, "DAC_RESET": whole, "DAC_FRACTION_RESET": fraction,
                  "DAC_TRACK": presets.code_track,
                  "DTC_RESET": calibration["dtc"], "DTF_RESET": calibration["dtf"], "PW_RESET": pw_code,
                  "WARM_RESET": 1, "SKIP_CAL_RESET": 1, "SETTLE_RESET": OFF_CYCLES - 1}
@@ -518,7 +527,7 @@ def loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp,
     # The digital side has no value yet when the operating point is found, so
     # the code nets start at the logic's reset values to keep the DAC
     # switches from kicking vi at t = 0.
-    reset_values = {f"d{index}": (presets.code >> index) & 1 for index in range(DAC_BITS)}
+    reset_values = {f"d{index}": (presets.whole >> index) & 1 for index in range(DAC_BITS)}
     reset_values.update({"inj_en": 0, "cp_en": 1})
     for source, target in drives.items():
         bit = reset_values[target]
@@ -695,7 +704,7 @@ def main():
             calibration = model.calibrate(folder / "model", fitted, corner.fref, log)
         (folder / "calibration.json").write_text(json.dumps(calibration, indent=1))
         log(f"model: band {calibration['band']}, delta-T {calibration['dtc']}/{calibration['dtf']}, "
-            f"DAC {calibration['code_cal']} in CAL_DT and {calibration['code_track']} in TRACK, "
+            f"DAC {calibration['code_cal']:.2f} in CAL_DT and {calibration['code_track']:.2f} in TRACK, "
             f"held residual {calibration['held_residual_hz'] / 1e6:+.3f} MHz")
         results["fit_model_cpu_s"] = cpu_seconds() - cpu_start
 
@@ -710,7 +719,7 @@ def main():
                                       args.phase_ps * 1e-12, log)
         if args.cycles:
             rises = rises[:args.cycles + 1]
-        vvp = cosim_build(corner, presets, calibration, pw_code)
+        vvp = cosim_build(corner, presets, calibration, pw_code, model)
         stop = rises[-1] + 0.25 * corner.tref
         extra = behavioural_cells(corner, presets.fit, start=False) if corner.behavioural else ""
         deck = loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp, extra)

@@ -11,6 +11,7 @@ module pll_model #(
   parameter real        WAKE_PHASE      = 0.25,
   parameter logic [4:0] BAND_RESET      = 5'd16,
   parameter logic [9:0] DAC_RESET       = 10'd512,
+  parameter logic [11:0] DAC_FRACTION_RESET = 12'd0,
   parameter logic [3:0] DTC_RESET       = 4'd8,
   parameter logic [3:0] DTF_RESET       = 4'd8,
   parameter logic [1:0] PW_RESET        = 2'd1,
@@ -99,6 +100,7 @@ module pll_model #(
   pll_logic #(
     .BAND_RESET      (BAND_RESET),
     .DAC_RESET       (DAC_RESET),
+    .DAC_FRACTION_RESET (DAC_FRACTION_RESET),
     .DTC_RESET       (DTC_RESET),
     .DTF_RESET       (DTF_RESET),
     .PW_RESET        (PW_RESET),
@@ -465,8 +467,8 @@ module pll_model #(
     pump        = 0.0;
     pump_on     = WARM_RESET;  // cp_en while the logic is in reset
     vp          = CP_VMID;
-    code_target = DAC_RESET;
-    code_seen   = DAC_RESET;
+    code_target = DAC_RESET + DAC_FRACTION_RESET / 4096.0;
+    code_seen   = code_target;
     band_now    = BAND_RESET;
     point_now       = band_point[band_now];
     frequency_scale = band_scale[band_now];

@@ -10,6 +10,7 @@ then steps the reference with injection on, and prints what it found.
 """
 
 import argparse
+import math
 import re
 import resource
 import subprocess
@@ -101,6 +102,13 @@ def operating_code(fit):
 # Calls of the loop bench
 # ----------------------------------------------------------------------------
 
+def split_code(code):
+    """Whole DAC code and its 12-bit fraction, as the integral filter holds them."""
+    fraction = round((code - math.floor(code)) * 4096)
+    whole = math.floor(code) + fraction // 4096
+    return int(min(max(whole, 0), 1023)), int(fraction % 4096)
+
+
 def calibrate(folder, fit, fref, log=print):
     """Noiseless cold start through BAND, ACQUIRE and CAL_DT into TRACK."""
     folder = Path(folder).resolve()
@@ -116,14 +124,14 @@ def calibrate(folder, fit, fref, log=print):
     keys = ["band", "dtc", "dtf", "pw", "code_cal", "code_track", "held_residual_hz", "static_phase_s"]
     need(figures, keys, "calibrate")
     result = {key: figures[key] for key in keys}
-    for key in ("band", "dtc", "dtf", "pw", "code_cal"):
+    for key in ("band", "dtc", "dtf", "pw"):
         result[key] = int(result[key])
     for key in ("cycles_band", "cycles_acquire", "cycles_cal_dt", "cal_phase_pp_s",
                 "track_pulse_error_mean_s", "track_pulse_error_rms_s", "cpu_s"):
         if key in figures:
             result[key] = figures[key]
     log(f"model calibration at {fref / 1e6:.1f} MHz: band {result['band']}, delay {result['dtc']}/"
-        f"{result['dtf']}, pw {result['pw']}, DAC {result['code_cal']} held "
+        f"{result['dtf']}, pw {result['pw']}, DAC {result['code_cal']:.2f} held "
         f"(residual {result['held_residual_hz'] / 1e3:+.1f} kHz, static phase "
         f"{result['static_phase_s'] * 1e12:+.2f} ps), FTL settles at {result['code_track']:.2f}")
     return result
@@ -140,9 +148,10 @@ def step_run(folder, fit, fref, cal, step_s=30e-12, cycles=40):
     build(folder, fit)
     parameters = {"FREF": f"{fref:.6e}", "WARM_RESET": 1, "SKIP_CAL_RESET": 1,
                   "SETTLE_RESET": OFF_CYCLES - 1, "BAND_RESET": cal["band"],
-                  "DAC_RESET": cal["code_cal"], "DTC_RESET": cal["dtc"], "DTF_RESET": cal["dtf"],
+                  "DTC_RESET": cal["dtc"], "DTF_RESET": cal["dtf"],
                   "PW_RESET": cal["pw"], "START_LOCKED": 1,
                   "START_LEAD": f"{cal['static_phase_s']:.6e}"}
+    parameters["DAC_RESET"], parameters["DAC_FRACTION_RESET"] = split_code(cal["code_cal"])
     vvp = compile_bench(folder, "tb_step", parameters)
     plusargs = ["mode=step", f"step={step_s:.6e}", f"cycles={cycles}",
                 f"track_code={int(round(cal['code_track']))}"]
@@ -201,7 +210,7 @@ def main():
     for name, cal, response, wall in rows:
         print(f"{name:<16} {cal['cycles_band']:>6.0f} {cal['cycles_acquire']:>8.0f} "
               f"{cal['cycles_cal_dt']:>7.0f} {cal['band']:>5} {cal['dtc']:>3}/{cal['dtf']:<2} "
-              f"{cal['code_cal']:>5} {cal['code_track']:>8.2f} "
+              f"{cal['code_cal']:>7.2f} {cal['code_track']:>8.2f} "
               f"{cal['held_residual_hz'] / 1e3:>8.1f}k {cal['static_phase_s'] * 1e12:>7.2f}p "
               f"{response[0] * 1e12:>6.1f} {response[10] * 1e12:>6.1f} {response[-1] * 1e12:>6.1f} "
               f"{cal['cpu_s']:>6.1f}")

@@ -11,6 +11,7 @@ module tb_model #(
   parameter real        WAKE_PHASE      = 0.25,
   parameter logic [4:0] BAND_RESET      = 5'd16,
   parameter logic [9:0] DAC_RESET       = 10'd512,
+  parameter logic [11:0] DAC_FRACTION_RESET = 12'd0,
   parameter logic [3:0] DTC_RESET       = 4'd8,
   parameter logic [3:0] DTF_RESET       = 4'd8,
   parameter logic [1:0] PW_RESET        = 2'd1,
@@ -56,7 +57,7 @@ module tb_model #(
   pll_model #(
     .SEED (SEED), .FREF (FREF), .START_LOCKED (START_LOCKED), .START_LEAD (START_LEAD),
     .WAKE_PHASE (WAKE_PHASE),
-    .BAND_RESET (BAND_RESET), .DAC_RESET (DAC_RESET), .DTC_RESET (DTC_RESET), .DTF_RESET (DTF_RESET),
+    .BAND_RESET (BAND_RESET), .DAC_RESET (DAC_RESET), .DAC_FRACTION_RESET (DAC_FRACTION_RESET), .DTC_RESET (DTC_RESET), .DTF_RESET (DTF_RESET),
     .PW_RESET (PW_RESET), .WARM_RESET (WARM_RESET), .SKIP_CAL_RESET (SKIP_CAL_RESET),
     .SETTLE_RESET (SETTLE_RESET)
   ) u_model (
@@ -107,7 +108,8 @@ module tb_model #(
     int  entered, track_entry, lead_count, code_count;
     real lead_sum, code_sum, phase_sum, phase_square, error_sum, error_square;
     real cal_phase_low, cal_phase_high;
-    int  code_cal, phase_count;
+    real code_cal;
+    int  phase_count;
     string order;
 
     for (int i = 0; i < 6; i++) state_cycles[i] = 0;
@@ -121,21 +123,22 @@ module tb_model #(
     phase_sum = 0.0; phase_square = 0.0; phase_count = 0;
     error_sum = 0.0; error_square = 0.0;
     cal_phase_low = 1.0; cal_phase_high = -1.0;
-    code_cal = -1;
+    code_cal = -1.0;
 
     while (cycle < START_LIMIT) begin
       @(cycle);
       if (state != previous) begin
         order   = {order, " ", state_name(state)};
         entered = cycle;
-        if (state == CAL_DT) code_cal = dac;
+        // held code with its fraction, as the delta-sigma averages it
+        if (state == CAL_DT) code_cal = u_model.u_logic.u_filter.accumulator / 4096.0;
         if (state == TRACK) begin
           track_entry = cycle;
           $display("band = %0d", band);
           $display("dtc = %0d", dtc);
           $display("dtf = %0d", dtf);
           $display("pw = %0d", pw);
-          $display("code_cal = %0d", code_cal);
+          $display("code_cal = %0.4f", code_cal);
         end
         previous = state;
       end
@@ -176,7 +179,7 @@ module tb_model #(
       $display("static_phase_s = %0.6e", lead_sum / lead_count);
       $display("cal_phase_pp_s = %0.6e", cal_phase_high - cal_phase_low);
     end
-    if (code_cal >= 0)
+    if (code_cal >= 0.0)
       $display("held_residual_hz = %0.6e", u_model.free_running_hz(band, code_cal) - NDIV * FREF);
     if (code_count > 0) begin
       $display("code_track = %0.4f", code_sum / code_count);

@@ -4,7 +4,8 @@
 `timescale 1ns/1ps
 
 module integral_filter #(
-  parameter logic [9:0] DAC_RESET = 10'd512
+  parameter logic [9:0]  DAC_RESET          = 10'd512,
+  parameter logic [11:0] DAC_FRACTION_RESET = 12'd0
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -21,10 +22,6 @@ module integral_filter #(
   localparam int WIDTH    = 10 + FRACTION;
   localparam logic [WIDTH-1:0] FULL = '1;
 
-  // Codes are loaded at half an LSB, so the first step of either sign
-  // leaves the DAC code where it was.
-  localparam logic [FRACTION-1:0] HALF = 1'b1 << (FRACTION - 1);
-
   logic [WIDTH-1:0] accumulator;
   logic [WIDTH-1:0] step;
   logic [3:0]       shift_limited;
@@ -34,9 +31,9 @@ module integral_filter #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      accumulator <= {DAC_RESET, HALF};
+      accumulator <= {DAC_RESET, DAC_FRACTION_RESET};
     else if (load)
-      accumulator <= {load_code, HALF};
+      accumulator <= {load_code, {FRACTION{1'b0}}};
     else if (enable) begin
       if (raise)
         accumulator <= (accumulator > FULL - step) ? FULL : accumulator + step;
@@ -44,7 +41,29 @@ module integral_filter #(
         accumulator <= (accumulator < step) ? '0 : accumulator - step;
     end
 
-  assign code    = accumulator[WIDTH-1 -: 10];
-  assign at_rail = (code == 10'd0) || (code == 10'h3ff);
+  // ==========================================================================
+  // Fraction to the DAC
+  // ==========================================================================
+
+  // A first-order delta-sigma carries the fraction into the DAC's LSB. One
+  // LSB moves the pump's static phase by more than a small reference
+  // disturbance, so a bare integer code locks into a one-code limit cycle
+  // that the loop follows. The DAC's output pole averages the carries.
+
+  logic [9:0]          whole;
+  logic [FRACTION-1:0] residue;
+  logic [FRACTION:0]   residue_sum;
+
+  assign whole       = accumulator[WIDTH-1 -: 10];
+  assign residue_sum = {1'b0, residue} + {1'b0, accumulator[FRACTION-1:0]};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      residue <= '0;
+    else
+      residue <= residue_sum[FRACTION-1:0];
+
+  assign code    = (residue_sum[FRACTION] && whole != 10'h3ff) ? whole + 10'd1 : whole;
+  assign at_rail = (whole == 10'd0) || (whole == 10'h3ff);
 
 endmodule

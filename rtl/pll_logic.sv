@@ -4,16 +4,17 @@
 `timescale 1ns/1ps
 
 module pll_logic #(
-  parameter logic [4:0] BAND_RESET      = 5'd16,
-  parameter logic [9:0] DAC_RESET       = 10'd512,
-  parameter logic [3:0] DTC_RESET       = 4'd8,
-  parameter logic [3:0] DTF_RESET       = 4'd8,
-  parameter logic [1:0] PW_RESET        = 2'd1,
-  parameter bit         WARM_RESET      = 1'b0,
-  parameter bit         SKIP_CAL_RESET  = 1'b0,
-  parameter logic [7:0] SETTLE_RESET    = 8'd6,
-  parameter bit         FTL_POLARITY    = 1'b0,
-  parameter int         FINE_PER_COARSE = 11
+  parameter logic [4:0]  BAND_RESET         = 5'd16,
+  parameter logic [9:0]  DAC_RESET          = 10'd512,
+  parameter logic [11:0] DAC_FRACTION_RESET = 12'd0,
+  parameter logic [3:0]  DTC_RESET          = 4'd8,
+  parameter logic [3:0]  DTF_RESET          = 4'd8,
+  parameter logic [1:0]  PW_RESET           = 2'd1,
+  parameter bit          WARM_RESET         = 1'b0,
+  parameter bit          SKIP_CAL_RESET     = 1'b0,
+  parameter logic [7:0]  SETTLE_RESET       = 8'd6,
+  parameter bit          FTL_POLARITY       = 1'b0,
+  parameter int          FINE_PER_COARSE    = 11
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -217,7 +218,10 @@ module pll_logic #(
   // Integral path
   // ==========================================================================
 
-  integral_filter #(.DAC_RESET(DAC_RESET)) u_filter (
+  integral_filter #(
+    .DAC_RESET          (DAC_RESET),
+    .DAC_FRACTION_RESET (DAC_FRACTION_RESET)
+  ) u_filter (
     .clk       (clk),
     .rst_n     (rst_sync_n),
     .enable    (filter_enable),

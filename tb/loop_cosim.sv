@@ -6,6 +6,7 @@
 module loop_cosim #(
   parameter logic [4:0] BAND_RESET     = 5'd16,
   parameter logic [9:0] DAC_RESET      = 10'd512,
+  parameter logic [11:0] DAC_FRACTION_RESET = 12'd0,
   parameter logic [9:0] DAC_TRACK      = 10'd512,
   parameter logic [3:0] DTC_RESET      = 4'd8,
   parameter logic [3:0] DTF_RESET      = 4'd8,
@@ -70,6 +71,7 @@ module loop_cosim #(
   pll_logic #(
     .BAND_RESET     (BAND_RESET),
     .DAC_RESET      (DAC_RESET),
+    .DAC_FRACTION_RESET (DAC_FRACTION_RESET),
     .DTC_RESET      (DTC_RESET),
     .DTF_RESET      (DTF_RESET),
     .PW_RESET       (PW_RESET),

@@ -62,8 +62,11 @@ def test_cold_start_holds_the_null_code_and_the_pump_static_phase(calibrated):
     up = pump["icp"] * (1 + pump["mismatch"] / 2)
     down = pump["icp"] * (1 - pump["mismatch"] / 2)
     charge = vp_offset / pump["rp"] / FREF + (up - down) * fit["pfd"]["reset"]
-    assert cal["static_phase_s"] == pytest.approx(charge / down, rel=0.1)
-    assert cal["static_phase_s"] > 0
+    assert cal["static_phase_s"] == pytest.approx(charge / down, rel=0.1, abs=0.2e-12)
+
+    # the delta-sigma holds the fraction, so the pump needs almost no phase
+    assert abs(cal["code_cal"] - point["code_null"]) < 0.25
+    assert abs(cal["static_phase_s"]) < 1e-12
 
 
 def test_ftl_settles_where_the_sampler_is_nulled(calibrated):
