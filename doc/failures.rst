@@ -289,3 +289,26 @@ Calibration after a wake (open)
    a settled start (logic bench, cases logic_tt, logic_ss and logic_slow at
    250 MHz). CAL_DT must hold the walk until the pump has settled, or count
    its 512 cycles from a reversal after that.
+
+4. Model bench
+==============
+
+Gain at small phase errors (open)
+   With injection off at the lowest ACQUIRE gain, the sign-stepped integral
+   path sits in a limit cycle one DAC code wide, and a 3 ps reference tone
+   pulls that cycle along with it. One code moves the pump's static phase by
+   6 to 20 ps, so the ring answered a 3 ps tone near 1 to 1.6 MHz with 4.3 to
+   9.4 dB of gain, against at most 2.2 dB for a 30 ps tone (model bench,
+   run/bench-model-CORNER on the hand-made parameter sets and
+   run/bench-chain-tt on a first fit at tt). The fix is open. The DAC step at
+   the null code must move the pump phase by less than the smallest stimulus,
+   or the integral path must stop following the early flop once ACQUIRE has
+   reached its lowest gain.
+
+Relock after a frequency change (open)
+   A wake at the frequency held before standby is within 5 ps in 15 to
+   18 ns over 16 wake phases. A ring 0.1 % off keeps 6 to 7 ps of static
+   error under the injection until the FTL, at 1/64 LSB a cycle, has taken
+   out enough of the frequency, which took 0.96 to 1.7 us at 250 MHz in the
+   same runs. The fix is open: a higher TRACK gain for the first
+   microsecond after a wake would cover it.
