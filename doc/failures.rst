@@ -310,5 +310,5 @@ Relock after a frequency change (open)
    18 ns over 16 wake phases. A ring 0.1 % off keeps 6 to 7 ps of static
    error under the injection until the FTL, at 1/64 LSB a cycle, has taken
    out enough of the frequency, which took 0.96 to 1.7 us at 250 MHz in the
-   same runs. The fix is open: a higher TRACK gain for the first
-   microsecond after a wake would cover it.
+   same runs. The fix is open. A higher TRACK gain for a short time after
+   a wake is one candidate, not yet tried.
