@@ -38,7 +38,8 @@ SWEEP_LOW_HZ     = 0.2e6
 SWEEP_HIGH_HZ    = 20e6
 SWEEP_POINTS     = 12
 SETTLE_S         = 0.6e-6     # after each change of modulation frequency
-# label, amplitude, crossing noise scale, least correlation window
+# label, amplitude, crossing noise scale, least correlation window; the
+# noise case is the small tone read with the loop's own crossing noise on
 STIMULI          = (("3ps", 3e-12, 0.0, 4e-6), ("30ps", 30e-12, 0.0, 1e-6), ("noise", 3e-12, 1.0, 4e-6))
 RELOCK_BAND      = 5e-12      # the specification's phase band
 RELOCK_STOP      = 4e-12      # band a wake must hold before the bench moves on
@@ -391,7 +392,7 @@ def main():
                 bandwidths[case] = measure.bandwidth_3db(frequencies, gains)
                 peakings[case] = measure.peaking_db(gains)
                 log(f"{case}: |H| dB " + " ".join(f"{20 * math.log10(g):+.2f}" for g in gains)
-                    + f" at MHz " + " ".join(f"{f / 1e6:.3g}" for f in frequencies)
+                    + " at MHz " + " ".join(f"{f / 1e6:.3g}" for f in frequencies)
                     + f"; -3 dB at {bandwidths[case] / 1e6:.3f} MHz, peaking {peakings[case]:.2f} dB")
         low_case, low = measure.pick_worst(bandwidths, "least")
         high_case, high = measure.pick_worst(bandwidths, "greatest")
@@ -403,6 +404,7 @@ def main():
 
         # relock, worst over wake phases, frequency errors and reference ends
         relocks = {}
+        no_error = []
         unsettled = 0
         for fref in frefs:
             times, residual, count = relock_run(runner, fit, fref)
@@ -413,12 +415,13 @@ def main():
             for (restart, error), (value, settled) in times.items():
                 relocks[f"restart {restart}/16, error {error * 100:+.1f} % at {tag} MHz"] = value
                 unsettled += 0 if settled else 1
+                if error == 0.0:
+                    no_error.append(value)
             worst = max(value for value, _ in times.values())
             results[f"relock_ns_{tag}"] = worst * 1e9
         relock_case, relock = measure.pick_worst(relocks, "greatest")
         results["relock_ns"] = relock * 1e9
-        results["relock_no_error_ns"] = max(value for case, value in relocks.items()
-                                            if "error +0.0 %" in case) * 1e9
+        results["relock_no_error_ns"] = max(no_error) * 1e9
         log(f"longest relock {relock * 1e9:.1f} ns, {relock_case}")
         if unsettled:
             log(f"{unsettled} wakes did not settle within {RELOCK_LIMIT} cycles: relock_ns is a lower bound")
