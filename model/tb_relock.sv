@@ -138,7 +138,8 @@ module tb_relock #(
   // lasts long enough for the DAC's output pole. The stopped ring restarts
   // from the state it holds, so the wake phase is set by moving that state
   // along the ring cycle, as a different WAKE_PHASE would, without a new
-  // build for each phase. The frequency error is set against the held code.
+  // build for each phase. The frequency error is taken against the
+  // frequency TRACK held, which carries the FTL's own offset.
   task automatic wake(input int index, input int restart, input real error, input real settled,
                       input int code, input real tolerance, input int hold, input int limit);
     int  steady, count, woken;
@@ -160,7 +161,7 @@ module tb_relock #(
     write_register(OVERRIDE, 8'h00);
     repeat (SLEEP_CYCLES) @(cycle);
     u_model.theta = u_model.theta + real'(restart) / PHASES;
-    drift = u_model.NDIV * FREF * (1.0 + error) / u_model.free_running_hz(band, dac) - 1.0;
+    drift = error;
     write_register(CONTROL, RUN);
 
     woken = 0;
