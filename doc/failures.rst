@@ -300,15 +300,19 @@ Gain at small phase errors (open)
    6 to 20 ps, so the ring answered a 3 ps tone near 1 to 1.6 MHz with 4.3 to
    9.4 dB of gain, against at most 2.2 dB for a 30 ps tone (model bench,
    run/bench-model-CORNER on the hand-made parameter sets and
-   run/bench-chain-tt on a first fit at tt). The fix is open. The DAC step at
+   run/bench-refit-CORNER on first fits at tt and ss). The fix is open. The DAC step at
    the null code must move the pump phase by less than the smallest stimulus,
    or the integral path must stop following the early flop once ACQUIRE has
    reached its lowest gain.
 
 Relock after a frequency change (open)
-   A wake at the frequency held before standby is within 5 ps in 15 to
-   18 ns over 16 wake phases. A ring 0.1 % off keeps 6 to 7 ps of static
-   error under the injection until the FTL, at 1/64 LSB a cycle, has taken
-   out enough of the frequency, which took 0.96 to 1.7 us at 250 MHz in the
-   same runs. The fix is open. A higher TRACK gain for a short time after
-   a wake is one candidate, not yet tried.
+   A wake at the frequency held before standby is within 5 ps in 12 to
+   47 ns over 16 wake phases. A ring that wakes 0.1 % off keeps a static
+   error of (1/share - 1/2) times its drift a cycle under the injection,
+   which at 250 MHz is 4.8 ps at an injection share of 0.59, 6.7 ps at 0.46
+   and 18 ps at 0.20, until the FTL at 1/64 LSB a cycle has taken out enough
+   of the frequency. That took 29 ns on the first fit at tt, 0.95 to 1.3 us
+   on the hand-made sets and 3.1 us on the first fit at ss (model bench,
+   run/bench-model-CORNER and run/bench-refit-CORNER). The fix is open. A
+   higher TRACK gain for a short time after a wake is one candidate, not yet
+   tried.
