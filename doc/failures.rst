@@ -300,10 +300,10 @@ Gain at small phase errors (open)
    6 to 20 ps, so the ring answered a 3 ps tone near 1 to 1.6 MHz with 4.3 to
    9.4 dB of gain, against at most 2.2 dB for a 30 ps tone (model bench,
    run/bench-model-CORNER on the hand-made parameter sets and
-   run/bench-refit-CORNER on first fits at tt and ss). The fix is open. The DAC step at
-   the null code must move the pump phase by less than the smallest stimulus,
-   or the integral path must stop following the early flop once ACQUIRE has
-   reached its lowest gain.
+   run/bench-refit-CORNER on first fits at tt and ss). The fix is open. The
+   DAC step at the null code must move the pump phase by less than the
+   smallest stimulus, or the integral path must stop following the early flop
+   once ACQUIRE has reached its lowest gain.
 
 Relock after a frequency change (open)
    A wake at the frequency held before standby is within 5 ps in 12 to
