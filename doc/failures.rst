@@ -344,3 +344,32 @@ vp gain from the conductance alone (fixed)
    the cycle. With that term, from an AC analysis of each frozen load, the
    prediction is -187 MHz/V at band 17, and the ring's testbench reports
    185 MHz/V at band 16.
+5. Model bench
+==============
+
+Gain at small phase errors (fixed)
+   With injection off at the lowest ACQUIRE gain, the sign-stepped integral
+   path sits in a limit cycle one DAC code wide, and a 3 ps reference tone
+   pulls that cycle along with it. One code moves the pump's static phase by
+   6 to 20 ps, so the ring answered a 3 ps tone near 1 to 1.6 MHz with 4.3 to
+   9.4 dB of gain, against at most 2.2 dB for a 30 ps tone (model bench,
+   run/bench-model-CORNER on the hand-made parameter sets and
+   run/bench-refit-CORNER on first fits at tt and ss). The DAC step at the
+   null code must move the pump phase by less than the smallest stimulus. A
+   first-order delta-sigma now carries the integral path's 12-bit fraction
+   into the DAC's LSB, and the output pole averages it. On the hand-made tt
+   set the worst peaking fell from 6.45 dB to 0.89 dB (python3
+   bench/model.py --fit tests/cases/model_tt.json, run/model-dev-tt against
+   run/model-dev2-tt).
+
+Relock after a frequency change (fixed)
+   A wake at the frequency held before standby is within 5 ps in 12 to
+   47 ns over 16 wake phases. A ring that wakes 0.1 % off keeps a static
+   error of (1/share - 1/2) times its drift a cycle under the injection,
+   which at 250 MHz is 4.8 ps at an injection share of 0.59, 6.7 ps at 0.46
+   and 18 ps at 0.20, until the FTL at 1/64 LSB a cycle has taken out enough
+   of the frequency. That took 29 ns on the first fit at tt, 0.95 to 1.3 us
+   on the hand-made sets and 3.1 us on the first fit at ss (model bench,
+   run/bench-model-CORNER and run/bench-refit-CORNER). The FTL now steps
+   8 times faster for 256 cycles after a wake, and the longest relock on the
+   hand-made tt set fell to 255 ns (run/model-dev2-tt).
