@@ -506,19 +506,22 @@ module tb_logic #(
   // Standby and wake onto either crossing
   // ==========================================================================
 
+  // The integral code is compared as the filter holds it, because the
+  // delta-sigma keeps toggling the DAC's LSB about the held fraction.
   task automatic standby(input string scenario);
-    logic [4:0] frozen_band;
-    logic [9:0] frozen_dac;
-    logic [7:0] frozen_delay;
+    logic [4:0]  frozen_band;
+    logic [21:0] frozen_integral;
+    logic [7:0]  frozen_delay;
     int waited;
     write_register(CONTROL, 8'h03);
     wait_state(STANDBY, 4, waited);
-    frozen_band  = band;
-    frozen_dac   = dac;
-    frozen_delay = {dtc, dtf};
+    frozen_band     = band;
+    frozen_integral = u_model.u_logic.u_filter.accumulator;
+    frozen_delay    = {dtc, dtf};
     wait_cycles(32);
     check(state == STANDBY && !ring_en && !div_en && !cp_en && !inj_en && band == frozen_band
-          && dac == frozen_dac && {dtc, dtf} == frozen_delay && ring_hz == 0.0,
+          && u_model.u_logic.u_filter.accumulator == frozen_integral
+          && {dtc, dtf} == frozen_delay && ring_hz == 0.0,
           $sformatf("%s: STANDBY stops ring and divider, pump and injection off, codes kept", scenario));
   endtask
 
