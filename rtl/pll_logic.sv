@@ -43,7 +43,10 @@ module pll_logic #(
   output logic [2:0] state
 );
 
-  localparam logic [9:0] DAC_MID = 10'd512;
+  // The band search holds the DAC at three quarters of its range, where the
+  // ring's convex code curve sits at half its frequency span. The vi loads
+  // barely conduct over the lower half of the codes.
+  localparam logic [9:0] BAND_CODE = 10'd768;
 
   // ==========================================================================
   // Reset and input synchronisers
@@ -228,7 +231,7 @@ module pll_logic #(
     .raise     (filter_raise),
     .shift     (filter_shift),
     .load      (filter_load || override_dac),
-    .load_code (override_dac ? dac_setting : DAC_MID),
+    .load_code (override_dac ? dac_setting : BAND_CODE),
     .code      (dac),
     .at_rail   (at_rail)
   );

@@ -160,17 +160,19 @@ module tb_logic #(
     return value - period * $floor(value / period + 0.5);
   endfunction
 
-  // Band whose code-512 frequency is nearest the target
+  // Band whose frequency at the band-search code is nearest the target
   function automatic int nearest_band(input real target);
     int  best;
-    real best_distance;
+    real best_distance, frequency;
     best = 0;
     best_distance = 1.0e12;
-    for (int b = 0; b < 32; b++)
-      if ((BAND_HZ[b] > target ? BAND_HZ[b] - target : target - BAND_HZ[b]) < best_distance) begin
+    for (int b = 0; b < 32; b++) begin
+      frequency = u_model.free_running_hz(b, real'(u_model.u_logic.BAND_CODE));
+      if ((frequency > target ? frequency - target : target - frequency) < best_distance) begin
         best = b;
-        best_distance = BAND_HZ[b] > target ? BAND_HZ[b] - target : target - BAND_HZ[b];
+        best_distance = frequency > target ? frequency - target : target - frequency;
       end
+    end
     return best;
   endfunction
 
@@ -430,7 +432,7 @@ module tb_logic #(
       end
     end
     check(ok, {"registers: reset values of all sixteen addresses", differ});
-    check(pw === 2'(PW_CODE) && band === 5'd16 && dac === 10'd512 && dtc === 4'd8 && dtf === 4'd8 && bias_en
+    check(pw === 2'(PW_CODE) && band === 5'd16 && dac === u_model.u_logic.BAND_CODE && dtc === 4'd8 && dtf === 4'd8 && bias_en
           && ring_en && div_en && !cp_en && !inj_en, "registers: outputs hold their reset codes");
 
     // Write and read back, unused bits reading zero
@@ -480,7 +482,7 @@ module tb_logic #(
     write_register(SETTLE, 8'd6);
     write_register(OVERRIDE, 8'h07);
     write_register(OVERRIDE, 8'h00);
-    check(band === 5'd16 && dac === 10'd512 && dtc === 4'd8 && dtf === 4'd8 && pw === 2'(PW_CODE),
+    check(band === 5'd16 && dac === u_model.u_logic.BAND_CODE && dtc === 4'd8 && dtf === 4'd8 && pw === 2'(PW_CODE),
           "registers: overrides put the reset codes back");
 
     // CONTROL bits, restart reading zero, and standby during BAND
@@ -498,7 +500,7 @@ module tb_logic #(
     write_register(CONTROL, 8'h01);
     wait_leave(STANDBY, 8, waited);
     wait_cycles(2);
-    check(state == BAND && !inj_en && ring_en && div_en && dac === 10'd512,
+    check(state == BAND && !inj_en && ring_en && div_en && dac === u_model.u_logic.BAND_CODE,
           $sformatf("standby in BAND: wake goes to %s with the DAC at mid code", state_name(state)));
   endtask
 

@@ -42,9 +42,9 @@ module ring_model #(
   bit  started    = 1'b0;
   int  seed       = SEED;
 
-  // Ring frequency in GHz
+  // Ring frequency in GHz, centred on the logic's band-search code
   function automatic real ring_frequency();
-    return (2.8 + 0.13 * band + 0.0004 * (int'(dac) - 512)) * (1.0 + drift);
+    return (2.8 + 0.13 * band + 0.0004 * (int'(dac) - 768)) * (1.0 + drift);
   endfunction
 
   // Delay line in ns
@@ -135,7 +135,7 @@ module ring_case #(
   parameter real        NOISE_PS        = 2.0,
   parameter int         SEED            = 1,
   parameter logic [4:0] BAND_RESET      = 5'd16,
-  parameter logic [9:0] DAC_RESET       = 10'd512,
+  parameter logic [9:0] DAC_RESET       = 10'd768,
   parameter logic [3:0] DTC_RESET       = 4'd8,
   parameter logic [3:0] DTF_RESET       = 4'd8,
   parameter bit         WARM_RESET      = 1'b0
@@ -428,11 +428,11 @@ module tb_logic_smoke;
 
   // Code 8,8 is 139.2 ps and the crossing sits 60 ps later. Code 15,10 is
   // 254 ps and its crossing sits beyond the 261 ps top code.
-  ring_case #(.CROSSING_OFFSET (0.1992), .NOISE_PS (2.0), .SEED (21), .BAND_RESET (5'd9), .DAC_RESET (10'd587),
+  ring_case #(.CROSSING_OFFSET (0.1992), .NOISE_PS (2.0), .SEED (21), .BAND_RESET (5'd9), .DAC_RESET (10'd843),
               .WARM_RESET (1'b1)) u_far (.clk (clk_250), .rst_n (rst_n));
-  ring_case #(.CROSSING_OFFSET (0.1992), .NOISE_PS (6.0), .SEED (22), .BAND_RESET (5'd9), .DAC_RESET (10'd587),
+  ring_case #(.CROSSING_OFFSET (0.1992), .NOISE_PS (6.0), .SEED (22), .BAND_RESET (5'd9), .DAC_RESET (10'd843),
               .WARM_RESET (1'b1)) u_far_noisy (.clk (clk_250), .rst_n (rst_n));
-  ring_case #(.CROSSING_OFFSET (0.274), .NOISE_PS (2.0), .SEED (31), .BAND_RESET (5'd9), .DAC_RESET (10'd587),
+  ring_case #(.CROSSING_OFFSET (0.274), .NOISE_PS (2.0), .SEED (31), .BAND_RESET (5'd9), .DAC_RESET (10'd843),
               .DTC_RESET (4'd15), .DTF_RESET (4'd10), .WARM_RESET (1'b1)) u_range (.clk (clk_250), .rst_n (rst_n));
 
   initial begin u_far.far_calibration("far, 2 ps noise:");        finished[1] = 1'b1; end
