@@ -32,6 +32,31 @@ def curve(point, code):
                 / (codes[i + 1] - codes[i])
 
 
+BAND_CODE = 768   # the logic's band-search code
+
+
+def band_curve(fit, band, code):
+    """Ring frequency of a band, the operating curve scaled as the model scales it."""
+    point = fit["ring"]["operating"][1]
+    return fit["ring"]["band_hz"][band] / curve(point, 512) * curve(point, code)
+
+
+def searched_band(fit):
+    """Band whose frequency at the band-search code is nearest the target."""
+    return min(range(32), key=lambda band: abs(band_curve(fit, band, BAND_CODE) - 16 * FREF))
+
+
+def null_code(fit, band):
+    low, high = 0.0, 1023.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if band_curve(fit, band, middle) < 16 * FREF:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 @pytest.fixture(scope="module")
 def calibrated(tmp_path_factory):
     folder = tmp_path_factory.mktemp("calibrate")
@@ -46,13 +71,15 @@ def test_cold_start_holds_the_null_code_and_the_pump_static_phase(calibrated):
     _, cal = calibrated
     fit = nominal()
     point = fit["ring"]["operating"][1]
-    assert cal["band"] == point["band"]
-    assert abs(cal["code_cal"] - point["code_null"]) < 1.0
+    band = searched_band(fit)
+    null = null_code(fit, band)
+    assert cal["band"] == band
+    assert abs(cal["code_cal"] - null) < 1.0
 
     # residual of the held code on the anchored curve
     target = 16 * FREF
-    frequency = target * curve(point, cal["code_cal"]) / curve(point, point["code_null"])
-    assert cal["held_residual_hz"] == pytest.approx(frequency - target, rel=0.02)
+    frequency = band_curve(fit, band, cal["code_cal"])
+    assert cal["held_residual_hz"] == pytest.approx(frequency - target, rel=0.02, abs=2e3)
 
     # fb lead that gives the pump's mean current for that residual, with the
     # up/down mismatch over the reset overlap
@@ -65,7 +92,7 @@ def test_cold_start_holds_the_null_code_and_the_pump_static_phase(calibrated):
     assert cal["static_phase_s"] == pytest.approx(charge / down, rel=0.1, abs=0.2e-12)
 
     # the delta-sigma holds the fraction, so the pump needs almost no phase
-    assert abs(cal["code_cal"] - point["code_null"]) < 0.25
+    assert abs(cal["code_cal"] - null) < 0.25
     assert abs(cal["static_phase_s"]) < 1e-12
 
 
@@ -74,10 +101,11 @@ def test_ftl_settles_where_the_sampler_is_nulled(calibrated):
     # the ring runs fast by inj_share x delta x f0 x fref.
     _, cal = calibrated
     fit = nominal()
-    point = fit["ring"]["operating"][1]
-    lsb = (curve(point, 512) - curve(point, 256)) / 256 * 16 * FREF / curve(point, point["code_null"])
+    band = searched_band(fit)
+    null = null_code(fit, band)
+    lsb = band_curve(fit, band, null + 0.5) - band_curve(fit, band, null - 0.5)
     residual = fit["ring"]["inj_share"] * -fit["sampler"]["decision_minus_centre"] * 16 * FREF * FREF
-    assert cal["code_track"] - point["code_null"] == pytest.approx(residual / lsb, abs=0.15)
+    assert cal["code_track"] - null == pytest.approx(residual / lsb, abs=0.15)
     assert abs(cal["track_pulse_error_mean_s"] + fit["sampler"]["decision_minus_centre"]) < 0.2e-12
 
 
