@@ -157,3 +157,117 @@ design as built, and every one held. The table gives the state of each.
        is placed on that phase.
      - Loop run at tt prints the residual, the offset and drift per cycle.
        The model's calibration part: pending row ``model``.
+
+3. Review of the first landing
+==============================
+
+The first landing was reviewed with four runs of its own: a clean-clone CI,
+the ring's supply at 4.7 GHz, the DAC at its major carries over 20 mismatch
+seeds, and the loop at tt with the step reversed. Its findings and a second
+reading of the revised plan (V1 to V5) are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - The binary DAC's sources ran at about 10 nA a fin in weak inversion,
+       and the step at code 511 to 512 ranged from -612 to +593 LSB over 20
+       seeds.
+     - serious
+     - Five thermometer and five binary bits whose fine bits divide the
+       next unit's current, so every step rests on one unit.
+     - DAC bench over 20 seeds at every corner: rows ``dac_step_max`` and
+       ``dac_step_min``.
+   * - R2
+     - The ring drew 35 uW, so its share of the random jitter was far over
+       its 1.5 ps budget.
+     - serious
+     - Jitter budget from the ring's impulse sensitivity and device noise,
+       then the ring scaled in fins and its band bias filtered.
+     - Model bench prints ``rj_ps`` and each source's share; the phase
+       noise by source is plotted.
+   * - R3
+     - The loop bench placed delta-T from a typed-in sampler aperture and
+       injection share.
+     - serious
+     - The model's CAL_DT on parameters fitted in the same run gives the
+       delta-T code, and the model's FTL gives the DAC offset.
+     - Loop bench at every corner; ``model_agreement``.
+   * - R4
+     - With three corners side by side the loop bench passed its
+       60-minute limit.
+     - serious
+     - 2 ps time step, presets from the fitted ring table polished by three
+       ring runs, a shorter free run; CI at most 180 CPU-minutes.
+     - ``make step-check`` compares 2 ps with 1 ps; the loop bench prints
+       ``loop_cpu_min``; CI is timed on a clean clone.
+   * - R5
+     - The loop bench set the FTL polarity from the ring each run, so a
+       polarity error could never show.
+     - minor
+     - The polarity is a constant of the logic (0), which the loop bench
+       checks against the transistor ring and the model against the fit.
+     - Loop bench and model at every corner.
+   * - R6
+     - At ss the delta-T search stopped one coarse step short and the ring
+       drifted 2.7 ps a cycle.
+     - serious
+     - Delta-T from the model's calibration.
+     - Rows ``lock`` and ``injection_timing`` at ss and ff.
+   * - R7
+     - Most analog devices are longer than the models' 21 nm, so the gains
+       rest on the models' extrapolation.
+     - minor
+     - Stated in the README.
+     - README, section 3.
+   * - R8
+     - Kvco on vp was 88 MHz/V at ss and 259 at ff against 110-230.
+     - serious
+     - Open: a pump current set from the measured gain, or a vp load whose
+       gain tracks.
+     - Model bench bandwidth at every corner and both reference ends.
+   * - R9
+     - The pulser's width codes span 63-118 ps at ss and 26-44 ps at ff.
+     - serious
+     - Open: a width that tracks the ring's period, or a wider trim chosen
+       by calibration.
+     - Pending row ``pulse_width_corners``.
+   * - V1
+     - The model calibrated with the DAC 0-1 LSB from its null while the
+       transistor run started at the S2 code, so the two static phases
+       differed by up to 13.5 ps.
+     - serious
+     - The transistor run copies the model's calibration state: the DAC at
+       the transistor null plus the model's held offset, including its
+       fraction, and the TRACK code loaded on the edge that enables
+       injection. The delta-sigma on the DAC's LSB leaves the held offset
+       near zero.
+     - Loop bench prints the held residual and the fb lead.
+   * - V2
+     - No source matches better than about 10 % at this headroom, so a
+       5+5 DAC's carry is negative 39 % of the time.
+     - serious
+     - Each step rests on one unit.
+     - DAC bench over 20 seeds at every corner.
+   * - V3
+     - A 1 ps comparison run inside CI used up the loop bench's budget.
+     - serious
+     - The comparison is ``make step-check``, outside CI.
+     - ``make step-check``.
+   * - V4
+     - Scaling the ring adds vp gate capacitance that pulls the Rp-Cp pole
+       under 4 fc.
+     - minor
+     - Cp counts the added gate capacitance.
+     - Model bench prints ``pole_mhz`` and ``fc_mhz``.
+   * - V5
+     - The TRACK row still held the band hop that S1 removed.
+     - minor
+     - No band hop. Drift is carried by the DAC span.
+     - Pending row ``track_drift``.
