@@ -8,7 +8,7 @@ BLOCKS  := refbuf dtline pulser ring sampler divider pfd cp dac bias outbuf
 RTL     := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all build deps kit rtl synth test test-measure test-logic blocks block-% \
-        ring loop loop-behavioural phase-check step-check model-smoke plots jitter \
+        ring fit loop loop-behavioural phase-check step-check model-smoke plots jitter \
         phase-noise-plot signoff pending clean logic-bench reset-test fault-logic
 
 all: build
@@ -85,6 +85,9 @@ block-%: kit
 
 ring: kit
 	$(PYTHON) bench/sim.py bench/ring.sp --corner $(CORNER) --dir run/ring-deck-$(CORNER)
+
+fit: deps kit
+	$(PYTHON) bench/fit.py --corner $(CORNER) --dir run/fit-$(CORNER)
 
 loop: deps kit
 	$(PYTHON) bench/loop.py --corner $(CORNER)

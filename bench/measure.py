@@ -410,3 +410,299 @@ def settle_time(time, value, settled, tolerance, hold):
     d0, d1 = distance[last], distance[last + 1]
     crossing = time[last] + (d0 - tolerance) * (time[last + 1] - time[last]) / (d0 - d1)
     return float(crossing - time[0])
+
+# Corner header
+# ----------------------------------------------------------------------------
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number such as 0.15e-15, 250meg or 35k."""
+    text = str(text).strip().lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if text.endswith(suffix):
+            head = text[:-len(suffix)]
+            try:
+                return float(head) * SUFFIXES[suffix]
+            except ValueError:
+                break
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"not a number: {text!r}") from None
+
+
+def header_params(text):
+    """Numeric .param values and the .temp of a corner header, by lower-case name."""
+    params = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".temp":
+            if len(fields) != 2:
+                raise MeasureError(f"unreadable header line: {line}")
+            params["temp"] = spice_number(fields[1])
+        elif keyword == ".param":
+            body = " ".join(fields[1:]).replace(" =", "=").replace("= ", "=")
+            for item in body.split():
+                name, sep, value = item.partition("=")
+                if not sep or not name:
+                    raise MeasureError(f"unreadable header line: {line}")
+                params[name.lower()] = spice_number(value)
+    return params
+
+
+# ----------------------------------------------------------------------------
+# Small-signal elements
+# ----------------------------------------------------------------------------
+
+def single_pole(frequency, impedance):
+    """Pole of R / (1 + j f / fp) from one complex value at frequency."""
+    impedance = complex(impedance)
+    if not (impedance.real > 0 and impedance.imag < 0):
+        raise MeasureError(f"impedance {impedance} is not that of a single pole")
+    return float(-frequency * impedance.real / impedance.imag)
+
+
+def filter_elements(z11, z12, z21, z22, frequency):
+    """Series R between two nodes and shunt C on the second, from their Z matrix.
+
+    Node 1 is the driven end (vmid) and node 2 the filter node (vp). The
+    admittance matrix gives the series element as -1/Y12 and the shunt at
+    node 2 as Y22 + Y12.
+    """
+    matrix = np.array([[z11, z12], [z21, z22]], dtype=complex)
+    if not np.all(np.isfinite(matrix)):
+        raise MeasureError("impedance matrix holds a value that is not finite")
+    try:
+        admittance = np.linalg.inv(matrix)
+    except np.linalg.LinAlgError:
+        raise MeasureError("impedance matrix is singular") from None
+    series = -1.0 / admittance[0, 1]
+    shunt = admittance[1, 1] + admittance[0, 1]
+    resistance = float(series.real)
+    capacitance = float(shunt.imag / (2 * math.pi * frequency))
+    if not (resistance > 0 and capacitance > 0):
+        raise MeasureError(f"filter elements {resistance:.3g} ohm, {capacitance:.3g} F")
+    return resistance, capacitance
+
+
+# ----------------------------------------------------------------------------
+# Ring runs
+# ----------------------------------------------------------------------------
+
+def ring_frequency(time, diff, skip=0, periods=2):
+    """Mean frequency over the last `periods` periods of rising diff crossings.
+
+    The first `skip` crossings are dropped. Returns the frequency and the
+    crossings used.
+    """
+    edges = crossings(time, diff, 0.0, "rise")
+    edges = edges[edges > time[0] + 1e-13][skip:]
+    if periods < 1 or len(edges) < periods + 1:
+        raise MeasureError(f"{len(edges)} rising crossings, {periods + 1} needed")
+    used = edges[-periods - 1:]
+    span = used[-1] - used[0]
+    if not span > 0:
+        raise MeasureError("rising crossings do not advance")
+    return float(periods / span), used
+
+
+def sign_at_rises(time, diff, other):
+    """Sign (+1 or -1) of other at every rising crossing of diff; they must agree."""
+    edges = crossings(time, diff, 0.0, "rise")
+    if len(edges) == 0:
+        raise MeasureError("no rising crossing")
+    values = np.interp(edges, time, other)
+    if np.all(values > 0):
+        return 1
+    if np.all(values < 0):
+        return -1
+    raise MeasureError("the other signal changes sign between rising crossings")
+
+
+def segment_frequency(edges, t_start, t_stop, settle, periods):
+    """Frequency from the last `periods` periods of the edges in one segment.
+
+    Edges before t_start + settle are dropped.
+    """
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges > t_start + settle) & (edges < t_stop)]
+    if periods < 1 or len(inside) < periods + 1:
+        raise MeasureError(f"{len(inside)} edges in the segment {t_start:.4g}-{t_stop:.4g} s, "
+                           f"{periods + 1} needed")
+    used = inside[-periods - 1:]
+    return float(periods / (used[-1] - used[0]))
+
+
+def pchip(x, y, at):
+    """Monotone cubic (Fritsch-Carlson) interpolation of y(x) at `at`; x must rise."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 2 or len(x) != len(y) or np.any(np.diff(x) <= 0):
+        raise MeasureError("interpolation needs rising x and as many y values")
+    if not x[0] <= at <= x[-1]:
+        raise MeasureError(f"{at} outside {x[0]}..{x[-1]}")
+    width = np.diff(x)
+    slope = np.diff(y) / width
+    tangent = np.zeros(len(x))
+    tangent[0], tangent[-1] = slope[0], slope[-1]
+    for index in range(1, len(x) - 1):
+        left, right = slope[index - 1], slope[index]
+        if left * right > 0:
+            wl = 2 * width[index] + width[index - 1]
+            wr = width[index] + 2 * width[index - 1]
+            tangent[index] = (wl + wr) / (wl / left + wr / right)
+    index = int(min(np.searchsorted(x, at, side="right") - 1, len(x) - 2))
+    h = width[index]
+    s = (at - x[index]) / h
+    return float((2 * s**3 - 3 * s**2 + 1) * y[index] + (s**3 - 2 * s**2 + s) * h * tangent[index]
+                 + (-2 * s**3 + 3 * s**2) * y[index + 1] + (s**3 - s**2) * h * tangent[index + 1])
+
+
+def null_code(codes, frequencies, target, dac_codes, dac_levels, steps=60):
+    """Real-valued DAC code at which the ring runs at target.
+
+    The ring frequency is interpolated as a monotone cubic of the DAC output
+    level, which it follows smoothly, and the level is turned back into a
+    code by the DAC's measured transfer.
+    """
+    dac_codes = np.asarray(dac_codes, dtype=float)
+    dac_levels = np.asarray(dac_levels, dtype=float)
+    if np.any(np.diff(dac_codes) <= 0):
+        raise MeasureError("DAC codes must rise")
+    if not (np.all(np.diff(dac_levels) < 0) or np.all(np.diff(dac_levels) > 0)):
+        raise MeasureError("the DAC transfer is not monotonic")
+    if np.any(np.isin(codes, dac_codes, invert=True)):
+        raise MeasureError("a ring code is not in the DAC table")
+    levels = np.interp(codes, dac_codes, dac_levels)
+    frequencies = np.asarray(frequencies, dtype=float)
+    order = np.argsort(levels)
+    levels, frequencies = levels[order], frequencies[order]
+    rising = np.all(np.diff(frequencies) > 0)
+    if not (rising or np.all(np.diff(frequencies) < 0)):
+        raise MeasureError("ring frequency is not monotonic in the DAC level")
+    if not min(frequencies) <= target <= max(frequencies):
+        raise MeasureError(f"{target / 1e9:.4f} GHz is outside the DAC range "
+                           f"{min(frequencies) / 1e9:.4f}-{max(frequencies) / 1e9:.4f} GHz")
+    low, high = levels[0], levels[-1]
+    for _ in range(steps):
+        middle = (low + high) / 2
+        above = pchip(levels, frequencies, middle) > target
+        if above == rising:
+            high = middle
+        else:
+            low = middle
+    level = (low + high) / 2
+    if dac_levels[0] > dac_levels[-1]:
+        return float(np.interp(level, dac_levels[::-1], dac_codes[::-1]))
+    return float(np.interp(level, dac_levels, dac_codes))
+
+
+# ----------------------------------------------------------------------------
+# Reference path
+# ----------------------------------------------------------------------------
+
+def first_after(edges, start, stop):
+    """The first edge in (start, stop)."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges > start) & (edges < stop)]
+    if len(inside) == 0:
+        raise MeasureError(f"no edge in {start:.4g}-{stop:.4g} s")
+    return float(inside[0])
+
+
+def single_pulse(rises, falls, start, stop):
+    """Rise and fall of the one pulse that lies in (start, stop)."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    inside_rises = rises[(rises > start) & (rises < stop)]
+    inside_falls = falls[(falls > start) & (falls < stop)]
+    if len(inside_rises) != 1 or len(inside_falls) != 1:
+        raise MeasureError(f"{len(inside_rises)} rises and {len(inside_falls)} falls in "
+                           f"{start:.4g}-{stop:.4g} s, one pulse expected")
+    if not inside_falls[0] > inside_rises[0]:
+        raise MeasureError("pulse falls before it rises")
+    return float(inside_rises[0]), float(inside_falls[0])
+
+
+def nearest_index(values, target):
+    """Index of the value nearest target; the lower index wins a tie."""
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0:
+        raise MeasureError("no value to choose from")
+    return int(np.argmin(np.abs(values - target)))
+
+
+# ----------------------------------------------------------------------------
+# Injection and divider
+# ----------------------------------------------------------------------------
+
+def pulse_shift(edges, centre, period, span=3.6):
+    """Phase error of one injection pulse and the shift of the crossings it leaves.
+
+    The crossings in the `span` periods before the pulse are fitted with a
+    straight line. The error is the pulse centre minus the crossing that line
+    puts nearest it (positive for a late pulse), and the shift is the mean
+    of the later crossings minus the line (positive when they moved later).
+    """
+    edges = np.asarray(edges, dtype=float)
+    before = edges[(edges > centre - span * period) & (edges < centre - 0.3 * period)]
+    after = edges[(edges > centre + 0.7 * period) & (edges < centre + span * period)]
+    if len(before) < 2 or len(after) < 1:
+        raise MeasureError(f"{len(before)} crossings before and {len(after)} after the pulse")
+    index = np.round((before - before[-1]) / period)
+    if len(set(index)) != len(index):
+        raise MeasureError("crossings before the pulse repeat a period")
+    slope, offset = np.polyfit(index, before, 1)
+    nearest = np.round((centre - offset) / slope)
+    error = centre - (offset + nearest * slope)
+    later = np.round((after - offset) / slope)
+    shift = float(np.mean(after - (offset + later * slope)))
+    return float(error), shift
+
+
+def last_before(edges, moment):
+    """The last edge before `moment`."""
+    edges = np.asarray(edges, dtype=float)
+    earlier = edges[edges < moment]
+    if len(earlier) == 0:
+        raise MeasureError(f"no edge before {moment:.4g} s")
+    return float(earlier[-1])
+
+
+def injection_fit(errors, shifts, reach=3e-12):
+    """Share and zero-shift error of injection from pulses at several errors.
+
+    shift(error) is fitted with a straight line through two pulses or a
+    parabola through three or more. The zero-shift error is its root nearest
+    the middle of the errors (no further than `reach` outside them), and the
+    share is the slope there: the part of a small error about that point
+    that one pulse removes.
+    """
+    errors = np.asarray(errors, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if len(errors) < 2 or len(errors) != len(shifts):
+        raise MeasureError("injection fit needs two or more pulses with a shift each")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(shifts))):
+        raise MeasureError("injection fit holds a value that is not finite")
+    if np.ptp(errors) < 2e-12:
+        raise MeasureError("pulse errors too close together for a slope")
+    scale = 1e-12
+    x, y = errors / scale, shifts / scale
+    coefficients = np.polyfit(x, y, min(2, len(x) - 1))
+    roots = [root.real for root in np.roots(coefficients) if abs(root.imag) < 1e-9]
+    low, high = (x.min() - reach / scale, x.max() + reach / scale)
+    inside = [root for root in roots if low <= root <= high]
+    if not inside:
+        raise MeasureError("the pulses do not bracket the error at which a pulse leaves no shift")
+    middle = (x.min() + x.max()) / 2
+    null = min(inside, key=lambda root: abs(root - middle))
+    share = float(np.polyval(np.polyder(coefficients), null))
+    if not share > 0:
+        raise MeasureError(f"injection share {share:.3f} is not positive")
+    return share, float(null * scale)

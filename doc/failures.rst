@@ -373,3 +373,47 @@ Relock after a frequency change (fixed)
    run/bench-model-CORNER and run/bench-refit-CORNER). The FTL now steps
    8 times faster for 256 cycles after a wake, and the longest relock on the
    hand-made tt set fell to 255 ns (run/model-dev2-tt).
+
+6. Block fit
+============
+
+Band table above the loop's ring
+   The ring bench and the fit's band table run with div_en low, as the
+   ring bench has always done. With the divider counting, as in the loop, its
+   tap loads p1 more and the ring runs about 1.6 % slower (tt, band 16, code
+   512: 4.685 GHz against 4.760 GHz). The fit takes its operating points
+   with the divider counting; the band table keeps div_en low.
+
+Start transient of the band-leg bias
+   A ring run started from its operating point kicks the band-leg bias,
+   which then recovers over about 4 ns, so a 3 ns run reads a band up to
+   0.15 % slow. Each band of the fit starts from the ring state of the band
+   below, and each operating band runs its DAC codes and vp steps in one
+   transient.
+
+Delay line after a short low phase
+   The fine node of the delay line is weakly driven and settles slowly after
+   a fall. A rising reference edge 0.8 ns after a fall runs 7 ps early at ss
+   (code 0/0), and the fine range reads 20 ps instead of 28 ps. At 250-300 MHz
+   the low phase is 1.7-2 ns, so the loop sees the settled delay, but a
+   timing run that packs edges about 1 ns apart does not. The fit leaves half
+   a reference period before every edge it reads.
+
+First edge after a delta-T code change
+   The first rising edge after a code change runs off the steady delay: up
+   to 2.7 ps for coarse changes that switch section 3, and 0.3 ps for a fine
+   step of 5, while a pulse-width change moves nothing. A falling edge does
+   not clear it; one rising edge does. The fit sends a priming edge after
+   every code change. In the loop only the first cycle after each
+   calibration step is affected.
+
+Time step stalls in the reference-path runs
+   Runs of the reference path stalled with "timestep too small" at a source
+   corner after a long quiet spell, on a kit cell's inner node or a code
+   source. The default charge tolerance (10 fC) is far above the charge on
+   such a node. A stalled run is repeated once with abstol 1e-14, vntol 1e-7
+   and chgtol 1e-17, and the delay-line run starts with them.
+
+Pump operating points at ff
+   Single operating points of the switched pump failed at ff. The fit sweeps
+   vp over vmid +-0.1 V instead, which converges by continuation.

@@ -414,7 +414,8 @@ module tb_logic #(
     expected[SETTLE]        = 8'd6;
     expected[STATUS]        = 8'h00;
     expected[BAND_READ]     = 8'd16;
-    expected[DAC_READ_HIGH] = 8'h80;
+    // the band search has loaded its code by the time the bench reads
+    expected[DAC_READ_HIGH] = u_model.u_logic.BAND_CODE[9:2];
     expected[DAC_READ_LOW]  = 8'h00;
     expected[DELAY_READ]    = 8'h88;
     expected[COUNT_HIGH]    = 8'h00;
@@ -482,7 +483,7 @@ module tb_logic #(
     write_register(SETTLE, 8'd6);
     write_register(OVERRIDE, 8'h07);
     write_register(OVERRIDE, 8'h00);
-    check(band === 5'd16 && dac === u_model.u_logic.BAND_CODE && dtc === 4'd8 && dtf === 4'd8 && pw === 2'(PW_CODE),
+    check(band === 5'd16 && dac === 10'd512 && dtc === 4'd8 && dtf === 4'd8 && pw === 2'(PW_CODE),
           "registers: overrides put the reset codes back");
 
     // CONTROL bits, restart reading zero, and standby during BAND

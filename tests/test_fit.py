@@ -1,0 +1,121 @@
+# ============================================================================
+# test_fit.py  deck pieces and corner input of the block fit
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import fit  # noqa: E402
+
+HEADER = """* tt
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.temp 25
+.param vdd=0.7
+.param vt_sigma=0.015
+.param fref_low=250000000.0
+.param fref_high=300000000.0
+.param ndiv=16
+"""
+
+
+def pwl_points(line):
+    numbers = [float(value) for value in line[line.index("PWL(") + 4:line.rindex(")")].split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def level_at(points, moment):
+    times, values = zip(*points)
+    return float(np.interp(moment, times, values))
+
+
+# ----------------------------------------------------------------------------
+# Corner
+# ----------------------------------------------------------------------------
+
+def test_corner_from_header(monkeypatch):
+    for key in ("VDD", "TEMP", "FREF_LOW", "FREF_HIGH", "NDIV", "VT_SIGMA"):
+        monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)
+    corner = fit.Corner("tt", HEADER)
+    assert (corner.vdd, corner.temp, corner.ndiv) == (0.7, 25.0, 16)
+    assert corner.fref == [250e6, 300e6]
+
+
+def test_corner_environment_wins(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FREF_HIGH", "280e6")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    corner = fit.Corner("slow", HEADER)
+    assert corner.fref == [250e6, 280e6]
+    assert corner.vdd == 0.665
+
+
+def test_corner_missing_parameter_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NDIV", raising=False)
+    with pytest.raises(fit.FitError):
+        fit.Corner("tt", HEADER.replace(".param ndiv=16\n", ""))
+
+
+# ----------------------------------------------------------------------------
+# Sources
+# ----------------------------------------------------------------------------
+
+class Supply:
+    vdd = 0.7
+
+    def level(self, bit):
+        return f"{self.vdd if bit else 0.0:.4f}"
+
+
+def test_code_lines_bit_order_and_timing():
+    lines = fit.code_lines(Supply(), "dtc", 4, [(0.0, 0), (1e-9, 8), (2e-9, 7)])
+    sources = {line.split()[0]: pwl_points(line) for line in lines}
+    # code 8 sets bit 3 alone between the two changes, code 7 the three below
+    assert level_at(sources["Vdtc3"], 1.5e-9) == pytest.approx(0.7)
+    assert level_at(sources["Vdtc0"], 1.5e-9) == pytest.approx(0.0)
+    assert level_at(sources["Vdtc3"], 2.5e-9) == pytest.approx(0.0)
+    assert level_at(sources["Vdtc0"], 2.5e-9) == pytest.approx(0.7)
+    # a change is complete one code edge after its time
+    assert level_at(sources["Vdtc3"], 1e-9 + fit.CODE_EDGE / 2) == pytest.approx(0.35)
+
+
+def test_source_edges_half_point_at_rise():
+    line = fit.source_edges(Supply(), [1e-9, 2e-9], 0.3e-9, 3e-9)
+    points = pwl_points(line)
+    assert level_at(points, 1e-9) == pytest.approx(0.35)
+    assert level_at(points, 2e-9) == pytest.approx(0.35)
+    assert level_at(points, 1.2e-9) == pytest.approx(0.7)
+    assert level_at(points, 1.5e-9) == pytest.approx(0.0)
+
+
+def test_pwl_drops_repeated_times():
+    points = pwl_points(fit.pwl([(0.0, 0.0), (1e-9, 0.0), (1e-9, 0.7), (2e-9, 0.7)]))
+    assert [time for time, _ in points] == [0.0, 1e-9, 2e-9]
+
+
+# ----------------------------------------------------------------------------
+# Netlist input
+# ----------------------------------------------------------------------------
+
+CELLS = """* cells
+.subckt pulser a b
+Nother a b a a nmos_lvt nfin=1
+.ends pulser
+.subckt sampler inp inn samp sign vdd vss
+Nbufpn inp_b inp vss vss nmos_lvt l=20n nfin=1
+* comment
+Ntail1 tail samp vss vss nmos_lvt l=20n nfin=4
+Cw_tail tail vss {cwire}
+.ends sampler
+"""
+
+
+def test_sampler_devices():
+    assert fit.sampler_devices(CELLS) == ["nbufpn", "ntail1"]
+
+
+def test_sampler_devices_missing_fails():
+    with pytest.raises(fit.FitError):
+        fit.sampler_devices(CELLS.replace("sampler", "latch"))
