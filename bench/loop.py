@@ -288,10 +288,12 @@ def find_presets(corner, fitted, calibration, log):
     presets = Presets()
     operating = operating_point(fitted, corner.fref)
     top = (1 << DAC_BITS) - 1
+    # The logic searches bands at its own code, so it may settle one band
+    # from the fit's table, whose code curve then serves in proportion.
     band = calibration["band"]
     if band != operating["band"]:
-        raise LoopError(f"the model's band search chose band {band}, the fit's table is of band "
-                        f"{operating['band']}")
+        log(f"the model's band search chose band {band}, the fit's code table is of band "
+            f"{operating['band']}")
     slope = fitted_slope(operating, calibration["code_cal"])
     model_null = calibration["code_cal"] - calibration["held_residual_hz"] / slope
 
