@@ -731,7 +731,19 @@ def main():
 
         # closed loop
         before = cpu_seconds()
-        sim.run_deck(deck, folder, "loop_run")
+        try:
+            sim.run_deck(deck, folder, "loop_run")
+        except RuntimeError as error:
+            # At ff the 2 ps step can stall on a sampler decision ("timestep
+            # too small"); the run is repeated once at 1 ps, as the first
+            # landing ran it.
+            if "timestep too small" not in str(error).lower() or corner.step == "1p":
+                raise
+            log(f"the loop deck stalled at a {corner.step} step; repeated at 1p")
+            corner.step = "1p"
+            deck = loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp, extra)
+            (folder / "loop_deck.sp").write_text(deck)
+            sim.run_deck(deck, folder, "loop_run")
         deck_cpu = cpu_seconds() - before
         data = netlist.read_raw(folder / "loop.raw")
         figures, response = analyse(corner, data, rises, log)
