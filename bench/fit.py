@@ -12,6 +12,7 @@ import argparse
 import json
 import math
 import os
+import re
 import resource
 import sys
 import time
@@ -30,6 +31,7 @@ ROOT = sim.ROOT
 # Run plan
 # ----------------------------------------------------------------------------
 STEP            = "2p"      # the loop bench's step; 70 points a period at 7 GHz
+HALF_STEP       = "1p"
 DAC_BITS        = 10
 BAND_BITS       = 5
 DAC_CODES       = list(range(0, 1024, 32)) + [1023]
@@ -91,24 +93,32 @@ class Bench:
         self.log = log
         self.cpu = 0.0
 
-    def run(self, name, lines, tight=False):
-        """Runs a deck; a stalled time step gets one more try with the other tolerances.
+    def run(self, name, lines, tight=False, retries=True):
+        """Runs a deck; with `retries` a stalled time step gets two more tries.
 
         The default charge tolerance (10 fC) is far above the charge on a
         kit cell's inner node or a floating switch node, and the step can
         stall at a source corner after a long quiet spell. Tighter
-        tolerances cure most such stalls and cause a few others.
+        tolerances cure most such stalls and cause a few others; half the
+        time step is the last try.
         """
         tightened = lines[:4] + [TIGHT] + lines[4:]
         first, second = (tightened, lines) if tight else (lines, tightened)
-        try:
-            return self._run(name, first)
-        except FitError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            self.log(f"{name}: the time step stalled; run again with the "
-                     f"{'default' if tight else 'tighter'} tolerances")
-            return self._run(name, second)
+        # last resort: the first setting at half the step, which stalls elsewhere
+        finer = [re.sub(rf"(?<=\s){STEP}(?=\s|$)", HALF_STEP, line)
+                 if line.strip().startswith("tran ") else line for line in first]
+        attempts = [(first, None),
+                    (second, f"the {'default' if tight else 'tighter'} tolerances"),
+                    (finer, f"a {HALF_STEP} step")]
+        for lines_now, change in attempts if retries else attempts[:1]:
+            if change:
+                self.log(f"{name}: the time step stalled; run again with {change}")
+            try:
+                return self._run(name, lines_now)
+            except FitError as error:
+                if ("timestep too small" not in str(error).lower() or lines_now is finer
+                        or not retries):
+                    raise
 
     def _run(self, name, lines):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -503,7 +513,7 @@ def ring_operating(bench, dc, band, start, band_hz, target, segments=SEGMENTS):
 # ----------------------------------------------------------------------------
 
 SHORT   = 0.8e-9   # low time before an edge, where the fine node has settled
-SETTLED = 0.3e-12  # largest change of the slowest code from SHORT to half a period
+SETTLED = 0.5e-12  # largest change of the fine range from SHORT to half a period
 PRIME   = 0.2e-9   # high time of a priming edge, long enough to pass the fine node at ss
 GAP     = 0.1e-9   # low time before a priming edge
 
@@ -542,7 +552,7 @@ def path_lines(corner, title, loads=True):
     return lines
 
 
-def edge_run(bench, name, slots, delays, loads, low, prime=True):
+def edge_run(bench, name, slots, delays, loads, low, prime=True, retry=True):
     """A priming edge and a measured edge for each code setting.
 
     The first rising edge after a delta-T code change runs up to 2.7 ps off
@@ -581,9 +591,18 @@ def edge_run(bench, name, slots, delays, loads, low, prime=True):
         lines += code_lines(corner, prefix, width, schedule)
     lines += [".control", "set filetype=binary", "save v(ref_in) v(ref) v(dref) v(inj) v(samp)",
               f"tran {STEP} {stop:.6e} 0 {STEP} uic", f"write {name}.raw", ".endc", ".end"]
-    # the delay line alone, its outputs lightly loaded, has always stalled
-    # with the default tolerances
-    bench.run(name, lines, tight=not loads)
+    # The delay line alone, its outputs lightly loaded, has mostly stalled
+    # with the default tolerances. A stall that both tolerances meet sits at
+    # one source corner of one schedule, so a stalled run is first repeated
+    # with every low phase 37 ps longer, and only then with other settings.
+    try:
+        bench.run(name, lines, tight=not loads, retries=not retry)
+    except FitError as error:
+        if not retry or "timestep too small" not in str(error).lower():
+            raise
+        bench.log(f"{name}: the time step stalled; run again with the low phases 37 ps longer")
+        longer = [wait + 37e-12 for wait in lows]
+        return edge_run(bench, name, slots, delays, loads, longer, prime, retry=False)
 
     data = bench.raw(f"{name}.raw")
     time_axis = data["time"]
@@ -612,10 +631,10 @@ def reference_timing(bench):
 
     The widths and the buffer delays come from the path with all its loads.
     The code tables are differences of the delay line's output edge, taken
-    with the pulser as its load and with every measured edge half a period
-    of the high reference end after the last fall, as in the loop; the
-    pulser's own delay from dref to the pulse centre does not depend on the
-    code. The pulse centre itself comes from the injection run.
+    with the pulser as its load and with each measured edge far enough after
+    the last fall for the fine node to have settled as it has in the loop;
+    the pulser's own delay from dref to the pulse centre does not depend on
+    the code. The pulse centre itself comes from the injection run.
     """
     corner = bench.corner
     target = corner.ndiv * corner.fref[1]
@@ -630,15 +649,17 @@ def reference_timing(bench):
     pw_code = measure.nearest_index(widths, 0.25 / target)
     chosen = full[pw_code]
 
-    # The fine node settles within SHORT at tt and ff but not at ss, where the
-    # table needs the loop's own half period of low before each edge. A probe
-    # of the slowest code at both low times decides.
-    probe = edge_run(bench, "timing_probe", [(8, 15, pw_code)] * 2, [2 * full[0]["dref"]] * 2,
-                     loads=False, low=[SHORT, 0.5 / corner.fref[1]])
-    settling = probe[1]["dref"] - probe[0]["dref"]
-    low = SHORT if abs(settling) < SETTLED else 0.5 / corner.fref[1]
-    bench.log(f"delay line at code 8/15: {settling * 1e12:+.3f} ps from {SHORT * 1e9:.1f} ns to half "
-              f"a period of low; the code table leaves {low * 1e9:.2f} ns")
+    # Where the fine node settles within SHORT the table takes the shorter low
+    # phase; elsewhere (ss) it needs the loop's own half period before each
+    # edge. The fine range at both low times decides, because the fine table
+    # is the part that a slow fine node moves most.
+    half = 0.5 / corner.fref[1]
+    probe = edge_run(bench, "timing_probe", [(8, 0, pw_code), (8, 15, pw_code)] * 2,
+                     [2 * full[0]["dref"]] * 4, loads=False, low=[SHORT, SHORT, half, half])
+    settling = ((probe[3]["dref"] - probe[2]["dref"]) - (probe[1]["dref"] - probe[0]["dref"]))
+    low = SHORT if abs(settling) < SETTLED else half
+    bench.log(f"fine range {settling * 1e12:+.3f} ps longer after half a period of low than after "
+              f"{SHORT * 1e9:.1f} ns; the code table leaves {low * 1e9:.2f} ns")
 
     # Each slot waits for its edge by a delay expected from the typical
     # corner's steps (16 and 1.3 ps at a 190 ps base), scaled by the base
@@ -988,6 +1009,7 @@ def pfd_run(bench, rises, shifted, stop, period):
               "xpfd    ref fb up upb dn dnb early vdda 0 pfd",
               "xbias   bias_en ibias_cp ibias_dac vmid vdda 0 bias",
               "xcp     up upb dn dnb cp_en ibias_cp vmid vp vdda 0 cp",
+              "* the DAC's reference diode takes the bias block's second copy",
               "Ndacdiode ibias_dac ibias_dac 0 0 nmos_lvt l=40n nfin=8",
               ".control", "set filetype=binary", "save v(ref) v(fb) v(up) v(dn)",
               f"tran {STEP} {stop:.6e} 0 {STEP} uic", "write pfd.raw", ".endc", ".end"]
@@ -1055,8 +1077,9 @@ def run(folder, corner_name, log):
     except (measure.MeasureError, netlist.NetlistError) as error:
         raise FitError(str(error)) from None
 
-    # The switch's gate charge follows the ring: with it running the pulse
-    # centre differs from the stopped-ring timing run, and the loop runs it.
+    # The pulse centre comes from the injection run, where the ring runs as
+    # in the loop and every pulse follows a long low phase; the widths run
+    # has neither.
     dtline = dict(timing["dtline"], centre0=injected["centre"])
     aperture = (sampled["rise"] + sampled["fall"]) / 2
     result = {

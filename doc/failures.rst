@@ -394,10 +394,14 @@ Start transient of the band-leg bias
 Delay line after a short low phase
    The fine node of the delay line is weakly driven and settles slowly after
    a fall. A rising reference edge 0.8 ns after a fall runs 7 ps early at ss
-   (code 0/0), and the fine range reads 20 ps instead of 28 ps. At 250-300 MHz
-   the low phase is 1.7-2 ns, so the loop sees the settled delay, but a
-   timing run that packs edges about 1 ns apart does not. The fit leaves half
-   a reference period before every edge it reads.
+   (code 0/0), and the fine range reads 20 ps instead of 28 ps; at tt the
+   fine range moves by 0.27 ps. At 250-300 MHz the low phase is 1.7-2 ns, so
+   the loop sees the settled delay, but a timing run that packs edges about
+   1 ns apart does not. The fit measures the fine range after 0.8 ns and
+   after half a reference period of low, and takes its code table with the
+   half period wherever the two differ by more than 0.5 ps (ss). Half a
+   period of low before each of 32 edges makes that table the largest part
+   of the fit's CPU time.
 
 First edge after a delta-T code change
    The first rising edge after a code change runs off the steady delay: up
@@ -417,3 +421,19 @@ Time step stalls in the reference-path runs
 Pump operating points at ff
    Single operating points of the switched pump failed at ff. The fit sweeps
    vp over vmid +-0.1 V instead, which converges by continuation.
+
+Injection share over the corners (open)
+   With the real pulser at the width code nearest a quarter period of
+   4.8 GHz and the ring running in the band for 300 MHz, one pulse removes
+   0.51 (tt), 0.18 (ss) and 0.75 (ff) of a phase error about the point where
+   it leaves no shift, against 0.3-0.5 planned. That point lies 3.9 ps before
+   the crossing at tt, 2.3 ps after it at ss and 6.6 ps before it at ff. The
+   ring bench's 0.46 came from a kit-buffer pulse at tt.
+
+Sampler decision against the pulse centre (open)
+   With the ring's own waveforms replayed onto their inputs, the samplers
+   decide 5.1-5.9 ps before samp at tt, 2.1-2.3 ps at ss and 4.8-4.9 ps at
+   ff, while samp follows the pulse centre by 7.3, 12.7 and 3.6 ps. The
+   decision therefore lies 1.6 ps (tt), 10.4 ps (ss) and -1.2 ps (ff) from
+   the pulse centre, against +-1 ps. The sampler bench's ramps put the
+   decision 8.1 ps before samp at ss, where they swing only 0.04-0.52 V.

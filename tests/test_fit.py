@@ -119,3 +119,60 @@ def test_sampler_devices():
 def test_sampler_devices_missing_fails():
     with pytest.raises(fit.FitError):
         fit.sampler_devices(CELLS.replace("sampler", "latch"))
+
+
+# ----------------------------------------------------------------------------
+# Runs that stall
+# ----------------------------------------------------------------------------
+
+DECK = ["* deck", ".include header.spice", ".include cells.spice", ".options method=trap",
+        "V1 a 0 1", ".control", "tran 2p 1n 0 2p uic", "  tran 2p 2n 0 2p", ".endc"]
+
+
+def stalling_bench(tmp_path, failures):
+    bench = fit.Bench(tmp_path, None, lambda message: None)
+    tried = []
+
+    def fake_run(name, lines):
+        tried.append(lines)
+        if len(tried) <= failures:
+            raise fit.FitError("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+        return "done"
+
+    bench._run = fake_run
+    return bench, tried
+
+
+def test_stall_tries_tolerances_then_half_step(tmp_path):
+    bench, tried = stalling_bench(tmp_path, 2)
+    assert bench.run("deck", DECK) == "done"
+    assert fit.TIGHT not in tried[0] and fit.TIGHT in tried[1]
+    assert "tran 1p 1n 0 1p uic" in tried[2] and "  tran 1p 2n 0 1p" in tried[2]
+    assert fit.TIGHT not in tried[2]
+
+
+def test_stall_starting_tight(tmp_path):
+    bench, tried = stalling_bench(tmp_path, 1)
+    bench.run("deck", DECK, tight=True)
+    assert fit.TIGHT in tried[0] and fit.TIGHT not in tried[1]
+
+
+def test_stall_three_times_fails(tmp_path):
+    bench, tried = stalling_bench(tmp_path, 3)
+    with pytest.raises(fit.FitError):
+        bench.run("deck", DECK)
+    assert len(tried) == 3
+
+
+def test_other_failure_is_not_retried(tmp_path):
+    bench = fit.Bench(tmp_path, None, lambda message: None)
+    tried = []
+
+    def fake_run(name, lines):
+        tried.append(lines)
+        raise fit.FitError("singular matrix")
+
+    bench._run = fake_run
+    with pytest.raises(fit.FitError):
+        bench.run("deck", DECK)
+    assert len(tried) == 1
