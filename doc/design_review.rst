@@ -182,16 +182,19 @@ reading of the revised plan (V1 to V5) are given in the table below.
      - serious
      - Five thermometer and five binary bits whose fine bits divide the
        next unit's current, so every step rests on one unit.
-     - DAC bench over 20 seeds at every corner: rows ``dac_step_max`` and
-       ``dac_step_min``.
+     - Not in the product yet: pending row ``dac_segmented``. The
+       delta-sigma on the DAC's LSB (V1) does not cure a non-monotonic
+       carry.
    * - R2
      - The ring drew 35 uW, so its share of the random jitter was far over
        its 1.5 ps budget.
      - serious
      - Jitter budget from the ring's impulse sensitivity and device noise,
        then the ring scaled in fins and its band bias filtered.
-     - Model bench prints ``rj_ps`` and each source's share; the phase
-       noise by source is plotted.
+     - Model bench prints ``rj_ps`` and each source's share (6.57 ps at tt
+       in the CI run, 5.73 ps of it from the band legs' gate lines); the
+       phase noise by source is plotted. The scaling and the filter stand as
+       pending row ``ring_noise``.
    * - R3
      - The loop bench placed delta-T from a typed-in sampler aperture and
        injection share.
@@ -205,8 +208,10 @@ reading of the revised plan (V1 to V5) are given in the table below.
      - serious
      - 2 ps time step, presets from the fitted ring table polished by three
        ring runs, a shorter free run; CI at most 180 CPU-minutes.
-     - ``make step-check`` compares 2 ps with 1 ps; the loop bench prints
-       ``loop_cpu_min``; CI is timed on a clean clone.
+     - ``make step-check`` compares 2 ps with 1 ps (not run yet); the loop
+       bench prints ``loop_cpu_min``, 20.7-28.4 at tt and 47.3 at ff, where
+       the 2 ps deck stalls and is repeated at 1 ps (pending row
+       ``loop_budget``); CI is timed on a clean clone (README, section 5).
    * - R5
      - The loop bench set the FTL polarity from the ring each run, so a
        polarity error could never show.
@@ -219,7 +224,9 @@ reading of the revised plan (V1 to V5) are given in the table below.
        drifted 2.7 ps a cycle.
      - serious
      - Delta-T from the model's calibration.
-     - Rows ``lock`` and ``injection_timing`` at ss and ff.
+     - Rows ``lock`` and ``injection_timing`` at ss and ff. In the CI run
+       lock was met at every corner (1.46, 1.77 and 1.80 ps) and the
+       injection error was 3.30, 8.26 and 12.0 ps, so ff stays pending.
    * - R7
      - Most analog devices are longer than the models' 21 nm, so the gains
        rest on the models' extrapolation.
@@ -231,7 +238,8 @@ reading of the revised plan (V1 to V5) are given in the table below.
      - serious
      - Open: a pump current set from the measured gain, or a vp load whose
        gain tracks.
-     - Model bench bandwidth at every corner and both reference ends.
+     - Model bench bandwidth at every corner and both reference ends: 0.69
+       MHz at ss and 4.37 MHz at ff in the CI run, both pending.
    * - R9
      - The pulser's width codes span 63-118 ps at ss and 26-44 ps at ff.
      - serious
@@ -254,7 +262,7 @@ reading of the revised plan (V1 to V5) are given in the table below.
        5+5 DAC's carry is negative 39 % of the time.
      - serious
      - Each step rests on one unit.
-     - DAC bench over 20 seeds at every corner.
+     - Pending row ``dac_segmented``.
    * - V3
      - A 1 ps comparison run inside CI used up the loop bench's budget.
      - serious

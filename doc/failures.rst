@@ -262,18 +262,45 @@ Slow bands failed the preset measure
    crossings are now counted by vector arithmetic over whatever the window
    holds.
 
-Delta-T search at ss (open)
+Delta-T search at ss (fixed)
    The search bisects the coarse code with the fine code at mid range, then
    the fine code. At ss the fine range (28 ps) exceeds the coarse step
    (22 ps), so the combined code steps back at coarse boundaries and the
    search ended one coarse step short, with the sampler decision 11 ps before
-   the crossing. The search must also try the neighbouring coarse codes.
+   the crossing. The bench's own search is gone. The delta-T code now comes
+   from the model's CAL_DT, whose walk steps through the coarse boundaries as
+   the logic does, and at ss the fitted decision lands 2.3 ps from the free
+   run's crossing (CI run on a clean clone, loop bench at ss).
 
 Loop at ss slides (open)
    At ss the ring drifted 2.7 ps a cycle with injection off, and with
    injection on its phase kept sliding against the pulses for the whole run
-   (lock_ps 24.6 ps). Part of it is the delta-T placement above; the rest is
-   not yet understood.
+   (lock_ps 24.6 ps). With the model's delta-T code the loop at ss now locks
+   (lock_ps 1.77 ps, injection error 8.26 ps), but it still drifts 2.85 ps a
+   cycle with injection off, and after the 30 ps step its phase slides about
+   70 ps before it settles, under an injection share of 0.18 (CI run, loop
+   bench at ss). The model holds its phase there, so model_agreement reads
+   304 %.
+
+Band search at the DAC's mid code (fixed)
+   The vi loads barely conduct for codes under about 500, so codes 0-512 move
+   the ring by 0.02 % while 512-1023 move it by 8 % (bench/fit.py at tt). A
+   band search at code 512 sits at the bottom of the band's tuning range: on
+   the tt fit the model chose band 17, whose lowest code could not reach
+   4.8 GHz, and ACQUIRE ran the DAC to its rail and fell back to BAND five
+   times. The band search now holds the DAC at code 768, near the middle of
+   the ring's frequency span, and the model reaches TRACK at both reference
+   ends at tt (band 16, held code 777.2 at 300 MHz).
+
+Loop deck stall at ff (open)
+   At ff with a 2 ps step the loop deck stopped with "timestep too small" at
+   32.8 ns, 0.3 ns after a reference edge (loop bench by hand on the CI run's
+   ff fit, run/loop-ff-fix). At 1.9 ps it stopped at 16.1 ns, and tighter
+   tolerances (abstol 1e-14, vntol 1e-7, chgtol 1e-17) slowed the run so far
+   that it was stopped after 60 ps. A stalled deck is now repeated once at
+   1 ps. In the CI run on a clean clone the ff deck stalled again at 2 ps and
+   its repeat ran through (lock 1.80 ps), but the ff loop bench took
+   47.3 CPU-minutes against its 25.
 
 Behavioural divider at mid-rail
    The behavioural fb started exactly at mid-rail (ring phase 0), which left

@@ -37,7 +37,19 @@ ref_in -> refbuf -> ref ------------------------------------> pfd <-- fb <-- div
 
 Every analog block is one hand-written SPICE subcircuit in spice/. The control
 logic is synthesisable SystemVerilog in rtl/, clocked by the buffered
-reference. Its registers are listed in doc/registers.rst.
+reference. Its registers are listed in doc/registers.rst. The integral path
+keeps a 12-bit fraction below the DAC's LSB, and a first-order delta-sigma
+carries it into the LSB, so the DAC's output pole holds vi between codes. The
+band search holds the DAC at code 768, where the ring's convex code curve sits
+at half its span.
+
+A real-number SystemVerilog model (model/) runs around the same logic. Its
+parameters come from bench/fit.py, which measures the blocks on transistors at
+the corner of the run: the ring's band and code table, Kvco on vp, the
+injection share, the delay line's code table, the pulser, the samplers'
+decision instant, the pump, the PFD, the divider and the reference buffer.
+bench/jitter.py turns the ring's impulse sensitivity from charge kicks and the
+devices' .noise at the cycle's bias points into a random-jitter estimate.
 
 ## 2. Blocks
 
@@ -62,40 +74,80 @@ run/NAME-tt). The transistor counts are the N devices of each subcircuit.
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/pll.toml` in a CI run on a
-clean clone (the loop bench at each corner, its run folder
-build/signoff/pll/spec/loop/CORNER). Every one is from transistors, on the
-schematic with the estimated wire load of 0.15 fF a net. The loop run starts in
-lock from presets found on the transistor ring, runs 6 reference cycles with
-the pump on and injection off, then 40 with injection on, the pump parked and a
-30 ps reference step, at fref = 300 MHz (4.8 GHz).
+The figures below come from `signoff run signoff/pll.toml` in the CI run on a
+clean clone of this landing (run folders build/signoff/pll/spec/BENCH/CORNER),
+with six cores.
+Every one is from the schematic with the estimated wire load of 0.15 fF a
+net. The devices are longer than the models' 21 nm in most analog blocks, so
+Kvco, the DAC's gain and the pump's output resistance rest on the models'
+extrapolation.
 
-| Figure | tt | ss | ff | Limit | State |
+The loop bench measures the blocks at its corner (bench/fit.py), runs the
+model's cold start through BAND, ACQUIRE, CAL_DT and TRACK on that fit, and
+takes the delta-T code, the DAC code held in CAL_DT and the code at which the
+model's FTL settles from it. It polishes the DAC null with three transistor
+ring runs, then runs the whole transistor deck at fref = 300 MHz (4.8 GHz): 6
+reference cycles with the pump on and injection off at the model's held
+offset from the null, then 40 with injection on, the pump parked, the FTL's
+code loaded on the edge that enables injection and a 30 ps reference step.
+
+| Figure (transistors, loop bench) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
-| lock_ps (final 10 cycles) | 0.97 | 24.6 | 1.10 | at most 5 | met at tt, pending at every corner |
-| inj_error_ps (injection off) | 4.21 | 33.7 | 4.06 | at most 10 | pending |
-| spur_dbc (serializer input) | -39.7 | -32.8 | -39.5 | at most -30 | met |
-| power_mw (analog blocks) | 0.246 | 0.209 | 0.319 | at most 8 at tt | met |
-| f_low_ghz (ring bench) | 2.85 | 2.06 | 3.87 | at most 4.0 | met |
-| f_high_ghz (ring bench) | 7.08 | 6.48 | 7.99 | at least 4.8 | met |
-| overlap_pct (ring bench) | 67.9 | 37.6 | 79.3 | at least 30 | met |
-| drift with injection off (ps a cycle) | 0.56 | -2.69 | -1.15 | | printed |
-| transistors in the loop deck | 466 | 466 | 466 | at most 500 | |
-| CPU seconds a reference cycle | 41.0 | 40.0 | 41.8 | | |
+| lock_ps (final 10 cycles) | 1.46 | 1.77 | 1.80 | at most 5 | met |
+| inj_error_ps (injection off) | 3.30 | 8.26 | 12.0 | at most 10 | pending at ff |
+| spur_dbc (serializer input) | -38.4 | -39.1 | -36.7 | at most -30 | met |
+| power_mw (analog blocks) | 0.243 | 0.209 | 0.315 | at most 8 at tt | met |
+| step_agree_pct (model against transistors) | 32.0 | 304 | 212 | at most 20 | pending |
+| drift with injection off (ps a cycle) | 0.07 | -2.85 | -1.98 | | printed |
+| CPU-minutes of the loop bench | 28.4 | 26.6 | 47.3 | 25 planned | pending |
 
-The injection error is taken at the delta-T code that the samplers would null,
-placed by the loop bench from the transistor reference path (kit buffer,
-refbuf, dtline, pulser), ring and divider runs at the same corner and the
-samplers' aperture from their bench. The real-number model that is to supply
-that code is not built yet, and the loop bench says so in its output.
+The ring bench gave the band rows, unchanged from the first landing.
 
-Two loop starts 20 ps apart at tt (`make phase-check`, run folders
-run/phase-0-tt and run/phase-20-tt) gave injection errors of 4.87 and 5.54 ps,
-0.67 ps apart.
+| Figure (transistors, ring bench) | tt | ss | ff | Limit | State |
+|---|---|---|---|---|---|
+| f_low_ghz | 2.85 | 2.06 | 3.87 | at most 4.0 | met |
+| f_high_ghz | 7.08 | 6.48 | 7.99 | at least 4.8 | met |
+| overlap_pct | 67.9 | 37.6 | 79.3 | at least 30 | met |
+
+The model bench (bench/model.py) measures the blocks again at its own
+corner, adds the jitter budget and runs the model. Bandwidth and peaking are
+taken with injection off at the lowest ACQUIRE gain, at 250 and 300 MHz, with
+3 ps and 30 ps sinusoidal reference phase and with the loop's own crossing
+noise, the worse of each. Relock is from standby with injection straight on,
+worst over 16 wake phases and a frequency error of 0, +0.1 % and -0.1 % at
+wake (an assumption of the bench, since the DAC stays biased in standby).
+
+| Figure (model) | tt | ss | ff | Limit | State |
+|---|---|---|---|---|---|
+| bw_min_mhz | 1.95 | 0.69 | 3.31 | at least 1 | pending at ss |
+| bw_max_mhz | 3.94 | 2.82 | 4.37 | at most 4 | pending at ff |
+| peaking_db | 1.76 | 1.47 | 0.51 | at most 2 | met |
+| relock_ns | 172 | 590 | 11 | at most 1000 | met |
+| rj_ps (estimate, 100 kHz to 125 MHz) | 6.58 | 19.4 | 2.39 | at most 3.5 at tt | pending |
+| Kvco on vp at 300 MHz (MHz/V) | 182 | 83 | 265 | 110-230 planned | |
+
+The random-jitter estimate at tt of the CI run before this one (6.57 ps)
+splits into 6.54 ps from the ring (5.73 ps of it from the noise on the band
+legs' gate lines, 3.16 ps from the ring's own devices), 0.40 ps from the DAC's
+vi, 0.35 ps from the reference path and 0.16 ps from the reference source, taken as a -150 dBc/Hz floor at 300 MHz
+(an assumption). The plot below gives the phase noise by source at tt
+(doc/plots/phase_noise.png, made by scripts/phase_noise_plot.py from a
+`make jitter` run).
+
+![phase noise by source](doc/plots/phase_noise.png)
+
+The logic bench (bench/logic.py) closes the logic's loops around the model on
+six parameter sets in tests/cases/ at 250 and 300 MHz. It reported 3 failed
+checks in the CI run, all of the logic_slow set, whose fine step of 2.03 ps
+puts a calibration that ends one fine step from the noiseless code over the
+2 ps test. The reset test in Icarus leaves no output unknown. Two faults are
+planted by signoff: a pulse-width register left out of the reset, which the
+reset test catches, and a pump filter capacitor a decade too large, which the
+model's peaking catches.
 
 The plot below shows vp, vi and the ring's phase against the reference grid
-over the CI loop run at tt (doc/plots/lock_transient.png, made by
-scripts/plots.py from that run's folder).
+over a loop run at tt (doc/plots/lock_transient.png, made by scripts/plots.py
+from the first landing's CI run).
 
 ![lock transient](doc/plots/lock_transient.png)
 
@@ -113,9 +165,13 @@ section 6:
 | `make test` | builds the kit cell copy and the logic, and runs the measurement and logic tests |
 
 Other targets run one bench at one corner: `make block-NAME CORNER=ss`,
-`make ring`, `make loop-behavioural` (the same loop with a behavioural ring
-and divider fitted to the transistor presets), `make phase-check` (the two
-loop starts 20 ps apart) and `make signoff`.
+`make ring`, `make fit` (the block fit alone), `make jitter`,
+`make model-smoke` (cold starts of the model on the hand-made parameter sets),
+`make logic-bench`, `make reset-test`, `make fault-logic` (the early-injection
+slip on a copy of the tree), `make loop-behavioural` (the same loop with a
+behavioural ring and divider), `make phase-check` (two loop starts 20 ps
+apart), `make step-check` (the tt loop at a 2 ps and a 1 ps time step) and
+`make signoff`.
 
 ## 5. Sign-off
 
@@ -128,12 +184,19 @@ which CI prints.
 CI (`.ci/run`) installs what it uses, runs `make test` and then the whole of
 `signoff run`.
 
-One loop run takes about 40 minutes of wall time at a corner, about 31
-CPU-minutes of it in the closed-loop simulation (41 CPU-seconds a reference
-cycle with the three corners running side by side, against 12-23 CPU-minutes
-planned), and the rest in the preset searches. The whole CI took 42 minutes of
-wall time and 142 CPU-minutes on 8 cores (CI run on a clean clone,
-`time bash .ci/run`), and ended SIGNOFF OPEN.
+The loop bench spends about 6 CPU-minutes in the block fit and the model's
+calibration, 1-2 in the transistor presets and free run, and the rest in the
+46-cycle deck at a 2 ps step (19-21 CPU-seconds a reference cycle at tt and
+ss, against 41 at the first landing's 1 ps). At ff the 2 ps deck stalls, and
+its repeat at 1 ps takes the bench to 47 CPU-minutes.
+
+Three CI runs were made on clean clones. Two ran the commit before the last
+fix of the loop bench, whose ff loop then stopped early: on six cores
+(taskset -c 2-7) in 32.7 minutes of wall time and 95.2 CPU-minutes, and on
+two cores (taskset -c 0,1) in 53.1 minutes and 92.5 CPU-minutes. The last ran
+this landing on six cores, with the helpers of the design work running on the
+other two, in FINAL_WALL minutes and FINAL_CPU CPU-minutes, and ended
+FINAL_VERDICT. A whole run on two cores with the ff loop at 1 ps was not made.
 
 ## 6. Tools
 
