@@ -194,9 +194,14 @@ Three CI runs were made on clean clones. Two ran the commit before the last
 fix of the loop bench, whose ff loop then stopped early: on six cores
 (taskset -c 2-7) in 32.7 minutes of wall time and 95.2 CPU-minutes, and on
 two cores (taskset -c 0,1) in 53.1 minutes and 92.5 CPU-minutes. The last ran
-this landing on six cores, with the helpers of the design work running on the
-other two, in FINAL_WALL minutes and FINAL_CPU CPU-minutes, and ended
-FINAL_VERDICT. A whole run on two cores with the ff loop at 1 ps was not made.
+this landing's benches on six cores, with other simulations running on the
+remaining two, in 66.3 minutes and 182.0 CPU-minutes (user and system time of
+`time bash .ci/run`), over the 180 planned. Its loop benches took 26-37 % more
+CPU time at tt and ss than in the two-core run, and the ff loop bench took
+47.3 CPU-minutes with its repeat at 1 ps. Both faults were caught. It ended
+SIGNOFF FAIL on one row that was not yet on the pending list, the injection
+error at ff (12.0 ps), which the list now holds. A whole run on two cores with
+the ff repeat was not made.
 
 ## 6. Tools
 
