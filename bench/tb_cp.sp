@@ -46,12 +46,16 @@ Xdut up upb dn dnb cp_en ibias vmid vp vdd_pump vss cp
 Vhold  hold  0   0.35
 Rhold  hold  vp  1m
 
-* ring loads on vp, four pMOS gates
-Nring_load1 ring_node vp vdd vdd pmos_rvt l=80n nfin=1
-Nring_load2 ring_node vp vdd vdd pmos_rvt l=80n nfin=1
-Nring_load3 ring_node vp vdd vdd pmos_rvt l=80n nfin=1
-Nring_load4 ring_node vp vdd vdd pmos_rvt l=80n nfin=1
-Rring_node  ring_node 0  20k
+* the ring's vp gates, ring stopped at band 16
+Vring_en ring_en 0 0
+Vvi      vi      0 {vdd/2}
+Vinj     inj     0 0
+Vband4   band4   0 {vdd}
+Vband3   band3   0 0
+Vband2   band2   0 0
+Vband1   band1   0 0
+Vband0   band0   0 0
+Xring vp vi band4 band3 band2 band1 band0 inj ring_en p1 n1 p2 n2 vdd vss ring
 
 * ----------------------------------------------------------------------------
 * Analysis

@@ -29,8 +29,16 @@ Venable inj_en 0  {vdd}
 * ----------------------------------------------------------------------------
 Xpulser dref pw1 pw0 inj_en inj samp vdd 0 pulser
 
-* injection switch gate
-Nswitch 0 inj 0 0 nmos_lvt l=40n nfin=4
+* the ring's switch, ring stopped, as in the loop's reference-path deck
+Vring_en ring_en 0 0
+Vvp      vp      0 {vdd/2}
+Vvi      vi      0 {vdd/2}
+Vband4   band4   0 {vdd}
+Vband3   band3   0 0
+Vband2   band2   0 0
+Vband1   band1   0 0
+Vband0   band0   0 0
+Xring vp vi band4 band3 band2 band1 band0 inj ring_en p1 n1 p2 n2 vdd 0 ring
 Cw_inj  inj 0 {cwire}
 
 * two samplers on static inputs 20 mV apart

@@ -75,6 +75,11 @@ dtline bench at ff (open)
    The bench's operating point fails at ff on node ref, so the range and fine
    step at ff are not measured yet.
 
+Sampling instant with the real switch
+   With the stopped ring's switch as the bench load in place of a 4-fin
+   stand-in, samp sat 1.6-2.0 ps after the pulse centre at tt and ss. Clag
+   was trimmed from 2.05 to 1.76 fF.
+
 1.3 pfd and cp
 --------------
 
@@ -166,6 +171,42 @@ Top of the tuning range (open)
    holds at ss (top 5.96 GHz) and ff (bottom 3.66 GHz) on the schematic, but
    at the kit notes' extraction factor of 0.8 the ss top would fall below
    4.8 GHz.
+
+Scaled ring ran fast
+   Scaling every ring device 16 times in fins moved band 0 from 2.85 to
+   4.13 GHz and band 31 from 7.08 to 9.66 GHz at tt, because the samplers,
+   taps and output buffer had been about a third of each node's load. The
+   inputs are 40 fins at 120 nm, the latch 20 fins at 130 nm and the legs 12
+   fins a unit, which brings the ring bench back to 2.81-6.30 GHz at tt.
+
+Band step at band 0
+   With the legs at 16 fins a unit the first band step was 5.4 % at tt. At
+   12 fins a unit it is 3.4 %, with the bias diode and select switches
+   scaled with the legs.
+
+Kvco spread over corners and bands
+   The 340 nm rvt vp loads at 16 fins gave 128-405 MHz/V from ss to ff and
+   from 4.0 to 4.8 GHz, against 110-230 MHz/V. The device ran in weak
+   inversion, which follows the corner, and its gain fell with the band. One
+   slvt fin at 200 nm gives 137-205 MHz/V (tb_ring at tt, ss and ff).
+
+Band bias noise after scaling
+   With 12-fin select switches the band bias gave 1.61 ps of the ring's
+   1.81 ps at tt (jitter estimate), most of it the switches' channel noise on
+   the gate lines. A 1 pF capacitor on each gate line behind 1-fin switches
+   raised it to 2.09 ps: the higher switch resistance raised the noise below
+   the new pole, where the locked ring still integrates it. The select
+   switches are 48 fins and the diode carries twice the legs' current per
+   fin instead.
+
+Injection share over corners (open)
+   A 20-fin rvt switch at 150 nm corrected 0.66 of the error at tt. Sized
+   for about 0.4 at tt, the rvt switch gave 0.25 at ss and 0.48 at ff and
+   pulled the ring 6-9 ps off the crossing. A 3-fin slvt switch at 40 nm
+   gives 0.25-0.30 at ss, 0.34-0.43 at tt and 0.37-0.50 at ff for pulses of
+   0.2-0.3 of the period at 4.8 GHz, with the null within 3.1 ps of the
+   crossing. The ss share stays under 0.3 for the narrower pulses, so the
+   switch drive or the pulse width must still follow the corner.
 
 1.6 sampler
 -----------

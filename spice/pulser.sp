@@ -59,7 +59,7 @@ Ncopy_p   sample2   sample1   vdd       vdd  pmos_lvt  l=20n     nfin=3
 
 * The lag is a capacitor rather than a smaller copy nMOS because its delay
 * grows more from tt to ss, as the sampler buffer delay does.
-Clag      sample2   vss       {2.05f*cscale}
+Clag      sample2   vss       {1.76f*cscale}
 
 * 8-fin pull-up: the sampler-bench edge, 4 fins a sampler
 * 4-fin pull-down: lighter sample2, only the rising edge is timed
