@@ -195,18 +195,19 @@ Band bias noise after scaling
    1.81 ps at tt (jitter estimate), most of it the switches' channel noise on
    the gate lines. A 1 pF capacitor on each gate line behind 1-fin switches
    raised it to 2.09 ps: the higher switch resistance raised the noise below
-   the new pole, where the locked ring still integrates it. The select
-   switches are 48 fins and the diode carries twice the legs' current per
-   fin instead.
+   the new pole, where the locked ring still integrates it. Instead the
+   select switches are 96 fins and the diode is 16 leg units, four times the
+   first cut's share, which gives 0.84 ps.
 
 Injection share over corners (open)
    A 20-fin rvt switch at 150 nm corrected 0.66 of the error at tt. Sized
    for about 0.4 at tt, the rvt switch gave 0.25 at ss and 0.48 at ff and
    pulled the ring 6-9 ps off the crossing. A 3-fin slvt switch at 40 nm
-   gives 0.25-0.30 at ss, 0.34-0.43 at tt and 0.37-0.50 at ff for pulses of
-   0.2-0.3 of the period at 4.8 GHz, with the null within 3.1 ps of the
-   crossing. The ss share stays under 0.3 for the narrower pulses, so the
-   switch drive or the pulse width must still follow the corner.
+   gives 0.25-0.30 at ss, 0.34-0.43 at tt and 0.36-0.51 at ff for pulses of
+   0.2-0.3 of the period at 4.8 GHz, with the null within 3.5 ps of the
+   crossing. The ss share stays under 0.3 and the ff share reaches 0.51 for
+   the narrowest pulse, so the switch drive or the pulse width must still
+   follow the corner.
 
 1.6 sampler
 -----------

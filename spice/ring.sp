@@ -54,12 +54,13 @@ Nvi2n   n2  vi  vdd vdd pmos_rvt  l=200n nfin=14
 * ----------------------------------------------------------------------------
 * Band leg bias
 * ----------------------------------------------------------------------------
-* 96 fins and 6.9k, about 58 uA: every leg of the four nodes mirrors this
-* node, so its noise moves the frequency as the band code does. The diode
-* carries the legs' current per fin at twice their scale, which halves that
-* noise power. Cbias filters it at the ring frequency and its images.
-Nbias   vband vband vdd vdd pmos_lvt l=80n nfin=96
-Rbias   vband vss {6.9k*rscale}
+* 192 fins and 3.45k, about 116 uA: every leg of the four nodes mirrors
+* this node, so its noise moves the frequency as the band code does. The
+* diode is 16 leg units at the legs' current per fin, four times the first
+* cut's share, which cuts that noise power by four. Cbias filters it at the
+* ring frequency and its images.
+Nbias   vband vband vdd vdd pmos_lvt l=80n nfin=192
+Rbias   vband vss {3.45k*rscale}
 Cbias   vband vdd {2.4p*cscale}
 
 * ----------------------------------------------------------------------------
@@ -67,19 +68,19 @@ Cbias   vband vdd {2.4p*cscale}
 * ----------------------------------------------------------------------------
 * An asserted bit pulls its gate line to vband, not to vss, so each leg is a
 * mirror of the bias diode. A leg switched fully on would stall the ring.
-* 48-fin nMOS: its channel noise reaches every leg of its bit, and at 12
+* 96-fin nMOS: its channel noise reaches every leg of its bit, and at 12
 * fins it gave more than half of the gate-line noise power. The pMOS only
 * holds an idle line at vdd.
 Nsel4p  gate4 band4 vdd   vdd pmos_lvt l=20n nfin=12
-Nsel4n  gate4 band4 vband vss nmos_lvt l=20n nfin=48
+Nsel4n  gate4 band4 vband vss nmos_lvt l=20n nfin=96
 Nsel3p  gate3 band3 vdd   vdd pmos_lvt l=20n nfin=12
-Nsel3n  gate3 band3 vband vss nmos_lvt l=20n nfin=48
+Nsel3n  gate3 band3 vband vss nmos_lvt l=20n nfin=96
 Nsel2p  gate2 band2 vdd   vdd pmos_lvt l=20n nfin=12
-Nsel2n  gate2 band2 vband vss nmos_lvt l=20n nfin=48
+Nsel2n  gate2 band2 vband vss nmos_lvt l=20n nfin=96
 Nsel1p  gate1 band1 vdd   vdd pmos_lvt l=20n nfin=12
-Nsel1n  gate1 band1 vband vss nmos_lvt l=20n nfin=48
+Nsel1n  gate1 band1 vband vss nmos_lvt l=20n nfin=96
 Nsel0p  gate0 band0 vdd   vdd pmos_lvt l=20n nfin=12
-Nsel0n  gate0 band0 vband vss nmos_lvt l=20n nfin=48
+Nsel0n  gate0 band0 vband vss nmos_lvt l=20n nfin=96
 
 * ----------------------------------------------------------------------------
 * Band legs, binary weighted
@@ -115,7 +116,7 @@ Nleg0n2 n2 gate0 vdd vdd pmos_lvt l=80n nfin=12
 * ----------------------------------------------------------------------------
 * slvt at 40n, 3 fins: a quarter-period pulse at 4.8 GHz corrects 0.41 of
 * the phase error at tt, 0.30 at ss and 0.44 at ff, and the null sits within
-* 3.1 ps of the crossing. An rvt switch at 150n, near its threshold at
+* 3.5 ps of the crossing. An rvt switch at 150n, near its threshold at
 * mid-rail, spread the share twice as wide and held the null 6-9 ps early.
 Ninj    p1  inj  n1  vss nmos_slvt l=40n  nfin=3
 Ndummy  p2  vss  n2  vss nmos_slvt l=40n  nfin=3
