@@ -192,9 +192,9 @@ def code_lines(corner, prefix, width, schedule):
 TIGHT = ".options abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 
 
-def head(title):
+def head(title, solver="klu"):
     return [f"* {title}", ".include header.spice", ".include cells.spice",
-            ".options method=trap klu rshunt=1e9"]
+            f".options method=trap {solver} rshunt=1e9".replace("  ", " ")]
 
 
 def ring_loads():
@@ -254,7 +254,9 @@ def dc_blocks(bench):
     vmid and vp, so Cp includes the pump's drains and the ring's vp gates.
     """
     corner = bench.corner
-    lines = head("bias, DAC, pump and filter at DC and small signal")
+    # KLU left a DAC code's operating point singular at ff (on a switch's
+    # inner node) where the default solver converges
+    lines = head("bias, DAC, pump and filter at DC and small signal", solver="")
     lines += ["Vdda vdda 0 {vdd}", f"Vbias_en bias_en 0 {corner.level(1)}",
               f"Vring_en ring_en 0 {corner.level(0)}", "Vinj inj 0 0",
               f"Vcp_en cp_en 0 {corner.level(1)}", "Vup up 0 0", f"Vupb upb 0 {corner.level(1)}",
@@ -434,6 +436,21 @@ def ring_bands(bench, dc):
         raise FitError("the sign of p2-n2 at a rising p1-n1 crossing differs between bands")
     bench.log("bands (GHz): " + " ".join(f"{value / 1e9:.3f}" for value in band_hz))
     return band_hz, snapshots, stage2[0] > 0
+
+
+def operating_band(band_hz, target):
+    """Band whose frequency near DAC code 768 is nearest the target.
+
+    The table is taken at code 512, at the knee below which the DAC moves
+    the ring little, and the logic's band search counts at code 768, about
+    one band step higher. Picking on the table alone left the 4.0 GHz
+    target below the chosen band's DAC range at ss.
+    """
+    if len(band_hz) < 2:
+        raise FitError("the band table needs at least two bands")
+    steps = np.diff(band_hz)
+    estimate = np.asarray(band_hz) + np.append(steps, steps[-1])
+    return measure.nearest_index(list(estimate), target)
 
 
 # code, vp offset, settling periods and measured periods of each segment
@@ -1056,7 +1073,7 @@ def run(folder, corner_name, log):
         operating, waves = [], None
         for fref in corner.fref:
             target = corner.ndiv * fref
-            band = measure.nearest_index(band_hz, target)
+            band = operating_band(band_hz, target)
             entry, recorded = ring_operating(bench, dc, band, starts[band], band_hz[band], target)
             operating.append({"fref": fref, **entry})
             waves = recorded

@@ -491,6 +491,22 @@ Pump operating points at ff
    Single operating points of the switched pump failed at ff. The fit sweeps
    vp over vmid +-0.1 V instead, which converges by continuation.
 
+Operating band at the knee of the DAC (fixed)
+   The fit first took the band whose table value at code 512 lay nearest
+   the target. Below about code 500 the DAC's vi sits above the vi loads'
+   threshold and moves the ring little, so with the scaled ring the 4.0 GHz
+   target fell just below the chosen band's whole DAC range at ss
+   (4.024-4.283 GHz) and at ff (4.007-4.508 GHz), and the fit stopped. The
+   fit now picks the band nearest the target at code 768, estimated as the
+   table value plus one band step, as the logic's band search counts there.
+   The null then lies at code 783 (ss, 250 MHz) and 671 (ff, 250 MHz).
+
+DAC operating points with KLU at ff (fixed)
+   With the scaled ring on vi, one DAC code's operating point at ff went
+   singular on a switch's inner node under KLU, and gmin and source stepping
+   failed after it. The default sparse solver converges at every code, so
+   the DC run of the fit uses it.
+
 Injection share over the corners (open)
    With the real pulser at the width code nearest a quarter period of
    4.8 GHz and the ring running in the band for 300 MHz, one pulse removes

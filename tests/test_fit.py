@@ -176,3 +176,24 @@ def test_other_failure_is_not_retried(tmp_path):
     with pytest.raises(fit.FitError):
         bench.run("deck", DECK)
     assert len(tried) == 1
+
+
+# ----------------------------------------------------------------------------
+# Operating band
+# ----------------------------------------------------------------------------
+
+def test_operating_band_one_step_above_the_table():
+    bands = [4.0e9, 4.1e9, 4.2e9, 4.3e9]
+    # at code 768 band 1 reads about 4.2 GHz, band 2 about 4.3 GHz
+    assert fit.operating_band(bands, 4.2e9) == 1
+    assert fit.operating_band(bands, 4.29e9) == 2
+
+
+def test_operating_band_uneven_steps():
+    assert fit.operating_band([4.0e9, 4.3e9, 4.35e9], 4.3e9) == 0
+    assert fit.operating_band([4.0e9, 4.05e9, 4.35e9], 4.3e9) == 1
+
+
+def test_operating_band_needs_two_bands():
+    with pytest.raises(fit.FitError):
+        fit.operating_band([4.0e9], 4.0e9)
