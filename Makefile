@@ -9,7 +9,8 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all build deps kit rtl synth test test-measure test-logic blocks block-% \
         ring fit loop loop-behavioural phase-check step-check model-smoke plots jitter \
-        phase-noise-plot signoff pending clean logic-bench reset-test fault-logic
+        phase-noise-plot signoff pending clean logic-bench reset-test fault-logic \
+        dac-steps
 
 all: build
 
@@ -106,6 +107,9 @@ model-smoke:
 
 plots:
 	$(PYTHON) scripts/plots.py run/loop-$(CORNER)
+
+dac-steps: deps
+	$(PYTHON) bench/dac.py --corner $(CORNER) --dir run/dac-$(CORNER)
 
 jitter: kit
 	$(PYTHON) bench/jitter.py --corner $(CORNER) --dir run/jitter-$(CORNER)

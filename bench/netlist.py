@@ -81,6 +81,24 @@ def count_transistors(text):
     return count(top, frozenset())
 
 
+def subckt_devices(text, cell):
+    """Names of the FinFETs (instances named N...) written in one subcircuit."""
+    names = []
+    inside = False
+    for line in _logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell.lower():
+            inside = True
+        elif keyword == ".ends" and inside:
+            if not names:
+                raise NetlistError(f"subcircuit {cell} holds no transistor")
+            return names
+        elif inside and keyword[0] == "n":
+            names.append(fields[0].lower())
+    raise NetlistError(f"no complete subcircuit {cell}")
+
+
 def expand_includes(path, seen=None):
     """Deck text with every .include inlined (paths relative to the deck)."""
     path = Path(path)

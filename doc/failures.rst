@@ -506,3 +506,19 @@ Sampler decision against the pulse centre (open)
    decision therefore lies 1.6 ps (tt), 10.4 ps (ss) and -1.2 ps (ff) from
    the pulse centre, against +-1 ps. The sampler bench's ramps put the
    decision 8.1 ps before samp at ss, where they swing only 0.04-0.52 V.
+
+7. Integral DAC bench
+=====================
+
+Operating points of the code sweep
+   The OSDI FinFETs have no Newton limiting. With a code line stepped rail
+   to rail in one point, the leg node behind the switch was thrown far
+   enough that the next point, gmin stepping and source stepping all failed
+   at some codes (code 70 at tt without mismatch), and operating points
+   solved from scratch failed at others. The bench sweeps one source
+   through the codes in Gray order, and the line that changes moves in six
+   sub-steps a code, so every point starts from a near neighbour. A sweep
+   that stops short is repeated with 12 and then 24 sub-steps. The
+   transient operating point is turned off, because its end state need not
+   be a DC solution. The levels at reltol = 1e-3 agree with reltol = 1e-7
+   within 0.002 LSB (codes 0-64 at tt).
