@@ -189,13 +189,14 @@ def run(folder, text):
                                 stdout=out, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = (folder / "dac_steps.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}")
+    restarts = log.count("dac_sweep_short")
     if "dac_sweep_failed" in log:
         raise BenchError("a sweep failed after every restart")
     if "dac_sweeps_done" not in log:
-        raise BenchError("ngspice stopped before the last sweep")
-    restarts = log.count("dac_sweep_short")
+        raise BenchError(f"ngspice stopped before the last sweep (exit {result.returncode})")
+    # an aborted sweep that a finer one replaced leaves exit code 1
+    if result.returncode != 0 and not restarts:
+        raise BenchError(f"ngspice exited with {result.returncode}")
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return log, cpu, restarts
 
