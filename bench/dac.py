@@ -116,9 +116,6 @@ def deck(devices, seeds, sigma):
         "",
         ".control",
         "set noaskquit",
-        "* A step of 0 turns off the transient operating point, whose end state",
-        "* need not be a DC solution.",
-        "optran 1 1 1 0 10u 0",
     ]
     for seed in seeds:
         lines.append(f"* seed {seed}")
@@ -135,15 +132,20 @@ def sweep_block(output):
     """Control lines that sweep every code of one seed.
 
     A sweep that stops short is repeated from code 0 with the next, finer
-    sub-step, and the file is written only by a complete sweep. The stop lies
+    sub-step, and the file is written only by a complete sweep. The first
+    sweep has no transient operating point, whose end state need not be a
+    DC solution. The repeats need it where code 0 fails from scratch, and
+    its 10 us run is over 70 time constants of the DAC's output pole at
+    every corner, so the level it leaves is settled. The stop lies
     half a sub-step past code 1023, because the sweep value is summed in
     steps and may pass 1023 by a rounding error.
     """
     lines = ["set done = 0"]
-    for substeps in SUBSTEPS:
+    for number, substeps in enumerate(SUBSTEPS):
         points = 1023 * substeps + 1
         lines += ["if $done = 0",
                   "  set count = 0",
+                  f"  optran 1 1 1 {'0' if number == 0 else '100n'} 10u 0",
                   f"  dc vcode 0 {1023 + 0.5 / substeps!r} {1 / substeps!r}",
                   "  let points = length(v(vi))",
                   '  set count = "$&points"',
@@ -190,6 +192,7 @@ def run(folder, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = (folder / "dac_steps.log").read_text(errors="replace")
     restarts = log.count("dac_sweep_short")
+    transient = log.count("Transient op finished successfully")
     if "dac_sweep_failed" in log:
         raise BenchError("a sweep failed after every restart")
     if "dac_sweeps_done" not in log:
@@ -198,7 +201,7 @@ def run(folder, text):
     if result.returncode != 0 and not restarts:
         raise BenchError(f"ngspice exited with {result.returncode}")
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return log, cpu, restarts
+    return log, cpu, restarts, transient
 
 
 def cells_file(folder):
@@ -233,7 +236,7 @@ def main():
         devices = netlist.subckt_devices((folder / "cells.spice").read_text(), "dac")
 
         seeds = list(range(count + 1))
-        log, cpu, restarts = run(folder, deck(devices, seeds, sigma))
+        log, cpu, restarts, transient = run(folder, deck(devices, seeds, sigma))
         check_readback(log, devices, seeds, sigma)
         results = {seed: dacsteps.summary(dacsteps.read_sweeps(folder / f"seed{seed:02d}.txt"))
                    for seed in seeds}
@@ -252,7 +255,7 @@ def main():
             print(f"# {line}")
     print(f"# {args.corner}: {len(results)} seeds of {sigma * 1e3:.1f} mV on {len(devices)} "
           f"devices, steps from code k to k+1 in LSB of each seed's span / 1023, "
-          f"{restarts} restarted sweeps")
+          f"{restarts} restarted sweeps, {transient} transient operating points")
     figures = {
         "dac_step_max_lsb": spread["step_max"],
         "dac_step_min_lsb": spread["step_min"],

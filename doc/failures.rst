@@ -518,7 +518,9 @@ Operating points of the code sweep
    solved from scratch failed at others. The bench sweeps one source
    through the codes in Gray order, and the line that changes moves in six
    sub-steps a code, so every point starts from a near neighbour. A sweep
-   that stops short is repeated with 12 and then 24 sub-steps. The
-   transient operating point is turned off, because its end state need not
-   be a DC solution. The levels at reltol = 1e-3 agree with reltol = 1e-7
-   within 0.002 LSB (codes 0-64 at tt).
+   that stops short is repeated with 12 and then 24 sub-steps. The first
+   sweep runs without the transient operating point, because its end state
+   need not be a DC solution. At ff one seed's code 0 failed from scratch
+   without it, so the repeats allow it. Its 10 us run is over 70 time
+   constants of the output pole. The levels at reltol = 1e-3 agree with
+   reltol = 1e-7 within 0.002 LSB (codes 0-64 at tt).
