@@ -524,3 +524,17 @@ Operating points of the code sweep
    without it, so the repeats allow it. Its 10 us run is over 70 time
    constants of the output pole. The levels at reltol = 1e-3 agree with
    reltol = 1e-7 within 0.002 LSB (codes 0-64 at tt).
+
+Seed 5 at ff without an operating point (open)
+   At ff one mismatch seed (5) finds no operating point at code 0 from
+   scratch, by Newton, gmin stepping, source stepping or the transient
+   operating point, whatever the sub-step. A sweep from code 1023 downward
+   converges as far as sweep index 871 and then stops. The bench therefore
+   fails at ff. Seven of the other sweeps at ff needed a repeat at 12
+   sub-steps.
+
+Bench time (open)
+   A sweep of 1024 codes in six sub-steps costs about 14 Newton iterations a
+   code at 0.33 ms each with the bias block, about 7 CPU-seconds a seed.
+   With the nominal sweep that is 130-150 CPU-seconds a corner at tt and ss,
+   against about 90, and more at ff with its repeated sweeps.
