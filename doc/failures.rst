@@ -534,7 +534,7 @@ Seed 5 at ff without an operating point (open)
    sub-steps.
 
 Bench time (open)
-   A sweep of 1024 codes in six sub-steps costs about 14 Newton iterations a
-   code at 0.33 ms each with the bias block, about 7 CPU-seconds a seed.
-   With the nominal sweep that is 130-150 CPU-seconds a corner at tt and ss,
-   against about 90, and more at ff with its repeated sweeps.
+   A sweep of 1024 codes in six sub-steps costs about 6.7 CPU-seconds with
+   the bias block at tt. With the nominal sweep that is 130-150
+   CPU-seconds a corner at tt and ss, against about 90, and about 240 at ff
+   with its repeated and failed sweeps.
