@@ -522,3 +522,35 @@ Sampler decision against the pulse centre (open)
    decision therefore lies 1.6 ps (tt), 10.4 ps (ss) and -1.2 ps (ff) from
    the pulse centre, against +-1 ps. The sampler bench's ramps put the
    decision 8.1 ps before samp at ss, where they swing only 0.04-0.52 V.
+
+7. Integral DAC bench
+=====================
+
+Operating points of the code sweep
+   The OSDI FinFETs have no Newton limiting. With a code line stepped rail
+   to rail in one point, the leg node behind the switch was thrown far
+   enough that the next point, gmin stepping and source stepping all failed
+   at some codes (code 70 at tt without mismatch), and operating points
+   solved from scratch failed at others. The bench sweeps one source
+   through the codes in Gray order, and the line that changes moves in six
+   sub-steps a code, so every point starts from a near neighbour. A sweep
+   that stops short is repeated with 12 and then 24 sub-steps. The first
+   sweep runs without the transient operating point, because its end state
+   need not be a DC solution. At ff one seed's code 0 failed from scratch
+   without it, so the repeats allow it. Its 10 us run is over 70 time
+   constants of the output pole. The levels at reltol = 1e-3 agree with
+   reltol = 1e-7 within 0.002 LSB (codes 0-64 at tt).
+
+Seed 5 at ff without an operating point (open)
+   At ff one mismatch seed (5) finds no operating point at code 0 from
+   scratch, by Newton, gmin stepping, source stepping or the transient
+   operating point, whatever the sub-step. A sweep from code 1023 downward
+   converges as far as sweep index 871 and then stops. The bench therefore
+   fails at ff. Seven of the other sweeps at ff needed a repeat at 12
+   sub-steps.
+
+Bench time (open)
+   A sweep of 1024 codes in six sub-steps costs about 6.7 CPU-seconds with
+   the bias block at tt. With the nominal sweep that is 130-150
+   CPU-seconds a corner at tt and ss, against about 90, and about 240 at ff
+   with its repeated and failed sweeps.
