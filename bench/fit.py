@@ -41,8 +41,9 @@ EDGE            = 30e-12    # reference source edges
 CODE_EDGE       = 20e-12    # code line edges in the timing runs
 FILTER_HZ       = 10e6      # frequency of the pump filter's admittance
 POLE_HZ         = [0.5e6, 1e6, 2e6]
-SHARE_CROSSINGS = [10, 20]                     # rising crossings that get a pulse
-SHARE_ERRORS    = [4e-12, -10e-12]             # aimed pulse centre minus crossing
+SHARE_CROSSINGS = [10, 20, 30, 40, 50]         # rising crossings that get a pulse
+SHARE_ERRORS    = [4e-12, -10e-12, 22e-12, -26e-12, 34e-12]   # aimed centre minus crossing
+SHARE_SMALL     = 2         # the first pulses give the share about the null
 SEEDS           = 3         # mismatch seeds of the sampler offset
 CPU_BUDGET      = 300.0
 
@@ -93,14 +94,15 @@ class Bench:
         self.log = log
         self.cpu = 0.0
 
-    def run(self, name, lines, tight=False, retries=True):
-        """Runs a deck; with `retries` a stalled time step gets two more tries.
+    def run(self, name, lines, tight=False, retries=True, damped=False):
+        """Runs a deck; with `retries` a stalled time step gets more tries.
 
         The default charge tolerance (10 fC) is far above the charge on a
         kit cell's inner node or a floating switch node, and the step can
         stall at a source corner after a long quiet spell. Tighter
-        tolerances cure most such stalls and cause a few others; half the
-        time step is the last try.
+        tolerances cure most such stalls and cause a few others. With
+        `damped` the trapezoidal rule's xmu of 0.4 is tried next, and half
+        the time step is the last try.
         """
         tightened = lines[:4] + [TIGHT] + lines[4:]
         first, second = (tightened, lines) if tight else (lines, tightened)
@@ -108,8 +110,10 @@ class Bench:
         finer = [re.sub(rf"(?<=\s){STEP}(?=\s|$)", HALF_STEP, line)
                  if line.strip().startswith("tran ") else line for line in first]
         attempts = [(first, None),
-                    (second, f"the {'default' if tight else 'tighter'} tolerances"),
-                    (finer, f"a {HALF_STEP} step")]
+                    (second, f"the {'default' if tight else 'tighter'} tolerances")]
+        if damped:
+            attempts.append((first[:4] + [DAMPED] + first[4:], "xmu = 0.4"))
+        attempts.append((finer, f"a {HALF_STEP} step"))
         for lines_now, change in attempts if retries else attempts[:1]:
             if change:
                 self.log(f"{name}: the time step stalled; run again with {change}")
@@ -190,11 +194,12 @@ def code_lines(corner, prefix, width, schedule):
 
 
 TIGHT = ".options abstol=1e-14 vntol=1e-7 chgtol=1e-17"
+DAMPED = ".options xmu=0.4"
 
 
-def head(title, solver="klu"):
-    return [f"* {title}", ".include header.spice", ".include cells.spice",
-            f".options method=trap {solver} rshunt=1e9".replace("  ", " ")]
+def head(title, solver="klu", extra=""):
+    options = " ".join(word for word in ("method=trap", solver, "rshunt=1e9", extra) if word)
+    return [f"* {title}", ".include header.spice", ".include cells.spice", f".options {options}"]
 
 
 def ring_loads():
@@ -896,13 +901,17 @@ def injection(bench, dc, timing, band, start, frequency):
 
     The ring runs at code 512 in the band of the high reference end with all
     its loads, the divider counting and the samplers clocked, and the real
-    reference path places two pulses at SHARE_ERRORS from rising crossings
+    reference path places pulses at SHARE_ERRORS from rising crossings
     predicted from the operating run. Each pulse's error and the phase shift
     it leaves are read from the run itself: the crossings before and after a
     pulse are fitted with straight lines. The share is the slope of shift
-    against error where a pulse leaves no shift, which is where injection
-    holds the ring. Each pulse's source edge follows the last fall by about
-    the half period of the reference, as in the loop.
+    against error where the first two pulses leave no shift, which is where
+    injection holds the ring. The later pulses, 22 to 34 ps off, give the
+    shift of a large error, where the crossing sits near the pulse's edge
+    and one pulse removes much less than the share of it (a 30 ps reference
+    step is such an error). The pulse timing
+    comes from the first two pulses, whose source edges follow the last fall
+    by about the half period of the reference, as in the loop.
     """
     corner = bench.corner
     period = 1.0 / frequency
@@ -938,7 +947,11 @@ def injection(bench, dc, timing, band, start, frequency):
     lines += [".ic " + " ".join(f"v({node})={start[node]:.5f}" for node in RING_NODES)]
     lines += [".control", "set filetype=binary", f"tran {STEP} {stop:.6e} 0 {STEP}",
               "write injection.raw v(p1) v(n1) v(inj) v(samp) v(fb)", ".endc", ".end"]
-    bench.run("injection", lines)
+    # The trapezoidal rule stalled on the first pulse at ff with both
+    # tolerances. xmu = 0.4 damps its ringing at the switch's turn-on and
+    # passes at the 2 ps step, but it also slows the ring by about 0.3 %,
+    # so it is only the third try, ahead of the 1 ps step.
+    bench.run("injection", lines, damped=True)
 
     data = bench.raw("injection.raw")
     time_axis = data["time"]
@@ -957,7 +970,8 @@ def injection(bench, dc, timing, band, start, frequency):
         shifts.append(shift)
         centres.append(middle - rise)
         samps.append(measure.first_after(samp_rises, rise, rise + 0.6e-9) - middle)
-    share, null_error = measure.injection_fit(errors, shifts)
+    share, null_error = measure.injection_fit(errors[:SHARE_SMALL], shifts[:SHARE_SMALL])
+    curve = sorted(zip(errors, shifts))
 
     # The first fb edge follows the release of the divider's reset; the
     # second is the count of 16 and is read.
@@ -973,7 +987,8 @@ def injection(bench, dc, timing, band, start, frequency):
 
     bench.log("injection errors (ps): " + " ".join(f"{value * 1e12:+.2f}" for value in errors)
               + ", shifts " + " ".join(f"{value * 1e12:+.3f}" for value in shifts)
-              + f"; no shift at an error of {null_error * 1e12:+.2f} ps, share {share:.3f} there")
+              + f"; no shift at an error of {null_error * 1e12:+.2f} ps, share {share:.3f} there "
+              f"(first {SHARE_SMALL} pulses)")
     bench.log("pulse centre with the ring running (ps): "
               + " ".join(f"{value * 1e12:.2f}" for value in centres)
               + f", against {timing['dtline']['centre0'] * 1e12:.2f} with it stopped and a short "
@@ -982,7 +997,10 @@ def injection(bench, dc, timing, band, start, frequency):
     bench.log(f"divider: fb {delay * 1e12:.2f} ps after a rising and {from_fall * 1e12:.2f} ps after "
               "a falling p1-n1 crossing")
     return {"share": share, "null_error": null_error, "divider": float(delay),
-            "centre": float(np.mean(centres)), "samp_after_centre": float(np.mean(samps))}
+            "curve_error": [float(error) for error, _ in curve],
+            "curve_shift": [float(shift) for _, shift in curve],
+            "centre": float(np.mean(centres[:SHARE_SMALL])),
+            "samp_after_centre": float(np.mean(samps[:SHARE_SMALL]))}
 
 
 def pfd_reset(bench, timing):
@@ -1103,7 +1121,9 @@ def run(folder, corner_name, log):
         "corner": corner_name, "vdd": corner.vdd, "temp": corner.temp, "ndiv": corner.ndiv,
         "fref": corner.fref,
         "ring": {"band_hz": band_hz, "operating": operating, "inj_share": injected["share"],
-                 "inj_null_error": injected["null_error"], "stage2_high_at_rise": bool(stage2_high)},
+                 "inj_null_error": injected["null_error"], "inj_curve_error": injected["curve_error"],
+                 "inj_curve_shift": injected["curve_shift"],
+                 "stage2_high_at_rise": bool(stage2_high)},
         "dac": dc["dac"],
         "cp": dc["cp"],
         "pfd": {"reset": reset},

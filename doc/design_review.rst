@@ -182,19 +182,26 @@ reading of the revised plan (V1 to V5) are given in the table below.
      - serious
      - Five thermometer and five binary bits whose fine bits divide the
        next unit's current, so every step rests on one unit.
-     - Not in the product yet: pending row ``dac_segmented``. The
-       delta-sigma on the DAC's LSB (V1) does not cure a non-monotonic
-       carry.
+     - The DAC bench (bench/dac.py) sweeps every code over 20 fixed seeds of
+       the kit's vt_sigma at every corner, and the project's own rows
+       ``dac_step_max`` (at most 4 LSB) and ``dac_step_min`` (at least 0)
+       hold it. The landed binary DAC gives 576 and -616 LSB at tt and 462
+       and -497 LSB at ss (signoff sim, by hand), and the bench stops at ff
+       on a seed without an operating point at code 0. The segmented DAC is
+       not in the product yet (pending rows ``dac_segmented``,
+       ``pll:spec:dac_step_max`` and ``pll:spec:dac_step_min``).
    * - R2
      - The ring drew 35 uW, so its share of the random jitter was far over
        its 1.5 ps budget.
      - serious
      - Jitter budget from the ring's impulse sensitivity and device noise,
-       then the ring scaled in fins and its band bias filtered.
-     - Model bench prints ``rj_ps`` and each source's share (6.57 ps at tt
-       in the CI run, 5.73 ps of it from the band legs' gate lines); the
-       phase noise by source is plotted. The scaling and the filter stand as
-       pending row ``ring_noise``.
+       then the ring scaled in fins and its band bias made quieter.
+     - The ring is scaled about twenty times in fins (about 0.56 mW at
+       4.8 GHz), and its band legs mirror a diode of 16 leg units through
+       96-fin select switches. The model bench prints ``rj_ps`` and each
+       source's share: 1.24 ps at tt, of which the ring gives 1.16 ps
+       (0.76 ps band bias, 0.88 ps devices), by hand in run/s7/model-tt.
+       The phase noise by source is plotted.
    * - R3
      - The loop bench placed delta-T from a typed-in sampler aperture and
        injection share.
@@ -236,10 +243,10 @@ reading of the revised plan (V1 to V5) are given in the table below.
    * - R8
      - Kvco on vp was 88 MHz/V at ss and 259 at ff against 110-230.
      - serious
-     - Open: a pump current set from the measured gain, or a vp load whose
-       gain tracks.
-     - Model bench bandwidth at every corner and both reference ends: 0.69
-       MHz at ss and 4.37 MHz at ff in the CI run, both pending.
+     - One slvt fin at 200 nm as the vp load of each node, whose gain
+       follows the corners less than the weak-inversion rvt load did.
+     - Model bench at every corner and both reference ends: Kvco on vp
+       137-204 MHz/V and bandwidth 1.51-2.50 MHz by hand (run/s7/model-CORNER).
    * - R9
      - The pulser's width codes span 63-118 ps at ss and 26-44 ps at ff.
      - serious
@@ -262,7 +269,8 @@ reading of the revised plan (V1 to V5) are given in the table below.
        5+5 DAC's carry is negative 39 % of the time.
      - serious
      - Each step rests on one unit.
-     - Pending row ``dac_segmented``.
+     - DAC bench over 20 seeds at every corner (see R1); pending row
+       ``dac_segmented``.
    * - V3
      - A 1 ps comparison run inside CI used up the loop bench's budget.
      - serious

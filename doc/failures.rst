@@ -507,6 +507,25 @@ DAC operating points with KLU at ff (fixed)
    failed after it. The default sparse solver converges at every code, so
    the DC run of the fit uses it.
 
+Injection of a large error (fixed)
+   The model removed the fitted share of every error, so after a 30 ps
+   reference step it corrected 16 ps in the first injected cycle where the
+   transistor ring at ff corrected about 4, 9, 9 and 5 ps in its first four
+   cycles (loop bench by hand at ff, run/s7/loop-ff, step_agree_pct 38.8).
+   A crossing more than about half a pulse width from the pulse centre sits
+   on the pulse's edge, and one pulse moves it much less than the share. The
+   fit's injection run now adds pulses at about +22, -26 and +34 ps, and the
+   model takes the shift from the measured curve, held at its end values.
+   On the same transistor trace the model's response then differs by 2.8 %
+   of the step (model rerun on the ff fit of run/s7/fit-ff).
+
+Injection run stalled at ff (fixed)
+   With the scaled ring the injection run stalled on the first pulse at ff
+   at the 2 ps step with both tolerances, and passed only at 1 ps (155 CPU-s
+   with the longer run). The run now sets xmu = 0.4, which damps the
+   trapezoidal rule's ringing at the switch's turn-on, and passes at 2 ps
+   (78 CPU-s by hand at ff).
+
 Injection share over the corners (open)
    With the real pulser at the width code nearest a quarter period of
    4.8 GHz and the ring running in the band for 300 MHz, one pulse removes

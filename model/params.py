@@ -123,6 +123,22 @@ def collect(fit, crossing_sigma=0.0):
         raise ParamsError("dac.code and dac.vi differ in length or hold one point")
     rising(found["DAC_CODE"], "dac.code")
 
+    # Shift that one pulse leaves against its error. A fit without pulses at
+    # large errors (the hand-made sets) gives the straight line of its share
+    # through zero, written as two points 100 ps either side.
+    if "inj_curve_error" in ring or "inj_curve_shift" in ring:
+        errors = numbers(ring, "inj_curve_error", "ring")
+        shifts = numbers(ring, "inj_curve_shift", "ring", len(errors))
+        if len(errors) < 2:
+            raise ParamsError("ring.inj_curve_error: one point")
+        rising(errors, "ring.inj_curve_error")
+    else:
+        errors = [-100e-12, 100e-12]
+        shifts = [found["INJ_SHARE"] * error for error in errors]
+    found["INJ_CURVE_ERROR"] = errors
+    found["INJ_CURVE_SHIFT"] = shifts
+    found["INJ_CURVE_POINTS"] = len(errors)
+
     # operating points, one a reference end
     operating = entry(ring, "operating", "ring")
     if not isinstance(operating, list) or not operating:
@@ -167,13 +183,13 @@ def crossing_sigma_of(jitter):
 # Include file
 # ----------------------------------------------------------------------------
 
-INTEGERS = ("NDIV", "PW_CODE", "OPERATING", "OPERATING_POINTS", "DAC_POINTS")
+INTEGERS = ("NDIV", "PW_CODE", "OPERATING", "OPERATING_POINTS", "DAC_POINTS", "INJ_CURVE_POINTS")
 SCALARS = ("VDD", "TEMP", "INJ_SHARE", "DAC_POLE_HZ", "CP_ICP", "CP_RP", "CP_CP", "CP_VMID",
            "CP_MISMATCH", "PFD_RESET", "DIVIDER_DELAY", "REFBUF_DELAY", "DTLINE_CENTRE0",
            "DTLINE_FINE_PER_COARSE", "DECISION_MINUS_CENTRE", "OFFSET_SIGMA", "CROSSING_SIGMA")
 ARRAYS = ("BAND_HZ", "DAC_CODE", "DAC_VI", "PULSER_WIDTH", "DTLINE_COARSE", "DTLINE_FINE",
           "OPERATING_FREF", "OPERATING_CODE", "OPERATING_HZ", "OPERATING_KVP",
-          "OPERATING_CODE_NULL")
+          "OPERATING_CODE_NULL", "INJ_CURVE_ERROR", "INJ_CURVE_SHIFT")
 
 
 def real(value):

@@ -181,6 +181,20 @@ module pll_model #(
     return curve_offset + curve_slope * code;
   endfunction
 
+  // Shift that one pulse of the fitted width leaves for an error in s, held
+  // at the end values outside the fitted errors
+  function automatic real injection_shift(input real pulse_error);
+    int i;
+    if (pulse_error <= INJ_CURVE_ERROR[0])
+      return INJ_CURVE_SHIFT[0];
+    if (pulse_error >= INJ_CURVE_ERROR[INJ_CURVE_POINTS - 1])
+      return INJ_CURVE_SHIFT[INJ_CURVE_POINTS - 1];
+    i = 0;
+    while (pulse_error > INJ_CURVE_ERROR[i + 1]) i++;
+    return INJ_CURVE_SHIFT[i] + (INJ_CURVE_SHIFT[i + 1] - INJ_CURVE_SHIFT[i])
+         * (pulse_error - INJ_CURVE_ERROR[i]) / (INJ_CURVE_ERROR[i + 1] - INJ_CURVE_ERROR[i]);
+  endfunction
+
   function automatic real free_running_hz(input int band_code, input real code);
     return band_scale[band_code] * curve_hz(band_point[band_code], code);
   endfunction
@@ -656,7 +670,7 @@ module pll_model #(
         if (inject_on && running) begin
           if (state != TRACK)
             fail($sformatf("pulse injected in state %0d", state));
-          theta -= share[pw] * error;
+          theta -= share[pw] / share[PW_CODE] * injection_shift(pulse_error_now) * f_now;
         end
       end
 

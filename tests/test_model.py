@@ -138,6 +138,19 @@ def test_step_is_removed_by_the_injection_share_each_cycle(calibrated):
     assert final == pytest.approx(figures["before_4"], abs=2e-12)
 
 
+def test_large_error_takes_the_fitted_shift_curve(calibrated):
+    folder, cal = calibrated
+    fit = nominal()
+    # 0.25 of the error up to 20 ps, then a shift held at 5 ps
+    fit["ring"]["inj_curve_error"] = [-20e-12, 20e-12]
+    fit["ring"]["inj_curve_shift"] = [-5e-12, 5e-12]
+    figures = run.step_run(folder / "curve", fit, FREF, cal, step_s=30e-12, cycles=12)
+    assert figures["error_0"] == pytest.approx(30e-12, abs=2e-12)
+    assert figures["error_1"] == pytest.approx(figures["error_0"] - 5e-12, abs=0.5e-12)
+    assert figures["error_2"] == pytest.approx(figures["error_1"] - 5e-12, abs=0.5e-12)
+    assert figures["error_5"] / figures["error_4"] == pytest.approx(0.75, abs=0.04)
+
+
 def test_step_response_is_a_list_of_seconds(calibrated):
     folder, cal = calibrated
     response = run.step_response(folder, nominal(), FREF, cal, cycles=12, log=lambda message: None)

@@ -128,3 +128,46 @@ def test_missing_file_and_negative_sigma_fail(tmp_path):
         params.crossing_sigma_of({"crossing_sigma": -1e-12})
     with pytest.raises(params.ParamsError):
         params.crossing_sigma_of({"rj_ps": 2.0})
+
+
+# ----------------------------------------------------------------------------
+# Injection curve
+# ----------------------------------------------------------------------------
+
+def test_injection_curve_from_the_fit():
+    fit = nominal()
+    fit["ring"]["inj_curve_error"] = [-26e-12, -10e-12, 4e-12, 22e-12]
+    fit["ring"]["inj_curve_shift"] = [-4e-12, -3e-12, 3e-12, 5e-12]
+    text = params.lines(params.collect(fit))
+    assert line_of(text, "INJ_CURVE_POINTS").endswith("= 4;")
+    assert line_of(text, "INJ_CURVE_ERROR").endswith("[0:3] = '{-2.6e-11, -1e-11, 4e-12, 2.2e-11};")
+    assert line_of(text, "INJ_CURVE_SHIFT").endswith("[0:3] = '{-4e-12, -3e-12, 3e-12, 5e-12};")
+
+
+def test_injection_curve_absent_is_the_share_line():
+    fit = nominal()
+    share = fit["ring"]["inj_share"]
+    found = params.collect(fit)
+    assert found["INJ_CURVE_ERROR"] == [-100e-12, 100e-12]
+    assert found["INJ_CURVE_SHIFT"] == pytest.approx([-100e-12 * share, 100e-12 * share])
+
+
+@pytest.mark.parametrize("errors, shifts", [
+    ([4e-12, -10e-12], [3e-12, -3e-12]),          # errors out of order
+    ([-10e-12, 4e-12], [-3e-12]),                 # one shift missing
+    ([4e-12], [3e-12]),                           # one point
+    ([-10e-12, "4e-12"], [-3e-12, 3e-12]),        # text
+])
+def test_garbled_injection_curve_fails(errors, shifts):
+    fit = nominal()
+    fit["ring"]["inj_curve_error"] = errors
+    fit["ring"]["inj_curve_shift"] = shifts
+    with pytest.raises(params.ParamsError):
+        params.collect(fit)
+
+
+def test_injection_curve_without_its_shifts_fails():
+    fit = nominal()
+    fit["ring"]["inj_curve_error"] = [-10e-12, 4e-12]
+    with pytest.raises(params.ParamsError):
+        params.collect(fit)

@@ -46,23 +46,25 @@ at half its span.
 A real-number SystemVerilog model (model/) runs around the same logic. Its
 parameters come from bench/fit.py, which measures the blocks on transistors at
 the corner of the run: the ring's band and code table, Kvco on vp, the
-injection share, the delay line's code table, the pulser, the samplers'
+shift that one injection pulse leaves against its error (the share about the
+null and the falling shift of errors near the pulse's edge), the delay line's
+code table, the pulser, the samplers'
 decision instant, the pump, the PFD, the divider and the reference buffer.
 bench/jitter.py turns the ring's impulse sensitivity from charge kicks and the
 devices' .noise at the cycle's bias points into a random-jitter estimate.
 
 ## 2. Blocks
 
-The first-cut key figures below come from each block's own testbench at the
-typical corner, run with bench/sim.py (`make block-NAME` repeats it in
-run/NAME-tt). The transistor counts are the N devices of each subcircuit.
+The key figures below come from each block's own testbench at the typical
+corner, run with bench/sim.py (`make block-NAME` repeats it in run/NAME-tt).
+The ring's row is from the scaled ring; the others are from the first cut. The transistor counts are the N devices of each subcircuit.
 
 | Block | Transistors | Key figures at tt |
 |---|---|---|
 | refbuf | 4 | edges 5.2/4.5 ps, delay 10.2 ps |
 | dtline | 108 | range 259.6 ps, coarse step 15.5-16.2 ps, fine step <= 1.37 ps |
 | pulser | 24 | width 40-72 ps in four steps, samplers' decision within 0.52 ps of the pulse centre |
-| ring | 57 | 2.85-7.08 GHz over 32 bands with its real loads (ring bench), band step <= 3.87 %, Kvco 185 MHz/V at band 16, injection share 0.46 |
+| ring | 57 | 2.86-5.94 GHz over 32 bands with its real loads, band step <= 3.38 %, Kvco 166-169 MHz/V near 4.0 and 4.8 GHz, injection share 0.41 with a 55 ps pulse, 565 uW at 4.81 GHz |
 | sampler (x2) | 24 | input load 0.118 fF whatever samp does, offset 3.14 ps at 3 sigma over 20 seeds, resolves 0.25 ps |
 | divider | 49 | divides by 16 up to 12 GHz (8.5 GHz at ss), clock to fb 79 ps |
 | tapload | 4 | copy of the divider tap on n1 |
