@@ -172,8 +172,8 @@ Other targets run one bench at one corner: `make block-NAME CORNER=ss`,
 `make logic-bench`, `make reset-test`, `make fault-logic` (the early-injection
 slip on a copy of the tree), `make loop-behavioural` (the same loop with a
 behavioural ring and divider), `make phase-check` (two loop starts 20 ps
-apart), `make step-check` (the tt loop at a 2 ps and a 1 ps time step) and
-`make signoff`.
+apart), `make step-check` (the tt loop at a 2 ps and a 1 ps time step),
+`make dac-steps` (every DAC code over 20 mismatch seeds) and `make signoff`.
 
 ## 5. Sign-off
 
