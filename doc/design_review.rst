@@ -275,7 +275,12 @@ reading of the revised plan (V1 to V5) are given in the table below.
      - A 1 ps comparison run inside CI used up the loop bench's budget.
      - serious
      - The comparison is ``make step-check``, outside CI.
-     - ``make step-check``.
+     - ``make step-check`` at tt (run/step-2p-tt and run/step-1p-tt, the
+       1 ps run on the 2 ps run's fit and calibration): lock 0.70 against
+       0.57 ps, injection error 4.47 against 5.29 ps, spur -45.9 against
+       -47.0 dBc, power 0.774 mW in both, step agreement 17.6 against
+       13.9 % (a model still without the injection curve), 24.9 against
+       41.3 CPU-seconds a reference cycle.
    * - V4
      - Scaling the ring adds vp gate capacitance that pulls the Rp-Cp pole
        under 4 fc.

@@ -334,7 +334,7 @@ Band search at the DAC's mid code (fixed)
    the ring's frequency span, and the model reaches TRACK at both reference
    ends at tt (band 16, held code 777.2 at 300 MHz).
 
-Loop deck stall at ff (open)
+Loop deck stall at ff (not seen with the scaled ring)
    At ff with a 2 ps step the loop deck stopped with "timestep too small" at
    32.8 ns, 0.3 ns after a reference edge (loop bench by hand on the CI run's
    ff fit, run/loop-ff-fix). At 1.9 ps it stopped at 16.1 ns, and tighter
@@ -342,7 +342,9 @@ Loop deck stall at ff (open)
    that it was stopped after 60 ps. A stalled deck is now repeated once at
    1 ps. In the CI run on a clean clone the ff deck stalled again at 2 ps and
    its repeat ran through (lock 1.80 ps), but the ff loop bench took
-   47.3 CPU-minutes against its 25.
+   47.3 CPU-minutes against its 25. With the scaled ring the ff deck ran
+   through at 2 ps (loop bench by hand, run/s7/loop-ff, 20.95 CPU-minutes).
+   The repeat at 1 ps stays in the bench.
 
 Behavioural divider at mid-rail
    The behavioural fb started exactly at mid-rail (ring phase 0), which left
@@ -371,7 +373,7 @@ Injection on for a cycle with the bias off (fixed)
 4. Jitter budget
 ================
 
-Ring share over its budget (open)
+Ring share over its budget (fixed)
    The estimate at tt (bench/jitter.py by hand, run/jitter-tt, band 17 at
    4.89 GHz, DAC code 512) puts the ring's share of the random jitter at
    7.4 ps rms against 1.5 ps, and the total at 7.4 ps against the
@@ -379,7 +381,10 @@ Ring share over its budget (open)
    36 uW, and its noise power falls as 1/N when every device and node load is
    scaled N times in fins at the same frequency, so the devices alone need N
    of about 5.5 and the ring with its band bias as it is about 24 (0.87 mW).
-   At ss the estimate is 23 ps (run/jitter-ss).
+   At ss the estimate is 23 ps (run/jitter-ss). The ring is now scaled about
+   twenty times (section 1.5), and the model bench by hand gives 1.24 ps in
+   all at tt, 1.16 ps of it from the ring (run/s7/model-tt), 2.15 ps at ss
+   and 0.84 ps at ff.
 
 Injection share outside 0.3-0.5 at ss and ff (open)
    Three pulses of a quarter period from a kit buffer after the kicks give a
@@ -390,7 +395,7 @@ Injection share outside 0.3-0.5 at ss and ff (open)
    there, which fits the sliding loop at ss. The switch's strength must track
    the corners, for example by sizing it from the ring's own bias.
 
-Band bias noise reaches every leg (open)
+Band bias noise reaches every leg (fixed)
    The band legs mirror vband through one 1-fin select switch a bit, so every
    leg of all four nodes sees the same gate-line noise, and it moves the
    frequency as the band code does. At band 17 it gives 6.5 ps of the 7.4 ps.
@@ -398,7 +403,10 @@ Band bias noise reaches every leg (open)
    the 4-fin bias diode and 6 % the 165 kOhm resistor, and Cbias (200 fF)
    leaves its pole above the injection corner (about 18 MHz). A capacitor of
    about 1 pF from each gate line to vdd and a larger Cbias would put both
-   poles well below that corner.
+   poles well below that corner. The capacitor raised the noise behind the
+   switches' higher resistance instead (section 1.5), so the scaled ring's
+   legs mirror a 16-unit diode through 96-fin switches, which gives the band
+   bias 0.76 ps at tt (run/s7/model-tt).
 
 Stacked devices counted in full (fixed)
    The first reference-path estimate froze every device of a stage on its
