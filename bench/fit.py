@@ -94,15 +94,14 @@ class Bench:
         self.log = log
         self.cpu = 0.0
 
-    def run(self, name, lines, tight=False, retries=True, damped=False):
+    def run(self, name, lines, tight=False, retries=True):
         """Runs a deck; with `retries` a stalled time step gets more tries.
 
         The default charge tolerance (10 fC) is far above the charge on a
         kit cell's inner node or a floating switch node, and the step can
         stall at a source corner after a long quiet spell. Tighter
-        tolerances cure most such stalls and cause a few others. With
-        `damped` the trapezoidal rule's xmu of 0.4 is tried next, and half
-        the time step is the last try.
+        tolerances cure most such stalls and cause a few others; half the
+        time step is the last try.
         """
         tightened = lines[:4] + [TIGHT] + lines[4:]
         first, second = (tightened, lines) if tight else (lines, tightened)
@@ -110,10 +109,8 @@ class Bench:
         finer = [re.sub(rf"(?<=\s){STEP}(?=\s|$)", HALF_STEP, line)
                  if line.strip().startswith("tran ") else line for line in first]
         attempts = [(first, None),
-                    (second, f"the {'default' if tight else 'tighter'} tolerances")]
-        if damped:
-            attempts.append((first[:4] + [DAMPED] + first[4:], "xmu = 0.4"))
-        attempts.append((finer, f"a {HALF_STEP} step"))
+                    (second, f"the {'default' if tight else 'tighter'} tolerances"),
+                    (finer, f"a {HALF_STEP} step")]
         for lines_now, change in attempts if retries else attempts[:1]:
             if change:
                 self.log(f"{name}: the time step stalled; run again with {change}")
@@ -194,7 +191,6 @@ def code_lines(corner, prefix, width, schedule):
 
 
 TIGHT = ".options abstol=1e-14 vntol=1e-7 chgtol=1e-17"
-DAMPED = ".options xmu=0.4"
 
 
 def head(title, solver="klu", extra=""):
@@ -947,11 +943,11 @@ def injection(bench, dc, timing, band, start, frequency):
     lines += [".ic " + " ".join(f"v({node})={start[node]:.5f}" for node in RING_NODES)]
     lines += [".control", "set filetype=binary", f"tran {STEP} {stop:.6e} 0 {STEP}",
               "write injection.raw v(p1) v(n1) v(inj) v(samp) v(fb)", ".endc", ".end"]
-    # The trapezoidal rule stalled on the first pulse at ff with both
-    # tolerances. xmu = 0.4 damps its ringing at the switch's turn-on and
-    # passes at the 2 ps step, but it also slows the ring by about 0.3 %,
-    # so it is only the third try, ahead of the 1 ps step.
-    bench.run("injection", lines, damped=True)
+    # At ff the 2 ps step stalls on the first pulse with both tolerances and
+    # the run passes at 1 ps. A damped trapezoidal rule (xmu 0.4) passed at
+    # 2 ps but slowed the ring by about 0.3 %, so the pulses missed their
+    # aim and the first two no longer bracketed the null.
+    bench.run("injection", lines)
 
     data = bench.raw("injection.raw")
     time_axis = data["time"]

@@ -527,12 +527,14 @@ Injection of a large error (fixed)
    On the same transistor trace the model's response then differs by 2.8 %
    of the step (model rerun on the ff fit of run/s7/fit-ff).
 
-Injection run stalled at ff (fixed)
-   With the scaled ring the injection run stalled on the first pulse at ff
-   at the 2 ps step with both tolerances, and passed only at 1 ps (155 CPU-s
-   with the longer run). The run now sets xmu = 0.4, which damps the
-   trapezoidal rule's ringing at the switch's turn-on, and passes at 2 ps
-   (78 CPU-s by hand at ff).
+Injection run stalled at ff
+   With the scaled ring the injection run stalls on the first pulse at ff
+   at the 2 ps step with both tolerances, and passes at 1 ps (155 CPU-s with
+   the longer run, run/s7/fit-ff). A damped trapezoidal rule (xmu 0.4)
+   passed at 2 ps (78 CPU-s by hand) but slowed the ring by about 0.3 %, so
+   in the CI run on a clean clone the pulses missed their aim, the first
+   two no longer bracketed the null, and the fit stopped at ff. The run is
+   repeated at 1 ps as before.
 
 Injection share over the corners (open)
    With the real pulser at the width code nearest a quarter period of

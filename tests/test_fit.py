@@ -164,23 +164,6 @@ def test_stall_three_times_fails(tmp_path):
     assert len(tried) == 3
 
 
-def test_damped_stall_tries_xmu_before_half_step(tmp_path):
-    bench, tried = stalling_bench(tmp_path, 3)
-    assert bench.run("deck", DECK, damped=True) == "done"
-    assert len(tried) == 4
-    assert fit.DAMPED not in tried[0] and fit.DAMPED not in tried[1]
-    assert fit.DAMPED in tried[2] and fit.TIGHT not in tried[2]
-    assert "tran 2p 1n 0 2p uic" in tried[2]
-    assert "tran 1p 1n 0 1p uic" in tried[3] and fit.DAMPED not in tried[3]
-
-
-def test_damped_stall_four_times_fails(tmp_path):
-    bench, tried = stalling_bench(tmp_path, 4)
-    with pytest.raises(fit.FitError):
-        bench.run("deck", DECK, damped=True)
-    assert len(tried) == 4
-
-
 def test_other_failure_is_not_retried(tmp_path):
     bench = fit.Bench(tmp_path, None, lambda message: None)
     tried = []
