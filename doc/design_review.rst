@@ -199,9 +199,9 @@ reading of the revised plan (V1 to V5) are given in the table below.
      - The ring is scaled about twenty times in fins (about 0.56 mW at
        4.8 GHz), and its band legs mirror a diode of 16 leg units through
        96-fin select switches. The model bench prints ``rj_ps`` and each
-       source's share: 1.24 ps at tt, of which the ring gives 1.16 ps
-       (0.76 ps band bias, 0.88 ps devices), by hand in run/s7/model-tt.
-       The phase noise by source is plotted.
+       source's share: 1.24 ps at tt in the CI run, of which the ring gives
+       1.11 ps (0.712 ps band bias, 0.847 ps devices). The phase noise by
+       source is plotted.
    * - R3
      - The loop bench placed delta-T from a typed-in sampler aperture and
        injection share.
@@ -215,10 +215,10 @@ reading of the revised plan (V1 to V5) are given in the table below.
      - serious
      - 2 ps time step, presets from the fitted ring table polished by three
        ring runs, a shorter free run; CI at most 180 CPU-minutes.
-     - ``make step-check`` compares 2 ps with 1 ps (not run yet); the loop
-       bench prints ``loop_cpu_min``, 20.7-28.4 at tt and 47.3 at ff, where
-       the 2 ps deck stalls and is repeated at 1 ps (pending row
-       ``loop_budget``); CI is timed on a clean clone (README, section 5).
+     - ``make step-check`` compares 2 ps with 1 ps (see V3). The loop bench
+       prints ``loop_cpu_min``: 25.5, 24.3 and 22.1 at tt, ss and ff in the
+       CI run on a clean clone on two cores, which took @CI_CPU CPU-minutes
+       and @CI_WALL minutes of wall time (README, section 5).
    * - R5
      - The loop bench set the FTL polarity from the ring each run, so a
        polarity error could never show.
@@ -232,8 +232,8 @@ reading of the revised plan (V1 to V5) are given in the table below.
      - serious
      - Delta-T from the model's calibration.
      - Rows ``lock`` and ``injection_timing`` at ss and ff. In the CI run
-       lock was met at every corner (1.46, 1.77 and 1.80 ps) and the
-       injection error was 3.30, 8.26 and 12.0 ps, so ff stays pending.
+       lock was 0.254, 1.53 and 1.68 ps and the injection error 4.46,
+       7.79 and 4.49 ps at tt, ss and ff.
    * - R7
      - Most analog devices are longer than the models' 21 nm, so the gains
        rest on the models' extrapolation.
@@ -245,8 +245,9 @@ reading of the revised plan (V1 to V5) are given in the table below.
      - serious
      - One slvt fin at 200 nm as the vp load of each node, whose gain
        follows the corners less than the weak-inversion rvt load did.
-     - Model bench at every corner and both reference ends: Kvco on vp
-       137-204 MHz/V and bandwidth 1.51-2.50 MHz by hand (run/s7/model-CORNER).
+     - Model bench at every corner and both reference ends in the CI run:
+       Kvco on vp at 300 MHz 166, 141 and 204 MHz/V, bandwidth
+       1.90-1.95, 1.51-1.65 and 2.45-2.50 MHz at tt, ss and ff.
    * - R9
      - The pulser's width codes span 63-118 ps at ss and 26-44 ps at ff.
      - serious

@@ -77,12 +77,11 @@ The ring's row is from the scaled ring; the others are from the first cut. The t
 ## 3. Results
 
 The figures below come from `signoff run signoff/pll.toml` in the CI run on a
-clean clone of this landing (run folders build/signoff/pll/spec/BENCH/CORNER),
-with six cores.
-Every one is from the schematic with the estimated wire load of 0.15 fF a
-net. The devices are longer than the models' 21 nm in most analog blocks, so
-Kvco, the DAC's gain and the pump's output resistance rest on the models'
-extrapolation.
+clean clone of this landing on a two-core machine (run folders
+build/signoff/pll/spec/BENCH/CORNER). Every one is from the schematic with the
+estimated wire load of 0.15 fF a net. The devices are longer than the models'
+21 nm in most analog blocks, so Kvco, the DAC's gain and the pump's output
+resistance rest on the models' extrapolation.
 
 The loop bench measures the blocks at its corner (bench/fit.py), runs the
 model's cold start through BAND, ACQUIRE, CAL_DT and TRACK on that fit, and
@@ -95,21 +94,21 @@ code loaded on the edge that enables injection and a 30 ps reference step.
 
 | Figure (transistors, loop bench) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
-| lock_ps (final 10 cycles) | 1.46 | 1.77 | 1.80 | at most 5 | met |
-| inj_error_ps (injection off) | 3.30 | 8.26 | 12.0 | at most 10 | pending at ff |
-| spur_dbc (serializer input) | -38.4 | -39.1 | -36.7 | at most -30 | met |
-| power_mw (analog blocks) | 0.243 | 0.209 | 0.315 | at most 8 at tt | met |
-| step_agree_pct (model against transistors) | 32.0 | 304 | 212 | at most 20 | pending |
-| drift with injection off (ps a cycle) | 0.07 | -2.85 | -1.98 | | printed |
-| CPU-minutes of the loop bench | 28.4 | 26.6 | 47.3 | 25 planned | pending |
+| lock_ps (final 10 cycles) | 0.254 | 1.53 | 1.68 | at most 5 | met |
+| inj_error_ps (injection off) | 4.46 | 7.79 | 4.49 | at most 10 | met |
+| spur_dbc (serializer input) | -53.9 | -38.6 | -35.5 | at most -30 | met |
+| power_mw (analog blocks) | 0.774 | 0.626 | 1.01 | at most 8 at tt | met |
+| step_agree_pct (model against transistors) | 11.8 | 7.58 | 9.69 | at most 20 | met |
+| drift with injection off (ps a cycle) | 0.862 | 0.538 | 0.412 | | printed |
+| CPU-minutes of the loop bench | 25.5 | 24.3 | 22.1 | 25 planned | pending (tt over) |
 
-The ring bench gave the band rows, unchanged from the first landing.
+The ring bench gave the band rows.
 
 | Figure (transistors, ring bench) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
-| f_low_ghz | 2.85 | 2.06 | 3.87 | at most 4.0 | met |
-| f_high_ghz | 7.08 | 6.48 | 7.99 | at least 4.8 | met |
-| overlap_pct | 67.9 | 37.6 | 79.3 | at least 30 | met |
+| f_low_ghz | 2.82 | 2.11 | 3.68 | at most 4.0 | met |
+| f_high_ghz | 6.32 | 6.00 | 6.81 | at least 4.8 | met |
+| overlap_pct | 73.9 | 50.0 | 83.0 | at least 30 | met |
 
 The model bench (bench/model.py) measures the blocks again at its own
 corner, adds the jitter budget and runs the model. Bandwidth and peaking are
@@ -121,26 +120,35 @@ wake (an assumption of the bench, since the DAC stays biased in standby).
 
 | Figure (model) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
-| bw_min_mhz | 1.95 | 0.69 | 3.31 | at least 1 | pending at ss |
-| bw_max_mhz | 3.94 | 2.82 | 4.37 | at most 4 | pending at ff |
-| peaking_db | 1.76 | 1.47 | 0.51 | at most 2 | met |
-| relock_ns | 172 | 590 | 11 | at most 1000 | met |
-| rj_ps (estimate, 100 kHz to 125 MHz) | 6.58 | 19.4 | 2.39 | at most 3.5 at tt | pending |
-| Kvco on vp at 300 MHz (MHz/V) | 182 | 83 | 265 | 110-230 planned | |
+| bw_min_mhz | 1.90 | 1.51 | 2.45 | at least 1 | met |
+| bw_max_mhz | 1.95 | 1.65 | 2.50 | at most 4 | met |
+| peaking_db | 1.30 | 1.86 | 0.581 | at most 2 | met |
+| relock_ns | 232 | 425 | 195 | at most 1000 | met |
+| rj_ps (estimate, 100 kHz to 125 MHz) | 1.24 | 2.15 | 0.843 | at most 3.5 at tt | met |
+| Kvco on vp at 300 MHz (MHz/V) | 166 | 141 | 204 | 110-230 planned | |
 
-The random-jitter estimate at tt of the CI run before this one (6.57 ps)
-splits into 6.54 ps from the ring (5.73 ps of it from the noise on the band
-legs' gate lines, 3.16 ps from the ring's own devices), 0.40 ps from the DAC's
-vi, 0.35 ps from the reference path and 0.16 ps from the reference source, taken as a -150 dBc/Hz floor at 300 MHz
-(an assumption). The plot below gives the phase noise by source at tt
-(doc/plots/phase_noise.png, made by scripts/phase_noise_plot.py from a
-`make jitter` run).
+The random-jitter estimate at tt splits into 1.11 ps from the ring
+(0.712 ps from its band-leg bias, 0.847 ps from its own devices),
+0.434 ps from the DAC's vi, 0.330 ps from the reference path and
+0.151 ps from the reference source, taken as a -150 dBc/Hz floor at
+300 MHz (an assumption). The ring is scaled about twenty times in fins and
+draws about 0.56 mW at 4.8 GHz (ring testbench at tt). The plot below gives
+the phase noise by source at tt (doc/plots/phase_noise.png, made by
+scripts/phase_noise_plot.py from the jitter run inside a model bench run by
+hand at tt on the scaled ring, run/s7/model-tt, 1.24 ps in all).
 
 ![phase noise by source](doc/plots/phase_noise.png)
 
+The DAC bench (bench/dac.py) sweeps every code of the binary DAC over 20
+fixed seeds of the kit's vt_sigma on its devices. Its largest and smallest
+code steps are 576 and -616 LSB at tt and 462 and -497 LSB
+at ss, both at the carry from code 511 to 512, against the project's own rows
+of at most 4 and at least 0 LSB. At ff the bench stops on seed 5, which has no operating point at code 0, so the rows have no ff value. The
+segmented DAC that these rows ask for is not built yet.
+
 The logic bench (bench/logic.py) closes the logic's loops around the model on
-six parameter sets in tests/cases/ at 250 and 300 MHz. It reported 3 failed
-checks in the CI run, all of the logic_slow set, whose fine step of 2.03 ps
+six parameter sets in tests/cases/ at 250 and 300 MHz. It reported
+3.00 failed checks in the CI run, all of the logic_slow set, whose fine step of 2.03 ps
 puts a calibration that ends one fine step from the noiseless code over the
 2 ps test. The reset test in Icarus leaves no output unknown. Two faults are
 planted by signoff: a pulse-width register left out of the reset, which the
@@ -186,24 +194,19 @@ which CI prints.
 CI (`.ci/run`) installs what it uses, runs `make test` and then the whole of
 `signoff run`.
 
-The loop bench spends about 6 CPU-minutes in the block fit and the model's
-calibration, 1-2 in the transistor presets and free run, and the rest in the
-46-cycle deck at a 2 ps step (19-21 CPU-seconds a reference cycle at tt and
-ss, against 41 at the first landing's 1 ps). At ff the 2 ps deck stalls, and
-its repeat at 1 ps takes the bench to 47 CPU-minutes.
+The loop bench spends about 5.5-6 CPU-minutes in the block fit and the
+model's calibration, 1-2 in the transistor presets and free run, and the rest
+in the 46-cycle deck at a 2 ps step (24.0, 20.9 and 18.7 CPU-seconds a
+reference cycle at tt, ss and ff in the CI run, against 41 at the first
+landing's 1 ps). A deck that stalls at 2 ps is repeated at 1 ps; with the
+scaled ring none did. `make step-check` ran the tt loop at both steps on the
+same fit and calibration (run/step-2p-tt, run/step-1p-tt): lock 0.70 against
+0.57 ps, injection error 4.47 against 5.29 ps, spur -45.9 against -47.0 dBc,
+and 24.9 against 41.3 CPU-seconds a reference cycle.
 
-Three CI runs were made on clean clones. Two ran the commit before the last
-fix of the loop bench, whose ff loop then stopped early: on six cores
-(taskset -c 2-7) in 32.7 minutes of wall time and 95.2 CPU-minutes, and on
-two cores (taskset -c 0,1) in 53.1 minutes and 92.5 CPU-minutes. The last ran
-this landing's benches on six cores, with other simulations running on the
-remaining two, in 66.3 minutes and 182.0 CPU-minutes (user and system time of
-`time bash .ci/run`), over the 180 planned. Its loop benches took 26-37 % more
-CPU time at tt and ss than in the two-core run, and the ff loop bench took
-47.3 CPU-minutes with its repeat at 1 ps. Both faults were caught. It ended
-SIGNOFF FAIL on one row that was not yet on the pending list, the injection
-error at ff (12.0 ps), which the list now holds. A whole run on two cores with
-the ff repeat was not made.
+The CI run of this landing ran on a two-core machine (taskset -c 0,1) in
+@CI_WALL minutes of wall time and @CI_CPU CPU-minutes (user and system time of
+`time bash .ci/run`). @CI_VERDICT
 
 ## 6. Tools
 
