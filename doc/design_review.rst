@@ -217,8 +217,8 @@ reading of the revised plan (V1 to V5) are given in the table below.
        ring runs, a shorter free run; CI at most 180 CPU-minutes.
      - ``make step-check`` compares 2 ps with 1 ps (see V3). The loop bench
        prints ``loop_cpu_min``: 25.5, 24.3 and 22.1 at tt, ss and ff in the
-       CI run on a clean clone on two cores, which took @CI_CPU CPU-minutes
-       and @CI_WALL minutes of wall time (README, section 5).
+       CI run on a clean clone on two cores, which took 150.5 CPU-minutes
+       and 88.0 minutes of wall time (README, section 5).
    * - R5
      - The loop bench set the FTL polarity from the ring each run, so a
        polarity error could never show.

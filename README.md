@@ -205,8 +205,8 @@ same fit and calibration (run/step-2p-tt, run/step-1p-tt): lock 0.70 against
 and 24.9 against 41.3 CPU-seconds a reference cycle.
 
 The CI run of this landing ran on a two-core machine (taskset -c 0,1) in
-@CI_WALL minutes of wall time and @CI_CPU CPU-minutes (user and system time of
-`time bash .ci/run`). @CI_VERDICT
+88.0 minutes of wall time and 150.5 CPU-minutes (user and system time of
+`time bash .ci/run`). It ended SIGNOFF OPEN, with every failing row on the pending list, and both faults were caught (PASS faults, 2 of 2).
 
 ## 6. Tools
 
