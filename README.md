@@ -207,6 +207,8 @@ and 24.9 against 41.3 CPU-seconds a reference cycle.
 The CI run of this landing ran on a two-core machine (taskset -c 0,1) in
 88.0 minutes of wall time and 150.5 CPU-minutes (user and system time of
 `time bash .ci/run`). It ended SIGNOFF OPEN, with every failing row on the pending list, and both faults were caught (PASS faults, 2 of 2).
+That run was made on commit 7dfdd3e; the commits after it change the README,
+doc/ and signoff/pending only.
 
 ## 6. Tools
 
