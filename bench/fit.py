@@ -193,8 +193,8 @@ def code_lines(corner, prefix, width, schedule):
 TIGHT = ".options abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 
 
-def head(title, solver="klu", extra=""):
-    options = " ".join(word for word in ("method=trap", solver, "rshunt=1e9", extra) if word)
+def head(title, solver="klu"):
+    options = " ".join(word for word in ("method=trap", solver, "rshunt=1e9") if word)
     return [f"* {title}", ".include header.spice", ".include cells.spice", f".options {options}"]
 
 
@@ -905,9 +905,9 @@ def injection(bench, dc, timing, band, start, frequency):
     injection holds the ring. The later pulses, 22 to 34 ps off, give the
     shift of a large error, where the crossing sits near the pulse's edge
     and one pulse removes much less than the share of it (a 30 ps reference
-    step is such an error). The pulse timing
-    comes from the first two pulses, whose source edges follow the last fall
-    by about the half period of the reference, as in the loop.
+    step is such an error). The pulse timing comes from the first two
+    pulses, whose source edges follow the last fall by about the half period
+    of the reference, as in the loop.
     """
     corner = bench.corner
     period = 1.0 / frequency
