@@ -129,7 +129,9 @@ class Bench:
             raise FitError(str(error)) from None
         finally:
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+            used = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+            self.cpu += used
+            self.log(f"  {name}: {used:.1f} CPU seconds")
         return text
 
     def raw(self, name):
@@ -390,9 +392,12 @@ def ring_bands(bench, dc):
     """Frequency of every band at code 512, one run a band.
 
     Each band starts from the ring state at a rising crossing of the band
-    below and is measured over its second and third periods. A start from
-    the operating point alone kicks the band-leg bias, which then takes
-    several ns to recover and reads up to 0.15 % slow.
+    below and is measured over its second period. A start from the
+    operating point alone kicks the band-leg bias, which then takes several
+    ns to recover and reads up to 0.15 % slow. From the band below, the
+    second period came within 66 ppm of the mean of the second and third
+    at every band and corner (CI run of commit 7dfdd3e), so the third is
+    not run.
     """
     corner = bench.corner
     vi = dc["dac"]["vi"][DAC_CODES.index(MID_CODE)]
@@ -407,7 +412,8 @@ def ring_bands(bench, dc):
         control += [f"alterparam band = {band}", "reset", f"tran {STEP} $stop_time 0 {STEP}",
                     f"write band_{band}.raw v(p1) v(n1) v(p2) v(n2)",
                     # next start: the state after the last rising crossing,
-                    # and 3.15 periods of this band
+                    # and 2.3 periods of this band, which hold two rising
+                    # crossings of the faster band above
                     "let diff = v(p1) - v(n1)",
                     "let last = length(diff) - 1",
                     "let rising = (diff[0,$&last - 1] lt 0) and (diff[1,$&last] ge 0)",
@@ -415,7 +421,7 @@ def ring_bands(bench, dc):
                     "let final = vecmax(rising * index)",
                     "let before = vecmax(rising * index * (index lt final))",
                     "let period = time[$&final] - time[$&before]",
-                    "let stop = 3.15 * period",
+                    "let stop = 2.3 * period",
                     "set stop_time = \"$&stop\""]
         for node in RING_NODES:
             control += [f"let start_{node} = v({node})[$&final + 1]",
@@ -428,7 +434,7 @@ def ring_bands(bench, dc):
     for band in range(1 << BAND_BITS):
         data = bench.raw(f"band_{band}.raw")
         frequency, _ = measure.ring_frequency(data["time"], data["v(p1)"] - data["v(n1)"],
-                                              skip=1 if band == 0 else 0, periods=2)
+                                              skip=1 if band == 0 else 0, periods=1)
         band_hz.append(frequency)
         snapshots.append(snapshot_at_rise(data))
         stage2.append(measure.sign_at_rises(data["time"], data["v(p1)"] - data["v(n1)"],
@@ -644,6 +650,30 @@ def edge_run(bench, name, slots, delays, loads, low, prime=True, retry=True):
     return result
 
 
+TABLE_CODES = (0, 1, 2, 4, 8, 15)   # each bit alone, and the full code
+
+
+def code_table(delays, additive):
+    """16-code delay table from the delays at TABLE_CODES, relative to code 0.
+
+    Codes measured keep their own delay. With `additive` (sections in
+    series) the others are the sum of their bits' delays; without it (loads
+    in parallel, whose delay follows their total capacitance, so the code's
+    value) they are interpolated in the code's value. Returns the table and
+    the full code's measured delay less the sum of its bits.
+    """
+    if len(delays) != len(TABLE_CODES):
+        raise FitError(f"code table: {len(delays)} delays for {len(TABLE_CODES)} codes")
+    measured = [delay - delays[0] for delay in delays]
+    bits = [measured[TABLE_CODES.index(1 << bit)] for bit in range(4)]
+    if additive:
+        table = [measured[TABLE_CODES.index(code)] if code in TABLE_CODES
+                 else sum(bits[bit] for bit in range(4) if code >> bit & 1) for code in range(16)]
+    else:
+        table = [float(value) for value in np.interp(range(16), TABLE_CODES, measured)]
+    return table, measured[-1] - sum(bits)
+
+
 def reference_timing(bench):
     """refbuf delay, pulse widths and centre, samp edge and the delta-T tables.
 
@@ -679,28 +709,39 @@ def reference_timing(bench):
     bench.log(f"fine range {settling * 1e12:+.3f} ps longer after half a period of low than after "
               f"{SHORT * 1e9:.1f} ns; the code table leaves {low * 1e9:.2f} ns")
 
-    # Each slot waits for its edge by a delay expected from the typical
-    # corner's steps (16 and 1.3 ps at a 190 ps base), scaled by the base
-    # delay here and rounded up; the run checks that every edge was out.
-    codes = [(coarse, 0) for coarse in range(16)] + [(8, fine) for fine in range(16)]
+    # Both halves of the line are binary, so the run measures each bit alone
+    # and the full code. The coarse sections add their delays in series, so
+    # a coarse code is the sum of its bits; the fine loads add gate
+    # capacitance, whose delay bends with the total, so a fine code is
+    # interpolated in its value. Against the 16 codes of each half measured
+    # at the three corners in the CI run of commit 7dfdd3e, the coarse sums
+    # came within 0.11 ps and the fine interpolation within 0.03 ps (the
+    # sum of the fine bits missed by up to 0.39 ps at ff). The full code's
+    # difference from the sum of its bits is printed. Each slot waits for
+    # its edge by a delay expected from the typical corner's steps (16 and
+    # 1.3 ps at a 190 ps base), scaled by the base delay here and rounded
+    # up; the run checks that every edge was out.
+    codes = [(coarse, 0) for coarse in TABLE_CODES] + [(8, fine) for fine in TABLE_CODES]
     scale = full[0]["dref"] / 0.19e-9
     delays = [full[0]["dref"] + (18e-12 * c + 1.5e-12 * f) * scale for c, f in codes]
     table = edge_run(bench, "timing_codes", [(c, f, pw_code) for c, f in codes], delays,
                      loads=False, low=low)
-    coarse = [entry["dref"] - table[0]["dref"] for entry in table[:16]]
-    fine = [entry["dref"] - table[16]["dref"] for entry in table[16:]]
+    half_count = len(TABLE_CODES)
+    coarse, coarse_error = code_table([entry["dref"] for entry in table[:half_count]], True)
+    fine, fine_error = code_table([entry["dref"] for entry in table[half_count:]], False)
     step_coarse = coarse[15] / 15
     step_fine = fine[15] / 15
     if not (step_coarse > 0 and step_fine > 0):
         raise FitError(f"delta-T steps add no delay: coarse {step_coarse:.3e} s, fine {step_fine:.3e} s")
-    repeat = table[16]["dref"] - table[8]["dref"]
+    repeat = table[half_count]["dref"] - table[TABLE_CODES.index(8)]["dref"]
 
     bench.log("pulse widths (ps): " + " ".join(f"{value * 1e12:.2f}" for value in widths)
               + f", pw {pw_code} nearest a quarter period at {target / 1e9:.2f} GHz")
     bench.log(f"refbuf {chosen['ref'] * 1e12:.2f} ps, pulse centre {chosen['centre'] * 1e12:.2f} ps and "
               f"samp {chosen['samp'] * 1e12:.2f} ps after the source edge at code 0/0; coarse step "
               f"{step_coarse * 1e12:.2f} ps, fine step {step_fine * 1e12:.3f} ps, code 8/0 repeats "
-              f"within {abs(repeat) * 1e12:.3f} ps")
+              f"within {abs(repeat) * 1e12:.3f} ps; code 15 is {coarse_error * 1e12:+.3f} ps (coarse) "
+              f"and {fine_error * 1e12:+.3f} ps (fine) from the sum of its bits")
     return {
         "refbuf": {"delay": chosen["ref"]},
         "pulser": {"pw_code": pw_code, "width": widths},

@@ -40,7 +40,7 @@ SPUR_CYCLES    = 8        # spur and power window at the end
 EDGE_PS        = 30.0     # reference source edges
 DAC_BITS       = 10
 BAND_BITS      = 5
-POLISH_RUNS    = 3        # transistor ring runs that polish the fitted DAC code
+POLISH_RUNS    = 2        # transistor ring runs that polish the fitted DAC code
 MAX_STEP       = "2p"     # 100 points a ring period; 1p is compared by make step-check
 
 

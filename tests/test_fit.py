@@ -197,3 +197,37 @@ def test_operating_band_uneven_steps():
 def test_operating_band_needs_two_bands():
     with pytest.raises(fit.FitError):
         fit.operating_band([4.0e9], 4.0e9)
+
+
+# ----------------------------------------------------------------------------
+# Delta-T code table from its bits
+# ----------------------------------------------------------------------------
+
+def test_code_table_additive_sums_bits():
+    # bits of 10, 20, 40 and 80 ps over a 100 ps base; code 15 reads 1 ps short
+    bits = [10e-12, 20e-12, 40e-12, 80e-12]
+    delays = [100e-12, 110e-12, 120e-12, 140e-12, 180e-12, 249e-12]
+    table, error = fit.code_table(delays, True)
+    assert table[0] == 0.0
+    assert table[5] == pytest.approx(bits[0] + bits[2])
+    assert table[7] == pytest.approx(70e-12)
+    assert table[12] == pytest.approx(120e-12)
+    assert table[15] == pytest.approx(149e-12)   # measured, not the sum
+    assert error == pytest.approx(-1e-12)
+
+
+def test_code_table_interpolated_in_value():
+    # a delay that bends with the code's value: 2 ps a code, less 0.02 ps per code squared
+    value = lambda code: 2e-12 * code - 0.02e-12 * code * code
+    delays = [50e-12 + value(code) for code in fit.TABLE_CODES]
+    table, error = fit.code_table(delays, False)
+    assert table[4] == pytest.approx(value(4))
+    assert table[6] == pytest.approx((value(4) + value(8)) / 2)
+    assert table[12] == pytest.approx(value(8) + (value(15) - value(8)) * 4 / 7)
+    assert error == pytest.approx(value(15) - sum(value(1 << bit) for bit in range(4)))
+    assert error < 0
+
+
+def test_code_table_wrong_count_fails():
+    with pytest.raises(fit.FitError):
+        fit.code_table([0.0, 1e-12, 2e-12], True)
