@@ -31,6 +31,7 @@ ROOT = sim.ROOT
 # Run plan
 # ----------------------------------------------------------------------------
 STEP            = "2p"      # the loop bench's step; 70 points a period at 7 GHz
+OTHER_STEP      = "1.9p"    # a time grid off the 2 ps one, for a run that stalled on it
 HALF_STEP       = "1p"
 DAC_BITS        = 10
 BAND_BITS       = 5
@@ -100,16 +101,22 @@ class Bench:
         The default charge tolerance (10 fC) is far above the charge on a
         kit cell's inner node or a floating switch node, and the step can
         stall at a source corner after a long quiet spell. Tighter
-        tolerances cure most such stalls and cause a few others; half the
+        tolerances cure most such stalls and cause a few others. A stall on
+        a regenerating node (the injection run at ff, where the first pulse
+        meets a crossing as samp rises) follows the 2 ps grid itself: the
+        run at 1.9 ps passed where both tolerances stalled at 2 ps. Half the
         time step is the last try.
         """
         tightened = lines[:4] + [TIGHT] + lines[4:]
         first, second = (tightened, lines) if tight else (lines, tightened)
-        # last resort: the first setting at half the step, which stalls elsewhere
-        finer = [re.sub(rf"(?<=\s){STEP}(?=\s|$)", HALF_STEP, line)
-                 if line.strip().startswith("tran ") else line for line in first]
+
+        def stepped(step):
+            return [re.sub(rf"(?<=\s){STEP}(?=\s|$)", step, line)
+                    if line.strip().startswith("tran ") else line for line in first]
+        other, finer = stepped(OTHER_STEP), stepped(HALF_STEP)
         attempts = [(first, None),
                     (second, f"the {'default' if tight else 'tighter'} tolerances"),
+                    (other, f"a {OTHER_STEP} step"),
                     (finer, f"a {HALF_STEP} step")]
         for lines_now, change in attempts if retries else attempts[:1]:
             if change:
@@ -195,9 +202,23 @@ def code_lines(corner, prefix, width, schedule):
 TIGHT = ".options abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 
 
-def head(title, solver="klu"):
-    options = " ".join(word for word in ("method=trap", solver, "rshunt=1e9") if word)
+def head(title, solver="klu", extra=""):
+    options = " ".join(word for word in ("method=trap", solver, "rshunt=1e9", extra) if word)
     return [f"* {title}", ".include header.spice", ".include cells.spice", f".options {options}"]
+
+
+# Options of a deck in which the running ring meets injection pulses and
+# clocked samplers: the injection run here and the loop deck (bench/loop.py).
+# Their operating points failed both gmin stepping tries and converged by
+# source stepping at every corner of the CI run of commit 7dfdd3e, so they go
+# straight there (the tt loop deck: 194 iterations in place of 2718, the
+# same waveforms to the last bit). At ff both stalled at a 2 ps step where a
+# sampler decides as p1 and n1 cross: the 40-fin ring devices carry about
+# 100 uA, and a current tolerance of 1 pA was not met there. At 100 pA, a
+# hundredth of the DAC's LSB current, the injection run passed, and the tt
+# loop deck's crossings moved by 0.04 ps over its first 4 ns (run/injff,
+# run/acct, by hand).
+PULSED_RING = "gminsteps=0 abstol=1e-10"
 
 
 def ring_loads():
@@ -968,7 +989,7 @@ def injection(bench, dc, timing, band, start, frequency):
     enable = rises[1] - 0.1e-9
 
     band_levels = [corner.level(bit) for bit in bits(band, BAND_BITS)]
-    lines = head(f"injection share and divider in band {band}")
+    lines = head(f"injection share and divider in band {band}", extra=PULSED_RING)
     lines += ["Vdda vdda 0 {vdd}", "Vddd vddd 0 {vdd}", f"Vvi vi 0 {vi:.6f}",
               f"Vvp vp 0 {dc['cp']['vmid']:.6f}", f"Vring_en ring_en 0 {corner.level(1)}",
               f"Vdiv_en div_en 0 {pwl([(0.0, 0.0), (20e-12, 0.0), (40e-12, corner.vdd)])}",

@@ -23,6 +23,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit as block_fit  # noqa: E402
 import measure  # noqa: E402
 import netlist  # noqa: E402
 import sim  # noqa: E402
@@ -42,6 +43,7 @@ DAC_BITS       = 10
 BAND_BITS      = 5
 POLISH_RUNS    = 2        # transistor ring runs that polish the fitted DAC code
 MAX_STEP       = "2p"     # 100 points a ring period; 1p is compared by make step-check
+STALL_STEPS    = ["1.9p", "1p"]   # steps of a repeat after a stall, in order
 
 
 class LoopError(RuntimeError):
@@ -89,9 +91,9 @@ def bus(prefix, width):
 # Deck pieces
 # ----------------------------------------------------------------------------
 
-def head(title):
-    return [f"* {title}", ".include header.spice", ".include cells.spice",
-            ".options method=trap klu rshunt=1e9"]
+def head(title, extra=""):
+    options = " ".join(word for word in ("method=trap klu rshunt=1e9", extra) if word)
+    return [f"* {title}", ".include header.spice", ".include cells.spice", f".options {options}"]
 
 
 def supplies():
@@ -497,7 +499,10 @@ def cosim_build(corner, presets, calibration, pw_code, model):
 
 def loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp, extra_cells=""):
     vdd = corner.vdd
-    lines = head(f"closed loop at {corner.name}") + supplies()
+    # The options of a running ring with pulses and clocked samplers (see
+    # fit.PULSED_RING). The ring runs converge by gmin stepping at tt and ff
+    # and have no pulses, so they keep the defaults.
+    lines = head(f"closed loop at {corner.name}", extra=block_fit.PULSED_RING) + supplies()
     lines += levels(corner, "band", presets.band, BAND_BITS)
     lines += levels(corner, "dtc", calibration["dtc"], 4) + levels(corner, "dtf", calibration["dtf"], 4)
     lines += levels(corner, "pw", pw_code, 2)
@@ -696,7 +701,6 @@ def main():
             fitted = json.loads(Path(args.fit).read_text())
             log(f"fit read from {args.fit}, not measured")
         else:
-            import fit as block_fit
             fitted = block_fit.run(folder / "fit", corner.name, log)
         model = load_model()
         if args.calibration:
@@ -731,19 +735,26 @@ def main():
 
         # closed loop
         before = cpu_seconds()
-        try:
-            sim.run_deck(deck, folder, "loop_run")
-        except RuntimeError as error:
-            # At ff the 2 ps step can stall on a sampler decision ("timestep
-            # too small"); the run is repeated once at 1 ps, as the first
-            # landing ran it.
-            if "timestep too small" not in str(error).lower() or corner.step == "1p":
-                raise
-            log(f"the loop deck stalled at a {corner.step} step; repeated at 1p")
-            corner.step = "1p"
-            deck = loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp, extra)
-            (folder / "loop_deck.sp").write_text(deck)
-            sim.run_deck(deck, folder, "loop_run")
+        # At ff the 2 ps step can stall ("timestep too small") where a
+        # sampler decides as p1 and n1 cross with injection off. The stall
+        # follows the 2 ps grid itself: a deck that stalled at 9.4 ns passed
+        # that point at 1.9 ps, where an iteration limit of 50, a gmin of
+        # 1e-11 and twice the truncation tolerance stalled too (run/ffstall,
+        # by hand). A stalled deck is repeated at 1.9 ps, then at 1 ps, as
+        # the first landing ran it.
+        retries = [step for step in STALL_STEPS if float(step[:-1]) < float(corner.step[:-1])]
+        while True:
+            try:
+                sim.run_deck(deck, folder, "loop_run")
+                break
+            except RuntimeError as error:
+                if "timestep too small" not in str(error).lower() or not retries:
+                    raise
+                log(f"the loop deck stalled at a {corner.step} step; repeated at {retries[0]}")
+                corner.step = retries.pop(0)
+                deck = loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp,
+                                 extra)
+                (folder / "loop_deck.sp").write_text(deck)
         deck_cpu = cpu_seconds() - before
         data = netlist.read_raw(folder / "loop.raw")
         figures, response = analyse(corner, data, rises, log)

@@ -143,12 +143,20 @@ def stalling_bench(tmp_path, failures):
     return bench, tried
 
 
-def test_stall_tries_tolerances_then_half_step(tmp_path):
+def test_stall_tries_tolerances_then_other_grid(tmp_path):
     bench, tried = stalling_bench(tmp_path, 2)
     assert bench.run("deck", DECK) == "done"
     assert fit.TIGHT not in tried[0] and fit.TIGHT in tried[1]
-    assert "tran 1p 1n 0 1p uic" in tried[2] and "  tran 1p 2n 0 1p" in tried[2]
+    assert "tran 1.9p 1n 0 1.9p uic" in tried[2] and "  tran 1.9p 2n 0 1.9p" in tried[2]
     assert fit.TIGHT not in tried[2]
+    assert len(tried) == 3
+
+
+def test_stall_half_step_last(tmp_path):
+    bench, tried = stalling_bench(tmp_path, 3)
+    assert bench.run("deck", DECK) == "done"
+    assert "tran 1p 1n 0 1p uic" in tried[3] and "  tran 1p 2n 0 1p" in tried[3]
+    assert fit.TIGHT not in tried[3]
 
 
 def test_stall_starting_tight(tmp_path):
@@ -157,11 +165,11 @@ def test_stall_starting_tight(tmp_path):
     assert fit.TIGHT in tried[0] and fit.TIGHT not in tried[1]
 
 
-def test_stall_three_times_fails(tmp_path):
-    bench, tried = stalling_bench(tmp_path, 3)
+def test_stall_four_times_fails(tmp_path):
+    bench, tried = stalling_bench(tmp_path, 4)
     with pytest.raises(fit.FitError):
         bench.run("deck", DECK)
-    assert len(tried) == 3
+    assert len(tried) == 4
 
 
 def test_other_failure_is_not_retried(tmp_path):
