@@ -120,8 +120,8 @@ Balanced block                 32 to 224 early decisions in 256 cycles
 Gain schedule                  one halving at the end of each balanced block
 Loss of lock                   count outside 1020 to 1028, or dac at 0 or 1023
 Delay walk                     one fine step when the vote reaches +16 or -16
-Fine carry                     fine 15 up gives coarse + 1 and fine 5, fine 0
-                               down gives coarse - 1 and fine 10
+Fine carry                     fine 15 up gives coarse + 1 and fine 4, fine 0
+                               down gives coarse - 1 and fine 11
 Averaging                      512 cycles from the first reversal, mean of
                                the last 256, rounded to a fine step
 Calibration timeout            4096 cycles from CAL_DT entry
@@ -130,7 +130,9 @@ Skipped calibration            TRACK on the SETTLE-th clk edge after release
 Wake crossing check            16 cycles after a wake into TRACK
 ============================== ===============================================
 
-The fine carry assumes 11 fine steps to a coarse step (parameter
-``FINE_PER_COARSE``). The late sign of the calibration and of the FTL is
+The fine carry assumes 12 fine steps to a coarse step (parameter
+``FINE_PER_COARSE``); the line has about 11.5 (ff) to 13.5 (tt, ss), so the
+carry moves the delay by half a step to about two and a half steps, and never
+back. The late sign of the calibration and of the FTL is
 ``sign1 ^ sign2 ^ FTL_POLARITY``, and a late sign raises both the delay code
 and the dac code.

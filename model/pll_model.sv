@@ -18,7 +18,7 @@ module pll_model #(
   parameter bit         WARM_RESET      = 1'b0,
   parameter bit         SKIP_CAL_RESET  = 1'b0,
   parameter logic [7:0] SETTLE_RESET    = 8'd6,
-  parameter int         FINE_PER_COARSE = 11
+  parameter int         FINE_PER_COARSE = 12
 ) (
   input  logic       rst_n,
   input  logic [3:0] reg_addr,

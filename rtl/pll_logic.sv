@@ -14,7 +14,7 @@ module pll_logic #(
   parameter bit          SKIP_CAL_RESET     = 1'b0,
   parameter logic [7:0]  SETTLE_RESET       = 8'd6,
   parameter bit          FTL_POLARITY       = 1'b0,
-  parameter int          FINE_PER_COARSE    = 11
+  parameter int          FINE_PER_COARSE    = 12
 ) (
   input  logic       clk,
   input  logic       rst_n,

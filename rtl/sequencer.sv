@@ -8,7 +8,7 @@ module sequencer #(
   parameter logic [3:0] DTC_RESET       = 4'd8,
   parameter logic [3:0] DTF_RESET       = 4'd8,
   parameter bit         WARM_RESET      = 1'b0,
-  parameter int         FINE_PER_COARSE = 11
+  parameter int         FINE_PER_COARSE = 12
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -147,11 +147,16 @@ Nd3_nd    delay3_n   late3     vss        vss  nmos_lvt  l=20n   nfin=1
 * ----------------------------------------------------------------------------
 * pMOS gate loads with source and drain on the code line load fine only while
 * the bit is high. Gate capacitance follows the devices across corners, so the
-* fine step keeps its ratio to the coarse step.
-Nf0       dtf0       fine      dtf0       vdd  pmos_lvt  l=142n  nfin=1
-Nf1       dtf1       fine      dtf1       vdd  pmos_lvt  l=142n  nfin=2
-Nf2       dtf2       fine      dtf2       vdd  pmos_lvt  l=142n  nfin=4
-Nf3       dtf3       fine      dtf3       vdd  pmos_lvt  l=142n  nfin=8
+* fine step roughly keeps its ratio to the coarse step (10-12 fine steps to a
+* coarse one at 142 nm, so about 11.5-13.5 at 126 nm).
+* 126 nm: 1.66-1.69 ps a fine step at ss, where a calibration that ends one
+* step from the noiseless code must stay within 2 ps (F2) with about 10 % to
+* spare; 142 nm gave 1.86-1.90 ps. Fifteen steps still span a coarse step
+* (25.1 against 23.0 ps at ss).
+Nf0       dtf0       fine      dtf0       vdd  pmos_lvt  l=126n  nfin=1
+Nf1       dtf1       fine      dtf1       vdd  pmos_lvt  l=126n  nfin=2
+Nf2       dtf2       fine      dtf2       vdd  pmos_lvt  l=126n  nfin=4
+Nf3       dtf3       fine      dtf3       vdd  pmos_lvt  l=126n  nfin=8
 
 * Fixed load keeps the driver in full conduction at the crossing, which holds
 * the fine steps within 4 % of each other.
