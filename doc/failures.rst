@@ -57,7 +57,8 @@ Last coarse section short
 Combined code not monotonic
    With the fine range above 1.25 coarse steps, the delay must step back at
    every coarse boundary (-4.6 ps at tt). The calibration walk carries into
-   the coarse code with FINE_PER_COARSE = 11, so it tolerates the overlap.
+   the coarse code with FINE_PER_COARSE = 11 (12 since the fine step was cut
+   to 126 nm gates), so it tolerates the overlap.
 
 samp did not track the pulse width
    pMOS gate loads and nMOS-switched capacitors load rising and falling nodes
@@ -334,17 +335,35 @@ Band search at the DAC's mid code (fixed)
    the ring's frequency span, and the model reaches TRACK at both reference
    ends at tt (band 16, held code 777.2 at 300 MHz).
 
-Loop deck stall at ff (not seen with the scaled ring)
+Loop deck stall at ff (open)
    At ff with a 2 ps step the loop deck stopped with "timestep too small" at
    32.8 ns, 0.3 ns after a reference edge (loop bench by hand on the CI run's
    ff fit, run/loop-ff-fix). At 1.9 ps it stopped at 16.1 ns, and tighter
    tolerances (abstol 1e-14, vntol 1e-7, chgtol 1e-17) slowed the run so far
-   that it was stopped after 60 ps. A stalled deck is now repeated once at
+   that it was stopped after 60 ps. A stalled deck was then repeated once at
    1 ps. In the CI run on a clean clone the ff deck stalled again at 2 ps and
    its repeat ran through (lock 1.80 ps), but the ff loop bench took
    47.3 CPU-minutes against its 25. With the scaled ring the ff deck ran
-   through at 2 ps (loop bench by hand, run/s7/loop-ff, 20.95 CPU-minutes).
-   The repeat at 1 ps stays in the bench.
+   through at 2 ps (loop bench by hand, run/s7/loop-ff, 20.95 CPU-minutes,
+   and the CI run of commit 7dfdd3e). With the 126 nm fine loads and the
+   delta-T code 10/5 it stalled again at 9.4 ns, in the fourth cycle with
+   injection off, where a sampler decides as p1 and n1 cross and samp rises
+   (loop bench by hand, run/l10/ff). On that deck an iteration limit of 50,
+   a gmin of 1e-11 and twice the truncation tolerance stalled at the same
+   point or earlier; a 1.9 ps step and a trapezoidal damping of xmu 0.49
+   ran through it (run/ffstall). The damping slows the ring, as xmu 0.4 did
+   in the fit, so a stalled deck was repeated at 1.9 ps and then at 1 ps.
+   With delta-T code 10/4 the deck stalled at 2 ps and again at 1.9 ps, at
+   32.8 ns, where samp rose during a pulse as p1 and n1 crossed
+   (run/l10/ff2). In the fit's injection run, which stalls the same way,
+   the samplers with samp held low ran through, and so did a current
+   tolerance of 100 pA in place of 1 pA, where a looser voltage or relative
+   tolerance did not (run/injff). The ring's 40-fin devices carry about
+   100 uA, and 1 pA was not met on p1 as a sampler regenerated. 100 pA is a
+   hundredth of the DAC's LSB current; it moved the tt deck's crossings by
+   0.04 ps over 4 ns (run/acct), and the ff injection run at 2 ps gave the
+   share of the 1 ps run (0.527). The loop deck and the injection run now
+   use it; a deck that still stalls is repeated at 1.9 ps, then at 1 ps.
 
 Behavioural divider at mid-rail
    The behavioural fb started exactly at mid-rail (ring phase 0), which left
@@ -362,6 +381,41 @@ Calibration after a wake (fixed)
    votes. The same cases then end on the settled code at tt and ss, and one
    fine step (2.03 ps) away in logic_slow, whose fine step is itself over
    2 ps (python3 bench/logic.py --dir run/logic-bench).
+
+Fine step over 2 ps in the slow extreme (fixed)
+   After that fix the logic_slow set still ended one fine step from the
+   noiseless code in three cases (CAL_DT at 2 and 6 ps noise and after a
+   wake, -2.03 ps against 2 ps, CI run of commit 7dfdd3e). That set's fine
+   step is the ss fit's 1.85 ps times 1.1, so a calibration that ends one
+   step away cannot pass. The fine loads' gates are now 126 nm in place of
+   142 nm (dtline bench: 1.17-1.21 ps a step at tt, 1.66-1.69 ps at ss,
+   against 1.86-1.90 ps before), the parameter sets' fine tables are scaled
+   by 0.89, and the logic's fine carry assumes 12 fine steps to a coarse
+   step in place of 11, since the line now has 13.5 at ss and 11.5 at ff
+   (block fits by hand, run/l10); with 12 the carry never steps back. The
+   logic bench then passed every check (python3 bench/logic.py by hand,
+   run/logic-fine2), logic_slow ending 1.81 ps from the noiseless code.
+   The cost is at ss: the model's calibration kept delta-T code 9/6, whose
+   pulse now sits about 1 ps later against the crossing, so the injection
+   error there grew from 7.79 ps (CI run of commit 7dfdd3e) to 9.05 ps
+   (loop bench by hand, run/l10/ss) against 10. Most of it is the samplers'
+   decision 5 ps after the pulse centre at ss (sampling_instant, open).
+
+Loop bench over its 25 CPU-minutes at tt
+   The CI run of commit 7dfdd3e took 25.5 CPU-minutes at tt (24.3 at ss,
+   22.1 at ff), and its block fit 321-394 CPU-s against 300. Four changes
+   cut it, none of which touches a transistor deck's circuit: the delta-T
+   table is measured at codes 0, 1, 2, 4, 8 and 15 of each half (12 edges in
+   place of 32; the coarse codes are sums of their bits, the fine codes are
+   interpolated in value, within 0.11 and 0.03 ps of that run's 32-edge
+   tables); a band is measured over its second period alone (within 66 ppm
+   of the second and third); the DAC null is polished with two ring runs in
+   place of three; and the loop deck and the fit's injection run go
+   straight to source stepping for their operating points, where both gmin
+   stepping tries had failed at every corner (22 CPU-s of the tt deck, the
+   same waveforms to the last bit). With the three corners side by side on
+   two cores (loop benches by hand, run/l10) the fit took 252-289 CPU-s and
+   the loop bench 22.8 (tt) and 20.0 (ss) CPU-minutes.
 
 Injection on for a cycle with the bias off (fixed)
    bias_en followed the enable register directly, so writing enable low from
@@ -534,7 +588,13 @@ Injection run stalled at ff
    passed at 2 ps (78 CPU-s by hand) but slowed the ring by about 0.3 %, so
    in the CI run on a clean clone the pulses missed their aim, the first
    two no longer bracketed the null, and the fit stopped at ff. The run is
-   repeated at 1 ps as before.
+   repeated at 1 ps as before. Gear integration at 2 ps also ran through,
+   but its ring ran 0.1 % slower than the trapezoidal rule's over the first
+   eight periods. A 1.9 ps step ran through the whole run (53 CPU-s by hand,
+   run/injff, against 89 at 1 ps), so every fit run that stalls at 2 ps with
+   both tolerances now tries 1.9 ps before 1 ps. The injection run itself
+   now passes at 2 ps with a current tolerance of 100 pA (see the loop
+   deck's stall at ff), with the share of the 1 ps run.
 
 Injection share over the corners (open)
    With the real pulser at the width code nearest a quarter period of
