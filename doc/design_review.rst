@@ -30,24 +30,29 @@ stands for it is named.
        every window.
      - serious
      - Target 1024, +-2 to leave ACQUIRE, +-4 for loss of lock.
-     - Logic smoke bench (count at lock and 0.1 % off). Full cover by the
-       logic bench: pending row ``logic_bench``.
+     - Logic smoke bench (count at lock and 0.1 % off), and the logic
+       bench's cold starts at 250 and 300 MHz on six parameter sets (row
+       ``logic_bench``: no failure in the CI run).
    * - F2
      - With 4-8 ps rms of ring noise the delta-T walk never settled and
        CAL_DT had no timeout, so start-up could hang.
      - serious
      - Step on an up/down count of +-16, average the last 256 of 512 cycles,
        CAL_FAIL at a range end or after 4096 cycles.
-     - Logic smoke bench (noiseless walk). Noise cases need the model:
-       pending row ``model``.
+     - Logic smoke bench (noiseless walk), and the logic bench's CAL_DT at
+       0, 2 and 6 ps rms of crossing noise on six parameter sets (row
+       ``logic_bench``). With the fine loads at 126 nm the slow extreme's
+       fine step is 1.81 ps, so a calibration one step from the noiseless
+       code stays within 2 ps (logic_slow: 1.81 ps by hand, run/logic-fine2).
    * - F3
      - The switch makes both p1/n1 crossings stable, and one sampler's sign
        inverts at the other one, so the FTL pushed the ring away after a wake.
      - serious
      - Two samplers and the XOR of their signs; wake to TRACK only from a
        reached TRACK with CAL_FAIL clear; INVERTED status.
-     - Loop run at tt (both samplers as transistors, XOR in the logic).
-       Relock over wake phases: pending row ``model``.
+     - Loop run at every corner (both samplers as transistors, XOR in the
+       logic), and the model bench's relock over 16 wake phases (row
+       ``relock``).
    * - F4
      - About 14 % of drift over temperature against 85 MHz of DAC headroom
        lost lock after about 23 C.
@@ -77,7 +82,9 @@ stands for it is named.
        8 ps.
      - serious
      - DAC held in CAL_DT, a whole fine step budgeted.
-     - dtline bench prints the fine step at tt, ss and ff (block results).
+     - dtline bench prints the fine step (1.17-1.21 ps at tt, 1.66-1.69 ps
+       at ss with the 126 nm fine loads), and the loop bench's
+       ``injection_timing`` at every corner.
    * - F8
      - The FTL nulls the sampler, not the injection, so sampler offset and
        sampling instant leave a residual frequency error and a spur.
@@ -199,8 +206,8 @@ reading of the revised plan (V1 to V5) are given in the table below.
      - The ring is scaled about twenty times in fins (about 0.56 mW at
        4.8 GHz), and its band legs mirror a diode of 16 leg units through
        96-fin select switches. The model bench prints ``rj_ps`` and each
-       source's share: 1.24 ps at tt in the CI run, of which the ring gives
-       1.11 ps (0.712 ps band bias, 0.847 ps devices). The phase noise by
+       source's share: 1.25 ps at tt in the CI run, of which the ring gives
+       1.11 ps (0.716 ps band bias, 0.851 ps devices). The phase noise by
        source is plotted.
    * - R3
      - The loop bench placed delta-T from a typed-in sampler aperture and
@@ -213,12 +220,17 @@ reading of the revised plan (V1 to V5) are given in the table below.
      - With three corners side by side the loop bench passed its
        60-minute limit.
      - serious
-     - 2 ps time step, presets from the fitted ring table polished by three
-       ring runs, a shorter free run; CI at most 180 CPU-minutes.
+     - 2 ps time step, presets from the fitted ring table polished by two
+       ring runs, a shorter free run, the delta-T table from each bit, one
+       period a band, and the operating points of the loop deck and the
+       injection run straight by source stepping with a 100 pA current
+       tolerance; CI at most 180 CPU-minutes.
      - ``make step-check`` compares 2 ps with 1 ps (see V3). The loop bench
-       prints ``loop_cpu_min``: 25.5, 24.3 and 22.1 at tt, ss and ff in the
-       CI run on a clean clone on two cores, which took 150.5 CPU-minutes
-       and 88.0 minutes of wall time (README, section 5).
+       prints ``loop_cpu_min``: 22.0, 20.5 and 26.1 at tt, ss and ff in
+       the CI run on a clean clone on two cores, which took 143.0
+       CPU-minutes and 82.0 minutes of wall time (README, section 5). The
+       ff bench ran beside the model benches and is over its 25; pending
+       row ``loop_budget``.
    * - R5
      - The loop bench set the FTL polarity from the ring each run, so a
        polarity error could never show.
@@ -232,8 +244,8 @@ reading of the revised plan (V1 to V5) are given in the table below.
      - serious
      - Delta-T from the model's calibration.
      - Rows ``lock`` and ``injection_timing`` at ss and ff. In the CI run
-       lock was 0.254, 1.53 and 1.68 ps and the injection error 4.46,
-       7.79 and 4.49 ps at tt, ss and ff.
+       lock was 0.238, 1.51 and 1.75 ps and the injection error 4.21,
+       8.94 and 2.85 ps at tt, ss and ff.
    * - R7
      - Most analog devices are longer than the models' 21 nm, so the gains
        rest on the models' extrapolation.
@@ -246,8 +258,8 @@ reading of the revised plan (V1 to V5) are given in the table below.
      - One slvt fin at 200 nm as the vp load of each node, whose gain
        follows the corners less than the weak-inversion rvt load did.
      - Model bench at every corner and both reference ends in the CI run:
-       Kvco on vp at 300 MHz 166, 141 and 204 MHz/V, bandwidth
-       1.90-1.95, 1.51-1.65 and 2.45-2.50 MHz at tt, ss and ff.
+       Kvco on vp at 300 MHz 167, 141 and 204 MHz/V, bandwidth
+       1.91-1.96, 1.55-1.65 and 2.45-2.51 MHz at tt, ss and ff.
    * - R9
      - The pulser's width codes span 63-118 ps at ss and 26-44 ps at ff.
      - serious

@@ -397,11 +397,11 @@ Fine step over 2 ps in the slow extreme (fixed)
    run/logic-fine2), logic_slow ending 1.81 ps from the noiseless code.
    The cost is at ss: the model's calibration kept delta-T code 9/6, whose
    pulse now sits about 1 ps later against the crossing, so the injection
-   error there grew from 7.79 ps (CI run of commit 7dfdd3e) to 9.05 ps
-   (loop bench by hand, run/l10/ss) against 10. Most of it is the samplers'
+   error there grew from 7.79 ps (CI run of commit 7dfdd3e) to 8.94 ps
+   (CI run of commit 1d4f818; 9.05 ps by hand, run/l10/ss) against 10. Most of it is the samplers'
    decision 5 ps after the pulse centre at ss (sampling_instant, open).
 
-Loop bench over its 25 CPU-minutes at tt
+Loop bench over its 25 CPU-minutes (open)
    The CI run of commit 7dfdd3e took 25.5 CPU-minutes at tt (24.3 at ss,
    22.1 at ff), and its block fit 321-394 CPU-s against 300. Four changes
    cut it, none of which touches a transistor deck's circuit: the delta-T
@@ -413,9 +413,21 @@ Loop bench over its 25 CPU-minutes at tt
    place of three; and the loop deck and the fit's injection run go
    straight to source stepping for their operating points, where both gmin
    stepping tries had failed at every corner (22 CPU-s of the tt deck, the
-   same waveforms to the last bit). With the three corners side by side on
-   two cores (loop benches by hand, run/l10) the fit took 252-289 CPU-s and
-   the loop bench 22.8 (tt) and 20.0 (ss) CPU-minutes.
+   same waveforms to the last bit; the 100 pA current tolerance that came
+   with the stall at ff cut the iterations a further 2-7 %). With the three
+   corners side by side on two cores (loop benches by hand, run/l10, before
+   that tolerance) the fit took 252-289 CPU-s and
+   the loop bench 22.8 (tt) and 20.0 (ss) CPU-minutes. In the CI run of
+   commit 1d4f818 on two cores the fit took 245-247 CPU-s and the loop bench
+   22.0, 20.5 and 26.1 CPU-minutes at tt, ss and ff. The ff bench ran last,
+   beside the model benches, and its deck took 26.9 CPU-s a cycle, against
+   19.6 in a run by hand with the other core mostly idle and the same
+   figures to the last digit (run/l10/ff3). On two cores whatever runs
+   beside a bench lengthened its CPU time by about a third, so the ff bench
+   is over its 25 (pending row loop_budget). The next cuts in view: the
+   0.74 reference period of free ring before the first reference edge, and
+   the fit's operating point at 250 MHz, which the 300 MHz loop bench's
+   model reads only for the bands nearer it than the 300 MHz band.
 
 Injection on for a cycle with the bias off (fixed)
    bias_en followed the enable register directly, so writing enable low from

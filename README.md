@@ -48,8 +48,10 @@ parameters come from bench/fit.py, which measures the blocks on transistors at
 the corner of the run: the ring's band and code table, Kvco on vp, the
 shift that one injection pulse leaves against its error (the share about the
 null and the falling shift of errors near the pulse's edge), the delay line's
-code table, the pulser, the samplers'
-decision instant, the pump, the PFD, the divider and the reference buffer.
+code table (each bit alone and the full code of each half, the coarse codes
+as sums of their bits and the fine codes interpolated in value), the pulser,
+the samplers' decision instant, the pump, the PFD, the divider and the
+reference buffer.
 bench/jitter.py turns the ring's impulse sensitivity from charge kicks and the
 devices' .noise at the cycle's bias points into a random-jitter estimate.
 
@@ -57,12 +59,15 @@ devices' .noise at the cycle's bias points into a random-jitter estimate.
 
 The key figures below come from each block's own testbench at the typical
 corner, run with bench/sim.py (`make block-NAME` repeats it in run/NAME-tt).
-The ring's row is from the scaled ring; the others are from the first cut. The transistor counts are the N devices of each subcircuit.
+The ring's row is from the scaled ring and the dtline's from its 126 nm fine
+loads (the same bench, also run at ss for the figure in brackets); the others
+are from the first cut. The transistor counts are the N devices of each
+subcircuit.
 
 | Block | Transistors | Key figures at tt |
 |---|---|---|
 | refbuf | 4 | edges 5.2/4.5 ps, delay 10.2 ps |
-| dtline | 108 | range 259.6 ps, coarse step 15.5-16.2 ps, fine step <= 1.37 ps |
+| dtline | 108 | range 257.4 ps, coarse step 15.5-16.1 ps, fine step 1.17-1.21 ps (1.66-1.69 ps at ss) |
 | pulser | 24 | width 40-72 ps in four steps, samplers' decision within 0.52 ps of the pulse centre |
 | ring | 57 | 2.86-5.94 GHz over 32 bands with its real loads, band step <= 3.38 %, Kvco 166-169 MHz/V near 4.0 and 4.8 GHz, injection share 0.41 with a 55 ps pulse, 565 uW at 4.81 GHz |
 | sampler (x2) | 24 | input load 0.118 fF whatever samp does, offset 3.14 ps at 3 sigma over 20 seeds, resolves 0.25 ps |
@@ -86,7 +91,7 @@ resistance rest on the models' extrapolation.
 The loop bench measures the blocks at its corner (bench/fit.py), runs the
 model's cold start through BAND, ACQUIRE, CAL_DT and TRACK on that fit, and
 takes the delta-T code, the DAC code held in CAL_DT and the code at which the
-model's FTL settles from it. It polishes the DAC null with three transistor
+model's FTL settles from it. It polishes the DAC null with two transistor
 ring runs, then runs the whole transistor deck at fref = 300 MHz (4.8 GHz): 6
 reference cycles with the pump on and injection off at the model's held
 offset from the null, then 40 with injection on, the pump parked, the FTL's
@@ -94,13 +99,14 @@ code loaded on the edge that enables injection and a 30 ps reference step.
 
 | Figure (transistors, loop bench) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
-| lock_ps (final 10 cycles) | 0.254 | 1.53 | 1.68 | at most 5 | met |
-| inj_error_ps (injection off) | 4.46 | 7.79 | 4.49 | at most 10 | met |
-| spur_dbc (serializer input) | -53.9 | -38.6 | -35.5 | at most -30 | met |
+| lock_ps (final 10 cycles) | 0.238 | 1.51 | 1.75 | at most 5 | met |
+| inj_error_ps (injection off) | 4.21 | 8.94 | 2.85 | at most 10 | met |
+| spur_dbc (serializer input) | -54.6 | -38.6 | -35.3 | at most -30 | met |
 | power_mw (analog blocks) | 0.774 | 0.626 | 1.01 | at most 8 at tt | met |
-| step_agree_pct (model against transistors) | 11.8 | 7.58 | 9.69 | at most 20 | met |
-| drift with injection off (ps a cycle) | 0.862 | 0.538 | 0.412 | | printed |
-| CPU-minutes of the loop bench | 25.5 | 24.3 | 22.1 | 25 planned | pending (tt over) |
+| step_agree_pct (model against transistors) | 11.5 | 6.76 | 15.0 | at most 20 | met |
+| drift with injection off (ps a cycle) | 0.828 | 0.552 | 0.355 | | printed |
+| CPU-minutes of the loop bench | 22.0 | 20.5 | 26.1 | 25 planned | pending (ff over) |
+| CPU-seconds of its block fit and model run | 254 | 250 | 253 | 300 planned for the fit | met |
 
 The ring bench gave the band rows.
 
@@ -120,16 +126,16 @@ wake (an assumption of the bench, since the DAC stays biased in standby).
 
 | Figure (model) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
-| bw_min_mhz | 1.90 | 1.51 | 2.45 | at least 1 | met |
-| bw_max_mhz | 1.95 | 1.65 | 2.50 | at most 4 | met |
-| peaking_db | 1.30 | 1.86 | 0.581 | at most 2 | met |
-| relock_ns | 232 | 425 | 195 | at most 1000 | met |
-| rj_ps (estimate, 100 kHz to 125 MHz) | 1.24 | 2.15 | 0.843 | at most 3.5 at tt | met |
-| Kvco on vp at 300 MHz (MHz/V) | 166 | 141 | 204 | 110-230 planned | |
+| bw_min_mhz | 1.91 | 1.55 | 2.45 | at least 1 | met |
+| bw_max_mhz | 1.96 | 1.65 | 2.51 | at most 4 | met |
+| peaking_db | 1.33 | 1.86 | 0.614 | at most 2 | met |
+| relock_ns | 213 | 410 | 194 | at most 1000 | met |
+| rj_ps (estimate, 100 kHz to 125 MHz) | 1.25 | 2.15 | 0.842 | at most 3.5 at tt | met |
+| Kvco on vp at 300 MHz (MHz/V) | 167 | 141 | 204 | 110-230 planned | |
 
 The random-jitter estimate at tt splits into 1.11 ps from the ring
-(0.712 ps from its band-leg bias, 0.847 ps from its own devices),
-0.434 ps from the DAC's vi, 0.330 ps from the reference path and
+(0.716 ps from its band-leg bias, 0.851 ps from its own devices),
+0.438 ps from the DAC's vi, 0.325 ps from the reference path and
 0.151 ps from the reference source, taken as a -150 dBc/Hz floor at
 300 MHz (an assumption). The ring is scaled about twenty times in fins and
 draws about 0.56 mW at 4.8 GHz (ring testbench at tt). The plot below gives
@@ -148,9 +154,10 @@ segmented DAC that these rows ask for is not built yet.
 
 The logic bench (bench/logic.py) closes the logic's loops around the model on
 six parameter sets in tests/cases/ at 250 and 300 MHz. It reported
-3.00 failed checks in the CI run, all of the logic_slow set, whose fine step of 2.03 ps
-puts a calibration that ends one fine step from the noiseless code over the
-2 ps test. The reset test in Icarus leaves no output unknown. Two faults are
+no failed check in the CI run: with the 126 nm fine loads the slow extreme's
+fine step is 1.81 ps, so a calibration that ends one fine step from the
+noiseless code stays within the 2 ps test. The reset test in Icarus leaves no
+output unknown. Two faults are
 planted by signoff: a pulse-width register left out of the reset, which the
 reset test catches, and a pump filter capacitor a decade too large, which the
 model's peaking catches.
@@ -194,21 +201,30 @@ which CI prints.
 CI (`.ci/run`) installs what it uses, runs `make test` and then the whole of
 `signoff run`.
 
-The loop bench spends about 5.5-6 CPU-minutes in the block fit and the
-model's calibration, 1-2 in the transistor presets and free run, and the rest
-in the 46-cycle deck at a 2 ps step (24.0, 20.9 and 18.7 CPU-seconds a
-reference cycle at tt, ss and ff in the CI run, against 41 at the first
-landing's 1 ps). A deck that stalls at 2 ps is repeated at 1 ps; with the
-scaled ring none did. `make step-check` ran the tt loop at both steps on the
-same fit and calibration (run/step-2p-tt, run/step-1p-tt): lock 0.70 against
-0.57 ps, injection error 4.47 against 5.29 ps, spur -45.9 against -47.0 dBc,
-and 24.9 against 41.3 CPU-seconds a reference cycle.
+The loop bench spends 250-254 CPU-seconds in the block fit and the model's
+calibration, about 1 CPU-minute in the two ring runs that polish the DAC null
+and the free run, and the rest in the 46-cycle deck at a 2 ps step
+(21.8, 19.9 and 26.9 CPU-seconds a reference cycle at tt, ss and ff
+in the CI run, against 41 at the first landing's 1 ps). The fit measures each
+bit of the delta-T line alone and the full code of each half, and each band
+over one period. The loop deck and the fit's injection run go straight to
+source stepping for their operating points and hold currents to 100 pA in
+place of 1 pA, which ran the ff decks through at 2 ps where they had stalled
+(doc/failures.rst, sections 3 and 6). A deck that still stalls at 2 ps is
+repeated at 1.9 ps, then at 1 ps; in the CI run none did. The ff deck ran
+beside the model benches and took 26.9 CPU-seconds a cycle, against 19.6 in a
+run by hand with the other core mostly idle (run/l10/ff3, the same figures to
+the last digit), so the ff loop bench took 26.1 CPU-minutes against its 25.
+`make step-check` ran the tt loop at both steps on the same fit and
+calibration (run/step-2p-tt, run/step-1p-tt, before these changes): lock 0.70 against 0.57 ps, injection
+error 4.47 against 5.29 ps, spur -45.9 against -47.0 dBc, and 24.9 against
+41.3 CPU-seconds a reference cycle.
 
 The CI run of this landing ran on a two-core machine (taskset -c 0,1) in
-88.0 minutes of wall time and 150.5 CPU-minutes (user and system time of
+82.0 minutes of wall time and 143.0 CPU-minutes (user and system time of
 `time bash .ci/run`). It ended SIGNOFF OPEN, with every failing row on the pending list, and both faults were caught (PASS faults, 2 of 2).
-That run was made on commit 7dfdd3e; the commits after it change the README,
-doc/ and signoff/pending only.
+That run was made on commit 1d4f818; the commits after it change the README, doc/ and
+signoff/pending only.
 
 ## 6. Tools
 
