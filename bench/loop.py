@@ -91,11 +91,6 @@ def bus(prefix, width):
 # Deck pieces
 # ----------------------------------------------------------------------------
 
-def head(title, extra=""):
-    options = " ".join(word for word in ("method=trap klu rshunt=1e9", extra) if word)
-    return [f"* {title}", ".include header.spice", ".include cells.spice", f".options {options}"]
-
-
 def supplies():
     return ["* supplies: analog blocks, logic-side cells, serializer load",
             "Vdda vdda 0 {vdd}", "Vddd vddd 0 {vdd}", "Vddl vddl 0 {vdd}"]
@@ -207,7 +202,7 @@ class Presets:
 
 
 def ring_deck(corner, band, code, dvp=0.0, stop="3.2n", extra=(), record=False):
-    lines = head(f"ring preset band {band} code {code}") + supplies()
+    lines = block_fit.head(f"ring preset band {band} code {code}") + supplies()
     lines += levels(corner, "band", band, BAND_BITS)
     lines += levels(corner, "d", code, DAC_BITS)
     lines += [f"Vbias_en bias_en 0 {corner.level(1)}", f"Vring_en ring_en 0 {corner.level(1)}",
@@ -502,7 +497,7 @@ def loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp,
     # The options of a running ring with pulses and clocked samplers (see
     # fit.PULSED_RING). The ring runs converge by gmin stepping at tt and ff
     # and have no pulses, so they keep the defaults.
-    lines = head(f"closed loop at {corner.name}", extra=block_fit.PULSED_RING) + supplies()
+    lines = block_fit.head(f"closed loop at {corner.name}", extra=block_fit.PULSED_RING) + supplies()
     lines += levels(corner, "band", presets.band, BAND_BITS)
     lines += levels(corner, "dtc", calibration["dtc"], 4) + levels(corner, "dtf", calibration["dtf"], 4)
     lines += levels(corner, "pw", pw_code, 2)
@@ -735,13 +730,11 @@ def main():
 
         # closed loop
         before = cpu_seconds()
-        # At ff the 2 ps step can stall ("timestep too small") where a
-        # sampler decides as p1 and n1 cross with injection off. The stall
-        # follows the 2 ps grid itself: a deck that stalled at 9.4 ns passed
-        # that point at 1.9 ps, where an iteration limit of 50, a gmin of
-        # 1e-11 and twice the truncation tolerance stalled too (run/ffstall,
-        # by hand). A stalled deck is repeated at 1.9 ps, then at 1 ps, as
-        # the first landing ran it.
+        # At ff the 2 ps step stalled ("timestep too small") where a sampler
+        # decides as p1 and n1 cross; the deck's 100 pA current tolerance
+        # (fit.PULSED_RING) ran it through. A deck that still stalls is
+        # repeated at 1.9 ps, which passed one such stall (run/ffstall) and
+        # costs what 2 ps does, then at 1 ps, as the first landing ran it.
         retries = [step for step in STALL_STEPS if float(step[:-1]) < float(corner.step[:-1])]
         while True:
             try:
