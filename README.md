@@ -223,8 +223,10 @@ error 4.47 against 5.29 ps, spur -45.9 against -47.0 dBc, and 24.9 against
 The CI run of this landing ran on a two-core machine (taskset -c 0,1) in
 82.0 minutes of wall time and 143.0 CPU-minutes (user and system time of
 `time bash .ci/run`). It ended SIGNOFF OPEN, with every failing row on the pending list, and both faults were caught (PASS faults, 2 of 2).
-That run was made on commit 1d4f818; the commits after it change the README, doc/ and
-signoff/pending only.
+That run was made on commit 1d4f818; the commits after it change the README,
+doc/ and signoff/pending, and make the loop bench build its deck heads with
+bench/fit.py's head() in place of its own copy, which writes the same lines
+(checked with `make test`, not with a CI run).
 
 ## 6. Tools
 
