@@ -486,8 +486,12 @@ def filter_elements(z11, z12, z21, z22, frequency):
     shunt = admittance[1, 1] + admittance[0, 1]
     resistance = float(series.real)
     capacitance = float(shunt.imag / (2 * math.pi * frequency))
-    if not (resistance > 0 and capacitance > 0):
-        raise MeasureError(f"filter elements {resistance:.3g} ohm, {capacitance:.3g} F")
+
+    # judge each element against its own scale, never against rounding
+    if not (resistance > 0 and abs(series.imag) <= 0.01 * series.real):
+        raise MeasureError(f"series element {series:.3g} ohm is not a resistor")
+    if not (capacitance > 0 and abs(shunt.real) <= 0.01 * shunt.imag):
+        raise MeasureError(f"shunt element {shunt:.3g} S is not a capacitor")
     return resistance, capacitance
 
 
