@@ -21,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dac_code  # noqa: E402
 import measure  # noqa: E402
 import netlist  # noqa: E402
 import sim  # noqa: E402
@@ -36,13 +37,14 @@ HALF_STEP       = "1p"
 DAC_BITS        = 10
 BAND_BITS       = 5
 DAC_CODES       = list(range(0, 1024, 32)) + [1023]
+BAND_TABLE      = (0, 8, 16, 24, 31)   # bands measured; the others from a cubic
 MID_CODE        = 512
 VP_STEP         = 0.020     # vp offset for the gain on vp
 EDGE            = 30e-12    # reference source edges
 CODE_EDGE       = 20e-12    # code line edges in the timing runs
 FILTER_HZ       = 10e6      # frequency of the pump filter's admittance
 POLE_HZ         = [0.5e6, 1e6, 2e6]
-SHARE_CROSSINGS = [10, 20, 30, 40, 50]         # rising crossings that get a pulse
+SHARE_CROSSINGS = [8, 15, 22, 29, 36]          # rising crossings that get a pulse
 SHARE_ERRORS    = [4e-12, -10e-12, 22e-12, -26e-12, 34e-12]   # aimed centre minus crossing
 SHARE_SMALL     = 2         # the first pulses give the share about the null
 SEEDS           = 3         # mismatch seeds of the sampler offset
@@ -262,6 +264,18 @@ def source_edges(corner, rises, high, stop):
     return f"Vref ref_src 0 {pwl(points)}"
 
 
+def dac_instance():
+    """The integral DAC with its code ports on nets of their own names."""
+    return f"xdac   {' '.join(dac_code.ports())} ibias_dac vi vdda 0 dac"
+
+
+def dac_sources(corner, code, skip=()):
+    """One DC source a code port of the DAC at a code, less the ports in skip."""
+    found = dac_code.levels(code)
+    return [f"V{name} {name} 0 {corner.level(found[name])}" for name in dac_code.ports()
+            if name not in skip]
+
+
 def echo(name, expression):
     return [f"let {name} = {expression}", f"echo {name} = $&{name}"]
 
@@ -285,9 +299,9 @@ def dc_blocks(bench):
               f"Vring_en ring_en 0 {corner.level(0)}", "Vinj inj 0 0",
               f"Vcp_en cp_en 0 {corner.level(1)}", "Vup up 0 0", f"Vupb upb 0 {corner.level(1)}",
               "Vdn dn 0 0", f"Vdnb dnb 0 {corner.level(1)}"]
-    lines += levels(corner, "d", 0, DAC_BITS) + levels(corner, "band", 16, BAND_BITS)
+    lines += dac_sources(corner, 0) + levels(corner, "band", 16, BAND_BITS)
     lines += ["xbias  bias_en ibias_cp ibias_dac vmid vdda 0 bias",
-              f"xdac   {bus('d', DAC_BITS)} ibias_dac vi vdda 0 dac",
+              dac_instance(),
               "xcp    up upb dn dnb cp_en ibias_cp vmid vp vdda 0 cp",
               f"xring  vp vi {bus('band', BAND_BITS)} inj ring_en p1 n1 p2 n2 vdda 0 ring",
               "* test currents, and vp held through Rhold for the pump currents",
@@ -295,12 +309,12 @@ def dc_blocks(bench):
               "Vhold hold 0 0.35", "Rhold hold vp 1e12"]
 
     control = [".control", "op", *echo("vmid", "v(vmid)"), "set vmid_text = \"$&vmid\""]
-    state = 0
+    state = dac_code.levels(0)
     for code in DAC_CODES:
-        for index, bit in enumerate(bits(code, DAC_BITS)):
-            if bit != (state >> index) & 1:
-                control.append(f"alter vd{index} dc = {corner.level(bit)}")
-        state = code
+        now = dac_code.levels(code)
+        control += [f"alter v{name} dc = {corner.level(level)}" for name, level in now.items()
+                    if level != state[name]]
+        state = now
         control += ["op", *echo(f"vi_{code}", "v(vi)")]
 
     # small signal: DAC output, then the two filter ports
@@ -399,26 +413,29 @@ def ring_lines(corner, vi, vp, band, title, counting=False):
     return lines
 
 
-def snapshot_at_rise(data):
-    """Ring node voltages just after the last rising p1-n1 crossing."""
+def snapshot_at_rise(data, nodes=RING_NODES):
+    """Node voltages just after the last rising p1-n1 crossing."""
     diff = data["v(p1)"] - data["v(n1)"]
     rising = np.nonzero((diff[:-1] < 0) & (diff[1:] >= 0))[0]
     if len(rising) == 0:
         raise FitError("the ring did not oscillate")
     index = rising[-1] + 1
-    return {node: float(data[f"v({node})"][index]) for node in RING_NODES}
+    missing = [node for node in nodes if f"v({node})" not in data]
+    if missing:
+        raise FitError(f"the ring run saved no {', '.join(missing)}")
+    return {node: float(data[f"v({node})"][index]) for node in nodes}
 
 
 def ring_bands(bench, dc):
-    """Frequency of every band at code 512, one run a band.
+    """Frequency of every band at code 512 from the bands of BAND_TABLE.
 
-    Each band starts from the ring state at a rising crossing of the band
-    below and is measured over its second period. A start from the
-    operating point alone kicks the band-leg bias, which then takes several
-    ns to recover and reads up to 0.15 % slow. From the band below, the
-    second period came within 66 ppm of the mean of the second and third
-    at every band and corner (CI run of commit 7dfdd3e), so the third is
-    not run.
+    Each measured band starts from the ring state at a rising crossing of
+    the one before and is measured over its third period. The bands between
+    come from a cubic in the band code through the measured ones: against
+    all 32 bands measured at tt (run/fit-tt of the landed design), a cubic
+    through these five came within 0.053 % of every band, under a fortieth
+    of a band step, which the band search and the operating band pick
+    cannot see.
     """
     corner = bench.corner
     vi = dc["dac"]["vi"][DAC_CODES.index(MID_CODE)]
@@ -429,11 +446,11 @@ def ring_bands(bench, dc):
     lines += [".ic " + " ".join(f"v({node})={{ic_{node}}}" for node in RING_NODES)]
 
     control = [".control", "set filetype=binary", "set stop_time = 2.2n"]
-    for band in range(1 << BAND_BITS):
+    for band in BAND_TABLE:
         control += [f"alterparam band = {band}", "reset", f"tran {STEP} $stop_time 0 {STEP}",
                     f"write band_{band}.raw v(p1) v(n1) v(p2) v(n2)",
                     # next start: the state after the last rising crossing,
-                    # and 2.3 periods of this band, which hold two rising
+                    # and 3.3 periods of this band, which hold three rising
                     # crossings of the faster band above
                     "let diff = v(p1) - v(n1)",
                     "let last = length(diff) - 1",
@@ -442,7 +459,7 @@ def ring_bands(bench, dc):
                     "let final = vecmax(rising * index)",
                     "let before = vecmax(rising * index * (index lt final))",
                     "let period = time[$&final] - time[$&before]",
-                    "let stop = 2.3 * period",
+                    "let stop = 3.3 * period",
                     "set stop_time = \"$&stop\""]
         for node in RING_NODES:
             control += [f"let start_{node} = v({node})[$&final + 1]",
@@ -451,19 +468,46 @@ def ring_bands(bench, dc):
     control += [".endc", ".end"]
     bench.run("ring_bands", lines + control)
 
-    band_hz, snapshots, stage2 = [], [], []
-    for band in range(1 << BAND_BITS):
+    measured, snapshots, stage2 = [], {}, []
+    for band in BAND_TABLE:
         data = bench.raw(f"band_{band}.raw")
         frequency, _ = measure.ring_frequency(data["time"], data["v(p1)"] - data["v(n1)"],
-                                              skip=1 if band == 0 else 0, periods=1)
-        band_hz.append(frequency)
-        snapshots.append(snapshot_at_rise(data))
+                                              skip=1 if band == BAND_TABLE[0] else 0, periods=1)
+        measured.append(frequency)
+        snapshots[band] = snapshot_at_rise(data)
         stage2.append(measure.sign_at_rises(data["time"], data["v(p1)"] - data["v(n1)"],
                                             data["v(p2)"] - data["v(n2)"]))
     if len(set(stage2)) != 1:
         raise FitError("the sign of p2-n2 at a rising p1-n1 crossing differs between bands")
+    band_hz = band_curve(BAND_TABLE, measured, 1 << BAND_BITS)
+    bench.log("measured bands (GHz): " + " ".join(f"{band}:{value / 1e9:.4f}"
+                                                  for band, value in zip(BAND_TABLE, measured)))
     bench.log("bands (GHz): " + " ".join(f"{value / 1e9:.3f}" for value in band_hz))
     return band_hz, snapshots, stage2[0] > 0
+
+
+def band_curve(bands, frequencies, count):
+    """Every band's frequency from a cubic through the measured bands.
+
+    Measured bands keep their own value. The curve must rise from band to
+    band, or the band search would not be a search.
+    """
+    if len(bands) != len(frequencies) or len(bands) < 4:
+        raise FitError(f"band table: {len(frequencies)} frequencies for {len(bands)} bands, 4 needed")
+    if not all(math.isfinite(value) and value > 0 for value in frequencies):
+        raise FitError("band table: a measured frequency is not positive")
+    coefficients = np.polyfit(bands, frequencies, 3)
+    table = [float(np.polyval(coefficients, band)) for band in range(count)]
+    for band, value in zip(bands, frequencies):
+        table[band] = float(value)
+    if not np.all(np.diff(table) > 0):
+        raise FitError("band table: the frequency does not rise with the band code")
+    return table
+
+
+def nearest_start(snapshots, band):
+    """Ring state of the measured band nearest the given one."""
+    return snapshots[min(snapshots, key=lambda measured: abs(measured - band))]
 
 
 def operating_band(band_hz, target):
@@ -481,10 +525,15 @@ def operating_band(band_hz, target):
     return measure.nearest_index(list(estimate), target)
 
 
-# code, vp offset, settling periods and measured periods of each segment
+# code, vp offset, settling periods and measured periods of each segment;
+# the first segment's settling is at least START_SETTLE
 SEGMENTS = [(MID_CODE, 0.0, 5, 3), (MID_CODE, VP_STEP, 2, 2), (MID_CODE, -VP_STEP, 2, 2),
-            (MID_CODE, VP_STEP, 2, 2), (256, 0.0, 2, 2), (0, 0.0, 2, 2), (768, 0.0, 3, 2),
-            (1023, 0.0, 4, 2)]
+            (MID_CODE, VP_STEP, 2, 2), (0, 0.0, 2, 2), (640, 0.0, 3, 2), (768, 0.0, 2, 2),
+            (896, 0.0, 2, 2), (1023, 0.0, 3, 2)]
+# The band-leg bias node has a time constant of a few ns and is kicked when
+# a run starts, so the ring reads fast inside its first 3.2 ns.
+START_SETTLE = 3.5e-9
+BIAS_NODES   = ("xring.vband",) + tuple(f"xring.gate{index}" for index in range(BAND_BITS))
 
 
 def ring_operating(bench, dc, band, start, band_hz, target, segments=SEGMENTS):
@@ -501,6 +550,8 @@ def ring_operating(bench, dc, band, start, band_hz, target, segments=SEGMENTS):
     period = 1.0 / band_hz
     vi = dict(zip(DAC_CODES, dc["dac"]["vi"]))
     vmid = dc["cp"]["vmid"]
+    code, dvp, settle, periods = segments[0]
+    segments = [(code, dvp, max(settle, math.ceil(START_SETTLE / period)), periods)] + list(segments[1:])
 
     bounds, vi_points, vp_points = [], [], []
     now = 0.0
@@ -521,9 +572,10 @@ def ring_operating(bench, dc, band, start, band_hz, target, segments=SEGMENTS):
     name = f"operating_{band}"
     lines = ring_lines(corner, steps(vi_points), steps(vp_points), band_levels,
                        f"ring band {band} over DAC codes and vp", counting=True)
-    lines += [".ic " + " ".join(f"v({node})={start[node]:.5f}" for node in RING_NODES)]
+    lines += [".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items())]
+    saved = " ".join(f"v({node})" for node in RING_NODES + BIAS_NODES)
     lines += [".control", "set filetype=binary", f"tran {STEP} {now + 0.37e-12:.6e} 0 {STEP}",
-              f"write {name}.raw v(p1) v(n1) v(p2) v(n2)", ".endc", ".end"]
+              f"write {name}.raw {saved}", ".endc", ".end"]
     bench.run(name, lines)
 
     data = bench.raw(f"{name}.raw")
@@ -543,14 +595,18 @@ def ring_operating(bench, dc, band, start, band_hz, target, segments=SEGMENTS):
     kvp = (np.mean(plus) - np.mean(minus)) / (2 * VP_STEP)
     codes = sorted(hz)
     null = measure.null_code(codes, [hz[code] for code in codes], target, DAC_CODES, dc["dac"]["vi"])
-    # three periods at the end of the first segment, for the samplers
+    # three periods at the end of the first segment, for the samplers, and
+    # the settled state there, bias nodes included, for the injection run
     first_end = bounds[0]
     window = (data["time"] > first_end - 3 * period) & (data["time"] < first_end)
     waves = {node: data[f"v({node})"][window] for node in RING_NODES}
     waves["time"] = data["time"][window]
     waves["period"] = 1.0 / hz[MID_CODE]
-    return {"band": band, "code": codes, "hz": [hz[code] for code in codes], "kvp": float(kvp),
-            "code_null": null}, waves
+    settled = {key: value[window] for key, value in data.items() if key != "time"}
+    settled["time"] = data["time"][window]
+    waves["start"] = snapshot_at_rise(settled, RING_NODES + BIAS_NODES)
+    return {"band": band, "code": codes, "hz": [hz[code] for code in codes],
+            "vi": [vi[code] for code in codes], "kvp": float(kvp), "code_null": null}, waves
 
 
 # ----------------------------------------------------------------------------
@@ -715,7 +771,8 @@ def reference_timing(bench):
     full = edge_run(bench, "timing_widths", slots, [0.5e-9] * 4, loads=True, low=SHORT,
                     prime=False)
     widths = [entry["width"] for entry in full]
-    pw_code = measure.nearest_index(widths, 0.25 / target)
+    pw_codes = [measure.nearest_index(widths, 0.25 / (corner.ndiv * fref)) for fref in corner.fref]
+    pw_code = pw_codes[-1]
     chosen = full[pw_code]
 
     # Where the fine node settles within SHORT the table takes the shorter low
@@ -757,7 +814,8 @@ def reference_timing(bench):
     repeat = table[half_count]["dref"] - table[TABLE_CODES.index(8)]["dref"]
 
     bench.log("pulse widths (ps): " + " ".join(f"{value * 1e12:.2f}" for value in widths)
-              + f", pw {pw_code} nearest a quarter period at {target / 1e9:.2f} GHz")
+              + ", pw " + "/".join(str(code) for code in pw_codes) + " nearest a quarter period at "
+              + "/".join(f"{corner.ndiv * fref / 1e9:.2f}" for fref in corner.fref) + " GHz")
     bench.log(f"refbuf {chosen['ref'] * 1e12:.2f} ps, pulse centre {chosen['centre'] * 1e12:.2f} ps and "
               f"samp {chosen['samp'] * 1e12:.2f} ps after the source edge at code 0/0; coarse step "
               f"{step_coarse * 1e12:.2f} ps, fine step {step_fine * 1e12:.3f} ps, code 8/0 repeats "
@@ -765,13 +823,13 @@ def reference_timing(bench):
               f"and {fine_error * 1e12:+.3f} ps (fine) from the sum of its bits")
     return {
         "refbuf": {"delay": chosen["ref"]},
-        "pulser": {"pw_code": pw_code, "width": widths},
+        "pulser": {"pw_code": pw_code, "pw_codes": pw_codes, "width": widths},
         "dtline": {"centre0": chosen["centre"], "coarse": coarse, "fine": fine,
                    "fine_per_coarse": step_coarse / step_fine},
         "buffer": chosen["ref_in"],
         # expected pulse centre with a settled fine node: the table run's
         # dref at code 0/0 plus the pulser's delay from dref to the centre
-        "aim": table[0]["dref"] + chosen["centre"] - chosen["dref"],
+        "aim": [table[0]["dref"] + entry["centre"] - entry["dref"] for entry in full],
     }
 
 
@@ -953,7 +1011,7 @@ def samplers(bench, waves, pw_code):
 # Injection, divider and PFD
 # ----------------------------------------------------------------------------
 
-def injection(bench, dc, timing, band, start, frequency):
+def injection(bench, dc, timing, band, start, frequency, pw_code, fref):
     """Share of a phase error that one pulse removes, the pulse timing with
     the ring running, and the divider delay.
 
@@ -972,8 +1030,9 @@ def injection(bench, dc, timing, band, start, frequency):
     of the reference, as in the loop.
     """
     corner = bench.corner
+    name = f"injection_{fref / 1e6:.0f}"
     period = 1.0 / frequency
-    centre = timing["aim"]
+    centre = timing["aim"][pw_code]
     vi = dc["dac"]["vi"][DAC_CODES.index(MID_CODE)]
     # Each pulse is expected to move the later crossings by about half its
     # error from the point 4 ps early, where the first landing found no shift.
@@ -998,20 +1057,20 @@ def injection(bench, dc, timing, band, start, frequency):
               source_edges(corner, rises, high, stop + 1e-9)]
     lines += [f"Vband{index} band{index} 0 {level}" for index, level in enumerate(band_levels)]
     lines += levels(corner, "dtc", 0, 4) + levels(corner, "dtf", 0, 4)
-    lines += levels(corner, "pw", timing["pulser"]["pw_code"], 2)
+    lines += levels(corner, "pw", pw_code, 2)
     lines += [f"xring  vp vi {bus('band', BAND_BITS)} inj ring_en p1 n1 p2 n2 vdda 0 ring"]
     lines += ring_loads() + reference_path()
     lines += ["xpfd   ref fb up upb dn dnb early vdda 0 pfd"]
-    lines += [".ic " + " ".join(f"v({node})={start[node]:.5f}" for node in RING_NODES)]
+    lines += [".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items())]
     lines += [".control", "set filetype=binary", f"tran {STEP} {stop:.6e} 0 {STEP}",
-              "write injection.raw v(p1) v(n1) v(inj) v(samp) v(fb)", ".endc", ".end"]
+              f"write {name}.raw v(p1) v(n1) v(inj) v(samp) v(fb) v(ref_in) v(ref)", ".endc", ".end"]
     # At ff the 2 ps step stalls on the first pulse with both tolerances and
     # the run passes at 1 ps. A damped trapezoidal rule (xmu 0.4) passed at
     # 2 ps but slowed the ring by about 0.3 %, so the pulses missed their
     # aim and the first two no longer bracketed the null.
-    bench.run("injection", lines)
+    bench.run(name, lines)
 
-    data = bench.raw("injection.raw")
+    data = bench.raw(f"{name}.raw")
     time_axis = data["time"]
     diff = data["v(p1)"] - data["v(n1)"]
     half = corner.vdd / 2
@@ -1043,7 +1102,7 @@ def injection(bench, dc, timing, band, start, frequency):
     from_fall = fb_rises[-1] - measure.last_before(measure.crossings(time_axis, diff, 0.0, "fall"),
                                                    fb_rises[-1])
 
-    bench.log("injection errors (ps): " + " ".join(f"{value * 1e12:+.2f}" for value in errors)
+    bench.log(f"{name}, band {band}, pw {pw_code}: errors (ps) " + " ".join(f"{value * 1e12:+.2f}" for value in errors)
               + ", shifts " + " ".join(f"{value * 1e12:+.3f}" for value in shifts)
               + f"; no shift at an error of {null_error * 1e12:+.2f} ps, share {share:.3f} there "
               f"(first {SHARE_SMALL} pulses)")
@@ -1054,7 +1113,9 @@ def injection(bench, dc, timing, band, start, frequency):
               + " ".join(f"{value * 1e12:.2f}" for value in samps))
     bench.log(f"divider: fb {delay * 1e12:.2f} ps after a rising and {from_fall * 1e12:.2f} ps after "
               "a falling p1-n1 crossing")
-    return {"share": share, "null_error": null_error, "divider": float(delay),
+    return {"fref": fref, "band": band, "pw_code": pw_code,
+            "width": timing["pulser"]["width"][pw_code],
+            "share": share, "null_error": null_error, "divider": float(delay),
             "curve_error": [float(error) for error, _ in curve],
             "curve_shift": [float(shift) for _, shift in curve],
             "centre": float(np.mean(centres[:SHARE_SMALL])),
@@ -1124,8 +1185,12 @@ def pfd_run(bench, rises, shifted, stop, period):
 # Main
 # ----------------------------------------------------------------------------
 
-def run(folder, corner_name, log):
-    """Measures every block at the corner and writes folder/fit.json."""
+def run(folder, corner_name, log, frefs=None):
+    """Measures every block at the corner and writes folder/fit.json.
+
+    The ring's operating points and the injection are measured at each
+    reference end in frefs, both ends of the corner by default.
+    """
     folder = Path(folder)
     sim.prepare(folder, corner_name, os.environ.get("SIGNOFF_HEADER"), None)
     cells = (Path(os.environ["SIGNOFF_NETLIST"]).read_text() if os.environ.get("SIGNOFF_NETLIST")
@@ -1146,24 +1211,31 @@ def run(folder, corner_name, log):
         spent("bias, DAC and pump")
         band_hz, starts, stage2_high = ring_bands(bench, dc)
         spent("ring bands")
-        operating, waves = [], None
-        for fref in corner.fref:
+        ends = sorted(frefs or corner.fref)
+        operating, recorded = [], []
+        for fref in ends:
             target = corner.ndiv * fref
             band = operating_band(band_hz, target)
-            entry, recorded = ring_operating(bench, dc, band, starts[band], band_hz[band], target)
+            entry, waves = ring_operating(bench, dc, band, nearest_start(starts, band), band_hz[band],
+                                          target)
             operating.append({"fref": fref, **entry})
-            waves = recorded
+            recorded.append(waves)
             log(f"fref {fref / 1e6:.1f} MHz: band {band}, "
                 + " ".join(f"{code}:{value / 1e9:.4f}" for code, value in zip(entry["code"], entry["hz"]))
                 + f" GHz, Kvp {entry['kvp'] / 1e6:.1f} MHz/V, null at code {entry['code_null']:.2f}")
         spent("ring operating points")
         timing = reference_timing(bench)
         spent("reference path")
-        high = operating[-1]
-        injected = injection(bench, dc, timing, high["band"], starts[high["band"]],
-                             high["hz"][high["code"].index(MID_CODE)])
+        injections = []
+        for point, waves in zip(operating, recorded):
+            end = min(range(len(corner.fref)), key=lambda index: abs(corner.fref[index] - point["fref"]))
+            pw_code = timing["pulser"]["pw_codes"][end]
+            injections.append(injection(bench, dc, timing, point["band"], waves["start"],
+                                  point["hz"][point["code"].index(MID_CODE)], pw_code,
+                                  point["fref"]))
+        injected = injections[-1]
         spent("injection and divider")
-        sampled = samplers(bench, waves, timing["pulser"]["pw_code"])
+        sampled = samplers(bench, recorded[-1], timing["pulser"]["pw_code"])
         spent("samplers")
         reset = pfd_reset(bench, timing)
         spent("PFD")
@@ -1181,6 +1253,13 @@ def run(folder, corner_name, log):
         "ring": {"band_hz": band_hz, "operating": operating, "inj_share": injected["share"],
                  "inj_null_error": injected["null_error"], "inj_curve_error": injected["curve_error"],
                  "inj_curve_shift": injected["curve_shift"],
+                 "injection": [{"fref": end["fref"], "band": end["band"], "pw_code": end["pw_code"],
+                                "width": end["width"], "inj_share": end["share"],
+                                "inj_null_error": end["null_error"],
+                                "inj_curve_error": end["curve_error"],
+                                "inj_curve_shift": end["curve_shift"],
+                                "centre": end["centre"], "samp_after_centre": end["samp_after_centre"]}
+                               for end in injections],
                  "stage2_high_at_rise": bool(stage2_high)},
         "dac": dc["dac"],
         "cp": dc["cp"],

@@ -33,15 +33,19 @@ ROOT = sim.ROOT
 # ----------------------------------------------------------------------------
 # Run plan
 # ----------------------------------------------------------------------------
-OFF_CYCLES     = 6        # pump on, injection off
-ON_CYCLES      = 40       # injection on, pump parked
+OFF_CYCLES     = 12       # pump on, injection off
+DRIFT_CYCLES   = 4        # last injection-off cycles whose drift is projected
+PROJECTION_PS  = 1.0      # largest projected part of the injection timing error
+# A 30 ps step at the slow corner's share of 0.33 is under 0.6 ps after 10
+# injected cycles, so the lock window of the last 10 starts there.
+ON_CYCLES      = 20       # injection on, pump parked
 STEP_PS        = 30.0     # reference phase step at the first injected edge
 LOCK_CYCLES    = 10       # lock_ps window at the end
 SPUR_CYCLES    = 8        # spur and power window at the end
 EDGE_PS        = 30.0     # reference source edges
 DAC_BITS       = 10
 BAND_BITS      = 5
-POLISH_RUNS    = 2        # transistor ring runs that polish the fitted DAC code
+PRERUNS        = 2        # free runs that may be needed to land on the null's code
 MAX_STEP       = "2p"     # 100 points a ring period; 1p is compared by make step-check
 STALL_STEPS    = ["1.9p", "1p"]   # steps of a repeat after a stall, in order
 
@@ -122,13 +126,13 @@ def ring_core(corner, dac_nets=None):
     ]
 
 
-def reference_path():
+def reference_path(ref="ref"):
     return [
         "* reference through the kit buffer, logic clock input",
         "xrefdrv 0 vddd ref_src ref_in BUFx2_ASAP7_75t_R",
-        "xrefbuf ref_in ref vdda 0 refbuf",
-        "xclkbuf 0 vddd ref clk_logic BUFx2_ASAP7_75t_R",
-        f"xdtline ref {bus('dtc', 4)} {bus('dtf', 4)} dref vdda 0 dtline",
+        f"xrefbuf ref_in {ref} vdda 0 refbuf",
+        f"xclkbuf 0 vddd {ref} clk_logic BUFx2_ASAP7_75t_R",
+        f"xdtline {ref} {bus('dtc', 4)} {bus('dtf', 4)} dref vdda 0 dtline",
         "xpulser dref pw1 pw0 inj_en inj samp vdda 0 pulser",
     ]
 
@@ -201,60 +205,65 @@ class Presets:
     pass
 
 
-def ring_deck(corner, band, code, dvp=0.0, stop="3.2n", extra=(), record=False):
-    lines = block_fit.head(f"ring preset band {band} code {code}") + supplies()
+# The band-leg bias node is kicked when a run starts, and the ring reads
+# about 1.4 MHz fast over its first 3.2 ns at tt, so a run is read and
+# snapshotted from SETTLE on.
+SETTLE = 3.5e-9
+
+
+def ring_deck(corner, band, code, calibration, stop, extra=()):
+    """Free-running ring in the calibration setting, every node recorded.
+
+    The samplers and the pulser are clocked by the reference through the
+    delay line at the model's codes, injection is gated, the pump is parked
+    so vp rests at vmid, and the PFD compares fb with itself, so that its
+    state is the idle one that the loop starts from.
+    """
+    lines = block_fit.head(f"free run, band {band} code {code}") + supplies()
     lines += levels(corner, "band", band, BAND_BITS)
     lines += levels(corner, "d", code, DAC_BITS)
+    lines += levels(corner, "dtc", calibration["dtc"], 4) + levels(corner, "dtf", calibration["dtf"], 4)
+    lines += levels(corner, "pw", calibration["pw"], 2)
     lines += [f"Vbias_en bias_en 0 {corner.level(1)}", f"Vring_en ring_en 0 {corner.level(1)}",
               f"Vdiv_en div_en 0 {corner.level(1)}", f"Vcp_en cp_en 0 {corner.level(0)}",
-              "* pump parked, switch gated, samplers parked; the PFD compares fb",
-              "* with itself, so its state is the idle one that the loop starts from",
-              "Vinj inj 0 0", "Vsamp samp 0 0", "Vrefq ref fb 0"]
-    lines += ring_core(corner)
-    if dvp:
-        # vp forced from vmid for the gain measurement only
-        lines.remove("xcp    up upb dn dnb cp_en ibias_cp vmid vp vdda 0 cp")
-        lines += ["xcp    up upb dn dnb cp_en ibias_cp vmid vp_idle vdda 0 cp",
-                  "Evp vp_force 0 vmid 0 1", f"Vdvp vp vp_force {dvp:.4f}"]
+              "Vinj_en inj_en 0 0", "Vrefq ref fb 0"]
+    rises = [0.3e-9 + index * corner.tref for index in range(int(stop / corner.tref) + 1)]
+    lines += [pwl_edges(corner, rises, stop + 1e-9)]
+    lines += reference_path(ref="refp") + ring_core(corner)
     lines += [".ic v(p1)={vdd} v(n1)=0 v(p2)={vdd/2} v(n2)={vdd/2}"]
     lines += list(extra)
-    lines += [".control", f"tran {corner.step} {stop} 0 {corner.step}"]
-    if record:
-        lines += ["set filetype=binary", "write prerun.raw"]
-    else:
-        # Crossings by vector arithmetic, so that a slow band with few periods
-        # in the window reads low instead of failing a measure.
-        lines += ["let diff1 = v(p1) - v(n1)", "let diff2 = v(p2) - v(n2)",
-                  "let last = length(diff1) - 1",
-                  "let before = diff1[0,$&last - 1]", "let after = diff1[1,$&last]",
-                  "let t_before = time[0,$&last - 1]", "let t_after = time[1,$&last]",
-                  "let rising = (before lt 0) and (after ge 0) and (t_before gt 1n)",
-                  "let t_cross = t_before - before * (t_after - t_before) / (after - before + 1e-12)",
-                  "let count = mean(rising) * length(rising)",
-                  "let t_first = vecmin(rising * t_cross + (1 - rising))",
-                  "let t_last = vecmax(rising * t_cross)",
-                  "if count >= 3",
-                  "  let f_ring = (count - 1) / (t_last - t_first)",
-                  "else",
-                  "  let f_ring = 0",
-                  "  let t_first = 1n",
-                  f"  let t_last = {stop}",
-                  "end",
-                  "echo f_ring = $&f_ring",
-                  "meas tran vi_mean avg v(vi) from=$&t_first to=$&t_last",
-                  "meas tran vmid_mean avg v(vmid) from=$&t_first to=$&t_last",
-                  "meas tran p2_at_rise find diff2 at=$&t_last"]
-    lines += [".endc", ".end"]
+    lines += [".control", "set filetype=binary", f"tran {corner.step} {stop:.6e} 0 {corner.step}",
+              "write prerun.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ring_run(corner, band, code, dvp=0.0):
-    text = sim.run_deck(ring_deck(corner, band, code, dvp), corner.folder, "preset_ring")
-    found = dict(sim.figures(text))
-    for key in ("f_ring", "vi_mean", "vmid_mean", "p2_at_rise"):
-        if key not in found:
-            raise LoopError(f"ring run at band {band} code {code} printed no {key}")
-    return found
+def prerun(corner, band, code, calibration, fit=None):
+    """Free run at one whole code; its settled frequency and recorded nodes.
+
+    The snapshot for the loop sits 0.75 of a reference period before an fb
+    edge and at least SETTLE into the run, so the run ends one reference
+    period later. The frequency is read over whole reference periods after
+    SETTLE, so that it holds the samplers' kick once a period.
+    """
+    stop = SETTLE + 1.75 * corner.tref + 0.3e-9
+    extra = [behavioural_cells(corner, fit)] if fit is not None else []
+    deck = ring_deck(corner, band, code, calibration, stop, extra)
+    sim.run_deck(deck, corner.folder, "preset_prerun")
+    data = netlist.read_raw(corner.folder / "prerun.raw")
+    periods = int((stop - 0.3e-9 - SETTLE) / corner.tref)
+    frequency = settled_frequency(data["time"], data["v(p1)"] - data["v(n1)"], SETTLE,
+                                  SETTLE + periods * corner.tref)
+    return data, stop, frequency
+
+
+def settled_frequency(time_axis, diff, start, stop):
+    """Mean frequency of the rising crossings of diff between start and stop."""
+    edges = measure.crossings(time_axis, diff, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise LoopError(f"{len(edges)} rising ring crossings between {start * 1e9:.2f} and "
+                        f"{stop * 1e9:.2f} ns, 3 needed")
+    return float((len(edges) - 1) / (edges[-1] - edges[0]))
 
 
 def operating_point(fitted, fref):
@@ -264,23 +273,26 @@ def operating_point(fitted, fref):
     raise LoopError(f"the fit holds no operating point at {fref / 1e6:.1f} MHz")
 
 
-def fitted_slope(operating, near):
-    """Ring frequency per DAC code from the fitted table, near a code."""
-    codes = np.asarray(operating["code"], dtype=float)
-    frequencies = np.asarray(operating["hz"], dtype=float)
-    index = int(np.clip(np.searchsorted(codes, near) - 1, 0, len(codes) - 2))
-    slope = (frequencies[index + 1] - frequencies[index]) / (codes[index + 1] - codes[index])
+def fitted_slope(operating, dac, near):
+    """Ring frequency per DAC code near a code, from the fitted tables."""
+    try:
+        slope = measure.code_slope(operating["code"], operating["hz"], dac["code"], dac["vi"], near)
+    except measure.MeasureError as error:
+        raise LoopError(f"fitted ring slope: {error}") from None
     if not slope > 0:
         raise LoopError(f"fitted ring frequency does not rise with the DAC code near {near:.0f}")
     return slope
 
 
 def find_presets(corner, fitted, calibration, log):
-    """DAC codes on the transistor ring from the fitted table and the model.
+    """DAC codes on the transistor ring from a free run and the model.
 
-    The fitted null is polished with a few transistor ring runs. The
-    injection-off window then holds the model's calibration offset from its
-    null, and TRACK starts at the model's settled FTL offset (V1, S2).
+    The free run holds the whole code nearest the model's injection-off code
+    in the calibration setting, and its settled frequency places the null
+    on transistors with the fitted slope. The injection-off window then
+    holds the model's calibration offset from its null, and TRACK starts at
+    the model's settled FTL offset (V1, S2). A free run more than a code
+    from the code so found is run again there.
     """
     presets = Presets()
     operating = operating_point(fitted, corner.fref)
@@ -291,50 +303,50 @@ def find_presets(corner, fitted, calibration, log):
     if band != operating["band"]:
         log(f"the model's band search chose band {band}, the fit's code table is of band "
             f"{operating['band']}")
-    slope = fitted_slope(operating, calibration["code_cal"])
+    slope = fitted_slope(operating, fitted["dac"], calibration["code_cal"])
     model_null = calibration["code_cal"] - calibration["held_residual_hz"] / slope
 
-    # polish the null on transistors
-    measured = {}
-    code = int(np.clip(round(model_null), 0, top))
-    for _ in range(POLISH_RUNS):
-        if code in measured:
+    whole = int(np.clip(np.floor(calibration["code_cal"]), 0, top))
+    for run in range(PRERUNS):
+        data, stop, frequency = prerun(corner, band, whole, calibration)
+        null = whole + (corner.target - frequency) / slope
+        code = null + calibration["code_cal"] - model_null
+        log(f"free run at code {whole}: {frequency / 1e9:.6f} GHz after {SETTLE * 1e9:.1f} ns, "
+            f"null {null:.2f} (model {model_null:.2f})")
+        if abs(np.floor(code) - whole) <= 1 or run == PRERUNS - 1:
             break
-        measured[code] = ring_run(corner, band, code)
-        codes = sorted(measured)
-        if len(codes) >= 2 and codes[-1] - codes[0] >= 2:
-            slope = ((measured[codes[-1]]["f_ring"] - measured[codes[0]]["f_ring"])
-                     / (codes[-1] - codes[0]))
-        nearest = min(measured, key=lambda key: abs(measured[key]["f_ring"] - corner.target))
-        null = nearest + (corner.target - measured[nearest]["f_ring"]) / slope
-        code = int(np.clip(round(null), 0, top))
-    nearest = min(measured, key=lambda key: abs(measured[key]["f_ring"] - corner.target))
-    null = nearest + (corner.target - measured[nearest]["f_ring"]) / slope
+        whole = int(np.clip(np.floor(code), 0, top))
     if not 0 < null < top:
         raise LoopError(f"DAC null {null:.1f} outside the code range: band {band} cannot reach "
                         f"{corner.target / 1e9} GHz")
-    log(f"DAC null on transistors {null:.2f} (model {model_null:.2f}), {len(measured)} ring runs, "
-        f"{slope / 1e6:.4f} MHz a code")
 
+    time_axis = data["time"]
+    window = (time_axis >= SETTLE) & (time_axis <= stop - 0.3e-9)
+    diff1 = data["v(p1)"] - data["v(n1)"]
     presets.band = band
-    presets.null = null
-    presets.code = float(np.clip(null + calibration["code_cal"] - model_null, 0, top))
-    presets.whole = int(np.floor(presets.code))
+    presets.null = float(null)
+    presets.code = float(np.clip(code, 0, top))
+    presets.whole = whole
     presets.code_track = int(np.clip(round(null + calibration["code_track"] - model_null), 0, top))
     presets.lsb = slope
     presets.residual = (presets.code - null) * slope
     presets.kvp = operating["kvp"]
     presets.icp_rp = fitted["cp"]["icp"] * fitted["cp"]["rp"]
-    here = measured[nearest]
-    presets.stage2_high_at_rise = bool(here["p2_at_rise"] > 0)
+    # the injection-off loop is the pump's proportional path: a fb lead e
+    # moves the ring by Kvp Icp Rp e fref, and fb by 1/N of that
+    presets.time_constant = corner.ndiv / (presets.icp_rp * abs(presets.kvp)) * corner.fref
+    presets.stage2_high_at_rise = measure.sign_at_rises(time_axis[window], diff1[window],
+                                                        (data["v(p2)"] - data["v(n2)"])[window]) > 0
     vi_slope = np.polyfit(fitted["dac"]["code"], fitted["dac"]["vi"], 1)[0]
+    vi_mean = float(np.mean(data["v(vi)"][window]))
     presets.fit = {"f0": corner.target + presets.residual, "kvp": presets.kvp,
-                   "vp0": here["vmid_mean"], "kvi": slope / vi_slope,
-                   "vi0": here["vi_mean"] + (presets.code - nearest) * vi_slope,
+                   "vp0": float(np.mean(data["v(vmid)"][window])), "kvi": slope / vi_slope,
+                   "vi0": vi_mean + (presets.code - whole) * vi_slope,
                    "p2_sign": 1 if presets.stage2_high_at_rise else -1,
                    "inj_share": fitted["ring"]["inj_share"],
                    "inj_width": fitted["pulser"]["width"][fitted["pulser"]["pw_code"]]}
     presets.vi_slope = vi_slope
+    presets.prerun = (data, stop)
     log(f"DAC code {presets.code:.3f} with injection off ({presets.code - null:+.2f} codes from the "
         f"null, residual {presets.residual / 1e6:+.3f} MHz), {presets.code_track} in TRACK")
     if presets.kvp >= 0:
@@ -378,22 +390,6 @@ def static_offset(corner, presets):
 # Ring and divider phase
 # ----------------------------------------------------------------------------
 
-SETTLE = 3e-9
-
-
-def prerun(corner, presets):
-    """Free-running ring and divider, every node recorded.
-
-    The snapshot sits 0.75 of a reference period before an fb edge and at
-    least SETTLE into the run, so the run ends one reference period later.
-    """
-    stop = SETTLE + 1.75 * corner.tref + 0.3e-9
-    extra = [behavioural_cells(corner, presets.fit)] if corner.behavioural else []
-    deck = ring_deck(corner, presets.band, presets.whole, stop=f"{stop:.4e}", extra=extra, record=True)
-    sim.run_deck(deck, corner.folder, "preset_prerun")
-    return netlist.read_raw(corner.folder / "prerun.raw"), stop
-
-
 def snapshot(data, when, prefixes):
     """.ic lines for every node under the given prefixes at time `when`."""
     time_axis = data["time"]
@@ -417,7 +413,7 @@ def place_edges(corner, presets, offset, fitted, calibration, phase_shift, log):
     a reference period before a fb edge. The reference is placed so that it
     trails fb by the settled offset.
     """
-    data, stop = prerun(corner, presets)
+    data, stop = presets.prerun
     time_axis = data["time"]
     fb_rises = measure.crossings(time_axis, data["v(fb)"], corner.vdd / 2, "rise")
     fb_rises = fb_rises[(fb_rises >= SETTLE + 0.75 * corner.tref) & (fb_rises < stop - 0.2e-9)]
@@ -579,7 +575,7 @@ def centre_after_samp(corner, data, rises):
     return float(np.mean(shifts))
 
 
-def analyse(corner, data, rises, log):
+def analyse(corner, data, rises, time_constant, log):
     """Figures of the loop run from its recorded waveforms."""
     time_axis = data["time"]
     diff1 = data["v(p1)"] - data["v(n1)"]
@@ -599,11 +595,16 @@ def analyse(corner, data, rises, log):
             raise LoopError(f"no sampling edge after reference edge {index}")
         centres.append(after[0] + centre_shift)
     errors = measure.nearest_offsets(centres, crossings1) * 1e12
-    results["inj_error_ps"] = abs(measure.worst_magnitude(errors))
-    results["inj_error_signed_ps"] = measure.worst_magnitude(errors)
-    results["drift_ps_per_cycle"] = measure.drift_per_cycle(errors)
+    drift, projection = measure.settled_projection(errors, DRIFT_CYCLES, time_constant)
+    results["inj_error_ps"] = abs(errors[-1] + projection)
+    results["inj_error_end_ps"] = float(errors[-1])
+    results["inj_projection_ps"] = projection
+    results["drift_ps_per_cycle"] = drift
     log(f"pulse centre {centre_shift * 1e12:+.2f} ps from the samp edge (injected cycles); "
         "injection-off errors (ps): " + " ".join(f"{value:+.2f}" for value in errors))
+    log(f"injection-off drift {drift:+.3f} ps a cycle over the last {DRIFT_CYCLES} cycles, time "
+        f"constant {time_constant:.1f} cycles: {projection:+.2f} ps still to come, settled error "
+        f"{errors[-1] + projection:+.2f} ps")
 
     cycles = len(rises) - 1
     end = rises[-1]
@@ -696,7 +697,8 @@ def main():
             fitted = json.loads(Path(args.fit).read_text())
             log(f"fit read from {args.fit}, not measured")
         else:
-            fitted = block_fit.run(folder / "fit", corner.name, log)
+            # the loop runs at one reference end, so the fit measures the ring there alone
+            fitted = block_fit.run(folder / "fit", corner.name, log, frefs=[corner.fref])
         model = load_model()
         if args.calibration:
             calibration = json.loads(Path(args.calibration).read_text())
@@ -712,10 +714,14 @@ def main():
         # presets on transistors
         presets = find_presets(transistor, fitted, calibration, log)
         check_polarity(presets, log)
-        (folder / "presets.json").write_text(json.dumps(presets.__dict__, indent=1))
+        (folder / "presets.json").write_text(json.dumps(
+            {key: value for key, value in presets.__dict__.items() if key != "prerun"}, indent=1))
         offset = static_offset(corner, presets)
         log(f"settled fb lead over ref for the residual: {offset * 1e12:+.2f} ps")
         pw_code = fitted["pulser"]["pw_code"]
+        if corner.behavioural:
+            data, stop, _ = prerun(corner, presets.band, presets.whole, calibration, presets.fit)
+            presets.prerun = (data, stop)
         rises, ic_lines = place_edges(corner, presets, offset, fitted, calibration,
                                       args.phase_ps * 1e-12, log)
         if args.cycles:
@@ -750,7 +756,7 @@ def main():
                 (folder / "loop_deck.sp").write_text(deck)
         deck_cpu = cpu_seconds() - before
         data = netlist.read_raw(folder / "loop.raw")
-        figures, response = analyse(corner, data, rises, log)
+        figures, response = analyse(corner, data, rises, presets.time_constant, log)
         results.update(figures)
 
         # model against transistors over the injected cycles
@@ -776,6 +782,10 @@ def main():
     results["wall_s"] = time.time() - started
     for key, value in results.items():
         print(f"{key} = {value:.6g}")
+    if "inj_projection_ps" in results and abs(results["inj_projection_ps"]) > PROJECTION_PS:
+        log(f"the injection-off loop had not settled: {results['inj_projection_ps']:+.2f} ps of the "
+            f"timing error was still to come, more than {PROJECTION_PS:.1f} ps")
+        return 1
     return 0
 
 

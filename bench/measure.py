@@ -115,6 +115,27 @@ def worst_magnitude(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def settled_projection(errors, cycles, time_constant):
+    """Last drift a cycle, and the part of the error still to come.
+
+    A first-order loop with a time constant of `time_constant` cycles heads
+    for a settled value s as s + a r^k, r = exp(-1/time_constant). s and a
+    are fitted to the last `cycles` errors; the part still to come is s
+    less the last error, and the drift is the fitted curve's last step.
+    """
+    values = np.asarray(errors, dtype=float)
+    if cycles < 2 or len(values) < cycles or not np.all(np.isfinite(values)):
+        raise MeasureError(f"projection needs {cycles} finite errors, got {len(values)}")
+    if not (math.isfinite(time_constant) and time_constant > 0):
+        raise MeasureError(f"time constant {time_constant!r} is not positive")
+    ratio = math.exp(-1.0 / time_constant)
+    powers = ratio ** np.arange(cycles)
+    design = np.column_stack([np.ones(cycles), powers])
+    (settled, amplitude), *_ = np.linalg.lstsq(design, values[-cycles:], rcond=None)
+    drift = amplitude * powers[-2] * (ratio - 1.0)
+    return float(drift), float(settled - values[-1])
+
+
 def drift_per_cycle(values):
     """Slope of a straight-line fit of values against their index."""
     values = np.asarray(values, dtype=float)
@@ -605,6 +626,38 @@ def null_code(codes, frequencies, target, dac_codes, dac_levels, steps=60):
     if dac_levels[0] > dac_levels[-1]:
         return float(np.interp(level, dac_levels[::-1], dac_codes[::-1]))
     return float(np.interp(level, dac_levels, dac_codes))
+
+
+def code_frequency(codes, frequencies, dac_codes, dac_levels, code):
+    """Ring frequency at a real-valued DAC code.
+
+    The frequency is a monotone cubic of the DAC output level through the
+    ring's table, and the code becomes a level through the DAC's measured
+    transfer, as null_code reads them.
+    """
+    dac_codes = np.asarray(dac_codes, dtype=float)
+    dac_levels = np.asarray(dac_levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(codes) != len(frequencies) or len(codes) < 2 or len(dac_codes) != len(dac_levels):
+        raise MeasureError("ring or DAC table lengths do not match")
+    if np.any(np.diff(dac_codes) <= 0) or not np.all(np.isfinite(dac_levels)):
+        raise MeasureError("DAC codes must rise and levels be finite")
+    if not dac_codes[0] <= code <= dac_codes[-1]:
+        raise MeasureError(f"code {code} outside the DAC table")
+    levels = np.interp(codes, dac_codes, dac_levels)
+    order = np.argsort(levels)
+    level = float(np.interp(code, dac_codes, dac_levels))
+    return float(pchip(levels[order], frequencies[order], level))
+
+
+def code_slope(codes, frequencies, dac_codes, dac_levels, code):
+    """Ring frequency per DAC code at a code, from code_frequency a code either side."""
+    low = max(code - 1.0, float(dac_codes[0]))
+    high = min(code + 1.0, float(dac_codes[-1]))
+    if not high > low:
+        raise MeasureError(f"no slope at code {code}")
+    return (code_frequency(codes, frequencies, dac_codes, dac_levels, high)
+            - code_frequency(codes, frequencies, dac_codes, dac_levels, low)) / (high - low)
 
 
 # ----------------------------------------------------------------------------

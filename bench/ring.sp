@@ -24,23 +24,122 @@ Vband2  band2   0   {floor(code/4)  % 2 * vdd}
 Vband1  band1   0   {floor(code/2)  % 2 * vdd}
 Vband0  band0   0   {code           % 2 * vdd}
 
-* DAC at code 0 or 1023
-Vdac9   dac9    0   {dac_level * vdd}
-Vdac8   dac8    0   {dac_level * vdd}
-Vdac7   dac7    0   {dac_level * vdd}
-Vdac6   dac6    0   {dac_level * vdd}
-Vdac5   dac5    0   {dac_level * vdd}
-Vdac4   dac4    0   {dac_level * vdd}
-Vdac3   dac3    0   {dac_level * vdd}
-Vdac2   dac2    0   {dac_level * vdd}
-Vdac1   dac1    0   {dac_level * vdd}
-Vdac0   dac0    0   {dac_level * vdd}
+* DAC at code 0 (dac_level 0: unit 0 on tap 0) or 1023 (dac_level 1: units 0-30
+* on the top, unit 31 on tap 31)
+Vdac_top30  dac_top30  0 {dac_level * vdd}
+Vdac_top29  dac_top29  0 {dac_level * vdd}
+Vdac_top28  dac_top28  0 {dac_level * vdd}
+Vdac_top27  dac_top27  0 {dac_level * vdd}
+Vdac_top26  dac_top26  0 {dac_level * vdd}
+Vdac_top25  dac_top25  0 {dac_level * vdd}
+Vdac_top24  dac_top24  0 {dac_level * vdd}
+Vdac_top23  dac_top23  0 {dac_level * vdd}
+Vdac_top22  dac_top22  0 {dac_level * vdd}
+Vdac_top21  dac_top21  0 {dac_level * vdd}
+Vdac_top20  dac_top20  0 {dac_level * vdd}
+Vdac_top19  dac_top19  0 {dac_level * vdd}
+Vdac_top18  dac_top18  0 {dac_level * vdd}
+Vdac_top17  dac_top17  0 {dac_level * vdd}
+Vdac_top16  dac_top16  0 {dac_level * vdd}
+Vdac_top15  dac_top15  0 {dac_level * vdd}
+Vdac_top14  dac_top14  0 {dac_level * vdd}
+Vdac_top13  dac_top13  0 {dac_level * vdd}
+Vdac_top12  dac_top12  0 {dac_level * vdd}
+Vdac_top11  dac_top11  0 {dac_level * vdd}
+Vdac_top10  dac_top10  0 {dac_level * vdd}
+Vdac_top9   dac_top9   0 {dac_level * vdd}
+Vdac_top8   dac_top8   0 {dac_level * vdd}
+Vdac_top7   dac_top7   0 {dac_level * vdd}
+Vdac_top6   dac_top6   0 {dac_level * vdd}
+Vdac_top5   dac_top5   0 {dac_level * vdd}
+Vdac_top4   dac_top4   0 {dac_level * vdd}
+Vdac_top3   dac_top3   0 {dac_level * vdd}
+Vdac_top2   dac_top2   0 {dac_level * vdd}
+Vdac_top1   dac_top1   0 {dac_level * vdd}
+Vdac_top0   dac_top0   0 {dac_level * vdd}
+Vdac_fine31  dac_fine31  0 {dac_level * vdd}
+Vdac_fine30  dac_fine30  0 0
+Vdac_fine29  dac_fine29  0 0
+Vdac_fine28  dac_fine28  0 0
+Vdac_fine27  dac_fine27  0 0
+Vdac_fine26  dac_fine26  0 0
+Vdac_fine25  dac_fine25  0 0
+Vdac_fine24  dac_fine24  0 0
+Vdac_fine23  dac_fine23  0 0
+Vdac_fine22  dac_fine22  0 0
+Vdac_fine21  dac_fine21  0 0
+Vdac_fine20  dac_fine20  0 0
+Vdac_fine19  dac_fine19  0 0
+Vdac_fine18  dac_fine18  0 0
+Vdac_fine17  dac_fine17  0 0
+Vdac_fine16  dac_fine16  0 0
+Vdac_fine15  dac_fine15  0 0
+Vdac_fine14  dac_fine14  0 0
+Vdac_fine13  dac_fine13  0 0
+Vdac_fine12  dac_fine12  0 0
+Vdac_fine11  dac_fine11  0 0
+Vdac_fine10  dac_fine10  0 0
+Vdac_fine9   dac_fine9   0 0
+Vdac_fine8   dac_fine8   0 0
+Vdac_fine7   dac_fine7   0 0
+Vdac_fine6   dac_fine6   0 0
+Vdac_fine5   dac_fine5   0 0
+Vdac_fine4   dac_fine4   0 0
+Vdac_fine3   dac_fine3   0 0
+Vdac_fine2   dac_fine2   0 0
+Vdac_fine1   dac_fine1   0 0
+Vdac_fine0   dac_fine0   0 {(1 - dac_level) * vdd}
+Vdac_tap31  dac_tap31  0 {dac_level * vdd}
+Vdac_tap30  dac_tap30  0 0
+Vdac_tap29  dac_tap29  0 0
+Vdac_tap28  dac_tap28  0 0
+Vdac_tap27  dac_tap27  0 0
+Vdac_tap26  dac_tap26  0 0
+Vdac_tap25  dac_tap25  0 0
+Vdac_tap24  dac_tap24  0 0
+Vdac_tap23  dac_tap23  0 0
+Vdac_tap22  dac_tap22  0 0
+Vdac_tap21  dac_tap21  0 0
+Vdac_tap20  dac_tap20  0 0
+Vdac_tap19  dac_tap19  0 0
+Vdac_tap18  dac_tap18  0 0
+Vdac_tap17  dac_tap17  0 0
+Vdac_tap16  dac_tap16  0 0
+Vdac_tap15  dac_tap15  0 0
+Vdac_tap14  dac_tap14  0 0
+Vdac_tap13  dac_tap13  0 0
+Vdac_tap12  dac_tap12  0 0
+Vdac_tap11  dac_tap11  0 0
+Vdac_tap10  dac_tap10  0 0
+Vdac_tap9   dac_tap9   0 0
+Vdac_tap8   dac_tap8   0 0
+Vdac_tap7   dac_tap7   0 0
+Vdac_tap6   dac_tap6   0 0
+Vdac_tap5   dac_tap5   0 0
+Vdac_tap4   dac_tap4   0 0
+Vdac_tap3   dac_tap3   0 0
+Vdac_tap2   dac_tap2   0 0
+Vdac_tap1   dac_tap1   0 0
+Vdac_tap0   dac_tap0   0 {(1 - dac_level) * vdd}
 
 * ----------------------------------------------------------------------------
 * Ring, its controls and its loads
 * ----------------------------------------------------------------------------
 Xbias bias_en ibias_cp ibias_dac vmid vdd vss bias
-Xdac  dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 ibias_dac vi vdd vss dac
+Xdac
++ dac_top30 dac_top29 dac_top28 dac_top27 dac_top26 dac_top25 dac_top24 dac_top23
++ dac_top22 dac_top21 dac_top20 dac_top19 dac_top18 dac_top17 dac_top16 dac_top15
++ dac_top14 dac_top13 dac_top12 dac_top11 dac_top10 dac_top9 dac_top8 dac_top7
++ dac_top6 dac_top5 dac_top4 dac_top3 dac_top2 dac_top1 dac_top0 dac_fine31
++ dac_fine30 dac_fine29 dac_fine28 dac_fine27 dac_fine26 dac_fine25 dac_fine24 dac_fine23
++ dac_fine22 dac_fine21 dac_fine20 dac_fine19 dac_fine18 dac_fine17 dac_fine16 dac_fine15
++ dac_fine14 dac_fine13 dac_fine12 dac_fine11 dac_fine10 dac_fine9 dac_fine8 dac_fine7
++ dac_fine6 dac_fine5 dac_fine4 dac_fine3 dac_fine2 dac_fine1 dac_fine0 dac_tap31
++ dac_tap30 dac_tap29 dac_tap28 dac_tap27 dac_tap26 dac_tap25 dac_tap24 dac_tap23
++ dac_tap22 dac_tap21 dac_tap20 dac_tap19 dac_tap18 dac_tap17 dac_tap16 dac_tap15
++ dac_tap14 dac_tap13 dac_tap12 dac_tap11 dac_tap10 dac_tap9 dac_tap8 dac_tap7
++ dac_tap6 dac_tap5 dac_tap4 dac_tap3 dac_tap2 dac_tap1 dac_tap0
++ ibias_dac vi vdd vss dac
 * the pump's diode takes the bias copy; vp sits at vmid with the pump parked
 Ndiode ibias_cp ibias_cp vss vss nmos_lvt l=40n nfin=4
 Vpark vp vmid 0
@@ -87,7 +186,7 @@ foreach level 0 1
   foreach c $codes
     alterparam code = $c
     reset
-    tran 1p $&stop_time
+    tran 2p $&stop_time 0 2p
 
     * rising crossings of p1 - n1 after the settling time, interpolated
     let swing = v(p1) - v(n1)

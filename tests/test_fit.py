@@ -239,3 +239,34 @@ def test_code_table_interpolated_in_value():
 def test_code_table_wrong_count_fails():
     with pytest.raises(fit.FitError):
         fit.code_table([0.0, 1e-12, 2e-12], True)
+
+
+# ----------------------------------------------------------------------------
+# Band table from the measured bands
+# ----------------------------------------------------------------------------
+
+def test_band_curve_known_answer():
+    bands = [0, 8, 16, 24, 31]
+    cubic = [2.8e9 + 0.1e9 * band + 1e5 * band ** 3 for band in range(32)]
+    table = fit.band_curve(bands, [cubic[band] for band in bands], 32)
+    assert table == pytest.approx(cubic, rel=1e-9)
+
+
+def test_band_curve_keeps_measured_bands():
+    bands = [0, 8, 16, 24, 31]
+    measured = [2.8e9, 3.6e9, 4.4e9 + 1e6, 5.2e9, 5.9e9]
+    table = fit.band_curve(bands, measured, 32)
+    assert table[16] == 4.4e9 + 1e6
+    assert table[12] == pytest.approx(4.0e9, rel=2e-3)
+
+
+def test_band_curve_falling_table_fails():
+    with pytest.raises(fit.FitError):
+        fit.band_curve([0, 8, 16, 24, 31], [5.9e9, 5.2e9, 4.4e9, 3.6e9, 2.8e9], 32)
+
+
+def test_band_curve_short_or_bad_input_fails():
+    with pytest.raises(fit.FitError):
+        fit.band_curve([0, 16, 31], [2.8e9, 4.4e9, 5.9e9], 32)
+    with pytest.raises(fit.FitError):
+        fit.band_curve([0, 8, 16, 24, 31], [2.8e9, float("nan"), 4.4e9, 5.2e9, 5.9e9], 32)

@@ -240,3 +240,77 @@ def test_unwrap_phase_keeps_a_half_period_move():
 def test_unwrap_phase_fails_on_bad_input(values, period):
     with pytest.raises(measure.MeasureError):
         measure.unwrap_phase(values, period)
+
+
+# ----------------------------------------------------------------------------
+# Injection-off projection
+# ----------------------------------------------------------------------------
+
+def first_order(settled, start, time_constant, count):
+    ratio = math.exp(-1.0 / time_constant)
+    return [settled + (start - settled) * ratio ** index for index in range(count)]
+
+
+def test_settled_projection_known_answer():
+    errors = first_order(3.0, -9.0, 30.0, 12)
+    drift, projection = measure.settled_projection(errors, 4, 30.0)
+    assert errors[-1] + projection == pytest.approx(3.0, abs=1e-9)
+    assert drift == pytest.approx(errors[-1] - errors[-2], rel=1e-6)
+    assert drift > 0
+
+
+def test_settled_projection_sign_follows_the_approach():
+    rising = first_order(-2.0, 6.0, 20.0, 12)
+    drift, projection = measure.settled_projection(rising, 4, 20.0)
+    assert drift < 0 and projection < 0
+    assert rising[-1] + projection == pytest.approx(-2.0, abs=1e-9)
+
+
+def test_settled_projection_time_constant_scales_it():
+    errors = first_order(0.0, 10.0, 30.0, 12)
+    _, right = measure.settled_projection(errors, 4, 30.0)
+    _, wrong = measure.settled_projection(errors, 4, 15.0)
+    assert abs(wrong) < 0.7 * abs(right)
+
+
+def test_settled_projection_bad_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.settled_projection([1.0, 2.0], 4, 30.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_projection([1.0, float("nan"), 2.0, 3.0], 4, 30.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_projection([1.0, 2.0, 3.0, 4.0], 4, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Ring frequency against a real-valued DAC code
+# ----------------------------------------------------------------------------
+
+def test_code_frequency_known_answer():
+    dac_codes = list(range(0, 1024, 16)) + [1023]
+    dac_levels = [0.55 - 0.4 * code / 1023 for code in dac_codes]
+    codes = [0, 512, 768, 1023]
+    # a ring that follows its level linearly: 5 GHz less 1 GHz a volt
+    frequencies = [5e9 - 1e9 * (0.55 - 0.4 * code / 1023) for code in codes]
+    value = measure.code_frequency(codes, frequencies, dac_codes, dac_levels, 700.5)
+    assert value == pytest.approx(5e9 - 1e9 * (0.55 - 0.4 * 700.5 / 1023), rel=1e-9)
+    slope = measure.code_slope(codes, frequencies, dac_codes, dac_levels, 700.5)
+    assert slope == pytest.approx(1e9 * 0.4 / 1023, rel=1e-6)
+
+
+def test_code_slope_follows_a_bent_curve():
+    dac_codes = list(range(0, 1024, 16)) + [1023]
+    dac_levels = [0.55 - 0.4 * code / 1023 for code in dac_codes]
+    codes = [0, 256, 512, 640, 768, 896, 1023]
+    frequencies = [4.6e9 + 400.0 * code ** 2 for code in codes]
+    low = measure.code_slope(codes, frequencies, dac_codes, dac_levels, 300)
+    high = measure.code_slope(codes, frequencies, dac_codes, dac_levels, 900)
+    assert low == pytest.approx(800.0 * 300, rel=0.1)
+    assert high == pytest.approx(800.0 * 900, rel=0.05)
+
+
+def test_code_frequency_bad_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.code_frequency([0, 512], [4e9], [0, 1023], [0.55, 0.15], 100)
+    with pytest.raises(measure.MeasureError):
+        measure.code_frequency([0, 512], [4e9, 4.1e9], [0, 1023], [0.55, 0.15], 2000)
