@@ -15,15 +15,28 @@ Rlower        vmid       vss        {6k*rscale}
 Cmid          vmid       vss        {2p*cscale}
 
 * ----------------------------------------------------------------------------
+* Amplifier reference divider
+* ----------------------------------------------------------------------------
+* The amplifier has its own divider because the pump's current through Rp
+* returns into vmid and would move the bias currents with vp.
+Rref_upper    vdd        reference  {60k*rscale}
+Rref_lower    reference  vss        {60k*rscale}
+Cref          reference  vss        {200f*cscale}
+
+* ----------------------------------------------------------------------------
 * Error amplifier
 * ----------------------------------------------------------------------------
-* Vmid is both the reference and the tail bias, so the amplifier runs as soon
-* as vdd is up.
-Nsense        load       sense      tail       vss  nmos_lvt  l=40n  nfin=4
-Nreference    gate       vmid       tail       vss  nmos_lvt  l=40n  nfin=4
+* The reference divider also biases the tail, so the amplifier runs as soon
+* as vdd is up. Pair and tail are two 20 nm gates in series for matching and
+* output resistance.
+Nsense_upper  load       sense      sense_mid  vss  nmos_lvt  l=20n  nfin=4
+Nsense_lower  sense_mid  sense      tail       vss  nmos_lvt  l=20n  nfin=4
+Nref_upper    gate       reference  ref_mid    vss  nmos_lvt  l=20n  nfin=4
+Nref_lower    ref_mid    reference  tail       vss  nmos_lvt  l=20n  nfin=4
 Nload         load       load       vdd        vdd  pmos_lvt  l=40n  nfin=4
 Nmirror       gate       load       vdd        vdd  pmos_lvt  l=40n  nfin=4
-Ntail         tail       vmid       foot       vss  nmos_rvt  l=40n  nfin=6
+Ntail_upper   tail       reference  tail_mid   vss  nmos_rvt  l=20n  nfin=8
+Ntail_lower   tail_mid   reference  foot       vss  nmos_rvt  l=20n  nfin=8
 Nenable       foot       bias_en    vss        vss  nmos_lvt  l=20n  nfin=4
 * 100 fF to vdd sets the dominant pole and holds the outputs off while vdd rises
 Cgate         vdd        gate       {100f*cscale}
@@ -31,7 +44,7 @@ Cgate         vdd        gate       {100f*cscale}
 * ----------------------------------------------------------------------------
 * Reference leg
 * ----------------------------------------------------------------------------
-* The loop holds sense at vmid, so 10 uA = (vdd / 2) / Rset.
+* The loop holds sense at the reference tap, so 10 uA = (vdd / 2) / Rset.
 Npass         sense      gate       vdd        vdd  pmos_lvt  l=40n  nfin=8
 Rset          sense      vss        {35k*rscale}
 
@@ -59,6 +72,10 @@ Npullup       gate       bias_en    vdd        vdd  pmos_lvt  l=20n  nfin=2
 * Wire loads
 * ----------------------------------------------------------------------------
 Cw_vmid       vmid       vss        {cwire}
+Cw_reference  reference  vss        {cwire}
+Cw_sense_mid  sense_mid  vss        {cwire}
+Cw_ref_mid    ref_mid    vss        {cwire}
+Cw_tail_mid   tail_mid   vss        {cwire}
 Cw_sense      sense      vss        {cwire}
 Cw_load       load       vss        {cwire}
 Cw_gate       gate       vss        {cwire}
