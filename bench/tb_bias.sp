@@ -127,7 +127,9 @@ meas tran dac_off find i(vsense_dac) at=119n
 * Times are the last moment the pump copy is below 90 % of its final value.
 let settle = 0.9 * abs(cp_final)
 let below = abs(i(vsense_cp)) lt settle
-let startup = (abs(cp_final) gt 8u) * (abs(dac_final) gt 8u)
+* Started means both copies within 2 % of their operating points, because
+* the currents scale with rscale and a fixed 8 uA fails at ss.
+let startup = (abs(cp_final) * 1e6 gt 0.98 * $i_cp) * (abs(dac_final) * 1e6 gt 0.98 * $i_dac)
 let startup_ns = (vecmax(below * (time lt 55n) * time) - 1n) * 1e9
 let wake_ns = (vecmax(below * (time gt 120n) * time) - 120n) * 1e9
 let i_off_ua = (abs(cp_off) + abs(dac_off)) * 1e6
