@@ -655,3 +655,24 @@ Bench time (open)
    the bias block at tt. With the nominal sweep that is 130-150
    CPU-seconds a corner at tt and ss, against about 90, and about 240 at ff
    with its repeated and failed sweeps.
+
+8. Bias block
+=============
+
+Pump return on the amplifier's reference (fixed)
+   vmid was both the error amplifier's reference and the return of the
+   pump's Rp, whose divider has a 3 kOhm source. With vp forced 0.1 V either
+   side of vmid through Rp, vmid moved 5.66 mV and the DAC's bias current
+   about 180 nA, so vi at mid code moved 5.7 mV (14.4 LSB) at tt. The
+   amplifier and its tail now take their own 60 kOhm divider with 200 fF,
+   and vmid only serves Rp. vi then moves by less than 0.001 mV at every
+   corner. The copies' currents, vmid and the start-up time stay within
+   0.1 % of their former values at tt, ss and ff, and the noise at vi
+   integrated to 1 GHz rises by 0.7 % at tt.
+
+Start-up flag and resistor spread in the bias bench (fixed)
+   The resistor spread section left rscale at 1.0 through reset, so the
+   start-up run that followed it ran at nominal resistors at ss and ff. With
+   the spread moved to the end, the ss run has 7.8 uA copies, and the fixed
+   8 uA test of the start-up flag failed although the block had started.
+   The flag now asks for both copies within 2 % of their operating points.

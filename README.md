@@ -76,7 +76,7 @@ subcircuit.
 | pfd | 35 | reset pulse 40 ps, no dead zone down to 1 ps |
 | cp | 16 | Icp 20.0 uA, up/down mismatch 2.1 % over vp 0.25-0.45 V, pole 10.6 MHz |
 | dac | 24 | vi 0.553-0.149 V, LSB 0.395 mV, monotonic, pole 1.70 MHz |
-| bias | 13 | 9.95 uA to the pump, vmid 0.350 V, starts in 15 ns |
+| bias | 16 | 9.95 uA to the pump, vmid 0.350 V, vi moves 0.001 LSB with vp 0.1 V either side of vmid, starts in 15 ns |
 | outbuf | 16 | duty 49.9 %, 47.48-52.52 % over 20 mismatch seeds |
 
 ## 3. Results
