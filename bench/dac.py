@@ -19,18 +19,18 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dac_code  # noqa: E402
 import dacsteps  # noqa: E402
 import netlist  # noqa: E402
 import sim  # noqa: E402
 
 ROOT = sim.ROOT
 OPTIONS = "reltol=1e-3"
-# Sub-steps a code of the first sweep and of its repeats. The OSDI FinFETs have
-# no Newton limiting, and a gate stepped rail to rail in one point can throw a
-# leg node far enough that neither the next point nor gmin stepping converges.
-SUBSTEPS = [6, 12, 24]
+# sub-steps a code of the first sweep and of its repeats
+SUBSTEPS = [1, 4, 16]
 PARAM = re.compile(r"^\s*\.param\s+([A-Za-z_]\w*)\s*=\s*(\S+)", re.IGNORECASE)
-READBACK = re.compile(r"^delvtrand\s+(\d+)\s+(\S+)\s+=\s+(\S+)\s*$")
+# ngspice's own notes can land on the same log line as an echo
+READBACK = re.compile(r"delvtrand\s+(\d+)\s+(\S+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?\d+)?)")
 
 
 class BenchError(RuntimeError):
@@ -67,93 +67,85 @@ def offsets(seed, count, sigma):
 # Deck
 # ----------------------------------------------------------------------------
 
-def gate_level(bit):
-    """Level of one code line, as a share of vdd, at the sweep value v(code).
+def ramp(start):
+    """0 up to v(code) = start, 1 from start + 1 on, linear between."""
+    return f"min(max(v(code)-({start}),0),1)"
 
-    Between the codes gray(n) and gray(n + 1), n = floor(v(code)), the one
-    line that changes moves linearly with the fraction of v(code), so the
-    level is continuous in v(code) and exact at every whole value.
+
+def line_level(name):
+    """Level of one code port, as a share of vdd, at the sweep value v(code).
+
+    Exact at every whole v(code), the code itself, and linear between two
+    codes, so a sub-step moves the lines that change together.
     """
-    index = "floor(v(code)+1e-6)"
-    def binary(position, value):
-        return f"(floor({value}/{1 << position}) - 2*floor({value}/{2 << position}))"
+    match = re.fullmatch(r"dac_(top|fine|tap)(\d+)", name)
+    if not match:
+        raise BenchError(f"{name} is no code port of the DAC")
+    group, index = match.group(1), int(match.group(2))
+    size = dac_code.UNITS
+    if group == "top":
+        return ramp(size * index + size - 1)
+    if group == "fine":
+        return f"({ramp(size * index - 1)}-{ramp(size * index + size - 1)})"
+    offset = f"(v(code)-{index})"
+    return f"max(1-abs({offset}-{size}*floor(({offset}+{size // 2})/{size})),0)"
 
-    def gray(value):
-        return f"abs({binary(bit, value)} - {binary(bit + 1, value)})"
 
-    now, after = gray(index), gray(f"({index}+1)")
-    return f"({now} + ({after} - {now}) * (v(code) - {index}))"
-
-
-def deck(devices, seeds, sigma):
+def deck(devices, seeds, sigma, substeps):
     lines = [
         "dac code steps",
         ".include header.spice",
         ".include cells.spice",
         f".options klu {OPTIONS}",
         "",
-        "* supplies and bias",
+        "* supply, and the bias block's DAC current, (vdd / 2) / Rset",
         "Vdd      vdd      0  {vdd}",
-        "Vbias_en bias_en  0  {vdd}",
-        "Xbias    bias_en ibias_cp ibias vmid vdd 0 bias",
+        "Ibias    vdd      ibias  {vdd / 2 / (35k * rscale)}",
         "",
-        "* the pump's reference leg on the other bias output",
-        "Ncp_cascode  ibias_cp ibias_cp cp_mid 0 nmos_lvt l=40n nfin=16",
-        "Ncp_mirror   cp_mid   ibias_cp 0      0 nmos_lvt l=60n nfin=4",
-        "",
-        "* The code lines are static levels, as a driving gate's output is at DC.",
-        "* v(code) runs through the codes in Gray order, so one leg switches at a time.",
-    ]
-    for bit in range(9, -1, -1):
-        lines.append(f"Bbit{bit}    d{bit}       0  V = {{vdd}} * {gate_level(bit)}")
-    lines += [
+        "* code lines, static as a driving gate's output is at DC",
         "Vcode    code     0  0",
-        "",
-        "Xdut     d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ibias vi vdd 0 dac",
-        "",
-        "* the ring's four vi gates (4 x 14 fins) in one device, drains at a low output",
-        "Nring    0 vi vdd vdd pmos_rvt l=200n nfin=56",
-        "",
-        ".control",
-        "set noaskquit",
     ]
+    for name in dac_code.ports():
+        lines.append(f"B{name:<11s}{name:<11s}0  V = {{vdd}} * {line_level(name)}")
+    lines += ["", "* Every code port in order, then the block's own nets. The ring's vi gates",
+              "* draw no current at DC and are left out."]
+    names = dac_code.ports()
+    lines.append("Xdut")
+    lines += ["+ " + " ".join(names[start:start + 8]) for start in range(0, len(names), 8)]
+    lines += ["+ ibias vi vdd 0 dac", "", ".control", "set noaskquit"]
     for seed in seeds:
         lines.append(f"* seed {seed}")
         for name, value in zip(devices, offsets(seed, len(devices), sigma)):
             lines += [f"alter @n.xdut.{name}[delvtrand] = {value:.6e}",
                       f"let readback = @n.xdut.{name}[delvtrand]",
                       f'echo "delvtrand {seed} {name} = $&readback"']
-        lines += sweep_block(f"seed{seed:02d}.txt")
+        lines += sweep_block(f"seed{seed:02d}.txt", substeps)
     lines += ["echo dac_sweeps_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def sweep_block(output):
+def sweep_block(output, substeps):
     """Control lines that sweep every code of one seed.
 
     A sweep that stops short is repeated from code 0 with the next, finer
-    sub-step, and the file is written only by a complete sweep. The first
-    sweep has no transient operating point, whose end state need not be a
-    DC solution. The repeats need it where code 0 fails from scratch, and
-    its 10 us run is over 70 time constants of the DAC's output pole at
-    every corner, so the level it leaves is settled. The stop lies
-    half a sub-step past code 1023, because the sweep value is summed in
-    steps and may pass 1023 by a rounding error.
+    sub-step, and the file is written only by a complete sweep. The stop
+    lies half a sub-step past code 1023, because the sweep value is summed
+    in steps and may pass 1023 by a rounding error.
     """
+    top = dac_code.CODES - 1
     lines = ["set done = 0"]
-    for number, substeps in enumerate(SUBSTEPS):
-        points = 1023 * substeps + 1
+    for count in substeps:
+        points = top * count + 1
         lines += ["if $done = 0",
                   "  set count = 0",
-                  f"  optran 1 1 1 {'0' if number == 0 else '100n'} 10u 0",
-                  f"  dc vcode 0 {1023 + 0.5 / substeps!r} {1 / substeps!r}",
+                  f"  dc vcode 0 {top + 0.5 / count!r} {1 / count!r}",
                   "  let points = length(v(vi))",
                   '  set count = "$&points"',
                   f"  if $count = {points}",
                   f"    wrdata {output} v(vi)",
                   "    set done = 1",
                   "  else",
-                  f'    echo "dac_sweep_short {output} {substeps}"',
+                  f'    echo "dac_sweep_short {output} {count}"',
                   "  end",
                   "  destroy all",
                   "end"]
@@ -169,7 +161,7 @@ def check_readback(log, devices, seeds, sigma):
     """Every offset that the deck altered must read back as written."""
     seen = {}
     for line in log.splitlines():
-        match = READBACK.match(line.strip())
+        match = READBACK.search(line)
         if match:
             seen[(int(match.group(1)), match.group(2))] = float(match.group(3))
     for seed in seeds:
@@ -192,7 +184,6 @@ def run(folder, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = (folder / "dac_steps.log").read_text(errors="replace")
     restarts = log.count("dac_sweep_short")
-    transient = log.count("Transient op finished successfully")
     if "dac_sweep_failed" in log:
         raise BenchError("a sweep failed after every restart")
     if "dac_sweeps_done" not in log:
@@ -201,7 +192,7 @@ def run(folder, text):
     if result.returncode != 0 and not restarts:
         raise BenchError(f"ngspice exited with {result.returncode}")
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return log, cpu, restarts, transient
+    return log, cpu, restarts
 
 
 def cells_file(folder):
@@ -236,7 +227,7 @@ def main():
         devices = netlist.subckt_devices((folder / "cells.spice").read_text(), "dac")
 
         seeds = list(range(count + 1))
-        log, cpu, restarts, transient = run(folder, deck(devices, seeds, sigma))
+        log, cpu, restarts = run(folder, deck(devices, seeds, sigma, SUBSTEPS))
         check_readback(log, devices, seeds, sigma)
         results = {seed: dacsteps.summary(dacsteps.read_sweeps(folder / f"seed{seed:02d}.txt"))
                    for seed in seeds}
@@ -255,7 +246,7 @@ def main():
             print(f"# {line}")
     print(f"# {args.corner}: {len(results)} seeds of {sigma * 1e3:.1f} mV on {len(devices)} "
           f"devices, steps from code k to k+1 in LSB of each seed's span / 1023, "
-          f"{restarts} restarted sweeps, {transient} transient operating points")
+          f"{restarts} restarted sweeps")
     figures = {
         "dac_step_max_lsb": spread["step_max"],
         "dac_step_min_lsb": spread["step_min"],

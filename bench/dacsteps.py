@@ -18,15 +18,11 @@ class StepError(RuntimeError):
 # Sweep files
 # ----------------------------------------------------------------------------
 
-def gray(index):
-    return index ^ (index >> 1)
-
-
 def read_sweeps(path):
     """vi at every code from one seed's sweep file.
 
     The file holds the points (x, vi) of one complete sweep of x from 0 to
-    1023 in equal sub-steps of a code; the code at a whole x = n is gray(n).
+    1023 in equal sub-steps of a code; a whole x is the code.
     Every point must be there once and in order, so a short, repeated or
     garbled sweep fails.
     """
@@ -57,7 +53,7 @@ def read_sweeps(path):
         if abs(sweep * substeps - point) > 1e-3:
             raise StepError(f"{path}: point {point} at x = {sweep}, expected {point / substeps:.6g}")
         if point % substeps == 0:
-            levels[gray(point // substeps)] = value
+            levels[point // substeps] = value
     return levels
 
 

@@ -24,23 +24,30 @@ Vband2  band2   0   {floor(code/4)  % 2 * vdd}
 Vband1  band1   0   {floor(code/2)  % 2 * vdd}
 Vband0  band0   0   {code           % 2 * vdd}
 
-* DAC at code 0 or 1023
-Vdac9   dac9    0   {dac_level * vdd}
-Vdac8   dac8    0   {dac_level * vdd}
-Vdac7   dac7    0   {dac_level * vdd}
-Vdac6   dac6    0   {dac_level * vdd}
-Vdac5   dac5    0   {dac_level * vdd}
-Vdac4   dac4    0   {dac_level * vdd}
-Vdac3   dac3    0   {dac_level * vdd}
-Vdac2   dac2    0   {dac_level * vdd}
-Vdac1   dac1    0   {dac_level * vdd}
-Vdac0   dac0    0   {dac_level * vdd}
+* DAC at code 0 (dac_level 0) or 1023 (dac_level 1)
+Vdacon  dacon   0   {dac_level * vdd}
+Vdacoff dacoff  0   {(1 - dac_level) * vdd}
+Vdaclow daclow  0   0
 
 * ----------------------------------------------------------------------------
 * Ring, its controls and its loads
 * ----------------------------------------------------------------------------
 Xbias bias_en ibias_cp ibias_dac vmid vdd vss bias
-Xdac  dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 ibias_dac vi vdd vss dac
+* code ports in dac_code.py's order: top 30-0, fine 31-0, tap 31-0
+Xdac
++ dacon dacon dacon dacon dacon dacon dacon dacon
++ dacon dacon dacon dacon dacon dacon dacon dacon
++ dacon dacon dacon dacon dacon dacon dacon dacon
++ dacon dacon dacon dacon dacon dacon dacon dacon
++ daclow daclow daclow daclow daclow daclow daclow daclow
++ daclow daclow daclow daclow daclow daclow daclow daclow
++ daclow daclow daclow daclow daclow daclow daclow daclow
++ daclow daclow daclow daclow daclow daclow dacoff dacon
++ daclow daclow daclow daclow daclow daclow daclow daclow
++ daclow daclow daclow daclow daclow daclow daclow daclow
++ daclow daclow daclow daclow daclow daclow daclow daclow
++ daclow daclow daclow daclow daclow daclow dacoff
++ ibias_dac vi vdd vss dac
 * the pump's diode takes the bias copy; vp sits at vmid with the pump parked
 Ndiode ibias_cp ibias_cp vss vss nmos_lvt l=40n nfin=4
 Vpark vp vmid 0

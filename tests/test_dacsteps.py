@@ -11,6 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import dac  # noqa: E402
+import dac_code  # noqa: E402
 import dacsteps  # noqa: E402
 import netlist  # noqa: E402
 
@@ -20,13 +21,13 @@ def falling(code):
 
 
 def write_sweep(path, value, substeps=2, skip=()):
-    """A sweep file of x and vi, with value(gray(n)) at every whole x = n."""
+    """A sweep file of x and vi, with value(n) at every whole x = n."""
     lines = []
     for point in range(1023 * substeps + 1):
         if point in skip:
             continue
         index, part = divmod(point, substeps)
-        level = value(dacsteps.gray(index)) if part == 0 else 0.3
+        level = value(index) if part == 0 else 0.3
         lines.append(f" {point / substeps:.8e}  {level:.9e} ")
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -35,11 +36,6 @@ def write_sweep(path, value, substeps=2, skip=()):
 # ----------------------------------------------------------------------------
 # Sweep files
 # ----------------------------------------------------------------------------
-
-def test_gray_order_known_values():
-    assert [dacsteps.gray(index) for index in range(8)] == [0, 1, 3, 2, 6, 7, 5, 4]
-    assert sorted(dacsteps.gray(index) for index in range(1024)) == list(range(1024))
-
 
 @pytest.mark.parametrize("substeps", [1, 6])
 def test_read_sweeps_puts_each_code_in_place(tmp_path, substeps):
@@ -201,33 +197,35 @@ def test_offsets_are_fixed_and_scaled():
 
 def evaluate(expression, sweep):
     text = expression.replace("v(code)", "x")
-    return eval(text, {"floor": math.floor, "abs": abs, "x": sweep})
+    return eval(text, {"floor": math.floor, "abs": abs, "min": min, "max": max, "x": sweep})
 
 
-@pytest.mark.parametrize("index", [0, 1, 2, 5, 70, 511, 512, 1022])
-def test_gate_levels_are_gray_codes_at_whole_values(index):
-    code = dacsteps.gray(index)
-    levels = [evaluate(dac.gate_level(bit), float(index)) for bit in range(10)]
-    assert levels == pytest.approx([code >> bit & 1 for bit in range(10)], abs=1e-12)
+@pytest.mark.parametrize("code", [0, 1, 31, 32, 33, 511, 512, 1022, 1023])
+def test_line_levels_are_the_code_lines_at_whole_values(code):
+    levels = [evaluate(dac.line_level(name), float(code)) for name in dac_code.ports()]
+    assert levels == pytest.approx(dac_code.lines(code), abs=1e-12)
 
 
-def test_gate_levels_move_one_line_between_codes():
-    index = 511
-    before, after = dacsteps.gray(index), dacsteps.gray(index + 1)
-    middle = [evaluate(dac.gate_level(bit), index + 0.25) for bit in range(10)]
-    for bit in range(10):
-        low, high = before >> bit & 1, after >> bit & 1
-        assert middle[bit] == pytest.approx(low + 0.25 * (high - low))
-    assert sum(0 < level < 1 for level in middle) == 1
+def test_line_levels_move_together_across_a_carry():
+    before, after = dac_code.levels(63), dac_code.levels(64)
+    for name in dac_code.ports():
+        middle = evaluate(dac.line_level(name), 63.25)
+        assert middle == pytest.approx(before[name] + 0.25 * (after[name] - before[name]))
+
+
+def test_line_level_of_an_unknown_port_fails():
+    with pytest.raises(dac.BenchError):
+        dac.line_level("dac_dump3")
 
 
 def test_deck_alters_every_device_of_every_seed():
-    text = dac.deck(["nunit0", "nswitch"], [0, 1, 2], 0.015)
+    text = dac.deck(["nunit0", "nswitch"], [0, 1, 2], 0.015, [1, 4])
     assert text.count("alter @n.xdut.nunit0[delvtrand]") == 3
     assert text.count("alter @n.xdut.nswitch[delvtrand]") == 3
-    substeps = dac.SUBSTEPS[0]
-    assert text.count(f"dc vcode 0 {1023 + 0.5 / substeps!r} {1 / substeps!r}") == 3
-    assert text.count(f"if $count = {1023 * substeps + 1}") == 3
+    assert text.count("dc vcode 0 1023.5 1.0") == 3
+    assert text.count("dc vcode 0 1023.125 0.25") == 3
+    assert text.count(f"if $count = {1023 * 4 + 1}") == 3
+    assert all(f"B{name} " in text for name in dac_code.ports())
 
 
 def readback_log(devices, seeds, sigma, change=None):
@@ -243,6 +241,8 @@ def readback_log(devices, seeds, sigma, change=None):
 def test_readback_passes_and_catches_a_lost_offset():
     devices, seeds = ["nunit0", "nswitch"], [0, 1, 2]
     dac.check_readback(readback_log(devices, seeds, 0.015), devices, seeds, 0.015)
+    joined = readback_log(devices, seeds, 0.015).replace("\ndelvtrand 1", "Note: gmin\ndelvtrand 1", 1)
+    dac.check_readback(joined.replace("\nNote: gmin", "Note: gmin"), devices, seeds, 0.015)
     with pytest.raises(dac.BenchError, match="reads"):
         dac.check_readback(readback_log(devices, seeds, 0.015, ((2, "nswitch"), 0.0)),
                            devices, seeds, 0.015)
