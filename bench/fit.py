@@ -39,6 +39,7 @@ BAND_BITS       = 5
 DAC_CODES       = list(range(0, 1024, 32)) + [1023]
 BAND_TABLE      = (0, 8, 16, 24, 31)   # bands measured; the others from a cubic
 MID_CODE        = 512
+SEARCH_CODE     = 768       # the logic's band search holds the DAC here
 VP_STEP         = 0.020     # vp offset for the gain on vp
 EDGE            = 30e-12    # reference source edges
 CODE_EDGE       = 20e-12    # code line edges in the timing runs
@@ -438,17 +439,23 @@ def ring_bands(bench, dc):
     cannot see.
     """
     corner = bench.corner
-    vi = dc["dac"]["vi"][DAC_CODES.index(MID_CODE)]
+    vi = dict(zip(DAC_CODES, dc["dac"]["vi"]))
     band_levels = [f"{{floor(band/{1 << index})%2*vdd}}" for index in range(BAND_BITS)]
-    lines = [".param band=0 ic_p1={vdd} ic_n1=0 ic_p2={vdd/2} ic_n2={vdd/2}"]
-    lines = ring_lines(corner, f"{vi:.6f}", f"{dc['cp']['vmid']:.6f}", band_levels,
+    lines = [".param band=0 ic_p1={vdd} ic_n1=0 ic_p2={vdd/2} ic_n2={vdd/2}",
+             f".param vi_level={vi[MID_CODE]:.6f}"]
+    lines = ring_lines(corner, "{vi_level}", f"{dc['cp']['vmid']:.6f}", band_levels,
                        "ring bands at DAC code 512") + lines
     lines += [".ic " + " ".join(f"v({node})={{ic_{node}}}" for node in RING_NODES)]
 
+    # the measured bands at code 512, then the middle band again at the band
+    # search's code
+    runs = [(band, MID_CODE, f"band_{band}") for band in BAND_TABLE]
+    runs.append((BAND_TABLE[len(BAND_TABLE) // 2], SEARCH_CODE, "band_search"))
     control = [".control", "set filetype=binary", "set stop_time = 2.2n"]
-    for band in BAND_TABLE:
-        control += [f"alterparam band = {band}", "reset", f"tran {STEP} $stop_time 0 {STEP}",
-                    f"write band_{band}.raw v(p1) v(n1) v(p2) v(n2)",
+    for band, code, name in runs:
+        control += [f"alterparam band = {band}", f"alterparam vi_level = {vi[code]:.6f}", "reset",
+                    f"tran {STEP} $stop_time 0 {STEP}",
+                    f"write {name}.raw v(p1) v(n1) v(p2) v(n2)",
                     # next start: the state after the last rising crossing,
                     # and 3.3 periods of this band, which hold three rising
                     # crossings of the faster band above
@@ -480,10 +487,15 @@ def ring_bands(bench, dc):
     if len(set(stage2)) != 1:
         raise FitError("the sign of p2-n2 at a rising p1-n1 crossing differs between bands")
     band_hz = band_curve(BAND_TABLE, measured, 1 << BAND_BITS)
+    data = bench.raw("band_search.raw")
+    search, _ = measure.ring_frequency(data["time"], data["v(p1)"] - data["v(n1)"], periods=1)
+    search_ratio = search / measured[len(BAND_TABLE) // 2]
     bench.log("measured bands (GHz): " + " ".join(f"{band}:{value / 1e9:.4f}"
-                                                  for band, value in zip(BAND_TABLE, measured)))
+                                                  for band, value in zip(BAND_TABLE, measured))
+              + f"; band {BAND_TABLE[len(BAND_TABLE) // 2]} runs {search_ratio:.4f} times faster at "
+              f"code {SEARCH_CODE}")
     bench.log("bands (GHz): " + " ".join(f"{value / 1e9:.3f}" for value in band_hz))
-    return band_hz, snapshots, stage2[0] > 0
+    return band_hz, snapshots, stage2[0] > 0, search_ratio
 
 
 def band_curve(bands, frequencies, count):
@@ -510,19 +522,15 @@ def nearest_start(snapshots, band):
     return snapshots[min(snapshots, key=lambda measured: abs(measured - band))]
 
 
-def operating_band(band_hz, target):
-    """Band whose frequency near DAC code 768 is nearest the target.
+def operating_band(band_hz, target, search_ratio):
+    """Band whose frequency at the band search's code is nearest the target.
 
-    The table is taken at code 512, at the knee below which the DAC moves
-    the ring little, and the logic's band search counts at code 768, about
-    one band step higher. Picking on the table alone left the 4.0 GHz
-    target below the chosen band's DAC range at ss.
+    The table is taken at code 512, and the logic's band search counts at
+    SEARCH_CODE, where the middle band ran search_ratio times faster.
     """
-    if len(band_hz) < 2:
-        raise FitError("the band table needs at least two bands")
-    steps = np.diff(band_hz)
-    estimate = np.asarray(band_hz) + np.append(steps, steps[-1])
-    return measure.nearest_index(list(estimate), target)
+    if len(band_hz) < 2 or not search_ratio > 0:
+        raise FitError("the band table needs at least two bands and a positive search ratio")
+    return measure.nearest_index([value * search_ratio for value in band_hz], target)
 
 
 # code, vp offset, settling periods and measured periods of each segment;
@@ -1209,13 +1217,13 @@ def run(folder, corner_name, log, frefs=None):
     try:
         dc = dc_blocks(bench)
         spent("bias, DAC and pump")
-        band_hz, starts, stage2_high = ring_bands(bench, dc)
+        band_hz, starts, stage2_high, search_ratio = ring_bands(bench, dc)
         spent("ring bands")
         ends = sorted(frefs or corner.fref)
         operating, recorded = [], []
         for fref in ends:
             target = corner.ndiv * fref
-            band = operating_band(band_hz, target)
+            band = operating_band(band_hz, target, search_ratio)
             entry, waves = ring_operating(bench, dc, band, nearest_start(starts, band), band_hz[band],
                                           target)
             operating.append({"fref": fref, **entry})

@@ -24,6 +24,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit as block_fit  # noqa: E402
+import dac_code  # noqa: E402
 import measure  # noqa: E402
 import netlist  # noqa: E402
 import sim  # noqa: E402
@@ -100,14 +101,13 @@ def supplies():
             "Vdda vdda 0 {vdd}", "Vddd vddd 0 {vdd}", "Vddl vddl 0 {vdd}"]
 
 
-def ring_core(corner, dac_nets=None):
+def ring_core(corner):
     """Bias, DAC, pump, ring, samplers, divider, PFD and output buffer."""
-    dac_nets = dac_nets or bus("d", DAC_BITS)
     ring = "ringmodel" if corner.behavioural else "ring"
     divider = "dividermodel" if corner.behavioural else "divider"
     return [
         "xbias  bias_en ibias_cp ibias_dac vmid vdda 0 bias",
-        f"xdac   {dac_nets} ibias_dac vi vdda 0 dac",
+        block_fit.dac_instance(),
         "xcp    up upb dn dnb cp_en ibias_cp vmid vp vdda 0 cp",
         f"xring  vp vi {bus('band', BAND_BITS)} inj ring_en p1 n1 p2 n2 vdda 0 {ring}",
         "xsamp1 p1 n1 samp sign1 vdda 0 sampler",
@@ -221,7 +221,7 @@ def ring_deck(corner, band, code, calibration, stop, extra=()):
     """
     lines = block_fit.head(f"free run, band {band} code {code}") + supplies()
     lines += levels(corner, "band", band, BAND_BITS)
-    lines += levels(corner, "d", code, DAC_BITS)
+    lines += block_fit.dac_sources(corner, code)
     lines += levels(corner, "dtc", calibration["dtc"], 4) + levels(corner, "dtf", calibration["dtf"], 4)
     lines += levels(corner, "pw", calibration["pw"], 2)
     lines += [f"Vbias_en bias_en 0 {corner.level(1)}", f"Vring_en ring_en 0 {corner.level(1)}",
@@ -502,10 +502,17 @@ def loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp,
               f"Vrst rst_a 0 PWL(0 0 {rises[0] - 0.5 * corner.tref:.6e} 0 "
               f"{rises[0] - 0.5 * corner.tref + 20e-12:.6e} {vdd})"]
     lines += [pwl_edges(corner, rises, stop)]
-    lines += reference_path() + ring_core(corner, dac_nets=bus("d", DAC_BITS))
+    lines += reference_path() + ring_core(corner)
+
+    # DAC code lines that stay put over the run's codes are DC levels
+    dynamic = dac_dynamic(presets)
+    lines += block_fit.dac_sources(corner, presets.whole, skip=dynamic)
 
     # logic in d_cosim, its outputs through kit inverters
-    outputs = [f"o{index}" for index in reversed(range(DAC_BITS))] + ["oinj", "ocp", "oring", "odiv"]
+    selects = [f"{group}{unit}" for group in ("top", "fine", "dump", "tap")
+               for unit in reversed(range(32))]
+    outputs = ([f"o{index}" for index in reversed(range(DAC_BITS))] + ["oinj", "ocp", "oring", "odiv"]
+               + [f"o{name}" for name in selects])
     lines += [
         "* logic",
         "aadc [clk_logic rst_a fb early sign1 sign2] [dclk drst dfb dearly dsign1 dsign2] adcbridge",
@@ -516,7 +523,7 @@ def loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp,
         ".model inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
         f".model dacbridge dac_bridge(out_low=0 out_high={vdd:.4f} t_rise=15e-12 t_fall=15e-12)",
     ]
-    drives = {f"o{index}": f"d{index}" for index in range(DAC_BITS)}
+    drives = {f"o{name[4:]}": name for name in sorted(dynamic)}
     drives.update({"oinj": "inj_en", "ocp": "cp_en"})
     for source, target in drives.items():
         lines += [f"ainv_{source} {source} {source}_b inverter",
@@ -525,24 +532,63 @@ def loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp,
     # The digital side has no value yet when the operating point is found, so
     # the code nets start at the logic's reset values to keep the DAC
     # switches from kicking vi at t = 0.
-    reset_values = {f"d{index}": (presets.whole >> index) & 1 for index in range(DAC_BITS)}
+    reset_values = dict(dac_code.levels(presets.whole))
     reset_values.update({"inj_en": 0, "cp_en": 1})
     for source, target in drives.items():
         bit = reset_values[target]
         lines.append(f".ic v({target})={vdd * bit:.4f} v({source}_a)={vdd * (1 - bit):.4f}")
-    lines += ["* ring_en and div_en stay high in this run; their logic outputs are read only",
+    lines += ["* ring_en and div_en stay high in this run, and the DAC code's binary form and",
+              "* its static selects only show what the logic holds; these are read only",
               "abr_oring [oring] [oring_a] dacbridge", "abr_odiv [odiv] [odiv_a] dacbridge",
               "Roring oring_a 0 1meg", "Rodiv odiv_a 0 1meg"]
+    for index in range(DAC_BITS):
+        lines += [f"abr_o{index} [o{index}] [code{index}] dacbridge", f"Rcode{index} code{index} 0 1meg"]
     lines += ic_lines
     if extra_cells:
         lines.append(extra_cells)
     lines += [".control", "set filetype=binary",
               "save v(p1) v(n1) v(p2) v(n2) v(clk_p) v(clk_n) v(ref) v(fb) v(inj) v(samp) "
               "v(vp) v(vi) v(up) v(dn) v(inj_en) v(cp_en) v(sign1) v(sign2) i(vdda) "
-              + " ".join(f"v(d{index})" for index in range(DAC_BITS)),
+              + " ".join(f"v(code{index})" for index in range(DAC_BITS)),
               f"tran {corner.step} {stop:.6e} 0 {corner.step}",
               "write loop.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+CODE_MARGIN = 3   # codes either side of the planned ones whose lines the logic drives
+
+
+def code_span(presets):
+    """Lowest and highest DAC code that the run plans to visit, with a margin."""
+    low = min(presets.whole, presets.code_track) - CODE_MARGIN
+    high = max(presets.whole + 1, presets.code_track) + CODE_MARGIN
+    top = (1 << DAC_BITS) - 1
+    return max(low, 0), min(high, top)
+
+
+def dac_dynamic(presets):
+    """DAC code ports whose level changes somewhere in the run's code span."""
+    low, high = code_span(presets)
+    first = dac_code.levels(low)
+    return {name for code in range(low + 1, high + 1)
+            for name, level in dac_code.levels(code).items() if level != first[name]}
+
+
+def codes_held(corner, data, rises, presets):
+    """The logic's DAC code at every reference edge; it must stay in the span."""
+    time_axis = data["time"]
+    low, high = code_span(presets)
+    codes = []
+    for rise in rises[1:]:
+        when = rise - 0.1 * corner.tref
+        bits = [np.interp(when, time_axis, data[f"v(code{index})"]) > corner.vdd / 2
+                for index in range(DAC_BITS)]
+        codes.append(sum(int(bit) << index for index, bit in enumerate(bits)))
+    outside = [code for code in codes if not low <= code <= high]
+    if outside:
+        raise LoopError(f"the logic took the DAC to {outside[0]}, outside the run's span {low}-{high}, "
+                        "where its lines are DC levels")
+    return codes
 
 
 def reference_rises(corner, first):
@@ -756,6 +802,8 @@ def main():
                 (folder / "loop_deck.sp").write_text(deck)
         deck_cpu = cpu_seconds() - before
         data = netlist.read_raw(folder / "loop.raw")
+        codes = codes_held(corner, data, rises, presets)
+        log("DAC code at each reference edge: " + " ".join(str(code) for code in codes))
         figures, response = analyse(corner, data, rises, presets.time_constant, log)
         results.update(figures)
 
@@ -780,12 +828,15 @@ def main():
     results["cpu_s_per_cycle"] = deck_cpu / (len(rises) - 1)
     results["loop_cpu_min"] = (cpu_seconds() - cpu_start) / 60
     results["wall_s"] = time.time() - started
+    # An injection-off loop still heading elsewhere gives no timing error:
+    # the row then fails for want of its figure.
+    if "inj_projection_ps" in results and abs(results["inj_projection_ps"]) > PROJECTION_PS:
+        results["inj_error_unsettled_ps"] = results.pop("inj_error_ps")
+        log(f"the injection-off loop had not settled: {results['inj_projection_ps']:+.2f} ps of the "
+            f"timing error was still to come, more than {PROJECTION_PS:.1f} ps, so inj_error_ps is "
+            "withheld")
     for key, value in results.items():
         print(f"{key} = {value:.6g}")
-    if "inj_projection_ps" in results and abs(results["inj_projection_ps"]) > PROJECTION_PS:
-        log(f"the injection-off loop had not settled: {results['inj_projection_ps']:+.2f} ps of the "
-            f"timing error was still to come, more than {PROJECTION_PS:.1f} ps")
-        return 1
     return 0
 
 

@@ -190,21 +190,19 @@ def test_other_failure_is_not_retried(tmp_path):
 # Operating band
 # ----------------------------------------------------------------------------
 
-def test_operating_band_one_step_above_the_table():
+def test_operating_band_at_the_search_code():
     bands = [4.0e9, 4.1e9, 4.2e9, 4.3e9]
-    # at code 768 band 1 reads about 4.2 GHz, band 2 about 4.3 GHz
-    assert fit.operating_band(bands, 4.2e9) == 1
-    assert fit.operating_band(bands, 4.29e9) == 2
-
-
-def test_operating_band_uneven_steps():
-    assert fit.operating_band([4.0e9, 4.3e9, 4.35e9], 4.3e9) == 0
-    assert fit.operating_band([4.0e9, 4.05e9, 4.35e9], 4.3e9) == 1
+    # at the search code every band runs 2.5 % faster: 4.1, 4.2, 4.3, 4.4 GHz
+    assert fit.operating_band(bands, 4.2e9, 1.025) == 1
+    assert fit.operating_band(bands, 4.29e9, 1.025) == 2
+    assert fit.operating_band(bands, 4.2e9, 1.0) == 2
 
 
 def test_operating_band_needs_two_bands():
     with pytest.raises(fit.FitError):
-        fit.operating_band([4.0e9], 4.0e9)
+        fit.operating_band([4.0e9], 4.0e9, 1.0)
+    with pytest.raises(fit.FitError):
+        fit.operating_band([4.0e9, 4.1e9], 4.0e9, 0.0)
 
 
 # ----------------------------------------------------------------------------
