@@ -71,14 +71,55 @@ def rising(values, where):
 # Fit to parameters
 # ----------------------------------------------------------------------------
 
-def collect(fit, crossing_sigma=0.0):
-    """Every model parameter from a fit.json dict, checked."""
+def interpolate(x, xs, ys):
+    """Straight-line interpolation in a rising table, held at its ends."""
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    i = 0
+    while x > xs[i + 1]:
+        i += 1
+    return ys[i] + (ys[i + 1] - ys[i]) * (x - xs[i]) / (xs[i + 1] - xs[i])
+
+
+def injection_entry(ring, pulser, fref):
+    """Injection figures of the reference end fref, or the single fields."""
+    entries = ring.get("injection")
+    if entries is None:
+        return dict(ring, pw_code=entry(pulser, "pw_code", "pulser")), "ring"
+    if not isinstance(entries, list) or not entries:
+        raise ParamsError("ring.injection: not a list of reference ends")
+    for index, end in enumerate(entries):
+        if not isinstance(end, dict):
+            raise ParamsError(f"ring.injection[{index}]: not a table")
+        positive(end, "fref", f"ring.injection[{index}]")
+    if fref is None:
+        if "inj_share" in ring:
+            return dict(ring, pw_code=entry(pulser, "pw_code", "pulser")), "ring"
+        chosen = max(range(len(entries)), key=lambda index: entries[index]["fref"])
+        return entries[chosen], f"ring.injection[{chosen}]"
+    for index, end in enumerate(entries):
+        if abs(end["fref"] - fref) <= 1e-6 * fref:
+            return end, f"ring.injection[{index}]"
+    if "inj_share" in ring:
+        return dict(ring, pw_code=entry(pulser, "pw_code", "pulser")), "ring"
+    raise ParamsError(f"ring.injection: no entry at {fref / 1e6:.1f} MHz")
+
+
+def collect(fit, crossing_sigma=0.0, fref=None):
+    """Every model parameter from a fit.json dict, checked.
+
+    fref picks the injection figures of one reference end where the fit has
+    them per end.
+    """
     ring = entry(fit, "ring", "fit")
     dac = entry(fit, "dac", "fit")
     pump = entry(fit, "cp", "fit")
     pulser = entry(fit, "pulser", "fit")
     line = entry(fit, "dtline", "fit")
     sampler = entry(fit, "sampler", "fit")
+    injected, where = injection_entry(ring, pulser, fref)
 
     found = {
         "corner": str(entry(fit, "corner", "fit")),
@@ -86,7 +127,7 @@ def collect(fit, crossing_sigma=0.0):
         "TEMP": number(fit, "temp", "fit"),
         "NDIV": int(positive(fit, "ndiv", "fit")),
         "BAND_HZ": numbers(ring, "band_hz", "ring", BANDS),
-        "INJ_SHARE": number(ring, "inj_share", "ring"),
+        "INJ_SHARE": number(injected, "inj_share", where),
         "STAGE2_HIGH_AT_RISE": flag(ring, "stage2_high_at_rise", "ring"),
         "DAC_CODE": numbers(dac, "code", "dac"),
         "DAC_VI": numbers(dac, "vi", "dac"),
@@ -99,7 +140,7 @@ def collect(fit, crossing_sigma=0.0):
         "PFD_RESET": positive(entry(fit, "pfd", "fit"), "reset", "pfd"),
         "DIVIDER_DELAY": positive(entry(fit, "divider", "fit"), "delay", "divider"),
         "REFBUF_DELAY": positive(entry(fit, "refbuf", "fit"), "delay", "refbuf"),
-        "PW_CODE": int(number(pulser, "pw_code", "pulser")),
+        "PW_CODE": int(number(injected, "pw_code", where)),
         "PULSER_WIDTH": numbers(pulser, "width", "pulser", WIDTH_CODES),
         "DTLINE_CENTRE0": positive(line, "centre0", "dtline"),
         "DTLINE_COARSE": numbers(line, "coarse", "dtline", DELAY_CODES),
@@ -112,9 +153,9 @@ def collect(fit, crossing_sigma=0.0):
 
     # value ranges
     if not 0 < found["INJ_SHARE"] < 1:
-        raise ParamsError(f"ring.inj_share: {found['INJ_SHARE']} is outside 0 to 1")
+        raise ParamsError(f"{where}.inj_share: {found['INJ_SHARE']} is outside 0 to 1")
     if found["PW_CODE"] not in range(WIDTH_CODES):
-        raise ParamsError(f"pulser.pw_code: {found['PW_CODE']} is not a width code")
+        raise ParamsError(f"{where}.pw_code: {found['PW_CODE']} is not a width code")
     if min(found["BAND_HZ"] + found["PULSER_WIDTH"]) <= 0:
         raise ParamsError("ring.band_hz or pulser.width holds a value that is not positive")
     if found["OFFSET_SIGMA"] < 0 or found["CROSSING_SIGMA"] < 0:
@@ -126,12 +167,12 @@ def collect(fit, crossing_sigma=0.0):
     # Shift that one pulse leaves against its error. A fit without pulses at
     # large errors (the hand-made sets) gives the straight line of its share
     # through zero, written as two points 100 ps either side.
-    if "inj_curve_error" in ring or "inj_curve_shift" in ring:
-        errors = numbers(ring, "inj_curve_error", "ring")
-        shifts = numbers(ring, "inj_curve_shift", "ring", len(errors))
+    if "inj_curve_error" in injected or "inj_curve_shift" in injected:
+        errors = numbers(injected, "inj_curve_error", where)
+        shifts = numbers(injected, "inj_curve_shift", where, len(errors))
         if len(errors) < 2:
-            raise ParamsError("ring.inj_curve_error: one point")
-        rising(errors, "ring.inj_curve_error")
+            raise ParamsError(f"{where}.inj_curve_error: one point")
+        rising(errors, f"{where}.inj_curve_error")
     else:
         errors = [-100e-12, 100e-12]
         shifts = [found["INJ_SHARE"] * error for error in errors]
@@ -145,12 +186,22 @@ def collect(fit, crossing_sigma=0.0):
         raise ParamsError("ring.operating: not a list of operating points")
     points = None
     found.update(OPERATING_FREF=[], OPERATING_BAND=[], OPERATING_CODE=[], OPERATING_HZ=[],
-                 OPERATING_KVP=[], OPERATING_CODE_NULL=[])
+                 OPERATING_VI=[], OPERATING_KVP=[], OPERATING_CODE_NULL=[])
     for index, point in enumerate(operating):
         where = f"ring.operating[{index}]"
         codes = numbers(point, "code", where)
         frequencies = numbers(point, "hz", where, len(codes))
         rising(codes, f"{where}.code")
+
+        # A fit without the ring's own vi list gives each code the vi of
+        # the DAC table, so the curve still runs through the DAC's shape.
+        if "vi" in point:
+            levels = numbers(point, "vi", where, len(codes))
+        else:
+            levels = [interpolate(code, found["DAC_CODE"], found["DAC_VI"]) for code in codes]
+        steps = [later - earlier for earlier, later in zip(levels, levels[1:])]
+        if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
+            raise ParamsError(f"{where}.vi: values are not monotonic in code")
         if points is not None and len(codes) != points:
             raise ParamsError(f"{where}: {len(codes)} codes, the first point has {points}")
         points = len(codes)
@@ -161,6 +212,7 @@ def collect(fit, crossing_sigma=0.0):
         found["OPERATING_BAND"].append(band)
         found["OPERATING_CODE"] += codes
         found["OPERATING_HZ"] += frequencies
+        found["OPERATING_VI"] += levels
         found["OPERATING_KVP"].append(number(point, "kvp", where))
         found["OPERATING_CODE_NULL"].append(number(point, "code_null", where))
     found["OPERATING"] = len(operating)
@@ -169,13 +221,42 @@ def collect(fit, crossing_sigma=0.0):
     return found
 
 
-def crossing_sigma_of(jitter):
-    """crossing_sigma of a jitter.json dict; 0 when the file gave none."""
+def jitter_ends(jitter):
+    """Per-end entries of a jitter.json dict, each with its fref; [] when absent."""
+    if jitter is None or "ends" not in jitter:
+        return []
+    ends = jitter["ends"]
+    if isinstance(ends, dict):
+        ends = list(ends.values())
+    if not isinstance(ends, list) or not ends:
+        raise ParamsError("jitter.ends: not a list of reference ends")
+    for index, end in enumerate(ends):
+        if not isinstance(end, dict):
+            raise ParamsError(f"jitter.ends[{index}]: not a table")
+        positive(end, "fref", f"jitter.ends[{index}]")
+    return ends
+
+
+def crossing_sigma_of(jitter, fref=None):
+    """Ring phase walk a reference cycle, in s rms; 0 when the file gave none.
+
+    A figure of the end fref is used where the budget has one. Otherwise the
+    budget's single figure is moved to fref as a white-FM walk, whose
+    variance grows with the length of the reference cycle.
+    """
     if jitter is None:
         return 0.0
+    for index, end in enumerate(jitter_ends(jitter)):
+        if fref is not None and abs(end["fref"] - fref) <= 1e-6 * fref and "crossing_sigma" in end:
+            value = number(end, "crossing_sigma", f"jitter.ends[{index}]")
+            if value < 0:
+                raise ParamsError(f"jitter.ends[{index}].crossing_sigma: {value} is negative")
+            return value
     value = number(jitter, "crossing_sigma", "jitter")
     if value < 0:
         raise ParamsError(f"jitter.crossing_sigma: {value} is negative")
+    if fref is not None and "fref" in jitter:
+        value *= math.sqrt(positive(jitter, "fref", "jitter") / fref)
     return value
 
 
@@ -188,7 +269,7 @@ SCALARS = ("VDD", "TEMP", "INJ_SHARE", "DAC_POLE_HZ", "CP_ICP", "CP_RP", "CP_CP"
            "CP_MISMATCH", "PFD_RESET", "DIVIDER_DELAY", "REFBUF_DELAY", "DTLINE_CENTRE0",
            "DTLINE_FINE_PER_COARSE", "DECISION_MINUS_CENTRE", "OFFSET_SIGMA", "CROSSING_SIGMA")
 ARRAYS = ("BAND_HZ", "DAC_CODE", "DAC_VI", "PULSER_WIDTH", "DTLINE_COARSE", "DTLINE_FINE",
-          "OPERATING_FREF", "OPERATING_CODE", "OPERATING_HZ", "OPERATING_KVP",
+          "OPERATING_FREF", "OPERATING_CODE", "OPERATING_HZ", "OPERATING_VI", "OPERATING_KVP",
           "OPERATING_CODE_NULL", "INJ_CURVE_ERROR", "INJ_CURVE_SHIFT")
 
 
@@ -219,12 +300,12 @@ def lines(found):
     return text
 
 
-def write(fit_path, output, jitter_path=None, crossing_sigma=None):
+def write(fit_path, output, jitter_path=None, crossing_sigma=None, fref=None):
     fit = read_json(fit_path)
-    sigma = crossing_sigma_of(read_json(jitter_path) if jitter_path else None)
+    sigma = crossing_sigma_of(read_json(jitter_path) if jitter_path else None, fref)
     if crossing_sigma is not None:
         sigma = crossing_sigma
-    found = collect(fit, sigma)
+    found = collect(fit, sigma, fref)
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(lines(found)) + "\n")

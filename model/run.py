@@ -39,12 +39,12 @@ def sources(rtl=None):
     return [MODEL / "tb_model.sv", MODEL / "pll_model.sv"] + sorted(Path(rtl or ROOT / "rtl").glob("*.sv"))
 
 
-def build(folder, fit, jitter=None):
+def build(folder, fit, jitter=None, fref=None):
     """Writes model_params.svh for the fit and compiles the default bench."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        found = params.collect(fit, params.crossing_sigma_of(jitter))
+        found = params.collect(fit, params.crossing_sigma_of(jitter, fref), fref)
     except params.ParamsError as error:
         raise ModelError(f"model parameters: {error}") from None
     (folder / "model_params.svh").write_text("\n".join(params.lines(found)) + "\n")
@@ -91,9 +91,10 @@ def need(figures, keys, name):
         raise ModelError(f"{name}: no {', '.join(missing)} in the bench output")
 
 
-def operating_code(fit):
+def operating_code(fit, fref=None):
+    """Pulse-width code of the fit at the reference end fref."""
     try:
-        return int(params.number(params.entry(fit, "pulser", "fit"), "pw_code", "pulser"))
+        return params.collect(fit, 0.0, fref)["PW_CODE"]
     except params.ParamsError as error:
         raise ModelError(f"model parameters: {error}") from None
 
@@ -112,8 +113,8 @@ def split_code(code):
 def calibrate(folder, fit, fref, log=print):
     """Noiseless cold start through BAND, ACQUIRE and CAL_DT into TRACK."""
     folder = Path(folder).resolve()
-    build(folder, fit)
-    vvp = compile_bench(folder, "tb_calibrate", {"FREF": f"{fref:.6e}", "PW_RESET": operating_code(fit)})
+    build(folder, fit, fref=fref)
+    vvp = compile_bench(folder, "tb_calibrate", {"FREF": f"{fref:.6e}", "PW_RESET": operating_code(fit, fref)})
     figures = simulate(folder, vvp, ["mode=calibrate"], "calibrate")
     need(figures, ["reached_track", "held_track", "cycles_band", "cycles_acquire", "cycles_cal_dt"],
          "calibrate")
@@ -145,7 +146,7 @@ def step_run(folder, fit, fref, cal, step_s=30e-12, cycles=40):
     FTL's code and steps the reference at that same edge.
     """
     folder = Path(folder).resolve()
-    build(folder, fit)
+    build(folder, fit, fref=fref)
     parameters = {"FREF": f"{fref:.6e}", "WARM_RESET": 1, "SKIP_CAL_RESET": 1,
                   "SETTLE_RESET": OFF_CYCLES - 1, "BAND_RESET": cal["band"],
                   "DTC_RESET": cal["dtc"], "DTF_RESET": cal["dtf"],

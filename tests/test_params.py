@@ -3,6 +3,7 @@
 # ============================================================================
 
 import copy
+import math
 import json
 import subprocess
 import sys
@@ -171,3 +172,94 @@ def test_injection_curve_without_its_shifts_fails():
     fit["ring"]["inj_curve_error"] = [-10e-12, 4e-12]
     with pytest.raises(params.ParamsError):
         params.collect(fit)
+
+
+# ----------------------------------------------------------------------------
+# Ring curve over vi
+# ----------------------------------------------------------------------------
+
+def test_operating_vi_comes_from_the_dac_table_when_the_fit_has_none():
+    fit = nominal()
+    found = params.collect(fit)
+    vi = dict(zip(fit["dac"]["code"], fit["dac"]["vi"]))
+    expected = [vi[code] for point in fit["ring"]["operating"] for code in point["code"]]
+    assert found["OPERATING_VI"] == pytest.approx(expected, rel=1e-12)
+    assert line_of(params.lines(found), "OPERATING_VI").startswith("real OPERATING_VI")
+
+
+def test_operating_vi_of_the_fit_is_used_and_the_dac_table_read_between_codes():
+    fit = nominal()
+    fit["dac"]["code"] = [0, 512, 1023]
+    fit["dac"]["vi"] = [0.55, 0.35, 0.15]
+    assert params.interpolate(256, fit["dac"]["code"], fit["dac"]["vi"]) == pytest.approx(0.45)
+    assert params.interpolate(768, fit["dac"]["code"], fit["dac"]["vi"]) == pytest.approx(0.35 - 0.2 * 256 / 511)
+    levels = [0.56, 0.45, 0.34, 0.25, 0.16]
+    fit["ring"]["operating"][0]["vi"] = levels
+    found = params.collect(fit)
+    assert found["OPERATING_VI"][:5] == levels
+    assert found["OPERATING_VI"][5] == pytest.approx(0.55)
+
+
+@pytest.mark.parametrize("levels", [[0.56, 0.45, 0.47, 0.25, 0.16], [0.56, 0.45, 0.34, 0.25],
+                                    [0.56, 0.45, "0.34", 0.25, 0.16]])
+def test_garbled_operating_vi_fails(levels):
+    fit = nominal()
+    fit["ring"]["operating"][1]["vi"] = levels
+    with pytest.raises(params.ParamsError):
+        params.collect(fit)
+
+
+# ----------------------------------------------------------------------------
+# Reference ends
+# ----------------------------------------------------------------------------
+
+def two_ends(fit):
+    fit["ring"]["injection"] = [
+        {"fref": 250e6, "inj_share": 0.55, "inj_null_error": 1e-12, "pw_code": 2,
+         "inj_curve_error": [-20e-12, 20e-12], "inj_curve_shift": [-9e-12, 9e-12]},
+        {"fref": 300e6, "inj_share": 0.45, "inj_null_error": 1e-12, "pw_code": 1,
+         "inj_curve_error": [-20e-12, 20e-12], "inj_curve_shift": [-8e-12, 8e-12]}]
+    return fit
+
+
+def test_injection_of_the_run_end_is_used():
+    fit = two_ends(nominal())
+    low, high = params.collect(fit, 0.0, 250e6), params.collect(fit, 0.0, 300e6)
+    assert (low["INJ_SHARE"], low["PW_CODE"], low["INJ_CURVE_SHIFT"]) == (0.55, 2, [-9e-12, 9e-12])
+    assert (high["INJ_SHARE"], high["PW_CODE"], high["INJ_CURVE_SHIFT"]) == (0.45, 1, [-8e-12, 8e-12])
+    # without a reference end, or at an end the list lacks, the single fields serve
+    share = fit["ring"]["inj_share"]
+    assert params.collect(fit)["INJ_SHARE"] == share
+    assert params.collect(fit, 0.0, 275e6)["INJ_SHARE"] == share
+
+
+def test_missing_or_garbled_injection_ends_fail():
+    fit = two_ends(nominal())
+    del fit["ring"]["inj_share"]
+    with pytest.raises(params.ParamsError):
+        params.collect(fit, 0.0, 275e6)
+    fit["ring"]["injection"][0]["inj_share"] = "0.5"
+    with pytest.raises(params.ParamsError):
+        params.collect(fit, 0.0, 250e6)
+    for garbled in ([], {"fref": 250e6}, [{"inj_share": 0.5}], ["end"]):
+        fit["ring"]["injection"] = garbled
+        with pytest.raises(params.ParamsError):
+            params.collect(fit, 0.0, 250e6)
+
+
+def test_crossing_sigma_of_each_end():
+    jitter = {"crossing_sigma": 1.2e-12, "fref": 300e6}
+    # the single figure moved to the longer cycle as a white-FM walk
+    assert params.crossing_sigma_of(jitter, 250e6) == pytest.approx(1.2e-12 * math.sqrt(1.2))
+    assert params.crossing_sigma_of(jitter, 300e6) == pytest.approx(1.2e-12)
+    assert params.crossing_sigma_of(jitter) == pytest.approx(1.2e-12)
+    jitter["ends"] = [{"fref": 250e6, "crossing_sigma": 1.5e-12}, {"fref": 300e6, "rj_ps": 1.2}]
+    assert params.crossing_sigma_of(jitter, 250e6) == pytest.approx(1.5e-12)
+    assert params.crossing_sigma_of(jitter, 300e6) == pytest.approx(1.2e-12)
+
+
+@pytest.mark.parametrize("ends", [[{"fref": 250e6, "crossing_sigma": -1e-12}],
+                                  [{"crossing_sigma": 1e-12}], "250", []])
+def test_garbled_jitter_ends_fail(ends):
+    with pytest.raises(params.ParamsError):
+        params.crossing_sigma_of({"crossing_sigma": 1.2e-12, "ends": ends}, 250e6)
