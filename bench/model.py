@@ -34,19 +34,34 @@ import params  # noqa: E402
 # Run plan
 # ----------------------------------------------------------------------------
 SEED             = 1
-SWEEP_LOW_HZ     = 0.2e6
-SWEEP_HIGH_HZ    = 20e6
-SWEEP_POINTS     = 12
-SETTLE_S         = 0.6e-6     # after each change of modulation frequency
-# label, amplitude, crossing noise scale, least correlation window; the
-# noise case is the small tone read with the loop's own crossing noise on
-STIMULI          = (("3ps", 3e-12, 0.0, 4e-6), ("30ps", 30e-12, 0.0, 1e-6), ("noise", 3e-12, 1.0, 4e-6))
+SWEEP_LOW_HZ     = 0.3e6
+SWEEP_HIGH_HZ    = 10e6
+SWEEP_POINTS     = 10
+SETTLE_S         = 0.3e-6     # after each change of modulation frequency
+# label, amplitude, walk scale, integral path held, least correlation window.
+# The ring's own phase walk is on in every case but the linear one, and a
+# negative amplitude is that many times the loop's in-loop rms error.
+STIMULI          = (("3ps", 3e-12, 1.0, 0, 1e-6), ("30ps", 30e-12, 1.0, 0, 1e-6),
+                    ("inloop", -1.0, 1.0, 0, 1e-6))
+LINEAR           = ("linear", 3e-12, 0.0, 1, 1e-6)
+INLOOP_SETTLE    = 128        # cycles before the in-loop error is read
+INLOOP_CYCLES    = 2048
 RELOCK_BAND      = 5e-12      # the specification's phase band
 RELOCK_STOP      = 4e-12      # band a wake must hold before the bench moves on
 RELOCK_HOLD      = 64         # cycles held inside RELOCK_STOP
-RELOCK_LIMIT     = 2500       # cycles a wake may take
-RELOCK_ERROR     = 1e-3       # ring frequency error at wake, one lock-count step
+RELOCK_LIMIT_S   = 2e-6       # a wake that takes longer reads as this lower bound
 GRID_TOLERANCE   = 1e-15      # reference edges against the stimulus written
+
+# Standby limits of the datasheet: the change of temperature and supply that
+# standby may see, whatever its length
+STANDBY_TEMP_C   = 2.0
+STANDBY_SUPPLY_V = 3.5e-3
+
+# Ring runs at those limits. A 4 ps step still gives over 50 points a ring
+# period at 4.8 GHz, and the frequency is read after the start-up transient.
+RING_STEP        = "4p"
+RING_FROM        = 3.5e-9
+RING_PERIODS     = 3          # least whole periods in the window
 
 
 class ModelBenchError(RuntimeError):
@@ -147,7 +162,136 @@ def jitter_figures(jitter):
     for name, value in sorted(jitter.get("share_ps", {}).items()):
         if isinstance(value, (int, float)) and math.isfinite(value):
             figures[f"rj_{name}_ps"] = float(value)
+    try:
+        ends = params.jitter_ends(jitter)
+    except params.ParamsError as error:
+        raise ModelBenchError(str(error)) from None
+    for end in ends:
+        value = end.get("rj_ps")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise ModelBenchError(f"jitter.json: rj_ps {value!r} at {end['fref'] / 1e6:.0f} MHz "
+                                  "is not a positive number")
+        figures[f"rj_ps_{end['fref'] / 1e6:.0f}"] = float(value)
     return figures
+
+
+# ----------------------------------------------------------------------------
+# Ring at the standby limits
+# ----------------------------------------------------------------------------
+
+def standby_conditions(corner):
+    """Name, temperature and supply of each ring run: the corner, then each limit."""
+    return [("corner", corner.temp, corner.vdd),
+            ("temperature", corner.temp + STANDBY_TEMP_C, corner.vdd),
+            ("supply", corner.temp, corner.vdd + STANDBY_SUPPLY_V)]
+
+
+def wake_error(frequencies):
+    """Largest relative ring frequency change over the standby limits.
+
+    Each limit is run on one side of the corner only. Over 2 C and 3.5 mV the
+    ring's frequency is a straight line in each, so the other side mirrors
+    it, and the worst pair of signs adds the two changes' sizes.
+    """
+    for name in ("corner", "temperature", "supply"):
+        value = frequencies.get(name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ModelBenchError(f"ring frequency at the {name} condition: {value!r}")
+    base = frequencies["corner"]
+    return (abs(frequencies["temperature"] / base - 1.0) + abs(frequencies["supply"] / base - 1.0))
+
+
+def crossing_frequency(text, name):
+    """f_ring and the count of crossings printed by a ring run."""
+    found = dict(sim.figures(text))
+    if "f_ring" not in found or "crossings" not in found:
+        raise ModelBenchError(f"ring run {name} printed no frequency")
+    if found["crossings"] < RING_PERIODS + 1 or not found["f_ring"] > 0:
+        raise ModelBenchError(f"ring run {name}: {found['crossings']:.0f} rising crossings after "
+                              f"{RING_FROM * 1e9:.1f} ns")
+    return found["f_ring"]
+
+
+def standby_drift(folder, corner_name, fit, frefs, log):
+    """Ring frequency at the corner and at the standby limits, each reference end.
+
+    vi and vmid come from an operating point of the bias and DAC at each
+    condition, because both stay biased through standby and move with it.
+    """
+    fit_bench = load_bench("fit")
+    folder = Path(folder)
+    sim.prepare(folder, corner_name, os.environ.get("SIGNOFF_HEADER"), None)
+    cells = (Path(os.environ["SIGNOFF_NETLIST"]).read_text() if os.environ.get("SIGNOFF_NETLIST")
+             else sim.cells_text(kit=False))
+    (folder / "cells.spice").write_text(f".include {sim.kit_cells()}\n{cells}\n")
+    corner = fit_bench.Corner(corner_name, (folder / "header.spice").read_text())
+    conditions = standby_conditions(corner)
+    bench = fit_bench.Bench(folder, corner, lambda message: None)
+
+    def high(bit):
+        return "{vdd}" if bit else "0"
+
+    # bias and DAC at each condition and operating code
+    points = [operating_point(fit, fref) for fref in frefs]
+    codes = [int(round(point["code_null"])) for point in points]
+    lines = fit_bench.head("bias and DAC at the standby limits", solver="")
+    lines += ["Vdda vdda 0 {vdd}", "Vbias_en bias_en 0 {vdd}", "Vring_en ring_en 0 0", "Vinj inj 0 0",
+              "Vcp_en cp_en 0 0", "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}"]
+    lines += [f"Vband{index} band{index} 0 0" for index in range(5)]
+    lines += [f"Vd{index} d{index} 0 {{dac{index}*vdd}}" for index in range(10)]
+    lines += [".param " + " ".join(f"dac{index}=0" for index in range(10)),
+              f"xbias  bias_en ibias_cp ibias_dac vmid vdda 0 bias",
+              f"xdac   {fit_bench.bus('d', 10)} ibias_dac vi vdda 0 dac",
+              "xcp    up upb dn dnb cp_en ibias_cp vmid vp vdda 0 cp",
+              f"xring  vp vi {fit_bench.bus('band', 5)} inj ring_en p1 n1 p2 n2 vdda 0 ring"]
+    control = [".control"]
+    for end, code in enumerate(codes):
+        for name, temp, vdd in conditions:
+            control += [f"alterparam vdd = {vdd:.6f}"]
+            control += [f"alterparam dac{index} = {(code >> index) & 1}" for index in range(10)]
+            control += ["reset", f"option temp = {temp:.4f}", "op",
+                        *fit_bench.echo(f"vi_{end}_{name}", "v(vi)"),
+                        *fit_bench.echo(f"vmid_{end}_{name}", "v(vmid)")]
+    control += [".endc", ".end"]
+    text = bench.run("standby_dc", lines + control, retries=False)
+    levels = bench.figures(text, [f"{kind}_{end}_{name}" for kind in ("vi", "vmid")
+                                  for end in range(len(codes)) for name, _, _ in conditions],
+                           "standby_dc")
+
+    # one ring run a condition and end
+    found = {}
+    for end, (fref, point, code) in enumerate(zip(frefs, points, codes)):
+        tag = f"{fref / 1e6:.0f}"
+        band = int(point["band"])
+        stop = RING_FROM + (RING_PERIODS + 1) / (fit["ndiv"] * fref)
+        frequencies = {}
+        for name, temp, vdd in conditions:
+            band_levels = [high(bit) for bit in fit_bench.bits(band, 5)]
+            deck = fit_bench.ring_lines(corner, f"{levels[f'vi_{end}_{name}']:.6f}",
+                                        f"{levels[f'vmid_{end}_{name}']:.6f}", band_levels,
+                                        f"ring band {band} code {code} at the {name} condition")
+            deck += [".ic v(p1)={vdd} v(n1)=0 v(p2)={vdd/2} v(n2)={vdd/2}",
+                     ".control", f"alterparam vdd = {vdd:.6f}", "reset", f"option temp = {temp:.4f}",
+                     f"tran {RING_STEP} {stop:.4e} 0 {RING_STEP}",
+                     "let diff = v(p1) - v(n1)", "let last = length(diff) - 1",
+                     "let before = diff[0,$&last - 1]", "let after = diff[1,$&last]",
+                     "let t_before = time[0,$&last - 1]", "let t_after = time[1,$&last]",
+                     f"let rising = (before lt 0) and (after ge 0) and (t_before gt {RING_FROM:.4e})",
+                     "let t_cross = t_before - before * (t_after - t_before) / (after - before)",
+                     "let crossings = mean(rising) * length(rising)",
+                     "let t_first = vecmin(rising * t_cross + (1 - rising) * 1)",
+                     "let t_last = vecmax(rising * t_cross)",
+                     "let f_ring = (crossings - 1) / (t_last - t_first)",
+                     "echo crossings = $&crossings", "echo f_ring = $&f_ring", ".endc", ".end"]
+            run_name = f"standby_{tag}_{name}"
+            frequencies[name] = crossing_frequency(bench.run(run_name, deck, retries=False), run_name)
+        error = wake_error(frequencies)
+        found[fref] = dict(frequencies, error=error, band=band, code=code)
+        log(f"standby at {tag} MHz (band {band}, code {code}): ring "
+            + ", ".join(f"{name} {value / 1e9:.5f} GHz" for name, value in frequencies.items())
+            + f"; wake error {error * 100:.3f} %")
+    return found, bench.cpu
 
 
 # ----------------------------------------------------------------------------
@@ -173,12 +317,15 @@ class Runner:
                                   f"see {self.folder / name}.log")
         return result.stdout
 
-    def write_params(self, fit, crossing_sigma):
+    def write_params(self, fit, crossing_sigma, fref):
+        """model_params.svh of one reference end, kept beside as model_params_FREF.svh."""
         try:
-            found = params.collect(fit, crossing_sigma)
+            found = params.collect(fit, crossing_sigma, fref)
         except params.ParamsError as error:
             raise ModelBenchError(f"model parameters: {error}") from None
-        (self.folder / "model_params.svh").write_text("\n".join(params.lines(found)) + "\n")
+        text = "\n".join(params.lines(found)) + "\n"
+        (self.folder / "model_params.svh").write_text(text)
+        (self.folder / f"model_params_{fref / 1e6:.0f}.svh").write_text(text)
         return found
 
     def run(self, bench, name, parameters, plusargs):
@@ -197,13 +344,34 @@ class Runner:
 
 
 def sweep_plan(fref, stimuli):
-    """Rows of the modulation plan: stimulus, amplitude, noise, f, settle, measure."""
-    rows = []
+    """Rows of the modulation plan: stimulus, amplitude, walk, hold, reference, f, settle, measure.
+
+    The cases with the walk on run frequency by frequency, each after one
+    reference segment without stimulus, and share its window. The held
+    cases come last, because the testbench holds the integral path once and
+    for the rest of the run.
+    """
+    holds = [hold for _, _, _, hold, _ in stimuli]
+    if holds != sorted(holds):
+        raise ModelBenchError("a stimulus with the integral path held comes before a free one")
     settle = math.ceil(SETTLE_S * fref)
-    for index, (_, amplitude, noise, least) in enumerate(stimuli):
-        for frequency in np.geomspace(SWEEP_LOW_HZ, SWEEP_HIGH_HZ, SWEEP_POINTS):
-            window = math.ceil(max(least, 1.0 / frequency) * fref) + 1
-            rows.append((index, amplitude, noise, float(frequency), settle, window))
+    frequencies = [float(value) for value in np.geomspace(SWEEP_LOW_HZ, SWEEP_HIGH_HZ, SWEEP_POINTS)]
+    walking = [index for index, stimulus in enumerate(stimuli) if stimulus[2] != 0 and not stimulus[3]]
+    still = [index for index in range(len(stimuli)) if index not in walking]
+
+    def window(frequency, least):
+        return math.ceil(max(least, 1.0 / frequency) * fref) + 1
+
+    rows = []
+    for frequency in frequencies:
+        shared = window(frequency, max((stimuli[index][4] for index in walking), default=0.0))
+        for order, index in enumerate(walking):
+            _, amplitude, walk, hold, _ = stimuli[index]
+            rows.append((index, amplitude, walk, hold, int(order == 0), frequency, settle, shared))
+    for index in still:
+        _, amplitude, walk, hold, least = stimuli[index]
+        for frequency in frequencies:
+            rows.append((index, amplitude, walk, hold, 0, frequency, settle, window(frequency, least)))
     return rows
 
 
@@ -242,26 +410,30 @@ def transfers(table, fref, ring_period, stimuli):
     return found
 
 
-def bandwidth_run(runner, fit, fref, stimuli):
+def bandwidth_run(runner, fit, fref, stimuli, pw_code):
     point = operating_point(fit, fref)
     tag = f"{fref / 1e6:.0f}"
     plan = runner.folder / f"bandwidth_plan_{tag}.txt"
-    plan.write_text("".join(f"{row[0]} {row[1]:.6e} {row[2]:.3f} {row[3]:.6e} {row[4]} {row[5]}\n"
-                            for row in sweep_plan(fref, stimuli)))
+    plan.write_text("".join(f"{row[0]} {row[1]:.6e} {row[2]:.3f} {row[3]} {row[4]} {row[5]:.6e} "
+                            f"{row[6]} {row[7]}\n" for row in sweep_plan(fref, stimuli)))
     parameters = {"SEED": SEED, "FREF": f"{fref:.6e}", "BAND_RESET": int(point["band"]),
-                  "DAC_RESET": int(round(point["code_null"])),
-                  "PW_RESET": int(fit["pulser"]["pw_code"])}
+                  "DAC_RESET": int(round(point["code_null"])), "PW_RESET": pw_code}
     output = runner.folder / f"bandwidth_{tag}.txt"
     figures, failures = runner.run("tb_bandwidth", f"bandwidth_{tag}", parameters,
-                                   [f"plan={plan.name}", f"out={output.name}"])
+                                   [f"plan={plan.name}", f"out={output.name}",
+                                    f"inloop_settle={INLOOP_SETTLE}", f"inloop_cycles={INLOOP_CYCLES}"])
     if figures.get("held") != 1:
         raise ModelBenchError(f"bandwidth at {tag} MHz: the logic did not settle in CAL_FAIL")
+    inloop = figures.get("inloop_rms_s")
+    if inloop is None or not math.isfinite(inloop) or not inloop > 0:
+        raise ModelBenchError(f"bandwidth at {tag} MHz: no in-loop error ({inloop!r})")
     failures += int(figures.get("held_errors", 1))
     table = measure.read_table(output, ["stimulus", "frequency", "cycle", "edge", "input", "phase"])
     ring_period = 1.0 / (fit["ndiv"] * fref)
     runner.log(f"bandwidth at {tag} MHz: CAL_FAIL from cycle {figures.get('cal_fail_cycle', 0):.0f}, "
-               f"DAC held at {figures.get('code_held', 0):.0f}, {figures.get('cycles_run', 0):.0f} cycles")
-    return transfers(table, fref, ring_period, stimuli), failures
+               f"DAC held at {figures.get('code_held', 0):.0f}, in-loop error {inloop * 1e12:.3f} ps rms, "
+               f"{figures.get('cycles_run', 0):.0f} cycles")
+    return transfers(table, fref, ring_period, stimuli), inloop, failures
 
 
 # ----------------------------------------------------------------------------
@@ -269,53 +441,81 @@ def bandwidth_run(runner, fit, fref, stimuli):
 # ----------------------------------------------------------------------------
 
 def relock_times(table, settled, fref, ndiv):
-    """Relock time of every wake, keyed by (restart phase, frequency error).
+    """Every wake, keyed by (restart phase, frequency error).
 
-    The settled phase is the one TRACK held before the first standby, or the
-    same half a ring period away when the wake lands on the other crossing.
-    A wake that ran out of cycles gives its length as a lower bound.
+    Each value holds the relock time, whether the wake settled, the crossing
+    it settled on in the model (inverted when half a ring period from the
+    calibrated phase) and the logic's INVERTED flag at its end. A wake that
+    ran out of cycles gives its length as a lower bound and no crossing.
     """
-    half = 0.5 / (ndiv * fref)
+    period = 1.0 / (ndiv * fref)
     found = {}
     for case in np.unique(table["case"]):
         rows = table["case"] == case
         key = (int(table["restart"][rows][0]), float(table["error"][rows][0]))
         time = table["time"][rows]
-        distance = measure.fold(table["phase"][rows], settled, half) - settled
-        if len(time) >= RELOCK_HOLD and np.all(np.abs(distance[-RELOCK_HOLD:]) <= RELOCK_BAND):
+        near = measure.fold(table["phase"][rows], settled, period / 2) - settled
+        flag = bool(table["inverted"][rows][-1])
+        if len(time) >= RELOCK_HOLD and np.all(np.abs(near[-RELOCK_HOLD:]) <= RELOCK_BAND):
+            inverted = abs(measure.fold(table["phase"][rows][-1], settled, period) - settled) > period / 4
+            distance = measure.fold(table["phase"][rows], settled + (period / 2 if inverted else 0.0),
+                                    period) - settled - (period / 2 if inverted else 0.0)
             settle = measure.settle_time(time, distance, 0.0, RELOCK_BAND, RELOCK_HOLD)
-            found[key] = (time[0] + settle, True)
+            found[key] = {"time": time[0] + settle, "settled": True, "inverted": bool(inverted),
+                          "flag": flag}
         else:
-            found[key] = (float(time[-1]), False)
+            found[key] = {"time": float(time[-1]), "settled": False, "inverted": None, "flag": flag}
     return found
 
 
-def relock_run(runner, fit, fref):
+def relock_summary(wakes):
+    """Worst relock on the calibrated crossing, inverted wakes and flag disagreements.
+
+    An unsettled wake counts with its lower bound, since its crossing is
+    unknown. Without a wake on the calibrated crossing there is no figure.
+    """
+    times = {key: wake["time"] for key, wake in wakes.items() if wake["inverted"] is not True}
+    if not times:
+        raise ModelBenchError("no wake settled on the calibrated crossing")
+    inverted = sum(1 for wake in wakes.values() if wake["inverted"] is True)
+    disagree = sum(1 for wake in wakes.values()
+                   if wake["inverted"] is not None and wake["inverted"] != wake["flag"])
+    unsettled = sum(1 for wake in wakes.values() if not wake["settled"])
+    key, worst = measure.pick_worst(times, "greatest")
+    return {"worst": worst, "worst_key": key, "inverted": inverted, "disagree": disagree,
+            "unsettled": unsettled}
+
+
+def relock_run(runner, fit, fref, error, pw_code):
     point = operating_point(fit, fref)
     tag = f"{fref / 1e6:.0f}"
     parameters = {"SEED": SEED, "FREF": f"{fref:.6e}", "BAND_RESET": int(point["band"]),
-                  "DAC_RESET": int(round(point["code_null"])),
-                  "PW_RESET": int(fit["pulser"]["pw_code"])}
+                  "DAC_RESET": int(round(point["code_null"])), "PW_RESET": pw_code}
     output = runner.folder / f"relock_{tag}.txt"
-    plusargs = [f"out={output.name}", f"error={RELOCK_ERROR:.3e}", f"tolerance={RELOCK_STOP:.3e}",
-                f"hold={RELOCK_HOLD}", f"limit={RELOCK_LIMIT}"]
+    plusargs = [f"out={output.name}", f"error={error:.6e}", f"tolerance={RELOCK_STOP:.3e}",
+                f"hold={RELOCK_HOLD}", f"limit={math.ceil(RELOCK_LIMIT_S * fref)}"]
     figures, failures = runner.run("tb_relock", f"relock_{tag}", parameters, plusargs)
     if figures.get("tracking") != 1 or "settled_phase_s" not in figures:
         raise ModelBenchError(f"relock at {tag} MHz: the warm start did not reach TRACK")
     failures += int(figures.get("track_errors", 1))
-    table = measure.read_table(output, ["case", "restart", "error", "time", "phase"])
-    times = relock_times(table, figures["settled_phase_s"], fref, fit["ndiv"])
-    if len(times) != 16 * 3:
-        raise ModelBenchError(f"relock at {tag} MHz: {len(times)} wakes, expected 48")
+    table = measure.read_table(output, ["case", "restart", "error", "time", "phase", "inverted"])
+    wakes = relock_times(table, figures["settled_phase_s"], fref, fit["ndiv"])
+    if len(wakes) != 16 * 2:
+        raise ModelBenchError(f"relock at {tag} MHz: {len(wakes)} wakes, expected 32")
     runner.log(f"relock at {tag} MHz: TRACK from cycle {figures.get('track_cycle', 0):.0f}, delay "
                f"{figures.get('dtc', 0):.0f}/{figures.get('dtf', 0):.0f}, settled phase "
                f"{figures['settled_phase_s'] * 1e12:.2f} ps, {figures.get('cycles_run', 0):.0f} cycles")
-    return times, figures.get("held_residual_hz"), failures
+    return wakes, figures.get("held_residual_hz"), failures
 
 
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
+
+def cpu_now(children=True):
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN if children else resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -336,42 +536,55 @@ def main():
 
     runner = Runner(folder, log)
     results = {}
+    split = {"fit": 0.0, "jitter": 0.0, "ring": 0.0}
     failures = 0
     complete = True
     try:
         frefs = reference_ends(args.corner)
+        mark = cpu_now() + cpu_now(False)
         if args.fit:
             fit = read_json(args.fit, "fit")
             log(f"fit read from {args.fit}, not measured in this run")
         else:
             fit = measured_fit(folder / "fit", args.corner, log)
+        split["fit"] = cpu_now() + cpu_now(False) - mark
+        mark = cpu_now() + cpu_now(False)
         if args.jitter:
             jitter = read_json(args.jitter, "jitter")
             log(f"jitter budget read from {args.jitter}, not computed in this run")
         else:
             jitter = measured_jitter(folder / "jitter", args.corner, fit, log)
+        split["jitter"] = cpu_now() + cpu_now(False) - mark
 
-        try:
-            crossing_sigma = params.crossing_sigma_of(jitter)
-        except params.ParamsError as error:
-            raise ModelBenchError(str(error)) from None
         stimuli = STIMULI
         if jitter is None:
             complete = False
-            stimuli = STIMULI[:2]
-            log("without a jitter budget the crossing noise is 0, so the noise stimulus and rj_ps "
-                "are missing and the bench fails")
+            stimuli = tuple(stimulus for stimulus in STIMULI if stimulus[1] > 0)
+            log("without a jitter budget the ring's phase walk is 0, so the in-loop stimulus and "
+                "rj_ps are missing and the bench fails")
         else:
             results.update(jitter_figures(jitter))
-        found = runner.write_params(fit, crossing_sigma)
-        log(f"corner {args.corner}: crossing noise {crossing_sigma * 1e12:.2f} ps rms a cycle, "
-            f"injection share {found['INJ_SHARE']:.2f}")
 
-        # loop constants of the fit
+        # wake error from the transistor ring at the standby limits
+        mark = cpu_now()
+        drift, _ = standby_drift(folder / "standby", args.corner, fit, frefs, log)
+        split["ring"] = cpu_now() - mark
+
         pump = fit["cp"]
         results["pole_mhz"] = 1.0 / (2 * math.pi * pump["rp"] * pump["cp"]) / 1e6
+        bandwidths, peakings, linear = {}, {}, {}
+        relocks, inverted, disagree, unsettled = {}, 0, 0, 0
         for fref in frefs:
             tag = f"{fref / 1e6:.0f}"
+            try:
+                sigma = params.crossing_sigma_of(jitter, fref)
+            except params.ParamsError as error:
+                raise ModelBenchError(str(error)) from None
+            found = runner.write_params(fit, sigma, fref)
+            log(f"{tag} MHz: ring phase walk {sigma * 1e12:.3f} ps rms a cycle, injection share "
+                f"{found['INJ_SHARE']:.3f}, pulse width code {found['PW_CODE']}")
+
+            # loop constants of the fit
             point = operating_point(fit, fref)
             kvco = abs(point["kvp"])
             step = lsb_hz(point)
@@ -382,18 +595,43 @@ def main():
             results[f"dac_lsb_khz_{tag}"] = step / 1e3
             results[f"lsb_phase_ps_{tag}"] = abs(step) / (fref * kvco * pump["icp"] * pump["rp"]) * 1e12
 
-        # bandwidth and peaking, worst over stimuli and reference ends
-        bandwidths, peakings = {}, {}
-        for fref in frefs:
-            curves, count = bandwidth_run(runner, fit, fref, stimuli)
+            # bandwidth and peaking
+            curves, inloop, count = bandwidth_run(runner, fit, fref, stimuli + (LINEAR,), found["PW_CODE"])
             failures += count
+            results[f"inloop_ps_{tag}"] = inloop * 1e12
             for label, (frequencies, gains) in curves.items():
-                case = f"{label} at {fref / 1e6:.0f} MHz"
-                bandwidths[case] = measure.bandwidth_3db(frequencies, gains)
-                peakings[case] = measure.peaking_db(gains)
+                case = f"{label} at {tag} MHz"
+                bandwidth = measure.bandwidth_3db(frequencies, gains)
+                peaking = measure.peaking_db(gains)
+                if label == LINEAR[0]:
+                    linear[tag] = bandwidth
+                    results[f"peaking_linear_db_{tag}"] = peaking
+                else:
+                    bandwidths[case] = bandwidth
+                    peakings[case] = peaking
                 log(f"{case}: |H| dB " + " ".join(f"{20 * math.log10(g):+.2f}" for g in gains)
                     + " at MHz " + " ".join(f"{f / 1e6:.3g}" for f in frequencies)
-                    + f"; -3 dB at {bandwidths[case] / 1e6:.3f} MHz, peaking {peakings[case]:.2f} dB")
+                    + f"; -3 dB at {bandwidth / 1e6:.3f} MHz, peaking {peaking:.2f} dB")
+            results[f"bw_linear_mhz_{tag}"] = linear[tag] / 1e6
+
+            # relock at the wake error of this end, both signs
+            error = drift[fref]["error"]
+            results[f"wake_error_pct_{tag}"] = error * 100
+            wakes, residual, count = relock_run(runner, fit, fref, error, found["PW_CODE"])
+            failures += count
+            if residual is not None:
+                results[f"held_residual_hz_{tag}"] = residual
+            summary = relock_summary(wakes)
+            results[f"relock_ns_{tag}"] = summary["worst"] * 1e9
+            results[f"inverted_wakes_{tag}"] = summary["inverted"]
+            inverted += summary["inverted"]
+            disagree += summary["disagree"]
+            unsettled += summary["unsettled"]
+            restart, signed = summary["worst_key"]
+            relocks[f"restart {restart}/16, error {signed * 100:+.3f} % at {tag} MHz"] = summary["worst"]
+            log(f"relock at {tag} MHz: {summary['inverted']} of {len(wakes)} wakes on the other crossing, "
+                f"{summary['disagree']} with INVERTED disagreeing, {summary['unsettled']} unsettled")
+
         low_case, low = measure.pick_worst(bandwidths, "least")
         high_case, high = measure.pick_worst(bandwidths, "greatest")
         peak_case, peak = measure.pick_worst(peakings, "greatest")
@@ -402,35 +640,29 @@ def main():
         results["peaking_db"] = peak
         log(f"least bandwidth {low_case}, greatest {high_case}, greatest peaking {peak_case}")
 
-        # relock, worst over wake phases, frequency errors and reference ends
-        relocks = {}
-        no_error = []
-        unsettled = 0
-        for fref in frefs:
-            times, residual, count = relock_run(runner, fit, fref)
-            failures += count
-            tag = f"{fref / 1e6:.0f}"
-            if residual is not None:
-                results[f"held_residual_hz_{tag}"] = residual
-            for (restart, error), (value, settled) in times.items():
-                relocks[f"restart {restart}/16, error {error * 100:+.1f} % at {tag} MHz"] = value
-                unsettled += 0 if settled else 1
-                if error == 0.0:
-                    no_error.append(value)
-            worst = max(value for value, _ in times.values())
-            results[f"relock_ns_{tag}"] = worst * 1e9
         relock_case, relock = measure.pick_worst(relocks, "greatest")
         results["relock_ns"] = relock * 1e9
-        results["relock_no_error_ns"] = max(no_error) * 1e9
-        log(f"longest relock {relock * 1e9:.1f} ns, {relock_case}")
+        results["inverted_wakes"] = inverted
+        results["inverted_flag_disagreements"] = disagree
+        results["unsettled_wakes"] = unsettled
+        failures += disagree
+        log(f"longest relock on the calibrated crossing {relock * 1e9:.1f} ns, {relock_case}")
         if unsettled:
-            log(f"{unsettled} wakes did not settle within {RELOCK_LIMIT} cycles: relock_ns is a lower bound")
+            log(f"{unsettled} wakes did not settle within {RELOCK_LIMIT_S * 1e6:.1f} us: relock_ns is a "
+                "lower bound")
+        if disagree:
+            log(f"the logic's INVERTED flag disagrees with the model's crossing on {disagree} wakes")
 
     except (ModelBenchError, measure.MeasureError, KeyError, TypeError) as error:
         log(f"model bench failed: {error!r}" if isinstance(error, (KeyError, TypeError)) else
             f"model bench failed: {error}")
         return 1
 
+    # CPU split; the model's share is every run but the fit, jitter and ring runs
+    split["model"] = runner.cpu
+    split["python"] = cpu_now(False)
+    for name, value in split.items():
+        results[f"cpu_{name}_s"] = value
     results["model_cpu_s"] = runner.cpu
     results["assertion_failures"] = failures
     log("figures from the real-number model fitted at this corner; rj_ps is an estimate")

@@ -655,3 +655,28 @@ Bench time (open)
    the bias block at tt. With the nominal sweep that is 130-150
    CPU-seconds a corner at tt and ss, against about 90, and about 240 at ff
    with its repeated and failed sweeps.
+
+Peaking against the stimulus size (fixed)
+   With white timing noise on fb and the samplers, the sign-driven integral
+   path's gain rose as the tone shrank, and peaking read 0.12 dB at 30 ps,
+   0.81 dB at 3 ps, 1.55 dB at 1 ps and 2.91 dB at 0.3 ps. The model now
+   carries the free-running ring's phase walk, sized from the jitter budget
+   (1.41 ps rms a cycle at 250 MHz and 1.29 ps at 300 MHz at tt), so the
+   smallest tone that means anything is the loop's in-loop error of about
+   5.3 ps rms. A tone read against that walk needed windows hundreds of
+   times longer than a period for 0.1 dB, so each tone is run after a
+   reference segment with the same walk and no tone, and the reference is
+   taken off. At tt the three tones and the linear loop then agree within
+   0.2 dB over the sweep (run/model-tt3).
+
+Relock at the standby limits (open)
+   A wake error typed in as 0.1 % stood for 2.7 C or 1.3 mV of change in
+   standby. The transistor ring at the datasheet's limits (2 C, 3.5 mV)
+   moves by 0.577 % at 250 MHz and 0.375 % at 300 MHz at tt, most of it
+   from the supply (run/model-tt3/standby). With the logic's wake boost
+   (1/8 LSB a cycle for 255 cycles) no wake at 250 MHz settles within
+   2 us, and at 300 MHz the injection slips for several hundred cycles,
+   17 of 32 wakes settle on the other crossing, and the INVERTED flag,
+   checked a few cycles after the wake, disagrees with the crossing reached
+   on 15 of them. A wake gain stepped down in stages or a ring with less
+   supply pushing is needed.

@@ -150,11 +150,8 @@ module pll_model #(
   real share      [0:3];
 
   // The DAC table is searched from the segment used last, because the code
-  // moves by a fraction of an LSB between calls. The ring curve keeps the
-  // line of its last segment, since it is read several times an event.
-  int  dac_segment   = 0;
-  int  curve_point   = -1;
-  real curve_low, curve_high, curve_offset, curve_slope;
+  // moves by a fraction of an LSB between calls.
+  int  dac_segment = 0;
 
   function automatic real dac_vi(input real code);
     int i;
@@ -165,20 +162,32 @@ module pll_model #(
     return DAC_VI[i] + (DAC_VI[i + 1] - DAC_VI[i]) * (code - DAC_CODE[i]) / (DAC_CODE[i + 1] - DAC_CODE[i]);
   endfunction
 
+  // Ring frequency against vi, straight lines between the fitted points and
+  // the end lines carried on beyond them
+  function automatic real level_hz(input int point, input real level);
+    int  base, i;
+    real direction, slope;
+    base      = point * OPERATING_POINTS;
+    direction = OPERATING_VI[base + OPERATING_POINTS - 1] > OPERATING_VI[base] ? 1.0 : -1.0;
+    i         = 0;
+    while (i < OPERATING_POINTS - 2 && (level - OPERATING_VI[base + i + 1]) * direction > 0.0) i++;
+    slope = (OPERATING_HZ[base + i + 1] - OPERATING_HZ[base + i])
+          / (OPERATING_VI[base + i + 1] - OPERATING_VI[base + i]);
+    return OPERATING_HZ[base + i] + slope * (level - OPERATING_VI[base + i]);
+  endfunction
+
+  // The curve over code is tabulated at every whole code, because reading
+  // the DAC table and then the vi curve on every call slowed the model by a
+  // third. Between whole codes both tables are straight lines.
+  localparam int CODES = 1024;
+  real code_curve [0:OPERATING*CODES-1];
+
   function automatic real curve_hz(input int point, input real code);
-    int base, i;
-    if (point != curve_point || code < curve_low || code > curve_high) begin
-      base = point * OPERATING_POINTS;
-      i    = 0;
-      while (i < OPERATING_POINTS - 2 && code > OPERATING_CODE[base + i + 1]) i++;
-      curve_point  = point;
-      curve_low    = i == 0 ? -1.0e9 : OPERATING_CODE[base + i];
-      curve_high   = i == OPERATING_POINTS - 2 ? 1.0e9 : OPERATING_CODE[base + i + 1];
-      curve_slope  = (OPERATING_HZ[base + i + 1] - OPERATING_HZ[base + i])
-                   / (OPERATING_CODE[base + i + 1] - OPERATING_CODE[base + i]);
-      curve_offset = OPERATING_HZ[base + i] - curve_slope * OPERATING_CODE[base + i];
-    end
-    return curve_offset + curve_slope * code;
+    int  i;
+    real low;
+    i   = code <= 0.0 ? 0 : code >= CODES - 1 ? CODES - 2 : $rtoi(code);
+    low = code_curve[point * CODES + i];
+    return low + (code_curve[point * CODES + i + 1] - low) * (code - i);
   endfunction
 
   // Shift that one pulse of the fitted width leaves for an error in s, held
@@ -201,6 +210,9 @@ module pll_model #(
 
   task automatic build_tables();
     int point, distance;
+    for (int p = 0; p < OPERATING; p++)
+      for (int k = 0; k < CODES; k++)
+        code_curve[p * CODES + k] = level_hz(p, dac_vi(k));
     for (int p = 0; p < OPERATING; p++)
       point_kvp[p] = OPERATING_KVP[p] / curve_hz(p, 512.0);
     for (int b = 0; b < 32; b++) begin
@@ -409,12 +421,21 @@ module pll_model #(
   int  source_index;
   real noise_now;
   real sampler_offset [0:1];
-  int  noise_seed, offset_seed;
+  int  noise_seed, offset_seed, walk_seed;
+
+  // Free-running phase walk of the ring, CROSSING_SIGMA rms a reference
+  // cycle at a scale of 1. A testbench sets the scale by hierarchical
+  // reference, which leaves the ports as they are.
+  real walk_scale = 0.0;
   bit  pump_on, inject_on;
 
   // unit gaussian draws from the two fixed seeds
   function automatic real noise_draw();
     return $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  function automatic real walk_draw();
+    return $dist_normal(walk_seed, 0, 1000000) / 1.0e6;
   endfunction
 
   function automatic real offset_draw();
@@ -530,6 +551,7 @@ module pll_model #(
     reset_seen   = 1'b0;
     noise_seed   = SEED;
     offset_seed  = SEED + 7919;
+    walk_seed    = SEED + 104729;
     noise_now    = 0.0;
     for (int i = 0; i < 2; i++)
       sampler_offset[i] = OFFSET_SIGMA * offset_draw();
@@ -621,6 +643,8 @@ module pll_model #(
         t_source     = NEVER;
         t_ref        = now + REFBUF_DELAY;
         noise_now    = CROSSING_SIGMA * noise_scale * noise_draw();
+        if (running && walk_scale != 0.0)
+          theta += f_now * CROSSING_SIGMA * walk_scale * walk_draw();
       end
 
       // Buffered reference: logic clock and PFD. The next source edge is

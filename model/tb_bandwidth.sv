@@ -17,6 +17,8 @@ module tb_bandwidth #(
 
   localparam logic [3:0] OVERRIDE  = 4'h1;
   localparam logic [3:0] DELAY_SET = 4'h5;
+  localparam logic [3:0] DAC_SET_HIGH = 4'h3;
+  localparam logic [3:0] DAC_SET_LOW  = 4'h4;
 
   localparam int  FAIL_LIMIT  = 4400;
   localparam int  PUMP_SETTLE = 128;
@@ -120,6 +122,7 @@ module tb_bandwidth #(
   // ==========================================================================
 
   int  held_errors = 0;
+  int  reference_errors = 0;
   int  out;
 
   function automatic real modulation(input real amplitude, input real frequency, input int count);
@@ -128,20 +131,95 @@ module tb_bandwidth #(
 
   // Phase written at a cycle report moves the edge after next, so the first
   // edge of a segment is three ahead of the last report.
-  task automatic segment(input int stimulus, input real amplitude, input real noise,
-                         input real frequency, input int settle, input int measure);
-    int first;
-    noise_scale = noise;
+  //
+  // With the walk on, every segment of one modulation frequency starts the
+  // walk from the same seed as a reference segment without stimulus, and
+  // the reference's phase is taken off the one written. The walk then
+  // cancels from the response, which would otherwise need windows hundreds
+  // of times longer for the same error.
+  real reference_phase [];
+  int  walk_start;
+
+  task automatic segment(input int stimulus, input real amplitude, input real walk,
+                         input int reference, input real frequency, input int settle,
+                         input int measure);
+    int  first;
+    real period, difference;
+    period = TREF / u_model.NDIV;
+    if (reference) begin
+      walk_start = u_model.walk_seed;
+      reference_phase = new[measure];
+      u_model.walk_scale = walk;
+      first = cycle + 3;
+      while (cycle < first + settle + measure - 1) begin
+        @(cycle);
+        ref_phase = 0.0;
+        if (cycle >= first + settle)
+          reference_phase[cycle - first - settle] = phase;
+      end
+    end
+    if (walk != 0.0)
+      u_model.walk_seed = walk_start;
+    u_model.walk_scale = walk;
     first = cycle + 3;
     while (cycle < first + settle + measure - 1) begin
       @(cycle);
       ref_phase = modulation(amplitude, frequency, cycle + 2 - first);
       if (state !== CAL_FAIL || inj_en !== 1'b0 || cp_en !== 1'b1)
         held_errors += 1;
-      if (cycle >= first + settle)
+      if (cycle >= first + settle) begin
+        difference = 0.0;
+        if (walk != 0.0) begin
+          if (reference_phase.size() != measure)
+            reference_errors += 1;
+          else
+            difference = reference_phase[cycle - first - settle];
+        end
+        difference = phase - difference;
+        if (walk != 0.0)
+          difference = difference - period * $floor(difference / period + 0.5);
         $fdisplay(out, "%0d %.6e %0d %.15e %.9e %.9e", stimulus, frequency, cycle, source_edge,
-                  modulation(amplitude, frequency, cycle - first), phase);
+                  modulation(amplitude, frequency, cycle - first), difference);
+      end
     end
+  endtask
+
+  // ==========================================================================
+  // In-loop error
+  // ==========================================================================
+
+  // rms of the ring's phase against the reference grid with the walk on and
+  // no stimulus. The phase wraps once a ring period, so it is taken as a
+  // distance from its first value.
+  task automatic inloop_error(input real walk, input int settle, input int measure,
+                              output real rms);
+    real first, distance, sum, square, period;
+    period = TREF / u_model.NDIV;
+    u_model.walk_scale = walk;
+    ref_phase = 0.0;
+    repeat (settle) @(cycle);
+    first  = phase;
+    sum    = 0.0;
+    square = 0.0;
+    repeat (measure) begin
+      @(cycle);
+      distance = phase - first;
+      distance = distance - period * $floor(distance / period + 0.5);
+      sum     += distance;
+      square  += distance * distance;
+    end
+    rms = $sqrt(square / measure - (sum / measure) ** 2);
+  endtask
+
+  // The integral path is held by loading the accumulator from DAC_SET every
+  // cycle, with the delay override kept so that CAL_FAIL holds. The whole
+  // code moves the pump's static phase by up to one LSB's worth, so the pump
+  // settles on it before the next tone.
+  task automatic hold_integral();
+    write_register(DAC_SET_HIGH, dac[9:2]);
+    write_register(DAC_SET_LOW, {6'd0, dac[1:0]});
+    write_register(OVERRIDE, 8'h06);
+    repeat (PUMP_SETTLE) @(cycle);
   endtask
 
   // ==========================================================================
@@ -150,12 +228,16 @@ module tb_bandwidth #(
 
   initial begin
     string plan_name, out_name;
-    int    plan, fields, stimulus, settle, measure;
-    real   amplitude, noise, frequency;
+    int    plan, fields, stimulus, settle, measure, hold, held, reference;
+    real   amplitude, walk, frequency, rms, inloop_walk;
+    int    inloop_settle, inloop_cycles;
     bit    reached;
 
     if (!$value$plusargs("plan=%s", plan_name)) plan_name = "bandwidth_plan.txt";
     if (!$value$plusargs("out=%s", out_name)) out_name = "bandwidth.txt";
+    if (!$value$plusargs("walk=%g", inloop_walk)) inloop_walk = 1.0;
+    if (!$value$plusargs("inloop_settle=%d", inloop_settle)) inloop_settle = 256;
+    if (!$value$plusargs("inloop_cycles=%d", inloop_cycles)) inloop_cycles = 4096;
     plan = $fopen(plan_name, "r");
     out  = $fopen(out_name, "w");
     if (plan == 0 || out == 0) begin
@@ -170,16 +252,26 @@ module tb_bandwidth #(
     if (reached) begin
       repeat (2 * PUMP_SETTLE) @(cycle);
       $display("code_held = %0d", dac);
+      inloop_error(inloop_walk, inloop_settle, inloop_cycles, rms);
+      $display("inloop_rms_s = %0.6e", rms);
+
+      // A negative amplitude in the plan is that many times the in-loop error
+      held = 0;
       forever begin
-        fields = $fscanf(plan, "%d %g %g %g %d %d", stimulus, amplitude, noise, frequency,
-                         settle, measure);
-        if (fields != 6) break;
-        segment(stimulus, amplitude, noise, frequency, settle, measure);
+        fields = $fscanf(plan, "%d %g %g %d %d %g %d %d", stimulus, amplitude, walk, hold, reference,
+                         frequency, settle, measure);
+        if (fields != 8) break;
+        if (hold && !held) begin
+          hold_integral();
+          held = 1;
+        end
+        if (amplitude < 0.0) amplitude = -amplitude * rms;
+        segment(stimulus, amplitude, walk, reference, frequency, settle, measure);
       end
     end
 
     $fclose(out);
-    $display("held_errors = %0d", held_errors);
+    $display("held_errors = %0d", held_errors + reference_errors);
     $display("cycles_run = %0d", cycle + 1);
     $display("failures = %0d", failures);
     $finish;

@@ -292,6 +292,10 @@ module tb_model #(
       step_response(step, cycles, track_code);
     else if (mode == "run")
       free_run(cycles, standby_at, wake_at);
+    else if (mode == "curve")
+      for (int code = 0; code <= 1024; code += 64)
+        $display("curve_%0d = %0.9e", code > 1023 ? 1023 : code,
+                 u_model.free_running_hz(BAND_RESET, code > 1023 ? 1023 : code));
     else
       $display("unknown mode %s", mode);
 

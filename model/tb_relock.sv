@@ -28,7 +28,7 @@ module tb_relock #(
   localparam int TRACK_LIMIT   = 6000;
   localparam int TRACK_SETTLE  = 1024;
   localparam int TRACK_AVERAGE = 256;
-  localparam int SLEEP_CYCLES  = 128;
+  localparam int SLEEP_CYCLES  = 64;
   localparam int STATE_LIMIT   = 8;
   localparam int PHASES        = 16;
 
@@ -182,8 +182,8 @@ module tb_relock #(
     while (steady < hold && count < limit) begin
       if (state !== TRACK || inj_en !== 1'b1)
         track_errors += 1;
-      $fdisplay(out, "%0d %0d %.3e %.9e %.9e", index, restart, error,
-                source_edge + TREF - t_wake, phase);
+      $fdisplay(out, "%0d %0d %.6e %.9e %.9e %0d", index, restart, error,
+                source_edge + TREF - t_wake, phase, inverted === 1'b1);
       distance = phase - settled;
       distance = distance - half * $floor(distance / half + 0.5);
       steady   = (distance < tolerance && distance > -tolerance) ? steady + 1 : 0;
@@ -201,7 +201,7 @@ module tb_relock #(
     real   settled, error, tolerance;
     int    hold, limit, index, code;
     bit    reached;
-    real   errors [0:2];
+    real   errors [0:1];
 
     if (!$value$plusargs("out=%s", out_name)) out_name = "relock.txt";
     if (!$value$plusargs("error=%g", error)) error = 1e-3;
@@ -209,15 +209,14 @@ module tb_relock #(
     if (!$value$plusargs("hold=%d", hold)) hold = 64;
     if (!$value$plusargs("limit=%d", limit)) limit = 2000;
     errors[0] = error;
-    errors[1] = 0.0;
-    errors[2] = -error;
+    errors[1] = -error;
 
     out = $fopen(out_name, "w");
     if (out == 0) begin
       $display("relock_error = cannot open %s", out_name);
       $finish;
     end
-    $fdisplay(out, "case restart error time phase");
+    $fdisplay(out, "case restart error time phase inverted");
 
     wait (rst_n === 1'b1);
     reach_track(reached, settled, code);
@@ -225,7 +224,7 @@ module tb_relock #(
     if (reached) begin
       index = 0;
       for (int restart = 0; restart < PHASES; restart++)
-        for (int e = 0; e < 3; e++) begin
+        for (int e = 0; e < 2; e++) begin
           wake(index, restart, errors[e], settled, code, tolerance, hold, limit);
           index += 1;
         end

@@ -5,9 +5,11 @@
 import copy
 import json
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -211,3 +213,65 @@ def test_nominal_parameter_sets_are_accepted():
         assert "not a fit" in fit["source"]
         found = params.collect(fit)
         assert found["corner"] == corner
+
+
+# ----------------------------------------------------------------------------
+# Ring curve over vi and the ring's phase walk
+# ----------------------------------------------------------------------------
+
+def vi_curve(fit, point, code):
+    """Ring frequency at a code through the DAC table and the point's vi curve."""
+    vi = params.interpolate(code, fit["dac"]["code"], fit["dac"]["vi"])
+    levels, frequencies = point["vi"][::-1], point["hz"][::-1]
+    return params.interpolate(vi, levels, frequencies)
+
+
+def test_ring_frequency_follows_the_dac_table_and_the_vi_curve(tmp_path):
+    fit = nominal()
+    # a DAC that is far from a line in code, and a ring that is a line in vi
+    fit["dac"]["code"] = [0, 256, 768, 1023]
+    fit["dac"]["vi"] = [0.55, 0.52, 0.25, 0.15]
+    point = fit["ring"]["operating"][1]
+    point["vi"] = [0.56, 0.45, 0.34, 0.23, 0.14]
+    point["hz"] = [4.5e9 + (0.56 - vi) * 1e9 for vi in point["vi"]]
+    free_run(tmp_path, fit, {"BAND_RESET": point["band"]}, ["cycles=1"])
+    figures = run.simulate(tmp_path, tmp_path / "tb_run.vvp", ["mode=curve"], "curve")
+    anchor = 16 * point["fref"] / vi_curve(fit, point, point["code_null"])
+    for code in (0, 128, 512, 704, 1023):
+        assert figures[f"curve_{code}"] == pytest.approx(anchor * vi_curve(fit, point, code), rel=1e-6)
+    # between codes 256 and 768 the DAC's own line sets the shape, not the code
+    low, high = figures["curve_256"], figures["curve_768"]
+    assert figures["curve_512"] == pytest.approx((low + high) / 2, rel=1e-9)
+    assert figures["curve_128"] - figures["curve_0"] == pytest.approx((low - figures["curve_0"]) / 2, rel=1e-6)
+
+
+def bandwidth_run(folder, fit, walk, rows):
+    folder.mkdir(parents=True, exist_ok=True)
+    found = params.collect(fit, 1e-12, FREF)
+    (folder / "model_params.svh").write_text("\n".join(params.lines(found)) + "\n")
+    point = fit["ring"]["operating"][1]
+    (folder / "plan.txt").write_text("".join(rows))
+    parameters = {"FREF": f"{FREF:.6e}", "BAND_RESET": point["band"],
+                  "DAC_RESET": round(point["code_null"]), "PW_RESET": found["PW_CODE"]}
+    target = folder / "tb_bandwidth.vvp"
+    command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(target)]
+    command += [f"-Ptb_bandwidth.{key}={value}" for key, value in parameters.items()]
+    sources = [run.MODEL / "tb_bandwidth.sv", run.MODEL / "pll_model.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+    subprocess.run(command + [str(path) for path in sources], check=True)
+    figures = run.simulate(folder, target, ["plan=plan.txt", "out=out.txt", f"walk={walk}",
+                                            "inloop_settle=128", "inloop_cycles=1024"], "bandwidth")
+    table = np.loadtxt(folder / "out.txt", skiprows=1, ndmin=2) if rows else None
+    return figures, table
+
+
+def test_phase_walk_sets_the_inloop_error_and_cancels_against_its_reference(tmp_path):
+    row = "0 0 1.0 0 1 1.0e6 60 300\n"
+    once, table = bandwidth_run(tmp_path / "once", nominal(), 1.0, [row])
+    twice, _ = bandwidth_run(tmp_path / "twice", nominal(), 2.0, [])
+    assert once["held"] == 1 and once["held_errors"] == 0
+    # the loop is linear in the walk, and a 1 ps walk a cycle gives ps of error
+    assert twice["inloop_rms_s"] == pytest.approx(2 * once["inloop_rms_s"], rel=0.15)
+    assert 1e-12 < once["inloop_rms_s"] < 20e-12
+    # with no stimulus the segment less its reference is far below the walk
+    assert len(table) == 300
+    assert np.sqrt(np.mean(table[:, 5] ** 2)) < 0.05 * once["inloop_rms_s"]

@@ -243,36 +243,146 @@ def test_read_table_missing_or_garbled(tmp_path):
 # ----------------------------------------------------------------------------
 
 def relock_table(cases):
-    columns = {"case": [], "restart": [], "error": [], "time": [], "phase": []}
-    for index, (restart, error, phases) in enumerate(cases):
+    columns = {"case": [], "restart": [], "error": [], "time": [], "phase": [], "inverted": []}
+    for index, (restart, error, phases, flag) in enumerate(cases):
         for count, value in enumerate(phases):
             columns["case"].append(index)
             columns["restart"].append(restart)
             columns["error"].append(error)
             columns["time"].append((count + 1) / FREF)
             columns["phase"].append(value)
+            columns["inverted"].append(flag)
     return {key: np.array(values, dtype=float) for key, values in columns.items()}
 
 
-def test_relock_times_on_either_crossing():
-    settled = 100e-12
-    half = 0.5 / (16 * FREF)
-    decay = 40e-12 * np.exp(-np.arange(200) / 20.0)
-    table = relock_table([(0, 0.0, settled + decay), (1, 1e-3, settled + half - decay)])
-    found = model.relock_times(table, settled, FREF, 16)
+SETTLED = 100e-12
+HALF = 0.5 / (16 * FREF)
+
+
+def decay(start, cycles=200, constant=20.0):
+    return start * np.exp(-np.arange(cycles) / constant)
+
+
+def test_relock_times_tell_the_crossings_apart():
+    table = relock_table([(0, 3e-3, SETTLED + decay(40e-12), 0),
+                          (1, -3e-3, SETTLED + HALF - decay(40e-12), 1),
+                          (2, 3e-3, SETTLED - HALF + decay(20e-12), 1)])
+    found = model.relock_times(table, SETTLED, FREF, 16)
     # 40 ps down to 5 ps takes ln(8) time constants of 20 cycles after the first sample
     expected = (1 + 20 * math.log(8)) / FREF
-    assert found[(0, 0.0)][0] == pytest.approx(expected, abs=0.05 / FREF)
-    assert found[(1, 1e-3)][0] == pytest.approx(expected, abs=0.05 / FREF)
-    assert found[(0, 0.0)][1] and found[(1, 1e-3)][1]
+    assert found[(0, 3e-3)]["time"] == pytest.approx(expected, abs=0.05 / FREF)
+    assert found[(1, -3e-3)]["time"] == pytest.approx(expected, abs=0.05 / FREF)
+    assert found[(2, 3e-3)]["time"] == pytest.approx((1 + 20 * math.log(4)) / FREF, abs=0.05 / FREF)
+    assert [found[key]["inverted"] for key in ((0, 3e-3), (1, -3e-3), (2, 3e-3))] == [False, True, True]
+    assert all(wake["settled"] for wake in found.values())
 
 
 def test_relock_times_flag_an_unsettled_wake():
-    settled = 100e-12
-    table = relock_table([(0, -1e-3, settled + np.full(100, 8e-12))])
-    value, settled_flag = model.relock_times(table, settled, FREF, 16)[(0, -1e-3)]
-    assert not settled_flag
-    assert value == pytest.approx(100 / FREF)
+    table = relock_table([(0, -1e-3, SETTLED + np.full(100, 8e-12), 0)])
+    wake = model.relock_times(table, SETTLED, FREF, 16)[(0, -1e-3)]
+    assert not wake["settled"] and wake["inverted"] is None
+    assert wake["time"] == pytest.approx(100 / FREF)
+
+
+def wake(time, inverted, flag, settled=True):
+    return {"time": time, "settled": settled, "inverted": inverted, "flag": flag}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_relock_summary_worst_on_the_calibrated_crossing_in_both_orders(order):
+    wakes = dict(list({(0, 1e-3): wake(300e-9, False, False), (1, 1e-3): wake(500e-9, False, False),
+                       (2, -1e-3): wake(900e-9, True, True)}.items())[::order])
+    summary = model.relock_summary(wakes)
+    assert summary["worst"] == pytest.approx(500e-9)
+    assert summary["worst_key"] == (1, 1e-3)
+    assert summary["inverted"] == 1 and summary["disagree"] == 0 and summary["unsettled"] == 0
+
+
+def test_relock_summary_counts_flag_disagreements_and_unsettled_wakes():
+    wakes = {(0, 1e-3): wake(300e-9, False, True), (1, 1e-3): wake(200e-9, True, False),
+             (2, 1e-3): wake(2e-6, None, False, settled=False)}
+    summary = model.relock_summary(wakes)
+    assert summary["disagree"] == 2 and summary["unsettled"] == 1
+    assert summary["worst"] == pytest.approx(2e-6)
+
+
+def test_relock_summary_fails_without_a_calibrated_wake():
+    with pytest.raises(model.ModelBenchError):
+        model.relock_summary({(0, 1e-3): wake(300e-9, True, True)})
+    with pytest.raises(model.ModelBenchError):
+        model.relock_summary({})
+
+
+# ----------------------------------------------------------------------------
+# Wake error from the ring runs
+# ----------------------------------------------------------------------------
+
+def test_wake_error_adds_the_sizes_of_both_changes():
+    # -0.1 % for the temperature limit and +0.25 % for the supply limit
+    found = model.wake_error({"corner": 4.8e9, "temperature": 4.7952e9, "supply": 4.812e9})
+    assert found == pytest.approx(0.0035, rel=1e-9)
+    swapped = model.wake_error({"corner": 4.8e9, "temperature": 4.812e9, "supply": 4.7952e9})
+    assert swapped == pytest.approx(found, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequencies", [
+    {"corner": 4.8e9, "temperature": 4.79e9},
+    {"corner": 0.0, "temperature": 4.79e9, "supply": 4.81e9},
+    {"corner": 4.8e9, "temperature": float("nan"), "supply": 4.81e9},
+    {"corner": "4.8e9", "temperature": 4.79e9, "supply": 4.81e9},
+])
+def test_wake_error_fails_on_a_missing_or_garbled_frequency(frequencies):
+    with pytest.raises(model.ModelBenchError):
+        model.wake_error(frequencies)
+
+
+def test_crossing_frequency_reads_the_run():
+    text = "some line\ncrossings = 5\nf_ring = 4.80089E+09\n"
+    assert model.crossing_frequency(text, "run") == pytest.approx(4.80089e9)
+
+
+@pytest.mark.parametrize("text", ["f_ring = 4.8e9\n", "crossings = 2\nf_ring = 4.8e9\n",
+                                  "crossings = 5\nf_ring = 0\n", "crossings = 5\nf_ring = nan\n"])
+def test_crossing_frequency_fails_on_a_short_or_garbled_run(text):
+    with pytest.raises(model.ModelBenchError):
+        model.crossing_frequency(text, "run")
+
+
+# ----------------------------------------------------------------------------
+# Sweep plan and jitter figures
+# ----------------------------------------------------------------------------
+
+def test_sweep_plan_rows_and_held_cases_last(monkeypatch):
+    monkeypatch.setattr(model, "SWEEP_POINTS", 2)
+    rows = model.sweep_plan(300e6, [("a", 3e-12, 1.0, 0, 1e-6), ("b", -1.0, 1.0, 0, 2e-6),
+                                    ("c", 3e-12, 0.0, 1, 1e-6)])
+    assert len(rows) == 6
+    # walk cases frequency by frequency, the first after a reference segment
+    assert [row[:5] for row in rows[:2]] == [(0, 3e-12, 1.0, 0, 1), (1, -1.0, 1.0, 0, 0)]
+    assert rows[0][5] == rows[1][5] == model.SWEEP_LOW_HZ and rows[2][5] == model.SWEEP_HIGH_HZ
+    assert rows[-1][:5] == (2, 3e-12, 0.0, 1, 0)
+    # a shared 2 us window at 300 MHz, and one period at the lowest frequency where that is longer
+    assert rows[2][7] == rows[3][7] == 601 and 1001 <= rows[0][7] == rows[1][7] <= 1002
+    assert rows[-1][7] == 301 and rows[-1][6] == math.ceil(model.SETTLE_S * 300e6)
+    with pytest.raises(model.ModelBenchError):
+        model.sweep_plan(300e6, [("c", 3e-12, 0.0, 1, 1e-6), ("a", 3e-12, 1.0, 0, 4e-6)])
+
+
+def jitter(**extra):
+    return dict({"rj_ps": 1.25, "estimate": True, "share_ps": {"ring": 1.1}}, **extra)
+
+
+def test_jitter_figures_print_each_end():
+    found = model.jitter_figures(jitter(ends=[{"fref": 250e6, "rj_ps": 1.4}, {"fref": 300e6, "rj_ps": 1.2}]))
+    assert found["rj_ps_250"] == pytest.approx(1.4) and found["rj_ps_300"] == pytest.approx(1.2)
+    assert "rj_ps_250" not in model.jitter_figures(jitter())
+
+
+@pytest.mark.parametrize("ends", [[{"fref": 250e6}], [{"fref": 250e6, "rj_ps": "1.4"}],
+                                  [{"rj_ps": 1.4}], "both", []])
+def test_jitter_figures_fail_on_garbled_ends(ends):
+    with pytest.raises(model.ModelBenchError):
+        model.jitter_figures(jitter(ends=ends))
 
 
 def sweep_table(frequencies, gain, fref):
@@ -297,7 +407,7 @@ def test_transfers_read_a_known_gain(monkeypatch):
     monkeypatch.setattr(model, "SWEEP_POINTS", 3)
     frequencies = [0.5e6, 2e6, 8e6]
     table = sweep_table(frequencies, lambda f: 1.0 / (1.0 + f / 2e6), FREF)
-    found = model.transfers(table, FREF, 1 / (16 * FREF), [("3ps", 3e-12, 0.0, 2e-6)])
+    found = model.transfers(table, FREF, 1 / (16 * FREF), [("3ps", 3e-12, 0.0, 0, 2e-6)])
     assert found["3ps"][1] == pytest.approx([0.8, 0.5, 0.2], rel=1e-6)
 
 
@@ -306,7 +416,7 @@ def test_transfers_reject_edges_that_miss_the_stimulus(monkeypatch):
     table = sweep_table([0.5e6, 2e6, 8e6], lambda f: 1.0, FREF)
     table["edge"][50] += 1e-12
     with pytest.raises(model.ModelBenchError):
-        model.transfers(table, FREF, 1 / (16 * FREF), [("3ps", 3e-12, 0.0, 2e-6)])
+        model.transfers(table, FREF, 1 / (16 * FREF), [("3ps", 3e-12, 0.0, 0, 2e-6)])
 
 
 def test_lsb_of_the_segment_holding_the_null():

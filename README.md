@@ -117,12 +117,26 @@ The ring bench gave the band rows.
 | overlap_pct | 73.9 | 50.0 | 83.0 | at least 30 | met |
 
 The model bench (bench/model.py) measures the blocks again at its own
-corner, adds the jitter budget and runs the model. Bandwidth and peaking are
-taken with injection off at the lowest ACQUIRE gain, at 250 and 300 MHz, with
-3 ps and 30 ps sinusoidal reference phase and with the loop's own crossing
-noise, the worse of each. Relock is from standby with injection straight on,
-worst over 16 wake phases and a frequency error of 0, +0.1 % and -0.1 % at
-wake (an assumption of the bench, since the DAC stays biased in standby).
+corner, adds the jitter budget and runs the model at 250 and 300 MHz. The
+model's ring follows the DAC's measured vi table and the ring's frequency
+against vi, and it carries the free-running ring's phase walk, sized from the
+jitter budget and drawn from fixed seeds. Bandwidth and peaking are taken
+with injection off at the lowest ACQUIRE gain, with 3 ps and 30 ps
+sinusoidal reference phase and with a tone as large as the loop's own
+in-loop rms error, the worst of each. Every tone runs with the walk on, and
+the response to the same walk without a tone is taken off it. The linear
+bandwidth with the integral path held is printed beside them.
+
+The standby limits are part of the datasheet. Standby may last any time in
+which the temperature changes by at most 2 C and the supply by at most
+3.5 mV either way. The bench runs the transistor ring at the corner and at
+those limits, at each end's operating band and code, with the bias and DAC
+at each condition. The wake error is the largest change of the ring's
+frequency over the four pairs of signs. Relock is from standby with
+injection straight on, worst over 16 wake phases at that error of either
+sign and over the wakes that settle on the calibrated crossing. Wakes on the
+other crossing are counted apart (inverted_wakes), and the logic's INVERTED
+flag must agree with the model on every wake.
 
 | Figure (model) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
