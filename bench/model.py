@@ -124,12 +124,28 @@ def load_bench(name):
         raise ModelBenchError(f"bench/{name}.py cannot be loaded ({error})") from None
 
 
-def lsb_hz(point):
-    """Ring frequency step of one DAC code at the null code, from the fit's table."""
-    codes = np.array(point["code"], dtype=float)
-    frequencies = np.array(point["hz"], dtype=float)
-    index = int(np.clip(np.searchsorted(codes, point["code_null"]) - 1, 0, len(codes) - 2))
-    return float((frequencies[index + 1] - frequencies[index]) / (codes[index + 1] - codes[index]))
+def lsb_hz(point, dac=None):
+    """Ring frequency step of one DAC code at the null code.
+
+    With the DAC's table the step is read as the model reads the ring, code
+    to vi and vi to frequency, across the whole code below the null.
+    Without it, from the operating point's line through its codes.
+    """
+    if dac is None:
+        codes = np.array(point["code"], dtype=float)
+        frequencies = np.array(point["hz"], dtype=float)
+        index = int(np.clip(np.searchsorted(codes, point["code_null"]) - 1, 0, len(codes) - 2))
+        return float((frequencies[index + 1] - frequencies[index]) / (codes[index + 1] - codes[index]))
+    levels = point.get("vi") or [params.interpolate(code, dac["code"], dac["vi"]) for code in point["code"]]
+    if levels[-1] < levels[0]:
+        levels, frequencies = levels[::-1], point["hz"][::-1]
+    else:
+        frequencies = point["hz"]
+    low = math.floor(point["code_null"])
+
+    def hz(code):
+        return params.interpolate(params.interpolate(code, dac["code"], dac["vi"]), levels, frequencies)
+    return float(hz(low + 1) - hz(low))
 
 
 def measured_fit(folder, corner_name, log):
@@ -587,7 +603,7 @@ def main():
             # loop constants of the fit
             point = operating_point(fit, fref)
             kvco = abs(point["kvp"])
-            step = lsb_hz(point)
+            step = lsb_hz(point, fit["dac"])
             results[f"kvco_mhz_per_v_{tag}"] = kvco / 1e6
             results[f"fc_mhz_{tag}"] = pump["icp"] * pump["rp"] * kvco / (2 * math.pi * fit["ndiv"]) / 1e6
             # the pump's static phase that one DAC code moves, the size of the

@@ -423,3 +423,14 @@ def test_lsb_of_the_segment_holding_the_null():
     point = {"code": [0, 256, 512, 768, 1023], "hz": [3.95e9, 3.96e9, 4.0e9, 4.1e9, 4.35e9]}
     for null, step in ((600.0, 0.1e9 / 256), (300.0, 0.04e9 / 256), (1000.0, 0.25e9 / 255)):
         assert model.lsb_hz(dict(point, code_null=null)) == pytest.approx(step, rel=1e-12)
+
+
+def test_lsb_through_the_dac_table_and_the_vi_curve():
+    dac = {"code": [0, 512, 1023], "vi": [0.55, 0.35, 0.15]}
+    # a ring that is a line in vi at -1 GHz/V, so one code below 512 is 0.2/512 V
+    point = {"code": [0, 512, 1023], "vi": [0.55, 0.35, 0.15], "hz": [4.0e9, 4.2e9, 4.4e9],
+             "code_null": 300.4}
+    assert model.lsb_hz(point, dac) == pytest.approx(1e9 * 0.2 / 512, rel=1e-9)
+    # without its own vi list the point takes the DAC's
+    del point["vi"]
+    assert model.lsb_hz(dict(point, code_null=800.0), dac) == pytest.approx(1e9 * 0.2 / 511, rel=1e-9)
