@@ -2,7 +2,7 @@
 # ============================================================================
 # model.py  loop bandwidth, relock and jitter from the model
 # ============================================================================
-"""Block fit, jitter budget and model runs at one corner.
+"""Block fit, jitter budget, ring runs at the standby limits and model runs at one corner.
 
 Under signoff it reads SIGNOFF_DIR and the corner from the environment; on its
 own it takes --corner and writes run/bench-model-CORNER. --fit and --jitter
@@ -557,7 +557,7 @@ def main():
     complete = True
     try:
         frefs = reference_ends(args.corner)
-        mark = cpu_now() + cpu_now(False)
+        mark, own = cpu_now() + cpu_now(False), cpu_now(False)
         if args.fit:
             fit = read_json(args.fit, "fit")
             log(f"fit read from {args.fit}, not measured in this run")
@@ -571,6 +571,7 @@ def main():
         else:
             jitter = measured_jitter(folder / "jitter", args.corner, fit, log)
         split["jitter"] = cpu_now() + cpu_now(False) - mark
+        own = cpu_now(False) - own
 
         stimuli = STIMULI
         if jitter is None:
@@ -654,6 +655,7 @@ def main():
         results["bw_min_mhz"] = low / 1e6
         results["bw_max_mhz"] = high / 1e6
         results["peaking_db"] = peak
+        results["bw_linear_mhz"] = min(linear.values()) / 1e6
         log(f"least bandwidth {low_case}, greatest {high_case}, greatest peaking {peak_case}")
 
         relock_case, relock = measure.pick_worst(relocks, "greatest")
@@ -674,9 +676,9 @@ def main():
             f"model bench failed: {error}")
         return 1
 
-    # CPU split; the model's share is every run but the fit, jitter and ring runs
+    # CPU split; python is this process outside the fit and the jitter budget
     split["model"] = runner.cpu
-    split["python"] = cpu_now(False)
+    split["python"] = cpu_now(False) - own
     for name, value in split.items():
         results[f"cpu_{name}_s"] = value
     results["model_cpu_s"] = runner.cpu

@@ -138,6 +138,21 @@ sign and over the wakes that settle on the calibrated crossing. Wakes on the
 other crossing are counted apart (inverted_wakes), and the logic's INVERTED
 flag must agree with the model on every wake.
 
+The table below gives this bench at tt, run by hand on the landed design
+(run/model-tt-full, fit and jitter budget made in the same run). The CI
+figures in the next table come from the earlier form of the bench.
+
+| Figure (model, tt) | 250 MHz | 300 MHz | Limit |
+|---|---|---|---|
+| in-loop rms phase error (ps) | 5.66 | 5.79 | |
+| -3 dB bandwidth, worst of the three tones (MHz) | 1.95 | 1.96 | 1-4 |
+| peaking, worst of the three tones (dB) | 0.02 | 0.11 | at most 2 |
+| linear bandwidth, integral path held (MHz) | 1.96 | 1.98 | |
+| wake error at the standby limits (%) | 0.577 | 0.375 | |
+| relock on the calibrated crossing (ns) | over 2000 | 947 | at most 1000 |
+| wakes on the other crossing, of 32 | 0 | 17 | |
+| wakes whose INVERTED flag disagrees | 0 | 15 | none |
+
 | Figure (model) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
 | bw_min_mhz | 1.91 | 1.55 | 2.45 | at least 1 | met |
