@@ -145,9 +145,9 @@ figures in the next table come from the earlier form of the bench.
 | Figure (model, tt) | 250 MHz | 300 MHz | Limit |
 |---|---|---|---|
 | in-loop rms phase error (ps) | 5.66 | 5.79 | |
-| -3 dB bandwidth, worst of the three tones (MHz) | 1.95 | 1.96 | 1-4 |
+| -3 dB bandwidth over the three tones (MHz) | 1.949-1.960 | 1.960-1.963 | 1-4 |
 | peaking, worst of the three tones (dB) | 0.02 | 0.11 | at most 2 |
-| linear bandwidth, integral path held (MHz) | 1.96 | 1.98 | |
+| linear bandwidth, integral path held (MHz) | 1.958 | 1.979 | |
 | wake error at the standby limits (%) | 0.577 | 0.375 | |
 | relock on the calibrated crossing (ns) | over 2000 | 947 | at most 1000 |
 | wakes on the other crossing, of 32 | 0 | 17 | |
