@@ -678,5 +678,7 @@ Relock at the standby limits (open)
    2 us, and at 300 MHz the injection slips for several hundred cycles,
    17 of 32 wakes settle on the other crossing, and the INVERTED flag,
    checked a few cycles after the wake, disagrees with the crossing reached
-   on 15 of them. A wake gain stepped down in stages or a ring with less
-   supply pushing is needed.
+   on 15 of them. At ss the limits give 0.346 % and 0.246 %, and again no
+   wake at 250 MHz settles within 2 us, the longest at 300 MHz takes
+   1.33 us, and the flag disagrees on 13 wakes (run/model-ss). A wake gain
+   stepped down in stages or a ring with less supply pushing is needed.
