@@ -34,7 +34,9 @@ STEPS_PER_CYCLE  = 200        # trap steps a ring period in the sensitivity runs
 PROBE_STEPS      = 60         # trap steps a ring period in the band probes
 KICK_CHARGE      = 0.02e-15   # C, one kick
 KICK_RAMP        = 1e-12      # s, each side of the triangular kick
-STAGE_POINTS     = 10         # kicks a stage, alternating its p and n node
+ISF_POINTS       = 10         # kicks of the ISF fit, over the four nodes in their own frames
+KICKS            = ISF_POINTS + 2
+KICK_SPACING     = 1.1        # periods between kicks, so that ten steps fill the cycle in tenths
 HARMONICS        = 4          # Fourier terms of the fitted ISF
 SETTLE_TIME      = 0.35e-9    # ring start-up before the first kick
 WINDOW_START     = 0.7        # periods after a kick before its shift is read
@@ -48,8 +50,7 @@ F_LOW            = 100e3      # integration band
 F_HIGH           = 125e6
 GRID_POINTS      = 400        # points of the offset grid, log-uniform
 ALIASES          = 8          # reference-rate images folded by the injection
-SOURCE_FLOOR_DBC = -150.0     # assumed reference source floor
-SOURCE_CARRIER   = 300e6      # carrier of that floor
+SOURCE_FLOOR_DBC = -150.0     # assumed reference source floor, at each end's own fref
 DT_CODE          = (8, 8)     # delay line at mid code (coarse, fine)
 PW_CODE_BY_HAND  = 1          # pulse width code without a fit
 BAND_PROBES      = (8, 24)    # bands of the search runs without a fit
@@ -71,7 +72,6 @@ PULSE_BUFFER     = 22e-12     # kit buffer delay assumed when the pulses are pla
 RING_SHARE_GOAL  = 1.5e-12    # s rms, the ring's part of the budget
 TOTAL_LIMIT      = 3.5e-12    # s rms, the specification's limit
 RING_NODES       = ("p1", "n1", "p2", "n2")
-STAGES           = (("p1", "n1"), ("p2", "n2"))
 SUPPLIES         = {"vdd", "vss", "0", "gnd"}
 
 
@@ -422,41 +422,98 @@ class Setup:
     def simulate(self, deck, name):
         before = cpu_seconds(children_only=True)
         sim.run_deck(deck, self.folder, name)
-        self.log(f"{name}: {cpu_seconds(children_only=True) - before:.1f} CPU-s")
+        self.log(f"{self.folder.name}/{name}: {cpu_seconds(children_only=True) - before:.1f} CPU-s")
 
     def bits(self, prefix, value, width):
         return [f"V{prefix}{index} {prefix}{index} 0 {self.level((value >> index) & 1)}"
                 for index in reversed(range(width))]
 
 
-def fit_operating(fit, fref_choice):
-    """Reference frequency, band, DAC code and injection share from a fit dict."""
+def fit_operating(fit):
+    """Reference frequency, band, DAC code and injection of each end of a fit dict."""
     try:
         frefs = [float(value) for value in fit["fref"]]
         operating = fit["ring"]["operating"]
-        share = float(fit["ring"]["inj_share"])
         bands = [float(value) for value in fit["ring"]["band_hz"]]
-        index = 0 if fref_choice == "low" else len(frefs) - 1
-        entry = operating[index]
-        fref = float(entry["fref"])
-        band = int(entry["band"])
-        code = int(round(float(entry["code_null"])))
-        codes = [float(value) for value in entry["code"]]
-        hz = [float(value) for value in entry["hz"]]
-        kvp = float(entry["kvp"])
-        pw_code = int(fit["pulser"]["pw_code"])
+        if len(operating) != len(frefs) or not frefs:
+            raise ValueError(f"{len(operating)} operating points for {len(frefs)} reference frequencies")
+        ends = []
+        for listed, entry in zip(frefs, operating):
+            ends.append({"fref": float(entry["fref"]), "listed": listed, "band": int(entry["band"]),
+                         "code": int(round(float(entry["code_null"]))),
+                         "codes": [float(value) for value in entry["code"]],
+                         "hz": [float(value) for value in entry["hz"]], "kvp": float(entry["kvp"])})
     except (KeyError, IndexError, TypeError, ValueError) as error:
         raise JitterError(f"fit lacks a ring operating point: {error!r}") from None
-    if abs(fref - frefs[index]) > 1e-6 * fref:
-        raise JitterError("fit operating point does not match its fref list")
-    if not 0 <= band < len(bands) or not 0 < share < 1:
-        raise JitterError(f"fit band {band} or injection share {share} out of range")
-    code = min(max(code, 0), (1 << DAC_BITS) - 1)
-    if len(codes) != len(hz) or len(codes) < 2:
-        raise JitterError("fit ring table is garbled")
-    frequency = float(np.interp(code, codes, hz))
-    return {"fref": fref, "band": band, "code": code, "share": share, "frequency": frequency,
-            "kvp": kvp, "pw_code": pw_code}
+    for end in ends:
+        fref = end.pop("listed")
+        if abs(end["fref"] - fref) > 1e-6 * fref:
+            raise JitterError("fit operating point does not match its fref list")
+        if not 0 <= end["band"] < len(bands):
+            raise JitterError(f"fit band {end['band']} out of range")
+        if len(end["codes"]) != len(end["hz"]) or len(end["codes"]) < 2:
+            raise JitterError("fit ring table is garbled")
+        end["code"] = min(max(end["code"], 0), (1 << DAC_BITS) - 1)
+        end["frequency"] = float(np.interp(end["code"], end.pop("codes"), end.pop("hz")))
+    for end, injection in zip(ends, injection_ends(fit, [end["fref"] for end in ends])):
+        end.update(injection)
+    return ends
+
+
+def injection_ends(fit, frefs):
+    """Injection share, shift curve and pulse width of each end.
+
+    A fit without ring.injection has one share, taken in the high end's band,
+    and one pulse width. Both ends then use them, and the report says so.
+    """
+    ring = fit.get("ring") if isinstance(fit, dict) else None
+    if not isinstance(ring, dict):
+        raise JitterError("fit has no ring entry")
+    entries = ring.get("injection")
+    if entries is None:
+        try:
+            pw_code = fit["pulser"]["pw_code"]
+            common = {"inj_share": ring["inj_share"], "inj_curve_error": ring["inj_curve_error"],
+                      "inj_curve_shift": ring["inj_curve_shift"], "pw_code": pw_code,
+                      "width": fit["pulser"]["width"][int(pw_code)]}
+        except (KeyError, IndexError, TypeError, ValueError) as error:
+            raise JitterError(f"fit lacks the injection share or pulse width: {error!r}") from None
+        return [{**check_injection(common, fref), "inj_share_from": "fit, one share for both ends "
+                 "(measured in the high end's band)"} for fref in frefs]
+    if not isinstance(entries, list):
+        raise JitterError("fit ring.injection is not a list")
+    result = []
+    for fref in frefs:
+        found = [entry for entry in entries if isinstance(entry, dict) and isinstance(entry.get("fref"), (int, float))
+                 and abs(entry["fref"] - fref) <= 1e-6 * fref]
+        if len(found) != 1:
+            raise JitterError(f"fit ring.injection has {len(found)} entries at {fref / 1e6:.1f} MHz, 1 needed")
+        result.append({**check_injection(found[0], fref), "inj_share_from": "fit, this end"})
+    return result
+
+
+def check_injection(entry, fref):
+    """Share, curve, pulse-width code and width of one injection entry, checked."""
+    where = f"injection at {fref / 1e6:.1f} MHz"
+    try:
+        share = float(entry["inj_share"])
+        errors = [float(value) for value in entry["inj_curve_error"]]
+        shifts = [float(value) for value in entry["inj_curve_shift"]]
+        pw_code = entry["pw_code"]
+        width = float(entry["width"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise JitterError(f"{where}: {error!r}") from None
+    if isinstance(pw_code, bool) or not isinstance(pw_code, (int, float)) or pw_code != int(pw_code) \
+            or not 0 <= pw_code < 4:
+        raise JitterError(f"{where}: pulse-width code {pw_code!r} is not 0 to 3")
+    if not 0 < share < 1:
+        raise JitterError(f"{where}: share {share} outside (0, 1)")
+    if len(errors) != len(shifts) or len(errors) < 2 or not all(map(math.isfinite, errors + shifts)):
+        raise JitterError(f"{where}: shift curve is garbled")
+    if not 0 < width < 1 / fref:
+        raise JitterError(f"{where}: pulse width {width} s is not within a reference period")
+    return {"share": share, "curve_error": errors, "curve_shift": shifts, "pw_code": int(pw_code),
+            "width": width}
 
 
 # ----------------------------------------------------------------------------
@@ -547,59 +604,71 @@ def probe_frequency(setup, band, code, step):
     return 1.0 / ring_period(data, PROBE_SETTLE, minimum=2)
 
 
-def search_band(setup, target):
-    """Band nearest the target at mid code from two probe runs, log-linear."""
-    step = ring_step(1.0 / target, PROBE_STEPS)
+def search_bands(setup, targets):
+    """Band nearest each target at mid code from two probe runs, log-linear."""
+    step = ring_step(1.0 / max(targets), PROBE_STEPS)
     low, high = BAND_PROBES
     f_low = probe_frequency(setup, low, DAC_MID, step)
     f_high = probe_frequency(setup, high, DAC_MID, step)
     if f_high <= f_low:
         raise JitterError(f"ring frequency does not rise with the band ({f_low:.4g}, {f_high:.4g} Hz)")
-    band = low + (high - low) * math.log(target / f_low) / math.log(f_high / f_low)
-    band = int(min(max(round(band), 0), (1 << BAND_BITS) - 1))
-    estimate = f_low * (f_high / f_low) ** ((band - low) / (high - low))
+    found = []
+    for target in targets:
+        band = low + (high - low) * math.log(target / f_low) / math.log(f_high / f_low)
+        band = int(min(max(round(band), 0), (1 << BAND_BITS) - 1))
+        found.append((band, f_low * (f_high / f_low) ** ((band - low) / (high - low))))
     setup.log(f"band probes: band {low} at {f_low / 1e9:.4f} GHz, band {high} at {f_high / 1e9:.4f} GHz, "
-              f"using band {band} at DAC code {DAC_MID}")
-    return band, estimate
+              f"using bands {', '.join(str(band) for band, _ in found)} at DAC code {DAC_MID}")
+    return found
 
 
 # ----------------------------------------------------------------------------
 # Kick schedule
 # ----------------------------------------------------------------------------
 
-def kick_plan():
-    """(node, own phase, charge factor, role) of every kick.
-
-    Stage 1 carries the checks, because its p and n nodes see the most
-    different loads (divider tap against its copy).
-    """
-    plan = []
-    for p_node, n_node in STAGES:
-        for k in range(STAGE_POINTS):
-            plan.append((p_node if k % 2 == 0 else n_node, k / STAGE_POINTS, 1.0, "isf"))
-    p_node, n_node = STAGES[0]
-    plan += [(p_node, 0.0, 2.0, "linearity"), (n_node, 0.0, 1.0, "symmetry")]
-    return plan
-
-
-def schedule(plan, rises, period, start):
-    """Kick times, one a period or a little more, in order of absolute phase."""
+def node_offsets(rises, period, start):
+    """Lag of each node's rising crossing behind p1's, in periods."""
     first = {node: rises[node][rises[node] >= start] for node in RING_NODES}
     if any(len(values) == 0 for values in first.values()):
         raise JitterError("a ring node does not cross after the start-up time")
-    offsets = {node: float((first[node][0] - first["p1"][0]) % period / period) for node in RING_NODES}
-    order = sorted(range(len(plan)), key=lambda i: ((plan[i][1] + offsets[plan[i][0]]) % 1.0, i))
-    times = [None] * len(plan)
+    return {node: float((first[node][0] - first["p1"][0]) % period / period) for node in RING_NODES}
+
+
+def kick_plan(offsets):
+    """(node, own phase, charge factor, role) of every kick, in firing order.
+
+    The two stages are the same cell, so one ISF serves the four nodes, each
+    in its own frame. Kick i falls at KICK_SPACING i periods of p1's phase on
+    the nodes in turn, in order of their lag, which spreads the ten ISF kicks
+    over the cycle at one kick a period and a tenth. Two kicks check
+    the ISF: twice the charge on p1 at the phase of the first kick
+    (linearity), and one on the last node between the samples (shared shape).
+    """
+    if set(offsets) != set(RING_NODES):
+        raise JitterError("node offsets must name the four ring nodes")
+    order = sorted(RING_NODES, key=lambda node: offsets[node])
+    roles = [(order[i % len(order)], 1.0, "isf") for i in range(ISF_POINTS)]
+    roles += [("p1", 2.0, "linearity"), (order[(ISF_POINTS + 1) % len(order)], 1.0, "symmetry")]
+    plan = []
+    for i, (node, factor, role) in enumerate(roles):
+        absolute = round(i * KICK_SPACING, 9) % 1.0
+        plan.append((node, (absolute - offsets[node]) % 1.0, factor, role))
+    return plan
+
+
+def schedule(plan, rises, period, start, spacing=KICK_SPACING):
+    """Kick times in plan order, each the first at its phase that falls at
+    least most of `spacing` periods after the one before."""
+    times = []
     earliest = start
-    for i in order:
-        node, phase, _, _ = plan[i]
+    for node, phase, _, _ in plan:
         candidates = rises[node] + phase * period
         later = candidates[candidates >= earliest]
         if len(later) == 0:
             raise JitterError("the unkicked run is too short for the kick plan")
-        times[i] = float(later[0])
-        # a hair under one period, so that the next cycle's own crossing still qualifies
-        earliest = times[i] + 0.98 * period
+        times.append(float(later[0]))
+        # a little under the spacing, so that drift cannot push a kick a period on
+        earliest = times[-1] + (spacing - 0.08) * period
     return np.array(times)
 
 
@@ -714,7 +783,7 @@ def lock_slope(errors, steps, least_spread):
 
 
 def measure_ring(setup, band, code, period_estimate, pulses=False):
-    """Free and kicked runs; the ISF of each stage and the bias points.
+    """Free and kicked runs; the ring's ISF and its bias points.
 
     With pulses, three injection pulses follow the kicks in the kicked run and
     give the injection share. They come last, because a pulse also kicks the
@@ -723,9 +792,8 @@ def measure_ring(setup, band, code, period_estimate, pulses=False):
     # 2 % margin on the step, so that a ring a little faster than the
     # estimate still gets the full count of steps a period
     step = ring_step(0.98 * period_estimate)
-    plan = kick_plan()
     tail = PULSE_TAIL * period_estimate if pulses else 0.0
-    stop = SETTLE_TIME + (len(plan) + 3.0) * period_estimate + tail
+    stop = SETTLE_TIME + (KICKS * KICK_SPACING + 1.5) * period_estimate + tail
     devices = [device for device in setup.ring_devices
                if device.terminals[0] in RING_NODES or device.terminals[2] in RING_NODES]
     nets = device_nets(setup, devices)
@@ -739,9 +807,10 @@ def measure_ring(setup, band, code, period_estimate, pulses=False):
     period = ring_period(free, SETTLE_TIME)
     crossings_free = node_crossings(free, setup.vdd)
     rises = {node: crossings_free[(node, "rise")] for node in RING_NODES}
-    times = schedule(plan, rises, period, SETTLE_TIME)
+    plan = kick_plan(node_offsets(rises, period, SETTLE_TIME))
+    times = schedule(plan, rises, period, SETTLE_TIME, KICK_SPACING)
     last = float(times.max())
-    kicked_stop = last + 1.6 * period
+    kicked_stop = last + 1.1 * period
     driver, pulse_plan = [], None
     if pulses:
         swing = measure.crossings(free["time"], free["v(p1)"] - free["v(n1)"], 0.0, "rise")
@@ -774,8 +843,9 @@ def measure_ring(setup, band, code, period_estimate, pulses=False):
     crossings_kicked = node_crossings(kicked, setup.vdd)
 
     order = np.argsort(times)
-    end = min(last + 1.5 * period, pulse_plan["before"][1] if pulses else kicked_stop)
-    shifts, baseline = kick_shifts(crossings_free, crossings_kicked, times[order], period, end=end)
+    end = min(last + 1.0 * period, pulse_plan["before"][1] if pulses else kicked_stop)
+    shifts, baseline = kick_shifts(crossings_free, crossings_kicked, times[order], period,
+                                   window_start=WINDOW_START, end=end)
     if abs(baseline) > 1e-15:
         raise JitterError(f"kicked and free runs differ by {baseline * 1e15:.2f} fs before the first kick")
     shift = np.empty(len(plan))
@@ -789,41 +859,26 @@ def measure_ring(setup, band, code, period_estimate, pulses=False):
         kicks.append({"node": node, "phase": phase, "charge": KICK_CHARGE * factor, "role": role,
                       "shift": float(value), "h": float(value / (KICK_CHARGE * factor))})
 
-    # ISF of each stage, p and n nodes in their own frames
-    stages = {}
-    for p_node, n_node in STAGES:
-        points = [kick for kick in kicks if kick["node"] in (p_node, n_node) and kick["role"] == "isf"]
-        phases = [kick["phase"] for kick in points]
-        values = [kick["h"] for kick in points]
-        fit = fit_periodic(phases, values)
-        scale = max(abs(value) for value in values)
-        residual = float(np.sqrt(np.mean((eval_periodic(fit, phases) - values) ** 2))) / scale
-
-        # Checks against the p node's kick at phase 0, moved to each check
-        # kick's own phase along the fitted slope.
-        twin = min((kick for kick in points if kick["node"] == p_node),
-                   key=lambda kick: min(kick["phase"], 1 - kick["phase"]))
-        double = next((kick for kick in kicks if kick["node"] == p_node and kick["role"] == "linearity"), None)
-        mirror = next((kick for kick in kicks if kick["node"] == n_node and kick["role"] == "symmetry"), None)
-
-        def against_twin(kick):
-            if kick is None:
-                return None
-            offset = (kick["phase"] - twin["phase"] + 0.5) % 1.0 - 0.5
-            moved = twin["h"] + float(slope_periodic(fit, twin["phase"])) * offset
-            return (kick["h"] - moved) / scale
-
-        linearity, symmetry = against_twin(double), against_twin(mirror)
-        message = (f"stage {p_node}/{n_node}: h from {min(values) * 1e-3:.2f} to {max(values) * 1e-3:.2f} ps/fC, "
-                   f"fit residual {residual * 100:.2f} %")
-        if linearity is not None:
-            message += (f", twice the charge on {p_node} {linearity * 100:+.2f} % and {n_node} in its own "
-                        f"frame {symmetry * 100:+.2f} % of the peak, against the kick on {p_node} at phase 0")
-        setup.log(message)
-        if linearity is not None and abs(linearity) > LINEARITY_LIMIT:
-            raise JitterError(f"kicks on {p_node} are not small: h moves {linearity * 100:.1f} % at twice the charge")
-        stages[(p_node, n_node)] = {"phase": phases, "h": values, "fit": fit, "residual": residual,
-                                    "linearity": linearity, "symmetry": symmetry}
+    # one ISF for the four nodes in their own frames
+    points = [kick for kick in kicks if kick["role"] == "isf"]
+    phases = [kick["phase"] for kick in points]
+    values = [kick["h"] for kick in points]
+    fit = fit_periodic(phases, values)
+    scale = max(abs(value) for value in values)
+    residual = float(np.sqrt(np.mean((eval_periodic(fit, phases) - values) ** 2))) / scale
+    checks, check_node = {}, {}
+    for kick in kicks:
+        if kick["role"] != "isf":
+            checks[kick["role"]] = (kick["h"] - float(eval_periodic(fit, kick["phase"]))) / scale
+            check_node[kick["role"]] = kick["node"]
+    setup.log(f"ISF from {len(points)} kicks: h from {min(values) * 1e-3:.2f} to {max(values) * 1e-3:.2f} ps/fC, "
+              f"fit residual {residual * 100:.2f} %, twice the charge on p1 {checks['linearity'] * 100:+.2f} % "
+              f"and {check_node['symmetry']} {checks['symmetry'] * 100:+.2f} % of the peak from the fit")
+    if abs(checks["linearity"]) > LINEARITY_LIMIT:
+        raise JitterError(f"kicks are not small: h moves {checks['linearity'] * 100:.1f} % of the peak "
+                          "at twice the charge")
+    isf = {"phase": phases, "node": [kick["node"] for kick in points], "h": values, "fit": fit,
+           "residual": residual, "symmetry_node": check_node["symmetry"], **checks}
 
     # bias points over the last whole period of the free run
     p1_rises = rises["p1"][rises["p1"] < free["time"][-1] - period]
@@ -835,15 +890,12 @@ def measure_ring(setup, band, code, period_estimate, pulses=False):
     voltages.update({"vdd": np.full(NOISE_POINTS, setup.vdd), "vss": np.zeros(NOISE_POINTS),
                      "0": np.zeros(NOISE_POINTS)})
     sensitivity = {"vdd": np.zeros(NOISE_POINTS), "vss": np.zeros(NOISE_POINTS), "0": np.zeros(NOISE_POINTS)}
-    for p_node, n_node in STAGES:
-        stage = stages[(p_node, n_node)]
-        for node in (p_node, n_node):
-            phases = own_phase(rises[node], period, sample_times)
-            sensitivity[node] = eval_periodic(stage["fit"], phases)
+    for node in RING_NODES:
+        sensitivity[node] = eval_periodic(isf["fit"], own_phase(rises[node], period, sample_times))
 
     window = (start - 4 * period, start)
     power = measure.average_power(free["time"], free["i(vring)"], setup.vdd, *window)
-    return {"period": period, "kicks": kicks, "stages": stages, "devices": devices, "share": share,
+    return {"period": period, "kicks": kicks, "isf": isf, "devices": devices, "share": share,
             "voltages": voltages, "sensitivity": sensitivity, "power": power}
 
 
@@ -1387,7 +1439,7 @@ def budget(fref, f0, share, ring, noise, controls, path):
     in_loop = {name: loop_ring_psd(grid, timing(rate), share, fref) for name, rate in rates.items()}
     in_loop["reference_path"] = low_pass * (2 * path["white_variance"] / fref
                                             + flicker_rate(grid, path["amplitude"], path["exponent"]))
-    source = 2 * 10 ** (SOURCE_FLOOR_DBC / 10) / (2 * math.pi * SOURCE_CARRIER) ** 2
+    source = 2 * 10 ** (SOURCE_FLOOR_DBC / 10) / (2 * math.pi * fref) ** 2
     in_loop["reference_source"] = low_pass * source
 
     l_dbc = {name: timing_to_dbc(psd, f0) for name, psd in in_loop.items()}
@@ -1414,9 +1466,9 @@ def budget(fref, f0, share, ring, noise, controls, path):
 # Run
 # ----------------------------------------------------------------------------
 
-def prepare(folder, corner_name):
+def prepare(folder, corner_name, name):
     """Run folder with the corner header and the cells, signoff's or our own."""
-    work = Path(folder) / "jitter_runs"
+    work = Path(folder) / "jitter_runs" / name
     sim.prepare(work, corner_name, os.environ.get("SIGNOFF_HEADER"), None)
     cells = (Path(os.environ["SIGNOFF_NETLIST"]).read_text() if os.environ.get("SIGNOFF_NETLIST")
              else sim.cells_text(kit=False))
@@ -1431,39 +1483,25 @@ def cpu_seconds(children_only=False):
     return total if children_only else total + own.ru_utime + own.ru_stime
 
 
-def run(folder, corner_name, fit, log, fref_choice="high"):
-    """Random-jitter estimate at one corner; writes folder/jitter.json."""
-    started = cpu_seconds()
-    folder = Path(folder)
-    work = prepare(folder, corner_name)
-    setup = Setup(work, corner_name, log)
+def tag_of(fref):
+    return f"{fref / 1e6:.0f}"
 
-    if fit:
-        operating = fit_operating(fit, fref_choice)
-        fref, band, code = operating["fref"], operating["band"], operating["code"]
-        estimate = operating["frequency"]
-        pw_code = operating["pw_code"]
-        log(f"operating point from the fit: fref {fref / 1e6:.1f} MHz, band {band}, DAC code {code}, "
-            f"injection share {operating['share']:.3f}")
-    else:
-        key = "fref_low" if fref_choice == "low" else "fref_high"
-        fref = float(os.environ.get(f"SIGNOFF_{key.upper()}", setup.params[key]))
-        band, estimate = search_band(setup, setup.ndiv * fref)
-        code, pw_code = DAC_MID, PW_CODE_BY_HAND
+
+def end_budget(setup, end, path, from_fit):
+    """Budget of one reference end from its ring runs and the shared path result."""
+    fref, band, code = end["fref"], end["band"], end["code"]
     f0 = setup.ndiv * fref
-
-    ring = measure_ring(setup, band, code, 1.0 / estimate, pulses=not fit)
-    share = operating["share"] if fit else ring["share"]
+    ring = measure_ring(setup, band, code, 1.0 / end["frequency"], pulses=not from_fit)
+    share = end["share"] if from_fit else ring["share"]
     noise = ring_noise(setup, ring)
     loudest = np.argsort(-noise["per_device_white"])[:4]
-    log("largest white sources in the ring: " + ", ".join(
+    setup.log(f"{tag_of(fref)} MHz: largest white sources in the ring: " + ", ".join(
         f"{noise['names'][j]} {noise['per_device_white'][j] / noise['white_rate'] * 100:.0f} %" for j in loudest))
     controls = control_noise(setup, band, code, noise["gains"])
     f_ring = 1.0 / ring["period"]
     kvp_isf = -f_ring * noise["gains"].get("vp", float("nan"))
-    log(f"vp gain from the ISF and the vp loads' admittance: {kvp_isf / 1e6:.1f} MHz/V"
-        + (f" (fit {operating['kvp'] / 1e6:.1f} MHz/V)" if fit else ""))
-    path = reference_noise(setup, pw_code)
+    setup.log(f"{tag_of(fref)} MHz: vp gain from the ISF and the vp loads' admittance: {kvp_isf / 1e6:.1f} MHz/V"
+              + (f" (fit {end['kvp'] / 1e6:.1f} MHz/V)" if from_fit else ""))
     result = budget(fref, f0, share, ring, noise, controls, path)
 
     shares = result["share_s"]
@@ -1474,33 +1512,104 @@ def run(folder, corner_name, fit, log, fref_choice="high"):
               "ring_scale_devices_only": (shares["ring_devices"] / RING_SHARE_GOAL) ** 2}
     if others < TOTAL_LIMIT:
         advice["ring_scale_for_limit"] = ring_share ** 2 / (TOTAL_LIMIT ** 2 - others ** 2)
-
-    cpu = cpu_seconds() - started
-    report = {
-        "rj_ps": result["total_s"] * 1e12,
+    isf = ring["isf"]
+    return {
+        "fref": fref, "rj_ps": result["total_s"] * 1e12,
         "share_ps": {"ring": ring_share * 1e12, **{name: value * 1e12 for name, value in shares.items()}},
-        "ring_white_c": result["white_c"],
-        "ring_flicker_corner_hz": result["flicker_corner"],
+        "ring_white_c": result["white_c"], "ring_flicker_corner_hz": result["flicker_corner"],
         "crossing_sigma": result["crossing_sigma"],
-        "estimate": True,
-        "corner": corner_name, "fref": fref, "carrier_hz": f0, "band": band, "dac_code": code,
-        "ring_hz": f_ring, "ring_power_w": ring["power"], "inj_share": share,
-        "inj_share_from": "fit" if fit else "three pulses in this run",
+        "carrier_hz": f0, "band": band, "dac_code": code, "ring_hz": f_ring, "ring_power_w": ring["power"],
+        "inj_share": share,
+        "inj_share_from": end["inj_share_from"] if from_fit else "three pulses in this run",
+        "pw_code": end["pw_code"], "pulse_width_s": end.get("width"),
+        "inj_curve_error": end.get("curve_error"), "inj_curve_shift": end.get("curve_shift"),
         "injection_corner_hz": result["corner_hz"], "kvp_isf_hz_per_v": kvp_isf,
+        "kvp_fit_hz_per_v": end.get("kvp"),
         "reference_path_white_s": math.sqrt(path["white_variance"]),
-        "band_hz": [F_LOW, F_HIGH],
-        "assumptions": [f"reference source: {SOURCE_FLOOR_DBC:.0f} dBc/Hz floor at {SOURCE_CARRIER / 1e6:.0f} MHz, "
-                        "flat over the band, through the injection's low-pass",
-                        "estimate from simulated impulse sensitivity and .noise at frozen bias points, "
-                        "not a periodic noise analysis"],
-        "isf": {f"{p}/{n}": {"phase": stage["phase"], "h_s_per_c": stage["h"],
-                             "fit_residual": stage["residual"], "linearity": stage["linearity"],
-                             "symmetry": stage["symmetry"]}
-                for (p, n), stage in ring["stages"].items()},
+        "isf": {"phase": isf["phase"], "node": isf["node"], "h_s_per_c": isf["h"],
+                "fit_residual": isf["residual"], "linearity": isf["linearity"], "symmetry": isf["symmetry"],
+                "symmetry_node": isf["symmetry_node"]},
+        "kicks": len(ring["kicks"]),
         "scaling": advice,
         "spectrum": result["plot"],
-        "cpu_s": cpu,
     }
+
+
+def combine(ends):
+    """Report of all ends: rj_ps and its shares from the worse end.
+
+    crossing_sigma, the model's crossing noise at both ends, is the larger.
+    """
+    if not ends:
+        raise JitterError("no reference end to combine")
+    tags = set()
+    for end in ends:
+        fref, total, sigma = end.get("fref"), end.get("rj_ps"), end.get("crossing_sigma")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (fref, total, sigma)):
+            raise JitterError(f"an end lacks fref, rj_ps or crossing_sigma: {fref!r}, {total!r}, {sigma!r}")
+        if fref <= 0 or total <= 0 or sigma < 0:
+            raise JitterError(f"end at {fref!r} Hz: rj_ps {total!r} or crossing_sigma {sigma!r} out of range")
+        shares = end.get("share_ps")
+        if not isinstance(shares, dict) or not shares or not all(
+                isinstance(value, (int, float)) and math.isfinite(value) for value in shares.values()):
+            raise JitterError(f"end at {tag_of(fref)} MHz: shares missing or not finite")
+        if tag_of(fref) in tags:
+            raise JitterError(f"two ends at {tag_of(fref)} MHz")
+        tags.add(tag_of(fref))
+    worse = max(ends, key=lambda end: end["rj_ps"])
+    report = {"rj_ps": float(worse["rj_ps"]), "estimate": True, "share_ps": dict(worse["share_ps"]),
+              "worse_fref": worse["fref"], "crossing_sigma": max(end["crossing_sigma"] for end in ends)}
+    ordered = sorted(ends, key=lambda end: end["fref"])
+    for end in ordered:
+        report[f"rj_ps_{tag_of(end['fref'])}"] = float(end["rj_ps"])
+    report["ends"] = ordered
+    return report
+
+
+def reference_ends(setup):
+    return [float(os.environ.get(f"SIGNOFF_{key.upper()}", setup.params[key])) for key in ("fref_low", "fref_high")]
+
+
+def run(folder, corner_name, fit, log):
+    """Random-jitter estimate at both reference ends of one corner; writes folder/jitter.json."""
+    started = cpu_seconds()
+    folder = Path(folder)
+
+    def setup_for(name):
+        return Setup(prepare(folder, corner_name, name), corner_name, log)
+
+    if fit:
+        ends = fit_operating(fit)
+    else:
+        probes = setup_for("probes")
+        frefs = reference_ends(probes)
+        found = search_bands(probes, [probes.ndiv * fref for fref in frefs])
+        ends = [{"fref": fref, "band": band, "code": DAC_MID, "frequency": estimate, "pw_code": PW_CODE_BY_HAND}
+                for fref, (band, estimate) in zip(frefs, found)]
+    for end in ends:
+        log(f"{tag_of(end['fref'])} MHz end: band {end['band']}, DAC code {end['code']}"
+            + (f", injection share {end['share']:.3f} ({end['inj_share_from']}), pulse-width code {end['pw_code']}"
+               if fit else ""))
+
+    # The path deck does not depend on the ring's band or code, so one run
+    # serves every end with the same pulse width.
+    paths, results = {}, []
+    for end in ends:
+        begun = cpu_seconds()
+        if end["pw_code"] not in paths:
+            paths[end["pw_code"]] = reference_noise(setup_for(f"path_pw{end['pw_code']}"), end["pw_code"])
+        result = end_budget(setup_for(f"end_{tag_of(end['fref'])}"), end, paths[end["pw_code"]], bool(fit))
+        result["cpu_s"] = cpu_seconds() - begun
+        results.append(result)
+
+    report = combine(results)
+    report.update({
+        "corner": corner_name, "band_hz": [F_LOW, F_HIGH],
+        "assumptions": [f"reference source: {SOURCE_FLOOR_DBC:.0f} dBc/Hz floor at each end's reference "
+                        "frequency, flat over the band, through the injection's low-pass",
+                        "estimate from simulated impulse sensitivity and .noise at frozen bias points, "
+                        "not a periodic noise analysis"],
+        "cpu_s": cpu_seconds() - started})
     (folder / "jitter.json").write_text(json.dumps(report, indent=1))
     return report
 
@@ -1510,8 +1619,6 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir")
     parser.add_argument("--fit", help="fit.json of the same corner")
-    parser.add_argument("--fref", choices=("low", "high"), default="high",
-                        help="end of the reference range (default high)")
     args = parser.parse_args()
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "run" / f"jitter-{args.corner}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -1524,33 +1631,36 @@ def main():
 
     try:
         fit = json.loads(Path(args.fit).read_text()) if args.fit else None
-        report = run(folder, args.corner, fit, log, args.fref)
+        report = run(folder, args.corner, fit, log)
     except (JitterError, RuntimeError, measure.MeasureError, netlist.NetlistError,
             OSError, ValueError) as error:
         log(f"jitter estimate failed: {error}")
         return 1
 
-    shares = report["share_ps"]
     log("random jitter ESTIMATE, not a measurement: impulse sensitivity of the loaded ring from charge "
         "kicks, device noise from .noise at frozen bias points, integrated 100 kHz to 125 MHz")
-    log(f"assumed reference source: {SOURCE_FLOOR_DBC:.0f} dBc/Hz floor at {SOURCE_CARRIER / 1e6:.0f} MHz")
-    for name, value in shares.items():
-        log(f"share {name}: {value:.3f} ps rms")
-    scaling = report["scaling"]
-    if shares["ring"] > RING_SHARE_GOAL * 1e12:
-        log(f"ring share {shares['ring']:.2f} ps is over {RING_SHARE_GOAL * 1e12:.1f} ps: scale every ring "
-            f"device and node load {scaling['ring_scale_for_share']:.1f} x in fins, "
-            f"about {scaling['ring_power_at_scale_w'] * 1e3:.2f} mW of ring power "
-            f"({scaling['ring_scale_devices_only']:.1f} x if the band bias noise is filtered out)")
-    figures = {"rj_ps": report["rj_ps"], "rj_ring_ps": shares["ring"],
-               "rj_reference_path_ps": shares["reference_path"],
-               "rj_reference_source_ps": shares["reference_source"],
-               "ring_power_mw": report["ring_power_w"] * 1e3,
-               "crossing_sigma_ps": report["crossing_sigma"] * 1e12,
-               "ring_white_c": report["ring_white_c"],
-               "ring_flicker_corner_hz": report["ring_flicker_corner_hz"],
-               "inj_share": report["inj_share"],
-               "cpu_s": report["cpu_s"]}
+    log(f"assumed reference source: {SOURCE_FLOOR_DBC:.0f} dBc/Hz floor at each end's reference frequency")
+    figures = {"rj_ps": report["rj_ps"], "worse_fref_mhz": report["worse_fref"] / 1e6}
+    for end in report["ends"]:
+        tag = tag_of(end["fref"])
+        shares = end["share_ps"]
+        for name, value in shares.items():
+            log(f"{tag} MHz share {name}: {value:.3f} ps rms")
+        scaling = end["scaling"]
+        if shares["ring"] > RING_SHARE_GOAL * 1e12:
+            log(f"{tag} MHz: ring share {shares['ring']:.2f} ps is over {RING_SHARE_GOAL * 1e12:.1f} ps: scale "
+                f"every ring device and node load {scaling['ring_scale_for_share']:.1f} x in fins, "
+                f"about {scaling['ring_power_at_scale_w'] * 1e3:.2f} mW of ring power "
+                f"({scaling['ring_scale_devices_only']:.1f} x if the band bias noise is filtered out)")
+        figures[f"rj_ps_{tag}"] = end["rj_ps"]
+        figures.update({f"rj_{name}_ps_{tag}": value for name, value in shares.items()})
+        figures.update({f"ring_power_mw_{tag}": end["ring_power_w"] * 1e3,
+                        f"crossing_sigma_ps_{tag}": end["crossing_sigma"] * 1e12,
+                        f"ring_white_c_{tag}": end["ring_white_c"],
+                        f"ring_flicker_corner_hz_{tag}": end["ring_flicker_corner_hz"],
+                        f"inj_share_{tag}": end["inj_share"],
+                        f"cpu_s_{tag}": end["cpu_s"]})
+    figures.update({"crossing_sigma_ps": report["crossing_sigma"] * 1e12, "cpu_s": report["cpu_s"]})
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0

@@ -2,52 +2,76 @@
 # ============================================================================
 # phase_noise_plot.py  phase noise by source from a jitter run
 # ============================================================================
+"""Plots the phase noise of each source at both reference ends from a run's jitter.json.
+
+python3 scripts/phase_noise_plot.py RUN_FOLDER [PNG]
+"""
 
 import json
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
 LABELS = {"ring_devices": "ring devices", "ring_bias": "ring band bias", "dac_vi": "DAC (vi)",
           "pump_vp": "pump (vp)", "reference_path": "reference path", "reference_source": "reference source"}
+SPECTRUM = ("frequency", "l_dbc", "total_l_dbc", "free_ring_l_dbc")
+
+
+def read_ends(path):
+    """Report and its ends in rising fref, each with a whole spectrum."""
+    if not path.exists():
+        raise SystemExit(f"phase_noise_plot.py: no {path}")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SystemExit(f"phase_noise_plot.py: {path}: {error}") from None
+    ends = report.get("ends") if isinstance(report, dict) else None
+    if not isinstance(ends, list) or not ends:
+        raise SystemExit(f"phase_noise_plot.py: {path} holds no reference end")
+    for index, end in enumerate(ends):
+        spectrum = end.get("spectrum") if isinstance(end, dict) else None
+        missing = [key for key in ("fref", "rj_ps", "carrier_hz", "share_ps")
+                   if not isinstance(end, dict) or key not in end]
+        missing += [f"spectrum.{key}" for key in SPECTRUM if not isinstance(spectrum, dict) or key not in spectrum]
+        if not missing:
+            missing = [f"share_ps.{name}" for name in spectrum["l_dbc"] if name not in end["share_ps"]]
+        if missing:
+            raise SystemExit(f"phase_noise_plot.py: end {index} of {path} lacks {', '.join(missing)}")
+    return report, sorted(ends, key=lambda end: end["fref"])
 
 
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "run" / "jitter-tt"
     target = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc" / "plots" / "phase_noise.png"
-    path = folder / "jitter.json"
-    if not path.exists():
-        raise SystemExit(f"phase_noise_plot.py: no {path}")
-    report = json.loads(path.read_text())
-    try:
-        spectrum = report["spectrum"]
-        frequency = [value / 1e6 for value in spectrum["frequency"]]
-        shares = report["share_ps"]
-    except KeyError as error:
-        raise SystemExit(f"phase_noise_plot.py: {path} lacks {error}") from None
+    report, ends = read_ends(folder / "jitter.json")
 
-    figure, axes = plt.subplots(figsize=(8.0, 4.3))
-    axes.semilogx(frequency, spectrum["free_ring_l_dbc"], color="0.6", linestyle="--",
-                  label="ring free-running (all its sources)")
-    for name, values in spectrum["l_dbc"].items():
-        axes.semilogx(frequency, values, label=f"{LABELS.get(name, name)}, {shares[name]:.2f} ps")
-    axes.semilogx(frequency, spectrum["total_l_dbc"], color="black", linewidth=2,
-                  label=f"total in lock, {report['rj_ps']:.2f} ps rms")
-    axes.set_xlabel("offset (MHz)")
-    axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_xlim(1e-2, frequency[-1])
-    lowest = min(min(values) for values in spectrum["l_dbc"].values())
-    axes.set_ylim(max(lowest, -170) - 5, max(spectrum["total_l_dbc"]) + 20)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=7)
-    axes.set_title(f"Phase noise ESTIMATE at {report['carrier_hz'] / 1e9:.2f} GHz, corner {report['corner']}, "
-                   f"run {folder.name}\n(integrated 100 kHz to 125 MHz, made by scripts/phase_noise_plot.py)",
-                   fontsize=8)
+    # matplotlib is only needed here, so the checks above run without it
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, panels = plt.subplots(1, len(ends), figsize=(6.0 * len(ends) + 2.0, 4.6), sharey=True, squeeze=False)
+    lowest, highest = 0.0, -300.0
+    for axes, end in zip(panels[0], ends):
+        spectrum = end["spectrum"]
+        frequency = [value / 1e6 for value in spectrum["frequency"]]
+        axes.semilogx(frequency, spectrum["free_ring_l_dbc"], color="0.6", linestyle="--",
+                      label="ring free-running (all its sources)")
+        for name, values in spectrum["l_dbc"].items():
+            axes.semilogx(frequency, values, label=f"{LABELS.get(name, name)}, {end['share_ps'][name]:.2f} ps")
+        axes.semilogx(frequency, spectrum["total_l_dbc"], color="black", linewidth=2,
+                      label=f"total in lock, {end['rj_ps']:.2f} ps rms")
+        lowest = min(lowest, *(min(values) for values in spectrum["l_dbc"].values()))
+        highest = max(highest, max(spectrum["total_l_dbc"]))
+        axes.set_xlabel("offset (MHz)")
+        axes.set_xlim(1e-2, frequency[-1])
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(loc="lower left", fontsize=6)
+        axes.set_title(f"fref {end['fref'] / 1e6:.0f} MHz, carrier {end['carrier_hz'] / 1e9:.2f} GHz", fontsize=8)
+    panels[0][0].set_ylabel("L(f) (dBc/Hz)")
+    panels[0][0].set_ylim(max(lowest, -170) - 5, highest + 20)
+    figure.suptitle(f"Phase noise ESTIMATE, corner {report.get('corner', '?')}, integrated 100 kHz to 125 MHz. "
+                    f"Generated by scripts/phase_noise_plot.py from {folder.name}/jitter.json", fontsize=8)
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=90)

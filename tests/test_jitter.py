@@ -2,6 +2,8 @@
 # test_jitter.py  known-answer tests of the jitter budget arithmetic
 # ============================================================================
 
+import importlib.util
+import json
 import math
 import sys
 from pathlib import Path
@@ -138,14 +140,15 @@ def test_injection_rejects_a_bad_share():
 # Impulse sensitivity
 # ----------------------------------------------------------------------------
 
-def synthetic_runs(steps, period=200e-12, settle=0.1):
+def synthetic_runs(steps, period=200e-12, settle=0.1, spacing=1.1):
     """Crossings of a free and a kicked run: each kick adds a step that
-    settles with a decaying transient (20 % left a period later)."""
-    count = len(steps) + 6
+    settles with a decaying transient (time constant `settle` periods)."""
+    count = int(len(steps) * spacing) + 6
     free = {("p1", "rise"): np.arange(count) * period + 10e-12,
             ("p1", "fall"): np.arange(count) * period + 110e-12,
-            ("p2", "rise"): np.arange(count) * period + 60e-12}
-    kicks = np.array([(j + 2) * period + 30e-12 for j in range(len(steps))])
+            ("p2", "rise"): np.arange(count) * period + 60e-12,
+            ("p2", "fall"): np.arange(count) * period + 160e-12}
+    kicks = np.array([(2 + spacing * j) * period + 30e-12 for j in range(len(steps))])
     kicked = {}
     for key, times in free.items():
         moved = times.copy()
@@ -164,6 +167,10 @@ def test_kick_shifts_recover_known_steps():
     assert baseline == 0.0
     # the windows open 0.7 periods after each kick, where 0.05 % of a step is left
     assert shifts == pytest.approx(steps, rel=1e-3, abs=2e-16)
+    # a transient that has not settled by the window is not hidden
+    free, kicked, kicks, period = synthetic_runs(steps, settle=0.5)
+    shifts, _ = jitter.kick_shifts(free, kicked, kicks, period)
+    assert np.max(np.abs(shifts - steps) / np.abs(steps)) > 0.01
 
 
 def test_kick_shifts_fail_on_a_bad_run():
@@ -246,31 +253,160 @@ def test_flicker_corner_of_a_known_rate():
 
 FIT = {"fref": [250e6, 300e6],
        "ring": {"band_hz": [4e9] * 32, "inj_share": 0.45,
+                "inj_curve_error": [-20e-12, -7e-12, 8e-12], "inj_curve_shift": [-8e-12, -2e-12, 5e-12],
                 "operating": [{"fref": 250e6, "band": 9, "code": [0, 512, 1023], "hz": [3.9e9, 4e9, 4.1e9],
                                "kvp": -1.8e8, "code_null": 517.3},
                               {"fref": 300e6, "band": 17, "code": [0, 512, 1023], "hz": [4.7e9, 4.8e9, 4.9e9],
                                "kvp": -1.9e8, "code_null": 511.6}]},
-       "pulser": {"pw_code": 1}}
+       "pulser": {"pw_code": 1, "width": [40e-12, 50e-12, 60e-12, 71e-12]}}
+
+PER_END = [{"fref": 300e6, "inj_share": 0.41, "inj_curve_error": [-1e-11, 1e-11], "inj_curve_shift": [-4e-12, 4e-12],
+            "pw_code": 1, "width": 50e-12},
+           {"fref": 250e6, "inj_share": 0.55, "inj_curve_error": [-1e-11, 1e-11], "inj_curve_shift": [-5e-12, 5e-12],
+            "pw_code": 2, "width": 60e-12}]
 
 
-def test_fit_operating_picks_the_end():
-    high = jitter.fit_operating(FIT, "high")
-    low = jitter.fit_operating(FIT, "low")
+def with_injection(entries):
+    return {**FIT, "ring": {**FIT["ring"], "injection": entries}}
+
+
+def test_fit_operating_gives_both_ends():
+    low, high = jitter.fit_operating(FIT)
     assert (high["fref"], high["band"], high["code"]) == (300e6, 17, 512)
     assert (low["fref"], low["band"], low["code"]) == (250e6, 9, 517)
     assert high["frequency"] == pytest.approx(4.8e9)
+    assert low["frequency"] == pytest.approx(4e9 + 5 / 511 * 0.1e9)
+    # one share and one pulse width serve both ends, and the ends say so
+    for end in (low, high):
+        assert (end["share"], end["pw_code"], end["width"]) == (0.45, 1, 50e-12)
+        assert "one share for both ends" in end["inj_share_from"]
+
+
+def test_fit_operating_takes_each_ends_own_injection():
+    low, high = jitter.fit_operating(with_injection(PER_END))
+    assert (low["share"], low["pw_code"], low["width"]) == (0.55, 2, 60e-12)
+    assert (high["share"], high["pw_code"], high["width"]) == (0.41, 1, 50e-12)
+    assert low["curve_shift"] == [-5e-12, 5e-12] and low["inj_share_from"] == "fit, this end"
 
 
 def test_fit_operating_fails_on_a_garbled_fit():
     broken = {"fref": FIT["fref"], "ring": {"inj_share": 0.45, "band_hz": [4e9] * 32}}
     with pytest.raises(jitter.JitterError):
-        jitter.fit_operating(broken, "high")
+        jitter.fit_operating(broken)
     bad_share = {**FIT, "ring": {**FIT["ring"], "inj_share": 1.4}}
     with pytest.raises(jitter.JitterError):
-        jitter.fit_operating(bad_share, "high")
+        jitter.fit_operating(bad_share)
     no_width = {key: value for key, value in FIT.items() if key != "pulser"}
     with pytest.raises(jitter.JitterError):
-        jitter.fit_operating(no_width, "high")
+        jitter.fit_operating(no_width)
+    no_curve = {**FIT, "ring": {key: value for key, value in FIT["ring"].items() if key != "inj_curve_shift"}}
+    with pytest.raises(jitter.JitterError):
+        jitter.fit_operating(no_curve)
+
+
+@pytest.mark.parametrize("change", [
+    lambda entries: entries[:1],                                   # an end missing
+    lambda entries: entries + [dict(entries[0])],                  # an end twice
+    lambda entries: [{**entries[0], "inj_share": float("nan")}, entries[1]],
+    lambda entries: [{**entries[0], "inj_share": 0.0}, entries[1]],
+    lambda entries: [{**entries[0], "pw_code": 4}, entries[1]],
+    lambda entries: [{**entries[0], "pw_code": 1.5}, entries[1]],
+    lambda entries: [{**entries[0], "width": 4e-9}, entries[1]],
+    lambda entries: [{**entries[0], "inj_curve_error": [1e-11]}, entries[1]],
+    lambda entries: [{key: value for key, value in entries[0].items() if key != "width"}, entries[1]],
+    lambda entries: {"fref": 300e6},                               # not a list
+])
+def test_per_end_injection_fails_when_garbled(change):
+    with pytest.raises(jitter.JitterError):
+        jitter.fit_operating(with_injection(change([dict(entry) for entry in PER_END])))
+
+
+# ----------------------------------------------------------------------------
+# Kick plan
+# ----------------------------------------------------------------------------
+
+def quadrature_rises(period, count=30, lag=0.75):
+    first = 10e-12 + np.arange(count) * period
+    return {"p1": first, "n1": first + period / 2, "p2": first + lag * period, "n2": first + ((lag + 0.5) % 1) * period}
+
+
+@pytest.mark.parametrize("lag", [0.75, 0.25])
+def test_kick_plan_spreads_the_isf_and_spaces_the_kicks(lag):
+    period = 200e-12
+    rises = quadrature_rises(period, lag=lag)
+    offsets = jitter.node_offsets(rises, period, 0.0)
+    assert offsets["n1"] == pytest.approx(0.5) and offsets["p2"] == pytest.approx(lag)
+    plan = jitter.kick_plan(offsets)
+    assert len(plan) == jitter.KICKS
+    isf = sorted(phase for _, phase, _, role in plan if role == "isf")
+    gaps = np.diff(isf + [isf[0] + 1])
+    assert len(isf) == jitter.ISF_POINTS and max(gaps) <= 0.151 and min(gaps) >= 0.049
+    assert {node for node, _, _, role in plan if role == "isf"} == set(jitter.RING_NODES)
+    # the linearity kick doubles the charge at the first kick's node and phase
+    assert plan[0][:2] == pytest.approx(("p1", 0.0)) and plan[-2] == ("p1", pytest.approx(0.0), 2.0, "linearity")
+    times = jitter.schedule(plan, rises, period, 0.0)
+    assert np.diff(times) == pytest.approx(np.full(len(plan) - 1, jitter.KICK_SPACING * period), rel=1e-6)
+    for (node, phase, _, _), when in zip(plan, times):
+        assert jitter.own_phase(rises[node], period, [when])[0] == pytest.approx(phase % 1.0, abs=1e-9)
+
+
+def test_schedule_fails_on_a_short_run():
+    period = 200e-12
+    rises = quadrature_rises(period, count=8)
+    plan = jitter.kick_plan(jitter.node_offsets(rises, period, 0.0))
+    with pytest.raises(jitter.JitterError):
+        jitter.schedule(plan, rises, period, 0.0)
+    with pytest.raises(jitter.JitterError):
+        jitter.kick_plan({"p1": 0.0, "n1": 0.5})
+
+
+# ----------------------------------------------------------------------------
+# Both ends
+# ----------------------------------------------------------------------------
+
+def end_report(fref, total, sigma=1e-12, ring=1.0):
+    return {"fref": fref, "rj_ps": total, "crossing_sigma": sigma,
+            "share_ps": {"ring": ring, "reference_path": 0.3}}
+
+
+@pytest.mark.parametrize("low_total, high_total", [(1.5, 1.2), (1.2, 1.5)])
+def test_combine_takes_the_worse_end_in_either_order(low_total, high_total):
+    low = end_report(250e6, low_total, sigma=1.4e-12, ring=0.9)
+    high = end_report(300e6, high_total, sigma=1.1e-12, ring=1.1)
+    worse = low if low_total > high_total else high
+    for ends in ([low, high], [high, low]):
+        report = jitter.combine(ends)
+        assert report["rj_ps"] == max(low_total, high_total)
+        assert report["share_ps"] == worse["share_ps"] and report["worse_fref"] == worse["fref"]
+        assert (report["rj_ps_250"], report["rj_ps_300"]) == (low_total, high_total)
+        assert report["crossing_sigma"] == 1.4e-12 and report["estimate"] is True
+        assert [end["fref"] for end in report["ends"]] == [250e6, 300e6]
+
+
+@pytest.mark.parametrize("ends", [
+    [],
+    [end_report(250e6, 1.2), end_report(250e6, 1.5)],
+    [end_report(250e6, float("nan")), end_report(300e6, 1.5)],
+    [end_report(250e6, -1.0), end_report(300e6, 1.5)],
+    [{key: value for key, value in end_report(250e6, 1.2).items() if key != "rj_ps"}, end_report(300e6, 1.5)],
+    [{**end_report(250e6, 1.2), "share_ps": {"ring": None}}, end_report(300e6, 1.5)],
+    [{**end_report(250e6, 1.2), "crossing_sigma": "1e-12"}, end_report(300e6, 1.5)],
+])
+def test_combine_fails_on_missing_or_garbled_ends(ends):
+    with pytest.raises(jitter.JitterError):
+        jitter.combine(ends)
+
+
+def test_reference_source_follows_each_ends_own_fref():
+    # the same dBc floor is a larger timing noise at the lower reference
+    def source_share(fref):
+        frequency = jitter.offset_grid(1e3, jitter.F_HIGH)
+        _, reference = jitter.injection_transfer(frequency, 0.45, fref)
+        psd = np.abs(reference) ** 2 * 2 * 10 ** (jitter.SOURCE_FLOOR_DBC / 10) / (2 * math.pi * fref) ** 2
+        return jitter.rms_jitter(frequency, jitter.timing_to_dbc(psd, 16 * fref), 16 * fref)
+    # white floor through a unit low-pass: sqrt(2 L fref / 2) / (2 pi fref), about 0.15 ps at 300 MHz
+    assert source_share(300e6) == pytest.approx(math.sqrt(1e-15 * 300e6) / (2 * math.pi * 300e6), rel=0.1)
+    assert source_share(250e6) > source_share(300e6)
 
 
 def test_subcircuit_reads_ports_and_devices():
@@ -353,3 +489,92 @@ def test_lock_slope_fails_without_a_stable_point():
         jitter.lock_slope([10e-12, -10e-12], [-1e-12, 1e-12], 1e-12)
     with pytest.raises(jitter.JitterError):
         jitter.lock_slope([10e-12, -10e-12], [1e-12, np.nan], 1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Generated table and plot
+# ----------------------------------------------------------------------------
+
+def script(name):
+    path = Path(__file__).resolve().parent.parent / "scripts" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def full_end(fref, total, ring_bias):
+    shares = {"ring": 1.0, "ring_devices": 0.8, "ring_bias": ring_bias, "dac_vi": 0.4, "pump_vp": 0.02,
+              "reference_path": 0.33, "reference_source": 0.15}
+    return {"fref": fref, "rj_ps": total, "share_ps": shares, "band": 11, "dac_code": 746, "ring_hz": 16 * fref,
+            "inj_share": 0.47, "injection_corner_hz": 19.5e6, "pw_code": 1, "ring_power_w": 457e-6,
+            "ring_white_c": 4.2e-16, "ring_flicker_corner_hz": 2.8e6, "crossing_sigma": 1.25e-12,
+            "reference_path_white_s": 626e-15, "kvp_isf_hz_per_v": -174.6e6, "cpu_s": 49.0,
+            "inj_share_from": "fit, this end",
+            "isf": {"fit_residual": 0.0156, "linearity": -0.0123, "symmetry": 0.004},
+            "carrier_hz": 16 * fref,
+            "spectrum": {"frequency": [1e3, 1e6, 1e8], "l_dbc": {name: [-90.0, -110.0, -140.0] for name in shares
+                                                                 if name != "ring"},
+                         "total_l_dbc": [-85.0, -105.0, -135.0], "free_ring_l_dbc": [-40.0, -100.0, -140.0]}}
+
+
+def write_run(folder, ends):
+    folder.mkdir(parents=True, exist_ok=True)
+    report = {"rj_ps": 1.5, "worse_fref": 250e6, "estimate": True, "corner": "tt", "cpu_s": 101.0, "ends": ends}
+    (folder / "jitter.json").write_text(json.dumps(report))
+    return folder
+
+
+def test_jitter_table_known_answer(tmp_path):
+    table = script("jitter_table")
+    run = write_run(tmp_path / "jitter-tt", [full_end(300e6, 1.2, 0.7), full_end(250e6, 1.5, 0.5)])
+    lines = table.table_lines(table.load(run), "run/jitter-tt")
+    text = "\n".join(lines)
+    assert "generated by scripts/jitter_table.py" in text and "run/jitter-tt" in text
+    header = next(line for line in lines if line.startswith("Figure"))
+    assert header.split()[1:] == ["250", "MHz", "300", "MHz"]
+    total = next(line for line in lines if line.startswith("total, rj_ps"))
+    bias = next(line for line in lines if line.startswith("ring band bias"))
+    linearity = next(line for line in lines if line.startswith("twice the charge"))
+    assert total.split()[-2:] == ["1.500", "1.200"] and bias.split()[-2:] == ["0.500", "0.700"]
+    assert linearity.split()[-2:] == ["-1.23", "-1.23"]
+    assert "rj_ps is the worse end, 250 MHz, at 1.500 ps rms" in text
+    document = f"Intro.\n\n{table.BEGIN}\nold table\n{table.END}\n\nAfter.\n"
+    replaced = table.replace_table(document, lines)
+    assert replaced.startswith("Intro.\n\n") and replaced.endswith(f"{table.END}\n\nAfter.\n")
+    assert "old table" not in replaced and replaced.count(table.BEGIN) == 1
+
+
+def test_jitter_table_fails_on_missing_or_garbled_input(tmp_path):
+    table = script("jitter_table")
+    with pytest.raises(table.TableError):
+        table.load(tmp_path / "none")
+    (tmp_path / "bad").mkdir()
+    (tmp_path / "bad" / "jitter.json").write_text("{ not json")
+    with pytest.raises(table.TableError):
+        table.load(tmp_path / "bad")
+    broken = full_end(250e6, 1.5, 0.5)
+    del broken["share_ps"]["dac_vi"]
+    run = write_run(tmp_path / "broken", [broken, full_end(300e6, 1.2, 0.7)])
+    with pytest.raises(table.TableError):
+        table.table_lines(table.load(run), "broken")
+    nan = full_end(250e6, float("nan"), 0.5)
+    run = write_run(tmp_path / "nan", [nan])
+    with pytest.raises(table.TableError):
+        table.table_lines(table.load(run), "nan")
+    with pytest.raises(table.TableError):
+        table.replace_table("a document without markers\n", ["x"])
+
+
+def test_phase_noise_plot_fails_on_a_garbled_run(tmp_path):
+    plot = script("phase_noise_plot")
+    with pytest.raises(SystemExit):
+        plot.read_ends(tmp_path / "jitter.json")
+    broken = full_end(250e6, 1.5, 0.5)
+    del broken["spectrum"]["total_l_dbc"]
+    run = write_run(tmp_path / "broken", [broken])
+    with pytest.raises(SystemExit):
+        plot.read_ends(run / "jitter.json")
+    _, ends = plot.read_ends(write_run(tmp_path / "good", [full_end(300e6, 1.2, 0.7),
+                                                          full_end(250e6, 1.5, 0.5)]) / "jitter.json")
+    assert [end["fref"] for end in ends] == [250e6, 300e6]
