@@ -36,9 +36,10 @@ KICK_CHARGE      = 0.02e-15   # C, one kick
 KICK_RAMP        = 1e-12      # s, each side of the triangular kick
 ISF_POINTS       = 10         # kicks of the ISF fit, over the four nodes in their own frames
 KICKS            = ISF_POINTS + 2
-KICK_SPACING     = 1.1        # periods between kicks, so that ten steps fill the cycle in tenths
+KICK_SPACING     = 0.95       # periods between kicks, so that ten steps fill the cycle in tenths
+KICK_PHASE       = 0.025      # of p1's first kick, which keeps a crossing off the window edges
 HARMONICS        = 4          # Fourier terms of the fitted ISF
-SETTLE_TIME      = 0.35e-9    # ring start-up before the first kick
+SETTLE_TIME      = 0.25e-9    # ring start-up before the first kick
 WINDOW_START     = 0.7        # periods after a kick before its shift is read
 LINEARITY_LIMIT  = 0.10       # largest relative change of h at twice the charge
 NOISE_POINTS     = 16         # frozen bias points a ring period
@@ -638,22 +639,25 @@ def kick_plan(offsets):
     """(node, own phase, charge factor, role) of every kick, in firing order.
 
     The two stages are the same cell, so one ISF serves the four nodes, each
-    in its own frame. Kick i falls at KICK_SPACING i periods of p1's phase on
-    the nodes in turn, in order of their lag, which spreads the ten ISF kicks
-    over the cycle at one kick a period and a tenth. Two kicks check
-    the ISF: twice the charge on p1 at the phase of the first kick
-    (linearity), and one on the last node between the samples (shared shape).
+    in its own frame. Kick i falls KICK_SPACING i periods after the first on
+    the nodes in turn, in order of their lag. With the nodes a quarter period
+    apart, the ten ISF kicks then land on every tenth of the cycle in their
+    own frames. Two kicks check the ISF: twice the charge at the node and
+    phase of the eighth ISF kick, near the ISF's peak (linearity), and p1 at
+    the phase of the sixth, which fell on the other stage (shared shape).
     """
     if set(offsets) != set(RING_NODES):
         raise JitterError("node offsets must name the four ring nodes")
     order = sorted(RING_NODES, key=lambda node: offsets[node])
-    roles = [(order[i % len(order)], 1.0, "isf") for i in range(ISF_POINTS)]
-    roles += [("p1", 2.0, "linearity"), (order[(ISF_POINTS + 1) % len(order)], 1.0, "symmetry")]
-    plan = []
-    for i, (node, factor, role) in enumerate(roles):
-        absolute = round(i * KICK_SPACING, 9) % 1.0
-        plan.append((node, (absolute - offsets[node]) % 1.0, factor, role))
-    return plan
+
+    def kick(i, node, factor, role):
+        absolute = KICK_PHASE + round(i * KICK_SPACING, 9)
+        return (node, (absolute - offsets[node]) % 1.0, factor, role)
+
+    plan = [kick(i, order[i % len(order)], 1.0, "isf") for i in range(ISF_POINTS)]
+    twin = plan[7]
+    plan.insert(8, (twin[0], twin[1], 2.0, "linearity"))
+    return plan + [kick(ISF_POINTS, "p1", 1.0, "symmetry")]
 
 
 def schedule(plan, rises, period, start, spacing=KICK_SPACING):
@@ -872,8 +876,9 @@ def measure_ring(setup, band, code, period_estimate, pulses=False):
             checks[kick["role"]] = (kick["h"] - float(eval_periodic(fit, kick["phase"]))) / scale
             check_node[kick["role"]] = kick["node"]
     setup.log(f"ISF from {len(points)} kicks: h from {min(values) * 1e-3:.2f} to {max(values) * 1e-3:.2f} ps/fC, "
-              f"fit residual {residual * 100:.2f} %, twice the charge on p1 {checks['linearity'] * 100:+.2f} % "
-              f"and {check_node['symmetry']} {checks['symmetry'] * 100:+.2f} % of the peak from the fit")
+              f"fit residual {residual * 100:.2f} %, twice the charge on {check_node['linearity']} "
+              f"{checks['linearity'] * 100:+.2f} % and {check_node['symmetry']} {checks['symmetry'] * 100:+.2f} % "
+              "of the peak from the fit")
     if abs(checks["linearity"]) > LINEARITY_LIMIT:
         raise JitterError(f"kicks are not small: h moves {checks['linearity'] * 100:.1f} % of the peak "
                           "at twice the charge")

@@ -655,3 +655,19 @@ Bench time (open)
    the bias block at tt. With the nominal sweep that is 130-150
    CPU-seconds a corner at tt and ss, against about 90, and about 240 at ff
    with its repeated and failed sweeps.
+
+8. Jitter budget
+================
+
+Kicks closer than a period
+   To run both reference ends in about the CPU time of one, the kicks were
+   first placed 0.7 periods apart, each shift read from 0.4 periods after
+   its kick. At tt the ISF from ten such kicks had a fit residual of
+   2.9-3.5 % of the peak, and twice the charge on p1 read 6.1-8.5 % of the
+   peak off the fit, near the 10 % limit, against 1.0 % with the kicks 1.1
+   periods apart and read from 0.7 periods (250 MHz end, run/spacing-1.1
+   and run/jitter-s07-tt). After some kicks the phase still moved by a few
+   fs between 0.4 and 0.7 periods, so the short windows caught an unsettled
+   shift. The kicks are 1.1 periods apart and read from 0.7 periods, and the
+   CPU time is saved by one ISF for the four nodes (12 kicks an end in place
+   of 22) and one reference-path run for both ends.

@@ -140,15 +140,15 @@ def test_injection_rejects_a_bad_share():
 # Impulse sensitivity
 # ----------------------------------------------------------------------------
 
-def synthetic_runs(steps, period=200e-12, settle=0.1, spacing=1.1):
+def synthetic_runs(steps, period=200e-12, settle=0.08, spacing=0.95):
     """Crossings of a free and a kicked run: each kick adds a step that
     settles with a decaying transient (time constant `settle` periods)."""
     count = int(len(steps) * spacing) + 6
-    free = {("p1", "rise"): np.arange(count) * period + 10e-12,
-            ("p1", "fall"): np.arange(count) * period + 110e-12,
-            ("p2", "rise"): np.arange(count) * period + 60e-12,
-            ("p2", "fall"): np.arange(count) * period + 160e-12}
-    kicks = np.array([(2 + spacing * j) * period + 30e-12 for j in range(len(steps))])
+    # eight crossings a period, as the four ring nodes give
+    free = {(node, direction): np.arange(count) * period + (10e-12 + offset * period)
+            for node, lag in (("p1", 0.0), ("n1", 0.5), ("p2", 0.75), ("n2", 0.25))
+            for direction, offset in (("rise", lag), ("fall", (lag + 0.5) % 1.0))}
+    kicks = np.array([(2 + spacing * j) * period + 35e-12 for j in range(len(steps))])
     kicked = {}
     for key, times in free.items():
         moved = times.copy()
@@ -165,7 +165,7 @@ def test_kick_shifts_recover_known_steps():
     free, kicked, kicks, period = synthetic_runs(steps)
     shifts, baseline = jitter.kick_shifts(free, kicked, kicks, period)
     assert baseline == 0.0
-    # the windows open 0.7 periods after each kick, where 0.05 % of a step is left
+    # the windows open 0.7 periods after each kick, where 0.01 % of a step is left
     assert shifts == pytest.approx(steps, rel=1e-3, abs=2e-16)
     # a transient that has not settled by the window is not hidden
     free, kicked, kicks, period = synthetic_runs(steps, settle=0.5)
@@ -339,13 +339,20 @@ def test_kick_plan_spreads_the_isf_and_spaces_the_kicks(lag):
     plan = jitter.kick_plan(offsets)
     assert len(plan) == jitter.KICKS
     isf = sorted(phase for _, phase, _, role in plan if role == "isf")
-    gaps = np.diff(isf + [isf[0] + 1])
-    assert len(isf) == jitter.ISF_POINTS and max(gaps) <= 0.151 and min(gaps) >= 0.049
+    tenths = np.arange(jitter.ISF_POINTS) / jitter.ISF_POINTS + jitter.KICK_PHASE
+    assert isf == pytest.approx(tenths, abs=1e-9)
     assert {node for node, _, _, role in plan if role == "isf"} == set(jitter.RING_NODES)
-    # the linearity kick doubles the charge at the first kick's node and phase
-    assert plan[0][:2] == pytest.approx(("p1", 0.0)) and plan[-2] == ("p1", pytest.approx(0.0), 2.0, "linearity")
+    # the linearity kick doubles the charge of an ISF kick near the peak, and
+    # the last kick puts p1 at the phase of a kick on the other stage
+    assert plan[8] == (plan[7][0], plan[7][1], 2.0, "linearity") and plan[7][0] in ("p2", "n2")
+    assert plan[7][1] == pytest.approx(0.925)
+    twin = next(kick for kick in plan if kick[3] == "isf" and kick[1] == pytest.approx(plan[-1][1]))
+    assert plan[-1][0] == "p1" and plan[-1][3] == "symmetry" and twin[0] in ("p2", "n2")
     times = jitter.schedule(plan, rises, period, 0.0)
-    assert np.diff(times) == pytest.approx(np.full(len(plan) - 1, jitter.KICK_SPACING * period), rel=1e-6)
+    gaps = np.diff(times) / period
+    expected = np.full(len(plan) - 1, jitter.KICK_SPACING)
+    expected[7] = 1.0
+    assert gaps == pytest.approx(expected, abs=1e-9)
     for (node, phase, _, _), when in zip(plan, times):
         assert jitter.own_phase(rises[node], period, [when])[0] == pytest.approx(phase % 1.0, abs=1e-9)
 
@@ -538,7 +545,8 @@ def test_jitter_table_known_answer(tmp_path):
     linearity = next(line for line in lines if line.startswith("twice the charge"))
     assert total.split()[-2:] == ["1.500", "1.200"] and bias.split()[-2:] == ["0.500", "0.700"]
     assert linearity.split()[-2:] == ["-1.23", "-1.23"]
-    assert "rj_ps is the worse end, 250 MHz, at 1.500 ps rms" in text
+    assert "rj_ps is the worse end, 250 MHz, at 1.500 ps rms" in " ".join(lines)
+    assert "Each end's injection share is the fit's own for that end." in " ".join(lines)
     document = f"Intro.\n\n{table.BEGIN}\nold table\n{table.END}\n\nAfter.\n"
     replaced = table.replace_table(document, lines)
     assert replaced.startswith("Intro.\n\n") and replaced.endswith(f"{table.END}\n\nAfter.\n")
