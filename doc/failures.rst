@@ -663,11 +663,19 @@ Kicks closer than a period
    To run both reference ends in about the CPU time of one, the kicks were
    first placed 0.7 periods apart, each shift read from 0.4 periods after
    its kick. At tt the ISF from ten such kicks had a fit residual of
-   2.9-3.5 % of the peak, and twice the charge on p1 read 6.1-8.5 % of the
-   peak off the fit, near the 10 % limit, against 1.0 % with the kicks 1.1
-   periods apart and read from 0.7 periods (250 MHz end, run/spacing-1.1
-   and run/jitter-s07-tt). After some kicks the phase still moved by a few
-   fs between 0.4 and 0.7 periods, so the short windows caught an unsettled
-   shift. The kicks are 1.1 periods apart and read from 0.7 periods, and the
-   CPU time is saved by one ISF for the four nodes (12 kicks an end in place
-   of 22) and one reference-path run for both ends.
+   2.9-3.5 % of the peak, and twice the charge read 6.1-8.5 % of the peak
+   off the fit, near the 10 % limit (run/jitter-s07-tt). After some kicks
+   the phase still moved by a few fs between 0.4 and 0.7 periods, so the
+   short windows caught an unsettled shift. The shifts are read from 0.7
+   periods after each kick again, and the kicks are 0.95 periods apart.
+
+ISF samples bunched in phase
+   With the kicks 1.1 periods apart on the nodes in order of their lag, the
+   quarter-period lags of the nodes left the ten ISF samples 0.05-0.15 of a
+   cycle apart, with wide gaps across the ISF's positive lobe. At 250 MHz a
+   kick between two of them read 12 % of the peak off the fit, and the ring
+   shares came out about 5 % under those of the earlier 22-kick plan
+   (run/spacing-1.1). Kicks 0.95 periods apart, on p1 and then the other
+   nodes in order of lag, land on every tenth of the cycle in each node's
+   own frame, and the check kick then reads 1.5-4.4 % of the peak off the
+   fit (run/jitter-tt).
