@@ -673,9 +673,9 @@ ISF samples bunched in phase
    With the kicks 1.1 periods apart on the nodes in order of their lag, the
    quarter-period lags of the nodes left the ten ISF samples 0.05-0.15 of a
    cycle apart, with wide gaps across the ISF's positive lobe. At 250 MHz a
-   kick between two of them read 12 % of the peak off the fit, and the ring
-   shares came out about 5 % under those of the earlier 22-kick plan
-   (run/spacing-1.1). Kicks 0.95 periods apart, on p1 and then the other
+   kick between two of them read 12 % of the peak off the fit
+   (run/spacing-1.1), and the ring shares came out about 5 % under those of
+   the earlier 22-kick plan. Kicks 0.95 periods apart, on p1 and then the other
    nodes in order of lag, land on every tenth of the cycle in each node's
    own frame, and the check kick then reads 1.5-4.4 % of the peak off the
    fit (run/jitter-tt).
