@@ -2,7 +2,7 @@
 # ============================================================================
 # jitter.py  random-jitter estimate from impulse sensitivity and .noise
 # ============================================================================
-"""Random-jitter ESTIMATE of the injection-locked ring at one corner.
+"""Random-jitter ESTIMATE of the injection-locked ring at both reference ends of one corner.
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the figures combine a simulated impulse sensitivity of the
@@ -38,6 +38,7 @@ ISF_POINTS       = 10         # kicks of the ISF fit, over the four nodes in the
 KICKS            = ISF_POINTS + 2
 KICK_SPACING     = 0.95       # periods between kicks, so that ten steps fill the cycle in tenths
 KICK_PHASE       = 0.025      # of p1's first kick, which keeps a crossing off the window edges
+LINEARITY_TWIN   = 7          # ISF kick, near the ISF's peak, that the double charge repeats
 HARMONICS        = 4          # Fourier terms of the fitted ISF
 SETTLE_TIME      = 0.25e-9    # ring start-up before the first kick
 WINDOW_START     = 0.7        # periods after a kick before its shift is read
@@ -290,16 +291,6 @@ def eval_periodic(coefficients, phases):
     phases = np.asarray(phases, dtype=float)
     harmonics = (len(coefficients) - 1) // 2
     return fourier_basis(phases.ravel(), harmonics).dot(coefficients).reshape(phases.shape)
-
-
-def slope_periodic(coefficients, phases):
-    """Derivative in phase of the fitted periodic function."""
-    phases = np.asarray(phases, dtype=float)
-    total = np.zeros_like(phases)
-    for k in range(1, (len(coefficients) - 1) // 2 + 1):
-        a, b = coefficients[2 * k - 1], coefficients[2 * k]
-        total += 2 * math.pi * k * (-a * np.sin(2 * math.pi * k * phases) + b * np.cos(2 * math.pi * k * phases))
-    return total
 
 
 def own_phase(rises, period, times):
@@ -655,8 +646,8 @@ def kick_plan(offsets):
         return (node, (absolute - offsets[node]) % 1.0, factor, role)
 
     plan = [kick(i, order[i % len(order)], 1.0, "isf") for i in range(ISF_POINTS)]
-    twin = plan[7]
-    plan.insert(8, (twin[0], twin[1], 2.0, "linearity"))
+    twin = plan[LINEARITY_TWIN]
+    plan.insert(LINEARITY_TWIN + 1, (twin[0], twin[1], 2.0, "linearity"))
     return plan + [kick(ISF_POINTS, "p1", 1.0, "symmetry")]
 
 

@@ -344,14 +344,15 @@ def test_kick_plan_spreads_the_isf_and_spaces_the_kicks(lag):
     assert {node for node, _, _, role in plan if role == "isf"} == set(jitter.RING_NODES)
     # the linearity kick doubles the charge of an ISF kick near the peak, and
     # the last kick puts p1 at the phase of a kick on the other stage
-    assert plan[8] == (plan[7][0], plan[7][1], 2.0, "linearity") and plan[7][0] in ("p2", "n2")
-    assert plan[7][1] == pytest.approx(0.925)
+    twin = plan[jitter.LINEARITY_TWIN]
+    assert plan[jitter.LINEARITY_TWIN + 1] == (twin[0], twin[1], 2.0, "linearity")
+    assert twin[0] in ("p2", "n2") and twin[1] == pytest.approx(0.925)
     twin = next(kick for kick in plan if kick[3] == "isf" and kick[1] == pytest.approx(plan[-1][1]))
     assert plan[-1][0] == "p1" and plan[-1][3] == "symmetry" and twin[0] in ("p2", "n2")
     times = jitter.schedule(plan, rises, period, 0.0)
     gaps = np.diff(times) / period
     expected = np.full(len(plan) - 1, jitter.KICK_SPACING)
-    expected[7] = 1.0
+    expected[jitter.LINEARITY_TWIN] = 1.0
     assert gaps == pytest.approx(expected, abs=1e-9)
     for (node, phase, _, _), when in zip(plan, times):
         assert jitter.own_phase(rises[node], period, [when])[0] == pytest.approx(phase % 1.0, abs=1e-9)
@@ -442,15 +443,6 @@ def test_ascii_raw_reader_fails_on_a_missing_file(tmp_path):
     garbled.write_text("Title: x\nNo. Variables: 2\nVariables:\n\t0\tfrequency\tfrequency\n")
     with pytest.raises(jitter.JitterError):
         jitter.read_ascii_complex(garbled)
-
-
-def test_slope_of_the_fitted_isf():
-    phases = np.linspace(0, 1, 10, endpoint=False) + 0.02
-    true = lambda x: 2e4 * np.sin(2 * math.pi * x) + 5e3 * np.cos(6 * math.pi * x)  # noqa: E731
-    coefficients = jitter.fit_periodic(phases, true(phases))
-    dense = np.linspace(0, 1, 50)
-    slope = 2 * math.pi * 2e4 * np.cos(2 * math.pi * dense) - 6 * math.pi * 5e3 * np.sin(6 * math.pi * dense)
-    assert jitter.slope_periodic(coefficients, dense) == pytest.approx(slope, abs=1e-6)
 
 
 def chain_devices():
