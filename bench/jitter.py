@@ -35,7 +35,7 @@ PROBE_STEPS      = 60         # trap steps a ring period in the band probes
 KICK_CHARGE      = 0.02e-15   # C, one kick
 KICK_RAMP        = 1e-12      # s, each side of the triangular kick
 ISF_POINTS       = 10         # kicks of the ISF fit, over the four nodes in their own frames
-KICKS            = ISF_POINTS + 2
+CHECK_KICKS      = 2          # at the lowest reference end only
 KICK_SPACING     = 0.95       # periods between kicks, so that ten steps fill the cycle in tenths
 KICK_PHASE       = 0.025      # of p1's first kick, which keeps a crossing off the window edges
 LINEARITY_TWIN   = 7          # ISF kick, near the ISF's peak, that the double charge repeats
@@ -626,16 +626,17 @@ def node_offsets(rises, period, start):
     return {node: float((first[node][0] - first["p1"][0]) % period / period) for node in RING_NODES}
 
 
-def kick_plan(offsets):
+def kick_plan(offsets, checks=True):
     """(node, own phase, charge factor, role) of every kick, in firing order.
 
     The two stages are the same cell, so one ISF serves the four nodes, each
     in its own frame. Kick i falls KICK_SPACING i periods after the first on
     the nodes in turn, in order of their lag. With the nodes a quarter period
     apart, the ten ISF kicks then land on every tenth of the cycle in their
-    own frames. Two kicks check the ISF: twice the charge at the node and
-    phase of the eighth ISF kick, near the ISF's peak (linearity), and p1 at
-    the phase of the sixth, which fell on the other stage (shared shape).
+    own frames. With checks, two kicks check the ISF: twice the charge at the
+    node and phase of the eighth ISF kick, near the ISF's peak (linearity),
+    and p1 at the phase of the sixth, which fell on the other stage (shared
+    shape).
     """
     if set(offsets) != set(RING_NODES):
         raise JitterError("node offsets must name the four ring nodes")
@@ -646,6 +647,8 @@ def kick_plan(offsets):
         return (node, (absolute - offsets[node]) % 1.0, factor, role)
 
     plan = [kick(i, order[i % len(order)], 1.0, "isf") for i in range(ISF_POINTS)]
+    if not checks:
+        return plan
     twin = plan[LINEARITY_TWIN]
     plan.insert(LINEARITY_TWIN + 1, (twin[0], twin[1], 2.0, "linearity"))
     return plan + [kick(ISF_POINTS, "p1", 1.0, "symmetry")]
@@ -777,7 +780,7 @@ def lock_slope(errors, steps, least_spread):
     raise JitterError("no pair of pulses brackets a stable lock point")
 
 
-def measure_ring(setup, band, code, period_estimate, pulses=False):
+def measure_ring(setup, band, code, period_estimate, pulses=False, checks=True):
     """Free and kicked runs; the ring's ISF and its bias points.
 
     With pulses, three injection pulses follow the kicks in the kicked run and
@@ -788,7 +791,8 @@ def measure_ring(setup, band, code, period_estimate, pulses=False):
     # estimate still gets the full count of steps a period
     step = ring_step(0.98 * period_estimate)
     tail = PULSE_TAIL * period_estimate if pulses else 0.0
-    stop = SETTLE_TIME + (KICKS * KICK_SPACING + 1.5) * period_estimate + tail
+    count = ISF_POINTS + (CHECK_KICKS if checks else 0)
+    stop = SETTLE_TIME + (count * KICK_SPACING + 1.5) * period_estimate + tail
     devices = [device for device in setup.ring_devices
                if device.terminals[0] in RING_NODES or device.terminals[2] in RING_NODES]
     nets = device_nets(setup, devices)
@@ -802,7 +806,7 @@ def measure_ring(setup, band, code, period_estimate, pulses=False):
     period = ring_period(free, SETTLE_TIME)
     crossings_free = node_crossings(free, setup.vdd)
     rises = {node: crossings_free[(node, "rise")] for node in RING_NODES}
-    plan = kick_plan(node_offsets(rises, period, SETTLE_TIME))
+    plan = kick_plan(node_offsets(rises, period, SETTLE_TIME), checks)
     times = schedule(plan, rises, period, SETTLE_TIME, KICK_SPACING)
     last = float(times.max())
     kicked_stop = last + 1.1 * period
@@ -861,20 +865,23 @@ def measure_ring(setup, band, code, period_estimate, pulses=False):
     fit = fit_periodic(phases, values)
     scale = max(abs(value) for value in values)
     residual = float(np.sqrt(np.mean((eval_periodic(fit, phases) - values) ** 2))) / scale
-    checks, check_node = {}, {}
+    found = {"linearity": None, "symmetry": None}
+    check_node = dict(found)
     for kick in kicks:
         if kick["role"] != "isf":
-            checks[kick["role"]] = (kick["h"] - float(eval_periodic(fit, kick["phase"]))) / scale
+            found[kick["role"]] = (kick["h"] - float(eval_periodic(fit, kick["phase"]))) / scale
             check_node[kick["role"]] = kick["node"]
-    setup.log(f"ISF from {len(points)} kicks: h from {min(values) * 1e-3:.2f} to {max(values) * 1e-3:.2f} ps/fC, "
-              f"fit residual {residual * 100:.2f} %, twice the charge on {check_node['linearity']} "
-              f"{checks['linearity'] * 100:+.2f} % and {check_node['symmetry']} {checks['symmetry'] * 100:+.2f} % "
-              "of the peak from the fit")
-    if abs(checks["linearity"]) > LINEARITY_LIMIT:
-        raise JitterError(f"kicks are not small: h moves {checks['linearity'] * 100:.1f} % of the peak "
+    message = (f"ISF from {len(points)} kicks: h from {min(values) * 1e-3:.2f} to {max(values) * 1e-3:.2f} ps/fC, "
+               f"fit residual {residual * 100:.2f} %")
+    if checks:
+        message += (f", twice the charge on {check_node['linearity']} {found['linearity'] * 100:+.2f} % and "
+                    f"{check_node['symmetry']} {found['symmetry'] * 100:+.2f} % of the peak from the fit")
+    setup.log(message)
+    if checks and abs(found["linearity"]) > LINEARITY_LIMIT:
+        raise JitterError(f"kicks are not small: h moves {found['linearity'] * 100:.1f} % of the peak "
                           "at twice the charge")
     isf = {"phase": phases, "node": [kick["node"] for kick in points], "h": values, "fit": fit,
-           "residual": residual, "symmetry_node": check_node["symmetry"], **checks}
+           "residual": residual, "symmetry_node": check_node["symmetry"], **found}
 
     # bias points over the last whole period of the free run
     p1_rises = rises["p1"][rises["p1"] < free["time"][-1] - period]
@@ -1483,11 +1490,11 @@ def tag_of(fref):
     return f"{fref / 1e6:.0f}"
 
 
-def end_budget(setup, end, path, from_fit):
+def end_budget(setup, end, path, from_fit, checks):
     """Budget of one reference end from its ring runs and the shared path result."""
     fref, band, code = end["fref"], end["band"], end["code"]
     f0 = setup.ndiv * fref
-    ring = measure_ring(setup, band, code, 1.0 / end["frequency"], pulses=not from_fit)
+    ring = measure_ring(setup, band, code, 1.0 / end["frequency"], pulses=not from_fit, checks=checks)
     share = end["share"] if from_fit else ring["share"]
     noise = ring_noise(setup, ring)
     loudest = np.argsort(-noise["per_device_white"])[:4]
@@ -1588,13 +1595,17 @@ def run(folder, corner_name, fit, log):
                if fit else ""))
 
     # The path deck does not depend on the ring's band or code, so one run
-    # serves every end with the same pulse width.
+    # serves every end with the same pulse width. The ISF checks run at the
+    # lowest end, where the ring has the fewest band legs on and a kick moves
+    # its node most.
     paths, results = {}, []
+    lowest = min(end["fref"] for end in ends)
     for end in ends:
         begun = cpu_seconds()
         if end["pw_code"] not in paths:
             paths[end["pw_code"]] = reference_noise(setup_for(f"path_pw{end['pw_code']}"), end["pw_code"])
-        result = end_budget(setup_for(f"end_{tag_of(end['fref'])}"), end, paths[end["pw_code"]], bool(fit))
+        result = end_budget(setup_for(f"end_{tag_of(end['fref'])}"), end, paths[end["pw_code"]], bool(fit),
+                            end["fref"] == lowest)
         result["cpu_s"] = cpu_seconds() - begun
         results.append(result)
 

@@ -677,5 +677,6 @@ ISF samples bunched in phase
    (run/spacing-1.1), and the ring shares came out about 5 % under those of
    the earlier 22-kick plan. Kicks 0.95 periods apart, on p1 and then the other
    nodes in order of lag, land on every tenth of the cycle in each node's
-   own frame, and the check kick then reads 1.5-4.4 % of the peak off the
-   fit (run/jitter-tt).
+   own frame, and the check kick at 250 MHz then reads 4.4 % of the peak
+   off the fit at tt, 0.3 % at ss and 1.6 % at ff (run/jitter-tt,
+   run/jitter-ss, run/jitter-ff).

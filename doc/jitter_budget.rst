@@ -27,8 +27,8 @@ end. The model bench runs the script at every corner.
 The ring runs twice at each end with the loads of the ring bench (samplers,
 divider tap and its copy, output buffer into the serializer's gates, DAC and
 bias), at the band and the DAC null code that the fit gives for that end:
-once free and once with 12 charge kicks of 0.02 fC, with trap integration at
-200 steps a period. The settled shift of each kick against the free run
+once free and once with 10 charge kicks of 0.02 fC (12 at the lowest end),
+with trap integration at 200 steps a period. The settled shift of each kick against the free run
 gives the sensitivity h = dt/dq.
 
 The two stages are the same cell, so one ISF serves the four nodes, each in
@@ -37,7 +37,8 @@ the order of their lag. With the nodes a quarter period apart, the ten ISF
 kicks then fall on every tenth of the cycle in their own frames, and each
 shift is read from the crossings between 0.7 periods after its kick and the
 next kick. The ISF is fitted with four harmonics. Two further kicks check
-the fit. A kick of twice the charge at the node and phase of the eighth ISF
+the fit at the lowest end, where the ring has the fewest band legs on and a
+kick moves its node most. A kick of twice the charge at the node and phase of the eighth ISF
 kick, near the peak of the ISF and one period after it, checks linearity
 and must stay within 10 % of the peak. A kick on p1 at the phase of the sixth ISF kick, which fell on
 the other stage, shows how far the shared shape holds.
@@ -108,28 +109,28 @@ ring frequency (GHz)                           4.004      4.810
 injection share                                0.470      0.470
 injection corner (MHz)                         15.5       18.6
 pulse-width code                               1          1
-ring devices (ps rms)                          0.907      0.833
-ring band bias (ps rms)                        0.497      0.702
-ring in all (ps rms)                           1.034      1.089
+ring devices (ps rms)                          0.907      0.832
+ring band bias (ps rms)                        0.497      0.700
+ring in all (ps rms)                           1.034      1.088
 DAC, vi (ps rms)                               0.568      0.428
-pump, vp (ps rms)                              0.027      0.020
+pump, vp (ps rms)                              0.027      0.019
 reference path (ps rms)                        0.330      0.325
 reference source, assumed (ps rms)             0.167      0.151
-total, rj_ps (ps rms)                          1.237      1.224
+total, rj_ps (ps rms)                          1.237      1.223
 ring power (uW)                                457        567
-white FM constant c (s^2/s)                    4.04e-16   5.32e-16
-flicker corner of the free ring (kHz)          2695       1858
+white FM constant c (s^2/s)                    4.04e-16   5.31e-16
+flicker corner of the free ring (kHz)          2695       1855
 crossing_sigma, injection off (ps rms)         1.23       1.26
 pulse-centre white jitter (fs rms)             626        626
 vp gain from the ISF (MHz/V)                   -168       -173
 Kvco on vp from the fit (MHz/V)                -166       -167
-ISF fit residual (% of the peak)               1.48       1.59
-twice the charge, off the fit (% of the peak)  -1.83      +0.79
-shared-shape kick, off the fit (% of the peak) +4.42      +1.47
-CPU time of the end (s)                        64         53
+ISF fit residual (% of the peak)               1.48       1.55
+twice the charge, off the fit (% of the peak)  -1.83      not run
+shared-shape kick, off the fit (% of the peak) +4.42      not run
+CPU time of the end (s)                        58         42
 ============================================== ========== ==========
 
-rj_ps is the worse end, 250 MHz, at 1.237 ps rms. The run took 117
+rj_ps is the worse end, 250 MHz, at 1.237 ps rms. The run took 100
 CPU-seconds, and the CPU time of an end includes the reference-path run where
 that end made it. Both ends use the fit's one injection share, measured in the
 high end's band.
@@ -152,27 +153,33 @@ of the ISF.
 The kick count was checked once at tt on the same fit against the earlier
 plan of 22 kicks, one a period, with a separate ISF for each stage (ten
 kicks each) and two checks. Each plan ran at each end (run folders
-run/jitter-before-low-tt and run/jitter-before-tt3 for the earlier plan,
+run/jitter-before-low-tt and run/jitter-before-tt5 for the earlier plan,
 run/jitter-tt for this one). The table below compares them. Every ring
-share is within 2.5 % and lower with 12 kicks. The earlier plan took the
-reference source's floor at 300 MHz at both ends, hence its smaller source
-share at 250 MHz. The earlier plan at 300 MHz and the present run were made
-side by side on the same machine, so their CPU times compare.
+share is within 2.5 % and lower with the present plan. The earlier plan
+took the reference source's floor at 300 MHz at both ends, hence its smaller
+source share at 250 MHz.
 
 =================================== =========== =========== =========== ===========
 Figure (tt)                         250 MHz     250 MHz     300 MHz     300 MHz
-                                    22 kicks    12 kicks    22 kicks    12 kicks
+                                    22 kicks    12 kicks    22 kicks    10 kicks
 =================================== =========== =========== =========== ===========
-ring devices (ps rms)               0.927       0.907       0.851       0.833
-ring band bias (ps rms)             0.516       0.497       0.716       0.702
-ring in all (ps rms)                1.061       1.034       1.112       1.089
+ring devices (ps rms)               0.927       0.907       0.851       0.832
+ring band bias (ps rms)             0.516       0.497       0.716       0.700
+ring in all (ps rms)                1.061       1.034       1.112       1.088
 DAC, vi (ps rms)                    0.592       0.568       0.438       0.428
 reference source (ps rms)           0.139       0.167       0.151       0.151
-total, rj_ps (ps rms)               1.268       1.237       1.248       1.224
-white FM constant c (1e-16 s^2/s)   4.27        4.04        5.56        5.32
+total, rj_ps (ps rms)               1.268       1.237       1.248       1.223
+white FM constant c (1e-16 s^2/s)   4.27        4.04        5.56        5.31
 crossing_sigma (ps rms)             1.26        1.23        1.29        1.26
-CPU time (s)                        110         117 (both)  105         117 (both)
+ring time points (free and kicked)  10842       5731        10847       4934
 =================================== =========== =========== =========== ===========
+
+The ring runs of both ends together take 10665 time points, against about
+10845 for one end of the earlier plan, and the present run adds one more
+.noise run of the ring and of the control lines. The CPU time of the same
+deck changed by up to a third between runs on this shared machine (the
+earlier plan took 80 to 105 CPU-seconds at 300 MHz in five runs), so the
+time points are the steadier measure.
 
 The reference path's noise over slew was compared once at tt with charge
 kicks on three of its nodes in a separate run of the path deck. The kicks

@@ -65,6 +65,12 @@ def rows(report):
     def isf(end, key, where):
         return number(end.get("isf"), key, f"{where} isf")
 
+    def check(end, key, where):
+        entry = end.get("isf")
+        if isinstance(entry, dict) and key in entry and entry[key] is None:
+            return "not run"
+        return f"{isf(end, key, where) * 100:+.2f}"
+
     def share(end, key, where):
         return number(end.get("share_ps"), key, f"{where} share_ps")
 
@@ -90,9 +96,9 @@ def rows(report):
         else f"{number(end, 'kvp_fit_hz_per_v', where) / 1e6:.0f}")
     row("ISF fit residual (% of the peak)", lambda end, where: f"{isf(end, 'fit_residual', where) * 100:.2f}")
     row("twice the charge, off the fit (% of the peak)",
-        lambda end, where: f"{isf(end, 'linearity', where) * 100:+.2f}")
+        lambda end, where: check(end, "linearity", where))
     row("shared-shape kick, off the fit (% of the peak)",
-        lambda end, where: f"{isf(end, 'symmetry', where) * 100:+.2f}")
+        lambda end, where: check(end, "symmetry", where))
     row("CPU time of the end (s)", lambda end, where: f"{number(end, 'cpu_s', where):.0f}")
     headers = [f"{number(end, 'fref', 'end') / 1e6:.0f} MHz" for end in ends]
     return headers, table
