@@ -21,7 +21,7 @@ all: build
 build: deps kit rtl synth
 
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
 
 kit: build/kit/cells.sp
 

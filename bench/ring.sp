@@ -74,7 +74,9 @@ Xsern clk_n vdd vss serializer_input
 * Start on the limit cycle so that a few periods settle it.
 .ic v(p1)=0.7 v(n1)=0 v(p2)=0.35 v(n2)=0.35
 
-.options method=trap klu rshunt=1e9
+* The steered DAC's code lines stalled the step on their sources' branch
+* currents at the default 1 pA; 100 pA is a thousandth of a unit current.
+.options method=trap klu rshunt=1e9 abstol=1e-10
 
 * ----------------------------------------------------------------------------
 * Sweep every band at both DAC ends
