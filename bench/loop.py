@@ -476,7 +476,9 @@ def cosim_build(corner, presets, calibration, pw_code, model):
     # inj_en rises on the (SETTLE_RESET + 2)th clk edge after rst_n, two of
     # them spent in the reset synchroniser
     whole, fraction = model.split_code(presets.code)
+    unit, tap = select_window(presets)
     overrides = {"BAND_RESET": presets.band, "DAC_RESET": whole, "DAC_FRACTION_RESET": fraction,
+                 "UNIT_FIRST": unit, "TAP_FIRST": tap,
                  "DAC_TRACK": presets.code_track,
                  "DTC_RESET": calibration["dtc"], "DTF_RESET": calibration["dtf"], "PW_RESET": pw_code,
                  "WARM_RESET": 1, "SKIP_CAL_RESET": 1, "SETTLE_RESET": OFF_CYCLES - 1}
@@ -509,8 +511,9 @@ def loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp,
     lines += block_fit.dac_sources(corner, presets.whole, skip=dynamic)
 
     # logic in d_cosim, its outputs through kit inverters
-    selects = [f"{group}{unit}" for group in ("top", "fine", "dump", "tap")
-               for unit in reversed(range(32))]
+    unit, tap = select_window(presets)
+    selects = ([f"top{unit + 1}", f"top{unit}", f"fine{unit + 1}", f"fine{unit}"]
+               + [f"tap{(tap + index) % 32}" for index in reversed(range(WINDOW_TAPS))])
     outputs = ([f"o{index}" for index in reversed(range(DAC_BITS))] + ["oinj", "ocp", "oring", "odiv"]
                + [f"o{name}" for name in selects])
     lines += [
@@ -572,6 +575,26 @@ def dac_dynamic(presets):
     first = dac_code.levels(low)
     return {name for code in range(low + 1, high + 1)
             for name, level in dac_code.levels(code).items() if level != first[name]}
+
+
+# d_cosim passes at most 32 output bits (ngspice stalled at time zero with
+# 33), so the logic's bench hands out a window of its DAC selects: the top
+# and fine lines of two units and WINDOW_TAPS taps from the span's first.
+WINDOW_TAPS = 14
+
+
+def select_window(presets):
+    """First unit and first tap of the window of selects that the run needs."""
+    low, high = code_span(presets)
+    unit = min(low >> 5, 30)
+    tap = low & 31
+    window = ({f"dac_top{unit + 1}", f"dac_top{unit}", f"dac_fine{unit + 1}", f"dac_fine{unit}"}
+              | {f"dac_tap{(tap + index) % 32}" for index in range(WINDOW_TAPS)})
+    missing = sorted(dac_dynamic(presets) - window)
+    if missing:
+        raise LoopError(f"the run's codes {low}-{high} move DAC lines outside the logic's window: "
+                        + ", ".join(missing))
+    return unit, tap
 
 
 def codes_held(corner, data, rises, presets):

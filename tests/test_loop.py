@@ -1,0 +1,45 @@
+# ============================================================================
+# test_loop.py  DAC lines of the closed-loop deck
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import loop  # noqa: E402
+
+
+class Presets:
+    def __init__(self, whole, track):
+        self.whole = whole
+        self.code_track = track
+
+
+def test_span_takes_the_margin_both_ways():
+    assert loop.code_span(Presets(830, 834)) == (827, 837)
+    assert loop.code_span(Presets(834, 830)) == (827, 838)
+
+
+def test_dynamic_lines_across_a_unit_carry():
+    lines = loop.dac_dynamic(Presets(830, 834))
+    # codes 827-837 hold unit 25 on taps 27-31, then unit 26 on taps 0-5
+    assert {"dac_top25", "dac_fine25", "dac_fine26"} <= lines
+    assert {f"dac_tap{tap}" for tap in (27, 28, 31, 0, 5)} <= lines
+    assert "dac_top24" not in lines and "dac_top26" not in lines and "dac_tap6" not in lines
+
+
+def test_dynamic_lines_within_one_unit():
+    lines = loop.dac_dynamic(Presets(100, 102))
+    assert lines == {f"dac_tap{tap}" for tap in range(1, 10)}
+
+
+def test_window_holds_the_dynamic_lines():
+    assert loop.select_window(Presets(830, 834)) == (25, 27)
+    assert loop.select_window(Presets(1020, 1021)) == (30, 1017 & 31)
+
+
+def test_window_too_narrow_fails():
+    with pytest.raises(loop.LoopError):
+        loop.select_window(Presets(800, 830))
