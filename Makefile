@@ -7,6 +7,9 @@ CORNER  ?= tt
 BLOCKS  := refbuf dtline pulser ring sampler divider pfd cp dac bias outbuf
 RTL     := $(sort $(wildcard rtl/*.sv))
 
+# A failed recipe leaves no target behind, so a broken synthesis never passes the next make
+.DELETE_ON_ERROR:
+
 .PHONY: all build deps kit rtl synth test test-measure test-logic blocks block-% \
         ring fit loop loop-behavioural phase-check step-check model-smoke plots jitter \
         phase-noise-plot signoff pending clean logic-bench reset-test fault-logic \

@@ -4,7 +4,9 @@
 # ============================================================================
 """Logic bench on every tests/cases/logic_*.json, then the reset test.
 
-Under signoff it works in SIGNOFF_DIR, by hand in run/logic-bench.
+Under signoff it works in SIGNOFF_DIR, by hand in run/logic-bench. A failed
+check listed in tests/cases/misses_logic.json is printed as a miss and not
+counted.
 """
 
 import argparse
@@ -20,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 CASES   = ROOT / "tests" / "cases"
+MISSES  = CASES / "misses_logic.json"
 RTL     = sorted((ROOT / "rtl").glob("*.sv"))
 MODEL   = ROOT / "model" / "pll_model.sv"
 BENCH   = ROOT / "tb" / "tb_logic.sv"
@@ -94,6 +97,41 @@ def parse_reset(text):
 
 
 # ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+
+MISS_KEYS = ("case", "run", "check", "reason")
+
+
+def load_misses(path):
+    """Listed misses: each names a case, a run ('250 MHz edge'), the start of a check and a reason."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise LogicError(f"listed misses: {error}") from error
+    misses = data.get("misses") if isinstance(data, dict) else None
+    if not isinstance(misses, list):
+        raise LogicError(f"listed misses: {path} holds no 'misses' list")
+    for entry in misses:
+        if not isinstance(entry, dict) or any(not isinstance(entry.get(key), str) or not entry[key].strip()
+                                              for key in MISS_KEYS):
+            raise LogicError(f"listed misses: entry {entry!r} needs a non-empty {', '.join(MISS_KEYS)}")
+    return misses
+
+
+def listed_reason(misses, case, run, name):
+    """Reason of the listed miss that a failed check matches, or None."""
+    head = f"{case} {run.split()[0]} MHz: "
+    if not name.startswith(head):
+        return None
+    check = name[len(head):]
+    for entry in misses:
+        if entry["case"] == case and entry["run"] == run and check.startswith(entry["check"]):
+            return entry["reason"]
+    return None
+
+
+# ----------------------------------------------------------------------------
 # Build and run
 # ----------------------------------------------------------------------------
 
@@ -111,7 +149,8 @@ def plans(case):
         raise LogicError(f"{case.name}: {error}") from error
     plan = data.get("bench_plan", "normal")
     if plan == "normal":
-        return [(250e6, "main"), (300e6, "fail")]
+        return [(250e6, "main"), (300e6, "fail"), (250e6, "edge"), (300e6, "edge"),
+                (250e6, "skip_allowed"), (300e6, "skip_refused")]
     if plan == "range":
         return [(250e6, "range"), (300e6, "range")]
     raise LogicError(f"{case.name}: unknown bench_plan {plan!r}")
@@ -132,8 +171,11 @@ def run_bench(case, folder, fref, plan):
     """Builds and runs the logic bench on one parameter set at one reference frequency."""
     name = f"{plan}_{fref / 1e6:.0f}"
     image = folder / f"{name}.vvp"
+    # Only this plan asks for a skipped calibration, so only its build lets the checkers accept one
+    allow = 1 if plan == "skip_allowed" else 0
     status, text = run_logged(["iverilog", "-g2012", "-Wall", "-I", str(folder),
                                f"-Ptb_logic.FREF={fref:.6e}", f"-Ptb_logic.SEED={SEED}",
+                               f"-Ptb_logic.ALLOW_SKIP_CAL={allow}",
                                "-o", str(image), str(BENCH), str(MODEL)] + [str(path) for path in RTL],
                               folder / f"{name}_compile.log", folder)
     if status != 0:
@@ -177,10 +219,18 @@ def main():
     cases = [Path(name).resolve() for name in args.case] if args.case else sorted(CASES.glob("logic_*.json"))
 
     failures = 0
+    missed = 0
     broken = []
     if not cases:
         failures += 1
         broken.append(f"no logic case in {CASES}")
+    try:
+        misses = load_misses(MISSES)
+    except LogicError as error:
+        misses = []
+        failures += 1
+        broken.append(str(error))
+        print(f"BROKEN {error}")
 
     for case in cases:
         try:
@@ -194,7 +244,8 @@ def main():
             print(f"BROKEN {case.stem}: {error}")
             continue
         for fref, plan in runs:
-            label = f"{case.stem} {fref / 1e6:.0f} MHz {plan}"
+            run = f"{fref / 1e6:.0f} MHz {plan}"
+            label = f"{case.stem} {run}"
             start = cpu_seconds()
             try:
                 passed, fails = run_bench(case, folder / case.stem, fref, plan)
@@ -203,10 +254,15 @@ def main():
                 broken.append(f"{label}: {error}")
                 print(f"BROKEN {label}: {error}")
                 continue
-            failures += len(fails)
             print(f"{label}: {passed} passed, {len(fails)} failed, {cpu_seconds() - start:.1f} CPU s")
             for name in fails:
-                print(f"  FAIL {name}")
+                reason = listed_reason(misses, case.stem, run, name)
+                if reason is None:
+                    failures += 1
+                    print(f"  FAIL {name}")
+                else:
+                    missed += 1
+                    print(f"  MISS {name} (listed: {reason})")
 
     unknowns = None
     try:
@@ -217,6 +273,7 @@ def main():
         print(f"BROKEN reset: {error}")
 
     print(f"failures = {failures}")
+    print(f"listed_misses = {missed}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -32,7 +32,7 @@ Address Name             Access Contents
 0x9     STATUS           RO/W1C sequencer state and flags
 0xA     BAND_READ        RO     band code in use
 0xB     DAC_READ_HIGH    RO     dac code in use, bits 9 to 2
-0xC     DAC_READ_LOW     RO     dac code in use, bits 1 and 0
+0xC     DAC_READ_LOW     RO     dac code in use, bits 1 and 0, calibrated
 0xD     DELAY_READ       RO     dtc and dtf codes in use
 0xE     COUNT_HIGH       RO     last fb count, bits 11 to 4
 0xF     COUNT_LOW        RO     last fb count, bits 3 to 0
@@ -70,13 +70,20 @@ GAIN         7:4  track_shift    6              Gain of the FTL in TRACK.
 PULSE        1:0  pulse_width    PW_RESET       Pulse width code on ``pw``.
 SETTLE       7:0  settle_cycles  SETTLE_RESET   Cycles spent in CAL_DT when skip_cal is set.
 STATUS       2:0  state          reset state    Sequencer state, coded as in section 4.
-STATUS       3    locked         0              TRACK or CAL_FAIL is held.
+STATUS       3    locked         0              Set on entry to TRACK from CAL_DT or to CAL_FAIL.
+                                                A wake clears it until the wake crossing check
+                                                has passed and one count window has read
+                                                within the lock window. It stays low while
+                                                inverted is set.
 STATUS       4    lost           0              Lock was lost since the last clear. Writing 1
                                                 clears it.
 STATUS       5    cal_fail       0              The last calibration failed.
 STATUS       6    inverted       0              The last wake settled on the other crossing than
                                                 the one calibrated.
 STATUS       7    track_reached  0              TRACK was reached in this lock attempt.
+DAC_READ_LOW 7    calibrated     0              The delay code in use comes from a passed CAL_DT
+                                                walk. A skipped calibration leaves it low, and
+                                                BAND, CAL_DT, CAL_FAIL and enable low clear it.
 ============ ==== ============== ============== ==================================================
 
 The band, dac and delay codes in use are the outputs of the block, so a read
@@ -95,7 +102,7 @@ Code  State     cp_en  inj_en    ring_en/div_en Integral path
 0     BAND      0      0         1              held at mid code 512
 1     ACQUIRE   1      0         1              PFD early, gain 1/4 to 1/4096
 2     CAL_DT    1      0         1              held
-3     TRACK     0      1         1              sampler XOR, 1/64 LSB
+3     TRACK     0      1         1              sampler XOR, wake gain, 1/64 LSB
 4     STANDBY   0      0         0              frozen
 5     CAL_FAIL  1      0         1              PFD early, 1/4096 LSB
 ===== ========= ====== ========= ============== ============================
@@ -119,6 +126,8 @@ ACQUIRE exit                   count within 1022 to 1026 and a balanced block
 Balanced block                 32 to 224 early decisions in 256 cycles
 Gain schedule                  one halving at the end of each balanced block
 Loss of lock                   count outside 1020 to 1028, or dac at 0 or 1023
+Window on a state entry        a window that closes on the edge entering a
+                               state is not judged
 Delay walk                     one fine step when the vote reaches +16 or -16
 Fine carry                     fine 15 up gives coarse + 1 and fine 4, fine 0
                                down gives coarse - 1 and fine 11
@@ -128,6 +137,8 @@ Calibration timeout            4096 cycles from CAL_DT entry
 Reset release                  second clk edge after ``rst_n`` rises
 Skipped calibration            TRACK on the SETTLE-th clk edge after release
 Wake crossing check            16 cycles after a wake into TRACK
+Wake gain                      1/2 LSB a cycle for 96 cycles, then 1/8 LSB
+                               for 64 cycles, then the TRACK gain
 ============================== ===============================================
 
 The fine carry assumes 12 fine steps to a coarse step (parameter
@@ -136,3 +147,23 @@ carry moves the delay by half a step to about two and a half steps, and never
 back. The late sign of the calibration and of the FTL is
 ``sign1 ^ sign2 ^ FTL_POLARITY``, and a late sign raises both the delay code
 and the dac code.
+
+6 DAC outputs
+=============
+
+The integral code leaves the block through flops only, so no carry of the
+delta-sigma reaches the DAC's switch gates as a glitch. The code c of the
+delta-sigma splits into a unit k = c >> 5 and a tap j = c & 31, and the
+outputs below are all registered on clk. A code change from the integral path
+reaches them one cycle after the accumulator, while a load (an override or
+the band search code) reaches them on its own edge.
+
+========= ===== ==================================================
+Port      Width Contents
+========= ===== ==================================================
+dac       10    code c, for status, the model and the benches
+dac_top   32    bit u high for u < k (unit to the load's top)
+dac_fine  32    bit u high for u = k (unit to the tap)
+dac_dump  32    bit u high for u > k (unit to the dump)
+dac_tap   32    bit t high for t = j
+========= ===== ==================================================

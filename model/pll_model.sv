@@ -18,7 +18,8 @@ module pll_model #(
   parameter bit         WARM_RESET      = 1'b0,
   parameter bit         SKIP_CAL_RESET  = 1'b0,
   parameter logic [7:0] SETTLE_RESET    = 8'd6,
-  parameter int         FINE_PER_COARSE = 12
+  parameter int         FINE_PER_COARSE = 12,
+  parameter bit         ALLOW_SKIP_CAL  = SKIP_CAL_RESET
 ) (
   input  logic       rst_n,
   input  logic [3:0] reg_addr,
@@ -97,6 +98,9 @@ module pll_model #(
   // Control logic
   // ==========================================================================
 
+  logic [31:0] dac_top, dac_fine, dac_dump, dac_tap;
+  logic        calibrated;
+
   pll_logic #(
     .BAND_RESET      (BAND_RESET),
     .DAC_RESET       (DAC_RESET),
@@ -121,6 +125,10 @@ module pll_model #(
     .reg_rdata (reg_rdata),
     .band      (band),
     .dac       (dac),
+    .dac_top   (dac_top),
+    .dac_fine  (dac_fine),
+    .dac_dump  (dac_dump),
+    .dac_tap   (dac_tap),
     .dtc       (dtc),
     .dtf       (dtf),
     .pw        (pw),
@@ -133,6 +141,7 @@ module pll_model #(
     .lost      (lost),
     .cal_fail  (cal_fail),
     .inverted  (inverted),
+    .calibrated (calibrated),
     .state     (state)
   );
 
@@ -337,6 +346,7 @@ module pll_model #(
   bit         restart_next;
   bit         restart_now;
   bit         reset_seen;
+  bit         skip_seen;
 
   task automatic fail(input string message);
     failures += 1;
@@ -358,6 +368,7 @@ module pll_model #(
       track_seen = 1'b0;
       fail_seen  = 1'b0;
       reset_seen = 1'b0;
+      skip_seen  = 1'b0;
     end else if (state != state_before) begin
       case (state)
         BAND:     if (state_before == STANDBY && track_seen && !fail_seen && !restart_now)
@@ -368,6 +379,8 @@ module pll_model #(
                     fail($sformatf("CAL_DT entered from state %0d", state_before));
         TRACK:    if (!(state_before == CAL_DT || (state_before == STANDBY && track_seen && !fail_seen)))
                     fail($sformatf("TRACK entered from state %0d without a passed calibration", state_before));
+                  else if (state_before == CAL_DT && skip_seen && !ALLOW_SKIP_CAL)
+                    fail("TRACK entered through a skipped calibration that this bench did not allow");
         CAL_FAIL: if (state_before != CAL_DT)
                     fail($sformatf("CAL_FAIL entered from state %0d", state_before));
         default: ;
@@ -377,12 +390,15 @@ module pll_model #(
       if (state == BAND || state == CAL_DT) begin
         track_seen = 1'b0;
         fail_seen  = 1'b0;
+        skip_seen  = 1'b0;
       end
       if (state == TRACK)    track_seen = 1'b1;
       if (state == CAL_FAIL) fail_seen  = 1'b1;
     end
     if (!bias_en)
       track_seen = 1'b0;
+    if (state == CAL_DT && u_logic.skip_cal === 1'b1)
+      skip_seen = 1'b1;
     state_before = state;
 
     // Injection only after a passed calibration
@@ -528,6 +544,7 @@ module pll_model #(
     restart_next = 1'b0;
     restart_now  = 1'b0;
     reset_seen   = 1'b0;
+    skip_seen    = 1'b0;
     noise_seed   = SEED;
     offset_seed  = SEED + 7919;
     noise_now    = 0.0;

@@ -16,31 +16,36 @@ module pll_logic #(
   parameter bit          FTL_POLARITY       = 1'b0,
   parameter int          FINE_PER_COARSE    = 12
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       fb,
-  input  logic       early,
-  input  logic       sign1,
-  input  logic       sign2,
-  input  logic [3:0] reg_addr,
-  input  logic [7:0] reg_wdata,
-  input  logic       reg_we,
-  output logic [7:0] reg_rdata,
-  output logic [4:0] band,
-  output logic [9:0] dac,
-  output logic [3:0] dtc,
-  output logic [3:0] dtf,
-  output logic [1:0] pw,
-  output logic       inj_en,
-  output logic       cp_en,
-  output logic       ring_en,
-  output logic       div_en,
-  output logic       bias_en,
-  output logic       locked,
-  output logic       lost,
-  output logic       cal_fail,
-  output logic       inverted,
-  output logic [2:0] state
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        fb,
+  input  logic        early,
+  input  logic        sign1,
+  input  logic        sign2,
+  input  logic [3:0]  reg_addr,
+  input  logic [7:0]  reg_wdata,
+  input  logic        reg_we,
+  output logic [7:0]  reg_rdata,
+  output logic [4:0]  band,
+  output logic [9:0]  dac,
+  output logic [31:0] dac_top,
+  output logic [31:0] dac_fine,
+  output logic [31:0] dac_dump,
+  output logic [31:0] dac_tap,
+  output logic [3:0]  dtc,
+  output logic [3:0]  dtf,
+  output logic [1:0]  pw,
+  output logic        inj_en,
+  output logic        cp_en,
+  output logic        ring_en,
+  output logic        div_en,
+  output logic        bias_en,
+  output logic        locked,
+  output logic        lost,
+  output logic        cal_fail,
+  output logic        inverted,
+  output logic        calibrated,
+  output logic [2:0]  state
 );
 
   // The band search holds the DAC at three quarters of its range, where the
@@ -143,6 +148,7 @@ module pll_logic #(
     .cal_fail       (cal_fail),
     .inverted       (inverted),
     .track_reached  (track_reached),
+    .calibrated     (calibrated),
     .band           (band),
     .dac            (dac),
     .dtc            (dtc),
@@ -214,7 +220,8 @@ module pll_logic #(
     .lost           (lost),
     .cal_fail       (cal_fail),
     .inverted       (inverted),
-    .track_reached  (track_reached)
+    .track_reached  (track_reached),
+    .calibrated     (calibrated)
   );
 
   // ==========================================================================
@@ -233,6 +240,10 @@ module pll_logic #(
     .load      (filter_load || override_dac),
     .load_code (override_dac ? dac_setting : BAND_CODE),
     .code      (dac),
+    .top       (dac_top),
+    .fine      (dac_fine),
+    .dump      (dac_dump),
+    .tap       (dac_tap),
     .at_rail   (at_rail)
   );
 

@@ -44,6 +44,7 @@ module regs #(
   input  logic        cal_fail,
   input  logic        inverted,
   input  logic        track_reached,
+  input  logic        calibrated,
   input  logic [4:0]  band,
   input  logic [9:0]  dac,
   input  logic [3:0]  dtc,
@@ -141,7 +142,7 @@ module regs #(
   assign dac_setting_high = dac_setting[9:2];
   assign dac_setting_low  = {6'd0, dac_setting[1:0]};
   assign dac_high         = dac[9:2];
-  assign dac_low          = {6'd0, dac[1:0]};
+  assign dac_low          = {calibrated, 5'd0, dac[1:0]};
   assign count_high       = count[11:4];
   assign count_low        = {4'd0, count[3:0]};
 

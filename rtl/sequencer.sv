@@ -52,7 +52,8 @@ module sequencer #(
   output logic        lost,
   output logic        cal_fail,
   output logic        inverted,
-  output logic        track_reached
+  output logic        track_reached,
+  output logic        calibrated
 );
 
   // ==========================================================================
@@ -83,7 +84,12 @@ module sequencer #(
   localparam logic [3:0]  CARRY_UP_FINE  = 4'(16 - FINE_PER_COARSE);
   localparam logic [3:0]  CARRY_DOWN_FINE = 4'(FINE_PER_COARSE - 1);
   localparam logic [3:0]  WAKE_CHECK     = 4'd15;
-  localparam logic [3:0]  WAKE_BOOST     = 4'd3;
+
+  // Wake gain stages, 1/2 then 1/8 LSB a cycle ahead of the TRACK gain
+  localparam logic [3:0]  WAKE_FAST_SHIFT    = 4'd11;
+  localparam logic [3:0]  WAKE_MEDIUM_SHIFT  = 4'd9;
+  localparam logic [7:0]  WAKE_FAST_CYCLES   = 8'd96;
+  localparam logic [7:0]  WAKE_MEDIUM_CYCLES = 8'd64;
 
   localparam logic [2:0]  RESET_STATE    = WARM_RESET ? CAL_DT : BAND;
 
@@ -99,7 +105,14 @@ module sequencer #(
   assign count_distance   = (count_value > TARGET) ? count_value - TARGET : TARGET - count_value;
   assign count_in_acquire = count_distance <= ACQUIRE_WINDOW;
   assign count_lost       = count_distance > LOCK_WINDOW;
-  assign lock_lost        = count_valid && count_lost;
+
+  // A window that closes on the edge of a state entry covered the state
+  // before it (a standby, say), so it is not judged. count_restart is high
+  // exactly in the first cycle after an entry.
+  logic count_judged;
+
+  assign count_judged = count_valid && !count_restart;
+  assign lock_lost    = count_judged && count_lost;
 
   // ==========================================================================
   // State registers
@@ -131,6 +144,7 @@ module sequencer #(
   logic        wake_check;
   logic [3:0]  wake_timer;
   logic [7:0]  boost_timer;
+  logic        relock_pending;
 
   // ==========================================================================
   // Acquisition gain schedule
@@ -244,12 +258,15 @@ module sequencer #(
       TRACK: begin
         filter_enable = 1'b1;
         filter_raise  = late;
-        // For 256 cycles after a wake the FTL steps 8 times faster, because
-        // the frequency that drifted in standby otherwise holds several ps
-        // of static error under the injection for over a microsecond.
+        // After a wake the FTL starts at 1/2 LSB a cycle and steps down, so
+        // a frequency error that standby left is taken out before the DAC's
+        // pole lets it hold static error under the injection. A gain stage
+        // never drops below the TRACK gain.
         filter_shift  = track_shift;
-        if (boost_timer != 8'd0)
-          filter_shift = (track_shift > 4'd12 - WAKE_BOOST) ? 4'd12 : track_shift + WAKE_BOOST;
+        if (boost_timer > WAKE_MEDIUM_CYCLES && track_shift < WAKE_FAST_SHIFT)
+          filter_shift = WAKE_FAST_SHIFT;
+        else if (boost_timer != 8'd0 && track_shift < WAKE_MEDIUM_SHIFT)
+          filter_shift = WAKE_MEDIUM_SHIFT;
       end
       CAL_FAIL: filter_enable = 1'b1;
       default: ;
@@ -273,6 +290,8 @@ module sequencer #(
       ring_en        <= 1'b1;
       div_en         <= 1'b1;
       locked         <= 1'b0;
+      relock_pending <= 1'b0;
+      calibrated     <= 1'b0;
       lost           <= 1'b0;
       cal_fail       <= 1'b0;
       inverted       <= 1'b0;
@@ -310,7 +329,6 @@ module sequencer #(
       cp_en   <= next_state == ACQUIRE || next_state == CAL_DT || next_state == CAL_FAIL;
       ring_en <= next_state != STANDBY;
       div_en  <= next_state != STANDBY;
-      locked  <= next_state == TRACK || next_state == CAL_FAIL;
 
       if (lost_clear)
         lost <= 1'b0;
@@ -318,7 +336,11 @@ module sequencer #(
       if (next_state != state) begin
 
         // State entry
-        count_restart <= 1'b1;
+        // A wake clears locked until the crossing check and one count
+        // window have passed.
+        count_restart  <= 1'b1;
+        locked         <= (next_state == TRACK && state == CAL_DT) || next_state == CAL_FAIL;
+        relock_pending <= next_state == TRACK && state == STANDBY;
         if (next_state == BAND && (state == TRACK || state == CAL_FAIL || state == CAL_DT) && enable && !standby && !restart)
           lost <= 1'b1;
         case (next_state)
@@ -327,6 +349,7 @@ module sequencer #(
             cal_fail      <= 1'b0;
             inverted      <= 1'b0;
             track_reached <= 1'b0;
+            calibrated    <= 1'b0;
           end
           ACQUIRE: begin
             gain        <= acquire_shift;
@@ -348,17 +371,27 @@ module sequencer #(
             cal_fail      <= 1'b0;
             inverted      <= 1'b0;
             track_reached <= 1'b0;
+            calibrated    <= 1'b0;
           end
           TRACK: begin
             track_reached <= 1'b1;
-            if (state == CAL_DT)
+            if (state == CAL_DT) begin
               crossing_type <= crossing;
+              calibrated    <= !skip_cal;
+            end
             wake_check  <= state == STANDBY;
             wake_timer  <= '0;
-            boost_timer <= (state == STANDBY) ? 8'hff : 8'd0;
+            boost_timer <= (state == STANDBY) ? WAKE_FAST_CYCLES + WAKE_MEDIUM_CYCLES : 8'd0;
           end
-          CAL_FAIL: cal_fail <= 1'b1;
-          STANDBY:  if (!enable) track_reached <= 1'b0;
+          CAL_FAIL: begin
+            cal_fail   <= 1'b1;
+            calibrated <= 1'b0;
+          end
+          STANDBY:
+            if (!enable) begin
+              track_reached <= 1'b0;
+              calibrated    <= 1'b0;
+            end
           default: ;
         endcase
 
@@ -418,7 +451,7 @@ module sequencer #(
             early_ones  <= block_end ? 9'd0 : block_ones;
             if (block_end && balanced && gain != 4'd0)
               gain <= gain - 4'd1;
-            if (count_valid)
+            if (count_judged)
               count_ok <= count_in_acquire;
           end
 
@@ -467,7 +500,7 @@ module sequencer #(
             end
           end
 
-          // Wake crossing check
+          // Wake crossing check and relock
           TRACK: begin
             if (boost_timer != 8'd0)
               boost_timer <= boost_timer - 8'd1;
@@ -478,9 +511,17 @@ module sequencer #(
                 wake_check <= 1'b0;
               end
             end
+            if (relock_pending && !wake_check && !inverted && count_judged && !count_lost) begin
+              locked         <= 1'b1;
+              relock_pending <= 1'b0;
+            end
           end
 
-          STANDBY: if (!enable) track_reached <= 1'b0;
+          STANDBY:
+            if (!enable) begin
+              track_reached <= 1'b0;
+              calibrated    <= 1'b0;
+            end
 
           default: ;
         endcase

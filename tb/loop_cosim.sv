@@ -15,18 +15,24 @@ module loop_cosim #(
   parameter bit         SKIP_CAL_RESET = 1'b1,
   parameter logic [7:0] SETTLE_RESET   = 8'd6
 ) (
-  input  logic [5:0]  in,
-  output logic [13:0] out
+  input  logic [5:0]   in,
+  output logic [141:0] out
 );
 
-  // in = {clk, rst_n, fb, early, sign1, sign2}, out = {dac[9:0], inj_en, cp_en, ring_en, div_en}
+  // in = {clk, rst_n, fb, early, sign1, sign2}
+  // out = {dac[9:0], inj_en, cp_en, ring_en, div_en, dac_top[31:0], dac_fine[31:0], dac_dump[31:0], dac_tap[31:0]}
 
-  logic       clk, rst_n, fb, early, sign1, sign2;
-  logic [9:0] dac;
-  logic       inj_en, cp_en, ring_en, div_en;
+  logic        clk, rst_n, fb, early, sign1, sign2;
+  logic [9:0]  dac;
+  logic [31:0] dac_top, dac_fine, dac_dump, dac_tap;
+  logic        inj_en, cp_en, ring_en, div_en;
 
   assign {clk, rst_n, fb, early, sign1, sign2} = in;
-  assign out = {dac, inj_en, cp_en, ring_en, div_en};
+  assign out = {dac, inj_en, cp_en, ring_en, div_en, dac_top, dac_fine, dac_dump, dac_tap};
+
+  // This run enters TRACK through a skipped calibration on purpose (the
+  // SKIP_CAL_RESET default), because the delay code comes from the model's
+  // calibration on the same fit. The logic's calibrated flag stays low.
 
   // ==========================================================================
   // TRACK entry code
@@ -91,6 +97,10 @@ module loop_cosim #(
     .reg_rdata (),
     .band      (),
     .dac       (dac),
+    .dac_top   (dac_top),
+    .dac_fine  (dac_fine),
+    .dac_dump  (dac_dump),
+    .dac_tap   (dac_tap),
     .dtc       (),
     .dtf       (),
     .pw        (),
@@ -103,6 +113,7 @@ module loop_cosim #(
     .lost      (),
     .cal_fail  (),
     .inverted  (),
+    .calibrated (),
     .state     ()
   );
 

@@ -4,8 +4,9 @@
 `timescale 1ns/1fs
 
 module tb_logic #(
-  parameter real FREF = 300e6,
-  parameter int  SEED = 1
+  parameter real FREF           = 300e6,
+  parameter int  SEED           = 1,
+  parameter bit  ALLOW_SKIP_CAL = 1'b0
 );
 
   `include "model_params.svh"
@@ -43,9 +44,19 @@ module tb_logic #(
   localparam int CAL_TIMEOUT    = 4096;
   localparam int COUNT_SETTLE   = 1100;
   localparam int WAKE_SETTLE    = 40;
-  localparam int WAKE_HOLD      = 400;
+  localparam int WAKE_HOLD      = 1100;
   localparam int FAIL_HOLD      = 3000;
   localparam int LOSS_LIMIT     = 3000;
+  localparam int WINDOW         = 1024;
+  localparam int RELOCK_RUN     = 2000;
+  localparam int RELOCK_AVERAGE = 256;
+  localparam int CAL_SEEDS      = 5;
+
+  // Figures the cases are held to
+  localparam real RELOCK_BAND   = 5e-12;
+  localparam real RELOCK_LIMIT  = 1e-6;
+  localparam real WAKE_ERROR    = 0.0035;
+  localparam real CAL_NOISE_PS  = 6.0;
 
   // ==========================================================================
   // Model
@@ -72,7 +83,7 @@ module tb_logic #(
   real        source_edge, phase, pulse_error, fb_lead, vp, vi, ring_hz;
 
   pll_model #(
-    .SEED (SEED), .FREF (FREF), .PW_RESET (2'(PW_CODE))
+    .SEED (SEED), .FREF (FREF), .PW_RESET (2'(PW_CODE)), .ALLOW_SKIP_CAL (ALLOW_SKIP_CAL)
   ) u_model (
     .rst_n (rst_n), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_we (reg_we),
     .ref_phase (ref_phase), .drift (drift), .noise_scale (noise_scale), .offset_scale (offset_scale),
@@ -99,6 +110,7 @@ module tb_logic #(
   string prefix;
   int    passed = 0;
   int    failed = 0;
+  int    model_failures_expected = 0;
 
   task automatic check(input bit condition, input string what);
     if (condition) begin
@@ -123,7 +135,8 @@ module tb_logic #(
   endfunction
 
   task automatic finish_run();
-    check(failures == 0, $sformatf("model assertions: %0d failed", failures));
+    check(failures == model_failures_expected,
+          $sformatf("model assertions: %0d failed, %0d expected", failures, model_failures_expected));
     $display("INFO %s ended at cycle %0d", prefix, cycle);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
@@ -263,8 +276,8 @@ module tb_logic #(
     peek(DELAY_READ, delay_read);
     ok = status[2:0] === state && status[3] === locked && status[4] === lost
       && status[5] === cal_fail && status[6] === inverted
-      && band_read === {3'd0, band} && {dac_high, dac_low[1:0]} === dac && dac_low[7:2] === 6'd0
-      && delay_read === {dtc, dtf};
+      && band_read === {3'd0, band} && {dac_high, dac_low[1:0]} === dac && dac_low[6:2] === 5'd0
+      && dac_low[7] === u_model.u_logic.calibrated && delay_read === {dtc, dtf};
     check(ok, $sformatf("registers: %s, STATUS 0x%h and the code reads agree with the outputs", moment, status));
   endtask
 
@@ -281,11 +294,17 @@ module tb_logic #(
   // ==========================================================================
 
   // Injection is allowed only in TRACK reached through a passed CAL_DT, with
-  // no CAL_FAIL since, and a wake goes to TRACK exactly when that holds.
-  bit   calibrated    = 1'b0;
+  // no CAL_FAIL since, and a wake goes to TRACK exactly when that holds. A
+  // skipped calibration counts as passed only where the bench allows it
+  // (ALLOW_SKIP_CAL), and never sets the logic's calibrated flag.
+  bit   passed_cal    = 1'b0;
+  bit   track_ok      = 1'b0;
+  bit   skip_seen     = 1'b0;
   bit   failed_since  = 1'b0;
   int   injection_bad = 0;
   int   wake_bad      = 0;
+  int   skip_bad      = 0;
+  int   flag_bad      = 0;
   int   restart_cycle = -100;
   logic [2:0] last_state;
   bit   started = 1'b0;
@@ -294,25 +313,47 @@ module tb_logic #(
     if (started && state !== last_state) begin
       if (last_state == STANDBY) begin
         if (!(state == CAL_DT && cycle - restart_cycle <= 4)
-            && (state == TRACK) != (calibrated && !failed_since && bias_en)) begin
+            && (state == TRACK) != (track_ok && !failed_since && bias_en)) begin
           wake_bad++;
           $display("INFO %s wake from STANDBY into %s at cycle %0d breaks the wake rule",
                    prefix, state_name(state), cycle);
         end
       end
-      if (last_state == CAL_DT && state == TRACK) calibrated = 1'b1;
+      if (last_state == CAL_DT && state == TRACK) begin
+        passed_cal = !skip_seen;
+        track_ok   = !skip_seen || ALLOW_SKIP_CAL;
+        if (skip_seen && !ALLOW_SKIP_CAL) begin
+          skip_bad++;
+          $display("INFO %s TRACK through a skipped calibration at cycle %0d", prefix, cycle);
+        end
+      end
       if (state == BAND || state == CAL_DT) begin
-        calibrated   = 1'b0;
+        passed_cal   = 1'b0;
+        track_ok     = 1'b0;
+        skip_seen    = 1'b0;
         failed_since = 1'b0;
       end
-      if (state == CAL_FAIL) failed_since = 1'b1;
+      if (state == CAL_FAIL) begin
+        passed_cal   = 1'b0;
+        failed_since = 1'b1;
+      end
       $display("INFO %s cycle %0d: %s to %s", prefix, cycle, state_name(last_state), state_name(state));
     end
-    if (state == STANDBY && bias_en === 1'b0) calibrated = 1'b0;
-    if (inj_en !== 1'b0 && (state != TRACK || !calibrated || failed_since)) begin
+    if (state == CAL_DT && u_model.u_logic.skip_cal === 1'b1) skip_seen = 1'b1;
+    if (state == STANDBY && bias_en === 1'b0) begin
+      passed_cal = 1'b0;
+      track_ok   = 1'b0;
+    end
+    if (inj_en !== 1'b0 && (state != TRACK || !track_ok || failed_since)) begin
       if (injection_bad < 5)
         $display("INFO %s injection on in %s at cycle %0d", prefix, state_name(state), cycle);
       injection_bad++;
+    end
+    if (u_model.u_logic.calibrated !== passed_cal) begin
+      if (flag_bad < 5)
+        $display("INFO %s calibrated flag %0d in %s at cycle %0d, expected %0d", prefix,
+                 u_model.u_logic.calibrated, state_name(state), cycle, passed_cal);
+      flag_bad++;
     end
     last_state = state;
     started    = 1'b1;
@@ -529,7 +570,7 @@ module tb_logic #(
   endtask
 
   task automatic wake_case(input string scenario, input int code, output bit landed_other);
-    int  waited;
+    int  waited, wake_cycle, locked_cycle;
     real key, offset;
     standby(scenario);
     if (code != 16 * dtc + dtf) begin
@@ -540,8 +581,10 @@ module tb_logic #(
     end
     write_register(CONTROL, 8'h01);
     wait_leave(STANDBY, 4, waited);
-    check(state == TRACK && inj_en && !cp_en,
-          $sformatf("%s: wake goes straight to %s with injection on", scenario, state_name(state)));
+    wake_cycle = cycle;
+    check(state == TRACK && inj_en && !cp_en && !locked,
+          $sformatf("%s: wake goes straight to %s with injection on and locked %0d", scenario, state_name(state),
+                    locked));
     wait_cycles(WAKE_SETTLE - 16);
     crossing_key(16, key);
     offset = wrap(key - calibrated_key, TRING);
@@ -549,9 +592,18 @@ module tb_logic #(
     check(inverted === landed_other,
           $sformatf("%s: inverted %0d, ring settled %0.1f ps from the calibrated crossing type", scenario,
                     inverted, offset * 1e12));
-    wait_cycles(WAKE_HOLD);
-    check(state == TRACK && locked && !lost, $sformatf("%s: TRACK held %0d cycles after the wake", scenario,
-                                                      WAKE_HOLD));
+    locked_cycle = -1;
+    for (int i = WAKE_SETTLE; i < WAKE_HOLD; i++) begin
+      @(cycle);
+      if (locked && locked_cycle < 0) locked_cycle = cycle;
+    end
+    check(state == TRACK && !lost, $sformatf("%s: TRACK held %0d cycles after the wake", scenario, WAKE_HOLD));
+    if (landed_other)
+      check(locked_cycle < 0, $sformatf("%s: locked stays low on the other crossing", scenario));
+    else
+      check(locked_cycle - wake_cycle >= WINDOW && locked && locked_cycle > 0,
+            $sformatf("%s: locked set %0d cycles after the wake, after one count window", scenario,
+                      locked_cycle < 0 ? -1 : locked_cycle - wake_cycle));
     check_status(scenario);
   endtask
 
@@ -665,6 +717,176 @@ module tb_logic #(
           $sformatf("%s: wake after CAL_FAIL goes to %s, injection off", scenario, state_name(state)));
     wait_cycles(64);
     check(state == BAND && !inj_en, $sformatf("%s: band search runs again", scenario));
+  endtask
+
+  // ==========================================================================
+  // Calibration against the model's crossing
+  // ==========================================================================
+
+  // The walk centres the sampler's decision, which sits DECISION_MINUS_CENTRE
+  // and the first sampler's offset from the pulse centre, so that instant is
+  // held to the mean crossing of the walk's settled part.
+  task automatic seeded_calibration(input string scenario, input int seed, input int start_code);
+    int  waited, entry, crossing_count;
+    real crossing_sum, crossing, instant, fine_step;
+    noise_scale = CAL_NOISE_PS;
+    u_model.noise_seed = seed;
+    write_register(DELAY_SET, 8'(start_code));
+    write_register(DAC_SET_HIGH, 8'(held_code >> 2));
+    write_register(DAC_SET_LOW, 8'(held_code & 3));
+    @(negedge clk);
+    reg_addr      = OVERRIDE;
+    reg_wdata     = 8'h06;
+    reg_we        = 1'b1;
+    @(negedge clk);
+    reg_addr      = CONTROL;
+    reg_wdata     = 8'h15;
+    restart_cycle = cycle;
+    @(negedge clk);
+    reg_addr      = OVERRIDE;
+    reg_wdata     = 8'h00;
+    @(negedge clk);
+    reg_we        = 1'b0;
+
+    entry = cycle;
+    waited = 0;
+    crossing_sum = 0.0;
+    crossing_count = 0;
+    while (state == CAL_DT && waited < CAL_TIMEOUT + 100) begin
+      @(cycle);
+      waited++;
+      if (state == CAL_DT && cycle - entry > u_model.u_logic.u_sequencer.CAL_HOLD + 64) begin
+        crossing_sum += centre_of(dtc, dtf) - pulse_error;
+        crossing_count++;
+      end
+    end
+    noise_scale = 2.0;
+    fine_step = (DTLINE_FINE[15] - DTLINE_FINE[0]) / 15.0;
+    crossing  = crossing_count > 0 ? crossing_sum / crossing_count : 0.0;
+    instant   = centre_of(dtc, dtf) + DECISION_MINUS_CENTRE + u_model.sampler_offset[0] * offset_scale;
+    check(state == TRACK && crossing_count > 0
+          && instant - crossing <= fine_step && crossing - instant <= fine_step,
+          $sformatf("%s: %s after %0d cycles, decision %0.2f ps from the mean crossing (fine step %0.2f ps)",
+                    scenario, state_name(state), waited, (instant - crossing) * 1e12, fine_step * 1e12));
+    wait_cycles(200);
+  endtask
+
+  // ==========================================================================
+  // Wakes that test the count window and the wake gain
+  // ==========================================================================
+
+  // The wake is written so that the edge entering TRACK also closes the
+  // window that covered standby, whose count is near zero.
+  task automatic boundary_wake(input string scenario);
+    int  waited, count;
+    bit  closed_on_entry;
+    write_register(CONTROL, 8'h03);
+    wait_state(STANDBY, 4, waited);
+    wait_cycles(32);
+    @(negedge clk);
+    while (u_model.u_logic.u_count.timer != 10'(WINDOW - 3)) @(negedge clk);
+    write_register(CONTROL, 8'h01);
+    waited = 0;
+    do begin
+      @(negedge clk);
+      waited++;
+    end while (state == STANDBY && waited < 4);
+    closed_on_entry = u_model.u_logic.u_count.valid === 1'b1;
+    count = u_model.u_logic.u_count.count;
+    check(state == TRACK && closed_on_entry,
+          $sformatf("%s: the window over standby (count %0d) closes on the edge entering %s", scenario, count,
+                    state_name(state)));
+    wait_cycles(WAKE_HOLD);
+    check(state == TRACK && !lost, $sformatf("%s: TRACK held %0d cycles after the wake", scenario, WAKE_HOLD));
+  endtask
+
+  // Relock time is the last cycle out of RELOCK_BAND from the phase that the
+  // run settles on, measured on the pulse's error to its crossing.
+  task automatic wake_relock(input string scenario, input real error);
+    real errors [RELOCK_RUN];
+    real settled, limit_ns;
+    int  waited, last_out;
+    write_register(CONTROL, 8'h03);
+    wait_state(STANDBY, 4, waited);
+    drift = (1.0 + drift) * (1.0 + error) - 1.0;
+    wait_cycles(32);
+    write_register(CONTROL, 8'h01);
+    wait_leave(STANDBY, 4, waited);
+    for (int i = 0; i < RELOCK_RUN; i++) begin
+      @(cycle);
+      errors[i] = pulse_error;
+    end
+    settled = 0.0;
+    for (int i = RELOCK_RUN - RELOCK_AVERAGE; i < RELOCK_RUN; i++)
+      settled += errors[i] / RELOCK_AVERAGE;
+    last_out = -1;
+    for (int i = 0; i < RELOCK_RUN; i++)
+      if (errors[i] - settled > RELOCK_BAND || settled - errors[i] > RELOCK_BAND) last_out = i;
+    limit_ns = RELOCK_LIMIT * 1e9;
+    check(state == TRACK && !lost && last_out + 1 < RELOCK_RUN - RELOCK_AVERAGE
+          && (last_out + 1) * TREF <= RELOCK_LIMIT,
+          $sformatf("%s: phase within %0.0f ps after %0.0f ns (limit %0.0f ns)", scenario, RELOCK_BAND * 1e12,
+                    (last_out + 1) * TREF * 1e9, limit_ns));
+  endtask
+
+  // ==========================================================================
+  // Lock window edges and a DAC rail
+  // ==========================================================================
+
+  // The pulses are cut at the model, so the ring runs free at the drift and
+  // the count shows it. The logic stays in TRACK and its FTL sees a random
+  // sign.
+  task automatic window_edges(input string scenario);
+    int waited, count;
+    bit held;
+    force u_model.inject_on = 1'b0;
+    for (int side = 0; side < 2; side++) begin
+      drift = side == 0 ? 0.003 : -0.003;
+      held  = 1'b1;
+      for (int i = 0; i < 2 * WINDOW + 64; i++) begin
+        @(cycle);
+        held &= state == TRACK && !lost;
+      end
+      read_count(count);
+      check(held && (side == 0 ? count >= 1026 && count <= 1028 : count >= 1020 && count <= 1022),
+            $sformatf("%s: %+0.1f %% drift holds TRACK, count %0d", scenario, drift * 100.0, count));
+    end
+    drift = 0.005;
+    wait_leave(TRACK, 2 * WINDOW + 64, waited);
+    read_count(count);
+    check(state == BAND && lost && !inj_en,
+          $sformatf("%s: +0.5 %% drift is lost after %0d cycles, last count %0d", scenario, waited, count));
+    release u_model.inject_on;
+    drift = 0.0;
+    write_register(STATUS, 8'h10);
+  endtask
+
+  // The DAC is loaded near its top in standby and the ring slowed so that
+  // the FTL needs a code past 1023.
+  task automatic rail_run(input string scenario);
+    int  waited, highest;
+    real balance;
+    write_register(CONTROL, 8'h03);
+    wait_state(STANDBY, 4, waited);
+    write_register(DAC_SET_HIGH, 8'(1012 >> 2));
+    write_register(DAC_SET_LOW, 8'(1012 & 3));
+    write_register(OVERRIDE, 8'h02);
+    write_register(OVERRIDE, 8'h00);
+    balance = NDIV * FREF / u_model.free_running_hz(band, 1012.0) - 1.0;
+    drift = (1.0 + balance) * (1.0 - 0.003) - 1.0;
+    wait_cycles(200);
+    write_register(CONTROL, 8'h01);
+    highest = 0;
+    waited  = 0;
+    while ((state == TRACK || state == STANDBY) && waited < WINDOW) begin
+      @(cycle);
+      waited++;
+      if (dac > highest) highest = dac;
+    end
+    check(state == BAND && lost && !inj_en && highest == 1023,
+          $sformatf("%s: FTL reaches code %0d and the rail ends TRACK after %0d cycles into %s, lost %0d", scenario,
+                    highest, waited, state_name(state), lost));
+    drift = 0.0;
   endtask
 
   // ==========================================================================
@@ -793,6 +1015,77 @@ module tb_logic #(
     cal_fail_wake("delta-T out of range");
   endtask
 
+  // Edge plan: calibration against the model's crossing over several noise
+  // seeds, a wake on a window boundary, wakes with a frequency error, the
+  // lock window's edges, and a run to the DAC's top rail.
+  task automatic edge_plan();
+    int  start_code, first_code;
+    real target;
+    wait (rst_n === 1'b1);
+    wait_cycles(1);
+    cold_start("cold start", 1'b0, 0.0);
+    if (state != TRACK) return;
+
+    first_code = calibrated_code;
+    target = centre_of(first_code / 16, first_code % 16) - TRING / 8.0;
+    if (target < centre_of(0, 0)) target += TRING / 4.0;
+    start_code = nearest_code(target);
+    for (int seed = 1; seed <= CAL_SEEDS; seed++) begin
+      seeded_calibration($sformatf("CAL_DT at %0.0f ps noise, seed %0d", CAL_NOISE_PS, seed), 1000 * SEED + seed,
+                         start_code);
+      if (state != TRACK) return;
+    end
+
+    boundary_wake("wake on a window boundary");
+    if (state != TRACK) return;
+    wake_relock($sformatf("wake %+0.2f %% fast", WAKE_ERROR * 100.0), WAKE_ERROR);
+    if (state != TRACK) return;
+    wake_relock($sformatf("wake %+0.2f %% back", WAKE_ERROR * 100.0), 1.0 / (1.0 + WAKE_ERROR) - 1.0);
+    if (state != TRACK) return;
+
+    window_edges("lock window");
+    cold_start("relock", 1'b0, 0.0);
+    if (state != TRACK) return;
+    rail_run("DAC rail");
+  endtask
+
+  // Skip plans: a skipped calibration enters TRACK with injection on and
+  // leaves the calibrated flag low. The checkers accept it only where the
+  // bench allows it, and must flag it where it does not.
+  task automatic skip_plan(input bit allowed);
+    int waited;
+    logic [7:0] value;
+    wait (rst_n === 1'b1);
+    wait_cycles(4);
+    @(negedge clk);
+    reg_addr      = CONTROL;
+    reg_wdata     = 8'h1d;
+    reg_we        = 1'b1;
+    restart_cycle = cycle;
+    @(negedge clk);
+    reg_we        = 1'b0;
+    wait_state(TRACK, 32, waited);
+    wait_cycles(4);
+    read_register(DAC_READ_LOW, value);
+    check(state == TRACK && inj_en && !u_model.u_logic.calibrated && value[7] === 1'b0,
+          $sformatf("skip_cal: %s with injection %0d, calibrated %0d (DAC_READ_LOW 0x%h)", state_name(state), inj_en,
+                    u_model.u_logic.calibrated, value));
+    if (allowed)
+      check(skip_bad == 0 && injection_bad == 0 && failures == 0,
+            "skip_cal: allowed here, so neither the bench monitor nor the model's assertion objects");
+    else begin
+      check(skip_bad == 1 && injection_bad > 0,
+            $sformatf("skip_cal: not allowed here, the bench monitor flags it (%0d skips, %0d cycles of injection)",
+                      skip_bad, injection_bad));
+      check(failures == 1, $sformatf("skip_cal: not allowed here, the model's assertion flags it (%0d)", failures));
+      write_register(CONTROL, 8'h00);
+      wait_cycles(2);
+      skip_bad                = 0;
+      injection_bad           = 0;
+      model_failures_expected = failures;
+    end
+  endtask
+
   // ==========================================================================
   // Run
   // ==========================================================================
@@ -811,6 +1104,12 @@ module tb_logic #(
       fail_plan();
     else if (plan == "range")
       range_plan();
+    else if (plan == "edge")
+      edge_plan();
+    else if (plan == "skip_allowed" && ALLOW_SKIP_CAL)
+      skip_plan(1'b1);
+    else if (plan == "skip_refused" && !ALLOW_SKIP_CAL)
+      skip_plan(1'b0);
     else
       check(1'b0, {"known plan ", plan});
 
@@ -818,6 +1117,8 @@ module tb_logic #(
                                         injection_bad));
     check(wake_bad == 0, $sformatf("wake to TRACK only when TRACK was reached and CAL_FAIL is clear (%0d broke it)",
                                    wake_bad));
+    check(skip_bad == 0, $sformatf("skipped calibration only where the bench allows it (%0d broke it)", skip_bad));
+    check(flag_bad == 0, $sformatf("calibrated flag set by a passed CAL_DT alone (%0d cycles disagreed)", flag_bad));
     finish_run();
   end
 

@@ -158,16 +158,18 @@ module ring_case #(
   logic [7:0] reg_rdata;
   logic [4:0] band;
   logic [9:0] dac;
+  logic [31:0] dac_top, dac_fine, dac_dump, dac_tap;
   logic [3:0] dtc, dtf;
   logic [1:0] pw;
   logic       inj_en, cp_en, ring_en, div_en, bias_en;
-  logic       locked, lost, cal_fail, inverted;
+  logic       locked, lost, cal_fail, inverted, calibrated;
   logic [2:0] state;
-  logic [36:0] outputs;
+  logic [165:0] outputs;
   bit         injected = 1'b0;
+  int         select_errors = 0;
 
-  assign outputs = {reg_rdata, band, dac, dtc, dtf, pw, inj_en, cp_en, ring_en, div_en, bias_en,
-                    locked, lost, cal_fail, inverted, state};
+  assign outputs = {reg_rdata, band, dac, dac_top, dac_fine, dac_dump, dac_tap, dtc, dtf, pw, inj_en, cp_en,
+                    ring_en, div_en, bias_en, locked, lost, cal_fail, inverted, calibrated, state};
 
   ring_model #(
     .REF_PERIOD (REF_PERIOD), .CROSSING_OFFSET (CROSSING_OFFSET), .NOISE_PS (NOISE_PS),
@@ -183,12 +185,16 @@ module ring_case #(
   ) u_logic (
     .clk (clk), .rst_n (rst_n), .fb (fb), .early (early), .sign1 (sign1), .sign2 (sign2),
     .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_we (reg_we), .reg_rdata (reg_rdata),
-    .band (band), .dac (dac), .dtc (dtc), .dtf (dtf), .pw (pw), .inj_en (inj_en), .cp_en (cp_en),
+    .band (band), .dac (dac), .dac_top (dac_top), .dac_fine (dac_fine), .dac_dump (dac_dump),
+    .dac_tap (dac_tap), .dtc (dtc), .dtf (dtf), .pw (pw), .inj_en (inj_en), .cp_en (cp_en),
     .ring_en (ring_en), .div_en (div_en), .bias_en (bias_en), .locked (locked), .lost (lost),
-    .cal_fail (cal_fail), .inverted (inverted), .state (state)
+    .cal_fail (cal_fail), .inverted (inverted), .calibrated (calibrated), .state (state)
   );
 
   always @(posedge clk) if (inj_en) injected = 1'b1;
+
+  always @(negedge clk)
+    if (rst_n && !tb_logic_smoke.selects_match(dac, dac_top, dac_fine, dac_dump, dac_tap)) select_errors++;
 
   // Register port
   task automatic write_register(input logic [3:0] address, input logic [7:0] data);
@@ -235,8 +241,11 @@ module ring_case #(
                          $sformatf("%s acquire raises dac for a slow ring (%0d to %0d)", name, acquire_dac, dac));
     while (state != TRACK && count_cycles < 40000) begin cycles(1); count_cycles++; end
     tb_logic_smoke.check(state == TRACK, $sformatf("%s reaches TRACK after %0d cycles", name, count_cycles));
+    tb_logic_smoke.check(calibrated, $sformatf("%s passed calibration sets calibrated", name));
     cycles(4200);
     tb_logic_smoke.check(state == TRACK && locked && !lost && inj_en, $sformatf("%s holds TRACK", name));
+    tb_logic_smoke.check(select_errors == 0,
+                         $sformatf("%s DAC selects decode the code on %0d cycles", name, select_errors));
   endtask
 
   task automatic standby_wake(input string name);
@@ -324,8 +333,22 @@ module tb_logic_smoke;
   endtask
 
   // Icarus misreports $isunknown on wide concatenations, so a reduction is used
-  function automatic bit unknown_in(input logic [511:0] value);
+  function automatic bit unknown_in(input logic [1023:0] value);
     return (^value) === 1'bx;
+  endfunction
+
+  // DAC selects of a code: units below k to the top, unit k to tap j
+  function automatic bit selects_match(input logic [9:0] code, input logic [31:0] top, input logic [31:0] fine,
+                                       input logic [31:0] dump, input logic [31:0] tap);
+    bit ok;
+    ok = 1'b1;
+    for (int unit = 0; unit < 32; unit++) begin
+      ok &= top[unit]  === (unit < code[9:5]);
+      ok &= fine[unit] === (unit == code[9:5]);
+      ok &= dump[unit] === (unit > code[9:5]);
+      ok &= tap[unit]  === (unit == code[4:0]);
+    end
+    return ok;
   endfunction
 
   localparam logic [2:0] BAND     = 3'd0;
@@ -450,16 +473,18 @@ module tb_logic_smoke;
   logic [7:0] direct_rdata;
   logic [4:0] direct_band;
   logic [9:0] direct_dac;
+  logic [31:0] direct_top, direct_fine, direct_dump, direct_tap;
   logic [3:0] direct_dtc, direct_dtf;
   logic [1:0] direct_pw;
   logic       direct_inj_en, direct_cp_en, direct_ring_en, direct_div_en, direct_bias_en;
-  logic       direct_locked, direct_lost, direct_cal_fail, direct_inverted;
+  logic       direct_locked, direct_lost, direct_cal_fail, direct_inverted, direct_calibrated;
   logic [2:0] direct_state;
-  logic [36:0] direct_outputs;
+  logic [165:0] direct_outputs;
 
-  assign direct_outputs = {direct_rdata, direct_band, direct_dac, direct_dtc, direct_dtf, direct_pw,
-                           direct_inj_en, direct_cp_en, direct_ring_en, direct_div_en, direct_bias_en,
-                           direct_locked, direct_lost, direct_cal_fail, direct_inverted, direct_state};
+  assign direct_outputs = {direct_rdata, direct_band, direct_dac, direct_top, direct_fine, direct_dump, direct_tap,
+                           direct_dtc, direct_dtf, direct_pw, direct_inj_en, direct_cp_en, direct_ring_en,
+                           direct_div_en, direct_bias_en, direct_locked, direct_lost, direct_cal_fail,
+                           direct_inverted, direct_calibrated, direct_state};
 
   always @(posedge clk_250) #1.0 direct_fb = 1'b1;
   always @(negedge clk_250) #1.0 direct_fb = 1'b0;
@@ -470,10 +495,12 @@ module tb_logic_smoke;
   ) u_direct (
     .clk (clk_250), .rst_n (rst_n), .fb (direct_fb), .early (direct_early), .sign1 (direct_sign1),
     .sign2 (direct_sign2), .reg_addr (direct_addr), .reg_wdata (direct_wdata), .reg_we (direct_we),
-    .reg_rdata (direct_rdata), .band (direct_band), .dac (direct_dac), .dtc (direct_dtc), .dtf (direct_dtf),
+    .reg_rdata (direct_rdata), .band (direct_band), .dac (direct_dac), .dac_top (direct_top),
+    .dac_fine (direct_fine), .dac_dump (direct_dump), .dac_tap (direct_tap), .dtc (direct_dtc), .dtf (direct_dtf),
     .pw (direct_pw), .inj_en (direct_inj_en), .cp_en (direct_cp_en), .ring_en (direct_ring_en),
     .div_en (direct_div_en), .bias_en (direct_bias_en), .locked (direct_locked), .lost (direct_lost),
-    .cal_fail (direct_cal_fail), .inverted (direct_inverted), .state (direct_state)
+    .cal_fail (direct_cal_fail), .inverted (direct_inverted), .calibrated (direct_calibrated),
+    .state (direct_state)
   );
 
   task automatic direct_write(input logic [3:0] address, input logic [7:0] data);
@@ -512,6 +539,7 @@ module tb_logic_smoke;
     $display("INFO warm start: inj_en rises on clk edge %0d after rst_n rises", rise_edge);
     check(timeline_ok && rise_edge == 8, "warm start: pump on, injection off, dac held for 6 cycles after release");
     check(direct_state == TRACK && !direct_cp_en && direct_dac == 10'd700, "warm start: TRACK with pump parked");
+    check(!direct_calibrated, "warm start: a skipped calibration leaves calibrated low");
 
     // Late raises the code at 1/64 LSB a cycle
     @(negedge clk_250) begin direct_sign1 = 1'b1; direct_sign2 = 1'b0; end

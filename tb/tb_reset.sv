@@ -16,7 +16,7 @@ module reset_case #(
   input logic rst_n
 );
 
-  localparam int OUTPUT_BITS = 45;
+  localparam int OUTPUT_BITS = 174;
 
   logic       fb, early, sign1, sign2;
   logic [3:0] reg_addr;
@@ -25,10 +25,11 @@ module reset_case #(
   logic [7:0] reg_rdata;
   logic [4:0] band;
   logic [9:0] dac;
+  logic [31:0] dac_top, dac_fine, dac_dump, dac_tap;
   logic [3:0] dtc, dtf;
   logic [1:0] pw;
   logic       inj_en, cp_en, ring_en, div_en, bias_en;
-  logic       locked, lost, cal_fail, inverted;
+  logic       locked, lost, cal_fail, inverted, calibrated;
   logic [2:0] state;
 
   pll_logic #(
@@ -36,9 +37,10 @@ module reset_case #(
   ) u_logic (
     .clk (clk), .rst_n (rst_n), .fb (fb), .early (early), .sign1 (sign1), .sign2 (sign2),
     .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_we (reg_we), .reg_rdata (reg_rdata),
-    .band (band), .dac (dac), .dtc (dtc), .dtf (dtf), .pw (pw), .inj_en (inj_en), .cp_en (cp_en),
+    .band (band), .dac (dac), .dac_top (dac_top), .dac_fine (dac_fine), .dac_dump (dac_dump),
+    .dac_tap (dac_tap), .dtc (dtc), .dtf (dtf), .pw (pw), .inj_en (inj_en), .cp_en (cp_en),
     .ring_en (ring_en), .div_en (div_en), .bias_en (bias_en), .locked (locked), .lost (lost),
-    .cal_fail (cal_fail), .inverted (inverted), .state (state)
+    .cal_fail (cal_fail), .inverted (inverted), .calibrated (calibrated), .state (state)
   );
 
   // Inputs in reset
@@ -65,7 +67,7 @@ module reset_case #(
   always @(negedge clk) if (rst_n) #1.3 fb = 1'b0;
 
   // Unknown bits at every register address
-  function automatic int unknown_bits(input logic [63:0] value, input int width);
+  function automatic int unknown_bits(input logic [255:0] value, input int width);
     int total = 0;
     for (int i = 0; i < width; i++)
       if (value[i] !== 1'b0 && value[i] !== 1'b1) total++;
@@ -73,17 +75,17 @@ module reset_case #(
   endfunction
 
   task automatic count_unknowns(output int total);
-    logic [44:0] outputs;
+    logic [OUTPUT_BITS-1:0] outputs;
     total = 0;
     for (int address = 0; address < 16; address++) begin
       reg_addr = 4'(address);
       #0.1;
-      outputs = {reg_rdata, band, dac, dtc, dtf, pw, inj_en, cp_en, ring_en, div_en, bias_en,
-                 locked, lost, cal_fail, inverted, state};
+      outputs = {reg_rdata, band, dac, dac_top, dac_fine, dac_dump, dac_tap, dtc, dtf, pw, inj_en, cp_en,
+                 ring_en, div_en, bias_en, locked, lost, cal_fail, inverted, calibrated, state};
       if (address == 0)
-        total += unknown_bits(64'(outputs), OUTPUT_BITS);
+        total += unknown_bits(256'(outputs), OUTPUT_BITS);
       else
-        total += unknown_bits(64'(reg_rdata), 8);
+        total += unknown_bits(256'(reg_rdata), 8);
     end
     reg_addr = 4'h0;
   endtask

@@ -85,7 +85,8 @@ def test_crash_or_cycle_limit_voids_a_run():
 def test_plans_of_a_case(tmp_path):
     normal = tmp_path / "logic_a.json"
     normal.write_text(json.dumps({"corner": "tt"}))
-    assert logic.plans(normal) == [(250e6, "main"), (300e6, "fail")]
+    assert logic.plans(normal) == [(250e6, "main"), (300e6, "fail"), (250e6, "edge"), (300e6, "edge"),
+                                   (250e6, "skip_allowed"), (300e6, "skip_refused")]
     short = tmp_path / "logic_b.json"
     short.write_text(json.dumps({"corner": "tt", "bench_plan": "range"}))
     assert logic.plans(short) == [(250e6, "range"), (300e6, "range")]
@@ -102,6 +103,49 @@ def test_plans_of_a_bad_case_fail(tmp_path):
     unknown.write_text(json.dumps({"bench_plan": "fast"}))
     with pytest.raises(logic.LogicError):
         logic.plans(unknown)
+
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+
+MISS = {"case": "logic_ss", "run": "300 MHz edge", "check": "CAL_DT at 6 ps noise, seed 3:",
+        "reason": "walk ends two fine steps out"}
+FAILED = "logic_ss 300 MHz: CAL_DT at 6 ps noise, seed 3: TRACK after 1600 cycles, decision 2.91 ps"
+
+
+def test_listed_miss_matches_its_own_run_only():
+    misses = [MISS]
+    assert logic.listed_reason(misses, "logic_ss", "300 MHz edge", FAILED) == "walk ends two fine steps out"
+    assert logic.listed_reason(misses, "logic_tt", "300 MHz edge", FAILED.replace("logic_ss", "logic_tt")) is None
+    assert logic.listed_reason(misses, "logic_ss", "250 MHz edge", FAILED.replace("300", "250")) is None
+    assert logic.listed_reason(misses, "logic_ss", "300 MHz main", FAILED) is None
+    assert logic.listed_reason(misses, "logic_ss", "300 MHz edge", FAILED.replace("seed 3", "seed 4")) is None
+    assert logic.listed_reason([], "logic_ss", "300 MHz edge", FAILED) is None
+
+
+def test_listed_misses_file(tmp_path):
+    path = tmp_path / "misses.json"
+    path.write_text(json.dumps({"misses": [MISS]}))
+    assert logic.load_misses(path) == [MISS]
+    path.write_text(json.dumps({"misses": []}))
+    assert logic.load_misses(path) == []
+
+
+def test_listed_misses_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.load_misses(tmp_path / "missing.json")
+    path = tmp_path / "misses.json"
+    for text in ['{"misses": ', '{"other": []}', '[]',
+                 json.dumps({"misses": [{**MISS, "reason": ""}]}),
+                 json.dumps({"misses": [{key: MISS[key] for key in ("case", "run", "check")}]})]:
+        path.write_text(text)
+        with pytest.raises(logic.LogicError):
+            logic.load_misses(path)
+
+
+def test_project_misses_file_loads():
+    logic.load_misses(logic.MISSES)
 
 
 # ----------------------------------------------------------------------------
