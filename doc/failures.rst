@@ -655,3 +655,47 @@ Bench time (open)
    the bias block at tt. With the nominal sweep that is 130-150
    CPU-seconds a corner at tt and ss, against about 90, and about 240 at ff
    with its repeated and failed sweeps.
+
+8. Control logic repairs
+========================
+
+Wake on a count window boundary
+   A wake whose entry into TRACK fell on the edge that closed the window
+   over standby (count 1) was judged as loss of lock, so the loop went back
+   to BAND and dropped its calibration. The window restart is registered and
+   reaches the counter one edge after the entry, too late for that window.
+   A window that closes on the edge of a state entry is no longer judged.
+   The logic bench's boundary case fails without the fix (logic_tt at
+   250 MHz, run/noguard) and passes with it.
+
+Slow relock after a wake with a frequency error
+   The wake boost of 1/8 LSB a cycle for 255 cycles left the phase outside
+   5 ps for 2.8 us after a wake 0.35 % fast and 2.4 us after the wake back
+   (logic_tt at 250 MHz, run/oldboost). The FTL now starts at 1/2 LSB a
+   cycle and steps down.
+
+Wake gain stages of 1/2, 1/8 and 1/64 LSB
+   With three stages the relock at the slow extreme (logic_slow) depended
+   on where the 1/8 stage left the code. Its sign changes about 40 cycles
+   after the null is crossed, behind the DAC's pole, so the stage ends up to
+   5 LSB past the null, about 5 ps of static phase at an injection share of
+   0.30, and 1/64 LSB a cycle takes over 300 cycles to return it. The same
+   wake took 1.27 us in the full edge plan (run/logic-bench2) and 0.67 us
+   after a shorter history (run/tune), and stage lengths of 80/80 and
+   160/95 cycles gave 1.0-2.1 us (run/tune). A 1/32 stage of 64 cycles now
+   follows the 1/8 stage. Over the five parameter sets, both reference
+   ends and both wake directions the relock is then 260-684 ns
+   (run/stage4), and 553-672 ns at the slow extreme after the shorter
+   history.
+
+Forced injection enable in Icarus
+   Forcing the model's inj_en port from the bench made Icarus reject the
+   logic's continuous drive of that variable at elaboration. The lock window
+   case forces the model's own pulse gate (inject_on) instead.
+
+Calibration to one fine step at 6 ps of crossing noise (open)
+   Against the model's mean crossing, the walk's decision instant ends 1.1
+   to 1.7 ps away in six of 50 seeded calibrations at 6 ps rms of crossing
+   noise, all in sets whose fine step is 0.87-0.96 ps (logic_ff,
+   logic_fast) or at 300 MHz in logic_ss (1.67 ps against 1.65 ps). Each
+   stays in the logic bench as a listed miss (run/logic-bench2).

@@ -73,8 +73,8 @@ STATUS       2:0  state          reset state    Sequencer state, coded as in sec
 STATUS       3    locked         0              Set on entry to TRACK from CAL_DT or to CAL_FAIL.
                                                 A wake clears it until the wake crossing check
                                                 has passed and one count window has read
-                                                within the lock window. It stays low while
-                                                inverted is set.
+                                                inside the loss-of-lock limits of section 5.
+                                                It stays low while inverted is set.
 STATUS       4    lost           0              Lock was lost since the last clear. Writing 1
                                                 clears it.
 STATUS       5    cal_fail       0              The last calibration failed.
@@ -137,8 +137,9 @@ Calibration timeout            4096 cycles from CAL_DT entry
 Reset release                  second clk edge after ``rst_n`` rises
 Skipped calibration            TRACK on the SETTLE-th clk edge after release
 Wake crossing check            16 cycles after a wake into TRACK
-Wake gain                      1/2 LSB a cycle for 96 cycles, then 1/8 LSB
-                               for 64 cycles, then the TRACK gain
+Wake gain                      1/2 LSB a cycle for 112 cycles, 1/8 LSB for
+                               64 cycles, 1/32 LSB for 64 cycles, then the
+                               TRACK gain
 ============================== ===============================================
 
 The fine carry assumes 12 fine steps to a coarse step (parameter

@@ -85,11 +85,13 @@ module sequencer #(
   localparam logic [3:0]  CARRY_DOWN_FINE = 4'(FINE_PER_COARSE - 1);
   localparam logic [3:0]  WAKE_CHECK     = 4'd15;
 
-  // Wake gain stages, 1/2 then 1/8 LSB a cycle ahead of the TRACK gain
+  // Wake gain stages, 1/2, 1/8 and 1/32 LSB a cycle ahead of the TRACK gain
   localparam logic [3:0]  WAKE_FAST_SHIFT    = 4'd11;
   localparam logic [3:0]  WAKE_MEDIUM_SHIFT  = 4'd9;
-  localparam logic [7:0]  WAKE_FAST_CYCLES   = 8'd96;
+  localparam logic [3:0]  WAKE_SLOW_SHIFT    = 4'd7;
+  localparam logic [7:0]  WAKE_FAST_CYCLES   = 8'd112;
   localparam logic [7:0]  WAKE_MEDIUM_CYCLES = 8'd64;
+  localparam logic [7:0]  WAKE_SLOW_CYCLES   = 8'd64;
 
   localparam logic [2:0]  RESET_STATE    = WARM_RESET ? CAL_DT : BAND;
 
@@ -260,13 +262,17 @@ module sequencer #(
         filter_raise  = late;
         // After a wake the FTL starts at 1/2 LSB a cycle and steps down, so
         // a frequency error that standby left is taken out before the DAC's
-        // pole lets it hold static error under the injection. A gain stage
-        // never drops below the TRACK gain.
+        // pole lets it hold static error under the injection. The 1/32 stage
+        // is there because the 1/8 stage ends up to 5 LSB past the null
+        // behind a slow DAC pole, which 1/64 takes over a microsecond to
+        // return. A stage never drops below the TRACK gain.
         filter_shift  = track_shift;
-        if (boost_timer > WAKE_MEDIUM_CYCLES && track_shift < WAKE_FAST_SHIFT)
+        if (boost_timer > WAKE_MEDIUM_CYCLES + WAKE_SLOW_CYCLES && track_shift < WAKE_FAST_SHIFT)
           filter_shift = WAKE_FAST_SHIFT;
-        else if (boost_timer != 8'd0 && track_shift < WAKE_MEDIUM_SHIFT)
+        else if (boost_timer > WAKE_SLOW_CYCLES && track_shift < WAKE_MEDIUM_SHIFT)
           filter_shift = WAKE_MEDIUM_SHIFT;
+        else if (boost_timer != 8'd0 && track_shift < WAKE_SLOW_SHIFT)
+          filter_shift = WAKE_SLOW_SHIFT;
       end
       CAL_FAIL: filter_enable = 1'b1;
       default: ;
@@ -381,7 +387,7 @@ module sequencer #(
             end
             wake_check  <= state == STANDBY;
             wake_timer  <= '0;
-            boost_timer <= (state == STANDBY) ? WAKE_FAST_CYCLES + WAKE_MEDIUM_CYCLES : 8'd0;
+            boost_timer <= (state == STANDBY) ? WAKE_FAST_CYCLES + WAKE_MEDIUM_CYCLES + WAKE_SLOW_CYCLES : 8'd0;
           end
           CAL_FAIL: begin
             cal_fail   <= 1'b1;

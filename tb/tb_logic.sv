@@ -111,6 +111,9 @@ module tb_logic #(
   int    passed = 0;
   int    failed = 0;
   int    model_failures_expected = 0;
+  bit    trace = 1'b0;
+
+  initial trace = $test$plusargs("trace");
 
   task automatic check(input bit condition, input string what);
     if (condition) begin
@@ -815,6 +818,9 @@ module tb_logic #(
     for (int i = 0; i < RELOCK_RUN; i++) begin
       @(cycle);
       errors[i] = pulse_error;
+      if (trace)
+        $display("TRACE wake cycle %0d pulse error %0.2f ps dac %0d shift %0d", i, pulse_error * 1e12, dac,
+                 u_model.u_logic.u_sequencer.filter_shift);
     end
     settled = 0.0;
     for (int i = RELOCK_RUN - RELOCK_AVERAGE; i < RELOCK_RUN; i++)
@@ -894,7 +900,8 @@ module tb_logic #(
   // ==========================================================================
 
   // Main plan: registers, standby in BAND, cold start, wakes onto both
-  // crossings, calibration under noise, loss of lock and relock.
+  // crossings, calibration under noise, loss of lock and relock, a run to
+  // the DAC's top rail.
   task automatic main_plan();
     bit  other_first, other_second, ok, quiet_ok;
     int  waited, start_code, shifted_code;
@@ -952,6 +959,8 @@ module tb_logic #(
     wait_cycles(2);
     check_status("lost cleared");
     check(!lost && state == TRACK, "loss of lock: writing 1 to lost clears it");
+    if (state != TRACK) return;
+    rail_run("DAC rail");
 
     // Enable low clears the record of TRACK
     write_register(CONTROL, 8'h00);
@@ -1016,8 +1025,8 @@ module tb_logic #(
   endtask
 
   // Edge plan: calibration against the model's crossing over several noise
-  // seeds, a wake on a window boundary, wakes with a frequency error, the
-  // lock window's edges, and a run to the DAC's top rail.
+  // seeds, a wake on a window boundary, wakes with a frequency error and the
+  // lock window's edges.
   task automatic edge_plan();
     int  start_code, first_code;
     real target;
@@ -1044,9 +1053,6 @@ module tb_logic #(
     if (state != TRACK) return;
 
     window_edges("lock window");
-    cold_start("relock", 1'b0, 0.0);
-    if (state != TRACK) return;
-    rail_run("DAC rail");
   endtask
 
   // Skip plans: a skipped calibration enters TRACK with injection on and
@@ -1123,8 +1129,6 @@ module tb_logic #(
   end
 
   // Walk trace on +trace
-  bit trace = 1'b0;
-  initial trace = $test$plusargs("trace");
 
   always @(cycle)
     if (trace && state == CAL_DT && cycle % 32 == 0)
