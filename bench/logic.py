@@ -104,7 +104,7 @@ MISS_KEYS = ("case", "run", "check", "reason")
 
 
 def load_misses(path):
-    """Listed misses: each names a case, a run ('250 MHz edge'), the start of a check and a reason."""
+    """Listed misses: each names a case, a run ('250 MHz edge'), a failed check's whole text and a reason."""
     try:
         data = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
@@ -120,13 +120,17 @@ def load_misses(path):
 
 
 def listed_reason(misses, case, run, name):
-    """Reason of the listed miss that a failed check matches, or None."""
+    """Reason of the listed miss that a failed check matches, or None.
+
+    The check's text must match whole, figures included, so a listed miss
+    never hides a failure that has grown or changed.
+    """
     head = f"{case} {run.split()[0]} MHz: "
     if not name.startswith(head):
         return None
     check = name[len(head):]
     for entry in misses:
-        if entry["case"] == case and entry["run"] == run and check.startswith(entry["check"]):
+        if entry["case"] == case and entry["run"] == run and check == entry["check"]:
             return entry["reason"]
     return None
 

@@ -685,8 +685,8 @@ Wake gain stages of 1/2, 1/8 and 1/64 LSB
    160/95 cycles gave 1.0-2.1 us (run/tune). A 1/32 stage of 64 cycles now
    follows the 1/8 stage. Over the five parameter sets, both reference
    ends and both wake directions the relock is then 260-684 ns
-   (run/stage4), and 553-672 ns at the slow extreme after the shorter
-   history.
+   (run/stage4, run/logic-bench4), and 553-672 ns at the slow extreme
+   after the shorter history.
 
 Forced injection enable in Icarus
    Forcing the model's inj_en port from the bench made Icarus reject the
@@ -696,6 +696,6 @@ Forced injection enable in Icarus
 Calibration to one fine step at 6 ps of crossing noise (open)
    Against the model's mean crossing, the walk's decision instant ends 1.1
    to 1.7 ps away in six of 50 seeded calibrations at 6 ps rms of crossing
-   noise, all in sets whose fine step is 0.87-0.96 ps (logic_ff,
-   logic_fast) or at 300 MHz in logic_ss (1.67 ps against 1.65 ps). Each
-   stays in the logic bench as a listed miss (run/logic-bench2).
+   noise. Five are in the sets whose fine step is 0.87-0.96 ps (logic_ff,
+   logic_fast), and one is logic_ss at 300 MHz (1.67 ps against 1.65 ps). Each
+   stays in the logic bench as a listed miss (run/logic-bench4).

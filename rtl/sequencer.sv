@@ -342,11 +342,13 @@ module sequencer #(
       if (next_state != state) begin
 
         // State entry
-        // A wake clears locked until the crossing check and one count
-        // window have passed.
-        count_restart  <= 1'b1;
+        count_restart <= 1'b1;
+
+        // A wake leaves locked low until the crossing check and one count
+        // window have passed
         locked         <= (next_state == TRACK && state == CAL_DT) || next_state == CAL_FAIL;
         relock_pending <= next_state == TRACK && state == STANDBY;
+
         if (next_state == BAND && (state == TRACK || state == CAL_FAIL || state == CAL_DT) && enable && !standby && !restart)
           lost <= 1'b1;
         case (next_state)

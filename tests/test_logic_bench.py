@@ -109,9 +109,9 @@ def test_plans_of_a_bad_case_fail(tmp_path):
 # Listed misses
 # ----------------------------------------------------------------------------
 
-MISS = {"case": "logic_ss", "run": "300 MHz edge", "check": "CAL_DT at 6 ps noise, seed 3:",
+MISS = {"case": "logic_ss", "run": "300 MHz edge", "check": "CAL_DT at 6 ps noise, seed 3: decision 2.91 ps",
         "reason": "walk ends two fine steps out"}
-FAILED = "logic_ss 300 MHz: CAL_DT at 6 ps noise, seed 3: TRACK after 1600 cycles, decision 2.91 ps"
+FAILED = "logic_ss 300 MHz: CAL_DT at 6 ps noise, seed 3: decision 2.91 ps"
 
 
 def test_listed_miss_matches_its_own_run_only():
@@ -121,6 +121,8 @@ def test_listed_miss_matches_its_own_run_only():
     assert logic.listed_reason(misses, "logic_ss", "250 MHz edge", FAILED.replace("300", "250")) is None
     assert logic.listed_reason(misses, "logic_ss", "300 MHz main", FAILED) is None
     assert logic.listed_reason(misses, "logic_ss", "300 MHz edge", FAILED.replace("seed 3", "seed 4")) is None
+    assert logic.listed_reason(misses, "logic_ss", "300 MHz edge", FAILED.replace("2.91", "8.38")) is None
+    assert logic.listed_reason(misses, "logic_ss", "300 MHz edge", FAILED + " more") is None
     assert logic.listed_reason([], "logic_ss", "300 MHz edge", FAILED) is None
 
 
