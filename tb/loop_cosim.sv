@@ -13,22 +13,37 @@ module loop_cosim #(
   parameter logic [1:0] PW_RESET       = 2'd1,
   parameter bit         WARM_RESET     = 1'b1,
   parameter bit         SKIP_CAL_RESET = 1'b1,
-  parameter logic [7:0] SETTLE_RESET   = 8'd6
+  parameter logic [7:0] SETTLE_RESET   = 8'd6,
+  parameter int         UNIT_FIRST     = 16,
+  parameter int         TAP_FIRST      = 0
 ) (
-  input  logic [5:0]   in,
-  output logic [141:0] out
+  input  logic [5:0]  in,
+  output logic [31:0] out
 );
 
-  // in = {clk, rst_n, fb, early, sign1, sign2}
-  // out = {dac[9:0], inj_en, cp_en, ring_en, div_en, dac_top[31:0], dac_fine[31:0], dac_dump[31:0], dac_tap[31:0]}
+  // in  = {clk, rst_n, fb, early, sign1, sign2}
+  // out = {dac[9:0], inj_en, cp_en, ring_en, div_en, top and fine of units
+  //        UNIT_FIRST + 1 and UNIT_FIRST, taps TAP_FIRST + 13 down to TAP_FIRST}
+
+  // ngspice's d_cosim stalls at time zero with more than 32 output bits, so
+  // only the DAC selects that the run's codes can move leave this wrapper.
+  // The deck holds the others at DC levels and checks the code span.
 
   logic        clk, rst_n, fb, early, sign1, sign2;
   logic [9:0]  dac;
   logic [31:0] dac_top, dac_fine, dac_dump, dac_tap;
   logic        inj_en, cp_en, ring_en, div_en;
+  logic [13:0] taps;
 
   assign {clk, rst_n, fb, early, sign1, sign2} = in;
-  assign out = {dac, inj_en, cp_en, ring_en, div_en, dac_top, dac_fine, dac_dump, dac_tap};
+
+  for (genvar index = 0; index < 14; index++) begin : window
+    assign taps[index] = dac_tap[(TAP_FIRST + index) % 32];
+  end
+
+  assign out = {dac, inj_en, cp_en, ring_en, div_en,
+                dac_top[UNIT_FIRST + 1], dac_top[UNIT_FIRST],
+                dac_fine[UNIT_FIRST + 1], dac_fine[UNIT_FIRST], taps};
 
   // This run enters TRACK through a skipped calibration on purpose (the
   // SKIP_CAL_RESET default), because the delay code comes from the model's
