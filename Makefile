@@ -12,7 +12,7 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: all build deps kit rtl synth test test-measure test-logic blocks block-% \
         ring fit loop loop-behavioural phase-check step-check model-smoke plots jitter \
-        phase-noise-plot signoff pending clean logic-bench reset-test fault-logic \
+        phase-noise-plot jitter-doc signoff pending clean logic-bench reset-test fault-logic \
         dac-steps
 
 all: build
@@ -117,8 +117,15 @@ dac-steps: deps
 jitter: kit
 	$(PYTHON) bench/jitter.py --corner $(CORNER) --dir run/jitter-$(CORNER)
 
+# JITTER names a run folder holding jitter.json, such as a CI run's
+# build/signoff/pll/spec/model/tt/jitter
+JITTER ?= run/jitter-tt
+
 phase-noise-plot:
-	$(PYTHON) scripts/phase_noise_plot.py run/jitter-tt doc/plots/phase_noise.png
+	$(PYTHON) scripts/phase_noise_plot.py $(JITTER) doc/plots/phase_noise.png
+
+jitter-doc: phase-noise-plot
+	$(PYTHON) scripts/jitter_table.py $(JITTER) doc/jitter_budget.rst
 
 # ----------------------------------------------------------------------------
 # Sign-off

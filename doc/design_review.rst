@@ -305,3 +305,169 @@ reading of the revised plan (V1 to V5) are given in the table below.
      - minor
      - No band hop. Drift is carried by the DAC span.
      - Pending row ``track_drift``.
+
+4. Review of the second landing
+===============================
+
+The second landing (model, fit, jitter budget, logic bench and scaled ring)
+was reviewed with a clean-clone CI and runs of its own, and the revised plan
+was read once more (P1 to P5). The table below gives each finding with its
+fix and cover. Figures of the cover are those of the CI run that the README
+names, unless a run folder is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - The swapped-port test of the filter fit passed or failed on LAPACK's
+       rounding of a pure conductance.
+     - serious
+     - The fit rejects a shunt that is not capacitive (real part over 1 % of
+       the imaginary) and a series element that is not resistive.
+     - ``tests/test_fit_measure.py``; the CI run on a clean clone.
+   * - L2
+     - The fit took 434-446 CPU-seconds a corner on a slower machine, so CI
+       passed 120 minutes on two cores.
+     - serious
+     - Five bands measured and the rest from a cubic, the loop bench's fit
+       at its own reference end, a 2 ps ring bench of four periods a band,
+       12 injection-off and 20 injected cycles in the loop deck.
+     - CI timed on a clean clone (README, section 5); pending row
+       ``ci_budget`` while it is over.
+   * - L3
+     - 127 devices are longer than the kit's only gate length.
+     - serious
+     - Every gate 20 nm. The new DAC and the bias block's new devices are
+       20 nm; the other blocks are not yet.
+     - Pending row ``corners``.
+   * - L4
+     - The binary DAC's carry at 511 to 512 spans -616 to +576 LSB, and the
+       delta-sigma toggles across it through an adder after the flops.
+     - serious
+     - 32 steered units on a 32-tap load, unit k on tap j for code 32k + j,
+       and every select line from a flop in the logic.
+     - DAC bench over 20 seeds (rows ``dac_step_max``, ``dac_step_min``);
+       the synthesis check that every DAC line leaves a flop.
+   * - L5
+     - Relock rested on a typed-in wake error of 0.1 %, and wakes on the
+       other crossing were counted as relocked.
+     - serious
+     - Standby limits in the datasheet (2 C, 3.5 mV), the wake error from
+       transistor ring runs at those limits in the model bench, inverted
+       wakes counted apart, and the wake gain stepped down in four stages.
+     - Model bench ``relock_ns``, ``inverted_wakes``; logic bench wake
+       cases.
+   * - L6
+     - Peaking depended on the stimulus, and the loop's noise was white
+       timing noise.
+     - serious
+     - The free-running ring's phase walk sized from the jitter budget,
+       stimuli down to the in-loop error, each tone read against a
+       reference segment with the same walk, ``bw_linear_mhz`` beside.
+     - Model bench ``peaking_db``, ``bw_min_mhz``, ``bw_max_mhz``.
+   * - L7
+     - vmid was both the bias amplifier's reference and Rp's return, so vp
+       moved vi by 14 LSB for 0.1 V.
+     - serious
+     - The bias amplifier takes its own reference divider.
+     - ``make block-bias``: vi moves under 0.001 mV for vp +-0.1 V at tt,
+       ss and ff.
+   * - L8
+     - The injection, the width code and the jitter budget were measured at
+       300 MHz alone.
+     - serious
+     - The fit measures the injection and picks the width code at each
+       reference end; the jitter budget runs at both, and ``rj_ps`` is the
+       worse.
+     - Model bench ``rj_ps_250``, ``rj_ps_300``; pending row
+       ``injection_share_corners``.
+   * - L9
+     - A wake on a count-window boundary fell back to BAND, ``locked``
+       followed the state, and skip_cal was accepted everywhere.
+     - serious
+     - The window that closes on a state entry is not judged, ``locked``
+       returns after the wake check and one window, and a calibrated flag.
+     - Logic bench cases: window-boundary wake, locked across a wake,
+       skip_cal allowed and refused.
+   * - L10
+     - The buffer bench fed the buffer an ideal pulse.
+     - serious
+     - The buffer bench drives it from the loaded ring.
+     - Pending rows ``duty_low``, ``duty_high``.
+   * - L11
+     - The ring runs from the raw supply at 3.5 GHz/V.
+     - serious
+     - Open.
+     - Pending row ``track_drift``.
+   * - L12
+     - Nothing closes the loop on transistors at 4.0 GHz.
+     - serious
+     - Open.
+     - Pending row ``corners``.
+   * - L13
+     - The samplers' offset is 3.14 ps at 3 sigma, and the pulser bench
+       typed in their aperture.
+     - serious
+     - Open.
+     - Pending row ``sampling_instant``.
+   * - L14
+     - The jitter document and plot were not from a CI run.
+     - minor
+     - ``scripts/jitter_table.py`` and ``scripts/phase_noise_plot.py``
+       generate them from a run's jitter.json.
+     - ``doc/jitter_budget.rst``.
+   * - L15
+     - CAL_DT was checked against its own noiseless run only, and the lock
+       window's edges, a rail and a failed synthesis went unchecked.
+     - minor
+     - CAL_DT against the model's mean crossing over 5 seeds at both ends,
+       cases at 0.3 % and 0.5 % and at a rail, ``.DELETE_ON_ERROR``.
+     - Logic bench; its misses are listed in
+       ``tests/cases/misses_logic.json``.
+   * - L16
+     - The transistor ring drifted from the model's pulse in the six
+       injection-off cycles, and held for 30 it reached 19 ps.
+     - serious
+     - The free run that places the null is taken in the calibration
+       setting and read from 3.5 ns on, its slope comes from the fitted
+       curve at the code, and the injection error is the error after 12
+       cycles plus the part still to come; the bench withholds the figure
+       when that part exceeds 1 ps.
+     - Loop bench ``inj_error_ps``, ``inj_projection_ps``.
+   * - P1
+     - A divided or thermometer DAC kept neither headroom nor the timing
+       budget.
+     - serious
+     - The steered DAC of L4.
+     - As L4.
+   * - P2
+     - A replica-timed pulse with a gate-timed sampling clock misplaces the
+       decision.
+     - serious
+     - Open, with R9.
+     - Pending rows ``pulse_width_corners``, ``sampling_instant``.
+   * - P3
+     - Settling the injection-off window takes 122 cycles, and the null was
+       bisected with the samplers parked.
+     - serious
+     - The 12-cycle window with its projection, and the free run in the
+       calibration setting, as L16.
+     - As L16.
+   * - P4
+     - The wake boost gave 1.1-1.9 us at a 0.35 % wake error.
+     - serious
+     - Wake gain of 1/2, 1/8 and 1/32 LSB a cycle before the TRACK gain of
+       1/64; three stages left the slow extreme at 1.27 us.
+     - Model bench ``relock_ns``; logic bench wake cases (260-684 ns over
+       the parameter sets, run/logic-bench4 of the logic branch).
+   * - P5
+     - One device per 20 nm of gate doubles the loop deck.
+     - serious
+     - Open, with L3.
+     - Pending row ``corners``.

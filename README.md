@@ -40,14 +40,24 @@ logic is synthesisable SystemVerilog in rtl/, clocked by the buffered
 reference. Its registers are listed in doc/registers.rst. The integral path
 keeps a 12-bit fraction below the DAC's LSB, and a first-order delta-sigma
 carries it into the LSB, so the DAC's output pole holds vi between codes. The
-band search holds the DAC at code 768, where the ring's convex code curve sits
-at half its span.
+band search holds the DAC at code 768, near the middle of the ring's span on
+the DAC.
+
+The integral DAC steers 32 equal current units, which are never switched
+off. For code 32k + j, units 0 to k-1 feed the top of a 32-segment resistor
+load, unit k feeds its tap j, and the others go to a dump. Every code step
+therefore rests on one unit's current over 32, whatever the mismatch, and the
+DAC is monotonic by its structure. The logic decodes the code into the
+select lines and registers them, so no line leaves it through a gate.
 
 A real-number SystemVerilog model (model/) runs around the same logic. Its
 parameters come from bench/fit.py, which measures the blocks on transistors at
-the corner of the run: the ring's band and code table, Kvco on vp, the
-shift that one injection pulse leaves against its error (the share about the
-null and the falling shift of errors near the pulse's edge), the delay line's
+the corner of the run: the DAC's transfer, the ring's band table (five bands
+measured, the rest from a cubic through them), its frequency against vi and
+Kvco on vp at each reference end after the start-up transient of its
+band-leg bias, the shift that one injection pulse leaves against its error at
+each end (the share about the null and the falling shift of errors near the
+pulse's edge), the delay line's
 code table (each bit alone and the full code of each half, the coarse codes
 as sums of their bits and the fine codes interpolated in value), the pulser,
 the samplers' decision instant, the pump, the PFD, the divider and the
@@ -75,7 +85,7 @@ subcircuit.
 | tapload | 4 | copy of the divider tap on n1 |
 | pfd | 35 | reset pulse 40 ps, no dead zone down to 1 ps |
 | cp | 16 | Icp 20.0 uA, up/down mismatch 2.1 % over vp 0.25-0.45 V, pole 10.6 MHz |
-| dac | 24 | vi 0.553-0.149 V, LSB 0.395 mV, monotonic, pole 1.70 MHz |
+| dac | 159 | vi 0.550-0.153 V, LSB 0.388 mV, code steps 0.47-1.12 LSB without mismatch, 5.6 uW (run/block-dac-tt of the DAC's design) |
 | bias | 16 | 9.95 uA to the pump, vmid 0.350 V, vi moves 0.001 LSB with vp 0.1 V either side of vmid, starts in 15 ns |
 | outbuf | 16 | duty 49.9 %, 47.48-52.52 % over 20 mismatch seeds |
 
