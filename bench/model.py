@@ -22,6 +22,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dac_code  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 
@@ -255,17 +256,19 @@ def standby_drift(folder, corner_name, fit, frefs, log):
     lines += ["Vdda vdda 0 {vdd}", "Vbias_en bias_en 0 {vdd}", "Vring_en ring_en 0 0", "Vinj inj 0 0",
               "Vcp_en cp_en 0 0", "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}"]
     lines += [f"Vband{index} band{index} 0 0" for index in range(5)]
-    lines += [f"Vd{index} d{index} 0 {{dac{index}*vdd}}" for index in range(10)]
-    lines += [".param " + " ".join(f"dac{index}=0" for index in range(10)),
+    ports = dac_code.ports()
+    lines += [f"V{name} {name} 0 {{{name}_level*vdd}}" for name in ports]
+    lines += [".param " + " ".join(f"{name}_level=0" for name in ports),
               f"xbias  bias_en ibias_cp ibias_dac vmid vdda 0 bias",
-              f"xdac   {fit_bench.bus('d', 10)} ibias_dac vi vdda 0 dac",
+              fit_bench.dac_instance(),
               "xcp    up upb dn dnb cp_en ibias_cp vmid vp vdda 0 cp",
               f"xring  vp vi {fit_bench.bus('band', 5)} inj ring_en p1 n1 p2 n2 vdda 0 ring"]
     control = [".control"]
     for end, code in enumerate(codes):
         for name, temp, vdd in conditions:
             control += [f"alterparam vdd = {vdd:.6f}"]
-            control += [f"alterparam dac{index} = {(code >> index) & 1}" for index in range(10)]
+            control += [f"alterparam {name}_level = {level}"
+                        for name, level in dac_code.levels(code).items()]
             control += ["reset", f"option temp = {temp:.4f}", "op",
                         *fit_bench.echo(f"vi_{end}_{name}", "v(vi)"),
                         *fit_bench.echo(f"vmid_{end}_{name}", "v(vmid)")]

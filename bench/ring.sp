@@ -114,7 +114,7 @@ foreach level 0 1
       let period = (final - first) / (count - 1)
       let frequency = 1 / period / 1e9
       let stop_time = 0.2n + 4 * period
-      let settle_time = 0.2n + 1.5 * period
+      let settle_time = 0.2n + 1 * period
     else
       let frequency = 0
       let failures = failures + 1
