@@ -21,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dac_code  # noqa: E402
 import measure  # noqa: E402
 import netlist  # noqa: E402
 import sim  # noqa: E402
@@ -420,6 +421,11 @@ class Setup:
         return [f"V{prefix}{index} {prefix}{index} 0 {self.level((value >> index) & 1)}"
                 for index in reversed(range(width))]
 
+    def dac(self, code):
+        """DC sources of the DAC's code ports at a code."""
+        found = dac_code.levels(int(code))
+        return [f"V{name} {name} 0 {self.level(found[name])}" for name in dac_code.ports()]
+
 
 def fit_operating(fit):
     """Reference frequency, band, DAC code and injection of each end of a fit dict."""
@@ -528,10 +534,10 @@ def ring_deck(setup, title, band, code, stop, step, extra=(), saves=(), raw="rin
              f"Ven ring_en 0 {setup.level(1)}", f"Vbias_en bias_en 0 {setup.level(1)}",
              "Vdiv_en div_en 0 0", "Vsamp samp 0 0"]
     lines += list(inj) if inj else ["Vinj inj 0 0"]
-    lines += setup.bits("band", band, BAND_BITS) + setup.bits("dac", code, DAC_BITS)
+    lines += setup.bits("band", band, BAND_BITS) + setup.dac(code)
     lines += [
         "Xbias bias_en ibias_cp ibias_dac vmid vdd 0 bias",
-        "Xdac dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 ibias_dac vi vdd 0 dac",
+        f"Xdac {' '.join(dac_code.ports())} ibias_dac vi vdd 0 dac",
         "* the pump's diode takes the bias copy; vp sits at vmid with the pump parked",
         "Ndiode ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=4",
         "Vpark vp vmid 0",
@@ -1107,9 +1113,9 @@ def control_deck(setup, band, code, groups, gains):
              "Ven ring_en 0 0", f"Vbias_en bias_en 0 {setup.level(1)}", "Vinj inj 0 0",
              "Vcp_en cp_en 0 0", "Vup up 0 0", f"Vupb upb 0 {setup.level(1)}",
              "Vdn dn 0 0", f"Vdnb dnb 0 {setup.level(1)}"]
-    lines += setup.bits("band", band, BAND_BITS) + setup.bits("dac", code, DAC_BITS)
+    lines += setup.bits("band", band, BAND_BITS) + setup.dac(code)
     lines += ["Xbias bias_en ibias_cp ibias_dac vmid vdd 0 bias",
-              "Xdac dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 ibias_dac vi vdd 0 dac",
+              f"Xdac {' '.join(dac_code.ports())} ibias_dac vi vdd 0 dac",
               "Xcp up upb dn dnb cp_en ibias_cp vmid vp vdd 0 cp",
               instance_line("Xring", "ring", setup.ring_ports, ring_nets(setup))]
     for index, nets in enumerate(groups.values()):

@@ -267,8 +267,8 @@ def standby_drift(folder, corner_name, fit, frefs, log):
     for end, code in enumerate(codes):
         for name, temp, vdd in conditions:
             control += [f"alterparam vdd = {vdd:.6f}"]
-            control += [f"alterparam {name}_level = {level}"
-                        for name, level in dac_code.levels(code).items()]
+            levels_now = dac_code.levels(code)
+            control += [f"alterparam {name}_level = {levels_now[name]}" for name in ports]
             control += ["reset", f"option temp = {temp:.4f}", "op",
                         *fit_bench.echo(f"vi_{end}_{name}", "v(vi)"),
                         *fit_bench.echo(f"vmid_{end}_{name}", "v(vmid)")]

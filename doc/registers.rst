@@ -136,7 +136,8 @@ Averaging                      512 cycles from the first reversal, mean of
 Calibration timeout            4096 cycles from CAL_DT entry
 Reset release                  second clk edge after ``rst_n`` rises
 Skipped calibration            TRACK on the SETTLE-th clk edge after release
-Wake crossing check            16 cycles after a wake into TRACK
+Wake crossing check            as the last wake gain stage ends, 240 cycles
+                               after a wake into TRACK
 Wake gain                      1/2 LSB a cycle for 112 cycles, 1/8 LSB for
                                64 cycles, 1/32 LSB for 64 cycles, then the
                                TRACK gain

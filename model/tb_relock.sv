@@ -31,6 +31,8 @@ module tb_relock #(
   localparam int SLEEP_CYCLES  = 64;
   localparam int STATE_LIMIT   = 8;
   localparam int PHASES        = 16;
+  // the logic judges the wake's crossing as its last wake gain stage ends
+  localparam int JUDGED_CYCLES = 248;
 
   // ==========================================================================
   // Model
@@ -179,7 +181,8 @@ module tb_relock #(
     half   = TREF / u_model.NDIV / 2.0;
     steady = 0;
     count  = 0;
-    while (steady < hold && count < limit) begin
+    // at least until the logic has judged the crossing, as its wake gain ends
+    while ((steady < hold || count < JUDGED_CYCLES) && count < limit) begin
       if (state !== TRACK || inj_en !== 1'b1)
         track_errors += 1;
       $fdisplay(out, "%0d %0d %.6e %.9e %.9e %0d", index, restart, error,

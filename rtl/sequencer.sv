@@ -83,7 +83,6 @@ module sequencer #(
   localparam logic [4:0]  WALK_THRESHOLD = 5'd16;
   localparam logic [3:0]  CARRY_UP_FINE  = 4'(16 - FINE_PER_COARSE);
   localparam logic [3:0]  CARRY_DOWN_FINE = 4'(FINE_PER_COARSE - 1);
-  localparam logic [3:0]  WAKE_CHECK     = 4'd15;
 
   // Wake gain stages, 1/2, 1/8 and 1/32 LSB a cycle ahead of the TRACK gain
   localparam logic [3:0]  WAKE_FAST_SHIFT    = 4'd11;
@@ -144,7 +143,6 @@ module sequencer #(
   logic signed [7:0]  apply_steps;
   logic        crossing_type;
   logic        wake_check;
-  logic [3:0]  wake_timer;
   logic [7:0]  boost_timer;
   logic        relock_pending;
 
@@ -324,7 +322,6 @@ module sequencer #(
       apply_steps    <= '0;
       crossing_type  <= 1'b0;
       wake_check     <= 1'b0;
-      wake_timer     <= '0;
       boost_timer    <= '0;
     end else begin
       state         <= next_state;
@@ -388,7 +385,6 @@ module sequencer #(
               calibrated    <= !skip_cal;
             end
             wake_check  <= state == STANDBY;
-            wake_timer  <= '0;
             boost_timer <= (state == STANDBY) ? WAKE_FAST_CYCLES + WAKE_MEDIUM_CYCLES + WAKE_SLOW_CYCLES : 8'd0;
           end
           CAL_FAIL: begin
@@ -512,12 +508,12 @@ module sequencer #(
           TRACK: begin
             if (boost_timer != 8'd0)
               boost_timer <= boost_timer - 8'd1;
-            if (wake_check) begin
-              wake_timer <= wake_timer + 4'd1;
-              if (wake_timer == WAKE_CHECK) begin
-                inverted   <= crossing != crossing_type;
-                wake_check <= 1'b0;
-              end
+            // The crossing is judged as the last wake stage ends, because at
+            // the standby limits' frequency error the injection can still
+            // slip from one crossing to the other while the gain is high.
+            if (wake_check && boost_timer == 8'd1) begin
+              inverted   <= crossing != crossing_type;
+              wake_check <= 1'b0;
             end
             if (relock_pending && !wake_check && !inverted && count_judged && !count_lost) begin
               locked         <= 1'b1;
