@@ -33,10 +33,26 @@ Rcp_short cp_in ibias_cp_in 1m
 
 * DAC at mid code (512)
 vsense_dac dac_in ibias_dac 0
-vcode_msb  code_msb  0  dc {vdd} pwl(0 0 1n 0 1.1n {vdd})
-vcode_rest code_rest 0  dc 0
-Xdac      code_msb code_rest code_rest code_rest code_rest code_rest
-+         code_rest code_rest code_rest code_rest dac_in vi vdd_dac 0 dac
+* code 512: units 0-15 on the top, unit 16 on tap 0 (dac_code.py's order)
+vcode_on   code_on   0  dc {vdd} pwl(0 0 1n 0 1.1n {vdd})
+vcode_off  code_off  0  dc 0
+Xdac      code_off code_off code_off code_off code_off code_off
++         code_off code_off code_off code_off code_off code_off
++         code_off code_off code_off code_on code_on code_on
++         code_on code_on code_on code_on code_on code_on
++         code_on code_on code_on code_on code_on code_on
++         code_on code_off code_off code_off code_off code_off
++         code_off code_off code_off code_off code_off code_off
++         code_off code_off code_off code_off code_on code_off
++         code_off code_off code_off code_off code_off code_off
++         code_off code_off code_off code_off code_off code_off
++         code_off code_off code_off code_off code_off code_off
++         code_off code_off code_off code_off code_off code_off
++         code_off code_off code_off code_off code_off code_off
++         code_off code_off code_off code_off code_off code_off
++         code_off code_off code_off code_off code_off code_off
++         code_off code_off code_off code_off code_on
++         dac_in vi vdd_dac 0 dac
 
 * Test current into vmid, zero except for the impedance figure
 itest     vdd    vmid   0
