@@ -113,8 +113,8 @@ foreach level 0 1
       let final = vecmax(rising * t_cross)
       let period = (final - first) / (count - 1)
       let frequency = 1 / period / 1e9
-      let stop_time = 0.2n + 4 * period
-      let settle_time = 0.2n + 1 * period
+      let stop_time = 0.2n + 5 * period
+      let settle_time = 0.2n + 1.5 * period
     else
       let frequency = 0
       let failures = failures + 1
