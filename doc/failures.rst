@@ -477,6 +477,48 @@ Injection on for a cycle with the bias off (fixed)
    logic bench. bias_en is now registered and falls on the edge that enters
    STANDBY.
 
+Null placed inside the band-leg bias transient (fixed)
+   The two polish runs read the ring over 1-3.2 ns of a run started from
+   its operating point, while the band-leg bias was still recovering from
+   the start, and placed the null about 1.4 MHz from where the loop deck's
+   ring ran (L16 of the design review). The null now comes from one free
+   run in the calibration setting (samplers and pulser clocked, injection
+   gated, pump parked), read over whole reference periods from 3.5 ns on,
+   and repeated at the code found when that lies more than a code away.
+
+Slope of a coarse code table (fixed)
+   The free run's frequency was turned into a null with the slope of the
+   fit's table between codes 768 and 1023, 1.04 MHz a code, where the
+   convex curve's slope at the null was about 0.7. The null then sat 0.4
+   codes (0.3 MHz) off, and the loop deck at tt drifted 0.2 ps a cycle
+   with injection off, heading for a settled error 7 ps from the start
+   (run/loop16-2p). The slope now comes from the fitted curve of frequency
+   against vi at the code itself, and the table holds codes 0, 512, 640,
+   768, 896 and 1023.
+
+A 4 ps time step (rejected)
+   At 4 ps the ring ran 0.1 % slower than at 2 ps in the fit's operating
+   run (run/step4), and the loop deck at tt stalled where a sampler
+   decides, so the step stays at 2 ps.
+
+More than 32 outputs of d_cosim (fixed)
+   With the steered DAC's 128 select lines on the logic's output vector,
+   ngspice stalled at time zero with no message. It ran with 32 output bits
+   and stalled with 33. The logic's wrapper now hands out the DAC code, the
+   enables and a window of 18 select lines (the top and fine lines of two
+   units and 14 taps) chosen from the codes that the run plans to visit;
+   the others are DC levels, and the bench stops when the logic's code
+   leaves that span.
+
+Injection-off loop still moving after 12 cycles (open)
+   With the steered DAC and the null from the free run, the tt loop deck's
+   injection-off errors rose from +1.50 to +2.18 ps over two cycles and then
+   fell to +1.41 ps, 0.12 ps a cycle at the end (run/lt2). With the pump's
+   time constant of 28.9 cycles that leaves -3.4 ps still to come and a
+   settled error of -2.0 ps, so the bench withholds inj_error_ps. The drift
+   is about 0.17 MHz of residual frequency, a quarter of a DAC code, beyond
+   what one free run resolves.
+
 4. Jitter budget
 ================
 

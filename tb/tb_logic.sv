@@ -43,8 +43,8 @@ module tb_logic #(
   localparam int START_LIMIT    = 30000;
   localparam int CAL_TIMEOUT    = 4096;
   localparam int COUNT_SETTLE   = 1100;
-  localparam int WAKE_SETTLE    = 40;
-  localparam int WAKE_HOLD      = 1100;
+  localparam int WAKE_SETTLE    = 264;   // the crossing is judged 240 cycles after a wake
+  localparam int WAKE_HOLD      = 2400;
   localparam int FAIL_HOLD      = 3000;
   localparam int LOSS_LIMIT     = 3000;
   localparam int WINDOW         = 1024;
