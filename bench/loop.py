@@ -512,10 +512,8 @@ def loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp,
 
     # logic in d_cosim, its outputs through kit inverters
     unit, tap = select_window(presets)
-    selects = ([f"top{unit + 1}", f"top{unit}", f"fine{unit + 1}", f"fine{unit}"]
-               + [f"tap{(tap + index) % 32}" for index in reversed(range(WINDOW_TAPS))])
-    outputs = ([f"o{index}" for index in reversed(range(DAC_BITS))] + ["oinj", "ocp", "oring", "odiv"]
-               + [f"o{name}" for name in selects])
+    selects = window_lines(unit, tap)
+    outputs = ["oinj", "ocp"] + [f"o{name[4:]}" for name in selects]
     lines += [
         "* logic",
         "aadc [clk_logic rst_a fb early sign1 sign2] [dclk drst dfb dearly dsign1 dsign2] adcbridge",
@@ -540,19 +538,16 @@ def loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp,
     for source, target in drives.items():
         bit = reset_values[target]
         lines.append(f".ic v({target})={vdd * bit:.4f} v({source}_a)={vdd * (1 - bit):.4f}")
-    lines += ["* ring_en and div_en stay high in this run, and the DAC code's binary form and",
-              "* its static selects only show what the logic holds; these are read only",
-              "abr_oring [oring] [oring_a] dacbridge", "abr_odiv [odiv] [odiv_a] dacbridge",
-              "Roring oring_a 0 1meg", "Rodiv odiv_a 0 1meg"]
-    for index in range(DAC_BITS):
-        lines += [f"abr_o{index} [o{index}] [code{index}] dacbridge", f"Rcode{index} code{index} 0 1meg"]
+    lines += ["* the window's selects, read back for the logic's code"]
+    for name in selects:
+        lines += [f"abr_w{name[4:]} [o{name[4:]}] [w{name[4:]}] dacbridge", f"Rw{name[4:]} w{name[4:]} 0 1meg"]
     lines += ic_lines
     if extra_cells:
         lines.append(extra_cells)
     lines += [".control", "set filetype=binary",
               "save v(p1) v(n1) v(p2) v(n2) v(clk_p) v(clk_n) v(ref) v(fb) v(inj) v(samp) "
               "v(vp) v(vi) v(up) v(dn) v(inj_en) v(cp_en) v(sign1) v(sign2) i(vdda) "
-              + " ".join(f"v(code{index})" for index in range(DAC_BITS)),
+              + " ".join(f"v(w{name[4:]})" for name in selects),
               f"tran {corner.step} {stop:.6e} 0 {corner.step}",
               "write loop.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -578,9 +573,10 @@ def dac_dynamic(presets):
 
 
 # d_cosim passes at most 32 output bits (ngspice stalled at time zero with
-# 33), so the logic's bench hands out a window of its DAC selects: the top
-# and fine lines of two units and WINDOW_TAPS taps from the span's first.
-WINDOW_TAPS = 14
+# 33), so the logic's bench hands out the two enables and a window of its
+# DAC selects: the top and fine lines of two units and WINDOW_TAPS taps from
+# the span's first.
+WINDOW_TAPS = 26
 
 
 def select_window(presets):
@@ -588,29 +584,45 @@ def select_window(presets):
     low, high = code_span(presets)
     unit = min(low >> 5, 30)
     tap = low & 31
-    window = ({f"dac_top{unit + 1}", f"dac_top{unit}", f"dac_fine{unit + 1}", f"dac_fine{unit}"}
-              | {f"dac_tap{(tap + index) % 32}" for index in range(WINDOW_TAPS)})
-    missing = sorted(dac_dynamic(presets) - window)
+    missing = sorted(dac_dynamic(presets) - set(window_lines(unit, tap)))
     if missing:
         raise LoopError(f"the run's codes {low}-{high} move DAC lines outside the logic's window: "
                         + ", ".join(missing))
     return unit, tap
 
 
+def window_lines(unit, tap):
+    """DAC ports of the logic's select window, in the wrapper's output order."""
+    return ([f"dac_top{unit + 1}", f"dac_top{unit}", f"dac_fine{unit + 1}", f"dac_fine{unit}"]
+            + [f"dac_tap{(tap + index) % 32}" for index in reversed(range(WINDOW_TAPS))])
+
+
+def window_code(levels, unit, tap):
+    """DAC code from the window's select levels; None when it lies outside."""
+    units = [k for k in (unit, unit + 1) if levels[f"dac_fine{k}"]]
+    taps = [(tap + index) % 32 for index in range(WINDOW_TAPS) if levels[f"dac_tap{(tap + index) % 32}"]]
+    if len(units) != 1 or len(taps) != 1:
+        return None
+    if levels[f"dac_top{unit}"] != (units[0] > unit):
+        return None
+    return 32 * units[0] + taps[0]
+
+
 def codes_held(corner, data, rises, presets):
     """The logic's DAC code at every reference edge; it must stay in the span."""
     time_axis = data["time"]
     low, high = code_span(presets)
+    unit, tap = select_window(presets)
     codes = []
     for rise in rises[1:]:
         when = rise - 0.1 * corner.tref
-        bits = [np.interp(when, time_axis, data[f"v(code{index})"]) > corner.vdd / 2
-                for index in range(DAC_BITS)]
-        codes.append(sum(int(bit) << index for index, bit in enumerate(bits)))
-    outside = [code for code in codes if not low <= code <= high]
-    if outside:
-        raise LoopError(f"the logic took the DAC to {outside[0]}, outside the run's span {low}-{high}, "
-                        "where its lines are DC levels")
+        levels = {name: bool(np.interp(when, time_axis, data[f"v(w{name[4:]})"]) > corner.vdd / 2)
+                  for name in window_lines(unit, tap)}
+        code = window_code(levels, unit, tap)
+        if code is None or not low <= code <= high:
+            raise LoopError(f"the logic's DAC code left the run's span {low}-{high} by the reference "
+                            f"edge at {rise * 1e9:.3f} ns, where its other lines are DC levels")
+        codes.append(code)
     return codes
 
 

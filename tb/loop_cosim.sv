@@ -22,26 +22,27 @@ module loop_cosim #(
 );
 
   // in  = {clk, rst_n, fb, early, sign1, sign2}
-  // out = {dac[9:0], inj_en, cp_en, ring_en, div_en, top and fine of units
-  //        UNIT_FIRST + 1 and UNIT_FIRST, taps TAP_FIRST + 13 down to TAP_FIRST}
+  // out = {inj_en, cp_en, top and fine of units UNIT_FIRST + 1 and
+  //        UNIT_FIRST, taps TAP_FIRST + 25 down to TAP_FIRST}
 
   // ngspice's d_cosim stalls at time zero with more than 32 output bits, so
-  // only the DAC selects that the run's codes can move leave this wrapper.
-  // The deck holds the others at DC levels and checks the code span.
+  // only the DAC selects that the run's codes can move leave this wrapper,
+  // and the deck reads the code back from them. ring_en and div_en stay
+  // high through the run and are not passed.
 
   logic        clk, rst_n, fb, early, sign1, sign2;
   logic [9:0]  dac;
   logic [31:0] dac_top, dac_fine, dac_dump, dac_tap;
   logic        inj_en, cp_en, ring_en, div_en;
-  logic [13:0] taps;
+  logic [25:0] taps;
 
   assign {clk, rst_n, fb, early, sign1, sign2} = in;
 
-  for (genvar index = 0; index < 14; index++) begin : window
+  for (genvar index = 0; index < 26; index++) begin : window
     assign taps[index] = dac_tap[(TAP_FIRST + index) % 32];
   end
 
-  assign out = {dac, inj_en, cp_en, ring_en, div_en,
+  assign out = {inj_en, cp_en,
                 dac_top[UNIT_FIRST + 1], dac_top[UNIT_FIRST],
                 dac_fine[UNIT_FIRST + 1], dac_fine[UNIT_FIRST], taps};
 

@@ -43,3 +43,22 @@ def test_window_holds_the_dynamic_lines():
 def test_window_too_narrow_fails():
     with pytest.raises(loop.LoopError):
         loop.select_window(Presets(800, 830))
+
+
+def levels_of(code):
+    return loop.dac_code.levels(code)
+
+
+def test_window_code_reads_back_both_units():
+    unit, tap = loop.select_window(Presets(830, 834))
+    for code in (827, 831, 832, 837):
+        assert loop.window_code(levels_of(code), unit, tap) == code
+
+
+def test_window_code_outside_is_none():
+    unit, tap = loop.select_window(Presets(830, 834))
+    assert loop.window_code(levels_of(870), unit, tap) is None
+    assert loop.window_code(levels_of(700), unit, tap) is None
+    broken = dict(levels_of(831))
+    broken["dac_tap0"] = 1
+    assert loop.window_code(broken, unit, tap) is None
