@@ -227,7 +227,9 @@ Other targets run one bench at one corner: `make block-NAME CORNER=ss`,
 slip on a copy of the tree), `make loop-behavioural` (the same loop with a
 behavioural ring and divider), `make phase-check` (two loop starts 20 ps
 apart), `make step-check` (the tt loop at a 2 ps and a 1 ps time step),
-`make dac-steps` (every DAC code over 20 mismatch seeds) and `make signoff`.
+`make dac-steps` (every DAC code over 20 mismatch seeds), `make jitter-doc
+JITTER=FOLDER` (the jitter document's table and plot from a run's
+jitter.json) and `make signoff`. `make loop FREF=250e6` is not there yet.
 
 ## 5. Sign-off
 
@@ -271,4 +273,4 @@ bench/fit.py's head() in place of its own copy, which writes the same lines
 
 The machine image provides ngspice 45 with OSDI and d_cosim, Icarus Verilog 13,
 Yosys with read_slang, the ASAP7 kit under $PDK_ROOT and `signoff`. CI installs
-pytest and numpy from PyPI.
+pytest, numpy and matplotlib (for the plot scripts) from PyPI.
