@@ -229,7 +229,7 @@ behavioural ring and divider), `make phase-check` (two loop starts 20 ps
 apart), `make step-check` (the tt loop at a 2 ps and a 1 ps time step),
 `make dac-steps` (every DAC code over 20 mismatch seeds), `make jitter-doc
 JITTER=FOLDER` (the jitter document's table and plot from a run's
-jitter.json) and `make signoff`. `make loop FREF=250e6` is not there yet.
+jitter.json) and `make signoff`.
 
 ## 5. Sign-off
 
