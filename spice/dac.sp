@@ -25,9 +25,25 @@
 * 40 fins and 1/40 of a unit's degeneration, so every unit carries 1/40 of
 * ibias. Each unit drops 60 mV on its resistor: that degeneration holds the
 * unit's mismatch near 15 % where a bare rvt fin at 0.25 uA would be in
-* weak inversion.
-Nreference  ibias      ibias   refdeg     vss  nmos_rvt  l=20n  nfin=40
-Rreference  refdeg     vss     {6k*rscale}
+* weak inversion. The diode is drawn as eight instances of 5 fins because
+* the threshold offset is drawn per instance, and one offset would scale
+* every unit and the span with it.
+Nreference0  ibias      ibias   refdeg0    vss  nmos_rvt  l=20n  nfin=5
+Rreference0  refdeg0    vss     {48k*rscale}
+Nreference1  ibias      ibias   refdeg1    vss  nmos_rvt  l=20n  nfin=5
+Rreference1  refdeg1    vss     {48k*rscale}
+Nreference2  ibias      ibias   refdeg2    vss  nmos_rvt  l=20n  nfin=5
+Rreference2  refdeg2    vss     {48k*rscale}
+Nreference3  ibias      ibias   refdeg3    vss  nmos_rvt  l=20n  nfin=5
+Rreference3  refdeg3    vss     {48k*rscale}
+Nreference4  ibias      ibias   refdeg4    vss  nmos_rvt  l=20n  nfin=5
+Rreference4  refdeg4    vss     {48k*rscale}
+Nreference5  ibias      ibias   refdeg5    vss  nmos_rvt  l=20n  nfin=5
+Rreference5  refdeg5    vss     {48k*rscale}
+Nreference6  ibias      ibias   refdeg6    vss  nmos_rvt  l=20n  nfin=5
+Rreference6  refdeg6    vss     {48k*rscale}
+Nreference7  ibias      ibias   refdeg7    vss  nmos_rvt  l=20n  nfin=5
+Rreference7  refdeg7    vss     {48k*rscale}
 
 * ----------------------------------------------------------------------------
 * Load
@@ -310,7 +326,14 @@ Ndump31    leg31     dac_top30  tap0       vdd  pmos_lvt  l=20n  nfin=1
 * Wire loads
 * ----------------------------------------------------------------------------
 Cw_ibias    ibias      vss     {cwire}
-Cw_refdeg   refdeg     vss     {cwire}
+Cw_refdeg0  refdeg0    vss     {cwire}
+Cw_refdeg1  refdeg1    vss     {cwire}
+Cw_refdeg2  refdeg2    vss     {cwire}
+Cw_refdeg3  refdeg3    vss     {cwire}
+Cw_refdeg4  refdeg4    vss     {cwire}
+Cw_refdeg5  refdeg5    vss     {cwire}
+Cw_refdeg6  refdeg6    vss     {cwire}
+Cw_refdeg7  refdeg7    vss     {cwire}
 Cw_vi       vi         vss     {cwire}
 Cw_fine     fine       vss     {cwire}
 Cw_tap0     tap0       vss     {cwire}
