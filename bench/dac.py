@@ -25,12 +25,14 @@ import netlist  # noqa: E402
 import sim  # noqa: E402
 
 ROOT = sim.ROOT
-OPTIONS = "reltol=1e-3"
-# sub-steps a code of the first sweep and of its repeats
-SUBSTEPS = [1, 4, 16]
+OPTIONS = "klu reltol=1e-5"
+HOLD = 8e-9
+EDGE = 20e-12
+# The product's 1.3 pF pole would need a hold of about 1 us a code.
+CPOLE = 1e-15
 PARAM = re.compile(r"^\s*\.param\s+([A-Za-z_]\w*)\s*=\s*(\S+)", re.IGNORECASE)
-# ngspice's own notes can land on the same log line as an echo
 READBACK = re.compile(r"delvtrand\s+(\d+)\s+(\S+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?\d+)?)")
+POLE = re.compile(r"dac_cpole\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?\d+)?)")
 
 
 class BenchError(RuntimeError):
@@ -57,100 +59,84 @@ def parameter(params, name):
 
 
 def offsets(seed, count, sigma):
-    """Threshold offsets of one seed; seed 0 is the circuit without mismatch."""
+    """Threshold offsets of one seed; seed 0 is the circuit without mismatch.
+
+    Each offset is rounded to the six digits that ngspice echoes, so its
+    readback can be compared exactly.
+    """
     if seed == 0:
         return np.zeros(count)
-    return sigma * np.random.default_rng(seed).standard_normal(count)
+    drawn = sigma * np.random.default_rng(seed).standard_normal(count)
+    return np.array([float(f"{value:.5e}") for value in drawn])
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-def ramp(start):
-    """0 up to v(code) = start, 1 from start + 1 on, linear between."""
-    return f"min(max(v(code)-({start}),0),1)"
+def pwl(levels, hold, edge):
+    """PWL points of one code line that holds levels[n] from n * hold on.
 
-
-def line_level(name):
-    """Level of one code port, as a share of vdd, at the sweep value v(code).
-
-    Exact at every whole v(code), the code itself, and linear between two
-    codes, so a sub-step moves the lines that change together.
+    Each change takes one edge, which starts at the start of its hold.
     """
-    match = re.fullmatch(r"dac_(top|fine|tap)(\d+)", name)
-    if not match:
-        raise BenchError(f"{name} is no code port of the DAC")
-    group, index = match.group(1), int(match.group(2))
-    size = dac_code.UNITS
-    if group == "top":
-        return ramp(size * index + size - 1)
-    if group == "fine":
-        return f"({ramp(size * index - 1)}-{ramp(size * index + size - 1)})"
-    offset = f"(v(code)-{index})"
-    return f"max(1-abs({offset}-{size}*floor(({offset}+{size // 2})/{size})),0)"
+    points = [(0.0, levels[0])]
+    for code in range(1, len(levels)):
+        if levels[code] != levels[code - 1]:
+            points += [(code * hold, levels[code - 1]), (code * hold + edge, levels[code])]
+    return " ".join(f"{time:.12g} {{{level}*vdd}}" for time, level in points)
 
 
-def deck(devices, seeds, sigma, substeps):
+def deck(devices, seeds, sigma, hold=HOLD, edge=EDGE):
+    """The bench deck: one transient through every code for each seed.
+
+    devices are FinFETs as ngspice names them (n.xdut.nsource0, npump).
+    """
+    table = [dac_code.lines(code) for code in range(dac_code.CODES)]
+    names = dac_code.ports()
+    stop = dac_code.CODES * hold
     lines = [
         "dac code steps",
         ".include header.spice",
         ".include cells.spice",
-        f".options klu {OPTIONS}",
+        f".options {OPTIONS}",
         "",
-        "* supply, and the bias block's DAC current, (vdd / 2) / Rset",
+        "* supply and the real bias block",
         "Vdd      vdd      0  {vdd}",
-        "Ibias    vdd      ibias  {vdd / 2 / (35k * rscale)}",
+        "Vbiasen  bias_en  0  {vdd}",
+        "Xbias    bias_en  ibias_cp  ibias  vmid  vdd  0  bias",
+        "* the pump's mirror input takes its copy",
+        "Npump    ibias_cp ibias_cp  0  0  nmos_lvt  l=20n  nfin=4",
         "",
-        "* code lines, static as a driving gate's output is at DC",
-        "Vcode    code     0  0",
+        "* code lines, one code a hold",
     ]
-    for name in dac_code.ports():
-        lines.append(f"B{name:<11s}{name:<11s}0  V = {{vdd}} * {line_level(name)}")
-    lines += ["", "* Every code port in order, then the block's own nets. The ring's vi gates",
-              "* draw no current at DC and are left out."]
-    names = dac_code.ports()
+    for index, name in enumerate(names):
+        levels = [row[index] for row in table]
+        lines.append(f"V{name:<11s}{name:<11s}0  pwl({pwl(levels, hold, edge)})")
+    lines += ["", "* every code port in order, then the block's own nets"]
     lines.append("Xdut")
     lines += ["+ " + " ".join(names[start:start + 8]) for start in range(0, len(names), 8)]
-    lines += ["+ ibias vi vdd 0 dac", "", ".control", "set noaskquit"]
+    lines += ["+ ibias vi vdd 0 dac", "", ".control", "set noaskquit",
+              f"alter @c.xdut.cpole[capacitance] = {CPOLE!r}",
+              "let readback = @c.xdut.cpole[capacitance]",
+              'echo "dac_cpole = $&readback"']
     for seed in seeds:
         lines.append(f"* seed {seed}")
         for name, value in zip(devices, offsets(seed, len(devices), sigma)):
-            lines += [f"alter @n.xdut.{name}[delvtrand] = {value:.6e}",
-                      f"let readback = @n.xdut.{name}[delvtrand]",
+            lines += [f"alter @{name}[delvtrand] = {float(value)!r}",
+                      f"let readback = @{name}[delvtrand]",
                       f'echo "delvtrand {seed} {name} = $&readback"']
-        lines += sweep_block(f"seed{seed:02d}.txt", substeps)
-    lines += ["echo dac_sweeps_done", ".endc", ".end"]
+        lines += [f"tran {hold!r} {stop!r} 0 {hold!r}",
+                  f"wrdata seed{seed:02d}.txt v(vi)",
+                  "destroy all"]
+    lines += ["echo dac_runs_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def sweep_block(output, substeps):
-    """Control lines that sweep every code of one seed.
-
-    A sweep that stops short is repeated from code 0 with the next, finer
-    sub-step, and the file is written only by a complete sweep. The stop
-    lies half a sub-step past code 1023, because the sweep value is summed
-    in steps and may pass 1023 by a rounding error.
-    """
-    top = dac_code.CODES - 1
-    lines = ["set done = 0"]
-    for count in substeps:
-        points = top * count + 1
-        lines += ["if $done = 0",
-                  "  set count = 0",
-                  f"  dc vcode 0 {top + 0.5 / count!r} {1 / count!r}",
-                  "  let points = length(v(vi))",
-                  '  set count = "$&points"',
-                  f"  if $count = {points}",
-                  f"    wrdata {output} v(vi)",
-                  "    set done = 1",
-                  "  else",
-                  f'    echo "dac_sweep_short {output} {count}"',
-                  "  end",
-                  "  destroy all",
-                  "end"]
-    lines += ["if $done = 0", "  echo dac_sweep_failed", "end"]
-    return lines
+def instances(cells):
+    """Every FinFET of the bench by its ngspice path, DAC, bias and pump input."""
+    return ([f"n.xdut.{name}" for name in netlist.subckt_devices(cells, "dac")]
+            + [f"n.xbias.{name}" for name in netlist.subckt_devices(cells, "bias")]
+            + ["npump"])
 
 
 # ----------------------------------------------------------------------------
@@ -158,7 +144,7 @@ def sweep_block(output, substeps):
 # ----------------------------------------------------------------------------
 
 def check_readback(log, devices, seeds, sigma):
-    """Every offset that the deck altered must read back as written."""
+    """Every offset that the deck altered must read back exactly as written."""
     seen = {}
     for line in log.splitlines():
         match = READBACK.search(line)
@@ -168,9 +154,17 @@ def check_readback(log, devices, seeds, sigma):
         for name, value in zip(devices, offsets(seed, len(devices), sigma)):
             if (seed, name) not in seen:
                 raise BenchError(f"no offset read back for {name} in seed {seed}")
-            if abs(seen[(seed, name)] - value) > 1e-5 * sigma:
-                raise BenchError(f"{name} in seed {seed} reads {seen[(seed, name)]:.6e}, "
-                                 f"not {value:.6e}")
+            if seen[(seed, name)] != value:
+                raise BenchError(f"{name} in seed {seed} reads {seen[(seed, name)]!r}, "
+                                 f"not {float(value)!r}")
+
+
+def check_pole(log):
+    match = POLE.search(log)
+    if not match:
+        raise BenchError("no readback of the pole capacitor")
+    if abs(float(match.group(1)) - CPOLE) > 1e-6 * CPOLE:
+        raise BenchError(f"pole capacitor reads {match.group(1)} F, not {CPOLE} F")
 
 
 def run(folder, text):
@@ -178,21 +172,23 @@ def run(folder, text):
     for old in folder.glob("seed*.txt"):
         old.unlink()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "dac_steps.log", "w") as out:
+    # ngspice's notes go to stderr unbuffered and would split the echoed lines
+    with open(folder / "dac_steps.log", "w") as out, open(folder / "dac_steps.err", "w") as err:
         result = subprocess.run(["ngspice", "-b", "dac_steps.sp"], cwd=folder,
-                                stdout=out, stderr=subprocess.STDOUT)
+                                stdout=out, stderr=err)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = (folder / "dac_steps.log").read_text(errors="replace")
-    restarts = log.count("dac_sweep_short")
-    if "dac_sweep_failed" in log:
-        raise BenchError("a sweep failed after every restart")
-    if "dac_sweeps_done" not in log:
-        raise BenchError(f"ngspice stopped before the last sweep (exit {result.returncode})")
-    # an aborted sweep that a finer one replaced leaves exit code 1
-    if result.returncode != 0 and not restarts:
+    notes = (folder / "dac_steps.err").read_text(errors="replace")
+    bad = [line for line in (log + notes).splitlines()
+           if sim.FATAL.search(line) and "warning" not in line.lower()]
+    if bad:
+        raise BenchError(f"ngspice reports: {bad[0].strip()}")
+    if "dac_runs_done" not in log:
+        raise BenchError(f"ngspice stopped before the last seed (exit {result.returncode})")
+    if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}")
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return log, cpu, restarts
+    return log, cpu
 
 
 def cells_file(folder):
@@ -211,6 +207,7 @@ def main():
                         choices=sorted(sim.MODELS))
     parser.add_argument("--dir")
     parser.add_argument("--seeds", type=int, help="fewer seeds, while debugging")
+    parser.add_argument("--hold", type=float, default=HOLD, help="hold of each code in s")
     args = parser.parse_args()
 
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "run" / f"dac-{args.corner}")
@@ -224,13 +221,17 @@ def main():
             count = min(count, args.seeds)
         if count < 1 or sigma <= 0:
             raise BenchError(f"{count} seeds of sigma {sigma} V is no mismatch run")
-        devices = netlist.subckt_devices((folder / "cells.spice").read_text(), "dac")
+        devices = instances((folder / "cells.spice").read_text())
 
         seeds = list(range(count + 1))
-        log, cpu, restarts = run(folder, deck(devices, seeds, sigma, SUBSTEPS))
+        log, cpu = run(folder, deck(devices, seeds, sigma, args.hold))
+        check_pole(log)
         check_readback(log, devices, seeds, sigma)
-        results = {seed: dacsteps.summary(dacsteps.read_sweeps(folder / f"seed{seed:02d}.txt"))
-                   for seed in seeds}
+        results = {}
+        for seed in seeds:
+            levels = dacsteps.read_holds(folder / f"seed{seed:02d}.txt", args.hold)
+            np.savetxt(folder / f"levels{seed:02d}.txt", levels, fmt="%.9e")
+            results[seed] = dacsteps.summary(levels)
     except (BenchError, OSError, dacsteps.StepError, netlist.NetlistError) as error:
         print(f"dac.py: {error}", file=sys.stderr)
         return 1
@@ -245,8 +246,8 @@ def main():
             out.write(line + "\n")
             print(f"# {line}")
     print(f"# {args.corner}: {len(results)} seeds of {sigma * 1e3:.1f} mV on {len(devices)} "
-          f"devices, steps from code k to k+1 in LSB of each seed's span / 1023, "
-          f"{restarts} restarted sweeps")
+          f"devices, each code held {args.hold * 1e9:g} ns, steps from code k to k+1 in "
+          f"LSB of each seed's span / 1023")
     figures = {
         "dac_step_max_lsb": spread["step_max"],
         "dac_step_min_lsb": spread["step_min"],
@@ -260,7 +261,6 @@ def main():
         "dac_vi_bottom_v": nominal["bottom"],
         "dac_lsb_mv": nominal["lsb"] * 1e3,
         "dac_seeds": len(results),
-        "dac_restarts": restarts,
         "dac_cpu_s": cpu,
     }
     for key, value in figures.items():

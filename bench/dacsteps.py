@@ -1,5 +1,5 @@
 # ============================================================================
-# dacsteps.py  integral DAC transfer and code steps from sweeps
+# dacsteps.py  integral DAC transfer and code steps from transient runs
 # ============================================================================
 
 import math
@@ -15,20 +15,22 @@ class StepError(RuntimeError):
 
 
 # ----------------------------------------------------------------------------
-# Sweep files
+# Transient files
 # ----------------------------------------------------------------------------
 
-def read_sweeps(path):
-    """vi at every code from one seed's sweep file.
+def read_holds(path, hold, codes=CODES):
+    """vi at the end of every code's hold from one seed's transient file.
 
-    The file holds the points (x, vi) of one complete sweep of x from 0 to
-    1023 in equal sub-steps of a code; a whole x is the code.
-    Every point must be there once and in order, so a short, repeated or
-    garbled sweep fails.
+    The file holds the time points (t, vi) of a run that applies code n from
+    n * hold on. Code n is read at (n + 1) * hold, where the next edge starts
+    and the simulator puts a time point. A run that ends early, a garbled
+    line or a hold end without its own point fails.
     """
     path = Path(path)
     if not path.exists():
-        raise StepError(f"{path}: no such sweep file")
+        raise StepError(f"{path}: no such transient file")
+    if not hold > 0:
+        raise StepError(f"hold {hold} is not positive")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
@@ -37,24 +39,30 @@ def read_sweeps(path):
         if len(fields) != 2:
             raise StepError(f"{path}:{number}: {len(fields)} columns, expected 2")
         try:
-            sweep, value = float(fields[0]), float(fields[1])
+            time, value = float(fields[0]), float(fields[1])
         except ValueError as error:
             raise StepError(f"{path}:{number}: {error}") from None
-        if not (math.isfinite(sweep) and math.isfinite(value)):
+        if not (math.isfinite(time) and math.isfinite(value)):
             raise StepError(f"{path}:{number}: not a finite number")
-        rows.append((sweep, value))
+        rows.append((time, value))
+    if len(rows) < 2:
+        raise StepError(f"{path}: {len(rows)} time points")
+    times, values = np.array(rows).T
+    if np.any(np.diff(times) <= 0):
+        raise StepError(f"{path}: time does not rise at every point")
 
-    substeps, rest = divmod(len(rows) - 1, CODES - 1)
-    if substeps < 1 or rest:
-        raise StepError(f"{path}: {len(rows)} points is no whole number of sub-steps a code")
-    # wrdata prints x to nine digits
-    levels = np.full(CODES, np.nan)
-    for point, (sweep, value) in enumerate(rows):
-        if abs(sweep * substeps - point) > 1e-3:
-            raise StepError(f"{path}: point {point} at x = {sweep}, expected {point / substeps:.6g}")
-        if point % substeps == 0:
-            levels[point // substeps] = value
-    return levels
+    # 0.1 ps, well inside an edge, and ten times wrdata's resolution at 2 us
+    tolerance = 1e-13
+    ends = hold * np.arange(1, codes + 1)
+    if times[-1] < ends[-1] - tolerance:
+        raise StepError(f"{path}: run ends at {times[-1]:.6g} s, before {ends[-1]:.6g} s")
+    nearest = np.clip(np.searchsorted(times, ends), 1, len(times) - 1)
+    nearest = np.where(np.abs(times[nearest - 1] - ends) < np.abs(times[nearest] - ends),
+                       nearest - 1, nearest)
+    missed = np.flatnonzero(np.abs(times[nearest] - ends) > tolerance)
+    if missed.size:
+        raise StepError(f"{path}: no time point at the end of the hold of code {missed[0]}")
+    return values[nearest]
 
 
 # ----------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 # test_dacsteps.py  known-answer tests of the DAC step figures
 # ============================================================================
 
-import math
 import sys
 from pathlib import Path
 
@@ -20,66 +19,78 @@ def falling(code):
     return 0.5 - 4e-4 * code
 
 
-def write_sweep(path, value, substeps=2, skip=()):
-    """A sweep file of x and vi, with value(n) at every whole x = n."""
-    lines = []
-    for point in range(1023 * substeps + 1):
-        if point in skip:
-            continue
-        index, part = divmod(point, substeps)
-        level = value(index) if part == 0 else 0.3
-        lines.append(f" {point / substeps:.8e}  {level:.9e} ")
+def write_run(path, value, hold=2e-9, skip=(), stop=None):
+    """A transient file of t and vi: value(n) at the end of code n's hold.
+
+    Points inside each hold sit off the final level, as a settling run's do.
+    """
+    stop = 1024 * hold if stop is None else stop
+    lines = [f" 0.00000000e+00  {value(0) + 1e-3:.9e} "]
+    for code in range(1024):
+        start = code * hold
+        for share, level in ((0.005, value(code) + 5e-3), (0.4, value(code) + 1e-5)):
+            if start + share * hold < stop:
+                lines.append(f" {start + share * hold:.8e}  {level:.9e} ")
+        if code not in skip and start + hold <= stop:
+            lines.append(f" {start + hold:.8e}  {value(code):.9e} ")
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
 # ----------------------------------------------------------------------------
-# Sweep files
+# Transient files
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("substeps", [1, 6])
-def test_read_sweeps_puts_each_code_in_place(tmp_path, substeps):
-    path = write_sweep(tmp_path / "seed01.txt", falling, substeps)
-    levels = dacsteps.read_sweeps(path)
-    assert levels[0] == pytest.approx(0.5)
-    assert levels[3] == pytest.approx(0.5 - 12e-4)
-    assert levels[1023] == pytest.approx(0.5 - 4e-4 * 1023)
+@pytest.mark.parametrize("hold", [2e-9, 4e-9])
+def test_read_holds_takes_each_code_at_its_hold_end(tmp_path, hold):
+    levels = dacsteps.read_holds(write_run(tmp_path / "seed01.txt", falling, hold), hold)
+    assert levels[0] == pytest.approx(0.5, abs=1e-9)
+    assert levels[3] == pytest.approx(0.5 - 12e-4, abs=1e-9)
+    assert levels[1023] == pytest.approx(0.5 - 4e-4 * 1023, abs=1e-9)
     assert np.all(np.diff(levels) < 0)
 
 
-def test_read_sweeps_missing_file_fails(tmp_path):
+def test_read_holds_at_the_wrong_hold_fails(tmp_path):
+    path = write_run(tmp_path / "seed01.txt", falling, 2e-9)
     with pytest.raises(dacsteps.StepError):
-        dacsteps.read_sweeps(tmp_path / "seed07.txt")
+        dacsteps.read_holds(path, 1e-9)
+    with pytest.raises(dacsteps.StepError):
+        dacsteps.read_holds(path, 4e-9)
 
 
-def test_read_sweeps_garbled_line_fails(tmp_path):
-    path = write_sweep(tmp_path / "seed01.txt", falling)
+def test_read_holds_missing_file_fails(tmp_path):
+    with pytest.raises(dacsteps.StepError):
+        dacsteps.read_holds(tmp_path / "seed07.txt", 2e-9)
+
+
+def test_read_holds_garbled_line_fails(tmp_path):
+    path = write_run(tmp_path / "seed01.txt", falling)
     lines = path.read_text().splitlines()
-    lines[40] = " 2.00000000e+01  nan-ish"
+    lines[40] = " 2.00000000e-08  nan-ish"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(dacsteps.StepError):
-        dacsteps.read_sweeps(path)
+        dacsteps.read_holds(path, 2e-9)
 
 
-def test_read_sweeps_missing_point_fails(tmp_path):
-    path = write_sweep(tmp_path / "seed01.txt", falling, skip={700})
-    with pytest.raises(dacsteps.StepError, match="sub-steps"):
-        dacsteps.read_sweeps(path)
+def test_read_holds_missing_hold_end_fails(tmp_path):
+    path = write_run(tmp_path / "seed01.txt", falling, skip={700})
+    with pytest.raises(dacsteps.StepError, match="code 700"):
+        dacsteps.read_holds(path, 2e-9)
 
 
-def test_read_sweeps_short_sweep_fails(tmp_path):
-    path = write_sweep(tmp_path / "seed01.txt", falling, substeps=1, skip=set(range(1000, 1024)))
-    with pytest.raises(dacsteps.StepError):
-        dacsteps.read_sweeps(path)
+def test_read_holds_short_run_fails(tmp_path):
+    path = write_run(tmp_path / "seed01.txt", falling, stop=1000 * 2e-9)
+    with pytest.raises(dacsteps.StepError, match="ends"):
+        dacsteps.read_holds(path, 2e-9)
 
 
-def test_read_sweeps_shuffled_points_fail(tmp_path):
-    path = write_sweep(tmp_path / "seed01.txt", falling)
+def test_read_holds_shuffled_points_fail(tmp_path):
+    path = write_run(tmp_path / "seed01.txt", falling)
     lines = path.read_text().splitlines()
     lines[10], lines[11] = lines[11], lines[10]
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(dacsteps.StepError, match="point 10"):
-        dacsteps.read_sweeps(path)
+    with pytest.raises(dacsteps.StepError, match="rise"):
+        dacsteps.read_holds(path, 2e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -124,7 +135,7 @@ def test_summary_of_a_swapped_leg_is_negative(tmp_path):
     # leg 1 weighs 1 LSB and leg 0 two, so 1 -> 2 steps back by one
     def swapped(code):
         return 0.5 - 4e-4 * ((code & ~3) + 2 * (code & 1) + (code >> 1 & 1))
-    result = dacsteps.summary(dacsteps.read_sweeps(write_sweep(tmp_path / "s.txt", swapped)))
+    result = dacsteps.summary(dacsteps.read_holds(write_run(tmp_path / "s.txt", swapped), 2e-9))
     lsb = (swapped(0) - swapped(1023)) / 1023
     assert result["step_min"] == pytest.approx(-4e-4 / lsb)
     assert result["code_min"] == 1
@@ -195,37 +206,45 @@ def test_offsets_are_fixed_and_scaled():
     assert np.all(dac.offsets(0, 10, 0.015) == 0)
 
 
-def evaluate(expression, sweep):
-    text = expression.replace("v(code)", "x")
-    return eval(text, {"floor": math.floor, "abs": abs, "min": min, "max": max, "x": sweep})
-
-
 @pytest.mark.parametrize("code", [0, 1, 31, 32, 33, 511, 512, 1022, 1023])
-def test_line_levels_are_the_code_lines_at_whole_values(code):
-    levels = [evaluate(dac.line_level(name), float(code)) for name in dac_code.ports()]
-    assert levels == pytest.approx(dac_code.lines(code), abs=1e-12)
+def test_code_lines_hold_each_code(code):
+    hold, edge = 2e-9, 20e-12
+    table = [dac_code.lines(value) for value in range(1024)]
+    for index, name in enumerate(dac_code.ports()):
+        fields = dac.pwl([row[index] for row in table], hold, edge).split()
+        times = [float(value) for value in fields[0::2]]
+        levels = [float(value.strip("{}").split("*")[0]) for value in fields[1::2]]
+        for when in (code * hold + edge, (code + 1) * hold):
+            level = np.interp(when, times, levels)
+            assert level == pytest.approx(dac_code.lines(code)[index], abs=1e-6), name
 
 
-def test_line_levels_move_together_across_a_carry():
-    before, after = dac_code.levels(63), dac_code.levels(64)
-    for name in dac_code.ports():
-        middle = evaluate(dac.line_level(name), 63.25)
-        assert middle == pytest.approx(before[name] + 0.25 * (after[name] - before[name]))
-
-
-def test_line_level_of_an_unknown_port_fails():
-    with pytest.raises(dac.BenchError):
-        dac.line_level("dac_dump3")
+def test_code_line_edge_starts_with_its_hold():
+    fields = dac.pwl([0, 0, 1, 1, 0], 2e-9, 20e-12).split()
+    assert fields == ["0", "{0*vdd}", "4e-09", "{0*vdd}", "4.02e-09", "{1*vdd}",
+                      "8e-09", "{1*vdd}", "8.02e-09", "{0*vdd}"]
 
 
 def test_deck_alters_every_device_of_every_seed():
-    text = dac.deck(["nunit0", "nswitch"], [0, 1, 2], 0.015, [1, 4])
-    assert text.count("alter @n.xdut.nunit0[delvtrand]") == 3
-    assert text.count("alter @n.xdut.nswitch[delvtrand]") == 3
-    assert text.count("dc vcode 0 1023.5 1.0") == 3
-    assert text.count("dc vcode 0 1023.125 0.25") == 3
-    assert text.count(f"if $count = {1023 * 4 + 1}") == 3
-    assert all(f"B{name} " in text for name in dac_code.ports())
+    devices = ["n.xdut.nunit0", "n.xbias.npass", "npump"]
+    text = dac.deck(devices, [0, 1, 2], 0.015, 2e-9)
+    for name in devices:
+        assert text.count(f"alter @{name}[delvtrand]") == 3
+    assert text.count("tran 2e-09 2.048e-06 0 2e-09") == 3
+    for seed in range(3):
+        assert f"wrdata seed{seed:02d}.txt v(vi)" in text
+    assert "alter @c.xdut.cpole[capacitance] = 1e-15" in text
+    assert all(f"V{name} " in text for name in dac_code.ports())
+
+
+def test_instances_of_dac_bias_and_pump():
+    cells = CELLS + ".subckt bias a b\nNpass a b 0 0 pmos_lvt l=20n nfin=8\n.ends bias\n"
+    assert dac.instances(cells) == ["n.xdut.nunit0", "n.xdut.nswitch", "n.xbias.npass", "npump"]
+
+
+def test_offsets_echo_exactly():
+    for value in dac.offsets(5, 200, 0.015):
+        assert float(f"{value:g}") == value
 
 
 def readback_log(devices, seeds, sigma, change=None):
@@ -234,17 +253,29 @@ def readback_log(devices, seeds, sigma, change=None):
         for name, value in zip(devices, dac.offsets(seed, len(devices), sigma)):
             if change and (seed, name) == change[0]:
                 value = change[1]
-            lines.append(f"delvtrand {seed} {name} = {value:.6e}")
+            lines.append(f"delvtrand {seed} {name} = {value:g}")
     return "\n".join(lines)
 
 
 def test_readback_passes_and_catches_a_lost_offset():
-    devices, seeds = ["nunit0", "nswitch"], [0, 1, 2]
+    devices, seeds = ["n.xdut.nunit0", "n.xdut.nswitch"], [0, 1, 2]
     dac.check_readback(readback_log(devices, seeds, 0.015), devices, seeds, 0.015)
     joined = readback_log(devices, seeds, 0.015).replace("\ndelvtrand 1", "Note: gmin\ndelvtrand 1", 1)
     dac.check_readback(joined.replace("\nNote: gmin", "Note: gmin"), devices, seeds, 0.015)
     with pytest.raises(dac.BenchError, match="reads"):
-        dac.check_readback(readback_log(devices, seeds, 0.015, ((2, "nswitch"), 0.0)),
+        dac.check_readback(readback_log(devices, seeds, 0.015, ((2, "n.xdut.nswitch"), 0.0)),
                            devices, seeds, 0.015)
     with pytest.raises(dac.BenchError, match="no offset"):
         dac.check_readback(readback_log(devices, [0, 1], 0.015), devices, seeds, 0.015)
+    drifted = dac.offsets(1, 2, 0.015)[1] * (1 + 1e-5)
+    with pytest.raises(dac.BenchError, match="reads"):
+        dac.check_readback(readback_log(devices, seeds, 0.015, ((1, "n.xdut.nswitch"), drifted)),
+                           devices, seeds, 0.015)
+
+
+def test_pole_readback():
+    dac.check_pole("Note: x\ndac_cpole = 1E-15\n")
+    with pytest.raises(dac.BenchError, match="reads"):
+        dac.check_pole("dac_cpole = 1.3E-12\n")
+    with pytest.raises(dac.BenchError, match="no readback"):
+        dac.check_pole("dac_cpole = \n")
