@@ -8,14 +8,14 @@ tb_dac  integral DAC levels, carries and pole
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
-* The cells and the bias current have their own supplies, so vsupply carries
-* the DAC alone.
+* The cells and the bias block have their own supplies, so vsupply carries
+* the DAC alone. The pump's mirror input takes the bias block's other copy.
 vsupply   vdd    0      {vdd}
 vcells    vddc   0      {vdd}
 vbias     vddb   0      {vdd}
-* The bias block delivers (vdd / 2) / (35k x rscale), so the current follows
-* 1 / rscale here.
-ibias     vddb   ibias  {10u/rscale}
+vbiasen   bias_en 0     {vdd}
+Xbias     bias_en ibias_cp ibias vmid vddb 0 bias
+Npump     ibias_cp ibias_cp 0  0  nmos_lvt  l=20n  nfin=4
 
 * ----------------------------------------------------------------------------
 * Code drivers
@@ -115,11 +115,11 @@ Vtap4     dac_tap4   0      0
 Vtap3     dac_tap3   0      0
 Vtap2     dac_tap2   0      0
 Vtap1     dac_tap1   0      0
-Vrise     rise       0      pulse(0 {vdd} 5n 30p 30p 1 2)
+Vrise     rise       0      pulse(0 {vdd} 5n 20p 20p 1 2)
 Vfine0    fine0h     0      0
-Vstep0    dac_fine0  fine0h pulse(0 {-vdd} 5n 30p 30p 1 2)
+Vstep0    dac_fine0  fine0h pulse(0 {-vdd} 5n 20p 20p 1 2)
 Vfine16   fine16h    0      0
-Vstep16   dac_fine16 fine16h pulse(0 {vdd} 5n 30p 30p 1 2)
+Vstep16   dac_fine16 fine16h pulse(0 {vdd} 5n 20p 20p 1 2)
 Vtap0     dac_tap0   0      0
 
 * ----------------------------------------------------------------------------
@@ -225,9 +225,9 @@ set target = "$&target"
 * ----------------------------------------------------------------------------
 * Step of the top bit
 * ----------------------------------------------------------------------------
-* Code 0 to 512 at 5 ns: unit 0 leaves fine and units 0-15 go to the top,
-* unit 16 takes tap 0. The time constant comes from the time to 25 % of the
-* step. The tight tolerances of the levels would stall the transient.
+* Code 0 to 512 at 5 ns through 20 ps edges: unit 0 leaves fine and units
+* 0-15 go to the top, unit 16 takes tap 0. The time constant comes from the
+* time to 25 % of the step, counted from the middle of the edges.
 let line = 0
 while line < 32
   if line < 31
@@ -240,15 +240,16 @@ while line < 32
 end
 alter vfine16 dc = 0
 alter vtap0 dc = $&supply
-option reltol=1e-3 abstol=1e-12
-tran 1p 55n
-meas tran halfway when v(vi)=$target fall=1
-if halfway > 5.1n
-  let pole_mhz = 1e-6 * 0.287682 / (2 * 3.14159265 * (halfway - 5.03n))
+* The levels' tolerance would stall the transient.
+option reltol=1e-3
+tran 10p 55n
+meas tran quarter when v(vi)=$target fall=1
+if quarter > 5.1n
+  let pole_mhz = 1e-6 * 0.287682 / (2 * 3.14159265 * (quarter - 5.01n))
+  print pole_mhz
 else
-  let pole_mhz = 0
+  echo "Error: vi crossed 25 % of the step before the edges ended"
 end
-print pole_mhz
 .endc
 
 .end
