@@ -8,14 +8,14 @@ tb_dac  integral DAC levels, carries and pole
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
-* The cells and the bias block have their own supplies, so vsupply carries
-* the DAC alone. The pump's mirror input takes the bias block's other copy.
+* The cells and the bias current have their own supplies, so vsupply carries
+* the DAC alone.
 vsupply   vdd    0      {vdd}
 vcells    vddc   0      {vdd}
 vbias     vddb   0      {vdd}
-vbiasen   bias_en 0     {vdd}
-Xbias     bias_en ibias_cp ibias vmid vddb 0 bias
-Npump     ibias_cp ibias_cp 0  0  nmos_lvt  l=20n  nfin=4
+* The bias block delivers (vdd / 2) / (35k x rscale), so the current follows
+* 1 / rscale here.
+ibias     vddb   ibias  {10u/rscale}
 
 * ----------------------------------------------------------------------------
 * Code drivers
@@ -240,7 +240,9 @@ while line < 32
 end
 alter vfine16 dc = 0
 alter vtap0 dc = $&supply
-* The levels' tolerance would stall the transient.
+* The levels' tolerance, or a 1 ps step limit, stalls this transient with a
+* time step too small on vtap0's branch, so it runs at reltol = 1e-3 with
+* the default step limit of 10 ps.
 option reltol=1e-3
 tran 10p 55n
 meas tran quarter when v(vi)=$target fall=1
