@@ -240,9 +240,9 @@ while line < 32
 end
 alter vfine16 dc = 0
 alter vtap0 dc = $&supply
-* The levels' tolerance, or a 1 ps step limit, stalls this transient with a
-* time step too small on vtap0's branch, so it runs at reltol = 1e-3 with
-* the default step limit of 10 ps.
+* The levels' tolerance would stall the transient. A 1 ps step limit
+* stalled it too, with a time step too small on vtap0's branch, so it runs
+* with the default limit of 10 ps.
 option reltol=1e-3
 tran 10p 55n
 meas tran quarter when v(vi)=$target fall=1
