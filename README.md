@@ -75,7 +75,7 @@ subcircuit.
 | tapload | 4 | copy of the divider tap on n1 |
 | pfd | 35 | reset pulse 40 ps, no dead zone down to 1 ps |
 | cp | 16 | Icp 20.0 uA, up/down mismatch 2.1 % over vp 0.25-0.45 V, pole 10.6 MHz |
-| dac | 24 | vi 0.553-0.149 V, LSB 0.395 mV, monotonic, pole 1.70 MHz |
+| dac | 166 | vi 0.550-0.153 V, LSB 0.388 mV, steps 0.46-1.14 LSB without mismatch, pole 1.75 MHz (1.23 MHz at ss) |
 | bias | 16 | 9.95 uA to the pump, vmid 0.350 V, vi moves 0.001 LSB with vp 0.1 V either side of vmid, starts in 15 ns |
 | outbuf | 16 | duty 49.9 %, 47.48-52.52 % over 20 mismatch seeds |
 
@@ -145,12 +145,24 @@ hand at tt on the scaled ring, run/s7/model-tt, 1.24 ps in all).
 
 ![phase noise by source](doc/plots/phase_noise.png)
 
-The DAC bench (bench/dac.py) sweeps every code of the binary DAC over 20
-fixed seeds of the kit's vt_sigma on its devices. Its largest and smallest
-code steps are 576 and -616 LSB at tt and 462 and -497 LSB
-at ss, both at the carry from code 511 to 512, against the project's own rows
-of at most 4 and at least 0 LSB. At ff the bench stops on seed 5, which has no operating point at code 0, so the rows have no ff value. The
-segmented DAC that these rows ask for is not built yet.
+The DAC bench (bench/dac.py) steps the steered DAC through every code in one
+transient for each of 20 fixed seeds of the kit's vt_sigma, drawn on the
+DAC, the bias block that feeds it and the pump's mirror input, and reads vi
+at the end of each 8 ns hold. Its figures, by hand in run/dac-CORNER, are
+given in the table below against the project's own rows of at most 4 and
+at least 0 LSB.
+
+| Figure (DAC bench, 20 seeds) | tt | ss | ff |
+|---|---|---|---|
+| largest step (LSB) | 2.71 | 2.33 | 3.21 (16 seeds) |
+| smallest step (LSB) | -0.94 | -0.89 | -1.06 (16 seeds) |
+| CPU time (s) | 1421 | 1222 | 1173 |
+
+Every negative step comes from a seed whose bias-block offsets raise the
+DAC's current by 11 % or more, so that its units run out of headroom at the
+low end of vi. At ff four seeds (5, 13, 16 and 20) find no operating point
+at code 0, so the bench fails there. The bench takes about 15 times its
+budget of 90 CPU-seconds a corner (Design failures, section 7).
 
 The logic bench (bench/logic.py) closes the logic's loops around the model on
 six parameter sets in tests/cases/ at 250 and 300 MHz. It reported
