@@ -158,9 +158,9 @@ at least 0 LSB.
 | smallest step (LSB) | -0.94 | -0.89 | -1.06 (16 seeds) |
 | CPU time (s) | 1421 | 1222 | 1173 |
 
-Every negative step comes from a seed whose bias-block offsets raise the
-DAC's current by 11 % or more, so that its units run out of headroom at the
-low end of vi. At ff four seeds (5, 13, 16 and 20) find no operating point
+At tt every negative step comes from a seed whose offsets raise the DAC's
+current by 11 % or more, mostly through the bias block's copy, so that its
+units run out of headroom at the low end of vi. At ff four seeds (5, 13, 16 and 20) find no operating point
 at code 0, so the bench fails there. The bench takes about 15 times its
 budget of 90 CPU-seconds a corner (Design failures, section 7).
 
