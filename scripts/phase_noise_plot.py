@@ -7,9 +7,11 @@
 python3 scripts/phase_noise_plot.py RUN_FOLDER [PNG]
 """
 
-import json
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import jitter_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LABELS = {"ring_devices": "ring devices", "ring_bias": "ring band bias", "dac_vi": "DAC (vi)",
@@ -19,15 +21,13 @@ SPECTRUM = ("frequency", "l_dbc", "total_l_dbc", "free_ring_l_dbc")
 
 def read_ends(path):
     """Report and its ends in rising fref, each with a whole spectrum."""
-    if not path.exists():
-        raise SystemExit(f"phase_noise_plot.py: no {path}")
+    if path.name != "jitter.json":
+        raise SystemExit(f"phase_noise_plot.py: {path} is not a jitter.json")
     try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SystemExit(f"phase_noise_plot.py: {path}: {error}") from None
-    ends = report.get("ends") if isinstance(report, dict) else None
-    if not isinstance(ends, list) or not ends:
-        raise SystemExit(f"phase_noise_plot.py: {path} holds no reference end")
+        report = jitter_table.load(path.parent)
+    except jitter_table.TableError as error:
+        raise SystemExit(f"phase_noise_plot.py: {error}") from None
+    ends = report["ends"]
     for index, end in enumerate(ends):
         spectrum = end.get("spectrum") if isinstance(end, dict) else None
         missing = [key for key in ("fref", "rj_ps", "carrier_hz", "share_ps")
