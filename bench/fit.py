@@ -414,17 +414,24 @@ def ring_lines(corner, vi, vp, band, title, counting=False):
     return lines
 
 
-def snapshot_at_rise(data, nodes=RING_NODES):
-    """Node voltages just after the last rising p1-n1 crossing."""
+def snapshot_at_rise(data, nodes=RING_NODES, lag=0.0):
+    """Node voltages at the first point `lag` or more after the last rising
+    p1-n1 crossing that leaves room for it, and the time since that crossing."""
     diff = data["v(p1)"] - data["v(n1)"]
-    rising = np.nonzero((diff[:-1] < 0) & (diff[1:] >= 0))[0]
-    if len(rising) == 0:
-        raise FitError("the ring did not oscillate")
-    index = rising[-1] + 1
+    time_axis = data["time"]
     missing = [node for node in nodes if f"v({node})" not in data]
     if missing:
         raise FitError(f"the ring run saved no {', '.join(missing)}")
-    return {node: float(data[f"v({node})"][index]) for node in nodes}
+    rising = np.nonzero((diff[:-1] < 0) & (diff[1:] >= 0))[0]
+    for before in rising[::-1]:
+        crossing = time_axis[before] - diff[before] * (time_axis[before + 1] - time_axis[before]) \
+            / (diff[before + 1] - diff[before])
+        later = np.nonzero(time_axis >= crossing + lag)[0]
+        if len(later):
+            index = later[0]
+            return ({node: float(data[f"v({node})"][index]) for node in nodes},
+                    float(time_axis[index] - crossing))
+    raise FitError("the ring did not oscillate")
 
 
 def ring_bands(bench, dc):
@@ -481,7 +488,7 @@ def ring_bands(bench, dc):
         frequency, _ = measure.ring_frequency(data["time"], data["v(p1)"] - data["v(n1)"],
                                               skip=1 if band == BAND_TABLE[0] else 0, periods=1)
         measured.append(frequency)
-        snapshots[band] = snapshot_at_rise(data)
+        snapshots[band], _ = snapshot_at_rise(data)
         stage2.append(measure.sign_at_rises(data["time"], data["v(p1)"] - data["v(n1)"],
                                             data["v(p2)"] - data["v(n2)"]))
     if len(set(stage2)) != 1:
@@ -612,7 +619,10 @@ def ring_operating(bench, dc, band, start, band_hz, target, segments=SEGMENTS):
     waves["period"] = 1.0 / hz[MID_CODE]
     settled = {key: value[window] for key, value in data.items() if key != "time"}
     settled["time"] = data["time"][window]
-    waves["start"] = snapshot_at_rise(settled, RING_NODES + BIAS_NODES)
+    # A start right at a crossing left the injection run's first time point
+    # without a solution at ff, so it starts a tenth of a period later.
+    waves["start"], waves["start_lag"] = snapshot_at_rise(settled, RING_NODES + BIAS_NODES,
+                                                          lag=0.1 * period)
     return {"band": band, "code": codes, "hz": [hz[code] for code in codes],
             "vi": [vi[code] for code in codes], "kvp": float(kvp), "code_null": null}, waves
 
@@ -1019,7 +1029,7 @@ def samplers(bench, waves, pw_code):
 # Injection, divider and PFD
 # ----------------------------------------------------------------------------
 
-def injection(bench, dc, timing, band, start, frequency, pw_code, fref):
+def injection(bench, dc, timing, band, start, frequency, pw_code, fref, lag=0.0):
     """Share of a phase error that one pulse removes, the pulse timing with
     the ring running, and the divider delay.
 
@@ -1046,7 +1056,7 @@ def injection(bench, dc, timing, band, start, frequency, pw_code, fref):
     # error from the point 4 ps early, where the first landing found no shift.
     targets, moved = [], 0.0
     for crossing, error in zip(SHARE_CROSSINGS, SHARE_ERRORS):
-        targets.append(crossing * period + moved + error)
+        targets.append(crossing * period - lag + moved + error)
         moved += 0.5 * (error + 4e-12)
     # A source pulse much under 0.3 ns does not get through the delay
     # line's fine node at ss.
@@ -1076,7 +1086,19 @@ def injection(bench, dc, timing, band, start, frequency, pw_code, fref):
     # the run passes at 1 ps. A damped trapezoidal rule (xmu 0.4) passed at
     # 2 ps but slowed the ring by about 0.3 %, so the pulses missed their
     # aim and the first two no longer bracketed the null.
-    bench.run(name, lines)
+    # The settled bias nodes shorten the run's start, but at ff the operating
+    # point with them held found no solution at the first time point, so a
+    # run that fails is repeated from the ring's four nodes alone.
+    try:
+        bench.run(name, lines)
+    except FitError as error:
+        if set(start) == set(RING_NODES):
+            raise
+        bench.log(f"{name}: no start from the settled bias nodes ({str(error).splitlines()[-1]}); "
+                  "run again from the ring nodes alone")
+        ring_start = ".ic " + " ".join(f"v({node})={start[node]:.5f}" for node in RING_NODES)
+        lines = [ring_start if line.startswith(".ic ") else line for line in lines]
+        bench.run(name, lines)
 
     data = bench.raw(f"{name}.raw")
     time_axis = data["time"]
@@ -1240,7 +1262,7 @@ def run(folder, corner_name, log, frefs=None):
             pw_code = timing["pulser"]["pw_codes"][end]
             injections.append(injection(bench, dc, timing, point["band"], waves["start"],
                                   point["hz"][point["code"].index(MID_CODE)], pw_code,
-                                  point["fref"]))
+                                  point["fref"], waves["start_lag"]))
         injected = injections[-1]
         spent("injection and divider")
         sampled = samplers(bench, recorded[-1], timing["pulser"]["pw_code"])

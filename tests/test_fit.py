@@ -268,3 +268,40 @@ def test_band_curve_short_or_bad_input_fails():
         fit.band_curve([0, 16, 31], [2.8e9, 4.4e9, 5.9e9], 32)
     with pytest.raises(fit.FitError):
         fit.band_curve([0, 8, 16, 24, 31], [2.8e9, float("nan"), 4.4e9, 5.2e9, 5.9e9], 32)
+
+
+# ----------------------------------------------------------------------------
+# Ring snapshot
+# ----------------------------------------------------------------------------
+
+def ring_waves(frequency=5e9, step=1e-12, stop=1e-9):
+    time = np.arange(0.0, stop, step)
+    phase = 2 * np.pi * frequency * (time - 0.3e-12)
+    return {"time": time, "v(p1)": 0.35 + 0.35 * np.sin(phase), "v(n1)": 0.35 - 0.35 * np.sin(phase),
+            "v(p2)": 0.35 + 0.35 * np.cos(phase), "v(n2)": 0.35 - 0.35 * np.cos(phase)}
+
+
+def test_snapshot_at_the_last_rising_crossing():
+    snapshot, lag = fit.snapshot_at_rise(ring_waves())
+    # the last rising crossing lies at 0.8003 ns; the next point is 0.7 ps on
+    assert lag == pytest.approx(0.7e-12, abs=1e-14)
+    assert snapshot["p1"] > snapshot["n1"]
+    assert snapshot["p2"] > 0.69
+
+
+def test_snapshot_lag_moves_it_on_or_back():
+    snapshot, lag = fit.snapshot_at_rise(ring_waves(), lag=20e-12)
+    assert lag == pytest.approx(20.7e-12, abs=1e-14)
+    assert snapshot["p1"] - snapshot["n1"] == pytest.approx(0.7 * np.sin(2 * np.pi * 5e9 * lag), abs=1e-6)
+    # no room after the last crossing: the one before serves
+    _, lag = fit.snapshot_at_rise(ring_waves(stop=0.81e-9), lag=30e-12)
+    assert lag == pytest.approx(30.7e-12, abs=1e-14)
+
+
+def test_snapshot_without_a_crossing_or_node_fails():
+    waves = ring_waves()
+    flat = dict(waves, **{"v(p1)": np.full_like(waves["time"], 0.7)})
+    with pytest.raises(fit.FitError):
+        fit.snapshot_at_rise(flat)
+    with pytest.raises(fit.FitError):
+        fit.snapshot_at_rise(waves, nodes=("p1", "xring.vband"))
