@@ -756,6 +756,17 @@ Sampler decision against the pulse centre (open)
    the pulse centre, against +-1 ps. The sampler bench's ramps put the
    decision 8.1 ps before samp at ss, where they swing only 0.04-0.52 V.
 
+Injection run started at a crossing (fixed)
+   The injection run starts from the operating run's settled state, band-leg
+   bias nodes included. At ff the start just after a rising crossing left
+   the first time point without a solution, whatever the tolerance, step or
+   gmin stepping, while a start 20 ps later ran (operating run of the CI run
+   of commit 83f741a, by hand). The run now starts a tenth of a period after
+   the crossing, with its pulses aimed from there, and a run that still
+   fails is repeated from the ring's four nodes alone. At ff the 300 MHz
+   run then stalled at 2 ps and 1.9 ps and passed at 1 ps (84 CPU-s,
+   /tmp/fitff by hand).
+
 7. Integral DAC bench
 =====================
 
