@@ -5,6 +5,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
@@ -62,3 +63,22 @@ def test_window_code_outside_is_none():
     broken = dict(levels_of(831))
     broken["dac_tap0"] = 1
     assert loop.window_code(broken, unit, tap) is None
+
+
+# ----------------------------------------------------------------------------
+# Free-run frequency
+# ----------------------------------------------------------------------------
+
+def test_settled_frequency_known_answer():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    # a ring that speeds up from 4.7 to 4.8 GHz in its first 3 ns
+    frequency = 4.8e9 - 0.1e9 * np.clip(1 - time / 3e-9, 0, None)
+    diff = np.sin(2 * np.pi * np.cumsum(frequency) * 1e-12)
+    assert loop.settled_frequency(time, diff, 3.5e-9, 9.5e-9) == pytest.approx(4.8e9, rel=2e-4)
+    assert loop.settled_frequency(time, diff, 0.0, 2e-9) < 4.76e9
+
+
+def test_settled_frequency_needs_crossings():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(loop.LoopError):
+        loop.settled_frequency(time, np.sin(2 * np.pi * 1e9 * time), 0.1e-9, 0.9e-9)
