@@ -765,7 +765,7 @@ Injection run started at a crossing (fixed)
    the crossing, with its pulses aimed from there, and a run that still
    fails is repeated from the ring's four nodes alone. At ff the 300 MHz
    run then stalled at 2 ps and 1.9 ps and passed at 1 ps (84 CPU-s,
-   /tmp/fitff by hand).
+   run/fitff by hand).
 
 7. Integral DAC bench
 =====================
