@@ -519,6 +519,20 @@ Injection-off loop still moving after 12 cycles (open)
    is about 0.17 MHz of residual frequency, a quarter of a DAC code, beyond
    what one free run resolves.
 
+Deck at 1 ps on presets found at 2 ps (open)
+   At ff the loop deck stalled at 2 ps and at 1.9 ps where a sampler
+   decides, and ran at 1 ps, while the free run that placed its null and
+   static phase ran at 2 ps. The trapezoidal rule's frequency error falls
+   with the square of the step (the fit's ring read 0.1 % slow at 4 ps
+   against 2 ps), so the ring at 1 ps ran about 1 MHz faster than its
+   presets assumed. With injection off it drifted 0.71 ps a cycle; with
+   injection on, at a TRACK code 3.7 codes above the held one, its phase
+   slid from -14 to -78 ps over 20 cycles: lock 39.6 ps, step agreement
+   295 % (CI run of commit 2f2014b, build/signoff/pll/spec/loop/ff). The
+   deck took 99 CPU-s a cycle and the bench 64.7 CPU-minutes. The fix in
+   view is to find the presets again at the step that the deck is repeated
+   at.
+
 4. Jitter budget
 ================
 
