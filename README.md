@@ -91,131 +91,156 @@ subcircuit.
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/pll.toml` in the CI run on a
-clean clone of this landing on a two-core machine (run folders
-build/signoff/pll/spec/BENCH/CORNER). Every one is from the schematic with the
-estimated wire load of 0.15 fF a net. The devices are longer than the models'
-21 nm in most analog blocks, so Kvco, the DAC's gain and the pump's output
-resistance rest on the models' extrapolation.
+The figures below come from `signoff run signoff/pll.toml` in a run of
+`.ci/run` on a clean clone of commit 2f2014b on six cores of this machine
+(`taskset -c 2-7`, run folders build/signoff/pll/spec/BENCH/CORNER), which
+ended SIGNOFF FAIL, on the rows lock and model_agreement at ff and on the planted pump-filter fault, which the pending list of the commits after it holds (section 5). Every one is from the schematic with the estimated wire
+load of 0.15 fF a net. Most analog blocks still use devices longer than the
+kit's 20 nm gate, so Kvco, the band table and the pump's output resistance
+rest on the models' extrapolation; the new DAC and the bias block's new
+devices are 20 nm.
 
-The loop bench measures the blocks at its corner (bench/fit.py), runs the
-model's cold start through BAND, ACQUIRE, CAL_DT and TRACK on that fit, and
-takes the delta-T code, the DAC code held in CAL_DT and the code at which the
-model's FTL settles from it. It polishes the DAC null with two transistor
-ring runs, then runs the whole transistor deck at fref = 300 MHz (4.8 GHz): 6
-reference cycles with the pump on and injection off at the model's held
-offset from the null, then 40 with injection on, the pump parked, the FTL's
-code loaded on the edge that enables injection and a 30 ps reference step.
+The loop bench measures the blocks at its corner and at its own reference
+end (bench/fit.py), runs the model's cold start through BAND, ACQUIRE,
+CAL_DT and TRACK on that fit, and takes the delta-T code, the DAC code held
+in CAL_DT and the code at which the model's FTL settles. A free run of the
+transistor ring in the calibration setting (samplers and pulser clocked by
+the reference, injection gated, pump parked) at the model's code, read over
+whole reference periods from 3.5 ns on, places the null on transistors with
+the slope of the fitted curve at that code. The whole transistor deck then
+runs at fref = 300 MHz (4.8 GHz): 12 reference cycles with the pump on and
+injection off at the model's held offset from the null, then 20 with
+injection on, the pump parked, the FTL's code loaded on the edge that
+enables injection and a 30 ps reference step. The logic drives the DAC
+select lines that the run's codes can move, the others are DC levels, and
+the bench reads the logic's code back at every reference edge.
+
+The injection timing error is the error after the 12th injection-off cycle
+plus the part that the drift of the last four cycles still brings at the
+pump's time constant (`inj_projection_ps`). Where that part exceeds 1 ps
+the loop had not settled, and the bench withholds `inj_error_ps` (it prints
+`inj_error_unsettled_ps` instead), so the row fails.
+
+The table below gives the loop bench's figures.
 
 | Figure (transistors, loop bench) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
-| lock_ps (final 10 cycles) | 0.238 | 1.51 | 1.75 | at most 5 | met |
-| inj_error_ps (injection off) | 4.21 | 8.94 | 2.85 | at most 10 | met |
-| spur_dbc (serializer input) | -54.6 | -38.6 | -35.3 | at most -30 | met |
-| power_mw (analog blocks) | 0.774 | 0.626 | 1.01 | at most 8 at tt | met |
-| step_agree_pct (model against transistors) | 11.5 | 6.76 | 15.0 | at most 20 | met |
-| drift with injection off (ps a cycle) | 0.828 | 0.552 | 0.355 | | printed |
-| CPU-minutes of the loop bench | 22.0 | 20.5 | 26.1 | 25 planned | pending (ff over) |
-| CPU-seconds of its block fit and model run | 254 | 250 | 253 | 300 planned for the fit | met |
+| lock_ps (final 10 cycles) | 0.687 | 1.66 | 39.6 | at most 5 | pending (ff) |
+| inj_error_ps (settled, injection off) | 3.38 | withheld | withheld | at most 10 | pending |
+| error after 12 cycles and part still to come (ps) | 2.95, +0.43 | 4.32, -1.55 | -11.0, -15.6 | | printed |
+| spur_dbc (serializer input) | -48.3 | -46.0 | -35.2 | at most -30 | met |
+| power_mw (analog blocks) | 0.779 | 0.629 | 1.02 | at most 8 at tt | met |
+| step_agree_pct (model against transistors, 20 cycles) | 9.99 | 5.13 | 295 | at most 20 | pending (ff) |
+| CPU-minutes of the loop bench | 31.7 | 32.8 | 64.7 | 20 planned | over |
+
+At ss the injection-off error still fell 0.043 ps a cycle after 12 cycles,
+which at the pump's time constant of 36 cycles leaves 1.55 ps to come, and
+the bench withholds the figure (settled error 2.77 ps). At ff the deck stalled at 2 ps and at 1.9 ps where a sampler decides and was repeated at 1 ps. Its null and static phase came from the free run at 2 ps, and a ring at 1 ps runs about 1 MHz (2.5e-4) faster, as the trapezoidal rule's error falls with the square of the step (4 ps read 0.1 % slow against 2 ps). With injection off the ring drifted 0.71 ps a cycle (settled error -26.6 ps), and with injection on, at a TRACK code 3.7 codes above the held one, its phase slid from -14 to -78 ps, so lock and the model's agreement miss there (pending rows lock and model_agreement). Presets measured at the deck's own step are the fix in view.
 
 The ring bench gave the band rows.
 
 | Figure (transistors, ring bench) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
 | f_low_ghz | 2.82 | 2.11 | 3.68 | at most 4.0 | met |
-| f_high_ghz | 6.32 | 6.00 | 6.81 | at least 4.8 | met |
-| overlap_pct | 73.9 | 50.0 | 83.0 | at least 30 | met |
+| f_high_ghz | 6.32 | 6.07 | 6.82 | at least 4.8 | met |
+| overlap_pct | 74.0 | 60.7 | 83.4 | at least 30 | met |
 
 The model bench (bench/model.py) measures the blocks again at its own
-corner, adds the jitter budget and runs the model at 250 and 300 MHz. The
-model's ring follows the DAC's measured vi table and the ring's frequency
-against vi, and it carries the free-running ring's phase walk, sized from the
-jitter budget and drawn from fixed seeds. Bandwidth and peaking are taken
-with injection off at the lowest ACQUIRE gain, with 3 ps and 30 ps
-sinusoidal reference phase and with a tone as large as the loop's own
-in-loop rms error, the worst of each. Every tone runs with the walk on, and
-the response to the same walk without a tone is taken off it. The linear
-bandwidth with the integral path held is printed beside them.
+corner and at both reference ends, adds the jitter budget and runs the
+model at 250 and 300 MHz. The model's ring follows the DAC's measured vi
+table and the ring's frequency against vi, and it carries the free-running
+ring's phase walk, sized from the jitter budget and drawn from fixed seeds.
+Bandwidth and peaking are taken with injection off at the lowest ACQUIRE
+gain, with 3 ps and 30 ps sinusoidal reference phase and with a tone as
+large as the loop's own in-loop rms error, the worst of each. Every tone
+runs with the walk on, and the response to the same walk without a tone is
+taken off it. The linear bandwidth with the integral path held is printed
+beside them.
 
 The standby limits are part of the datasheet. Standby may last any time in
 which the temperature changes by at most 2 C and the supply by at most
 3.5 mV either way. The bench runs the transistor ring at the corner and at
 those limits, at each end's operating band and code, with the bias and DAC
 at each condition. The wake error is the largest change of the ring's
-frequency over the four pairs of signs. Relock is from standby with
-injection straight on, worst over 16 wake phases at that error of either
-sign and over the wakes that settle on the calibrated crossing. Wakes on the
-other crossing are counted apart (inverted_wakes), and the logic's INVERTED
-flag must agree with the model on every wake.
-
-The table below gives this bench at tt, run by hand on the landed design
-(run/model-tt-full, fit and jitter budget made in the same run). The CI
-figures in the next table come from the earlier form of the bench.
-
-| Figure (model, tt) | 250 MHz | 300 MHz | Limit |
-|---|---|---|---|
-| in-loop rms phase error (ps) | 5.66 | 5.79 | |
-| -3 dB bandwidth over the three tones (MHz) | 1.949-1.960 | 1.960-1.963 | 1-4 |
-| peaking, worst of the three tones (dB) | 0.02 | 0.11 | at most 2 |
-| linear bandwidth, integral path held (MHz) | 1.958 | 1.979 | |
-| wake error at the standby limits (%) | 0.577 | 0.375 | |
-| relock on the calibrated crossing (ns) | over 2000 | 947 | at most 1000 |
-| wakes on the other crossing, of 32 | 0 | 17 | |
-| wakes whose INVERTED flag disagrees | 0 | 15 | none |
+frequency. Relock is from standby with injection straight on, worst over 16
+wake phases at that error of either sign and over the wakes that settle on
+the calibrated crossing. Wakes on the other crossing are counted apart
+(inverted_wakes), and the logic's INVERTED flag, which it sets as its last
+wake gain stage ends, must agree with the model on every wake (the
+project's own row inverted_flag).
 
 | Figure (model) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
-| bw_min_mhz | 1.91 | 1.55 | 2.45 | at least 1 | met |
-| bw_max_mhz | 1.96 | 1.65 | 2.51 | at most 4 | met |
-| peaking_db | 1.33 | 1.86 | 0.614 | at most 2 | met |
-| relock_ns | 213 | 410 | 194 | at most 1000 | met |
-| rj_ps (estimate, 100 kHz to 125 MHz) | 1.25 | 2.15 | 0.842 | at most 3.5 at tt | met |
-| Kvco on vp at 300 MHz (MHz/V) | 167 | 141 | 204 | 110-230 planned | |
+| bw_min_mhz | 1.99 | 1.52 | 2.48 | at least 1 | met |
+| bw_max_mhz | 2.04 | 1.60 | 2.50 | at most 4 | met |
+| peaking_db | 0.142 | 0.025 | 0.189 | at most 2 | met |
+| bw_linear_mhz (integral path held) | 2.01 | 1.58 | 2.49 | | printed |
+| in-loop rms phase error, 250 / 300 MHz (ps) | 5.04 / 5.63 | 8.28 / 9.16 | 2.93 / 3.28 | | printed |
+| wake error at the standby limits, 250 / 300 MHz (%) | 0.630 / 0.421 | 0.423 / 0.349 | 0.916 / 0.630 | | printed |
+| relock_ns | 715 | over 2000 | over 2000 | at most 1000 | pending |
+| wakes that did not settle within 2 us, of 64 | 0 | 24 | 33 | | printed |
+| inverted_wakes, of 64 | 31 | 19 | 14 | | printed |
+| inverted_flag_disagreements | 0 | 0 | 0 | 0 (own row) | met |
+| rj_ps (estimate, worse end) | 1.24 | 2.18 | 0.849 | at most 3.5 at tt | met |
+| rj_ps at 250 / 300 MHz | 1.12 / 1.24 | 1.76 / 2.18 | 0.768 / 0.849 | | printed |
+| Kvco on vp at 300 MHz (MHz/V) | 168 | 141 | 203 | 110-230 planned | |
 
-The random-jitter estimate at tt splits into 1.11 ps from the ring
-(0.716 ps from its band-leg bias, 0.851 ps from its own devices),
-0.438 ps from the DAC's vi, 0.325 ps from the reference path and
-0.151 ps from the reference source, taken as a -150 dBc/Hz floor at
-300 MHz (an assumption). The ring is scaled about twenty times in fins and
-draws about 0.56 mW at 4.8 GHz (ring testbench at tt). The plot below gives
-the phase noise by source at tt (doc/plots/phase_noise.png, made by
-scripts/phase_noise_plot.py from the jitter run inside a model bench run by
-hand at tt on the scaled ring, run/s7/model-tt, 1.24 ps in all).
+About half of the wakes land on the other crossing, because at these wake
+errors the injection slips for a few hundred cycles before the wake gain
+has taken the error out. The wake gain stages were sized for a wake error
+of 0.35 %, and most of the error comes from the ring's supply pushing.
+
+The random-jitter estimate at tt and 300 MHz, the worse end, splits as
+doc/jitter_budget.rst gives it, whose table and plot are generated from a
+run's jitter.json by scripts/jitter_table.py and scripts/phase_noise_plot.py
+(`make jitter-doc`). The plot below gives the phase noise by source at both
+ends, generated from a jitter run by hand at tt (run/jitter-tt of the
+jitter budget's branch, 1.237 ps at 250 MHz and 1.223 ps at 300 MHz).
 
 ![phase noise by source](doc/plots/phase_noise.png)
 
 The DAC bench (bench/dac.py) steps the steered DAC through every code in one
 transient for each of 20 fixed seeds of the kit's vt_sigma, drawn on the
 DAC, the bias block that feeds it and the pump's mirror input, and reads vi
-at the end of each 8 ns hold. Its figures, by hand in run/dac-CORNER, are
-given in the table below against the project's own rows of at most 4 and
-at least 0 LSB.
+at the end of each 8 ns hold. Its figures, by hand (run/dac-CORNER of the
+DAC's branch), are given in the table below against the project's own rows
+of at most 4 and at least 0 LSB. In the CI run the bench is stopped by its
+3-minute time-out, its budget, so both rows stand pending.
 
-| Figure (DAC bench, 20 seeds) | tt | ss | ff |
+| Figure (DAC bench, 20 seeds, by hand) | tt | ss | ff |
 |---|---|---|---|
 | largest step (LSB) | 2.71 | 2.33 | 3.21 (16 seeds) |
 | smallest step (LSB) | -0.94 | -0.89 | -1.06 (16 seeds) |
 | CPU time (s) | 1421 | 1222 | 1173 |
 
 At tt every negative step comes from a seed whose offsets raise the DAC's
-current by 11 % or more, mostly through the bias block's copy, so that its
-units run out of headroom at the low end of vi. At ff four seeds (5, 13, 16 and 20) find no operating point
-at code 0, so the bench fails there. The bench takes about 15 times its
-budget of 90 CPU-seconds a corner (Design failures, section 7).
+current by 11 % or more, mostly through the bias block's single-instance
+copy, so that its units run out of headroom at the low end of vi. At ff
+four seeds (5, 13, 16 and 20) find no operating point at code 0. The bench
+takes about 15 times its budget of 90 CPU-seconds a corner (Design
+failures, section 7).
 
 The logic bench (bench/logic.py) closes the logic's loops around the model on
-six parameter sets in tests/cases/ at 250 and 300 MHz. It reported
-no failed check in the CI run: with the 126 nm fine loads the slow extreme's
-fine step is 1.81 ps, so a calibration that ends one fine step from the
-noiseless code stays within the 2 ps test. The reset test in Icarus leaves no
-output unknown. Two faults are
-planted by signoff: a pulse-width register left out of the reset, which the
-reset test catches, and a pump filter capacitor a decade too large, which the
-model's peaking catches.
+the parameter sets in tests/cases/ at 250 and 300 MHz. Besides the cold
+starts, calibration failures, standby cases and the DAC rail, it holds a wake
+whose standby ends on a count-window boundary (it must stay in TRACK),
+locked across a wake, skip_cal where the bench allows it and where it does
+not, CAL_DT against the model's mean crossing to one fine step over 5 noise
+seeds at both ends, and frequency errors of 0.3 % (lock holds) and 0.5 %
+(lock is lost). In the CI run it reported no failed checks and
+6 listed misses, the CAL_DT cases of tests/cases/misses_logic.json
+that end 1.08-1.67 ps from the mean crossing against fine steps of
+0.87-1.65 ps. The reset test in Icarus leaves no output unknown. Two faults
+are planted by signoff: a pulse-width register left out of the reset, which
+the reset test catches, and a pump filter capacitor a decade too large,
+meant for the model's peaking. In the CI run the second took peaking to
+4.40 dB at tt and 5.46 dB at ff, but the model bench stopped at ss, where
+one tone's gain was below -3 dB already at the sweep's lowest frequency, so
+signoff counted no catch (pending row pll:faults:cp_filter_decade).
 
 The plot below shows vp, vi and the ring's phase against the reference grid
-over a loop run at tt (doc/plots/lock_transient.png, made by scripts/plots.py
-from the first landing's CI run).
+over a loop bench run by hand at tt on this design (doc/plots/lock_transient.png,
+made by scripts/plots.py from run/lt2).
 
 ![lock transient](doc/plots/lock_transient.png)
 
@@ -254,32 +279,22 @@ which CI prints.
 CI (`.ci/run`) installs what it uses, runs `make test` and then the whole of
 `signoff run`.
 
-The loop bench spends 250-254 CPU-seconds in the block fit and the model's
-calibration, about 1 CPU-minute in the two ring runs that polish the DAC null
-and the free run, and the rest in the 46-cycle deck at a 2 ps step
-(21.8, 19.9 and 26.9 CPU-seconds a reference cycle at tt, ss and ff
-in the CI run, against 41 at the first landing's 1 ps). The fit measures each
-bit of the delta-T line alone and the full code of each half, and each band
-over one period. The loop deck and the fit's injection run go straight to
-source stepping for their operating points and hold currents to 100 pA in
-place of 1 pA, which ran the ff decks through at 2 ps where they had stalled
-(doc/failures.rst, sections 3 and 6). A deck that still stalls at 2 ps is
-repeated at 1.9 ps, then at 1 ps; in the CI run none did. The ff deck ran
-beside the model benches and took 26.9 CPU-seconds a cycle, against 19.6 in a
-run by hand with the other core mostly idle (run/l10/ff3, the same figures to
-the last digit), so the ff loop bench took 26.1 CPU-minutes against its 25.
-`make step-check` ran the tt loop at both steps on the same fit and
-calibration (run/step-2p-tt, run/step-1p-tt, before these changes): lock 0.70 against 0.57 ps, injection
-error 4.47 against 5.29 ps, spur -45.9 against -47.0 dBc, and 24.9 against
-41.3 CPU-seconds a reference cycle.
+The loop bench spends about 5.5 CPU-minutes in the block fit and the model's
+calibration, about 1 in the free runs, and the rest in the 32-cycle deck at
+a 2 ps step (44 CPU-seconds a reference cycle at tt and ss in the CI run
+above, with six benches sharing six cores). At ff the deck stalled at 2 ps
+and 1.9 ps where a sampler decides and ran at 1 ps (99 CPU-seconds a
+cycle). The model bench spends about 8 CPU-minutes in its fit, 3 in the
+jitter budget, 1 in the standby ring runs and 1.2 in the model runs at tt.
+The ring bench takes about 6 CPU-minutes a corner, the logic bench about 7.
 
-The CI run of this landing ran on a two-core machine (taskset -c 0,1) in
-82.0 minutes of wall time and 143.0 CPU-minutes (user and system time of
-`time bash .ci/run`). It ended SIGNOFF OPEN, with every failing row on the pending list, and both faults were caught (PASS faults, 2 of 2).
-That run was made on commit 1d4f818; the commits after it change the README,
-doc/ and signoff/pending, and make the loop bench build its deck heads with
-bench/fit.py's head() in place of its own copy, which writes the same lines
-(checked with `make test`, not with a CI run).
+The run of `.ci/run` named in section 3 took 264.7 CPU-minutes (user and
+system time of `time`) and 82.3 minutes of wall time on six cores. A run
+on two cores (`taskset -c 0,1`) on a clean clone of commit 83f741a, whose ff
+loop and model benches stopped at the fit's injection run at ff (fixed in
+the commit after it), took 182.7 CPU-minutes and 109.8 minutes. Both are
+over the budget of 120 CPU-minutes and 80 minutes on two cores (pending row
+ci_budget).
 
 ## 6. Tools
 
