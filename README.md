@@ -294,7 +294,9 @@ on two cores (`taskset -c 0,1`) on a clean clone of commit 83f741a, whose ff
 loop and model benches stopped at the fit's injection run at ff (fixed in
 the commit after it), took 182.7 CPU-minutes and 109.8 minutes. Both are
 over the budget of 120 CPU-minutes and 80 minutes on two cores (pending row
-ci_budget).
+ci_budget). The commits after 2f2014b change the README, doc/failures.rst,
+signoff/pending and tests/test_loop.py, and were checked with `make test`,
+not with a CI run.
 
 ## 6. Tools
 
