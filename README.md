@@ -286,7 +286,8 @@ above, with six benches sharing six cores). At ff the deck stalled at 2 ps
 and 1.9 ps where a sampler decides and ran at 1 ps (99 CPU-seconds a
 cycle). The model bench spends about 8 CPU-minutes in its fit, 3 in the
 jitter budget, 1 in the standby ring runs and 1.2 in the model runs at tt.
-The ring bench takes about 6 CPU-minutes a corner, the logic bench about 7.
+The ring bench takes about 6 CPU-minutes a corner (by hand at tt), the logic
+bench 9.6 in the CI run.
 
 The run of `.ci/run` named in section 3 took 264.7 CPU-minutes (user and
 system time of `time`) and 82.3 minutes of wall time on six cores. A run
