@@ -107,14 +107,6 @@ def nearest_offsets(centres, edges):
     return np.array(result)
 
 
-def worst_magnitude(values):
-    """The value of largest magnitude, keeping its sign."""
-    values = np.asarray(values, dtype=float)
-    if len(values) == 0:
-        raise MeasureError("no value to pick a worst from")
-    return float(values[np.argmax(np.abs(values))])
-
-
 def settled_projection(errors, cycles, time_constant):
     """Last drift a cycle, and the part of the error still to come.
 
@@ -134,14 +126,6 @@ def settled_projection(errors, cycles, time_constant):
     (settled, amplitude), *_ = np.linalg.lstsq(design, values[-cycles:], rcond=None)
     drift = amplitude * powers[-2] * (ratio - 1.0)
     return float(drift), float(settled - values[-1])
-
-
-def drift_per_cycle(values):
-    """Slope of a straight-line fit of values against their index."""
-    values = np.asarray(values, dtype=float)
-    if len(values) < 2:
-        raise MeasureError("fewer than two values for a drift")
-    return float(np.polyfit(np.arange(len(values)), values, 1)[0])
 
 
 # ----------------------------------------------------------------------------

@@ -73,22 +73,6 @@ def test_nearest_offsets_sign():
     assert offsets == pytest.approx([4e-12, -3e-12], abs=1e-18)
 
 
-def test_worst_magnitude_both_orders():
-    assert measure.worst_magnitude([2.0, -5.0, 3.0]) == -5.0
-    assert measure.worst_magnitude([-5.0, 2.0, 3.0][::-1]) == -5.0
-    assert measure.worst_magnitude([1.0, 4.0]) == 4.0
-    assert measure.worst_magnitude([4.0, 1.0]) == 4.0
-
-
-def test_drift_per_cycle_sign():
-    assert measure.drift_per_cycle([0.0, 1.5, 3.0, 4.5]) == pytest.approx(1.5)
-    assert measure.drift_per_cycle([4.5, 3.0, 1.5, 0.0]) == pytest.approx(-1.5)
-
-
-# ----------------------------------------------------------------------------
-# Spectrum and power
-# ----------------------------------------------------------------------------
-
 def test_spur_of_known_phase_modulation():
     beta = 0.02
     time, value = sine(F0, 40e-9, phase=lambda t: beta * np.sin(2 * math.pi * FREF * t))
