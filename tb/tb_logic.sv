@@ -614,16 +614,8 @@ module tb_logic #(
   // Calibration under crossing noise
   // ==========================================================================
 
-  // Each run restarts from TRACK with the same start code and the DAC held
-  // at the code that ACQUIRE left, because the static phase that the pump
-  // needs, and with it the crossing, moves about 10 ps for each LSB. The
-  // restart is written in the cycle after the override, so a single pulse
-  // lands at the start code.
-  task automatic recalibration(input string scenario, input real noise_ps, input int start_code,
-                               output real centre, output bit ok);
-    int waited, crossing_count;
-    real crossing_sum;
-    noise_scale = noise_ps;
+  // Restart into CAL_DT with the DAC held
+  task automatic restart_cal_dt(input int start_code);
     write_register(DELAY_SET, 8'(start_code));
     write_register(DAC_SET_HIGH, 8'(held_code >> 2));
     write_register(DAC_SET_LOW, 8'(held_code & 3));
@@ -640,6 +632,19 @@ module tb_logic #(
     reg_wdata     = 8'h00;
     @(negedge clk);
     reg_we        = 1'b0;
+  endtask
+
+  // Each run restarts from TRACK with the same start code and the DAC held
+  // at the code that ACQUIRE left, because the static phase that the pump
+  // needs, and with it the crossing, moves about 10 ps for each LSB. The
+  // restart is written in the cycle after the override, so a single pulse
+  // lands at the start code.
+  task automatic recalibration(input string scenario, input real noise_ps, input int start_code,
+                               output real centre, output bit ok);
+    int waited, crossing_count;
+    real crossing_sum;
+    noise_scale = noise_ps;
+    restart_cal_dt(start_code);
     check(state == CAL_DT && 16 * dtc + dtf == start_code && dac == held_code && !inj_en && cp_en,
           $sformatf("%s: restart into %s at code %0d,%0d with the DAC held at %0d", scenario, state_name(state),
                     dtc, dtf, dac));
@@ -734,22 +739,7 @@ module tb_logic #(
     real crossing_sum, crossing, instant, fine_step;
     noise_scale = CAL_NOISE_PS;
     u_model.noise_seed = seed;
-    write_register(DELAY_SET, 8'(start_code));
-    write_register(DAC_SET_HIGH, 8'(held_code >> 2));
-    write_register(DAC_SET_LOW, 8'(held_code & 3));
-    @(negedge clk);
-    reg_addr      = OVERRIDE;
-    reg_wdata     = 8'h06;
-    reg_we        = 1'b1;
-    @(negedge clk);
-    reg_addr      = CONTROL;
-    reg_wdata     = 8'h15;
-    restart_cycle = cycle;
-    @(negedge clk);
-    reg_addr      = OVERRIDE;
-    reg_wdata     = 8'h00;
-    @(negedge clk);
-    reg_we        = 1'b0;
+    restart_cal_dt(start_code);
 
     entry = cycle;
     waited = 0;
