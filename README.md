@@ -296,8 +296,10 @@ loop and model benches stopped at the fit's injection run at ff (fixed in
 the commit after it), took 182.7 CPU-minutes and 109.8 minutes. Both are
 over the budget of 120 CPU-minutes and 80 minutes on two cores (pending row
 ci_budget). The commits after 2f2014b change the README, doc/failures.rst,
-signoff/pending and tests/test_loop.py, and were checked with `make test`,
-not with a CI run.
+signoff/pending and the tests, merge the logic bench's two restarts into
+CAL_DT into one task, and drop two helpers of bench/measure.py that nothing
+used. They were checked with `make test` and a logic bench run by hand (0
+failures, 6 listed misses), not with a CI run.
 
 ## 6. Tools
 
