@@ -107,8 +107,10 @@ class Bench:
         tolerances cure most such stalls and cause a few others. A stall on
         a regenerating node (the injection run at ff, where the first pulse
         meets a crossing as samp rises) follows the 2 ps grid itself: the
-        run at 1.9 ps passed where both tolerances stalled at 2 ps. Half the
-        time step is the last try.
+        run at 1.9 ps passed where both tolerances stalled at 2 ps. Gear's
+        method at 2 ps ran through such a stall (run/ffstall2), and the loop
+        bench repeats its deck with it, so it comes second. Half the time
+        step is the last try.
         """
         tightened = lines[:4] + [TIGHT] + lines[4:]
         first, second = (tightened, lines) if tight else (lines, tightened)
@@ -117,7 +119,9 @@ class Bench:
             return [re.sub(rf"(?<=\s){STEP}(?=\s|$)", step, line)
                     if line.strip().startswith("tran ") else line for line in first]
         other, finer = stepped(OTHER_STEP), stepped(HALF_STEP)
+        gear = [line.replace("method=trap", "method=gear") for line in first]
         attempts = [(first, None),
+                    (gear, "Gear's method"),
                     (second, f"the {'default' if tight else 'tighter'} tolerances"),
                     (other, f"a {OTHER_STEP} step"),
                     (finer, f"a {HALF_STEP} step")]
@@ -205,8 +209,8 @@ def code_lines(corner, prefix, width, schedule):
 TIGHT = ".options abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 
 
-def head(title, solver="klu", extra=""):
-    options = " ".join(word for word in ("method=trap", solver, "rshunt=1e9", extra) if word)
+def head(title, solver="klu", extra="", method="trap"):
+    options = " ".join(word for word in (f"method={method}", solver, "rshunt=1e9", extra) if word)
     return [f"* {title}", ".include header.spice", ".include cells.spice", f".options {options}"]
 
 

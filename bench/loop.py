@@ -48,7 +48,7 @@ DAC_BITS       = 10
 BAND_BITS      = 5
 PRERUNS        = 2        # free runs that may be needed to land on the null's code
 MAX_STEP       = "2p"     # 100 points a ring period; 1p is compared by make step-check
-STALL_STEPS    = ["1.9p", "1p"]   # steps of a repeat after a stall, in order
+STALL_RETRIES  = [("gear", "2p"), ("trap", "1p")]   # method and step of a repeat after a stall
 
 
 class LoopError(RuntimeError):
@@ -72,6 +72,7 @@ class Corner:
         self.tref = 1.0 / self.fref
         self.target = self.ndiv * self.fref
         self.step = MAX_STEP
+        self.method = "trap"
 
     def level(self, bit):
         return f"{self.vdd if bit else 0.0:.4f}"
@@ -219,7 +220,7 @@ def ring_deck(corner, band, code, calibration, stop, extra=()):
     so vp rests at vmid, and the PFD compares fb with itself, so that its
     state is the idle one that the loop starts from.
     """
-    lines = block_fit.head(f"free run, band {band} code {code}") + supplies()
+    lines = block_fit.head(f"free run, band {band} code {code}", method=corner.method) + supplies()
     lines += levels(corner, "band", band, BAND_BITS)
     lines += block_fit.dac_sources(corner, code)
     lines += levels(corner, "dtc", calibration["dtc"], 4) + levels(corner, "dtf", calibration["dtf"], 4)
@@ -495,7 +496,8 @@ def loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp,
     # The options of a running ring with pulses and clocked samplers (see
     # fit.PULSED_RING). The ring runs converge by gmin stepping at tt and ff
     # and have no pulses, so they keep the defaults.
-    lines = block_fit.head(f"closed loop at {corner.name}", extra=block_fit.PULSED_RING) + supplies()
+    lines = block_fit.head(f"closed loop at {corner.name}", extra=block_fit.PULSED_RING,
+                           method=corner.method) + supplies()
     lines += levels(corner, "band", presets.band, BAND_BITS)
     lines += levels(corner, "dtc", calibration["dtc"], 4) + levels(corner, "dtf", calibration["dtf"], 4)
     lines += levels(corner, "pw", pw_code, 2)
@@ -792,37 +794,41 @@ def main():
             f"held residual {calibration['held_residual_hz'] / 1e6:+.3f} MHz")
         results["fit_model_cpu_s"] = cpu_seconds() - cpu_start
 
-        # presets on transistors
-        presets = find_presets(transistor, fitted, calibration, log)
-        check_polarity(presets, log)
-        (folder / "presets.json").write_text(json.dumps(
-            {key: value for key, value in presets.__dict__.items() if key != "prerun"}, indent=1))
-        offset = static_offset(corner, presets)
-        log(f"settled fb lead over ref for the residual: {offset * 1e12:+.2f} ps")
+        # presets on transistors and the deck
+        def build():
+            presets = find_presets(transistor, fitted, calibration, log)
+            check_polarity(presets, log)
+            (folder / "presets.json").write_text(json.dumps(
+                {key: value for key, value in presets.__dict__.items() if key != "prerun"}, indent=1))
+            offset = static_offset(corner, presets)
+            log(f"settled fb lead over ref for the residual: {offset * 1e12:+.2f} ps")
+            if corner.behavioural:
+                data, stop, _ = prerun(corner, presets.band, presets.whole, calibration, presets.fit)
+                presets.prerun = (data, stop)
+            rises, ic_lines = place_edges(corner, presets, offset, fitted, calibration,
+                                          args.phase_ps * 1e-12, log)
+            if args.cycles:
+                rises = rises[:args.cycles + 1]
+            vvp = cosim_build(corner, presets, calibration, pw_code, model)
+            stop = rises[-1] + 0.25 * corner.tref
+            extra = behavioural_cells(corner, presets.fit, start=False) if corner.behavioural else ""
+            deck = loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp, extra)
+            (folder / "loop_deck.sp").write_text(deck)
+            return presets, rises, deck
+
         pw_code = fitted["pulser"]["pw_code"]
-        if corner.behavioural:
-            data, stop, _ = prerun(corner, presets.band, presets.whole, calibration, presets.fit)
-            presets.prerun = (data, stop)
-        rises, ic_lines = place_edges(corner, presets, offset, fitted, calibration,
-                                      args.phase_ps * 1e-12, log)
-        if args.cycles:
-            rises = rises[:args.cycles + 1]
-        vvp = cosim_build(corner, presets, calibration, pw_code, model)
-        stop = rises[-1] + 0.25 * corner.tref
-        extra = behavioural_cells(corner, presets.fit, start=False) if corner.behavioural else ""
-        deck = loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp, extra)
-        (folder / "loop_deck.sp").write_text(deck)
+        presets, rises, deck = build()
         transistors = netlist.count_transistors(netlist.expand_includes(folder / "loop_deck.sp"))
         log(f"loop deck: {transistors} transistors, {len(rises) - 1} reference cycles")
 
         # closed loop
         before = cpu_seconds()
-        # At ff the 2 ps step stalled ("timestep too small") where a sampler
-        # decides as p1 and n1 cross; the deck's 100 pA current tolerance
-        # (fit.PULSED_RING) ran it through. A deck that still stalls is
-        # repeated at 1.9 ps, which passed one such stall (run/ffstall) and
-        # costs what 2 ps does, then at 1 ps, as the first landing ran it.
-        retries = [step for step in STALL_STEPS if float(step[:-1]) < float(corner.step[:-1])]
+        # At ff the trapezoidal 2 ps step stalled ("timestep too small", trouble
+        # with p1) as an injection pulse met the ring, at every step size down
+        # to 1.9 ps, while Gear's method at 2 ps ran through (run/ffstall2).
+        # The two methods place the ring's frequency about 0.2 % apart at 2 ps,
+        # so a repeat finds its presets again with its own free run.
+        retries = list(STALL_RETRIES)
         while True:
             try:
                 sim.run_deck(deck, folder, "loop_run")
@@ -830,11 +836,12 @@ def main():
             except RuntimeError as error:
                 if "timestep too small" not in str(error).lower() or not retries:
                     raise
-                log(f"the loop deck stalled at a {corner.step} step; repeated at {retries[0]}")
-                corner.step = retries.pop(0)
-                deck = loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp,
-                                 extra)
-                (folder / "loop_deck.sp").write_text(deck)
+                method, step = retries.pop(0)
+                log(f"the loop deck stalled ({corner.method}, {corner.step} step); presets and deck "
+                    f"again with {method} at {step}")
+                for each in (corner, transistor):
+                    each.method, each.step = method, step
+                presets, rises, deck = build()
         deck_cpu = cpu_seconds() - before
         data = netlist.read_raw(folder / "loop.raw")
         codes = codes_held(corner, data, rises, presets)

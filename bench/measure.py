@@ -354,6 +354,25 @@ def bandwidth_3db(frequency, gain):
     return math.exp(x0 + (-3.0 - y0) * (x1 - x0) / (y1 - y0))
 
 
+def bandwidth_or_bound(frequency, gain):
+    """(-3 dB frequency, False), or (first frequency, True) when the gain is
+    already below -3 dB there, so that the bandwidth lies below the sweep.
+
+    A gain still above -3 dB at the end of the sweep and a garbled sweep fail
+    as in bandwidth_3db.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    try:
+        return bandwidth_3db(frequency, gain), False
+    except MeasureError:
+        if (len(frequency) >= 2 and len(frequency) == len(gain) and np.all(np.isfinite(gain))
+                and np.all(gain > 0) and np.all(np.diff(frequency) > 0) and frequency[0] > 0
+                and 20 * math.log10(gain[0]) < -3.0 and 20 * math.log10(gain[-1]) < -3.0):
+            return float(frequency[0]), True
+        raise
+
+
 def peaking_db(gain):
     """Largest gain in dB, or 0 when the transfer never rises above one."""
     gain = np.asarray(gain, dtype=float)

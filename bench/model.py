@@ -35,7 +35,7 @@ import params  # noqa: E402
 # Run plan
 # ----------------------------------------------------------------------------
 SEED             = 1
-SWEEP_LOW_HZ     = 0.3e6
+SWEEP_LOW_HZ     = 0.3e6      # under the 1 MHz bandwidth floor: a bandwidth below the sweep reads as this bound
 SWEEP_HIGH_HZ    = 10e6
 SWEEP_POINTS     = 10
 SETTLE_S         = 0.3e-6     # after each change of modulation frequency
@@ -592,7 +592,7 @@ def main():
 
         pump = fit["cp"]
         results["pole_mhz"] = 1.0 / (2 * math.pi * pump["rp"] * pump["cp"]) / 1e6
-        bandwidths, peakings, linear = {}, {}, {}
+        bandwidths, peakings, linear, bounded = {}, {}, {}, []
         relocks, inverted, disagree, unsettled = {}, 0, 0, 0
         for fref in frefs:
             tag = f"{fref / 1e6:.0f}"
@@ -621,7 +621,11 @@ def main():
             results[f"inloop_ps_{tag}"] = inloop * 1e12
             for label, (frequencies, gains) in curves.items():
                 case = f"{label} at {tag} MHz"
-                bandwidth = measure.bandwidth_3db(frequencies, gains)
+                # Below the sweep the first frequency stands as an upper bound;
+                # it lies under the bandwidth floor, so the row still fails.
+                bandwidth, below = measure.bandwidth_or_bound(frequencies, gains)
+                if below:
+                    bounded.append(case)
                 peaking = measure.peaking_db(gains)
                 if label == LINEAR[0]:
                     linear[tag] = bandwidth
@@ -631,7 +635,8 @@ def main():
                     peakings[case] = peaking
                 log(f"{case}: |H| dB " + " ".join(f"{20 * math.log10(g):+.2f}" for g in gains)
                     + " at MHz " + " ".join(f"{f / 1e6:.3g}" for f in frequencies)
-                    + f"; -3 dB at {bandwidth / 1e6:.3f} MHz, peaking {peaking:.2f} dB")
+                    + (f"; -3 dB below {bandwidth / 1e6:.3f} MHz" if below else
+                       f"; -3 dB at {bandwidth / 1e6:.3f} MHz") + f", peaking {peaking:.2f} dB")
             results[f"bw_linear_mhz_{tag}"] = linear[tag] / 1e6
 
             # relock at the wake error of this end, both signs
@@ -660,6 +665,10 @@ def main():
         results["peaking_db"] = peak
         results["bw_linear_mhz"] = min(linear.values()) / 1e6
         log(f"least bandwidth {low_case}, greatest {high_case}, greatest peaking {peak_case}")
+        results["bw_below_sweep"] = len(bounded)
+        if bounded:
+            log(f"bandwidth below the sweep's {SWEEP_LOW_HZ / 1e6:.1f} MHz (an upper bound) for "
+                + ", ".join(bounded))
 
         relock_case, relock = measure.pick_worst(relocks, "greatest")
         results["relock_ns"] = relock * 1e9

@@ -143,33 +143,36 @@ def stalling_bench(tmp_path, failures):
     return bench, tried
 
 
-def test_stall_tries_tolerances_then_other_grid(tmp_path):
-    bench, tried = stalling_bench(tmp_path, 2)
+def test_stall_tries_gear_then_tolerances_then_other_grid(tmp_path):
+    bench, tried = stalling_bench(tmp_path, 3)
     assert bench.run("deck", DECK) == "done"
-    assert fit.TIGHT not in tried[0] and fit.TIGHT in tried[1]
-    assert "tran 1.9p 1n 0 1.9p uic" in tried[2] and "  tran 1.9p 2n 0 1.9p" in tried[2]
-    assert fit.TIGHT not in tried[2]
-    assert len(tried) == 3
+    assert ".options method=gear" in tried[1] and ".options method=trap" not in tried[1]
+    assert fit.TIGHT not in tried[1] and "tran 2p 1n 0 2p uic" in tried[1]
+    assert fit.TIGHT not in tried[0] and fit.TIGHT in tried[2] and ".options method=trap" in tried[2]
+    assert "tran 1.9p 1n 0 1.9p uic" in tried[3] and "  tran 1.9p 2n 0 1.9p" in tried[3]
+    assert fit.TIGHT not in tried[3] and ".options method=trap" in tried[3]
+    assert len(tried) == 4
 
 
 def test_stall_half_step_last(tmp_path):
-    bench, tried = stalling_bench(tmp_path, 3)
+    bench, tried = stalling_bench(tmp_path, 4)
     assert bench.run("deck", DECK) == "done"
-    assert "tran 1p 1n 0 1p uic" in tried[3] and "  tran 1p 2n 0 1p" in tried[3]
-    assert fit.TIGHT not in tried[3]
+    assert "tran 1p 1n 0 1p uic" in tried[4] and "  tran 1p 2n 0 1p" in tried[4]
+    assert fit.TIGHT not in tried[4] and ".options method=trap" in tried[4]
 
 
 def test_stall_starting_tight(tmp_path):
-    bench, tried = stalling_bench(tmp_path, 1)
+    bench, tried = stalling_bench(tmp_path, 2)
     bench.run("deck", DECK, tight=True)
-    assert fit.TIGHT in tried[0] and fit.TIGHT not in tried[1]
+    assert fit.TIGHT in tried[0] and fit.TIGHT in tried[1] and ".options method=gear" in tried[1]
+    assert fit.TIGHT not in tried[2]
 
 
-def test_stall_four_times_fails(tmp_path):
-    bench, tried = stalling_bench(tmp_path, 4)
+def test_stall_five_times_fails(tmp_path):
+    bench, tried = stalling_bench(tmp_path, 5)
     with pytest.raises(fit.FitError):
         bench.run("deck", DECK)
-    assert len(tried) == 4
+    assert len(tried) == 5
 
 
 def test_other_failure_is_not_retried(tmp_path):

@@ -124,6 +124,22 @@ def test_bandwidth_fails_outside_the_sweep():
         measure.bandwidth_3db(frequency, np.abs(second_order(frequency, 0.05e6, 0.7)))
 
 
+def test_bandwidth_below_the_sweep_is_a_bound():
+    frequency = np.logspace(math.log10(0.2e6), math.log10(20e6), 12)
+    assert measure.bandwidth_or_bound(frequency, np.abs(second_order(frequency, 0.05e6, 0.7))) == \
+        (pytest.approx(0.2e6, rel=1e-12), True)
+    value, bound = measure.bandwidth_or_bound(frequency, np.abs(second_order(frequency, FN, 0.8)))
+    assert not bound and value == pytest.approx(exact_bandwidth(FN, 0.8), rel=0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth_or_bound(frequency, np.abs(second_order(frequency, 50e6, 0.7)))
+    broken = np.abs(second_order(frequency, 0.05e6, 0.7))
+    broken[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth_or_bound(frequency, broken)
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth_or_bound(frequency[::-1], np.abs(second_order(frequency, 0.05e6, 0.7)))
+
+
 def test_bandwidth_rejects_garbled_sweep():
     frequency = np.logspace(5, 8, 12)
     gain = np.abs(second_order(frequency, FN, 0.7))
