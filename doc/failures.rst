@@ -533,6 +533,29 @@ Deck at 1 ps on presets found at 2 ps (open)
    view is to find the presets again at the step that the deck is repeated
    at.
 
+Trapezoidal stall at ff (fixed by a repeat with Gear's method)
+   The ff injection run stalled at 3.22 ns with the trapezoidal rule at
+   2 ps ("timestep too small", trouble with p1, the step cut to 2.5e-24 s),
+   and again with a larger shunt, a tighter vntol, a tighter charge
+   tolerance and a tighter reltol. Gear's method at 2 ps and the
+   trapezoidal rule with xmu = 0.45 ran through, and xmu = 0.48 stalled at
+   0.2 ns (run/ffstall2). The methods move the ring's frequency at 2 ps by
+   about 0.2 % (4.6120 GHz with Gear, 4.6313 GHz with xmu = 0.45, 4.6215 GHz
+   with the trapezoidal rule at 1 ps), so a repeat can't keep presets
+   found with another method. A loop deck that stalls is now repeated with
+   Gear's method at 2 ps after a new free run with that method, and the
+   fit tries Gear's method before its other repeats.
+
+Free run's operating point at ff (worked round)
+   With the fit's injection table from Gear's method the ff calibration
+   moved the free run from code 775 to 777, and its operating point failed
+   with gmin stepping, source stepping and the transient start ("trouble
+   with node ref"), with the loop deck's options and with other .ic sets
+   (run/prerunop). The deck differs from the one that passed only in its
+   code and delay lines. The free run now moves to a neighbouring code when
+   its operating point fails, because the null is read against the code
+   that ran.
+
 4. Jitter budget
 ================
 
@@ -648,6 +671,15 @@ Peaking against the stimulus size (fixed)
    reference segment with the same walk and no tone, and the reference is
    taken off. At tt the three tones and the linear loop then agree within
    0.2 dB over the sweep (run/model-tt3).
+
+Bandwidth below the sweep (fixed)
+   With the planted pump filter capacitor a decade too large, the ss model
+   bench stopped because one tone's gain was already below -3 dB at the
+   sweep's lowest frequency (0.3 MHz), so the fault counted no catch (CI
+   run of commit 2f2014b). Such a bandwidth now reads as that lowest
+   frequency, an upper bound that lies below the 1 MHz floor of the
+   bandwidth row, and the bench prints how many cases were bounded
+   (bw_below_sweep).
 
 Relock at the standby limits (open)
    A wake error typed in as 0.1 % stood for 2.7 C or 1.3 mV of change in
