@@ -233,10 +233,36 @@ def ring_deck(corner, band, code, calibration, stop, extra=()):
     lines += [pwl_edges(corner, rises, stop + 1e-9)]
     lines += reference_path(ref="refp") + ring_core(corner)
     lines += [".ic v(p1)={vdd} v(n1)=0 v(p2)={vdd/2} v(n2)={vdd/2}"]
+    if not corner.behavioural:
+        lines.append(ring_bias_ic(corner, band))
     lines += list(extra)
     lines += [".control", "set filetype=binary", f"tran {corner.step} {stop:.6e} 0 {corner.step}",
               "write prerun.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def ring_bias_ic(corner, band):
+    """.ic line of the ring's band-leg bias nodes, from an operating point of the ring alone.
+
+    With only the ring's outputs set, the ff free run's operating point
+    failed at every method (run/prerunop); with the bias line and the band
+    gates set as well, source stepping converged within 30 CPU-s.
+    """
+    names = ["vband"] + [f"gate{index}" for index in range(BAND_BITS)]
+    lines = block_fit.head(f"ring bias, band {band}", method=corner.method) + supplies()
+    lines += levels(corner, "band", band, BAND_BITS)
+    lines += ["Vvp vp 0 {vdd/2}", "Vvi vi 0 {vdd/2}", "Vinj inj 0 0", "Vring_en ring_en 0 0",
+              f"xring vp vi {bus('band', BAND_BITS)} inj ring_en p1 n1 p2 n2 vdda 0 ring"]
+    lines += [".control", "op"]
+    for name in names:
+        lines += block_fit.echo(f"ring_{name}", f"v(xring.{name})")
+    lines += [".endc", ".end"]
+    text = sim.run_deck("\n".join(lines) + "\n", corner.folder, "ring_bias")
+    found = dict(sim.figures(text))
+    missing = [name for name in names if f"ring_{name}" not in found]
+    if missing:
+        raise LoopError(f"ring bias run printed no {', '.join(missing)}")
+    return ".ic " + " ".join(f"v(xring.{name})={found['ring_' + name]:.5f}" for name in names)
 
 
 def prerun(corner, band, code, calibration, fit=None):

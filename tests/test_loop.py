@@ -128,3 +128,36 @@ def test_prerun_other_failure_is_raised(monkeypatch):
     with pytest.raises(RuntimeError, match="singular"):
         loop.prerun_near(None, 11, 500, {}, lambda text: None)
     assert tried == [500]
+
+
+# ----------------------------------------------------------------------------
+# Band-leg bias of the free run
+# ----------------------------------------------------------------------------
+
+class BiasCorner:
+    behavioural = False
+    method = "trap"
+    folder = Path("/nonexistent")
+    vdd = 0.7
+
+    def level(self, bit):
+        return f"{self.vdd if bit else 0.0:.4f}"
+
+
+def test_ring_bias_ic_from_the_operating_point(monkeypatch):
+    decks = []
+    text = "\n".join(["ring_vband = 0.412344", "ring_gate0 = 0.412340", "ring_gate1 = 0.7",
+                      "ring_gate2 = 0.7", "ring_gate3 = 0.412341", "ring_gate4 = 0.7"])
+    monkeypatch.setattr(loop.sim, "run_deck", lambda deck, folder, name: decks.append(deck) or text)
+    line = loop.ring_bias_ic(BiasCorner(), 9)
+    assert line == (".ic v(xring.vband)=0.41234 v(xring.gate0)=0.41234 v(xring.gate1)=0.70000 "
+                    "v(xring.gate2)=0.70000 v(xring.gate3)=0.41234 v(xring.gate4)=0.70000")
+    # band 9 = 01001: bits 3 and 0 asserted
+    assert "Vband3 band3 0 0.7000" in decks[0] and "Vband4 band4 0 0.0000" in decks[0]
+    assert "Vband0 band0 0 0.7000" in decks[0] and "Vring_en ring_en 0 0" in decks[0]
+
+
+def test_ring_bias_ic_fails_on_a_missing_node(monkeypatch):
+    monkeypatch.setattr(loop.sim, "run_deck", lambda deck, folder, name: "ring_vband = 0.41\nring_gate0 = x")
+    with pytest.raises(loop.LoopError, match="gate0"):
+        loop.ring_bias_ic(BiasCorner(), 9)
