@@ -47,7 +47,6 @@ EDGE_PS        = 30.0     # reference source edges
 DAC_BITS       = 10
 BAND_BITS      = 5
 PRERUNS        = 2        # free runs that may be needed to land on the null's code
-PRERUN_SHIFTS  = (0, 1, -1, 2)   # codes tried in turn where a free run's operating point fails
 MAX_STEP       = "2p"     # 100 points a ring period; 1p is compared by make step-check
 STALL_RETRIES  = [("gear", "2p"), ("trap", "1p")]   # method and step of a repeat after a stall
 
@@ -245,8 +244,9 @@ def ring_bias_ic(corner, band):
     """.ic line of the ring's band-leg bias nodes, from an operating point of the ring alone.
 
     With only the ring's outputs set, the ff free run's operating point
-    failed at every method (run/prerunop); with the bias line and the band
-    gates set as well, source stepping converged within 30 CPU-s.
+    failed with every stepping method and at codes 776-779 (run/prerunop,
+    run/loopff-gear2); with the bias line and the band gates set as well,
+    source stepping converged within 30 CPU-s.
     """
     names = ["vband"] + [f"gate{index}" for index in range(BAND_BITS)]
     lines = block_fit.head(f"ring bias, band {band}", method=corner.method) + supplies()
@@ -282,31 +282,6 @@ def prerun(corner, band, code, calibration, fit=None):
     frequency = settled_frequency(data["time"], data["v(p1)"] - data["v(n1)"], SETTLE,
                                   SETTLE + periods * corner.tref)
     return data, stop, frequency
-
-
-def prerun_near(corner, band, code, calibration, log):
-    """prerun at code, or at a code beside it where its operating point fails.
-
-    At ff the free run's operating point failed at code 777 with every
-    stepping method and at every .ic tried, and passed at 775 in an earlier
-    run with the same deck (run/loopff-gear, run/prerunop). The null is read
-    against the code that ran, so a neighbour serves as well.
-    """
-    top = (1 << DAC_BITS) - 1
-    tried = []
-    for shift in PRERUN_SHIFTS:
-        whole = int(np.clip(code + shift, 0, top))
-        if whole in tried:
-            continue
-        tried.append(whole)
-        try:
-            return prerun(corner, band, whole, calibration) + (whole,)
-        except RuntimeError as error:
-            text = str(error).lower()
-            if "op failed" not in text and "operating point" not in text:
-                raise
-            log(f"the free run's operating point failed at code {whole}")
-    raise LoopError("the free run's operating point failed at codes " + ", ".join(map(str, tried)))
 
 
 def settled_frequency(time_axis, diff, start, stop):
@@ -361,7 +336,7 @@ def find_presets(corner, fitted, calibration, log):
 
     whole = int(np.clip(np.floor(calibration["code_cal"]), 0, top))
     for run in range(PRERUNS):
-        data, stop, frequency, whole = prerun_near(corner, band, whole, calibration, log)
+        data, stop, frequency = prerun(corner, band, whole, calibration)
         null = whole + (corner.target - frequency) / slope
         code = null + calibration["code_cal"] - model_null
         log(f"free run at code {whole}: {frequency / 1e9:.6f} GHz after {SETTLE * 1e9:.1f} ns, "

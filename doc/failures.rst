@@ -546,15 +546,15 @@ Trapezoidal stall at ff (fixed by a repeat with Gear's method)
    Gear's method at 2 ps after a new free run with that method, and the
    fit tries Gear's method before its other repeats.
 
-Free run's operating point at ff (worked round)
+Free run's operating point at ff (fixed)
    With the fit's injection table from Gear's method the ff calibration
-   moved the free run from code 775 to 777, and its operating point failed
-   with gmin stepping, source stepping and the transient start ("trouble
-   with node ref"), with the loop deck's options and with other .ic sets
-   (run/prerunop). The deck differs from the one that passed only in its
-   code and delay lines. The free run now moves to a neighbouring code when
-   its operating point fails, because the null is read against the code
-   that ran.
+   moved the delay code, and the free run's operating point failed with gmin
+   stepping, source stepping and the transient start ("trouble with node
+   ref"), with the loop deck's options, with other .ic sets and at codes
+   776-779 (run/prerunop, run/loopff-gear2). The ring's band-leg bias line
+   and its gates then start free. Setting them as well, from an operating
+   point of the ring alone, let source stepping converge within 30 CPU-s,
+   and the free run now does that.
 
 4. Jitter budget
 ================

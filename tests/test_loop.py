@@ -85,52 +85,6 @@ def test_settled_frequency_needs_crossings():
 
 
 # ----------------------------------------------------------------------------
-# Free run beside a failed operating point
-# ----------------------------------------------------------------------------
-
-def fake_prerun(monkeypatch, failing, message="Error: Transient op failed, timestep too small"):
-    tried = []
-
-    def run(corner, band, code, calibration, fit=None):
-        tried.append(code)
-        if code in failing:
-            raise RuntimeError(message)
-        return "data", 1e-8, 4.8e9 + code
-
-    monkeypatch.setattr(loop, "prerun", run)
-    return tried
-
-
-def test_prerun_moves_to_a_neighbour(monkeypatch):
-    tried = fake_prerun(monkeypatch, {777})
-    assert loop.prerun_near(None, 11, 777, {}, lambda text: None) == ("data", 1e-8, 4.8e9 + 778, 778)
-    assert tried == [777, 778]
-    tried = fake_prerun(monkeypatch, {777, 778})
-    assert loop.prerun_near(None, 11, 777, {}, lambda text: None)[3] == 776
-    assert tried == [777, 778, 776]
-
-
-def test_prerun_stays_in_the_code_range(monkeypatch):
-    tried = fake_prerun(monkeypatch, {1023})
-    assert loop.prerun_near(None, 11, 1023, {}, lambda text: None)[3] == 1022
-    assert tried == [1023, 1022]
-
-
-def test_prerun_fails_when_every_code_fails(monkeypatch):
-    tried = fake_prerun(monkeypatch, set(range(1024)))
-    with pytest.raises(loop.LoopError):
-        loop.prerun_near(None, 11, 500, {}, lambda text: None)
-    assert tried == [500, 501, 499, 502]
-
-
-def test_prerun_other_failure_is_raised(monkeypatch):
-    tried = fake_prerun(monkeypatch, {500}, "ngspice failed: singular matrix")
-    with pytest.raises(RuntimeError, match="singular"):
-        loop.prerun_near(None, 11, 500, {}, lambda text: None)
-    assert tried == [500]
-
-
-# ----------------------------------------------------------------------------
 # Band-leg bias of the free run
 # ----------------------------------------------------------------------------
 
