@@ -88,7 +88,7 @@ block-%: kit
 	$(PYTHON) bench/sim.py bench/tb_$*.sp --corner $(CORNER) --dir run/$*-$(CORNER)
 
 ring: kit
-	$(PYTHON) bench/sim.py bench/ring.sp --corner $(CORNER) --dir run/ring-deck-$(CORNER)
+	$(PYTHON) bench/ring.py --corner $(CORNER) --dir run/ring-$(CORNER)
 
 fit: deps kit
 	$(PYTHON) bench/fit.py --corner $(CORNER) --dir run/fit-$(CORNER)

@@ -1,4 +1,4 @@
-ring band coverage at vp = vmid, integral DAC at both ends
+ring band coverage at vp = vmid, integral DAC output at both ends
 * ============================================================================
 * ring.sp  band coverage and overlap of the loaded ring
 * ============================================================================
@@ -24,30 +24,18 @@ Vband2  band2   0   {floor(code/4)  % 2 * vdd}
 Vband1  band1   0   {floor(code/2)  % 2 * vdd}
 Vband0  band0   0   {code           % 2 * vdd}
 
-* DAC at code 0 (dac_level 0) or 1023 (dac_level 1)
-Vdacon  dacon   0   {dac_level * vdd}
-Vdacoff dacoff  0   {(1 - dac_level) * vdd}
-Vdaclow daclow  0   0
+* DAC output at code 0 (dac_level 0) or 1023 (dac_level 1) as its Thevenin
+* equivalent, from bench/ring_dac.sp in the same run. The DAC is static here
+* and its 166 devices took about half of each time step. The resistance keeps
+* the shift of vi by the ring's gate leakage, the capacitance its filtering.
+Vvi     vi_open 0   {vi_low + dac_level * (vi_high - vi_low)}
+Rvi     vi_open vi  {rout_low + dac_level * (rout_high - rout_low)}
+Cvi     vi      0   {cout_low + dac_level * (cout_high - cout_low)}
 
 * ----------------------------------------------------------------------------
 * Ring, its controls and its loads
 * ----------------------------------------------------------------------------
 Xbias bias_en ibias_cp ibias_dac vmid vdd vss bias
-* code ports in dac_code.py's order: top 30-0, fine 31-0, tap 31-0
-Xdac
-+ dacon dacon dacon dacon dacon dacon dacon dacon
-+ dacon dacon dacon dacon dacon dacon dacon dacon
-+ dacon dacon dacon dacon dacon dacon dacon dacon
-+ dacon dacon dacon dacon dacon dacon dacon dacon
-+ daclow daclow daclow daclow daclow daclow daclow daclow
-+ daclow daclow daclow daclow daclow daclow daclow daclow
-+ daclow daclow daclow daclow daclow daclow daclow daclow
-+ daclow daclow daclow daclow daclow daclow dacoff dacon
-+ daclow daclow daclow daclow daclow daclow daclow daclow
-+ daclow daclow daclow daclow daclow daclow daclow daclow
-+ daclow daclow daclow daclow daclow daclow daclow daclow
-+ daclow daclow daclow daclow daclow daclow dacoff
-+ ibias_dac vi vdd vss dac
 * the pump's diode takes the bias copy; vp sits at vmid with the pump parked
 Ndiode ibias_cp ibias_cp vss vss nmos_lvt l=40n nfin=4
 Vpark vp vmid 0

@@ -1,0 +1,73 @@
+integral DAC output at both ends for the ring bench
+* ============================================================================
+* ring_dac.sp  DAC output at codes 0 and 1023
+* ============================================================================
+
+.param dac_level = 0
+
+* The ring deck's options: its 1 GOhm shunt on every node moves vi by 3-5 mV.
+.options method=trap klu rshunt=1e9 abstol=1e-10
+
+Vdd     vdd     0   {vdd}
+Vss     vss     0   0
+Vbiasen bias_en 0   {vdd}
+
+* DAC at code 0 (dac_level 0) or 1023 (dac_level 1)
+Vdacon  dacon   0   {dac_level * vdd}
+Vdacoff dacoff  0   {(1 - dac_level) * vdd}
+Vdaclow daclow  0   0
+
+Xbias bias_en ibias_cp ibias_dac vmid vdd vss bias
+* code ports in dac_code.py's order: top 30-0, fine 31-0, tap 31-0
+Xdac
++ dacon dacon dacon dacon dacon dacon dacon dacon
++ dacon dacon dacon dacon dacon dacon dacon dacon
++ dacon dacon dacon dacon dacon dacon dacon dacon
++ dacon dacon dacon dacon dacon dacon dacon dacon
++ daclow daclow daclow daclow daclow daclow daclow daclow
++ daclow daclow daclow daclow daclow daclow daclow daclow
++ daclow daclow daclow daclow daclow daclow daclow daclow
++ daclow daclow daclow daclow daclow daclow dacoff dacon
++ daclow daclow daclow daclow daclow daclow daclow daclow
++ daclow daclow daclow daclow daclow daclow daclow daclow
++ daclow daclow daclow daclow daclow daclow daclow daclow
++ daclow daclow daclow daclow daclow daclow dacoff
++ ibias_dac vi vdd vss dac
+* the pump's diode takes the bias copy; vp sits at vmid with the pump parked
+Ndiode ibias_cp ibias_cp vss vss nmos_lvt l=40n nfin=4
+
+* test current for the output impedance, zero at the operating point
+Itest vss vi dc 0 ac 1
+
+* Output level, then its impedance at 1 kHz (resistance) and at 10 MHz
+* (capacitance from the admittance), at each end
+.control
+foreach level 0 1
+  alterparam dac_level = $level
+  reset
+  op
+  let level_v = v(vi)
+  if $level = 0
+    echo "vi_low_v = $&level_v"
+  else
+    echo "vi_high_v = $&level_v"
+  end
+  ac lin 1 1k 1k
+  let impedance = v(vi)
+  let rout = real(impedance)
+  set rout_text = "$&rout"
+  ac lin 1 10meg 10meg
+  let impedance = v(vi)
+  let cout = imag(1 / impedance) / (2 * pi * 10meg)
+  set cout_text = "$&cout"
+  if $level = 0
+    echo "rout_low_ohm = $rout_text"
+    echo "cout_low_f = $cout_text"
+  else
+    echo "rout_high_ohm = $rout_text"
+    echo "cout_high_f = $cout_text"
+  end
+end
+.endc
+
+.end
