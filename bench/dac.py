@@ -2,7 +2,19 @@
 # ============================================================================
 # dac.py  integral DAC code steps over mismatch seeds
 # ============================================================================
-"""Every code of the integral DAC at one corner, without and with mismatch.
+"""Code steps of the integral DAC at one corner, without and with mismatch.
+
+Each seed is one DC sweep of the DAC with the real bias block, which walks
+the codes from 1023 down to 0, so every code starts from the solution of the
+code before it. By default the sweep holds the codes around every carry
+(32k-2 to 32k+1, with 0, 1, 1022 and 1023). A step inside segment k moves
+unit k by one tap, and along a segment vi, and with it the output
+conductance of the units on the top, moves one way, so that step changes
+monotonically with the tap. A carry moves unit k from tap 31 to the top
+while unit k+1 enters tap 0 from the dump, which sits on the same node. The
+largest and smallest steps of a seed are therefore among the carries and the
+first and last steps of each segment, which these codes hold. --full sweeps
+every code (make dac-steps-full).
 
 Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR. By
 hand it takes --corner and works in run/dac-CORNER.
@@ -25,14 +37,15 @@ import netlist  # noqa: E402
 import sim  # noqa: E402
 
 ROOT = sim.ROOT
-OPTIONS = "klu reltol=1e-5"
-HOLD = 8e-9
-EDGE = 20e-12
-# The product's 1.3 pF pole would need a hold of about 1 us a code.
-CPOLE = 1e-15
+# KLU reuses its pivot order and went singular on the fine bus when a tap
+# switch opened, so the sweep runs on the default sparse solver.
+OPTIONS = "reltol=1e-5"
+POINTS = {"carry": 3, "swap": 2, "travel": 1}
 PARAM = re.compile(r"^\s*\.param\s+([A-Za-z_]\w*)\s*=\s*(\S+)", re.IGNORECASE)
-READBACK = re.compile(r"delvtrand\s+(\d+)\s+(\S+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?\d+)?)")
-POLE = re.compile(r"dac_cpole\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?\d+)?)")
+NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)"
+READBACK = re.compile(r"delvtrand\s+(\d+)\s+(\S+)\s+=\s+" + NUMBER)
+CURRENT = re.compile(r"dac_current\s+(\d+)\s+=\s+" + NUMBER)
+ITERATIONS = re.compile(r"Total iterations\s+=\s+(\d+)")
 
 
 class BenchError(RuntimeError):
@@ -71,29 +84,70 @@ def offsets(seed, count, sigma):
 
 
 # ----------------------------------------------------------------------------
-# Deck
+# Sweep
 # ----------------------------------------------------------------------------
 
-def pwl(levels, hold, edge):
-    """PWL points of one code line that holds levels[n] from n * hold on.
+def is_top(name):
+    return name.startswith("dac_top")
 
-    Each change takes one edge, which starts at the start of its hold.
+
+def kind(before, after):
+    """carry between units, swap between adjacent taps, travel along one unit."""
+    if before // dac_code.UNITS != after // dac_code.UNITS:
+        return "carry"
+    return "swap" if abs(before - after) == 1 else "travel"
+
+
+def positions(codes):
+    """Sweep position of every code, in sweep points from the first code.
+
+    At a swap the tap switch that takes the current over closes at the
+    first point and the other opens at the second. At a carry the top line
+    moves at a middle point of its own, because its pMOS dump switch takes
+    a leg over as it falls. Along one unit both tap switches change at one
+    point, because both closed would short the taps between them.
     """
-    points = [(0.0, levels[0])]
-    for code in range(1, len(levels)):
-        if levels[code] != levels[code - 1]:
-            points += [(code * hold, levels[code - 1]), (code * hold + edge, levels[code])]
-    return " ".join(f"{time:.12g} {{{level}*vdd}}" for time, level in points)
+    found = [0]
+    for before, after in zip(codes, codes[1:]):
+        found.append(found[-1] + POINTS[kind(before, after)])
+    return found
 
 
-def deck(devices, seeds, sigma, hold=HOLD, edge=EDGE):
-    """The bench deck: one transient through every code for each seed.
+def ramp(levels, places, top):
+    """pwl points of one line over the sweep position; levels[n] is held at places[n].
+
+    A line that is asserted moves over the first point of its interval and
+    one that is released over the last. At a carry the top lines move over
+    the middle point.
+    """
+    points = [(places[0], levels[0])]
+    for index in range(1, len(levels)):
+        before, after = levels[index - 1], levels[index]
+        if before == after:
+            continue
+        start, end = places[index - 1], places[index]
+        if end - start == POINTS["carry"] and top:
+            start, end = start + 1, start + 2
+        elif end - start > 1 and after > before:
+            end = start + 1
+        elif end - start > 1:
+            start = end - 1
+        if points[-1][0] < start:
+            points.append((start, before))
+        points.append((end, after))
+    if points[-1][0] < places[-1]:
+        points.append((places[-1], levels[-1]))
+    return ", ".join(f"{place},{level}" for place, level in points)
+
+
+def deck(devices, seeds, sigma, codes):
+    """The bench deck: one DC sweep through codes, in their order, for each seed.
 
     devices are FinFETs as ngspice names them (n.xdut.nsource0, npump).
     """
-    table = [dac_code.lines(code) for code in range(dac_code.CODES)]
+    table = [dac_code.lines(code) for code in codes]
     names = dac_code.ports()
-    stop = dac_code.CODES * hold
+    places = positions(codes)
     lines = [
         "dac code steps",
         ".include header.spice",
@@ -101,32 +155,38 @@ def deck(devices, seeds, sigma, hold=HOLD, edge=EDGE):
         f".options {OPTIONS}",
         "",
         "* supply and the real bias block",
-        "Vdd      vdd      0  {vdd}",
-        "Vbiasen  bias_en  0  {vdd}",
-        "Xbias    bias_en  ibias_cp  ibias  vmid  vdd  0  bias",
+        "Vdd      vdd         0  {vdd}",
+        "Vbiasen  bias_en     0  {vdd}",
+        "Xbias    bias_en  ibias_cp  ibias_copy  vmid  vdd  0  bias",
+        "Vcurrent ibias_copy  ibias  0",
         "* the pump's mirror input takes its copy",
         "Npump    ibias_cp ibias_cp  0  0  nmos_lvt  l=20n  nfin=4",
         "",
-        "* code lines, one code a hold",
+        "* sweep position and the code lines that it decodes",
+        "Vsweep   sweep       0  0",
     ]
     for index, name in enumerate(names):
         levels = [row[index] for row in table]
-        lines.append(f"V{name:<11s}{name:<11s}0  pwl({pwl(levels, hold, edge)})")
+        if len(set(levels)) == 1:
+            lines.append(f"V{name:<11s}{name:<11s}0  {{{levels[0]}*vdd}}")
+        else:
+            lines.append(f"B{name:<11s}{name:<11s}0  v = {{vdd}} * "
+                         f"pwl(v(sweep), {ramp(levels, places, is_top(name))})")
     lines += ["", "* every code port in order, then the block's own nets"]
     lines.append("Xdut")
     lines += ["+ " + " ".join(names[start:start + 8]) for start in range(0, len(names), 8)]
-    lines += ["+ ibias vi vdd 0 dac", "", ".control", "set noaskquit",
-              f"alter @c.xdut.cpole[capacitance] = {CPOLE!r}",
-              "let readback = @c.xdut.cpole[capacitance]",
-              'echo "dac_cpole = $&readback"']
+    lines += ["+ ibias vi vdd 0 dac", "", ".control", "set noaskquit"]
     for seed in seeds:
         lines.append(f"* seed {seed}")
         for name, value in zip(devices, offsets(seed, len(devices), sigma)):
             lines += [f"alter @{name}[delvtrand] = {float(value)!r}",
                       f"let readback = @{name}[delvtrand]",
                       f'echo "delvtrand {seed} {name} = $&readback"']
-        lines += [f"tran {hold!r} {stop!r} 0 {hold!r}",
+        lines += [f"dc vsweep 0 {places[-1]} 1",
                   f"wrdata seed{seed:02d}.txt v(vi)",
+                  "let current = i(vcurrent)[0]",
+                  f'echo "dac_current {seed} = $&current"',
+                  "rusage totiter",
                   "destroy all"]
     lines += ["echo dac_runs_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -159,12 +219,27 @@ def check_readback(log, devices, seeds, sigma):
                                  f"not {float(value)!r}")
 
 
-def check_pole(log):
-    match = POLE.search(log)
-    if not match:
-        raise BenchError("no readback of the pole capacitor")
-    if abs(float(match.group(1)) - CPOLE) > 1e-6 * CPOLE:
-        raise BenchError(f"pole capacitor reads {match.group(1)} F, not {CPOLE} F")
+def seed_figures(log, seeds):
+    """Bias current and Newton iterations of every seed from the log.
+
+    ngspice prints the iterations as a running total after each sweep.
+    """
+    currents = {}
+    totals = []
+    for line in log.splitlines():
+        match = CURRENT.search(line)
+        if match:
+            currents[int(match.group(1))] = float(match.group(2))
+        match = ITERATIONS.search(line)
+        if match:
+            totals.append(int(match.group(1)))
+    missing = [seed for seed in seeds if seed not in currents]
+    if missing:
+        raise BenchError(f"no bias current read for seed {missing[0]}")
+    if len(totals) != len(seeds) or np.any(np.diff(totals) < 0):
+        raise BenchError(f"{len(totals)} iteration counts for {len(seeds)} seeds")
+    iterations = dict(zip(seeds, np.diff([0] + totals).tolist()))
+    return currents, iterations
 
 
 def run(folder, text):
@@ -179,16 +254,14 @@ def run(folder, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = (folder / "dac_steps.log").read_text(errors="replace")
     notes = (folder / "dac_steps.err").read_text(errors="replace")
-    bad = [line for line in (log + notes).splitlines()
-           if sim.FATAL.search(line) and "warning" not in line.lower()]
-    if bad:
-        raise BenchError(f"ngspice reports: {bad[0].strip()}")
-    if "dac_runs_done" not in log:
-        raise BenchError(f"ngspice stopped before the last seed (exit {result.returncode})")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}")
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return log, cpu
+    bad = [line.strip() for line in (log + notes).splitlines()
+           if sim.FATAL.search(line) and "warning" not in line.lower()]
+    if "dac_runs_done" not in log:
+        bad.append(f"ngspice stopped before the last seed (exit {result.returncode})")
+    elif result.returncode != 0:
+        bad.append(f"ngspice exited with {result.returncode}")
+    return log, cpu, bad
 
 
 def cells_file(folder):
@@ -207,10 +280,12 @@ def main():
                         choices=sorted(sim.MODELS))
     parser.add_argument("--dir")
     parser.add_argument("--seeds", type=int, help="fewer seeds, while debugging")
-    parser.add_argument("--hold", type=float, default=HOLD, help="hold of each code in s")
+    parser.add_argument("--full", action="store_true", help="every code, not the carries alone")
     args = parser.parse_args()
 
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "run" / f"dac-{args.corner}")
+    codes = dacsteps.all_codes() if args.full else dacsteps.boundary_codes()
+    order = codes[::-1]
     try:
         folder.mkdir(parents=True, exist_ok=True)
         sim.prepare(folder, args.corner, os.environ.get("SIGNOFF_HEADER"), cells_file(folder))
@@ -224,14 +299,21 @@ def main():
         devices = instances((folder / "cells.spice").read_text())
 
         seeds = list(range(count + 1))
-        log, cpu = run(folder, deck(devices, seeds, sigma, args.hold))
-        check_pole(log)
+        log, cpu, problems = run(folder, deck(devices, seeds, sigma, order))
         check_readback(log, devices, seeds, sigma)
         results = {}
+        places = positions(order)
         for seed in seeds:
-            levels = dacsteps.read_holds(folder / f"seed{seed:02d}.txt", args.hold)
-            np.savetxt(folder / f"levels{seed:02d}.txt", levels, fmt="%.9e")
-            results[seed] = dacsteps.summary(levels)
+            try:
+                levels = dacsteps.read_sweep(folder / f"seed{seed:02d}.txt", places)[::-1]
+                np.savetxt(folder / f"levels{seed:02d}.txt",
+                           np.column_stack([codes, levels]), fmt=["%5d", "%.9e"])
+                results[seed] = dacsteps.summary(codes, levels)
+            except dacsteps.StepError as error:
+                problems.append(f"seed {seed}: {error}")
+        if problems:
+            raise BenchError("; ".join(problems[:6]))
+        currents, iterations = seed_figures(log, seeds)
     except (BenchError, OSError, dacsteps.StepError, netlist.NetlistError) as error:
         print(f"dac.py: {error}", file=sys.stderr)
         return 1
@@ -239,15 +321,18 @@ def main():
     nominal = results.pop(0)
     spread = dacsteps.worst(results)
     with open(folder / "seeds.txt", "w") as out:
-        for seed, item in sorted(results.items()):
+        for seed in seeds:
+            item = nominal if seed == 0 else results[seed]
             line = (f"seed {seed:2d}  max {item['step_max']:8.3f} LSB at {item['code_max']:4d}  "
                     f"min {item['step_min']:8.3f} LSB at {item['code_min']:4d}  "
-                    f"vi {item['top']:.4f}-{item['bottom']:.4f} V")
+                    f"vi {item['top']:.4f}-{item['bottom']:.4f} V  "
+                    f"ibias {currents[seed] * 1e6:6.2f} uA  {iterations[seed]:5d} iterations")
             out.write(line + "\n")
             print(f"# {line}")
+    points = (len(seeds)) * (positions(order)[-1] + 1)
     print(f"# {args.corner}: {len(results)} seeds of {sigma * 1e3:.1f} mV on {len(devices)} "
-          f"devices, each code held {args.hold * 1e9:g} ns, steps from code k to k+1 in "
-          f"LSB of each seed's span / 1023")
+          f"devices, {len(codes)} codes and {nominal['steps']} steps a seed, steps from "
+          f"code k to k+1 in LSB of each seed's span / 1023")
     figures = {
         "dac_step_max_lsb": spread["step_max"],
         "dac_step_min_lsb": spread["step_min"],
@@ -260,7 +345,12 @@ def main():
         "dac_vi_top_v": nominal["top"],
         "dac_vi_bottom_v": nominal["bottom"],
         "dac_lsb_mv": nominal["lsb"] * 1e3,
+        "dac_ibias_ua": currents[0] * 1e6,
+        "dac_ibias_min_ua": min(currents[seed] for seed in results) * 1e6,
+        "dac_ibias_max_ua": max(currents[seed] for seed in results) * 1e6,
+        "dac_codes": len(codes),
         "dac_seeds": len(results),
+        "dac_iterations_per_point": sum(iterations.values()) / points,
         "dac_cpu_s": cpu,
     }
     for key, value in figures.items():

@@ -1,5 +1,5 @@
 # ============================================================================
-# dacsteps.py  integral DAC transfer and code steps from transient runs
+# dacsteps.py  integral DAC transfer and code steps from code sweeps
 # ============================================================================
 
 import math
@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-CODES = 1024
+UNITS = 32
+CODES = UNITS * UNITS
 
 
 class StepError(RuntimeError):
@@ -15,22 +16,39 @@ class StepError(RuntimeError):
 
 
 # ----------------------------------------------------------------------------
-# Transient files
+# Codes
 # ----------------------------------------------------------------------------
 
-def read_holds(path, hold, codes=CODES):
-    """vi at the end of every code's hold from one seed's transient file.
+def boundary_codes(units=UNITS):
+    """Codes 32k-2 to 32k+1 around every carry, with 0, 1, 1022 and 1023."""
+    codes = {0, 1, units * units - 2, units * units - 1}
+    for unit in range(1, units):
+        codes.update(range(units * unit - 2, units * unit + 2))
+    return sorted(codes)
 
-    The file holds the time points (t, vi) of a run that applies code n from
-    n * hold on. Code n is read at (n + 1) * hold, where the next edge starts
-    and the simulator puts a time point. A run that ends early, a garbled
-    line or a hold end without its own point fails.
+
+def all_codes(units=UNITS):
+    return list(range(units * units))
+
+
+# ----------------------------------------------------------------------------
+# Sweep files
+# ----------------------------------------------------------------------------
+
+def read_sweep(path, places):
+    """vi at every sweep position in places from one seed's sweep file.
+
+    The file holds the points (position, vi) of a DC sweep in steps of one,
+    which applies a code at each position in places and passes through
+    the points between. A sweep that ends early, a garbled line or a
+    position without its own point fails.
     """
     path = Path(path)
     if not path.exists():
-        raise StepError(f"{path}: no such transient file")
-    if not hold > 0:
-        raise StepError(f"hold {hold} is not positive")
+        raise StepError(f"{path}: no such sweep file")
+    places = np.asarray(places, dtype=float)
+    if places.ndim != 1 or len(places) < 2 or np.any(np.diff(places) <= 0):
+        raise StepError("positions must rise and hold at least two")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
@@ -39,29 +57,24 @@ def read_holds(path, hold, codes=CODES):
         if len(fields) != 2:
             raise StepError(f"{path}:{number}: {len(fields)} columns, expected 2")
         try:
-            time, value = float(fields[0]), float(fields[1])
+            place, value = float(fields[0]), float(fields[1])
         except ValueError as error:
             raise StepError(f"{path}:{number}: {error}") from None
-        if not (math.isfinite(time) and math.isfinite(value)):
+        if not (math.isfinite(place) and math.isfinite(value)):
             raise StepError(f"{path}:{number}: not a finite number")
-        rows.append((time, value))
+        rows.append((place, value))
     if len(rows) < 2:
-        raise StepError(f"{path}: {len(rows)} time points")
-    times, values = np.array(rows).T
-    if np.any(np.diff(times) <= 0):
-        raise StepError(f"{path}: time does not rise at every point")
+        raise StepError(f"{path}: {len(rows)} sweep points")
+    swept, values = np.array(rows).T
+    if np.any(np.diff(swept) <= 0):
+        raise StepError(f"{path}: the sweep does not rise at every point")
+    if swept[-1] < places[-1] - 1e-9:
+        raise StepError(f"{path}: sweep ends at {swept[-1]:.6g}, before {places[-1]:.6g}")
 
-    # 0.1 ps, well inside an edge, and ten times wrdata's resolution at 2 us
-    tolerance = 1e-13
-    ends = hold * np.arange(1, codes + 1)
-    if times[-1] < ends[-1] - tolerance:
-        raise StepError(f"{path}: run ends at {times[-1]:.6g} s, before {ends[-1]:.6g} s")
-    nearest = np.clip(np.searchsorted(times, ends), 1, len(times) - 1)
-    nearest = np.where(np.abs(times[nearest - 1] - ends) < np.abs(times[nearest] - ends),
-                       nearest - 1, nearest)
-    missed = np.flatnonzero(np.abs(times[nearest] - ends) > tolerance)
+    nearest = np.clip(np.searchsorted(swept, places - 1e-9), 0, len(swept) - 1)
+    missed = np.flatnonzero(np.abs(swept[nearest] - places) > 1e-9)
     if missed.size:
-        raise StepError(f"{path}: no time point at the end of the hold of code {missed[0]}")
+        raise StepError(f"{path}: no sweep point at {places[missed[0]]:g}")
     return values[nearest]
 
 
@@ -69,29 +82,39 @@ def read_holds(path, hold, codes=CODES):
 # Steps
 # ----------------------------------------------------------------------------
 
-def steps_lsb(levels):
-    """Code steps in LSB of this transfer; vi falls as the code rises.
+def steps_lsb(codes, levels, full=CODES):
+    """Steps from code c to c+1, wherever both are given, in LSB; vi falls as the code rises.
 
-    The LSB is the full span over 1023 codes, so the mean step is exactly 1.
-    A span that does not fall is an error, not a step figure.
+    The LSB is vi(0) - vi(full-1) over full-1 codes, so the codes must hold
+    both ends. A span that does not fall is an error, not a step figure.
+    Returns the code c of every step, the steps and the LSB.
     """
+    codes = np.asarray(codes)
     levels = np.asarray(levels, dtype=float)
-    if levels.ndim != 1 or len(levels) < 2:
-        raise StepError("a transfer needs at least two codes")
+    if codes.ndim != 1 or codes.shape != levels.shape:
+        raise StepError("codes and levels differ in shape")
+    if len(codes) < 2 or np.any(np.diff(codes) <= 0):
+        raise StepError("codes must rise and hold at least two")
+    if codes[0] != 0 or codes[-1] != full - 1:
+        raise StepError(f"codes must run from 0 to {full - 1}")
     if not np.all(np.isfinite(levels)):
         raise StepError("transfer holds a value that is not finite")
     span = levels[0] - levels[-1]
     if span <= 0:
         raise StepError(f"vi does not fall over the codes (span {span:.4g} V)")
-    lsb = span / (len(levels) - 1)
-    return (levels[:-1] - levels[1:]) / lsb, lsb
+    lsb = span / (full - 1)
+    adjacent = np.flatnonzero(np.diff(codes) == 1)
+    if adjacent.size == 0:
+        raise StepError("no two adjacent codes")
+    return codes[adjacent], (levels[adjacent] - levels[adjacent + 1]) / lsb, lsb
 
 
-def summary(levels):
-    steps, lsb = steps_lsb(levels)
-    return {"step_max": float(steps.max()), "code_max": int(steps.argmax()),
-            "step_min": float(steps.min()), "code_min": int(steps.argmin()),
-            "top": float(levels[0]), "bottom": float(levels[-1]), "lsb": lsb}
+def summary(codes, levels, full=CODES):
+    starts, steps, lsb = steps_lsb(codes, levels, full)
+    return {"step_max": float(steps.max()), "code_max": int(starts[steps.argmax()]),
+            "step_min": float(steps.min()), "code_min": int(starts[steps.argmin()]),
+            "top": float(levels[0]), "bottom": float(levels[-1]), "lsb": lsb,
+            "steps": len(steps)}
 
 
 def worst(results):

@@ -19,78 +19,88 @@ def falling(code):
     return 0.5 - 4e-4 * code
 
 
-def write_run(path, value, hold=2e-9, skip=(), stop=None):
-    """A transient file of t and vi: value(n) at the end of code n's hold.
+def write_sweep(path, places, values, between=True, skip=()):
+    """A sweep file of position and vi with the given values at places.
 
-    Points inside each hold sit off the final level, as a settling run's do.
+    Points between the places sit off the levels, as a sweep's do.
     """
-    stop = 1024 * hold if stop is None else stop
-    lines = [f" 0.00000000e+00  {value(0) + 1e-3:.9e} "]
-    for code in range(1024):
-        start = code * hold
-        for share, level in ((0.005, value(code) + 5e-3), (0.4, value(code) + 1e-5)):
-            if start + share * hold < stop:
-                lines.append(f" {start + share * hold:.8e}  {level:.9e} ")
-        if code not in skip and start + hold <= stop:
-            lines.append(f" {start + hold:.8e}  {value(code):.9e} ")
+    lines = []
+    for index, (place, value) in enumerate(zip(places, values)):
+        if index and between:
+            for step in range(places[index - 1] + 1, place):
+                lines.append(f" {float(step):.8e}  {value + 5e-3:.9e} ")
+        if index not in skip:
+            lines.append(f" {float(place):.8e}  {value:.9e} ")
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
 # ----------------------------------------------------------------------------
-# Transient files
+# Codes
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("hold", [2e-9, 4e-9])
-def test_read_holds_takes_each_code_at_its_hold_end(tmp_path, hold):
-    levels = dacsteps.read_holds(write_run(tmp_path / "seed01.txt", falling, hold), hold)
-    assert levels[0] == pytest.approx(0.5, abs=1e-9)
-    assert levels[3] == pytest.approx(0.5 - 12e-4, abs=1e-9)
-    assert levels[1023] == pytest.approx(0.5 - 4e-4 * 1023, abs=1e-9)
-    assert np.all(np.diff(levels) < 0)
+def test_boundary_codes_hold_every_carry_and_segment_end():
+    codes = dacsteps.boundary_codes()
+    assert len(codes) == 128
+    assert codes[:2] == [0, 1] and codes[-2:] == [1022, 1023]
+    for unit in range(1, 32):
+        assert set(range(32 * unit - 2, 32 * unit + 2)) <= set(codes)
+    starts, _, _ = dacsteps.steps_lsb(codes, falling(np.array(codes)))
+    assert len(starts) == 95
+    assert {31, 32, 30, 991, 992, 990, 0, 1022} <= set(starts.tolist())
+    assert 2 not in starts and 500 not in starts
 
 
-def test_read_holds_at_the_wrong_hold_fails(tmp_path):
-    path = write_run(tmp_path / "seed01.txt", falling, 2e-9)
+# ----------------------------------------------------------------------------
+# Sweep files
+# ----------------------------------------------------------------------------
+
+def test_read_sweep_takes_each_code_at_its_place(tmp_path):
+    places = [0, 2, 5, 7]
+    values = [0.5, 0.4996, 0.4992, 0.40]
+    levels = dacsteps.read_sweep(write_sweep(tmp_path / "seed01.txt", places, values), places)
+    assert levels == pytest.approx(values, abs=1e-12)
+
+
+def test_read_sweep_at_the_wrong_places_fails(tmp_path):
+    path = write_sweep(tmp_path / "seed01.txt", [0, 2, 5], [0.5, 0.4, 0.3], between=False)
+    with pytest.raises(dacsteps.StepError, match="no sweep point"):
+        dacsteps.read_sweep(path, [0, 3, 5])
+    with pytest.raises(dacsteps.StepError, match="ends"):
+        dacsteps.read_sweep(path, [0, 2, 6])
+
+
+def test_read_sweep_missing_file_fails(tmp_path):
     with pytest.raises(dacsteps.StepError):
-        dacsteps.read_holds(path, 1e-9)
-    with pytest.raises(dacsteps.StepError):
-        dacsteps.read_holds(path, 4e-9)
+        dacsteps.read_sweep(tmp_path / "seed07.txt", [0, 2])
 
 
-def test_read_holds_missing_file_fails(tmp_path):
-    with pytest.raises(dacsteps.StepError):
-        dacsteps.read_holds(tmp_path / "seed07.txt", 2e-9)
-
-
-def test_read_holds_garbled_line_fails(tmp_path):
-    path = write_run(tmp_path / "seed01.txt", falling)
+def test_read_sweep_garbled_line_fails(tmp_path):
+    path = write_sweep(tmp_path / "seed01.txt", [0, 2, 4], [0.5, 0.4, 0.3])
     lines = path.read_text().splitlines()
-    lines[40] = " 2.00000000e-08  nan-ish"
+    lines[2] = " 2.00000000e+00  nan-ish"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(dacsteps.StepError):
-        dacsteps.read_holds(path, 2e-9)
+        dacsteps.read_sweep(path, [0, 2, 4])
+    lines[2] = " 2.00000000e+00  0.4  0.1"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(dacsteps.StepError, match="columns"):
+        dacsteps.read_sweep(path, [0, 2, 4])
 
 
-def test_read_holds_missing_hold_end_fails(tmp_path):
-    path = write_run(tmp_path / "seed01.txt", falling, skip={700})
-    with pytest.raises(dacsteps.StepError, match="code 700"):
-        dacsteps.read_holds(path, 2e-9)
+def test_read_sweep_missing_place_fails(tmp_path):
+    path = write_sweep(tmp_path / "seed01.txt", [0, 2, 4, 6], [0.5, 0.4, 0.3, 0.2], skip={2})
+    with pytest.raises(dacsteps.StepError, match="no sweep point at 4"):
+        dacsteps.read_sweep(path, [0, 2, 4, 6])
 
 
-def test_read_holds_short_run_fails(tmp_path):
-    path = write_run(tmp_path / "seed01.txt", falling, stop=1000 * 2e-9)
-    with pytest.raises(dacsteps.StepError, match="ends"):
-        dacsteps.read_holds(path, 2e-9)
-
-
-def test_read_holds_shuffled_points_fail(tmp_path):
-    path = write_run(tmp_path / "seed01.txt", falling)
+def test_read_sweep_shuffled_points_fail(tmp_path):
+    path = write_sweep(tmp_path / "seed01.txt", [0, 2, 4], [0.5, 0.4, 0.3])
     lines = path.read_text().splitlines()
-    lines[10], lines[11] = lines[11], lines[10]
+    lines[1], lines[2] = lines[2], lines[1]
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(dacsteps.StepError, match="rise"):
-        dacsteps.read_holds(path, 2e-9)
+        dacsteps.read_sweep(path, [0, 2, 4])
 
 
 # ----------------------------------------------------------------------------
@@ -98,49 +108,77 @@ def test_read_holds_shuffled_points_fail(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_steps_known_answer():
-    steps, lsb = dacsteps.steps_lsb([3.0, 2.0, 0.0, 0.0])
+    starts, steps, lsb = dacsteps.steps_lsb([0, 1, 2, 3], [3.0, 2.0, 0.0, 0.0], full=4)
     assert lsb == pytest.approx(1.0)
+    assert starts.tolist() == [0, 1, 2]
     assert steps == pytest.approx([1.0, 2.0, 0.0])
 
 
+def test_steps_only_between_adjacent_codes():
+    codes = [0, 1, 5, 6, 9]
+    starts, steps, lsb = dacsteps.steps_lsb(codes, [0.9, 0.8, 0.5, 0.3, 0.0], full=10)
+    assert lsb == pytest.approx(0.1)
+    assert starts.tolist() == [0, 5]
+    assert steps == pytest.approx([1.0, 2.0])
+
+
 def test_steps_sign_follows_a_falling_vi():
-    steps, _ = dacsteps.steps_lsb([0.40, 0.30, 0.35, 0.10])
+    _, steps, _ = dacsteps.steps_lsb([0, 1, 2, 3], [0.40, 0.30, 0.35, 0.10], full=4)
     assert steps == pytest.approx([1.0, -0.5, 2.5])
 
 
 def test_rising_transfer_fails():
     with pytest.raises(dacsteps.StepError):
-        dacsteps.steps_lsb([0.1, 0.2, 0.3])
+        dacsteps.steps_lsb([0, 1, 2], [0.1, 0.2, 0.3], full=3)
 
 
 def test_transfer_with_a_gap_fails():
     with pytest.raises(dacsteps.StepError):
-        dacsteps.steps_lsb([0.4, np.nan, 0.1])
+        dacsteps.steps_lsb([0, 1, 2], [0.4, np.nan, 0.1], full=3)
+
+
+def test_codes_without_both_ends_fail():
+    with pytest.raises(dacsteps.StepError, match="from 0"):
+        dacsteps.steps_lsb([0, 1, 2], [0.4, 0.3, 0.2])
+    with pytest.raises(dacsteps.StepError, match="from 0"):
+        dacsteps.steps_lsb([1, 2, 1023], [0.4, 0.3, 0.2])
+    with pytest.raises(dacsteps.StepError, match="rise"):
+        dacsteps.steps_lsb([0, 2, 1, 1023], [0.4, 0.3, 0.35, 0.2])
+    with pytest.raises(dacsteps.StepError, match="adjacent"):
+        dacsteps.steps_lsb([0, 1023], [0.4, 0.2])
 
 
 def test_summary_finds_codes_of_extremes():
-    levels = 0.5 - 4e-4 * np.arange(1024)
-    levels[600:] -= 8e-4          # step 599 -> 600 is three nominal LSB
-    levels[800:] += 4e-4          # step 799 -> 800 is zero
-    result = dacsteps.summary(levels)
-    lsb = (levels[0] - levels[-1]) / 1023
-    assert result["code_max"] == 599
+    codes = dacsteps.boundary_codes()
+    full = 0.5 - 4e-4 * np.arange(1024)
+    full[600:] -= 8e-4          # step 575 -> 576 stays, 599 -> 600 is not held
+    full[608:] -= 8e-4          # step 607 -> 608 is three nominal LSB
+    full[768:] += 4e-4          # step 767 -> 768 is zero
+    levels = full[codes]
+    result = dacsteps.summary(codes, levels)
+    lsb = (full[0] - full[-1]) / 1023
+    assert result["code_max"] == 607
     assert result["step_max"] == pytest.approx(12e-4 / lsb)
-    assert result["code_min"] == 799
+    assert result["code_min"] == 767
     assert result["step_min"] == pytest.approx(0.0, abs=1e-9)
     assert result["lsb"] == pytest.approx(lsb)
+    assert result["steps"] == 95
 
 
-def test_summary_of_a_swapped_leg_is_negative(tmp_path):
-    # leg 1 weighs 1 LSB and leg 0 two, so 1 -> 2 steps back by one
-    def swapped(code):
-        return 0.5 - 4e-4 * ((code & ~3) + 2 * (code & 1) + (code >> 1 & 1))
-    result = dacsteps.summary(dacsteps.read_holds(write_run(tmp_path / "s.txt", swapped), 2e-9))
-    lsb = (swapped(0) - swapped(1023)) / 1023
-    assert result["step_min"] == pytest.approx(-4e-4 / lsb)
-    assert result["code_min"] == 1
+def test_summary_of_a_light_unit_before_a_heavy_one():
+    # unit 4 weighs half a unit and the carry into unit 5 steps back
+    full = 0.5 - 4e-4 * np.arange(1024)
+    full[128:160] += 2e-4 * np.arange(32)
+    full[160:] += 8e-3
+    full[160:192] -= 4e-4 * np.arange(32)
+    full[192:] -= 4e-4 * 31
+    codes = dacsteps.boundary_codes()
+    result = dacsteps.summary(codes, full[codes])
+    lsb = (full[0] - full[-1]) / 1023
+    assert result["code_min"] == 159
+    assert result["step_min"] == pytest.approx(-14e-4 / lsb)
+    assert result["code_max"] in (160, 190)
     assert result["step_max"] == pytest.approx(8e-4 / lsb)
-    assert result["code_max"] == 0
 
 
 def test_worst_picks_seeds_in_either_order():
@@ -206,35 +244,87 @@ def test_offsets_are_fixed_and_scaled():
     assert np.all(dac.offsets(0, 10, 0.015) == 0)
 
 
-@pytest.mark.parametrize("code", [0, 1, 31, 32, 33, 511, 512, 1022, 1023])
-def test_code_lines_hold_each_code(code):
-    hold, edge = 2e-9, 20e-12
-    table = [dac_code.lines(value) for value in range(1024)]
-    for index, name in enumerate(dac_code.ports()):
-        fields = dac.pwl([row[index] for row in table], hold, edge).split()
-        times = [float(value) for value in fields[0::2]]
-        levels = [float(value.strip("{}").split("*")[0]) for value in fields[1::2]]
-        for when in (code * hold + edge, (code + 1) * hold):
-            level = np.interp(when, times, levels)
-            assert level == pytest.approx(dac_code.lines(code)[index], abs=1e-6), name
+def line_sources(text):
+    """Level of every code line as a function of the sweep position."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0][1:] not in dac_code.ports():
+            continue
+        if fields[0].startswith("V"):
+            level = float(fields[3].strip("{}").split("*")[0])
+            found[fields[1]] = lambda place, level=level: level
+        else:
+            numbers = [float(value) for value in
+                       line.split("pwl(v(sweep),")[1].rstrip(")").split(",")]
+            places, levels = numbers[0::2], numbers[1::2]
+            found[fields[1]] = lambda place, p=places, v=levels: float(np.interp(place, p, v))
+    return found
 
 
-def test_code_line_edge_starts_with_its_hold():
-    fields = dac.pwl([0, 0, 1, 1, 0], 2e-9, 20e-12).split()
-    assert fields == ["0", "{0*vdd}", "4e-09", "{0*vdd}", "4.02e-09", "{1*vdd}",
-                      "8e-09", "{1*vdd}", "8.02e-09", "{0*vdd}"]
+SWEEP = [1023, 1022, 993, 992, 991, 990, 961, 960, 33, 32, 31, 30, 1, 0]
+
+
+def test_sweep_decodes_every_code_at_its_place():
+    text = dac.deck(["npump"], [0], 0.015, SWEEP)
+    sources = line_sources(text)
+    assert sorted(sources) == sorted(dac_code.ports())
+    for code, place in zip(SWEEP, dac.positions(SWEEP)):
+        for index, name in enumerate(dac_code.ports()):
+            assert sources[name](place) == pytest.approx(dac_code.lines(code)[index]), (code, name)
+
+
+def test_sweep_places_of_carries_taps_and_far_taps():
+    assert dac.positions([993, 992, 991, 990, 961]) == [0, 2, 5, 7, 8]
+    assert dac.positions([0, 1, 2]) == [0, 2, 4]
+    assert [dac.kind(*pair) for pair in ((32, 31), (31, 32), (62, 33), (33, 34))] == \
+        ["carry", "carry", "travel", "swap"]
+
+
+def test_switches_close_before_the_others_open():
+    # code 992 to 991: unit 30 leaves the top for tap 31 and unit 31 leaves tap 0 for the dump
+    sources = line_sources(dac.deck(["npump"], [0], 0.015, [992, 991]))
+    assert sources["dac_fine30"](1) == 1 and sources["dac_tap31"](1) == 1
+    assert sources["dac_fine31"](1) == 1 and sources["dac_tap0"](1) == 1
+    assert sources["dac_top30"](1) == 1 and sources["dac_top30"](2) == 0
+    assert sources["dac_fine31"](2) == 1 and sources["dac_fine31"](3) == 0
+    assert sources["dac_tap0"](2) == 1 and sources["dac_tap0"](3) == 0
+
+
+def test_taps_along_one_unit_change_at_one_point():
+    # code 990 to 961: unit 30 moves from tap 30 to tap 1
+    sources = line_sources(dac.deck(["npump"], [0], 0.015, [991, 990, 961]))
+    assert sources["dac_tap30"](2) == 1 and sources["dac_tap1"](2) == 0
+    assert sources["dac_tap30"](3) == 0 and sources["dac_tap1"](3) == 1
+    assert sources["dac_tap30"](2.5) == pytest.approx(0.5)
 
 
 def test_deck_alters_every_device_of_every_seed():
-    devices = ["n.xdut.nunit0", "n.xbias.npass", "npump"]
-    text = dac.deck(devices, [0, 1, 2], 0.015, 2e-9)
+    devices = ["n.xdut.nunit0", "n.xbias.npass0_upper", "npump"]
+    text = dac.deck(devices, [0, 1, 2], 0.015, SWEEP)
     for name in devices:
         assert text.count(f"alter @{name}[delvtrand]") == 3
-    assert text.count("tran 2e-09 2.048e-06 0 2e-09") == 3
+    last = dac.positions(SWEEP)[-1]
+    assert text.count(f"dc vsweep 0 {last} 1") == 3
     for seed in range(3):
         assert f"wrdata seed{seed:02d}.txt v(vi)" in text
-    assert "alter @c.xdut.cpole[capacitance] = 1e-15" in text
-    assert all(f"V{name} " in text for name in dac_code.ports())
+        assert f'echo "dac_current {seed} = $&current"' in text
+    assert text.count("rusage totiter") == 3
+    assert "klu" not in text.lower()
+
+
+def test_seed_figures_known_answer_and_gaps():
+    log = ("dac_current 0 = 1.00021E-05\nTotal iterations = 2181\n"
+           "Note: x\ndac_current 1 = 5.15E-06\nTotal iterations = 7795\n")
+    currents, iterations = dac.seed_figures(log, [0, 1])
+    assert currents == {0: pytest.approx(10.0021e-6), 1: pytest.approx(5.15e-6)}
+    assert iterations == {0: 2181, 1: 5614}
+    with pytest.raises(dac.BenchError, match="seed 2"):
+        dac.seed_figures(log, [0, 1, 2])
+    with pytest.raises(dac.BenchError, match="iteration"):
+        dac.seed_figures(log.replace("Total iterations = 7795", ""), [0, 1])
+    with pytest.raises(dac.BenchError, match="iteration"):
+        dac.seed_figures(log.replace("7795", "2000"), [0, 1])
 
 
 def test_instances_of_dac_bias_and_pump():
@@ -271,11 +361,3 @@ def test_readback_passes_and_catches_a_lost_offset():
     with pytest.raises(dac.BenchError, match="reads"):
         dac.check_readback(readback_log(devices, seeds, 0.015, ((1, "n.xdut.nswitch"), drifted)),
                            devices, seeds, 0.015)
-
-
-def test_pole_readback():
-    dac.check_pole("Note: x\ndac_cpole = 1E-15\n")
-    with pytest.raises(dac.BenchError, match="reads"):
-        dac.check_pole("dac_cpole = 1.3E-12\n")
-    with pytest.raises(dac.BenchError, match="no readback"):
-        dac.check_pole("dac_cpole = \n")
