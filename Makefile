@@ -13,7 +13,7 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 .PHONY: all build deps kit rtl synth test test-measure test-logic blocks block-% \
         ring fit loop loop-behavioural phase-check step-check model-smoke plots jitter \
         phase-noise-plot jitter-doc signoff pending clean logic-bench reset-test fault-logic \
-        dac-steps
+        dac-steps dac-steps-full
 
 all: build
 
@@ -113,6 +113,10 @@ plots:
 
 dac-steps: deps
 	$(PYTHON) bench/dac.py --corner $(CORNER) --dir run/dac-$(CORNER)
+
+# Every code of every seed, by hand: the check on the choice of codes above
+dac-steps-full: deps
+	$(PYTHON) bench/dac.py --corner $(CORNER) --full --dir run/dac-full-$(CORNER)
 
 jitter: kit
 	$(PYTHON) bench/jitter.py --corner $(CORNER) --dir run/jitter-$(CORNER)
