@@ -784,7 +784,7 @@ Injection run started at a crossing (fixed)
 7. Integral DAC bench
 =====================
 
-Operating points of the code sweep (replaced)
+Operating points of the code sweep (replaced, see section 9)
    The OSDI FinFETs have no Newton limiting. With a code line stepped rail
    to rail in one point, the leg node behind the switch was thrown far
    enough that the next point, gmin stepping and source stepping all failed
@@ -793,7 +793,7 @@ Operating points of the code sweep (replaced)
    sub-steps a code, is replaced by one transient a seed (see the bench's
    cost below), which needs one operating point a seed, at code 0.
 
-Seeds at ff without an operating point (open)
+Seeds at ff without an operating point (fixed, see section 9)
    At ff seed 5 found no operating point at code 0 for the DC sweep. With
    the bias block's offsets in the transient bench, seeds 5, 13, 16 and 20
    find none at code 0 (gmin and source stepping and the transient
@@ -812,7 +812,7 @@ Subcircuit with more than 100 ports
    asserted, and each dump switch is a pMOS on the top select of the unit
    below, which is low exactly when that unit is dumped.
 
-Cost of a code (open)
+Cost of a code (replaced, see section 9)
    A DC point of the steered DAC took about 34 Newton iterations with its
    sub-steps, and a held code in the transient takes about 16 time points
    and 40 iterations. Each iteration loads about 200 BSIM-CMG instances at
@@ -853,7 +853,7 @@ Reference diode as one instance (fixed)
    point at ff has failed since (see the pole step above), and the fit and
    loop benches have not been run with it yet.
 
-Holds too short for the bench
+Holds too short for the bench (replaced, see section 9)
    With codes held 2 ns and reltol = 1e-3, vi at the end of a hold moved
    by up to 0.1 LSB with the time step, because the Newton tolerance left
    ibias up to 20 uV off. At reltol = 1e-5 the levels of codes 0-127 agree
@@ -870,7 +870,7 @@ Holds too short for the bench
    is half the nominal one. The holds are therefore not yet long enough for
    every step of the slowest seeds (open).
 
-DAC current set by the bias block's copy (open)
+DAC current set by the bias block's copy (fixed, see section 9)
    The bench draws the offsets on the bias block and the pump's mirror
    input as well as the DAC. Over the 20 seeds at tt the DAC's current
    ranges from 4.10 to 15.82 uA against 8.31 uA without mismatch, and it
@@ -882,7 +882,7 @@ DAC current set by the bias block's copy (open)
    Ncopy_dac must be drawn as parallel instances to bring the spread of the
    DAC's span down.
 
-Headroom at the low end of vi (open)
+Headroom at the low end of vi (fixed, see section 9)
    Every seed at tt whose DAC current is 9.24 uA or more (vi at code 1023
    at or below 0.117 V) has a negative step, down to -0.94 LSB (seed 17,
    code 862), and every seed at 8.43 uA or less (0.147 V or more) keeps
@@ -914,3 +914,86 @@ Start-up flag and resistor spread in the bias bench (fixed)
    the spread moved to the end, the ss run has 7.8 uA copies, and the fixed
    8 uA test of the start-up flag failed although the block had started.
    The flag now asks for both copies within 2 % of their operating points.
+
+9. Integral DAC bench, DC sweep
+===============================
+
+Transient bench over its budget (replaced)
+   The transient through every code took 1173-1421 CPU-seconds a corner
+   against 90, and a held code cannot take much fewer time points, because
+   vi settles to 0.01 LSB only 10-15 ns after a code edge. The bench is
+   now one DC sweep a seed, which starts each code from the solution of the
+   code before it and needs no settling. It holds the codes around every
+   carry (32k-2 to 32k+1, with 0, 1, 1022 and 1023), 128 of 1024, whose
+   95 steps are the carries and the first and last steps of each segment.
+   On the former circuit it reproduces the transient bench's worst steps
+   at tt, 2.69 and -0.93 LSB (seed 17, codes 96 and 862) against 2.71 and
+   -0.94 (run/dac-t1).
+
+KLU on the code sweep (fixed)
+   With KLU every opening of a tap switch in the sweep went singular on
+   the fine bus, because KLU keeps its first pivot order, and each such
+   point fell back to an operating point from scratch. The sweep runs on
+   the default sparse solver, as the fit's DC run does.
+
+Newton at the code edges (open)
+   The OSDI FinFETs have no Newton limiting. A unit's leg and the fine bus
+   sit as two source followers in series, with the same gate drive and the
+   same current, so the switch between them runs at a few millivolts of
+   drain voltage, and a code line that moves rail to rail in one point can
+   throw Newton off. The sweep closes the switches that take a current over
+   before it opens the others (two points a swap, three a carry, where the
+   top lines move alone at the middle point because their pMOS dump
+   switches take a leg over), and moves the two tap switches of a unit's
+   long jump between taps at one point, because both closed would short the
+   taps between them. Finer points, other orders, relaxed tolerances and
+   the quasi-static transient did not help: some points still fall back to
+   gmin stepping from scratch, about 380 iterations each, and they take
+   most of the bench's time, as the table below gives for the final circuit
+   (run/dac-CORNER). The bench stays over its budget of 90 CPU-seconds a
+   corner (pending row dac_bench_budget). Every seed at ff now finds its
+   operating point, including seeds 5, 13, 16 and 20.
+
+   ======  ===================  ====================  =======
+   Corner  Points to gmin       Newton iterations     CPU-s
+           stepping (of 6006)   a sweep point
+   ======  ===================  ====================  =======
+   tt      567                  44.7                  403
+   ss      98                   14.7                  158
+   ff      903                  84.8                  769
+   ======  ===================  ====================  =======
+
+Choice of codes (open)
+   A step inside segment k moves unit k by one tap. Along a segment vi, and
+   with it the output conductance of the units on the top, moves one way,
+   so that step changes monotonically with the tap apart from the threshold
+   offsets of the tap switches, which move the fine bus by a few
+   millivolts. A carry moves unit k from tap 31 to the top while unit k+1
+   enters tap 0 from the dump, which sits on the same node. The largest
+   and smallest steps are therefore among the carries and the first and
+   last steps of each segment. `make dac-steps-full` sweeps every code of
+   every seed as the check on this choice. Its first run at tt, over seeds
+   0 to 2, stopped in each seed at the third point of a carry (code 864 to
+   863 in seeds 0 and 1, 800 to 799 in seed 2), where gmin stepping, source
+   stepping and the transient operating point all failed
+   (run/dac-full-tt-seeds0-2), so the choice is not yet checked (open).
+
+Span set by single devices in the bias block (fixed)
+   Npass and Ncopy_dac, single 8-fin instances of 40 nm, set the DAC's
+   current, which spread from 5.15 to 18.41 uA over the seeds at tt
+   (run/dac-t1). As four stacks of two 20 nm gates each it spread from
+   6.38 to 13.75 uA (run/dac-bias4). With 40 kohm to vdd under each stack
+   it spreads from 8.43 to 11.65 uA (run/dac-tt). The pump's copy is drawn
+   the same way, so its ratio to the pass device stays one. The error
+   amplifier's single pair and load, and the reference diode against the
+   units, still move the span by 3-5 % each.
+
+Headroom of the unit on the lowest taps (fixed)
+   With the copies fixed, seed 8, whose span is 14 % above nominal, kept a
+   negative step at code 1022 with Rbase at 12 kohm (-0.34 LSB at tt, vi at
+   code 1023 0.110 V, run/dac-rb12) and at 9 kohm (-0.10 LSB at tt and
+   ss, run/dac-tt-rb9 and run/dac-ss-rb9). At the last taps the unit on the
+   fine bus sees vi through two switches, so it leaves saturation before
+   the units on the top. Rbase is now 6 kohm, which lifts vi by 80-100 mV
+   at tt. Seed 8 then keeps its smallest step at 0.198 (tt), 0.133 (ss)
+   and 0.285 LSB (ff), at code 1022 (run/dac-CORNER).

@@ -55,7 +55,7 @@ Rreference7  refdeg7    vss     {48k*rscale}
 * Rbase sets how far vi sits above the units' floor. A seed whose units
 * carry 14 % more current than nominal ran the unit on the lowest taps out
 * of headroom with Rbase at 18 kohm, so it is 6 kohm and the whole range of
-* vi sits about 90 mV higher.
+* vi sits 80-100 mV higher.
 Rbase       vdd        tap0    {6k*rscale}
 Rstring0   tap0      tap1   {1.7k*rscale}
 Rstring1   tap1      tap2   {1.7k*rscale}

@@ -85,7 +85,7 @@ subcircuit.
 | tapload | 4 | copy of the divider tap on n1 |
 | pfd | 35 | reset pulse 40 ps, no dead zone down to 1 ps |
 | cp | 16 | Icp 20.0 uA, up/down mismatch 2.1 % over vp 0.25-0.45 V, pole 10.6 MHz |
-| dac | 166 | vi 0.550-0.153 V, LSB 0.388 mV, steps 0.46-1.14 LSB without mismatch, pole 1.75 MHz (1.23 MHz at ss) |
+| dac | 166 | vi 0.649-0.230 V, LSB 0.410 mV, steps 0.71-1.07 LSB without mismatch, pole 2.03 MHz (run/dac-tt by hand, tt only since Rbase became 6 kohm) |
 | bias | 16 | 9.95 uA to the pump, vmid 0.350 V, vi moves 0.001 LSB with vp 0.1 V either side of vmid, starts in 15 ns |
 | outbuf | 16 | duty 49.9 %, 47.48-52.52 % over 20 mismatch seeds |
 
@@ -199,26 +199,36 @@ jitter budget's branch, 1.237 ps at 250 MHz and 1.223 ps at 300 MHz).
 
 ![phase noise by source](doc/plots/phase_noise.png)
 
-The DAC bench (bench/dac.py) steps the steered DAC through every code in one
-transient for each of 20 fixed seeds of the kit's vt_sigma, drawn on the
-DAC, the bias block that feeds it and the pump's mirror input, and reads vi
-at the end of each 8 ns hold. Its figures, by hand (run/dac-CORNER of the
-DAC's branch), are given in the table below against the project's own rows
-of at most 4 and at least 0 LSB. In the CI run the bench is stopped by its
-3-minute time-out, its budget, so both rows stand pending.
+The DAC bench (bench/dac.py) runs one DC sweep of the steered DAC for each of
+20 fixed seeds of the kit's vt_sigma, drawn on the DAC, the bias block that
+feeds it and the pump's mirror input, and for the circuit without mismatch.
+The sweep holds the 128 codes around every carry (32k-2 to 32k+1), whose 95
+steps are the carries and the first and last steps of each segment, where a
+seed's largest and smallest steps lie (Design failures, section 9). Its
+figures, by hand (run/dac-CORNER of the DAC's branch), are given in the table
+below against the project's own rows of at most 4 and at least 0 LSB.
 
 | Figure (DAC bench, 20 seeds, by hand) | tt | ss | ff |
 |---|---|---|---|
-| largest step (LSB) | 2.71 | 2.33 | 3.21 (16 seeds) |
-| smallest step (LSB) | -0.94 | -0.89 | -1.06 (16 seeds) |
-| CPU time (s) | 1421 | 1222 | 1173 |
+| largest step (LSB) | 1.58 (seed 20, code 31) | 1.64 (seed 5, code 31) | 1.55 (seed 13, code 736) |
+| smallest step (LSB) | 0.198 (seed 8, code 1022) | 0.133 (seed 8, code 1022) | 0.285 (seed 8, code 1022) |
+| vi at codes 0 and 1023 without mismatch (V) | 0.650-0.233 | 0.617-0.223 | 0.682-0.245 |
+| DAC bias current without mismatch, over the seeds (uA) | 9.91, 8.43-11.65 | 7.85, 6.76-9.20 | 13.01, 10.99-15.31 |
+| CPU time (s) | 403 | 158 | 769 |
 
-At tt every negative step comes from a seed whose offsets raise the DAC's
-current by 11 % or more, mostly through the bias block's single-instance
-copy, so that its units run out of headroom at the low end of vi. At ff
-four seeds (5, 13, 16 and 20) find no operating point at code 0. The bench
-takes about 15 times its budget of 90 CPU-seconds a corner (Design
-failures, section 7).
+Without mismatch the former DAC and bias block spanned 0.550-0.153 V (tt),
+0.521-0.149 V (ss) and 0.578-0.159 V (ff) on 10.00, 7.96 and 13.11 uA
+(run/dac-t1, run/dac-old-ss and run/dac-old-ff). Its Rbase is now 6 kohm
+in place of 18 kohm, which lifts vi by 80-100 mV, and the bias block's pass
+device and copies are degenerated stacks, which narrows the spread of the
+DAC's current over the seeds at tt from 5.15-18.41 uA to 8.43-11.65 uA. The
+loop and fit benches have not been rerun on the new span. The bench takes
+two to nine times its budget of 90 CPU-seconds a corner, because some sweep
+points fall back to an operating point from scratch (pending row
+dac_bench_budget). `make dac-steps-full` sweeps every code of every seed by
+hand as the check on the choice of codes. Its first run at tt, over seeds 0
+to 2, stopped in each seed at a carry where no operating point was found
+(run/dac-full-tt-seeds0-2), so the choice is not yet checked.
 
 The logic bench (bench/logic.py) closes the logic's loops around the model on
 the parameter sets in tests/cases/ at 250 and 300 MHz. Besides the cold
@@ -264,7 +274,7 @@ Other targets run one bench at one corner: `make block-NAME CORNER=ss`,
 slip on a copy of the tree), `make loop-behavioural` (the same loop with a
 behavioural ring and divider), `make phase-check` (two loop starts 20 ps
 apart), `make step-check` (the tt loop at a 2 ps and a 1 ps time step),
-`make dac-steps` (every DAC code over 20 mismatch seeds), `make jitter-doc
+`make dac-steps` (the DAC's codes around every carry over 20 mismatch seeds), `make dac-steps-full` (every DAC code), `make jitter-doc
 JITTER=FOLDER` (the jitter document's table and plot from a run's
 jitter.json) and `make signoff`.
 
