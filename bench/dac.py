@@ -10,11 +10,12 @@ code before it. By default the sweep holds the codes around every carry
 (32k-2 to 32k+1, with 0, 1, 1022 and 1023). A step inside segment k moves
 unit k by one tap, and along a segment vi, and with it the output
 conductance of the units on the top, moves one way, so that step changes
-monotonically with the tap. A carry moves unit k from tap 31 to the top
-while unit k+1 enters tap 0 from the dump, which sits on the same node. The
-largest and smallest steps of a seed are therefore among the carries and the
-first and last steps of each segment, which these codes hold. --full sweeps
-every code (make dac-steps-full).
+monotonically with the tap, apart from the threshold offsets of the tap
+switches, which move the fine bus by a few millivolts. A carry moves unit k
+from tap 31 to the top while unit k+1 enters tap 0 from the dump, which
+sits on the same node. The largest and smallest steps of a seed are
+therefore among the carries and the first and last steps of each segment,
+which these codes hold. --full sweeps every code (make dac-steps-full).
 
 Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR. By
 hand it takes --corner and works in run/dac-CORNER.
