@@ -86,7 +86,7 @@ subcircuit.
 | pfd | 35 | reset pulse 40 ps, no dead zone down to 1 ps |
 | cp | 16 | Icp 20.0 uA, up/down mismatch 2.1 % over vp 0.25-0.45 V, pole 10.6 MHz |
 | dac | 166 | vi 0.649-0.230 V, LSB 0.410 mV, steps 0.71-1.07 LSB without mismatch, pole 2.03 MHz (run/dac-tt by hand, tt only since Rbase became 6 kohm) |
-| bias | 40 | 9.95 uA to the pump, vmid 0.350 V, vi moves 0.001 LSB with vp 0.1 V either side of vmid, starts in 15 ns (with the single pass device and copies; not rerun since they became degenerated stacks) |
+| bias | 37 | 9.95 uA to the pump, vmid 0.350 V, vi moves 0.001 LSB with vp 0.1 V either side of vmid, starts in 15 ns (with the single pass device and copies; not rerun since they became degenerated stacks) |
 | outbuf | 16 | duty 49.9 %, 47.48-52.52 % over 20 mismatch seeds |
 
 ## 3. Results
