@@ -515,6 +515,102 @@ def check_injection(entry, fref):
 
 
 # ----------------------------------------------------------------------------
+# Bias and DAC seen from the ring
+# ----------------------------------------------------------------------------
+
+RING_SHUNT    = "rshunt=1e9"
+SOURCE_NETS   = ("vi", "vmid")
+SOURCE_SWEEP  = "dec 2 1e3 1e11"
+SOURCE_C_READ = 1e9          # Hz, where the capacitance of R || C is read
+SOURCE_ERROR  = 0.02         # largest relative error of R || C against the sweep
+
+
+def source_deck(setup, code):
+    """Bias and DAC alone at a code, with a test current on each net the ring reads."""
+    # The ring runs' shunt goes in here too: its 1 GOhm on every node of the
+    # DAC's string pulls vi about 5 mV down at tt.
+    lines = ["* bias and DAC outputs", ".include header.spice", ".include cells.spice",
+             f".options {RING_SHUNT}", "Vdd vdd 0 {vdd}", f"Vbias_en bias_en 0 {setup.level(1)}"]
+    lines += setup.dac(code)
+    lines += ["Xbias bias_en ibias_cp ibias_dac vmid vdd 0 bias",
+              f"Xdac {' '.join(dac_code.ports())} ibias_dac vi vdd 0 dac"]
+    lines += [f"Itest_{net} 0 {net} dc 0 ac 0" for net in SOURCE_NETS]
+    lines += [".control", "set filetype=binary", "save " + " ".join(f"v({net})" for net in SOURCE_NETS),
+              "op", "write source_op.raw", "set filetype=ascii"]
+    for net in SOURCE_NETS:
+        lines += [f"alter @itest_{net}[acmag] = 1", f"ac {SOURCE_SWEEP}", f"write source_{net}.raw",
+                  f"alter @itest_{net}[acmag] = 0"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def rc_equivalent(frequency, impedance, c_read=SOURCE_C_READ):
+    """Parallel R and C that match a one-port's impedance, and their largest
+    relative error over the sweep.
+
+    R is read at the lowest frequency and C at the point nearest c_read.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != impedance.shape or len(frequency) < 2:
+        raise JitterError("impedance sweep must be two equal 1-D arrays")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(impedance))) \
+            or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or np.any(impedance == 0):
+        raise JitterError("impedance sweep is garbled")
+    admittance = 1 / impedance
+    read = int(np.argmin(np.abs(np.log(frequency / c_read))))
+    resistance = 1 / admittance[0].real
+    capacitance = admittance[read].imag / (2 * math.pi * frequency[read])
+    if not (resistance > 0 and capacitance > 0):
+        raise JitterError(f"no parallel R and C fit the sweep (R {resistance:.3g}, C {capacitance:.3g})")
+    model = resistance / (1 + 2j * math.pi * frequency * resistance * capacitance)
+    error = float(np.max(np.abs(model - impedance) / np.abs(impedance)))
+    return resistance, capacitance, error
+
+
+def source_equivalents(setup, code):
+    """Open-circuit level and R || C of each net that the bias and DAC drive
+    into the ring, at a DAC code."""
+    folder = setup.folder
+    names = ["source_op.raw"] + [f"source_{net}.raw" for net in SOURCE_NETS]
+    for stale in names:
+        (folder / stale).unlink(missing_ok=True)
+    setup.simulate(source_deck(setup, code), f"source{code}")
+    try:
+        operating = netlist.read_raw(folder / "source_op.raw")
+    except netlist.NetlistError as error:
+        raise JitterError(f"bias and DAC outputs: {error}") from None
+    found = {}
+    for net in SOURCE_NETS:
+        sweep = read_ascii_sweep(folder / f"source_{net}.raw")
+        if f"v({net})" not in operating or "frequency" not in sweep or f"v({net})" not in sweep:
+            raise JitterError(f"bias and DAC outputs: no level or sweep of {net}")
+        resistance, capacitance, error = rc_equivalent(sweep["frequency"].real, sweep[f"v({net})"])
+        if error > SOURCE_ERROR:
+            raise JitterError(f"{net} at code {code} departs {error * 100:.1f} % from its parallel R and C")
+        found[net] = {"volts": float(operating[f"v({net})"][0]), "ohms": resistance, "farads": capacitance,
+                      "error": error}
+    setup.log(f"code {code}: " + ", ".join(
+        f"{net} {value['volts']:.4f} V behind {value['ohms'] / 1e3:.2f} kOhm || {value['farads'] * 1e12:.3f} pF "
+        f"({value['error'] * 100:.2f} %)" for net, value in found.items()))
+    return found
+
+
+def source_lines(sources):
+    """Bias and DAC outputs as measured R || C behind their open-circuit level."""
+    if set(sources) != set(SOURCE_NETS):
+        raise JitterError(f"bias and DAC equivalents must name {', '.join(SOURCE_NETS)}")
+    lines = ["* The bias and DAC enter as their measured R || C. The values are taken at",
+             "* the corner, so they carry no rscale or cscale."]
+    for net in SOURCE_NETS:
+        value = sources[net]
+        lines += [f"Vsource_{net} source_{net} 0 {value['volts']:.6f}",
+                  f"Rsource_{net} source_{net} {net} {value['ohms']:.6e}",
+                  f"Csource_{net} {net} 0 {value['farads']:.6e}"]
+    return lines
+
+
+# ----------------------------------------------------------------------------
 # Loaded ring deck
 # ----------------------------------------------------------------------------
 
@@ -524,22 +620,20 @@ def ring_nets(setup):
     return nets
 
 
-def ring_deck(setup, title, band, code, stop, step, extra=(), saves=(), raw="ring.raw", inj=None):
+def ring_deck(setup, title, band, sources, stop, step, extra=(), saves=(), raw="ring.raw", inj=None):
     """The ring with the loads of the ring bench: samplers parked, divider in
     reset, tap copy on n1, output buffer into the serializer's gates, DAC and
-    bias, vp parked at vmid, switch gated. The ring has its own supply."""
+    bias as their outputs' R || C, vp parked at vmid, switch gated. The ring
+    has its own supply."""
     lines = [f"* {title}", ".include header.spice", ".include cells.spice",
-             ".options method=trap klu rshunt=1e9",
+             f".options method=trap klu {RING_SHUNT}",
              "Vdd vdd 0 {vdd}", "Vring vdd_ring 0 {vdd}",
-             f"Ven ring_en 0 {setup.level(1)}", f"Vbias_en bias_en 0 {setup.level(1)}",
-             "Vdiv_en div_en 0 0", "Vsamp samp 0 0"]
+             f"Ven ring_en 0 {setup.level(1)}", "Vdiv_en div_en 0 0", "Vsamp samp 0 0"]
     lines += list(inj) if inj else ["Vinj inj 0 0"]
-    lines += setup.bits("band", band, BAND_BITS) + setup.dac(code)
+    lines += setup.bits("band", band, BAND_BITS)
+    lines += source_lines(sources)
     lines += [
-        "Xbias bias_en ibias_cp ibias_dac vmid vdd 0 bias",
-        f"Xdac {' '.join(dac_code.ports())} ibias_dac vi vdd 0 dac",
-        "* the pump's diode takes the bias copy; vp sits at vmid with the pump parked",
-        "Ndiode ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=4",
+        "* vp sits at vmid with the pump parked",
         "Vpark vp vmid 0",
         instance_line("Xring", "ring", setup.ring_ports, ring_nets(setup)),
         "Xsamp1 p1 n1 samp sign1 vdd 0 sampler",
@@ -596,8 +690,8 @@ def run_ring(setup, name, deck):
         raise JitterError(str(error)) from None
 
 
-def probe_frequency(setup, band, code, step):
-    deck = ring_deck(setup, f"ring probe band {band}", band, code, PROBE_STOP, step, raw=f"probe{band}.raw")
+def probe_frequency(setup, band, sources, step):
+    deck = ring_deck(setup, f"ring probe band {band}", band, sources, PROBE_STOP, step, raw=f"probe{band}.raw")
     data = run_ring(setup, f"probe{band}", deck)
     return 1.0 / ring_period(data, PROBE_SETTLE, minimum=2)
 
@@ -606,8 +700,9 @@ def search_bands(setup, targets):
     """Band nearest each target at mid code from two probe runs, log-linear."""
     step = ring_step(1.0 / max(targets), PROBE_STEPS)
     low, high = BAND_PROBES
-    f_low = probe_frequency(setup, low, DAC_MID, step)
-    f_high = probe_frequency(setup, high, DAC_MID, step)
+    sources = source_equivalents(setup, DAC_MID)
+    f_low = probe_frequency(setup, low, sources, step)
+    f_high = probe_frequency(setup, high, sources, step)
     if f_high <= f_low:
         raise JitterError(f"ring frequency does not rise with the band ({f_low:.4g}, {f_high:.4g} Hz)")
     found = []
@@ -806,7 +901,8 @@ def measure_ring(setup, band, code, period_estimate, pulses=False, checks=True):
     width = 0.25 * period_estimate
     quiet = pulse_source(setup, [], width) if pulses else []
 
-    deck = ring_deck(setup, f"free ring band {band} code {code}", band, code, stop, step,
+    sources = source_equivalents(setup, code)
+    deck = ring_deck(setup, f"free ring band {band} code {code}", band, sources, stop, step,
                      saves=saves, raw="free.raw", inj=quiet)
     free = run_ring(setup, "free", deck)
     period = ring_period(free, SETTLE_TIME)
@@ -841,7 +937,7 @@ def measure_ring(setup, band, code, period_estimate, pulses=False, checks=True):
     # The kicked run stops once the last kick (or pulse) has settled. Its
     # steps match the free run's up to the first kick, which the baseline
     # check confirms.
-    deck = ring_deck(setup, f"kicked ring band {band} code {code}", band, code, kicked_stop, step,
+    deck = ring_deck(setup, f"kicked ring band {band} code {code}", band, sources, kicked_stop, step,
                      extra=kick_sources(plan, times), inj=driver,
                      saves=["v(inj)"] if pulses else [], raw="kicked.raw")
     kicked = run_ring(setup, "kicked", deck)
@@ -905,7 +1001,7 @@ def measure_ring(setup, band, code, period_estimate, pulses=False, checks=True):
     window = (start - 4 * period, start)
     power = measure.average_power(free["time"], free["i(vring)"], setup.vdd, *window)
     return {"period": period, "kicks": kicks, "isf": isf, "devices": devices, "share": share,
-            "voltages": voltages, "sensitivity": sensitivity, "power": power}
+            "voltages": voltages, "sensitivity": sensitivity, "power": power, "sources": sources}
 
 
 # ----------------------------------------------------------------------------
@@ -953,22 +1049,38 @@ def frozen_deck(title, groups):
     return "\n".join(lines) + "\n"
 
 
-def read_ascii_complex(path):
-    """First point of every vector of an ASCII raw file of complex data."""
+def read_ascii_sweep(path):
+    """Every point of every vector of an ASCII raw file of complex data."""
     path = Path(path)
     if not path.exists():
         raise JitterError(f"{path}: no such file")
     lines = path.read_text().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
         names = [lines[start + i].split()[1].lower() for i in range(count)]
-        values = lines.index("Values:") + 1
-        pairs = [lines[values].split()[1]] + [lines[values + i].strip() for i in range(1, count)]
-        numbers = [complex(float(pair.split(",")[0]), float(pair.split(",")[1])) for pair in pairs]
+        # ngspice puts a blank line between points
+        values = [line for line in lines[lines.index("Values:") + 1:] if line.strip()]
+        table = []
+        for point in range(points):
+            first = point * count
+            fields = values[first].split()
+            if len(fields) != 2 or int(fields[0]) != point:
+                raise ValueError(f"point {point} does not start where expected")
+            pairs = [fields[1]] + [values[first + i].strip() for i in range(1, count)]
+            table.append([complex(float(pair.split(",")[0]), float(pair.split(",")[1])) for pair in pairs])
+        if not table:
+            raise ValueError("no points")
     except (StopIteration, ValueError, IndexError) as error:
         raise JitterError(f"{path}: unreadable complex raw file ({error})") from None
-    return dict(zip(names, numbers))
+    columns = np.array(table).T
+    return {name: columns[index] for index, name in enumerate(names)}
+
+
+def read_ascii_complex(path):
+    """First point of every vector of an ASCII raw file of complex data."""
+    return {name: complex(values[0]) for name, values in read_ascii_sweep(path).items()}
 
 
 def run_frozen(setup, name, groups):
@@ -1535,6 +1647,7 @@ def end_budget(setup, end, path, from_fit, checks):
         "injection_corner_hz": result["corner_hz"], "kvp_isf_hz_per_v": kvp_isf,
         "kvp_fit_hz_per_v": end.get("kvp"),
         "reference_path_white_s": math.sqrt(path["white_variance"]),
+        "ring_sources": ring["sources"],
         "isf": {"phase": isf["phase"], "node": isf["node"], "h_s_per_c": isf["h"],
                 "fit_residual": isf["residual"], "linearity": isf["linearity"], "symmetry": isf["symmetry"],
                 "symmetry_node": isf["symmetry_node"]},

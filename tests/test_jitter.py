@@ -446,6 +446,83 @@ def test_ascii_raw_reader_fails_on_a_missing_file(tmp_path):
         jitter.read_ascii_complex(garbled)
 
 
+def write_ascii_sweep(path, points):
+    lines = ["Title: test", "Plotname: AC Analysis", "Flags: complex", "No. Variables: 2",
+             f"No. Points: {len(points)}", "Variables:", "\t0\tfrequency\tfrequency", "\t1\tv(vi)\tvoltage",
+             "Values:"]
+    for index, (frequency, value) in enumerate(points):
+        lines += [f" {index}\t{frequency:.6e},0.000000e+00", f"\t{value.real:.6e},{value.imag:.6e}", ""]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_ascii_sweep_reads_every_point(tmp_path):
+    path = tmp_path / "sweep.raw"
+    write_ascii_sweep(path, [(1e3, 68e3 - 38j), (1e9, 0.28 - 121.8j)])
+    found = jitter.read_ascii_sweep(path)
+    assert found["frequency"].real.tolist() == [1e3, 1e9]
+    assert found["v(vi)"][1] == pytest.approx(0.28 - 121.8j)
+    assert jitter.read_ascii_complex(path)["v(vi)"] == pytest.approx(68e3 - 38j)
+
+
+def test_ascii_sweep_fails_on_a_short_or_garbled_file(tmp_path):
+    path = tmp_path / "sweep.raw"
+    write_ascii_sweep(path, [(1e3, 68e3 - 38j), (1e9, 0.28 - 121.8j)])
+    text = path.read_text()
+    (tmp_path / "short.raw").write_text(text.rsplit("\n", 4)[0] + "\n")
+    (tmp_path / "garbled.raw").write_text(text.replace("-1.218000e+02", "nonsense"))
+    (tmp_path / "empty.raw").write_text(text.replace("No. Points: 2", "No. Points: 0"))
+    for name in ("short.raw", "garbled.raw", "empty.raw", "none.raw"):
+        with pytest.raises(jitter.JitterError):
+            jitter.read_ascii_sweep(tmp_path / name)
+
+
+def parallel_rc(frequency, resistance, capacitance):
+    return resistance / (1 + 2j * math.pi * frequency * resistance * capacitance)
+
+
+def test_rc_equivalent_recovers_known_r_and_c():
+    frequency = np.logspace(3, 11, 17)
+    resistance, capacitance, error = jitter.rc_equivalent(frequency, parallel_rc(frequency, 68.2e3, 1.3e-12))
+    assert resistance == pytest.approx(68.2e3, rel=1e-9)
+    assert capacitance == pytest.approx(1.3e-12, rel=1e-9)
+    assert error < 1e-9
+
+
+@pytest.mark.parametrize("where", [0, -1])
+def test_rc_equivalent_reports_the_worst_point_at_either_end(where):
+    frequency = np.logspace(3, 11, 17)
+    impedance = parallel_rc(frequency, 3e3, 2e-12)
+    # 10 % off at the second or the second-last point, 1 % at the other
+    worse, milder = (1, -2) if where == 0 else (-2, 1)
+    impedance[worse] *= 1.10
+    impedance[milder] *= 1.01
+    _, _, error = jitter.rc_equivalent(frequency, impedance)
+    assert error == pytest.approx(0.10 / 1.10, rel=1e-6)
+
+
+def test_rc_equivalent_fails_on_garbled_sweeps():
+    frequency = np.logspace(3, 11, 17)
+    impedance = parallel_rc(frequency, 68.2e3, 1.3e-12)
+    bad = impedance.copy()
+    bad[4] = np.nan
+    cases = [(frequency[:-1], impedance), (frequency[::-1], impedance), (frequency, bad),
+             (frequency, -impedance), (frequency, np.conj(impedance)), (frequency[:1], impedance[:1])]
+    for sweep, values in cases:
+        with pytest.raises(jitter.JitterError):
+            jitter.rc_equivalent(sweep, values)
+
+
+def test_source_lines_place_each_level_behind_its_r_and_c():
+    sources = {"vi": {"volts": 0.336, "ohms": 68.2e3, "farads": 1.3e-12},
+               "vmid": {"volts": 0.35, "ohms": 3e3, "farads": 2e-12}}
+    lines = jitter.source_lines(sources)
+    assert "Vsource_vi source_vi 0 0.336000" in lines
+    assert "Rsource_vi source_vi vi 6.820000e+04" in lines
+    assert "Csource_vmid vmid 0 2.000000e-12" in lines
+    with pytest.raises(jitter.JitterError):
+        jitter.source_lines({"vi": sources["vi"]})
+
+
 def chain_devices():
     device = jitter.Device
     return [device("n1", ["b", "a", "0", "0"], "nmos_lvt", ""), device("p1", ["b", "a", "vdd", "vdd"], "pmos_lvt", ""),
