@@ -629,6 +629,44 @@ ISF samples bunched in phase
    off the fit at tt, 0.3 % at ss and 1.6 % at ff (run/jitter-tt,
    run/jitter-ss, run/jitter-ff).
 
+Jitter budget too costly for CI (fixed)
+   The budget took 187 CPU-seconds at tt in the CI run, and CI runs it six
+   times. Its four ring runs took 146 of them, and half of every step went
+   to the 166 transistors of the DAC and the 16 of the bias block, which
+   sit still in those runs. The ring reads only vi and vmid from the two
+   blocks, resistive nodes with 1.3 pF and 2 pF on them, so the ring runs now
+   take each net as its open-circuit level behind the R and C measured on
+   the two blocks alone (Random-jitter estimate, section 1.1). The kick plan,
+   the steps, the solver options and every source are unchanged. By hand at
+   tt the bench took 309 CPU-seconds before and 129 after (run/jitter-before,
+   run/jitter-after), at ss 262 and 139 (run/jitter-before-ss,
+   run/jitter-after-ss) and at ff 281 and 153 (run/jitter-before-ff,
+   run/jitter-after-ff). With the fit of run/fit-tt, as in CI, it took 169
+   and 106 (run/jitter-fit-before, run/jitter-fit-after). The cut is smaller
+   there because the two path runs and the noise runs keep their cost. By
+   hand every share at both ends stayed within 0.2 % at each corner and the
+   injection share within 0.001. With the fit the 250 MHz ring devices moved
+   1.3 %, which is the kicks' own scatter. Two neighbouring kicks traded
+   2.2 fs, and the ISF fit residual fell from 0.66 % to 0.17 %.
+
+   A first version ran the two blocks alone without the ring runs' rshunt.
+   Its 1 GOhm on every node of the DAC's resistor string pulls vi 5 mV down,
+   so vi sat 5 mV high, the ring ran 0.1 % slow and the ring devices' share
+   at 250 MHz came out 3.5 % low. The blocks' run now carries the same
+   rshunt.
+
+Kick plan longer than the free run at ff by hand (fixed)
+   Without a fit the free run was sized from the band probes' estimate of
+   the period, with 9 periods for the three pulses. At ff the 250 MHz end
+   fell in band 3, below the probed bands, and ran 1.5 % slower than the
+   estimate. With its first kick late in the cycle the pulses needed 72 ps
+   more than the free run held, and the bench stopped (run/jitter-ff-short).
+   In the worst case the pulses need 9.2 periods beyond the kicks' part of
+   the run, so the free run now adds 10 periods for them. That lengthens
+   the free runs by hand by about 4 %, and at tt every share stayed within
+   0.5 % of run/jitter-before (run/jitter-after-tail). Runs with a fit take
+   the period from the fit and have no pulses, so they are unchanged.
+
 5. Model bench
 ==============
 

@@ -25,11 +25,25 @@ end. The model bench runs the script at every corner.
 --------
 
 The ring runs twice at each end with the loads of the ring bench (samplers,
-divider tap and its copy, output buffer into the serializer's gates, DAC and
-bias), at the band and the DAC null code that the fit gives for that end:
-once free and once with 10 charge kicks of 0.02 fC (12 at the lowest end),
-with trap integration at 200 steps a period. The settled shift of each kick against the free run
-gives the sensitivity h = dt/dq.
+divider tap and its copy, output buffer into the serializer's gates), at the
+band and the DAC null code that the fit gives for that end: once free and
+once with 10 charge kicks of 0.02 fC (12 at the lowest end), with trap
+integration at 200 steps a period. The settled shift of each kick against
+the free run gives the sensitivity h = dt/dq.
+
+The bias block and the DAC are static in these runs and reach the ring only
+through vi and, with the pump parked, through vmid on vp. Both nets are
+resistive nodes with a large capacitor, so each enters the ring runs as its
+open-circuit level behind a parallel R and C. A run of the two blocks alone
+at the end's DAC code gives the level from .op and the impedance from .ac
+between 1 kHz and 100 GHz, and R is read at 1 kHz and C at 1 GHz. The bench
+stops if the R and C depart from the sweep by more than 2 % anywhere. At tt
+they depart by 0.4 % on vi (68 kOhm and 1.31 pF at code 512) and by less
+than 0.01 % on vmid (3 kOhm and 2 pF). That run carries the ring runs'
+rshunt, because its 1 GOhm on every node of the DAC's resistor string pulls
+vi about 5 mV down. The equivalent halves the transistor count of the ring
+runs. The control-line noise below still comes from the whole bias block,
+DAC and pump.
 
 The two stages are the same cell, so one ISF serves the four nodes, each in
 its own frame. Kick i falls 0.95 i periods after the first, on the nodes in
@@ -185,3 +199,28 @@ The reference path's noise over slew was compared once at tt with charge
 kicks on three of its nodes in a separate run of the path deck. The kicks
 moved the pulse centre within 15 % of 1/I on the delay-line nodes, and 35 %
 less on dref, whose slow input makes its edge partly follow the input.
+
+The R and C equivalent of the bias block and the DAC was checked against
+the two blocks in full, with the same run plan, by hand at each corner and
+with the fit of run/fit-tt at tt. The table below gives rj_ps, the largest
+change of any end's rj_ps or share, and the CPU time of the bench. The
+injection share did not move in the fourth decimal. With the fit, the two
+path runs and the noise runs keep their cost, and the 1.3 % at 250 MHz is
+the kicks' own scatter of about 2 fs, which also lowered the ISF fit
+residual from 0.66 % to 0.17 %.
+
+=============== ============ ============ ============ ============ ============
+Run             rj_ps, full  rj_ps, R||C  largest      CPU (s),     CPU (s),
+                (ps rms)     (ps rms)     change       full         R||C
+=============== ============ ============ ============ ============ ============
+tt by hand      1.333        1.332        0.09 %       309          129
+ss by hand      2.074        2.074        0.05 %       262          139
+ff by hand      0.800        0.800        0.13 %       281          153
+tt with the fit 1.241        1.241        1.27 %       169          106
+=============== ============ ============ ============ ============ ============
+
+The run folders are run/jitter-before and run/jitter-after at tt, with the
+suffixes -ss and -ff at the other corners, and run/jitter-fit-before and
+run/jitter-fit-after with the fit. Both ff runs hold the 10 periods for the
+pulses that the free run now has (Design failures, section 4), and the
+others the 9 periods before it.

@@ -284,8 +284,12 @@ calibration, about 1 in the free runs, and the rest in the 32-cycle deck at
 a 2 ps step (44 CPU-seconds a reference cycle at tt and ss in the CI run
 above, with six benches sharing six cores). At ff the deck stalled at 2 ps
 and 1.9 ps where a sampler decides and ran at 1 ps (99 CPU-seconds a
-cycle). The model bench spends about 8 CPU-minutes in its fit, 3 in the
-jitter budget, 1 in the standby ring runs and 1.2 in the model runs at tt.
+cycle). The model bench spent about 8 CPU-minutes in its fit, 3 in the
+jitter budget, 1 in the standby ring runs and 1.2 in the model runs at tt in
+that run. The jitter budget's ring runs now take the bias block and the DAC
+as the R and C of their outputs, which cut the budget at tt from 169 to 106
+CPU-seconds with one fit (run/jitter-fit-before, run/jitter-fit-after) and
+by hand from 309 to 129 (run/jitter-before, run/jitter-after).
 The ring bench takes about 6 CPU-minutes a corner (by hand at tt), the logic
 bench 9.6 in the CI run.
 
