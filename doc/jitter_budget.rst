@@ -206,8 +206,8 @@ with the fit of run/fit-tt at tt. The table below gives rj_ps, the largest
 change of any end's rj_ps or share, and the CPU time of the bench. The
 injection share did not move in the fourth decimal. With the fit, the two
 path runs and the noise runs keep their cost, and the 1.3 % at 250 MHz is
-the kicks' own scatter of about 2 fs, which also lowered the ISF fit
-residual from 0.66 % to 0.17 %.
+the kicks' own scatter of about 2 fs (two neighbouring kicks traded 2.2 fs,
+and the ISF fit residual fell from 0.66 % to 0.17 %).
 
 =============== ============ ============ ============ ============ ============
 Run             rj_ps, full  rj_ps, R||C  largest      CPU (s),     CPU (s),

@@ -359,6 +359,16 @@ def test_kick_plan_spreads_the_isf_and_spaces_the_kicks(lag):
         assert jitter.own_phase(rises[node], period, [when])[0] == pytest.approx(phase % 1.0, abs=1e-9)
 
 
+@pytest.mark.parametrize("checks", [False, True])
+def test_free_run_holds_the_latest_pulse_plan_of_a_slower_ring(checks):
+    # first kick a period after the settling, the pulses from 2.5 periods after the last kick
+    count = jitter.ISF_POINTS + (jitter.CHECK_KICKS if checks else 0)
+    latest = (1 + (count - 1) * jitter.KICK_SPACING + 2.5 + 2 * jitter.PULSE_SPACING
+              + jitter.PULSE_ERRORS[-1] + jitter.PULSE_SETTLE + 1.0)
+    held = count * jitter.KICK_SPACING + 1.5 + jitter.PULSE_TAIL
+    assert held >= 1.03 * latest
+
+
 def test_schedule_fails_on_a_short_run():
     period = 200e-12
     rises = quadrature_rises(period, count=8)
