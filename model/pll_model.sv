@@ -199,6 +199,14 @@ module pll_model #(
     return low + (code_curve[point * CODES + i + 1] - low) * (code - i);
   endfunction
 
+  // The event loop writes the same lookup out in place, because a function
+  // call costs Icarus more than the lookup itself. It needs curve_index and
+  // curve_low in scope.
+  `define CURVE_HZ(hz, code) \
+    curve_index = code <= 0.0 ? 0 : code >= CODES - 1 ? CODES - 2 : $rtoi(code); \
+    curve_low[0] = code_curve[point_now * CODES + curve_index]; \
+    hz = curve_low[0] + (code_curve[point_now * CODES + curve_index + 1] - curve_low[0]) * (code - curve_index);
+
   // Shift that one pulse of the fitted width leaves for an error in s, held
   // at the end values outside the fitted errors
   function automatic real injection_shift(input real pulse_error);
@@ -249,104 +257,51 @@ module pll_model #(
   // Analog state
   // ==========================================================================
 
-  real now;          // model time, s
-  real theta;        // ring phase in cycles, rising p1-n1 crossings at integers
-  real code_seen;    // DAC code through the output pole
-  real code_target;
-  real pump;         // pump current into vp
+  real now [1];          // model time, s
+  real theta [1];        // ring phase in cycles, rising p1-n1 crossings at integers
+  real code_seen [1];    // DAC code through the output pole
+  real code_target [1];
+  real pump [1];         // pump current into vp
   bit  running;
   int  band_now;
-  real frequency_scale;
-  real kvp_relative;
+  real frequency_scale [1];
+  real kvp_relative [1];
   int  point_now;
-  real f_now;
+  real f_now [1];
 
   // vp relaxes to vmid through Rp while the pump drives Cp
   function automatic real vp_at(input real dt);
     real settled;
-    settled = CP_VMID + pump * CP_RP;
+    settled = CP_VMID + pump[0] * CP_RP;
     return settled + (vp - settled) * $exp(-dt / TAU_PUMP);
   endfunction
 
   function automatic real code_at(input real dt);
-    return code_target + (code_seen - code_target) * $exp(-dt / TAU_DAC);
+    return code_target[0] + (code_seen[0] - code_target[0]) * $exp(-dt / TAU_DAC);
   endfunction
 
   function automatic real frequency_at(input real dt);
     if (!running)
       return 0.0;
-    return frequency_scale * curve_hz(point_now, code_at(dt))
-         * (1.0 + kvp_relative * (vp_at(dt) - CP_VMID)) * (1.0 + drift);
+    return frequency_scale[0] * curve_hz(point_now, code_at(dt))
+         * (1.0 + kvp_relative[0] * (vp_at(dt) - CP_VMID)) * (1.0 + drift);
   endfunction
 
   function automatic real frequency_now();
     if (!running)
       return 0.0;
-    return frequency_scale * curve_hz(point_now, code_seen)
-         * (1.0 + kvp_relative * (vp - CP_VMID)) * (1.0 + drift);
-  endfunction
-
-  // Phase gained in dt: the vp term exactly, the slow DAC code at the midpoint
-  function automatic real phase_gain(input real dt);
-    real settled, area;
-    if (!running)
-      return 0.0;
-    settled = CP_VMID + pump * CP_RP;
-    area    = (settled - CP_VMID) * dt + (vp - settled) * TAU_PUMP * (1.0 - $exp(-dt / TAU_PUMP));
-    return frequency_scale * curve_hz(point_now, code_at(dt / 2.0))
-         * (dt + kvp_relative * area) * (1.0 + drift);
-  endfunction
-
-  // Time at which theta reaches target, or NEVER if that lies past limit
-  function automatic real time_of_phase(input real target, input real limit);
-    real dt;
-    if (f_now <= 0.0)
-      return NEVER;
-    dt = (target - theta) / f_now;
-    if (dt <= 0.0)
-      return now;
-    if (now + 0.9 * dt > limit)
-      return NEVER;
-    repeat (4)
-      dt = dt - (theta + phase_gain(dt) - target) / frequency_at(dt);
-    return (now + dt <= limit) ? now + dt : NEVER;
+    return frequency_scale[0] * curve_hz(point_now, code_seen[0])
+         * (1.0 + kvp_relative[0] * (vp - CP_VMID)) * (1.0 + drift);
   endfunction
 
   // ==========================================================================
   // Phase against the reference grid
   // ==========================================================================
 
-  real cycle_start;
-  real phase_sum;
+  real cycle_start [1];
+  real phase_sum [1];
   int  phase_count;
-  real pulse_error_now;
-
-  task automatic advance(input real t);
-    real dt, theta_end, first, crossings;
-    dt = t - now;
-    if (dt <= 0.0)
-      return;
-    theta_end = theta + phase_gain(dt);
-
-    // Rising p2-n2 crossings, placed by linear interpolation within the
-    // step. Their sum against the grid is taken in closed form.
-    first = $floor(theta - STAGE2_RISE) + 1.0 + STAGE2_RISE;
-    if (first <= theta_end) begin
-      crossings    = $floor(theta_end - first) + 1.0;
-      phase_sum   += crossings * (now + dt * (first - theta) / (theta_end - theta))
-                   + dt / (theta_end - theta) * crossings * (crossings - 1.0) / 2.0
-                   - crossings * (cycle_start + phase_count * TREF / NDIV)
-                   - TREF / NDIV * crossings * (crossings - 1.0) / 2.0;
-      phase_count += int'(crossings);
-    end
-
-    vp        = vp_at(dt);
-    code_seen = code_at(dt);
-    theta     = theta_end;
-    now       = t;
-    if (vp < 0.0) vp = 0.0;
-    if (vp > VDD) vp = VDD;
-  endtask
+  real pulse_error_now [1];
 
   // ==========================================================================
   // Assertions
@@ -362,7 +317,7 @@ module pll_model #(
 
   task automatic fail(input string message);
     failures += 1;
-    $error("pll_model: %s at %0.3f ns", message, now * 1e9);
+    $error("pll_model: %s at %0.3f ns", message, now[0] * 1e9);
   endtask
 
   always @(negedge rst_n) reset_seen = 1'b1;
@@ -428,14 +383,14 @@ module pll_model #(
   // the logic sees its edges in order while the analog figures keep full
   // precision.
 
-  real t_source, t_ref, t_codes, t_decide, t_centre, t_reset, t_fb;
-  real up_time, down_time;
+  real t_source [1], t_ref [1], t_codes [1], t_decide [1], t_centre [1], t_reset [1], t_fb [1];
+  real up_time [1], down_time [1];
   bit  up_state, down_state;
   bit  divider_on;
   real fb_high;
-  real divider_next;
+  real divider_next [1];
   int  source_index;
-  real noise_now;
+  real noise_now [1];
   real sampler_offset [0:1];
   int  noise_seed, offset_seed, walk_seed;
 
@@ -445,11 +400,7 @@ module pll_model #(
   real walk_scale = 0.0;
   bit  pump_on, inject_on;
 
-  // unit gaussian draws from the two fixed seeds
-  function automatic real noise_draw();
-    return $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
-  endfunction
-
+  // unit gaussian draws from the fixed seeds
   function automatic real walk_draw();
     return $dist_normal(walk_seed, 0, 1000000) / 1.0e6;
   endfunction
@@ -458,83 +409,59 @@ module pll_model #(
     return $dist_normal(offset_seed, 0, 1000000) / 1.0e6;
   endfunction
 
-  task automatic update_pump();
-    pump = 0.0;
-    if (pump_on)
-      pump = (down_state ? I_DOWN : 0.0) - (up_state ? I_UP : 0.0);
-  endtask
-
   task automatic read_codes();
     if (band !== band_now && !$isunknown(band)) begin
       band_now        = band;
       point_now       = band_point[band_now];
-      frequency_scale = band_scale[band_now];
-      kvp_relative    = point_kvp[point_now];
+      frequency_scale[0] = band_scale[band_now];
+      kvp_relative[0]    = point_kvp[point_now];
     end
     if (!$isunknown(dac))
-      code_target = dac;
+      code_target[0] = dac;
     pump_on = cp_en === 1'b1;
-    update_pump();
+    pump[0] = pump_on ? (down_state ? I_DOWN : 0.0) - (up_state ? I_UP : 0.0) : 0.0;
 
     // Standby stops the ring in a fixed state and resets the divider. The
     // state is WAKE_PHASE cycles past a rising p1-n1 crossing (a quarter
     // cycle holds p1 high and n1 low), and the ring restarts from it.
     if (ring_en !== 1'b1 && running) begin
       running = 1'b0;
-      theta   = $ceil(theta) + WAKE_PHASE;
+      theta[0]   = $ceil(theta[0]) + WAKE_PHASE;
     end else if (ring_en === 1'b1 && !running)
       running = 1'b1;
     if (div_en !== 1'b1 && divider_on) begin
       divider_on = 1'b0;
       fb         = 1'b0;
-      t_fb       = NEVER;
+      t_fb[0]       = NEVER;
     end else if (div_en === 1'b1 && !divider_on) begin
       divider_on   = 1'b1;
-      divider_next = $floor(theta) + HALF_DIVIDE;
-    end
-  endtask
-
-  task automatic set_up();
-    if (!up_state) begin
-      up_state = 1'b1;
-      up_time  = now;
-      if (down_state)
-        t_reset = now + PFD_RESET;
-    end
-  endtask
-
-  task automatic set_down();
-    if (!down_state) begin
-      down_state = 1'b1;
-      down_time  = now;
-      if (up_state)
-        t_reset = now + PFD_RESET;
+      divider_next[0] = $floor(theta[0]) + HALF_DIVIDE;
     end
   endtask
 
   task automatic start_state();
     real f0, aligned;
-    now         = 0.0;
-    pump        = 0.0;
+    now[0]         = 0.0;
+    pump[0]        = 0.0;
     pump_on     = WARM_RESET;  // cp_en while the logic is in reset
     vp          = CP_VMID;
-    code_target = DAC_RESET + DAC_FRACTION_RESET / 4096.0;
-    code_seen   = code_target;
+    code_target[0] = DAC_RESET + DAC_FRACTION_RESET / 4096.0;
+    code_seen[0]   = code_target[0];
     band_now    = BAND_RESET;
     point_now       = band_point[band_now];
-    frequency_scale = band_scale[band_now];
-    kvp_relative    = point_kvp[point_now];
+    frequency_scale[0] = band_scale[band_now];
+    kvp_relative[0]    = point_kvp[point_now];
     running     = 1'b1;
     divider_on  = 1'b1;
     if (START_LOCKED) begin
       // first fb rise START_LEAD ahead of the first ref edge
       f0           = frequency_at(0.0);
       aligned      = f0 * (FIRST_EDGE + ref_phase + REFBUF_DELAY - START_LEAD - DIVIDER_DELAY);
-      divider_next = $ceil(aligned);
-      theta        = divider_next - aligned;
+      divider_next[0] = $ceil(aligned);
+      theta[0]        = divider_next[0] - aligned;
     end else begin
-      theta        = WAKE_PHASE;
-      divider_next = HALF_DIVIDE;
+      theta[0]        = WAKE_PHASE;
+      divider_next[0] = HALF_DIVIDE;
     end
   endtask
 
@@ -543,7 +470,10 @@ module pll_model #(
   always @(posedge fb)  #(fb_high * 1.0e9) fb = 1'b0;
 
   initial begin
-    real t_next, t_boundary, error, shifted;
+    real t_next [1], t_boundary [1], error [1], shifted [1];
+    real dt [1], settled [1], pump_decay [1], code [1], hz [1], gain [1], rate [1], theta_end [1], first [1], crossings [1], elapsed [1];
+    int  curve_index;
+    real curve_low [1];
     build_tables();
 
     failures     = 0;
@@ -569,7 +499,7 @@ module pll_model #(
     noise_seed   = SEED;
     offset_seed  = SEED + 7919;
     walk_seed    = SEED + 104729;
-    noise_now    = 0.0;
+    noise_now[0]    = 0.0;
     for (int i = 0; i < 2; i++)
       sampler_offset[i] = OFFSET_SIGMA * offset_draw();
 
@@ -580,142 +510,211 @@ module pll_model #(
                      STAGE2_HIGH_AT_RISE, u_logic.FTL_POLARITY));
 
     start_state();
-    vi          = dac_vi(code_seen);
+    vi          = dac_vi(code_seen[0]);
     ring_hz     = frequency_at(0.0);
     source_index = 0;
-    cycle_start = 0.0;
-    phase_sum   = 0.0;
+    cycle_start[0] = 0.0;
+    phase_sum[0]   = 0.0;
     phase_count = 0;
-    pulse_error_now = 0.0;
-    t_source    = FIRST_EDGE + ref_phase;
-    t_ref       = NEVER;
-    t_codes     = NEVER;
-    t_decide    = NEVER;
-    t_centre    = NEVER;
-    t_reset     = NEVER;
-    t_fb        = NEVER;
-    f_now       = frequency_now();
+    pulse_error_now[0] = 0.0;
+    t_source[0]    = FIRST_EDGE + ref_phase;
+    t_ref[0]       = NEVER;
+    t_codes[0]     = NEVER;
+    t_decide[0]    = NEVER;
+    t_centre[0]    = NEVER;
+    t_reset[0]     = NEVER;
+    t_fb[0]        = NEVER;
+    f_now[0]       = frequency_now();
 
     forever begin
 
       // Next event
-      t_next = t_source;
-      if (t_ref    < t_next) t_next = t_ref;
-      if (t_codes  < t_next) t_next = t_codes;
-      if (t_decide < t_next) t_next = t_decide;
-      if (t_centre < t_next) t_next = t_centre;
-      if (t_reset  < t_next) t_next = t_reset;
-      if (t_fb     < t_next) t_next = t_fb;
-      t_boundary = NEVER;
-      if (running && divider_on && t_fb == NEVER)
-        t_boundary = time_of_phase(divider_next, t_next);
-      if (t_boundary < t_next)
-        t_next = t_boundary;
+      t_next[0] = t_source[0];
+      if (t_ref[0]    < t_next[0]) t_next[0] = t_ref[0];
+      if (t_codes[0]  < t_next[0]) t_next[0] = t_codes[0];
+      if (t_decide[0] < t_next[0]) t_next[0] = t_decide[0];
+      if (t_centre[0] < t_next[0]) t_next[0] = t_centre[0];
+      if (t_reset[0]  < t_next[0]) t_next[0] = t_reset[0];
+      if (t_fb[0]     < t_next[0]) t_next[0] = t_fb[0];
+      // Divider boundary by Newton steps from the present frequency
+      t_boundary[0] = NEVER;
+      if (running && divider_on && t_fb[0] == NEVER && f_now[0] > 0.0) begin
+        dt[0] = (divider_next[0] - theta[0]) / f_now[0];
+        if (dt[0] <= 0.0)
+          t_boundary[0] = now[0];
+        else if (now[0] + 0.9 * dt[0] <= t_next[0]) begin
+          settled[0] = CP_VMID + pump[0] * CP_RP;
+          repeat (4) begin
+            pump_decay[0] = $exp(-dt[0] / TAU_PUMP);
+            code[0] = code_target[0] + (code_seen[0] - code_target[0]) * $exp(-(dt[0] / 2.0) / TAU_DAC);
+            `CURVE_HZ(hz[0], code[0])
+            gain[0] = frequency_scale[0] * hz[0] * (dt[0] + kvp_relative[0] * ((settled[0] - CP_VMID) * dt[0]
+                 + (vp - settled[0]) * TAU_PUMP * (1.0 - pump_decay[0]))) * (1.0 + drift);
+            code[0] = code_target[0] + (code_seen[0] - code_target[0]) * $exp(-dt[0] / TAU_DAC);
+            `CURVE_HZ(hz[0], code[0])
+            rate[0] = frequency_scale[0] * hz[0] * (1.0 + kvp_relative[0] * (settled[0] + (vp - settled[0]) * pump_decay[0] - CP_VMID))
+                 * (1.0 + drift);
+            dt[0] = dt[0] - (theta[0] + gain[0] - divider_next[0]) / rate[0];
+          end
+          if (now[0] + dt[0] <= t_next[0])
+            t_boundary[0] = now[0] + dt[0];
+        end
+      end
+      if (t_boundary[0] < t_next[0])
+        t_next[0] = t_boundary[0];
 
-      advance(t_next);
-      f_now = frequency_now();
-      if (t_next * 1.0e9 > $realtime)
-        #(t_next * 1.0e9 - $realtime);
+      // Analog state up to the event
+      dt[0] = t_next[0] - now[0];
+      if (dt[0] > 0.0) begin
+        settled[0]    = CP_VMID + pump[0] * CP_RP;
+        pump_decay[0] = $exp(-dt[0] / TAU_PUMP);
+        theta_end[0]  = theta[0];
+        if (running) begin
+          code[0] = code_target[0] + (code_seen[0] - code_target[0]) * $exp(-(dt[0] / 2.0) / TAU_DAC);
+          `CURVE_HZ(hz[0], code[0])
+          theta_end[0] = theta[0] + frequency_scale[0] * hz[0] * (dt[0] + kvp_relative[0] * ((settled[0] - CP_VMID) * dt[0]
+                    + (vp - settled[0]) * TAU_PUMP * (1.0 - pump_decay[0]))) * (1.0 + drift);
+        end
+
+        // Rising p2-n2 crossings, placed by linear interpolation within the
+        // step. Their sum against the grid is taken in closed form.
+        first[0] = $floor(theta[0] - STAGE2_RISE) + 1.0 + STAGE2_RISE;
+        if (first[0] <= theta_end[0]) begin
+          crossings[0]    = $floor(theta_end[0] - first[0]) + 1.0;
+          phase_sum[0]   += crossings[0] * (now[0] + dt[0] * (first[0] - theta[0]) / (theta_end[0] - theta[0]))
+                       + dt[0] / (theta_end[0] - theta[0]) * crossings[0] * (crossings[0] - 1.0) / 2.0
+                       - crossings[0] * (cycle_start[0] + phase_count * TREF / NDIV)
+                       - TREF / NDIV * crossings[0] * (crossings[0] - 1.0) / 2.0;
+          phase_count += int'(crossings[0]);
+        end
+
+        vp        = settled[0] + (vp - settled[0]) * pump_decay[0];
+        code_seen[0] = code_target[0] + (code_seen[0] - code_target[0]) * $exp(-dt[0] / TAU_DAC);
+        theta[0]     = theta_end[0];
+        now[0]       = t_next[0];
+        if (vp < 0.0) vp = 0.0;
+        if (vp > VDD) vp = VDD;
+      end
+      f_now[0] = 0.0;
+      if (running) begin
+        `CURVE_HZ(hz[0], code_seen[0])
+        f_now[0] = frequency_scale[0] * hz[0] * (1.0 + kvp_relative[0] * (vp - CP_VMID)) * (1.0 + drift);
+      end
+      elapsed[0] = $realtime;
+      if (t_next[0] * 1.0e9 > elapsed[0])
+        #(t_next[0] * 1.0e9 - elapsed[0]);
 
       // Divider. Only the rising edge is timed from the ring phase, because
       // the PFD and the count use no other.
-      if (t_boundary == now) begin
-        t_fb = now + DIVIDER_DELAY + CROSSING_SIGMA * noise_scale * noise_draw();
-        if (t_fb < now)
-          t_fb = now;
-        divider_next += NDIV;
+      if (t_boundary[0] == now[0]) begin
+        t_fb[0] = now[0] + DIVIDER_DELAY + CROSSING_SIGMA * noise_scale * ($dist_normal(noise_seed, 0, 1000000) / 1.0e6);
+        if (t_fb[0] < now[0])
+          t_fb[0] = now[0];
+        divider_next[0] += NDIV;
       end
-      if (t_fb == now) begin
-        t_fb    = NEVER;
-        fb_high = HALF_DIVIDE / f_now;
+      if (t_fb[0] == now[0]) begin
+        t_fb[0]    = NEVER;
+        fb_high = HALF_DIVIDE / f_now[0];
         fb      = 1'b1;
         early   = up_state;
-        set_down();
-        update_pump();
+        if (!down_state) begin
+          down_state = 1'b1;
+          down_time[0]  = now[0];
+          if (up_state)
+            t_reset[0] = now[0] + PFD_RESET;
+        end
+        pump[0] = pump_on ? (down_state ? I_DOWN : 0.0) - (up_state ? I_UP : 0.0) : 0.0;
       end
 
       // PFD reset
-      if (t_reset == now) begin
-        t_reset    = NEVER;
-        fb_lead    = up_time - down_time;
+      if (t_reset[0] == now[0]) begin
+        t_reset[0]    = NEVER;
+        fb_lead    = up_time[0] - down_time[0];
         up_state   = 1'b0;
         down_state = 1'b0;
-        update_pump();
+        pump[0] = pump_on ? (down_state ? I_DOWN : 0.0) - (up_state ? I_UP : 0.0) : 0.0;
       end
 
       // Reference source edge, and the figures of the cycle it closes
-      if (t_source == now) begin
+      if (t_source[0] == now[0]) begin
         if (source_index > 0) begin
-          phase       = phase_count > 0 ? phase_sum / phase_count : 0.0;
-          pulse_error = pulse_error_now;
-          source_edge = cycle_start;
+          phase       = phase_count > 0 ? phase_sum[0] / phase_count : 0.0;
+          pulse_error = pulse_error_now[0];
+          source_edge = cycle_start[0];
           cycle       = source_index - 1;
         end
-        vi           = dac_vi(code_seen);
-        ring_hz      = f_now;
-        cycle_start  = now;
-        phase_sum    = 0.0;
+        vi           = dac_vi(code_seen[0]);
+        ring_hz      = f_now[0];
+        cycle_start[0]  = now[0];
+        phase_sum[0]    = 0.0;
         phase_count  = 0;
         source_index += 1;
-        t_source     = NEVER;
-        t_ref        = now + REFBUF_DELAY;
-        noise_now    = CROSSING_SIGMA * noise_scale * noise_draw();
+        t_source[0]     = NEVER;
+        t_ref[0]        = now[0] + REFBUF_DELAY;
+        noise_now[0]    = CROSSING_SIGMA * noise_scale * ($dist_normal(noise_seed, 0, 1000000) / 1.0e6);
         if (running && walk_scale != 0.0)
-          theta += f_now * CROSSING_SIGMA * walk_scale * walk_draw();
+          theta[0] += f_now[0] * CROSSING_SIGMA * walk_scale * walk_draw();
       end
 
       // Buffered reference: logic clock and PFD. The next source edge is
       // placed here, so a phase written when cycle changes moves that edge.
-      if (t_ref == now) begin
-        t_ref        = NEVER;
-        t_source     = FIRST_EDGE + source_index * TREF + ref_phase;
-        if (t_source < now + TREF / 2.0)
-          t_source = now + TREF / 2.0;
-        t_codes      = now + LOGIC_DELAY;
+      if (t_ref[0] == now[0]) begin
+        t_ref[0]        = NEVER;
+        t_source[0]     = FIRST_EDGE + source_index * TREF + ref_phase;
+        if (t_source[0] < now[0] + TREF / 2.0)
+          t_source[0] = now[0] + TREF / 2.0;
+        t_codes[0]      = now[0] + LOGIC_DELAY;
         restart_now  = restart_next;
         restart_next = reg_we === 1'b1 && reg_addr === 4'h0 && reg_wdata[4] === 1'b1;
         clk          = 1'b1;
-        set_up();
-        update_pump();
+        if (!up_state) begin
+          up_state = 1'b1;
+          up_time[0]  = now[0];
+          if (down_state)
+            t_reset[0] = now[0] + PFD_RESET;
+        end
+        pump[0] = pump_on ? (down_state ? I_DOWN : 0.0) - (up_state ? I_UP : 0.0) : 0.0;
       end
 
       // Codes of this cycle, and the pulse they place
-      if (t_codes == now) begin
-        t_codes = NEVER;
+      if (t_codes[0] == now[0]) begin
+        t_codes[0] = NEVER;
         read_codes();
         check_codes();
         inject_on = inj_en === 1'b1;
-        t_centre  = cycle_start + DTLINE_CENTRE0 + DTLINE_COARSE[dtc] + DTLINE_FINE[dtf]
+        t_centre[0]  = cycle_start[0] + DTLINE_CENTRE0 + DTLINE_COARSE[dtc] + DTLINE_FINE[dtf]
                   + (PULSER_WIDTH[pw] - PULSER_WIDTH[PW_CODE]) / 2.0;
-        t_decide  = t_centre + DECISION_MINUS_CENTRE;
-        if (t_decide < now) t_decide = now;
-        if (t_centre < now) t_centre = now;
+        t_decide[0]  = t_centre[0] + DECISION_MINUS_CENTRE;
+        if (t_decide[0] < now[0]) t_decide[0] = now[0];
+        if (t_centre[0] < now[0]) t_centre[0] = now[0];
       end
 
       // Samplers
-      if (t_decide == now) begin
-        t_decide = NEVER;
-        shifted  = theta + f_now * (sampler_offset[0] * offset_scale + noise_now);
-        sign1    = shifted - $floor(shifted) < 0.5;
-        shifted  = theta + f_now * (sampler_offset[1] * offset_scale + noise_now);
-        shifted  = shifted - $floor(shifted);
-        sign2    = STAGE2_HIGH_AT_RISE ? (shifted < 0.25 || shifted > 0.75)
-                                       : (shifted > 0.25 && shifted < 0.75);
+      if (t_decide[0] == now[0]) begin
+        t_decide[0] = NEVER;
+        shifted[0]  = theta[0] + f_now[0] * (sampler_offset[0] * offset_scale + noise_now[0]);
+        sign1    = shifted[0] - $floor(shifted[0]) < 0.5;
+        shifted[0]  = theta[0] + f_now[0] * (sampler_offset[1] * offset_scale + noise_now[0]);
+        shifted[0]  = shifted[0] - $floor(shifted[0]);
+        sign2    = STAGE2_HIGH_AT_RISE ? (shifted[0] < 0.25 || shifted[0] > 0.75)
+                                       : (shifted[0] > 0.25 && shifted[0] < 0.75);
       end
 
       // Injection toward the nearest p1-n1 crossing
-      if (t_centre == now) begin
-        t_centre = NEVER;
-        error    = theta - $floor(2.0 * theta + 0.5) / 2.0;
-        pulse_error_now = f_now > 0.0 ? error / f_now : 0.0;
+      if (t_centre[0] == now[0]) begin
+        t_centre[0] = NEVER;
+        error[0]    = theta[0] - $floor(2.0 * theta[0] + 0.5) / 2.0;
+        pulse_error_now[0] = f_now[0] > 0.0 ? error[0] / f_now[0] : 0.0;
         if (inject_on && running) begin
           if (state != TRACK)
             fail($sformatf("pulse injected in state %0d", state));
-          theta -= share[pw] / share[PW_CODE] * injection_shift(pulse_error_now) * f_now;
+          theta[0] -= share[pw] / share[PW_CODE] * injection_shift(pulse_error_now[0]) * f_now[0];
         end
       end
 
     end
   end
+
+`undef CURVE_HZ
 
 endmodule

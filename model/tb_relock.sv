@@ -162,7 +162,7 @@ module tb_relock #(
     write_register(OVERRIDE, 8'h02);
     write_register(OVERRIDE, 8'h00);
     repeat (SLEEP_CYCLES) @(cycle);
-    u_model.theta = u_model.theta + real'(restart) / PHASES;
+    u_model.theta[0] = u_model.theta[0] + real'(restart) / PHASES;
     drift = error;
     write_register(CONTROL, RUN);
 
