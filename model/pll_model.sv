@@ -190,6 +190,7 @@ module pll_model #(
   // third. Between whole codes both tables are straight lines.
   localparam int CODES = 1024;
   real code_curve [0:OPERATING*CODES-1];
+  real code_point [0:CODES-1];
 
   function automatic real curve_hz(input int point, input real code);
     int  i;
@@ -203,9 +204,15 @@ module pll_model #(
   // call costs Icarus more than the lookup itself. It needs curve_index and
   // curve_low in scope.
   `define CURVE_HZ(hz, code) \
-    curve_index = code <= 0.0 ? 0 : code >= CODES - 1 ? CODES - 2 : $rtoi(code); \
-    curve_low[0] = code_curve[point_now * CODES + curve_index]; \
-    hz = curve_low[0] + (code_curve[point_now * CODES + curve_index + 1] - curve_low[0]) * (code - curve_index);
+    if (code <= 0.0) \
+      curve_index[0] = 0; \
+    else if (code >= CODES - 1) \
+      curve_index[0] = CODES - 2; \
+    else if (!(code_point[curve_index[0]] <= code && code < code_point[curve_index[0] + 1])) \
+      curve_index[0] = $rtoi(code); \
+    curve_low[0] = code_curve[point_now[0] * CODES + curve_index[0]]; \
+    hz = curve_low[0] + (code_curve[point_now[0] * CODES + curve_index[0] + 1] - curve_low[0]) \
+       * (code - code_point[curve_index[0]]);
 
   // Shift that one pulse of the fitted width leaves for an error in s, held
   // at the end values outside the fitted errors
@@ -227,6 +234,8 @@ module pll_model #(
 
   task automatic build_tables();
     int point, distance;
+    for (int k = 0; k < CODES; k++)
+      code_point[k] = k;
     for (int p = 0; p < OPERATING; p++)
       for (int k = 0; k < CODES; k++)
         code_curve[p * CODES + k] = level_hz(p, dac_vi(k));
@@ -262,11 +271,11 @@ module pll_model #(
   real code_seen [1];    // DAC code through the output pole
   real code_target [1];
   real pump [1];         // pump current into vp
-  bit  running;
+  bit  running [1];
   int  band_now;
   real frequency_scale [1];
   real kvp_relative [1];
-  int  point_now;
+  int  point_now [1];
   real f_now [1];
 
   // vp relaxes to vmid through Rp while the pump drives Cp
@@ -281,16 +290,16 @@ module pll_model #(
   endfunction
 
   function automatic real frequency_at(input real dt);
-    if (!running)
+    if (!running[0])
       return 0.0;
-    return frequency_scale[0] * curve_hz(point_now, code_at(dt))
+    return frequency_scale[0] * curve_hz(point_now[0], code_at(dt))
          * (1.0 + kvp_relative[0] * (vp_at(dt) - CP_VMID)) * (1.0 + drift);
   endfunction
 
   function automatic real frequency_now();
-    if (!running)
+    if (!running[0])
       return 0.0;
-    return frequency_scale[0] * curve_hz(point_now, code_seen[0])
+    return frequency_scale[0] * curve_hz(point_now[0], code_seen[0])
          * (1.0 + kvp_relative[0] * (vp - CP_VMID)) * (1.0 + drift);
   endfunction
 
@@ -300,7 +309,7 @@ module pll_model #(
 
   real cycle_start [1];
   real phase_sum [1];
-  int  phase_count;
+  int  phase_count [1];
   real pulse_error_now [1];
 
   // ==========================================================================
@@ -385,11 +394,11 @@ module pll_model #(
 
   real t_source [1], t_ref [1], t_codes [1], t_decide [1], t_centre [1], t_reset [1], t_fb [1];
   real up_time [1], down_time [1];
-  bit  up_state, down_state;
-  bit  divider_on;
+  bit  up_state [1], down_state [1];
+  bit  divider_on [1];
   real fb_high;
   real divider_next [1];
-  int  source_index;
+  int  source_index [1];
   real noise_now [1];
   real sampler_offset [0:1];
   int  noise_seed, offset_seed, walk_seed;
@@ -398,7 +407,7 @@ module pll_model #(
   // cycle at a scale of 1. A testbench sets the scale by hierarchical
   // reference, which leaves the ports as they are.
   real walk_scale = 0.0;
-  bit  pump_on, inject_on;
+  bit  pump_on [1], inject_on;
 
   // unit gaussian draws from the fixed seeds
   function automatic real walk_draw();
@@ -412,29 +421,29 @@ module pll_model #(
   task automatic read_codes();
     if (band !== band_now && !$isunknown(band)) begin
       band_now        = band;
-      point_now       = band_point[band_now];
+      point_now[0]       = band_point[band_now];
       frequency_scale[0] = band_scale[band_now];
-      kvp_relative[0]    = point_kvp[point_now];
+      kvp_relative[0]    = point_kvp[point_now[0]];
     end
     if (!$isunknown(dac))
       code_target[0] = dac;
-    pump_on = cp_en === 1'b1;
-    pump[0] = pump_on ? (down_state ? I_DOWN : 0.0) - (up_state ? I_UP : 0.0) : 0.0;
+    pump_on[0] = cp_en === 1'b1;
+    pump[0] = pump_on[0] ? (down_state[0] ? I_DOWN : 0.0) - (up_state[0] ? I_UP : 0.0) : 0.0;
 
     // Standby stops the ring in a fixed state and resets the divider. The
     // state is WAKE_PHASE cycles past a rising p1-n1 crossing (a quarter
     // cycle holds p1 high and n1 low), and the ring restarts from it.
-    if (ring_en !== 1'b1 && running) begin
-      running = 1'b0;
+    if (ring_en !== 1'b1 && running[0]) begin
+      running[0] = 1'b0;
       theta[0]   = $ceil(theta[0]) + WAKE_PHASE;
-    end else if (ring_en === 1'b1 && !running)
-      running = 1'b1;
-    if (div_en !== 1'b1 && divider_on) begin
-      divider_on = 1'b0;
+    end else if (ring_en === 1'b1 && !running[0])
+      running[0] = 1'b1;
+    if (div_en !== 1'b1 && divider_on[0]) begin
+      divider_on[0] = 1'b0;
       fb         = 1'b0;
       t_fb[0]       = NEVER;
-    end else if (div_en === 1'b1 && !divider_on) begin
-      divider_on   = 1'b1;
+    end else if (div_en === 1'b1 && !divider_on[0]) begin
+      divider_on[0]   = 1'b1;
       divider_next[0] = $floor(theta[0]) + HALF_DIVIDE;
     end
   endtask
@@ -443,16 +452,16 @@ module pll_model #(
     real f0, aligned;
     now[0]         = 0.0;
     pump[0]        = 0.0;
-    pump_on     = WARM_RESET;  // cp_en while the logic is in reset
+    pump_on[0]     = WARM_RESET;  // cp_en while the logic is in reset
     vp          = CP_VMID;
     code_target[0] = DAC_RESET + DAC_FRACTION_RESET / 4096.0;
     code_seen[0]   = code_target[0];
     band_now    = BAND_RESET;
-    point_now       = band_point[band_now];
+    point_now[0]       = band_point[band_now];
     frequency_scale[0] = band_scale[band_now];
-    kvp_relative[0]    = point_kvp[point_now];
-    running     = 1'b1;
-    divider_on  = 1'b1;
+    kvp_relative[0]    = point_kvp[point_now[0]];
+    running[0]     = 1'b1;
+    divider_on[0]  = 1'b1;
     if (START_LOCKED) begin
       // first fb rise START_LEAD ahead of the first ref edge
       f0           = frequency_at(0.0);
@@ -472,7 +481,7 @@ module pll_model #(
   initial begin
     real t_next [1], t_boundary [1], error [1], shifted [1];
     real dt [1], settled [1], pump_decay [1], code [1], hz [1], gain [1], rate [1], theta_end [1], first [1], crossings [1], elapsed [1];
-    int  curve_index;
+    int  curve_index [1];
     real curve_low [1];
     build_tables();
 
@@ -487,8 +496,8 @@ module pll_model #(
     early        = 1'b0;
     sign1        = 1'b0;
     sign2        = 1'b0;
-    up_state     = 1'b0;
-    down_state   = 1'b0;
+    up_state[0]     = 1'b0;
+    down_state[0]   = 1'b0;
     state_before = WARM_RESET ? CAL_DT : BAND;
     track_seen   = 1'b0;
     fail_seen    = 1'b0;
@@ -512,10 +521,10 @@ module pll_model #(
     start_state();
     vi          = dac_vi(code_seen[0]);
     ring_hz     = frequency_at(0.0);
-    source_index = 0;
+    source_index[0] = 0;
     cycle_start[0] = 0.0;
     phase_sum[0]   = 0.0;
-    phase_count = 0;
+    phase_count[0] = 0;
     pulse_error_now[0] = 0.0;
     t_source[0]    = FIRST_EDGE + ref_phase;
     t_ref[0]       = NEVER;
@@ -538,7 +547,7 @@ module pll_model #(
       if (t_fb[0]     < t_next[0]) t_next[0] = t_fb[0];
       // Divider boundary by Newton steps from the present frequency
       t_boundary[0] = NEVER;
-      if (running && divider_on && t_fb[0] == NEVER && f_now[0] > 0.0) begin
+      if (running[0] && divider_on[0] && t_fb[0] == NEVER && f_now[0] > 0.0) begin
         dt[0] = (divider_next[0] - theta[0]) / f_now[0];
         if (dt[0] <= 0.0)
           t_boundary[0] = now[0];
@@ -569,7 +578,7 @@ module pll_model #(
         settled[0]    = CP_VMID + pump[0] * CP_RP;
         pump_decay[0] = $exp(-dt[0] / TAU_PUMP);
         theta_end[0]  = theta[0];
-        if (running) begin
+        if (running[0]) begin
           code[0] = code_target[0] + (code_seen[0] - code_target[0]) * $exp(-(dt[0] / 2.0) / TAU_DAC);
           `CURVE_HZ(hz[0], code[0])
           theta_end[0] = theta[0] + frequency_scale[0] * hz[0] * (dt[0] + kvp_relative[0] * ((settled[0] - CP_VMID) * dt[0]
@@ -583,9 +592,9 @@ module pll_model #(
           crossings[0]    = $floor(theta_end[0] - first[0]) + 1.0;
           phase_sum[0]   += crossings[0] * (now[0] + dt[0] * (first[0] - theta[0]) / (theta_end[0] - theta[0]))
                        + dt[0] / (theta_end[0] - theta[0]) * crossings[0] * (crossings[0] - 1.0) / 2.0
-                       - crossings[0] * (cycle_start[0] + phase_count * TREF / NDIV)
+                       - crossings[0] * (cycle_start[0] + phase_count[0] * TREF / NDIV)
                        - TREF / NDIV * crossings[0] * (crossings[0] - 1.0) / 2.0;
-          phase_count += int'(crossings[0]);
+          phase_count[0] += int'(crossings[0]);
         end
 
         vp        = settled[0] + (vp - settled[0]) * pump_decay[0];
@@ -596,7 +605,7 @@ module pll_model #(
         if (vp > VDD) vp = VDD;
       end
       f_now[0] = 0.0;
-      if (running) begin
+      if (running[0]) begin
         `CURVE_HZ(hz[0], code_seen[0])
         f_now[0] = frequency_scale[0] * hz[0] * (1.0 + kvp_relative[0] * (vp - CP_VMID)) * (1.0 + drift);
       end
@@ -616,43 +625,43 @@ module pll_model #(
         t_fb[0]    = NEVER;
         fb_high = HALF_DIVIDE / f_now[0];
         fb      = 1'b1;
-        early   = up_state;
-        if (!down_state) begin
-          down_state = 1'b1;
+        early   = up_state[0];
+        if (!down_state[0]) begin
+          down_state[0] = 1'b1;
           down_time[0]  = now[0];
-          if (up_state)
+          if (up_state[0])
             t_reset[0] = now[0] + PFD_RESET;
         end
-        pump[0] = pump_on ? (down_state ? I_DOWN : 0.0) - (up_state ? I_UP : 0.0) : 0.0;
+        pump[0] = pump_on[0] ? (down_state[0] ? I_DOWN : 0.0) - (up_state[0] ? I_UP : 0.0) : 0.0;
       end
 
       // PFD reset
       if (t_reset[0] == now[0]) begin
         t_reset[0]    = NEVER;
         fb_lead    = up_time[0] - down_time[0];
-        up_state   = 1'b0;
-        down_state = 1'b0;
-        pump[0] = pump_on ? (down_state ? I_DOWN : 0.0) - (up_state ? I_UP : 0.0) : 0.0;
+        up_state[0]   = 1'b0;
+        down_state[0] = 1'b0;
+        pump[0] = pump_on[0] ? (down_state[0] ? I_DOWN : 0.0) - (up_state[0] ? I_UP : 0.0) : 0.0;
       end
 
       // Reference source edge, and the figures of the cycle it closes
       if (t_source[0] == now[0]) begin
-        if (source_index > 0) begin
-          phase       = phase_count > 0 ? phase_sum[0] / phase_count : 0.0;
+        if (source_index[0] > 0) begin
+          phase       = phase_count[0] > 0 ? phase_sum[0] / phase_count[0] : 0.0;
           pulse_error = pulse_error_now[0];
           source_edge = cycle_start[0];
-          cycle       = source_index - 1;
+          cycle       = source_index[0] - 1;
         end
         vi           = dac_vi(code_seen[0]);
         ring_hz      = f_now[0];
         cycle_start[0]  = now[0];
         phase_sum[0]    = 0.0;
-        phase_count  = 0;
-        source_index += 1;
+        phase_count[0]  = 0;
+        source_index[0] += 1;
         t_source[0]     = NEVER;
         t_ref[0]        = now[0] + REFBUF_DELAY;
         noise_now[0]    = CROSSING_SIGMA * noise_scale * ($dist_normal(noise_seed, 0, 1000000) / 1.0e6);
-        if (running && walk_scale != 0.0)
+        if (running[0] && walk_scale != 0.0)
           theta[0] += f_now[0] * CROSSING_SIGMA * walk_scale * walk_draw();
       end
 
@@ -660,20 +669,20 @@ module pll_model #(
       // placed here, so a phase written when cycle changes moves that edge.
       if (t_ref[0] == now[0]) begin
         t_ref[0]        = NEVER;
-        t_source[0]     = FIRST_EDGE + source_index * TREF + ref_phase;
+        t_source[0]     = FIRST_EDGE + source_index[0] * TREF + ref_phase;
         if (t_source[0] < now[0] + TREF / 2.0)
           t_source[0] = now[0] + TREF / 2.0;
         t_codes[0]      = now[0] + LOGIC_DELAY;
         restart_now  = restart_next;
         restart_next = reg_we === 1'b1 && reg_addr === 4'h0 && reg_wdata[4] === 1'b1;
         clk          = 1'b1;
-        if (!up_state) begin
-          up_state = 1'b1;
+        if (!up_state[0]) begin
+          up_state[0] = 1'b1;
           up_time[0]  = now[0];
-          if (down_state)
+          if (down_state[0])
             t_reset[0] = now[0] + PFD_RESET;
         end
-        pump[0] = pump_on ? (down_state ? I_DOWN : 0.0) - (up_state ? I_UP : 0.0) : 0.0;
+        pump[0] = pump_on[0] ? (down_state[0] ? I_DOWN : 0.0) - (up_state[0] ? I_UP : 0.0) : 0.0;
       end
 
       // Codes of this cycle, and the pulse they place
@@ -705,7 +714,7 @@ module pll_model #(
         t_centre[0] = NEVER;
         error[0]    = theta[0] - $floor(2.0 * theta[0] + 0.5) / 2.0;
         pulse_error_now[0] = f_now[0] > 0.0 ? error[0] / f_now[0] : 0.0;
-        if (inject_on && running) begin
+        if (inject_on && running[0]) begin
           if (state != TRACK)
             fail($sformatf("pulse injected in state %0d", state));
           theta[0] -= share[pw] / share[PW_CODE] * injection_shift(pulse_error_now[0]) * f_now[0];
