@@ -83,6 +83,7 @@ module pll_model #(
   localparam real I_UP        = CP_ICP * (1.0 + CP_MISMATCH / 2.0);
   localparam real I_DOWN      = CP_ICP * (1.0 - CP_MISMATCH / 2.0);
   localparam int  HALF_DIVIDE = NDIV / 2;
+  localparam real DIVIDE_RATIO = NDIV;
 
   // rising p2-n2 crossing within a ring cycle
   localparam real STAGE2_RISE = STAGE2_HIGH_AT_RISE ? 0.75 : 0.25;
@@ -189,6 +190,7 @@ module pll_model #(
   // the DAC table and then the vi curve on every call slowed the model by a
   // third. Between whole codes both tables are straight lines.
   localparam int CODES = 1024;
+  localparam real LAST_CODE = CODES - 1;
   real code_curve [0:OPERATING*CODES-1];
   real code_point [0:CODES-1];
 
@@ -206,7 +208,7 @@ module pll_model #(
   `define CURVE_HZ(hz, code) \
     if (code <= 0.0) \
       curve_index[0] = 0; \
-    else if (code >= CODES - 1) \
+    else if (code >= LAST_CODE) \
       curve_index[0] = CODES - 2; \
     else if (!(code_point[curve_index[0]] <= code && code < code_point[curve_index[0] + 1])) \
       curve_index[0] = $rtoi(code); \
@@ -309,7 +311,7 @@ module pll_model #(
 
   real cycle_start [1];
   real phase_sum [1];
-  int  phase_count [1];
+  real phase_count [1];   // whole crossings, held as a real to spare a conversion
   real pulse_error_now [1];
 
   // ==========================================================================
@@ -524,7 +526,7 @@ module pll_model #(
     source_index[0] = 0;
     cycle_start[0] = 0.0;
     phase_sum[0]   = 0.0;
-    phase_count[0] = 0;
+    phase_count[0] = 0.0;
     pulse_error_now[0] = 0.0;
     t_source[0]    = FIRST_EDGE + ref_phase;
     t_ref[0]       = NEVER;
@@ -592,9 +594,9 @@ module pll_model #(
           crossings[0]    = $floor(theta_end[0] - first[0]) + 1.0;
           phase_sum[0]   += crossings[0] * (now[0] + dt[0] * (first[0] - theta[0]) / (theta_end[0] - theta[0]))
                        + dt[0] / (theta_end[0] - theta[0]) * crossings[0] * (crossings[0] - 1.0) / 2.0
-                       - crossings[0] * (cycle_start[0] + phase_count[0] * TREF / NDIV)
-                       - TREF / NDIV * crossings[0] * (crossings[0] - 1.0) / 2.0;
-          phase_count[0] += int'(crossings[0]);
+                       - crossings[0] * (cycle_start[0] + phase_count[0] * TREF / DIVIDE_RATIO)
+                       - TREF / DIVIDE_RATIO * crossings[0] * (crossings[0] - 1.0) / 2.0;
+          phase_count[0] += crossings[0];
         end
 
         vp        = settled[0] + (vp - settled[0]) * pump_decay[0];
@@ -619,7 +621,7 @@ module pll_model #(
         t_fb[0] = now[0] + DIVIDER_DELAY + CROSSING_SIGMA * noise_scale * ($dist_normal(noise_seed, 0, 1000000) / 1.0e6);
         if (t_fb[0] < now[0])
           t_fb[0] = now[0];
-        divider_next[0] += NDIV;
+        divider_next[0] += DIVIDE_RATIO;
       end
       if (t_fb[0] == now[0]) begin
         t_fb[0]    = NEVER;
@@ -647,7 +649,7 @@ module pll_model #(
       // Reference source edge, and the figures of the cycle it closes
       if (t_source[0] == now[0]) begin
         if (source_index[0] > 0) begin
-          phase       = phase_count[0] > 0 ? phase_sum[0] / phase_count[0] : 0.0;
+          phase       = phase_count[0] > 0.0 ? phase_sum[0] / phase_count[0] : 0.0;
           pulse_error = pulse_error_now[0];
           source_edge = cycle_start[0];
           cycle       = source_index[0] - 1;
@@ -656,7 +658,7 @@ module pll_model #(
         ring_hz      = f_now[0];
         cycle_start[0]  = now[0];
         phase_sum[0]    = 0.0;
-        phase_count[0]  = 0;
+        phase_count[0]  = 0.0;
         source_index[0] += 1;
         t_source[0]     = NEVER;
         t_ref[0]        = now[0] + REFBUF_DELAY;
