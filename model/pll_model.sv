@@ -485,6 +485,7 @@ module pll_model #(
     real dt [1], settled [1], pump_decay [1], code [1], hz [1], gain [1], rate [1], theta_end [1], first [1], crossings [1], elapsed [1];
     int  curve_index [1];
     real curve_low [1];
+    real vp_level [1], drift_factor [1], dt_before [1];
     build_tables();
 
     failures     = 0;
@@ -537,7 +538,9 @@ module pll_model #(
     t_fb[0]        = NEVER;
     f_now[0]       = frequency_now();
 
+    vp_level[0] = vp;
     forever begin
+      drift_factor[0] = 1.0 + drift;
 
       // Next event
       t_next[0] = t_source[0];
@@ -555,17 +558,20 @@ module pll_model #(
           t_boundary[0] = now[0];
         else if (now[0] + 0.9 * dt[0] <= t_next[0]) begin
           settled[0] = CP_VMID + pump[0] * CP_RP;
-          repeat (4) begin
+          for (int step = 0; step < 4; step++) begin
+            dt_before[0] = dt[0];
             pump_decay[0] = $exp(-dt[0] / TAU_PUMP);
             code[0] = code_target[0] + (code_seen[0] - code_target[0]) * $exp(-(dt[0] / 2.0) / TAU_DAC);
             `CURVE_HZ(hz[0], code[0])
             gain[0] = frequency_scale[0] * hz[0] * (dt[0] + kvp_relative[0] * ((settled[0] - CP_VMID) * dt[0]
-                 + (vp - settled[0]) * TAU_PUMP * (1.0 - pump_decay[0]))) * (1.0 + drift);
+                 + (vp_level[0] - settled[0]) * TAU_PUMP * (1.0 - pump_decay[0]))) * drift_factor[0];
             code[0] = code_target[0] + (code_seen[0] - code_target[0]) * $exp(-dt[0] / TAU_DAC);
             `CURVE_HZ(hz[0], code[0])
-            rate[0] = frequency_scale[0] * hz[0] * (1.0 + kvp_relative[0] * (settled[0] + (vp - settled[0]) * pump_decay[0] - CP_VMID))
-                 * (1.0 + drift);
+            rate[0] = frequency_scale[0] * hz[0] * (1.0 + kvp_relative[0] * (settled[0] + (vp_level[0] - settled[0]) * pump_decay[0] - CP_VMID))
+                 * drift_factor[0];
             dt[0] = dt[0] - (theta[0] + gain[0] - divider_next[0]) / rate[0];
+            if (dt[0] == dt_before[0])
+              step = 4;
           end
           if (now[0] + dt[0] <= t_next[0])
             t_boundary[0] = now[0] + dt[0];
@@ -584,7 +590,7 @@ module pll_model #(
           code[0] = code_target[0] + (code_seen[0] - code_target[0]) * $exp(-(dt[0] / 2.0) / TAU_DAC);
           `CURVE_HZ(hz[0], code[0])
           theta_end[0] = theta[0] + frequency_scale[0] * hz[0] * (dt[0] + kvp_relative[0] * ((settled[0] - CP_VMID) * dt[0]
-                    + (vp - settled[0]) * TAU_PUMP * (1.0 - pump_decay[0]))) * (1.0 + drift);
+                    + (vp_level[0] - settled[0]) * TAU_PUMP * (1.0 - pump_decay[0]))) * drift_factor[0];
         end
 
         // Rising p2-n2 crossings, placed by linear interpolation within the
@@ -599,17 +605,18 @@ module pll_model #(
           phase_count[0] += crossings[0];
         end
 
-        vp        = settled[0] + (vp - settled[0]) * pump_decay[0];
+        vp_level[0]        = settled[0] + (vp_level[0] - settled[0]) * pump_decay[0];
         code_seen[0] = code_target[0] + (code_seen[0] - code_target[0]) * $exp(-dt[0] / TAU_DAC);
         theta[0]     = theta_end[0];
         now[0]       = t_next[0];
-        if (vp < 0.0) vp = 0.0;
-        if (vp > VDD) vp = VDD;
+        if (vp_level[0] < 0.0) vp_level[0] = 0.0;
+        if (vp_level[0] > VDD) vp_level[0] = VDD;
+        vp = vp_level[0];
       end
       f_now[0] = 0.0;
       if (running[0]) begin
         `CURVE_HZ(hz[0], code_seen[0])
-        f_now[0] = frequency_scale[0] * hz[0] * (1.0 + kvp_relative[0] * (vp - CP_VMID)) * (1.0 + drift);
+        f_now[0] = frequency_scale[0] * hz[0] * (1.0 + kvp_relative[0] * (vp_level[0] - CP_VMID)) * drift_factor[0];
       end
       elapsed[0] = $realtime;
       if (t_next[0] * 1.0e9 > elapsed[0])
