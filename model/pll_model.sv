@@ -486,6 +486,7 @@ module pll_model #(
     int  curve_index [1];
     real curve_low [1];
     real vp_level [1], drift_factor [1], dt_before [1];
+    real settled_gap [1], vp_gap [1], code_gap [1], span [1];
     build_tables();
 
     failures     = 0;
@@ -550,25 +551,32 @@ module pll_model #(
       if (t_centre[0] < t_next[0]) t_next[0] = t_centre[0];
       if (t_reset[0]  < t_next[0]) t_next[0] = t_reset[0];
       if (t_fb[0]     < t_next[0]) t_next[0] = t_fb[0];
-      // Divider boundary by Newton steps from the present frequency
+      // Terms that stay fixed until the event
+      settled[0]     = CP_VMID + pump[0] * CP_RP;
+      settled_gap[0] = settled[0] - CP_VMID;
+      vp_gap[0]      = vp_level[0] - settled[0];
+      code_gap[0]    = code_seen[0] - code_target[0];
+
+      // Divider boundary by Newton steps from the present frequency. A step
+      // that returns its own input would return it again, so the steps stop
+      // there.
       t_boundary[0] = NEVER;
       if (running[0] && divider_on[0] && t_fb[0] == NEVER && f_now[0] > 0.0) begin
         dt[0] = (divider_next[0] - theta[0]) / f_now[0];
         if (dt[0] <= 0.0)
           t_boundary[0] = now[0];
         else if (now[0] + 0.9 * dt[0] <= t_next[0]) begin
-          settled[0] = CP_VMID + pump[0] * CP_RP;
           for (int step = 0; step < 4; step++) begin
-            dt_before[0] = dt[0];
+            dt_before[0]  = dt[0];
             pump_decay[0] = $exp(-dt[0] / TAU_PUMP);
-            code[0] = code_target[0] + (code_seen[0] - code_target[0]) * $exp(-(dt[0] / 2.0) / TAU_DAC);
+            code[0] = code_target[0] + code_gap[0] * $exp(-(dt[0] / 2.0) / TAU_DAC);
             `CURVE_HZ(hz[0], code[0])
-            gain[0] = frequency_scale[0] * hz[0] * (dt[0] + kvp_relative[0] * ((settled[0] - CP_VMID) * dt[0]
-                 + (vp_level[0] - settled[0]) * TAU_PUMP * (1.0 - pump_decay[0]))) * drift_factor[0];
-            code[0] = code_target[0] + (code_seen[0] - code_target[0]) * $exp(-dt[0] / TAU_DAC);
+            gain[0] = frequency_scale[0] * hz[0] * (dt[0] + kvp_relative[0] * (settled_gap[0] * dt[0]
+                    + vp_gap[0] * TAU_PUMP * (1.0 - pump_decay[0]))) * drift_factor[0];
+            code[0] = code_target[0] + code_gap[0] * $exp(-dt[0] / TAU_DAC);
             `CURVE_HZ(hz[0], code[0])
-            rate[0] = frequency_scale[0] * hz[0] * (1.0 + kvp_relative[0] * (settled[0] + (vp_level[0] - settled[0]) * pump_decay[0] - CP_VMID))
-                 * drift_factor[0];
+            rate[0] = frequency_scale[0] * hz[0] * (1.0 + kvp_relative[0] * (settled[0] + vp_gap[0] * pump_decay[0]
+                    - CP_VMID)) * drift_factor[0];
             dt[0] = dt[0] - (theta[0] + gain[0] - divider_next[0]) / rate[0];
             if (dt[0] == dt_before[0])
               step = 4;
@@ -583,30 +591,30 @@ module pll_model #(
       // Analog state up to the event
       dt[0] = t_next[0] - now[0];
       if (dt[0] > 0.0) begin
-        settled[0]    = CP_VMID + pump[0] * CP_RP;
         pump_decay[0] = $exp(-dt[0] / TAU_PUMP);
         theta_end[0]  = theta[0];
         if (running[0]) begin
-          code[0] = code_target[0] + (code_seen[0] - code_target[0]) * $exp(-(dt[0] / 2.0) / TAU_DAC);
+          code[0] = code_target[0] + code_gap[0] * $exp(-(dt[0] / 2.0) / TAU_DAC);
           `CURVE_HZ(hz[0], code[0])
-          theta_end[0] = theta[0] + frequency_scale[0] * hz[0] * (dt[0] + kvp_relative[0] * ((settled[0] - CP_VMID) * dt[0]
-                    + (vp_level[0] - settled[0]) * TAU_PUMP * (1.0 - pump_decay[0]))) * drift_factor[0];
+          theta_end[0] = theta[0] + frequency_scale[0] * hz[0] * (dt[0] + kvp_relative[0] * (settled_gap[0] * dt[0]
+                       + vp_gap[0] * TAU_PUMP * (1.0 - pump_decay[0]))) * drift_factor[0];
         end
 
         // Rising p2-n2 crossings, placed by linear interpolation within the
         // step. Their sum against the grid is taken in closed form.
         first[0] = $floor(theta[0] - STAGE2_RISE) + 1.0 + STAGE2_RISE;
         if (first[0] <= theta_end[0]) begin
+          span[0]         = theta_end[0] - theta[0];
           crossings[0]    = $floor(theta_end[0] - first[0]) + 1.0;
-          phase_sum[0]   += crossings[0] * (now[0] + dt[0] * (first[0] - theta[0]) / (theta_end[0] - theta[0]))
-                       + dt[0] / (theta_end[0] - theta[0]) * crossings[0] * (crossings[0] - 1.0) / 2.0
-                       - crossings[0] * (cycle_start[0] + phase_count[0] * TREF / DIVIDE_RATIO)
-                       - TREF / DIVIDE_RATIO * crossings[0] * (crossings[0] - 1.0) / 2.0;
+          phase_sum[0]   += crossings[0] * (now[0] + dt[0] * (first[0] - theta[0]) / span[0])
+                          + dt[0] / span[0] * crossings[0] * (crossings[0] - 1.0) / 2.0
+                          - crossings[0] * (cycle_start[0] + phase_count[0] * TREF / DIVIDE_RATIO)
+                          - TREF / DIVIDE_RATIO * crossings[0] * (crossings[0] - 1.0) / 2.0;
           phase_count[0] += crossings[0];
         end
 
-        vp_level[0]        = settled[0] + (vp_level[0] - settled[0]) * pump_decay[0];
-        code_seen[0] = code_target[0] + (code_seen[0] - code_target[0]) * $exp(-dt[0] / TAU_DAC);
+        vp_level[0]  = settled[0] + vp_gap[0] * pump_decay[0];
+        code_seen[0] = code_target[0] + code_gap[0] * $exp(-dt[0] / TAU_DAC);
         theta[0]     = theta_end[0];
         now[0]       = t_next[0];
         if (vp_level[0] < 0.0) vp_level[0] = 0.0;

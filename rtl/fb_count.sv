@@ -61,16 +61,13 @@ module fb_count #(
     .q     (gray_sync)
   );
 
-  // Gray to binary
-  function automatic logic [WIDTH-1:0] gray_to_binary(input logic [WIDTH-1:0] gray);
-    logic [WIDTH-1:0] binary;
-    binary[WIDTH-1] = gray[WIDTH-1];
-    for (int i = WIDTH - 2; i >= 0; i--)
-      binary[i] = binary[i+1] ^ gray[i];
-    return binary;
-  endfunction
-
-  assign binary_now = gray_to_binary(gray_sync);
+  // Gray to binary, each bit the XOR of the Gray bits at and above it. It
+  // is written as plain assignments because Icarus runs a function in a
+  // continuous assignment as a thread, which cost the logic bench a tenth
+  // of its time.
+  for (genvar i = 0; i < WIDTH; i++) begin : gray_bit
+    assign binary_now[i] = ^gray_sync[WIDTH-1:i];
+  end
 
   // Window and difference
   // The first window after reset is not reported, because the divider
