@@ -216,20 +216,6 @@ module pll_model #(
     hz = curve_low[0] + (code_curve[point_now[0] * CODES + curve_index[0] + 1] - curve_low[0]) \
        * (code - code_point[curve_index[0]]);
 
-  // Shift that one pulse of the fitted width leaves for an error in s, held
-  // at the end values outside the fitted errors
-  function automatic real injection_shift(input real pulse_error);
-    int i;
-    if (pulse_error <= INJ_CURVE_ERROR[0])
-      return INJ_CURVE_SHIFT[0];
-    if (pulse_error >= INJ_CURVE_ERROR[INJ_CURVE_POINTS - 1])
-      return INJ_CURVE_SHIFT[INJ_CURVE_POINTS - 1];
-    i = 0;
-    while (pulse_error > INJ_CURVE_ERROR[i + 1]) i++;
-    return INJ_CURVE_SHIFT[i] + (INJ_CURVE_SHIFT[i + 1] - INJ_CURVE_SHIFT[i])
-         * (pulse_error - INJ_CURVE_ERROR[i]) / (INJ_CURVE_ERROR[i + 1] - INJ_CURVE_ERROR[i]);
-  endfunction
-
   function automatic real free_running_hz(input int band_code, input real code);
     return band_scale[band_code] * curve_hz(band_point[band_code], code);
   endfunction
@@ -421,13 +407,13 @@ module pll_model #(
   endfunction
 
   task automatic read_codes();
-    if (band !== band_now && !$isunknown(band)) begin
+    if (band !== band_now && (^band) !== 1'bx) begin
       band_now        = band;
       point_now[0]       = band_point[band_now];
       frequency_scale[0] = band_scale[band_now];
       kvp_relative[0]    = point_kvp[point_now[0]];
     end
-    if (!$isunknown(dac))
+    if ((^dac) !== 1'bx)
       code_target[0] = dac;
     pump_on[0] = cp_en === 1'b1;
     pump[0] = pump_on[0] ? (down_state[0] ? I_DOWN : 0.0) - (up_state[0] ? I_UP : 0.0) : 0.0;
@@ -486,7 +472,8 @@ module pll_model #(
     int  curve_index [1];
     real curve_low [1];
     real vp_level [1], drift_factor [1], dt_before [1];
-    real settled_gap [1], vp_gap [1], code_gap [1], span [1];
+    real settled_gap [1], vp_gap [1], code_gap [1], span [1], shift [1];
+    int  shift_index;
     build_tables();
 
     failures     = 0;
@@ -669,7 +656,10 @@ module pll_model #(
           source_edge = cycle_start[0];
           cycle       = source_index[0] - 1;
         end
-        vi           = dac_vi(code_seen[0]);
+        while (dac_segment > 0 && code_seen[0] < DAC_CODE[dac_segment]) dac_segment--;
+        while (dac_segment < DAC_POINTS - 2 && code_seen[0] > DAC_CODE[dac_segment + 1]) dac_segment++;
+        vi           = DAC_VI[dac_segment] + (DAC_VI[dac_segment + 1] - DAC_VI[dac_segment])
+                     * (code_seen[0] - DAC_CODE[dac_segment]) / (DAC_CODE[dac_segment + 1] - DAC_CODE[dac_segment]);
         ring_hz      = f_now[0];
         cycle_start[0]  = now[0];
         phase_sum[0]    = 0.0;
@@ -734,7 +724,21 @@ module pll_model #(
         if (inject_on && running[0]) begin
           if (state != TRACK)
             fail($sformatf("pulse injected in state %0d", state));
-          theta[0] -= share[pw] / share[PW_CODE] * injection_shift(pulse_error_now[0]) * f_now[0];
+
+          // Shift that one pulse of the fitted width leaves, held at the end
+          // values outside the fitted errors
+          if (pulse_error_now[0] <= INJ_CURVE_ERROR[0])
+            shift[0] = INJ_CURVE_SHIFT[0];
+          else if (pulse_error_now[0] >= INJ_CURVE_ERROR[INJ_CURVE_POINTS - 1])
+            shift[0] = INJ_CURVE_SHIFT[INJ_CURVE_POINTS - 1];
+          else begin
+            shift_index = 0;
+            while (pulse_error_now[0] > INJ_CURVE_ERROR[shift_index + 1]) shift_index++;
+            shift[0] = INJ_CURVE_SHIFT[shift_index] + (INJ_CURVE_SHIFT[shift_index + 1] - INJ_CURVE_SHIFT[shift_index])
+                     * (pulse_error_now[0] - INJ_CURVE_ERROR[shift_index])
+                     / (INJ_CURVE_ERROR[shift_index + 1] - INJ_CURVE_ERROR[shift_index]);
+          end
+          theta[0] -= share[pw] / share[PW_CODE] * shift[0] * f_now[0];
         end
       end
 
