@@ -914,3 +914,29 @@ Start-up flag and resistor spread in the bias bench (fixed)
    the spread moved to the end, the ss run has 7.8 uA copies, and the fixed
    8 uA test of the start-up flag failed although the block had started.
    The flag now asks for both copies within 2 % of their operating points.
+
+9. Logic bench
+==============
+
+Logic bench over its share of the CI time (open)
+   The logic bench took 576 CPU-s in the CI run, and the fault on the
+   pulse-width reset runs it a second time. Nearly all of it is vvp running
+   the model's event loop, about 0.8 ms a reference cycle over 20,000 to
+   38,000 cycles a run. The compile, the logging and the time precision cost
+   too little to matter, and nothing in the bench steps through time by the
+   femtosecond. Icarus reads a real variable through its VPI layer, with a
+   dynamic cast and a string compare on every read, and runs every function
+   call as a new thread. fb_count's Gray-to-binary function, called from a
+   continuous assignment, ran as a thread on every clock edge.
+
+   The event loop now does the work of advance, time_of_phase and the curve
+   lookup in place, and keeps the state that every event reads in one-word
+   arrays, which Icarus reads about twice as fast as a real variable. It
+   keeps the curve segment of the last lookup, ends the Newton steps at a
+   fixed point, and reads the DAC table and the injection curve in place.
+   The Gray-to-binary conversion is one XOR assignment a bit, equal to the
+   function on all 4096 codes, and `make synth` and the reset test pass
+   unchanged. The floating-point operations are the same and in the same
+   order as before, so every run's log is the same byte for byte, apart from
+   the source line in the model's error message of the skip_refused runs.
+   RESULT_TEXT

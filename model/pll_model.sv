@@ -259,11 +259,11 @@ module pll_model #(
   real code_seen [1];    // DAC code through the output pole
   real code_target [1];
   real pump [1];         // pump current into vp
-  bit  running [1];
+  logic running [1];
   int  band_now;
   real frequency_scale [1];
   real kvp_relative [1];
-  int  point_now [1];
+  logic signed [31:0] point_now [1];
   real f_now [1];
 
   // vp relaxes to vmid through Rp while the pump drives Cp
@@ -382,11 +382,11 @@ module pll_model #(
 
   real t_source [1], t_ref [1], t_codes [1], t_decide [1], t_centre [1], t_reset [1], t_fb [1];
   real up_time [1], down_time [1];
-  bit  up_state [1], down_state [1];
-  bit  divider_on [1];
+  logic up_state [1], down_state [1];
+  logic divider_on [1];
   real fb_high;
   real divider_next [1];
-  int  source_index [1];
+  logic signed [31:0] source_index [1];
   real noise_now [1];
   real sampler_offset [0:1];
   int  noise_seed, offset_seed, walk_seed;
@@ -395,7 +395,8 @@ module pll_model #(
   // cycle at a scale of 1. A testbench sets the scale by hierarchical
   // reference, which leaves the ports as they are.
   real walk_scale = 0.0;
-  bit  pump_on [1], inject_on;
+  logic pump_on [1];
+  bit   inject_on;
 
   // unit gaussian draws from the fixed seeds
   function automatic real walk_draw();
@@ -469,12 +470,13 @@ module pll_model #(
   initial begin
     real t_next [1], t_boundary [1], error [1], shifted [1];
     real dt [1], settled [1], pump_decay [1], code [1], hz [1], gain [1], rate [1], theta_end [1], first [1], crossings [1], elapsed [1];
-    int  curve_index [1];
+    logic signed [31:0] curve_index [1];
     real curve_low [1];
     real vp_level [1], drift_factor [1], dt_before [1];
     real settled_gap [1], vp_gap [1], code_gap [1], span [1], shift [1];
     int  shift_index;
     build_tables();
+    curve_index[0] = 0;
 
     failures     = 0;
     cycle        = -1;
