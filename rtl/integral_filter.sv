@@ -83,11 +83,9 @@ module integral_filter #(
 
   // Every line to the DAC's switch gates leaves a flop, so a carry through
   // the adder never glitches a gate. Units below k feed the resistor load's
-  // top, unit k feeds tap j, and the units above k go to the dump.
-
-  function automatic logic [31:0] below(input logic [4:0] index);
-    return (32'd1 << index) - 32'd1;
-  endfunction
+  // top, unit k feeds tap j, and the units above k go to the dump. The masks
+  // are written out rather than left to a function, because Icarus runs a
+  // function call as a thread on every clock.
 
   localparam logic [4:0] RESET_UNIT = DAC_RESET[9:5];
   localparam logic [4:0] RESET_TAP  = DAC_RESET[4:0];
@@ -101,15 +99,15 @@ module integral_filter #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       code <= DAC_RESET;
-      top  <= below(RESET_UNIT);
+      top  <= (32'd1 << RESET_UNIT) - 32'd1;
       fine <= 32'd1 << RESET_UNIT;
-      dump <= ~(below(RESET_UNIT) | (32'd1 << RESET_UNIT));
+      dump <= ~(((32'd1 << RESET_UNIT) - 32'd1) | (32'd1 << RESET_UNIT));
       tap  <= 32'd1 << RESET_TAP;
     end else begin
       code <= code_next;
-      top  <= below(unit_next);
+      top  <= (32'd1 << unit_next) - 32'd1;
       fine <= 32'd1 << unit_next;
-      dump <= ~(below(unit_next) | (32'd1 << unit_next));
+      dump <= ~(((32'd1 << unit_next) - 32'd1) | (32'd1 << unit_next));
       tap  <= 32'd1 << tap_next;
     end
 
