@@ -254,17 +254,20 @@ module pll_model #(
   // Analog state
   // ==========================================================================
 
-  real now [1];          // model time, s
-  real theta [1];        // ring phase in cycles, rising p1-n1 crossings at integers
-  real code_seen [1];    // DAC code through the output pole
-  real code_target [1];
-  real pump [1];         // pump current into vp
-  logic running [1];
-  int  band_now;
-  real frequency_scale [1];
-  real kvp_relative [1];
+  // The state that every event reads is held in one-word arrays, because
+  // Icarus reads a plain real or int variable through its VPI layer, which
+  // takes about twice as long as reading an array word.
+  real                now [1];              // model time, s
+  real                theta [1];            // ring phase in cycles, rising p1-n1 crossings at integers
+  real                code_seen [1];        // DAC code through the output pole
+  real                code_target [1];
+  real                pump [1];             // pump current into vp
+  logic               running [1];
+  int                 band_now;
+  real                frequency_scale [1];
+  real                kvp_relative [1];
   logic signed [31:0] point_now [1];
-  real f_now [1];
+  real                f_now [1];
 
   // vp relaxes to vmid through Rp while the pump drives Cp
   function automatic real vp_at(input real dt);
@@ -297,7 +300,7 @@ module pll_model #(
 
   real cycle_start [1];
   real phase_sum [1];
-  real phase_count [1];   // whole crossings, held as a real to spare a conversion
+  real phase_count [1];      // whole crossings, a real to spare a conversion
   real pulse_error_now [1];
 
   // ==========================================================================
@@ -305,12 +308,12 @@ module pll_model #(
   // ==========================================================================
 
   logic [2:0] state_before;
-  bit         track_seen;
-  bit         fail_seen;
-  bit         restart_next;
-  bit         restart_now;
-  bit         reset_seen;
-  bit         skip_seen;
+  logic       track_seen;
+  logic       fail_seen;
+  logic       restart_next;
+  logic       restart_now;
+  logic       reset_seen;
+  logic       skip_seen;
 
   task automatic fail(input string message);
     failures += 1;
@@ -380,21 +383,21 @@ module pll_model #(
   // the logic sees its edges in order while the analog figures keep full
   // precision.
 
-  real t_source [1], t_ref [1], t_codes [1], t_decide [1], t_centre [1], t_reset [1], t_fb [1];
-  real up_time [1], down_time [1];
-  logic up_state [1], down_state [1];
-  logic divider_on [1];
-  real fb_high;
-  real divider_next [1];
+  real                t_source [1], t_ref [1], t_codes [1], t_decide [1], t_centre [1], t_reset [1], t_fb [1];
+  real                up_time [1], down_time [1];
+  logic               up_state [1], down_state [1];
+  logic               divider_on [1];
+  real                fb_high;
+  real                divider_next [1];
   logic signed [31:0] source_index [1];
-  real noise_now [1];
-  real sampler_offset [0:1];
-  int  noise_seed, offset_seed, walk_seed;
+  real                noise_now [1];
+  real                sampler_offset [0:1];
+  int                 noise_seed, offset_seed, walk_seed;
 
   // Free-running phase walk of the ring, CROSSING_SIGMA rms a reference
   // cycle at a scale of 1. A testbench sets the scale by hierarchical
   // reference, which leaves the ports as they are.
-  real walk_scale = 0.0;
+  real  walk_scale = 0.0;
   logic pump_on [1];
   bit   inject_on;
 
@@ -406,36 +409,6 @@ module pll_model #(
   function automatic real offset_draw();
     return $dist_normal(offset_seed, 0, 1000000) / 1.0e6;
   endfunction
-
-  task automatic read_codes();
-    if (band !== band_now && (^band) !== 1'bx) begin
-      band_now        = band;
-      point_now[0]       = band_point[band_now];
-      frequency_scale[0] = band_scale[band_now];
-      kvp_relative[0]    = point_kvp[point_now[0]];
-    end
-    if ((^dac) !== 1'bx)
-      code_target[0] = dac;
-    pump_on[0] = cp_en === 1'b1;
-    pump[0] = pump_on[0] ? (down_state[0] ? I_DOWN : 0.0) - (up_state[0] ? I_UP : 0.0) : 0.0;
-
-    // Standby stops the ring in a fixed state and resets the divider. The
-    // state is WAKE_PHASE cycles past a rising p1-n1 crossing (a quarter
-    // cycle holds p1 high and n1 low), and the ring restarts from it.
-    if (ring_en !== 1'b1 && running[0]) begin
-      running[0] = 1'b0;
-      theta[0]   = $ceil(theta[0]) + WAKE_PHASE;
-    end else if (ring_en === 1'b1 && !running[0])
-      running[0] = 1'b1;
-    if (div_en !== 1'b1 && divider_on[0]) begin
-      divider_on[0] = 1'b0;
-      fb         = 1'b0;
-      t_fb[0]       = NEVER;
-    end else if (div_en === 1'b1 && !divider_on[0]) begin
-      divider_on[0]   = 1'b1;
-      divider_next[0] = $floor(theta[0]) + HALF_DIVIDE;
-    end
-  endtask
 
   task automatic start_state();
     real f0, aligned;
@@ -468,13 +441,13 @@ module pll_model #(
   always @(posedge fb)  #(fb_high * 1.0e9) fb = 1'b0;
 
   initial begin
-    real t_next [1], t_boundary [1], error [1], shifted [1];
-    real dt [1], settled [1], pump_decay [1], code [1], hz [1], gain [1], rate [1], theta_end [1], first [1], crossings [1], elapsed [1];
+    real                t_next [1], t_boundary [1], error [1], shifted [1], elapsed [1];
+    real                dt [1], dt_before [1], settled [1], pump_decay [1], code [1], hz [1], gain [1], rate [1];
+    real                theta_end [1], first [1], crossings [1], span [1], shift [1];
+    real                vp_level [1], drift_factor [1], settled_gap [1], vp_gap [1], code_gap [1];
     logic signed [31:0] curve_index [1];
-    real curve_low [1];
-    real vp_level [1], drift_factor [1], dt_before [1];
-    real settled_gap [1], vp_gap [1], code_gap [1], span [1], shift [1];
-    int  shift_index;
+    real                curve_low [1];
+    int                 shift_index;
     build_tables();
     curve_index[0] = 0;
 
@@ -577,7 +550,8 @@ module pll_model #(
       if (t_boundary[0] < t_next[0])
         t_next[0] = t_boundary[0];
 
-      // Analog state up to the event
+      // Analog state up to the event. The phase takes the vp term exactly
+      // and the slow DAC code at the step's midpoint.
       dt[0] = t_next[0] - now[0];
       if (dt[0] > 0.0) begin
         pump_decay[0] = $exp(-dt[0] / TAU_PUMP);
@@ -697,7 +671,34 @@ module pll_model #(
       // Codes of this cycle, and the pulse they place
       if (t_codes[0] == now[0]) begin
         t_codes[0] = NEVER;
-        read_codes();
+        if (band !== band_now && (^band) !== 1'bx) begin
+          band_now           = band;
+          point_now[0]       = band_point[band_now];
+          frequency_scale[0] = band_scale[band_now];
+          kvp_relative[0]    = point_kvp[point_now[0]];
+        end
+        if ((^dac) !== 1'bx)
+          code_target[0] = dac;
+        pump_on[0] = cp_en === 1'b1;
+        pump[0]    = pump_on[0] ? (down_state[0] ? I_DOWN : 0.0) - (up_state[0] ? I_UP : 0.0) : 0.0;
+
+        // Standby stops the ring in a fixed state and resets the divider. The
+        // state is WAKE_PHASE cycles past a rising p1-n1 crossing (a quarter
+        // cycle holds p1 high and n1 low), and the ring restarts from it.
+        if (ring_en !== 1'b1 && running[0]) begin
+          running[0] = 1'b0;
+          theta[0]   = $ceil(theta[0]) + WAKE_PHASE;
+        end else if (ring_en === 1'b1 && !running[0])
+          running[0] = 1'b1;
+        if (div_en !== 1'b1 && divider_on[0]) begin
+          divider_on[0] = 1'b0;
+          fb            = 1'b0;
+          t_fb[0]       = NEVER;
+        end else if (div_en === 1'b1 && !divider_on[0]) begin
+          divider_on[0]   = 1'b1;
+          divider_next[0] = $floor(theta[0]) + HALF_DIVIDE;
+        end
+
         check_codes();
         inject_on = inj_en === 1'b1;
         t_centre[0]  = cycle_start[0] + DTLINE_CENTRE0 + DTLINE_COARSE[dtc] + DTLINE_FINE[dtf]
