@@ -935,8 +935,18 @@ Logic bench over its share of the CI time (open)
    keeps the curve segment of the last lookup, ends the Newton steps at a
    fixed point, and reads the DAC table and the injection curve in place.
    The Gray-to-binary conversion is one XOR assignment a bit, equal to the
-   function on all 4096 codes, and `make synth` and the reset test pass
-   unchanged. The floating-point operations are the same and in the same
+   function on all 4096 codes, and integral_filter's DAC masks are written
+   out in place of their function for the same reason. `make synth` and the
+   reset test pass unchanged. The floating-point operations are the same and in the same
    order as before, so every run's log is the same byte for byte, apart from
    the source line in the model's error message of the skip_refused runs.
-   RESULT_TEXT
+
+   Run side by side on this machine, the bench took 210.1 CPU-s
+   (run/logic-after3) against 636.5 for the code of the CI run
+   (run/logic-before3). Alone it took 202.6 (run/logic-final) against 575.6
+   (run/logic-before), and the figure moves by several percent with the load
+   from other jobs. Side by side the bench takes a third of its former time,
+   but alone it stays above the 190 CPU-s that a third of the CI run's 576
+   would give, so the entry stays open. What is left is spread over the loop's
+   arithmetic (about half), the logic (about a tenth) and the handling of
+   the events, and no single part of it is worth more than a few percent.

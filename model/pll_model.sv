@@ -513,6 +513,7 @@ module pll_model #(
       if (t_centre[0] < t_next[0]) t_next[0] = t_centre[0];
       if (t_reset[0]  < t_next[0]) t_next[0] = t_reset[0];
       if (t_fb[0]     < t_next[0]) t_next[0] = t_fb[0];
+
       // Terms that stay fixed until the event
       settled[0]     = CP_VMID + pump[0] * CP_RP;
       settled_gap[0] = settled[0] - CP_VMID;

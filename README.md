@@ -286,8 +286,13 @@ above, with six benches sharing six cores). At ff the deck stalled at 2 ps
 and 1.9 ps where a sampler decides and ran at 1 ps (99 CPU-seconds a
 cycle). The model bench spends about 8 CPU-minutes in its fit, 3 in the
 jitter budget, 1 in the standby ring runs and 1.2 in the model runs at tt.
-The ring bench takes about 6 CPU-minutes a corner (by hand at tt), the logic
-bench 9.6 in the CI run.
+The ring bench takes about 6 CPU-minutes a corner (by hand at tt). The logic
+bench took 9.6 CPU-minutes in the CI run. With the model's event loop, the
+divider count and the DAC masks reworked for Icarus (Design failures,
+section 9) it took 210.1 CPU-seconds by hand (run/logic-after3) against
+636.5 for the code of the CI run beside it (run/logic-before3), and 202.6
+alone (run/logic-final) against 575.6 (run/logic-before). Every run's log is
+the same as before.
 
 The run of `.ci/run` named in section 3 took 264.7 CPU-minutes (user and
 system time of `time`) and 82.3 minutes of wall time on six cores. A run
@@ -299,7 +304,11 @@ ci_budget). The commits after 2f2014b change the README, doc/failures.rst,
 signoff/pending and the tests, merge the logic bench's two restarts into
 CAL_DT into one task, and drop two helpers of bench/measure.py that nothing
 used. They were checked with `make test` and a logic bench run by hand (0
-failures, 6 listed misses), not with a CI run.
+failures, 6 listed misses), not with a CI run. The commits after e4be8c6
+rework the model's event loop, the divider count's Gray decoding and the
+DAC masks for speed in Icarus, with the same arithmetic and logic. They were
+checked with `make test`, `make synth` and logic bench runs by hand whose
+logs match those of e4be8c6, not with a CI run.
 
 ## 6. Tools
 
