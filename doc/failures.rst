@@ -1067,3 +1067,39 @@ Headroom of the unit on the lowest taps (fixed)
    the units on the top. Rbase is now 6 kohm, which lifts vi by 80-100 mV
    at tt. Seed 8 then keeps its smallest step at 0.198 (tt), 0.133 (ss)
    and 0.285 LSB (ff), at code 1022 (run/dac-CORNER).
+
+10. Logic bench
+===============
+
+Logic bench over its share of the CI time (open)
+   The logic bench took 576 CPU-s in the CI run, and the fault on the
+   pulse-width reset runs it a second time. Nearly all of it is vvp running
+   the model's event loop, about 0.8 ms a reference cycle over 20,000 to
+   38,000 cycles a run. The compile, the logging and the time precision cost
+   too little to matter, and nothing in the bench steps through time by the
+   femtosecond. Icarus reads a real variable through its VPI layer, with a
+   dynamic cast and a string compare on every read, and runs every function
+   call as a new thread. fb_count's Gray-to-binary function, called from a
+   continuous assignment, ran as a thread on every clock edge.
+
+   The event loop now does the work of advance, time_of_phase and the curve
+   lookup in place, and keeps the state that every event reads in one-word
+   arrays, which Icarus reads about twice as fast as a real variable. It
+   keeps the curve segment of the last lookup, ends the Newton steps at a
+   fixed point, and reads the DAC table and the injection curve in place.
+   The Gray-to-binary conversion is one XOR assignment a bit, equal to the
+   function on all 4096 codes, and integral_filter's DAC masks are written
+   out in place of their function for the same reason. `make synth` and the
+   reset test pass unchanged. The floating-point operations are the same and in the same
+   order as before, so every run's log is the same byte for byte, apart from
+   the source line in the model's error message of the skip_refused runs.
+
+   Run side by side on this machine, the bench took 210.1 CPU-s
+   (run/logic-after3) against 636.5 for the code of the CI run
+   (run/logic-before3). Alone it took 202.6 (run/logic-final) against 575.6
+   (run/logic-before), and the figure moves by several percent with the load
+   from other jobs. Side by side the bench takes a third of its former time,
+   but alone it stays above the 190 CPU-s that a third of the CI run's 576
+   would give, so the entry stays open. What is left is spread over the loop's
+   arithmetic (about half), the logic (about a tenth) and the handling of
+   the events, and no single part of it is worth more than a few percent.
