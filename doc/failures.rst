@@ -1064,9 +1064,22 @@ Headroom of the unit on the lowest taps (fixed)
    code 1023 0.110 V, run/dac-rb12) and at 9 kohm (-0.10 LSB at tt and
    ss, run/dac-tt-rb9 and run/dac-ss-rb9). At the last taps the unit on the
    fine bus sees vi through two switches, so it leaves saturation before
-   the units on the top. Rbase is now 6 kohm, which lifts vi by 80-100 mV
-   at tt. Seed 8 then keeps its smallest step at 0.198 (tt), 0.133 (ss)
-   and 0.285 LSB (ff), at code 1022 (run/dac-CORNER).
+   the units on the top. Rbase at 6 kohm lifted vi by 80-100 mV at tt, and
+   seed 8 then kept its smallest step at 0.198 (tt), 0.133 (ss) and
+   0.285 LSB (ff), at code 1022 (run/dac-CORNER).
+
+Headroom bought with the ring's range (reverted, open)
+   With Rbase at 6 kohm the ring bench lost band 0 at code 0 at ss, where
+   vi sat at 0.613 V and one run did not oscillate, and the overlap fell
+   from 74.0 to 45.0 % at tt and from 83.4 to 59.6 % at ff
+   (run/ringdac-CORNER). Rbase is back at 18 kohm with the new copies.
+   The bench then gives 1.72 (tt), 1.78 (ss) and 1.66 LSB (ff) as its
+   largest step and -0.66, -0.58 and -0.82 LSB as its smallest, both at
+   seed 8 (code 31 and code 959), in 134, 110 and 337 CPU-s
+   (run/dac18-CORNER), and the ring bench at ss gives 2.11-6.06 GHz with
+   59.5 % overlap (run/ring18-ss). Headroom for the unit on the fine bus
+   has to come from the units' floor or the fine bus switches, not from a
+   higher vi.
 
 10. Logic bench
 ===============

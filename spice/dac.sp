@@ -52,11 +52,10 @@ Rreference7  refdeg7    vss     {48k*rscale}
 * vi at code 0 sits 32 unit currents times Rbase below vdd. A unit on tap j
 * pulls vi down by j segments, a unit on the top by all 32, so every code step
 * is one unit's current through one segment.
-* Rbase sets how far vi sits above the units' floor. A seed whose units
-* carry 14 % more current than nominal ran the unit on the lowest taps out
-* of headroom with Rbase at 18 kohm, so it is 6 kohm and the whole range of
-* vi sits 80-100 mV higher.
-Rbase       vdd        tap0    {6k*rscale}
+* Rbase sets how far vi sits above the units' floor. At 6 kohm, which gave
+* every mismatch seed its headroom, the whole range of vi sat 80-100 mV
+* higher and band 0 no longer oscillated at code 0 at ss (run/ringdac-ss).
+Rbase       vdd        tap0    {18k*rscale}
 Rstring0   tap0      tap1   {1.7k*rscale}
 Rstring1   tap1      tap2   {1.7k*rscale}
 Rstring2   tap2      tap3   {1.7k*rscale}
