@@ -48,7 +48,7 @@ DAC_BITS       = 10
 BAND_BITS      = 5
 PRERUNS        = 2        # free runs that may be needed to land on the null's code
 MAX_STEP       = "2p"     # 100 points a ring period; 1p is compared by make step-check
-STALL_RETRIES  = [("gear", "2p"), ("trap", "1p")]   # method and step of a repeat after a stall
+STALL_RETRIES  = [("trap", "1p")]   # method and step of a repeat after a stall
 
 
 class LoopError(RuntimeError):
@@ -850,11 +850,11 @@ def main():
 
         # closed loop
         before = cpu_seconds()
-        # At ff the trapezoidal 2 ps step stalled ("timestep too small", trouble
-        # with p1) as an injection pulse met the ring, at every step size down
-        # to 1.9 ps, while Gear's method at 2 ps ran through (run/ffstall2).
-        # The two methods place the ring's frequency about 0.2 % apart at 2 ps,
-        # so a repeat finds its presets again with its own free run.
+        # At ff the trapezoidal 2 ps step stalled ("timestep too small") at
+        # 2 and 1.9 ps, and Gear's method at 2 ps stalled too, about eight
+        # cycles in (run/loopff-gear2); 1 ps ran through. Methods and steps
+        # place the ring's frequency up to 0.2 % apart, so a repeat finds
+        # its presets again with its own free run.
         retries = list(STALL_RETRIES)
         while True:
             try:

@@ -542,9 +542,13 @@ Trapezoidal stall at ff (fixed by a repeat with Gear's method)
    0.2 ns (run/ffstall2). The methods move the ring's frequency at 2 ps by
    about 0.2 % (4.6120 GHz with Gear, 4.6313 GHz with xmu = 0.45, 4.6215 GHz
    with the trapezoidal rule at 1 ps), so a repeat can't keep presets
-   found with another method. A loop deck that stalls is now repeated with
-   Gear's method at 2 ps after a new free run with that method, and the
-   fit tries Gear's method before its other repeats.
+   found with another method. The fit now tries Gear's method before its
+   other repeats. In the ff loop deck Gear's method stalled as well, about
+   eight cycles in, so a loop deck that stalls is repeated at 1 ps after
+   new free runs at 1 ps. With presets found at its own step the ff deck
+   gave lock 1.11 ps and a step agreement of 1.15 % (spur -42.2 dBc), and
+   the bench took 67.6 CPU-minutes with both stalled tries
+   (run/loopff-gear2).
 
 Free run's operating point at ff (fixed)
    With the fit's injection table from Gear's method the ff calibration
