@@ -865,6 +865,13 @@ WINDOW      = 10e-12    # nominal search either side of the first guess
 STEPS       = 7
 SEED_STEPS  = 6
 SEED_SPAN   = 12e-12
+# Where the balance has lain: 2.1-5.9 ps after the first guess over the
+# corners, and seeds within 1.4 ps of the nominal sampler at tt. Each range
+# lies on the grid of its full search, so a balance inside gives the full
+# search's answer in fewer trials; an end that never moves sends the search
+# over the full window.
+NEAR        = (1.25e-12, 6.25e-12)
+SEED_NEAR   = (-3e-12, 3e-12)
 
 
 def sampler_devices(cells_text):
@@ -914,6 +921,61 @@ def nodesets(bench, name, lines):
     if not found:
         raise FitError(f"{name}: the operating point holds no node voltage")
     return found
+
+
+def near_steps(window, steps, near):
+    """Steps that bisect `near` down to the cell of a search over +-window in `steps` steps.
+
+    near holds offsets from the search's centre and must lie inside the
+    window on its grid, with a power of two cells between its ends.
+    """
+    cell = 2 * window / 2 ** steps
+    start = (near[0] + window) / cell
+    count = (near[1] - near[0]) / cell
+    if not -window <= near[0] < near[1] <= window:
+        raise FitError(f"search range {near[0]:.3e} to {near[1]:.3e} s is not inside +-{window:.3e} s")
+    if abs(start - round(start)) > 1e-6 or abs(count - round(count)) > 1e-6:
+        raise FitError(f"search range {near[0]:.3e} to {near[1]:.3e} s is off the {cell:.4e} s grid")
+    whole = int(round(count))
+    if whole < 2 or whole & (whole - 1):
+        raise FitError(f"search range holds {count:.3f} cells, not a power of two")
+    return whole.bit_length() - 1
+
+
+def bisect(trial, low, high, steps, ends="both"):
+    """Control lines that bisect the source edge between two expressions.
+
+    trial(expression) runs one trial and sets `decided`. With ends "both"
+    both ends are tried and a bracket that does not hold the balance counts
+    in `misses`; with "low" only the low end is tried, for the decision
+    there; with "none" at_low comes from an earlier search.
+    """
+    block = ["setplot const", f"let low = {low}", f"let high = {high}",
+             "let start_low = low", "let start_high = high"]
+    if ends in ("both", "low"):
+        block += trial("low") + ["let at_low = decided"]
+    if ends == "both":
+        block += trial("high") + ["let at_high = decided",
+                                  "if at_low eq at_high", "  let misses = misses + 1", "end"]
+    block += ["let count = 0", f"while count lt {steps}", "  let middle = (low + high) / 2"]
+    block += ["  " + line for line in trial("middle")]
+    block += ["  if decided eq at_low", "    let low = middle", "  else",
+              "    let high = middle", "  end", "  let count = count + 1", "end"]
+    return block
+
+
+def search(trial, tag, centre, window, steps, near, ends):
+    """Bisection over `near` about the centre, repeated over +-window when an
+    end of it never moved, as when the balance lies outside. Echoes edge_TAG."""
+    def offset(value):
+        return f"{centre} {'-' if value < 0 else '+'} {abs(value):.4e}"
+
+    inner = near_steps(window, steps, near)
+    block = bisect(trial, offset(near[0]), offset(near[1]), inner, "low" if ends == "both" else ends)
+    block += ["if (low eq start_low) or (high eq start_high)", "  let wide = wide + 1"]
+    block += ["  " + line for line in bisect(trial, offset(-window), offset(window), steps, ends)]
+    block += ["end", "setplot const", *echo(f"edge_{tag}", "(low + high) / 2")]
+    return block
 
 
 def samplers(bench, waves, pw_code):
@@ -968,32 +1030,19 @@ def samplers(bench, waves, pw_code):
                 "  let unresolved = unresolved + 1", "end",
                 f"let decided = decision gt {half:.4f}"]
 
-    def bisect(tag, centre_expr, window, steps, ends=True):
-        block = ["setplot const", f"let low = {centre_expr} - {window:.4e}",
-                 f"let high = {centre_expr} + {window:.4e}"]
-        if ends:
-            block += trial("low") + ["let at_low = decided"]
-            block += trial("high") + ["let at_high = decided",
-                                      "if at_low eq at_high", "  let misses = misses + 1", "end"]
-        block += ["let count = 0", f"while count lt {steps}", "  let middle = (low + high) / 2"]
-        block += ["  " + line for line in trial("middle")]
-        block += ["  if decided eq at_low", "    let low = middle", "  else",
-                  "    let high = middle", "  end", "  let count = count + 1", "end",
-                  *echo(f"edge_{tag}", "(low + high) / 2")]
-        return block
-
     results = {}
     for kind, lines in decks.items():
-        control = [".control", "setplot const", "let unresolved = 0", "let misses = 0"]
-        # samp delay from the source edge, then a first guess of the balance
-        control += [f"tran {STEP} {stop:.6e} 0 {STEP}",
+        control = [".control", "setplot const", "let unresolved = 0", "let misses = 0", "let wide = 0"]
+        # samp delay from the source edge, then a first guess of the balance;
+        # samp has risen long before the replayed crossing
+        control += [f"tran {STEP} {CROSS_AT:.6e} 0 {STEP}",
                     f"meas tran samp_at when v(samp)={half:.4f} rise=1",
                     "let delay = samp_at - 50p - " + f"{EDGE / 2:.4e}",
                     "echo delay = $&delay", "set delay_text = \"$&delay\"", "setplot const",
                     "destroy all",
                     "setplot const", "let delay = $delay_text",
                     f"let guess = {CROSS_AT:.4e} - {EDGE / 2:.4e} - delay"]
-        control += bisect("nominal", "guess", WINDOW, STEPS)
+        control += search(trial, "nominal", "guess", WINDOW, STEPS, NEAR, "both")
         if kind == "rise":
             control += [f"let sigma = {corner.vt_sigma:.5f}", "let nominal = (low + high) / 2"]
             for seed in range(1, SEEDS + 1):
@@ -1001,18 +1050,22 @@ def samplers(bench, waves, pw_code):
                 for device in devices:
                     control += ["let shift = sigma * sgauss(0)",
                                 f"alter n.xsamp1.{device} delvtrand = $&shift"]
-                control += bisect(f"seed{seed}", "nominal", SEED_SPAN, SEED_STEPS, ends=False)
+                control += search(trial, f"seed{seed}", "nominal", SEED_SPAN, SEED_STEPS, SEED_NEAR,
+                                  "none")
         control += [*echo("unresolved_trials", "unresolved"), *echo("bracket_misses", "misses"),
-                    ".endc", ".end"]
+                    *echo("wide_searches", "wide"), ".endc", ".end"]
         # the kit buffer's inner node stalls the step at ff with the default tolerances
         text = bench.run(f"sampler_{kind}", lines + control, tight=True)
-        names = ["delay", "edge_nominal", "unresolved_trials", "bracket_misses"]
+        names = ["delay", "edge_nominal", "unresolved_trials", "bracket_misses", "wide_searches"]
         if kind == "rise":
             names += [f"edge_seed{seed}" for seed in range(1, SEEDS + 1)]
         found = bench.figures(text, names, f"sampler_{kind}")
         if found["unresolved_trials"] or found["bracket_misses"]:
             raise FitError(f"sampler at a {kind} crossing: {found['unresolved_trials']:.0f} trials "
                            f"unresolved, {found['bracket_misses']:.0f} searches missed their bracket")
+        if found["wide_searches"]:
+            bench.log(f"sampler at a {kind} crossing: {found['wide_searches']:.0f} searches went "
+                      "over the full window")
         samp_at = found["edge_nominal"] + EDGE / 2 + found["delay"]
         results[kind] = CROSS_AT - samp_at
         if kind == "rise":

@@ -2,6 +2,7 @@
 # test_fit.py  deck pieces and corner input of the block fit
 # ============================================================================
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -308,3 +309,84 @@ def test_snapshot_without_a_crossing_or_node_fails():
         fit.snapshot_at_rise(flat)
     with pytest.raises(fit.FitError):
         fit.snapshot_at_rise(waves, nodes=("p1", "xring.vband"))
+
+
+# ----------------------------------------------------------------------------
+# Sampler search
+# ----------------------------------------------------------------------------
+
+def test_near_steps_known_answer():
+    assert fit.near_steps(10e-12, 7, (1.25e-12, 6.25e-12)) == 5
+    assert fit.near_steps(12e-12, 6, (-3e-12, 3e-12)) == 4
+    assert fit.near_steps(fit.WINDOW, fit.STEPS, fit.NEAR) == 5
+    assert fit.near_steps(fit.SEED_SPAN, fit.SEED_STEPS, fit.SEED_NEAR) == 4
+
+
+@pytest.mark.parametrize("near", [(1.3e-12, 6.3e-12),     # off the grid
+                                  (1.25e-12, 5.9375e-12),  # 30 cells
+                                  (6.25e-12, 1.25e-12),    # ends swapped
+                                  (5e-12, 15e-12)])        # beyond the window
+def test_near_steps_bad_range_fails(near):
+    with pytest.raises(fit.FitError):
+        fit.near_steps(10e-12, 7, near)
+
+
+def full_bisection(balance, centre, window, steps):
+    """The balance's cell of a bisection over centre +-window, as the search had it."""
+    low, high = centre - window, centre + window
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if middle > balance:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def run_search(tmp_path, balance, ends, late_high=True, at_low=None):
+    """Runs the generated search in ngspice with a trial that decides on the edge alone."""
+    def trial(expression):
+        decide = "gt" if late_high else "lt"
+        return [f"let edge = {expression}", "let trials = trials + 1",
+                f"let decided = edge {decide} {balance:.6e}"]
+
+    lines = ["* search", "V1 a 0 1", "R1 a 0 1k", ".control", "setplot const",
+             "let unresolved = 0", "let misses = 0", "let wide = 0", "let trials = 0",
+             "let guess = 100e-12"]
+    if at_low is not None:
+        lines.append(f"let at_low = {at_low}")
+    lines += fit.search(trial, "test", "guess", 10e-12, 7, (1.25e-12, 6.25e-12), ends)
+    lines += [*fit.echo("search_trials", "trials"), *fit.echo("search_wide", "wide"),
+              *fit.echo("search_misses", "misses"), ".endc", ".end"]
+    deck = tmp_path / "search.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=60)
+    found = dict(fit.sim.figures(result.stdout))
+    missing = [name for name in ("edge_test", "search_trials", "search_wide") if name not in found]
+    assert not missing, result.stdout[-2000:]
+    return found
+
+
+@pytest.mark.parametrize("late_high", [True, False])
+@pytest.mark.parametrize("offset, wide", [(3.3e-12, 0), (5.9e-12, 0), (1.5e-12, 0),
+                                          (0.3e-12, 1), (8.2e-12, 1), (-7.7e-12, 1)])
+def test_search_gives_the_full_answer(tmp_path, offset, wide, late_high):
+    found = run_search(tmp_path, 100e-12 + offset, "both", late_high)
+    expected = full_bisection(100e-12 + offset, 100e-12, 10e-12, 7)
+    assert found["edge_test"] == pytest.approx(expected, abs=1e-15)
+    assert found["search_wide"] == wide
+    # one end and five steps inside the near range; both ends and seven more over the
+    # window (the echo keeps six digits, 1 fs here)
+    assert found["search_trials"] == 6 + wide * 9
+
+
+def test_search_without_ends_takes_the_given_polarity(tmp_path):
+    found = run_search(tmp_path, 103.3e-12, "none", at_low=0)
+    assert found["edge_test"] == pytest.approx(full_bisection(103.3e-12, 100e-12, 10e-12, 7), abs=1e-15)
+    assert found["search_trials"] == 5
+    # the wrong polarity never moves the low end, so the search goes wide and ends in
+    # the window's lowest cell
+    found = run_search(tmp_path, 103.3e-12, "none", at_low=1)
+    assert found["search_wide"] == 1
+    assert found["edge_test"] < 90.2e-12
