@@ -317,10 +317,11 @@ def dc_blocks(bench):
     state = dac_code.levels(0)
     for code in DAC_CODES:
         now = dac_code.levels(code)
-        control += [f"alter v{name} dc = {corner.level(level)}" for name, level in now.items()
-                    if level != state[name]]
+        changes = [f"alter v{name} dc = {corner.level(level)}" for name, level in now.items()
+                   if level != state[name]]
         state = now
-        control += ["op", *echo(f"vi_{code}", "v(vi)")]
+        # code 0 reads the first operating point
+        control += changes + (["op"] if changes else []) + echo(f"vi_{code}", "v(vi)")
 
     # small signal: DAC output, then the two filter ports
     for frequency in POLE_HZ:
@@ -547,8 +548,8 @@ def operating_band(band_hz, target, search_ratio):
 # code, vp offset, settling periods and measured periods of each segment;
 # the first segment's settling is at least START_SETTLE
 SEGMENTS = [(MID_CODE, 0.0, 5, 3), (MID_CODE, VP_STEP, 2, 2), (MID_CODE, -VP_STEP, 2, 2),
-            (MID_CODE, VP_STEP, 2, 2), (0, 0.0, 2, 2), (640, 0.0, 3, 2), (768, 0.0, 2, 2),
-            (896, 0.0, 2, 2), (1023, 0.0, 3, 2)]
+            (MID_CODE, VP_STEP, 2, 2), (0, 0.0, 1, 2), (640, 0.0, 2, 2), (768, 0.0, 1, 2),
+            (896, 0.0, 1, 2), (1023, 0.0, 2, 2)]
 # The band-leg bias node has a time constant of a few ns and is kicked when
 # a run starts, so the ring reads fast inside its first 3.2 ns.
 START_SETTLE = 3.5e-9
@@ -821,27 +822,29 @@ def reference_timing(bench):
     # its edge by a delay expected from the typical corner's steps (16 and
     # 1.3 ps at a 190 ps base), scaled by the base delay here and rounded
     # up; the run checks that every edge was out.
-    codes = [(coarse, 0) for coarse in TABLE_CODES] + [(8, fine) for fine in TABLE_CODES]
+    # Code 8/0 closes the coarse half and opens the fine one. Measured in both,
+    # it repeated within 0.002 ps at tt; with 15/0 before it, its edge keeps
+    # the history that the fine half's first edge had.
+    coarse_order = [code for code in TABLE_CODES if code != 8] + [8]
+    codes = [(coarse, 0) for coarse in coarse_order] + [(8, fine) for fine in TABLE_CODES if fine]
     scale = full[0]["dref"] / 0.19e-9
     delays = [full[0]["dref"] + (18e-12 * c + 1.5e-12 * f) * scale for c, f in codes]
     table = edge_run(bench, "timing_codes", [(c, f, pw_code) for c, f in codes], delays,
                      loads=False, low=low)
-    half_count = len(TABLE_CODES)
-    coarse, coarse_error = code_table([entry["dref"] for entry in table[:half_count]], True)
-    fine, fine_error = code_table([entry["dref"] for entry in table[half_count:]], False)
+    dref = {code: entry["dref"] for code, entry in zip(codes, table)}
+    coarse, coarse_error = code_table([dref[(code, 0)] for code in TABLE_CODES], True)
+    fine, fine_error = code_table([dref[(8, code)] for code in TABLE_CODES], False)
     step_coarse = coarse[15] / 15
     step_fine = fine[15] / 15
     if not (step_coarse > 0 and step_fine > 0):
         raise FitError(f"delta-T steps add no delay: coarse {step_coarse:.3e} s, fine {step_fine:.3e} s")
-    repeat = table[half_count]["dref"] - table[TABLE_CODES.index(8)]["dref"]
 
     bench.log("pulse widths (ps): " + " ".join(f"{value * 1e12:.2f}" for value in widths)
               + ", pw " + "/".join(str(code) for code in pw_codes) + " nearest a quarter period at "
               + "/".join(f"{corner.ndiv * fref / 1e9:.2f}" for fref in corner.fref) + " GHz")
     bench.log(f"refbuf {chosen['ref'] * 1e12:.2f} ps, pulse centre {chosen['centre'] * 1e12:.2f} ps and "
               f"samp {chosen['samp'] * 1e12:.2f} ps after the source edge at code 0/0; coarse step "
-              f"{step_coarse * 1e12:.2f} ps, fine step {step_fine * 1e12:.3f} ps, code 8/0 repeats "
-              f"within {abs(repeat) * 1e12:.3f} ps; code 15 is {coarse_error * 1e12:+.3f} ps (coarse) "
+              f"{step_coarse * 1e12:.2f} ps, fine step {step_fine * 1e12:.3f} ps; code 15 is {coarse_error * 1e12:+.3f} ps (coarse) "
               f"and {fine_error * 1e12:+.3f} ps (fine) from the sum of its bits")
     return {
         "refbuf": {"delay": chosen["ref"]},
@@ -998,7 +1001,7 @@ def samplers(bench, waves, pw_code):
     fall = measure.first_after(measure.crossings(waves["time"], diff, 0.0, "fall"), rise, rise + period)
     devices = sampler_devices((bench.folder / "cells.spice").read_text())
     half = corner.vdd / 2
-    stop = CROSS_AT + 0.25e-9 + 0.37e-12
+    stop = CROSS_AT + 0.15e-9 + 0.37e-12
 
     decks = {}
     for kind, centre in (("rise", rise), ("fall", fall)):
@@ -1221,7 +1224,7 @@ def pfd_reset(bench, timing):
     corner = bench.corner
     period = 1.0 / corner.fref[1]
     rises = [0.3e-9, 0.3e-9 + period]
-    stop = rises[-1] + 0.5e-9 + 0.37e-12
+    stop = rises[-1] + 0.25e-9 + 0.37e-12
     shift = timing["refbuf"]["delay"] - timing["buffer"]
     skew, up, dn = pfd_run(bench, rises, [rise + shift for rise in rises], stop, period)
     if abs(skew) > 2e-12:
