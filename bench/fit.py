@@ -774,6 +774,29 @@ def code_table(delays, additive):
     return table, measured[-1] - sum(bits)
 
 
+def table_slots():
+    """Code settings (dtc, dtf) of the table run, in their order.
+
+    Code 8/0 closes the coarse half and opens the fine one. Measured in
+    both, it repeated within 0.002 ps at tt; with 15/0 before it, its edge
+    keeps the history that the fine half's first edge had.
+    """
+    coarse = [code for code in TABLE_CODES if code != 8] + [8]
+    return [(code, 0) for code in coarse] + [(8, code) for code in TABLE_CODES if code]
+
+
+def table_delays(slots, delays):
+    """Delays at TABLE_CODES of the coarse half (fine 0) and the fine half (coarse 8)."""
+    if len(slots) != len(delays):
+        raise FitError(f"code table run: {len(delays)} delays for {len(slots)} code settings")
+    found = dict(zip(slots, delays))
+    try:
+        return ([found[(code, 0)] for code in TABLE_CODES],
+                [found[(8, code)] for code in TABLE_CODES])
+    except KeyError as error:
+        raise FitError(f"code table run: no delay at code {error.args[0]}") from None
+
+
 def reference_timing(bench):
     """refbuf delay, pulse widths and centre, samp edge and the delta-T tables.
 
@@ -822,18 +845,14 @@ def reference_timing(bench):
     # its edge by a delay expected from the typical corner's steps (16 and
     # 1.3 ps at a 190 ps base), scaled by the base delay here and rounded
     # up; the run checks that every edge was out.
-    # Code 8/0 closes the coarse half and opens the fine one. Measured in both,
-    # it repeated within 0.002 ps at tt; with 15/0 before it, its edge keeps
-    # the history that the fine half's first edge had.
-    coarse_order = [code for code in TABLE_CODES if code != 8] + [8]
-    codes = [(coarse, 0) for coarse in coarse_order] + [(8, fine) for fine in TABLE_CODES if fine]
+    codes = table_slots()
     scale = full[0]["dref"] / 0.19e-9
     delays = [full[0]["dref"] + (18e-12 * c + 1.5e-12 * f) * scale for c, f in codes]
     table = edge_run(bench, "timing_codes", [(c, f, pw_code) for c, f in codes], delays,
                      loads=False, low=low)
-    dref = {code: entry["dref"] for code, entry in zip(codes, table)}
-    coarse, coarse_error = code_table([dref[(code, 0)] for code in TABLE_CODES], True)
-    fine, fine_error = code_table([dref[(8, code)] for code in TABLE_CODES], False)
+    coarse_delays, fine_delays = table_delays(codes, [entry["dref"] for entry in table])
+    coarse, coarse_error = code_table(coarse_delays, True)
+    fine, fine_error = code_table(fine_delays, False)
     step_coarse = coarse[15] / 15
     step_fine = fine[15] / 15
     if not (step_coarse > 0 and step_fine > 0):

@@ -390,3 +390,33 @@ def test_search_without_ends_takes_the_given_polarity(tmp_path):
     found = run_search(tmp_path, 103.3e-12, "none", at_low=1)
     assert found["search_wide"] == 1
     assert found["edge_test"] < 90.2e-12
+
+
+# ----------------------------------------------------------------------------
+# Delta-T table run
+# ----------------------------------------------------------------------------
+
+def test_table_slots_share_code_8_once():
+    slots = fit.table_slots()
+    assert len(slots) == len(set(slots)) == 2 * len(fit.TABLE_CODES) - 1
+    # 15/0 right before 8/0, which opens the fine half
+    assert slots[slots.index((8, 0)) - 1] == (15, 0)
+    assert slots[slots.index((8, 0)) + 1] == (8, 1)
+
+
+def test_table_delays_known_answer():
+    slots = fit.table_slots()
+    delays = [1e-12 * (100 + 16 * coarse + fine) for coarse, fine in slots]
+    coarse, fine = fit.table_delays(slots, delays)
+    assert coarse == pytest.approx([1e-12 * (100 + 16 * code) for code in fit.TABLE_CODES])
+    assert fine == pytest.approx([1e-12 * (228 + code) for code in fit.TABLE_CODES])
+    # coarse and fine halves not swapped: the coarse half spans 15 steps of 16 ps
+    assert coarse[-1] - coarse[0] == pytest.approx(240e-12)
+
+
+def test_table_delays_missing_or_short_fails():
+    slots = fit.table_slots()
+    with pytest.raises(fit.FitError):
+        fit.table_delays(slots, [1e-12] * (len(slots) - 1))
+    with pytest.raises(fit.FitError):
+        fit.table_delays([slot for slot in slots if slot != (8, 0)] + [(3, 0)], [1e-12] * len(slots))
