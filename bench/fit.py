@@ -887,13 +887,13 @@ WINDOW      = 10e-12    # nominal search either side of the first guess
 STEPS       = 7
 SEED_STEPS  = 6
 SEED_SPAN   = 12e-12
-# Where the balance has lain: 2.1-5.9 ps after the first guess over the
-# corners, and seeds within 1.4 ps of the nominal sampler at tt. Each range
+# Where the balance has lain: 4.1-5.4 ps after the first guess over the
+# corners, and seeds within 4.7 ps of the nominal sampler (ff). Each range
 # lies on the grid of its full search, so a balance inside gives the full
 # search's answer in fewer trials; an end that never moves sends the search
 # over the full window.
 NEAR        = (1.25e-12, 6.25e-12)
-SEED_NEAR   = (-3e-12, 3e-12)
+SEED_NEAR   = (-6e-12, 6e-12)
 
 
 def sampler_devices(cells_text):

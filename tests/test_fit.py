@@ -319,7 +319,7 @@ def test_near_steps_known_answer():
     assert fit.near_steps(10e-12, 7, (1.25e-12, 6.25e-12)) == 5
     assert fit.near_steps(12e-12, 6, (-3e-12, 3e-12)) == 4
     assert fit.near_steps(fit.WINDOW, fit.STEPS, fit.NEAR) == 5
-    assert fit.near_steps(fit.SEED_SPAN, fit.SEED_STEPS, fit.SEED_NEAR) == 4
+    assert fit.near_steps(fit.SEED_SPAN, fit.SEED_STEPS, fit.SEED_NEAR) == 5
 
 
 @pytest.mark.parametrize("near", [(1.3e-12, 6.3e-12),     # off the grid
