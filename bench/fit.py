@@ -863,8 +863,9 @@ def reference_timing(bench):
               + "/".join(f"{corner.ndiv * fref / 1e9:.2f}" for fref in corner.fref) + " GHz")
     bench.log(f"refbuf {chosen['ref'] * 1e12:.2f} ps, pulse centre {chosen['centre'] * 1e12:.2f} ps and "
               f"samp {chosen['samp'] * 1e12:.2f} ps after the source edge at code 0/0; coarse step "
-              f"{step_coarse * 1e12:.2f} ps, fine step {step_fine * 1e12:.3f} ps; code 15 is {coarse_error * 1e12:+.3f} ps (coarse) "
-              f"and {fine_error * 1e12:+.3f} ps (fine) from the sum of its bits")
+              f"{step_coarse * 1e12:.2f} ps, fine step {step_fine * 1e12:.3f} ps; code 15 is "
+              f"{coarse_error * 1e12:+.3f} ps (coarse) and {fine_error * 1e12:+.3f} ps (fine) from the sum "
+              "of its bits")
     return {
         "refbuf": {"delay": chosen["ref"]},
         "pulser": {"pw_code": pw_code, "pw_codes": pw_codes, "width": widths},
