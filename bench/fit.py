@@ -548,8 +548,8 @@ def operating_band(band_hz, target, search_ratio):
 # code, vp offset, settling periods and measured periods of each segment;
 # the first segment's settling is at least START_SETTLE
 SEGMENTS = [(MID_CODE, 0.0, 5, 3), (MID_CODE, VP_STEP, 2, 2), (MID_CODE, -VP_STEP, 2, 2),
-            (MID_CODE, VP_STEP, 2, 2), (0, 0.0, 1, 2), (640, 0.0, 2, 2), (768, 0.0, 1, 2),
-            (896, 0.0, 1, 2), (1023, 0.0, 2, 2)]
+            (MID_CODE, VP_STEP, 2, 2), (0, 0.0, 2, 2), (640, 0.0, 3, 2), (768, 0.0, 2, 2),
+            (896, 0.0, 2, 2), (1023, 0.0, 3, 2)]
 # The band-leg bias node has a time constant of a few ns and is kicked when
 # a run starts, so the ring reads fast inside its first 3.2 ns.
 START_SETTLE = 3.5e-9
