@@ -286,6 +286,11 @@ above, with six benches sharing six cores). At ff the deck stalled at 2 ps
 and 1.9 ps where a sampler decides and ran at 1 ps (99 CPU-seconds a
 cycle). The model bench spends about 8 CPU-minutes in its fit, 3 in the
 jitter budget, 1 in the standby ring runs and 1.2 in the model runs at tt.
+By hand the block fit took 418 CPU-seconds at tt before its sampler
+searches and delta-T table run were shortened and 350 after, with every
+figure within its bound. Scaled by the time points of each run the cut is
+5.7 %, and the rest of the difference is the load of the shared machine
+(Design failures, section 6).
 The ring bench takes about 6 CPU-minutes a corner (by hand at tt), the logic
 bench 9.6 in the CI run.
 
