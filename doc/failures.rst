@@ -813,6 +813,88 @@ Injection run started at a crossing (fixed)
    run then stalled at 2 ps and 1.9 ps and passed at 1 ps (84 CPU-s,
    run/fitff by hand).
 
+Run time of the fit
+   Nearly all of the fit's simulation time is device evaluation at the 2 ps
+   step. The operating run of band 18 at tt spent 35 of its 39 CPU-seconds
+   loading the matrix, and saving only the vectors that it writes changed
+   its time by less than the spread between repeated runs (run/exp-save).
+   A shorter fit therefore needs fewer simulated picoseconds or fewer
+   trials. The cuts below leave every figure of fit.json at tt within its
+   bound against the fit before them (run/fit-before against
+   run/fit-after-tt2, compared by scripts/fit_compare.py). The band table,
+   the operating runs, the widths and probe runs and the injection runs are
+   unchanged, and so are their figures.
+
+   * Sampler searches. The nominal search tries the low end of 1.25 to
+     6.25 ps after its first guess and bisects that range in five steps,
+     and each seed's search bisects +-6 ps about the nominal in five. Both
+     ranges lie on the grid of the former searches over +-10 and +-12 ps,
+     so a balance inside gives exactly their answer. An end that never
+     moves sends the search over the full window as before, and the log
+     counts such searches. The balance lay 4.1 to 5.4 ps after the guess
+     at the three corners and the seeds within 4.7 ps of the nominal (ff).
+     A trial ends 0.15 ns after the replayed crossing instead of 0.25 ns,
+     and the run that finds the samp delay ends at 0.25 ns. The sampler
+     runs at tt take 27 trials in place of 36, each 20 % shorter, with the
+     same decisions.
+   * Delta-T table. Code 8/0 is measured once and serves both halves. It
+     repeated within 0.002 ps, and it follows 15/0 as the fine half's first
+     edge did, so the fine table moved by at most 0.03 ps. The run holds 11
+     code settings in place of 12.
+   * The DAC's code 0 reads the first operating point of the DC run, and
+     the PFD run ends 0.25 ns after its second edge pair instead of 0.5 ns.
+
+   Three further cuts moved figures too far and were not taken. With the
+   DAC-code segments of the operating runs settling one period less, the
+   null code moved by 0.08 and 0.10 codes at tt, within 2e-4, but by 0.17
+   codes at ss and 300 MHz, beyond it (run/fit-after-ss against
+   run/fit-before-ss). The vp segments were left alone throughout, because
+   a two-period reading there scatters by 10 to 20 ppm from one window to
+   the next, several times the 7 ppm that 1 % of Kvp allows.
+   Injection pulses 3 to 5 placed 5 ring periods apart instead of 7 gave
+   their source edges about 0.4 ns less low time, and the weakly driven
+   fine node of the delay line moved those pulses by up to 0.3 ps and the
+   curve's errors by 0.33 ps at 300 MHz (run/fast2). A sampler replay with
+   its crossing at 0.15 ns instead of 0.25 ns moved the decision by 0.63 ps
+   and the offset sigma from 1.12 to 0.71 ps (run/fast3, next entry).
+
+   The simulation CPU time that the fit prints is given below in seconds,
+   for runs made by hand one after the other on the shared machine. Its
+   load moved the time of the unchanged runs by up to 40 % between runs,
+   so the table also gives the CPU time of the changed runs (DC, table,
+   sampler and PFD runs) and of the others. Scaled by the time points that
+   each run takes, the cut is worth 28 CPU-seconds of the 488 that the
+   first fit at tt took (run/fit-before), 5.7 %, and 6.4 % at ss and about
+   6 % at ff, where the injection runs stalled and were repeated with
+   Gear's method before and after. The runs before are
+   run/fit-before-tt2, run/fit-before-ss and run/fit-before-ff, those after
+   run/fit-after-tt2, run/fit-after-ss2 and run/fit-after-ff2.
+
+   ======  ======  ======  ==============  ==============
+   Corner  Before  After   Changed runs    Other runs
+   ======  ======  ======  ==============  ==============
+   tt      418.0   350.2   118.8 to 94.4   299.2 to 255.8
+   ss      458.7   356.9   160.6 to 105.6  298.1 to 251.3
+   ff      522.6   546.5   157.5 to 138.7  365.1 to 407.8
+   ======  ======  ======  ==============  ==============
+
+   The cut falls far short of the 40 % that was looked for. The injection
+   runs (about a third of the time), the operating runs and the band table are
+   held by the bounds on the injection curve, Kvp, the null code and the
+   band frequencies, and the reference-path runs by the settling of the
+   fine node, so the fit stays over its budget of 300 CPU-seconds.
+
+Sampler decision against the length of the replay (open)
+   The sampler runs replay the ring's recorded waveforms from time zero,
+   with the crossing at 0.25 ns, and each trial starts from the operating
+   point at time zero. With the crossing at 0.15 ns, and so 0.1 ns less of
+   the replay before it, the decision at tt moved 0.63 ps later against the
+   pulse centre and the offset sigma fell from 1.12 to 0.71 ps over the same
+   three seeds (run/fast3). The sampler thus remembers its start for longer
+   than 0.1 ns, and it is not known whether 0.25 ns is enough. The fit keeps
+   0.25 ns. A run with a longer replay would show how far the figures still
+   move.
+
 7. Integral DAC bench
 =====================
 
