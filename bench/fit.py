@@ -317,10 +317,11 @@ def dc_blocks(bench):
     state = dac_code.levels(0)
     for code in DAC_CODES:
         now = dac_code.levels(code)
-        control += [f"alter v{name} dc = {corner.level(level)}" for name, level in now.items()
-                    if level != state[name]]
+        changes = [f"alter v{name} dc = {corner.level(level)}" for name, level in now.items()
+                   if level != state[name]]
         state = now
-        control += ["op", *echo(f"vi_{code}", "v(vi)")]
+        # code 0 reads the first operating point
+        control += changes + (["op"] if changes else []) + echo(f"vi_{code}", "v(vi)")
 
     # small signal: DAC output, then the two filter ports
     for frequency in POLE_HZ:
@@ -773,6 +774,29 @@ def code_table(delays, additive):
     return table, measured[-1] - sum(bits)
 
 
+def table_slots():
+    """Code settings (dtc, dtf) of the table run, in their order.
+
+    Code 8/0 closes the coarse half and opens the fine one. Measured in
+    both, it repeated within 0.002 ps at tt; with 15/0 before it, its edge
+    keeps the history that the fine half's first edge had.
+    """
+    coarse = [code for code in TABLE_CODES if code != 8] + [8]
+    return [(code, 0) for code in coarse] + [(8, code) for code in TABLE_CODES if code]
+
+
+def table_delays(slots, delays):
+    """Delays at TABLE_CODES of the coarse half (fine 0) and the fine half (coarse 8)."""
+    if len(slots) != len(delays):
+        raise FitError(f"code table run: {len(delays)} delays for {len(slots)} code settings")
+    found = dict(zip(slots, delays))
+    try:
+        return ([found[(code, 0)] for code in TABLE_CODES],
+                [found[(8, code)] for code in TABLE_CODES])
+    except KeyError as error:
+        raise FitError(f"code table run: no delay at code {error.args[0]}") from None
+
+
 def reference_timing(bench):
     """refbuf delay, pulse widths and centre, samp edge and the delta-T tables.
 
@@ -821,28 +845,27 @@ def reference_timing(bench):
     # its edge by a delay expected from the typical corner's steps (16 and
     # 1.3 ps at a 190 ps base), scaled by the base delay here and rounded
     # up; the run checks that every edge was out.
-    codes = [(coarse, 0) for coarse in TABLE_CODES] + [(8, fine) for fine in TABLE_CODES]
+    codes = table_slots()
     scale = full[0]["dref"] / 0.19e-9
     delays = [full[0]["dref"] + (18e-12 * c + 1.5e-12 * f) * scale for c, f in codes]
     table = edge_run(bench, "timing_codes", [(c, f, pw_code) for c, f in codes], delays,
                      loads=False, low=low)
-    half_count = len(TABLE_CODES)
-    coarse, coarse_error = code_table([entry["dref"] for entry in table[:half_count]], True)
-    fine, fine_error = code_table([entry["dref"] for entry in table[half_count:]], False)
+    coarse_delays, fine_delays = table_delays(codes, [entry["dref"] for entry in table])
+    coarse, coarse_error = code_table(coarse_delays, True)
+    fine, fine_error = code_table(fine_delays, False)
     step_coarse = coarse[15] / 15
     step_fine = fine[15] / 15
     if not (step_coarse > 0 and step_fine > 0):
         raise FitError(f"delta-T steps add no delay: coarse {step_coarse:.3e} s, fine {step_fine:.3e} s")
-    repeat = table[half_count]["dref"] - table[TABLE_CODES.index(8)]["dref"]
 
     bench.log("pulse widths (ps): " + " ".join(f"{value * 1e12:.2f}" for value in widths)
               + ", pw " + "/".join(str(code) for code in pw_codes) + " nearest a quarter period at "
               + "/".join(f"{corner.ndiv * fref / 1e9:.2f}" for fref in corner.fref) + " GHz")
     bench.log(f"refbuf {chosen['ref'] * 1e12:.2f} ps, pulse centre {chosen['centre'] * 1e12:.2f} ps and "
               f"samp {chosen['samp'] * 1e12:.2f} ps after the source edge at code 0/0; coarse step "
-              f"{step_coarse * 1e12:.2f} ps, fine step {step_fine * 1e12:.3f} ps, code 8/0 repeats "
-              f"within {abs(repeat) * 1e12:.3f} ps; code 15 is {coarse_error * 1e12:+.3f} ps (coarse) "
-              f"and {fine_error * 1e12:+.3f} ps (fine) from the sum of its bits")
+              f"{step_coarse * 1e12:.2f} ps, fine step {step_fine * 1e12:.3f} ps; code 15 is "
+              f"{coarse_error * 1e12:+.3f} ps (coarse) and {fine_error * 1e12:+.3f} ps (fine) from the sum "
+              "of its bits")
     return {
         "refbuf": {"delay": chosen["ref"]},
         "pulser": {"pw_code": pw_code, "pw_codes": pw_codes, "width": widths},
@@ -865,6 +888,13 @@ WINDOW      = 10e-12    # nominal search either side of the first guess
 STEPS       = 7
 SEED_STEPS  = 6
 SEED_SPAN   = 12e-12
+# Where the balance has lain: 4.1-5.4 ps after the first guess over the
+# corners, and seeds within 4.7 ps of the nominal sampler (ff). Each range
+# lies on the grid of its full search, so a balance inside gives the full
+# search's answer in fewer trials; an end that never moves sends the search
+# over the full window.
+NEAR        = (1.25e-12, 6.25e-12)
+SEED_NEAR   = (-6e-12, 6e-12)
 
 
 def sampler_devices(cells_text):
@@ -916,6 +946,61 @@ def nodesets(bench, name, lines):
     return found
 
 
+def near_steps(window, steps, near):
+    """Steps that bisect `near` down to the cell of a search over +-window in `steps` steps.
+
+    near holds offsets from the search's centre and must lie inside the
+    window on its grid, with a power of two cells between its ends.
+    """
+    cell = 2 * window / 2 ** steps
+    start = (near[0] + window) / cell
+    count = (near[1] - near[0]) / cell
+    if not -window <= near[0] < near[1] <= window:
+        raise FitError(f"search range {near[0]:.3e} to {near[1]:.3e} s is not inside +-{window:.3e} s")
+    if abs(start - round(start)) > 1e-6 or abs(count - round(count)) > 1e-6:
+        raise FitError(f"search range {near[0]:.3e} to {near[1]:.3e} s is off the {cell:.4e} s grid")
+    whole = int(round(count))
+    if whole < 2 or whole & (whole - 1):
+        raise FitError(f"search range holds {count:.3f} cells, not a power of two")
+    return whole.bit_length() - 1
+
+
+def bisect(trial, low, high, steps, ends="both"):
+    """Control lines that bisect the source edge between two expressions.
+
+    trial(expression) runs one trial and sets `decided`. With ends "both"
+    both ends are tried and a bracket that does not hold the balance counts
+    in `misses`; with "low" only the low end is tried, for the decision
+    there; with "none" at_low comes from an earlier search.
+    """
+    block = ["setplot const", f"let low = {low}", f"let high = {high}",
+             "let start_low = low", "let start_high = high"]
+    if ends in ("both", "low"):
+        block += trial("low") + ["let at_low = decided"]
+    if ends == "both":
+        block += trial("high") + ["let at_high = decided",
+                                  "if at_low eq at_high", "  let misses = misses + 1", "end"]
+    block += ["let count = 0", f"while count lt {steps}", "  let middle = (low + high) / 2"]
+    block += ["  " + line for line in trial("middle")]
+    block += ["  if decided eq at_low", "    let low = middle", "  else",
+              "    let high = middle", "  end", "  let count = count + 1", "end"]
+    return block
+
+
+def search(trial, tag, centre, window, steps, near, ends):
+    """Bisection over `near` about the centre, repeated over +-window when an
+    end of it never moved, as when the balance lies outside. Echoes edge_TAG."""
+    def offset(value):
+        return f"{centre} {'-' if value < 0 else '+'} {abs(value):.4e}"
+
+    inner = near_steps(window, steps, near)
+    block = bisect(trial, offset(near[0]), offset(near[1]), inner, "low" if ends == "both" else ends)
+    block += ["if (low eq start_low) or (high eq start_high)", "  let wide = wide + 1"]
+    block += ["  " + line for line in bisect(trial, offset(-window), offset(window), steps, ends)]
+    block += ["end", "setplot const", *echo(f"edge_{tag}", "(low + high) / 2")]
+    return block
+
+
 def samplers(bench, waves, pw_code):
     """Decision instant against samp, and the offset over mismatch seeds.
 
@@ -936,7 +1021,7 @@ def samplers(bench, waves, pw_code):
     fall = measure.first_after(measure.crossings(waves["time"], diff, 0.0, "fall"), rise, rise + period)
     devices = sampler_devices((bench.folder / "cells.spice").read_text())
     half = corner.vdd / 2
-    stop = CROSS_AT + 0.25e-9 + 0.37e-12
+    stop = CROSS_AT + 0.15e-9 + 0.37e-12
 
     decks = {}
     for kind, centre in (("rise", rise), ("fall", fall)):
@@ -968,32 +1053,19 @@ def samplers(bench, waves, pw_code):
                 "  let unresolved = unresolved + 1", "end",
                 f"let decided = decision gt {half:.4f}"]
 
-    def bisect(tag, centre_expr, window, steps, ends=True):
-        block = ["setplot const", f"let low = {centre_expr} - {window:.4e}",
-                 f"let high = {centre_expr} + {window:.4e}"]
-        if ends:
-            block += trial("low") + ["let at_low = decided"]
-            block += trial("high") + ["let at_high = decided",
-                                      "if at_low eq at_high", "  let misses = misses + 1", "end"]
-        block += ["let count = 0", f"while count lt {steps}", "  let middle = (low + high) / 2"]
-        block += ["  " + line for line in trial("middle")]
-        block += ["  if decided eq at_low", "    let low = middle", "  else",
-                  "    let high = middle", "  end", "  let count = count + 1", "end",
-                  *echo(f"edge_{tag}", "(low + high) / 2")]
-        return block
-
     results = {}
     for kind, lines in decks.items():
-        control = [".control", "setplot const", "let unresolved = 0", "let misses = 0"]
-        # samp delay from the source edge, then a first guess of the balance
-        control += [f"tran {STEP} {stop:.6e} 0 {STEP}",
+        control = [".control", "setplot const", "let unresolved = 0", "let misses = 0", "let wide = 0"]
+        # samp delay from the source edge, then a first guess of the balance;
+        # samp has risen long before the replayed crossing
+        control += [f"tran {STEP} {CROSS_AT:.6e} 0 {STEP}",
                     f"meas tran samp_at when v(samp)={half:.4f} rise=1",
                     "let delay = samp_at - 50p - " + f"{EDGE / 2:.4e}",
                     "echo delay = $&delay", "set delay_text = \"$&delay\"", "setplot const",
                     "destroy all",
                     "setplot const", "let delay = $delay_text",
                     f"let guess = {CROSS_AT:.4e} - {EDGE / 2:.4e} - delay"]
-        control += bisect("nominal", "guess", WINDOW, STEPS)
+        control += search(trial, "nominal", "guess", WINDOW, STEPS, NEAR, "both")
         if kind == "rise":
             control += [f"let sigma = {corner.vt_sigma:.5f}", "let nominal = (low + high) / 2"]
             for seed in range(1, SEEDS + 1):
@@ -1001,18 +1073,22 @@ def samplers(bench, waves, pw_code):
                 for device in devices:
                     control += ["let shift = sigma * sgauss(0)",
                                 f"alter n.xsamp1.{device} delvtrand = $&shift"]
-                control += bisect(f"seed{seed}", "nominal", SEED_SPAN, SEED_STEPS, ends=False)
+                control += search(trial, f"seed{seed}", "nominal", SEED_SPAN, SEED_STEPS, SEED_NEAR,
+                                  "none")
         control += [*echo("unresolved_trials", "unresolved"), *echo("bracket_misses", "misses"),
-                    ".endc", ".end"]
+                    *echo("wide_searches", "wide"), ".endc", ".end"]
         # the kit buffer's inner node stalls the step at ff with the default tolerances
         text = bench.run(f"sampler_{kind}", lines + control, tight=True)
-        names = ["delay", "edge_nominal", "unresolved_trials", "bracket_misses"]
+        names = ["delay", "edge_nominal", "unresolved_trials", "bracket_misses", "wide_searches"]
         if kind == "rise":
             names += [f"edge_seed{seed}" for seed in range(1, SEEDS + 1)]
         found = bench.figures(text, names, f"sampler_{kind}")
         if found["unresolved_trials"] or found["bracket_misses"]:
             raise FitError(f"sampler at a {kind} crossing: {found['unresolved_trials']:.0f} trials "
                            f"unresolved, {found['bracket_misses']:.0f} searches missed their bracket")
+        if found["wide_searches"]:
+            bench.log(f"sampler at a {kind} crossing: {found['wide_searches']:.0f} searches went "
+                      "over the full window")
         samp_at = found["edge_nominal"] + EDGE / 2 + found["delay"]
         results[kind] = CROSS_AT - samp_at
         if kind == "rise":
@@ -1168,7 +1244,7 @@ def pfd_reset(bench, timing):
     corner = bench.corner
     period = 1.0 / corner.fref[1]
     rises = [0.3e-9, 0.3e-9 + period]
-    stop = rises[-1] + 0.5e-9 + 0.37e-12
+    stop = rises[-1] + 0.25e-9 + 0.37e-12
     shift = timing["refbuf"]["delay"] - timing["buffer"]
     skew, up, dn = pfd_run(bench, rises, [rise + shift for rise in rises], stop, period)
     if abs(skew) > 2e-12:

@@ -300,6 +300,11 @@ that run. The jitter budget's ring runs now take the bias block and the DAC
 as the R and C of their outputs, which cut the budget at tt from 169 to 106
 CPU-seconds with one fit (run/jitter-fit-before, run/jitter-fit-after) and
 by hand from 309 to 129 (run/jitter-before, run/jitter-after).
+By hand the block fit took 418 CPU-seconds at tt before its sampler
+searches and delta-T table run were shortened and 350 after, with every
+figure within its bound. Scaled by the time points of each run the cut is
+5.7 %, and the rest of the difference is the load of the shared machine
+(Design failures, section 6).
 The ring bench takes about 6 CPU-minutes a corner (by hand at tt). The logic
 bench took 9.6 CPU-minutes in the CI run. With the model's event loop, the
 divider count and the DAC masks reworked for Icarus (Design failures,
