@@ -205,30 +205,31 @@ feeds it and the pump's mirror input, and for the circuit without mismatch.
 The sweep holds the 128 codes around every carry (32k-2 to 32k+1), whose 95
 steps are the carries and the first and last steps of each segment, where a
 seed's largest and smallest steps lie (Design failures, section 9). Its
-figures, by hand (run/dac-CORNER of the DAC's branch), are given in the table
-below against the project's own rows of at most 4 and at least 0 LSB.
+figures by hand (run/dac18-CORNER) are given in the table below against the
+project's own rows of at most 4 and at least 0 LSB.
 
 | Figure (DAC bench, 20 seeds, by hand) | tt | ss | ff |
 |---|---|---|---|
-| largest step (LSB) | 1.58 (seed 20, code 31) | 1.64 (seed 5, code 31) | 1.55 (seed 13, code 736) |
-| smallest step (LSB) | 0.198 (seed 8, code 1022) | 0.133 (seed 8, code 1022) | 0.285 (seed 8, code 1022) |
-| vi at codes 0 and 1023 without mismatch (V) | 0.650-0.233 | 0.617-0.223 | 0.682-0.245 |
+| largest step (LSB) | 1.72 (seed 8, code 31) | 1.78 (seed 8, code 31) | 1.66 (seed 8, code 31) |
+| smallest step (LSB) | -0.66 (seed 8, code 959) | -0.58 (seed 8, code 959) | -0.82 (seed 8, code 959) |
+| vi at codes 0 and 1023 without mismatch (V) | 0.552-0.157 | 0.523-0.153 | 0.579-0.162 |
 | DAC bias current without mismatch, over the seeds (uA) | 9.91, 8.43-11.65 | 7.85, 6.76-9.20 | 13.01, 10.99-15.31 |
-| CPU time (s) | 403 | 158 | 769 |
+| CPU time (s) | 134 | 110 | 337 |
 
-Without mismatch the former DAC and bias block spanned 0.550-0.153 V (tt),
-0.521-0.149 V (ss) and 0.578-0.159 V (ff) on 10.00, 7.96 and 13.11 uA
-(run/dac-t1, run/dac-old-ss and run/dac-old-ff). Its Rbase is now 6 kohm
-in place of 18 kohm, which lifts vi by 80-100 mV, and the bias block's pass
-device and copies are degenerated stacks, which narrows the spread of the
-DAC's current over the seeds at tt from 5.15-18.41 uA to 8.43-11.65 uA. The
-loop and fit benches have not been rerun on the new span. The bench takes
-two to nine times its budget of 90 CPU-seconds a corner, because some sweep
-points fall back to an operating point from scratch (pending row
-dac_bench_budget). `make dac-steps-full` sweeps every code of every seed by
-hand as the check on the choice of codes. Its first run at tt, over seeds 0
-to 2, stopped in each seed at a carry where no operating point was found
-(run/dac-full-tt-seeds0-2), so the choice is not yet checked.
+The bias block's pass device and copies are now degenerated stacks of 20 nm
+gates, which narrows the spread of the DAC's current over the seeds at tt
+from 5.15-18.41 uA to 8.43-11.65 uA. Seed 8, whose span is 14 % above
+nominal, still runs the unit on the fine bus out of headroom at the low end
+of vi (pending row pll:spec:dac_step_min). An Rbase of 6 kohm in place of
+18 kohm kept every step positive but lifted vi by 80-100 mV, and the ring
+bench then lost band 0 at code 0 at ss (run/ringdac-ss), so Rbase stays at
+18 kohm. The bench takes one to four times its budget of 90 CPU-seconds a
+corner, because some sweep points fall back to an operating point from
+scratch (pending row dac_bench_budget). `make dac-steps-full` sweeps every
+code of every seed by hand as the check on the choice of codes. Its first
+run at tt, over seeds 0 to 2 on the 6 kohm DAC, stopped in each seed at a
+carry where no operating point was found (run/dac-full-tt-seeds0-2), so the
+choice is not yet checked.
 
 The logic bench (bench/logic.py) closes the logic's loops around the model on
 the parameter sets in tests/cases/ at 250 and 300 MHz. Besides the cold
