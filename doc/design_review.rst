@@ -337,7 +337,11 @@ names, unless a run folder is given.
      - serious
      - Five bands measured and the rest from a cubic, the loop bench's fit
        at its own reference end, a 2 ps ring bench of four periods a band,
-       12 injection-off and 20 injected cycles in the loop deck.
+       12 injection-off and 20 injected cycles in the loop deck. The ring
+       bench and the jitter budget's ring runs take the static DAC and bias
+       block as the R and C of their outputs, the logic bench's model loop
+       is written for Icarus, the sampler searches are narrowed, and a
+       stalled loop deck is repeated at 1 ps once, not at 1.9 ps first.
      - CI timed on a clean clone (README, section 5); pending row
        ``ci_budget`` while it is over.
    * - L3
