@@ -1021,7 +1021,8 @@ def samplers(bench, waves, pw_code):
     fall = measure.first_after(measure.crossings(waves["time"], diff, 0.0, "fall"), rise, rise + period)
     devices = sampler_devices((bench.folder / "cells.spice").read_text())
     half = corner.vdd / 2
-    stop = CROSS_AT + 0.15e-9 + 0.37e-12
+    # 0.15 ns after the crossing left a trial near the balance unresolved at ss
+    stop = CROSS_AT + 0.25e-9 + 0.37e-12
 
     decks = {}
     for kind, centre in (("rise", rise), ("fall", fall)):
