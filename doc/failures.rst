@@ -875,10 +875,12 @@ Run time of the fit
      moves sends the search over the full window as before, and the log
      counts such searches. The balance lay 4.1 to 5.4 ps after the guess
      at the three corners and the seeds within 4.7 ps of the nominal (ff).
-     A trial ends 0.15 ns after the replayed crossing instead of 0.25 ns,
-     and the run that finds the samp delay ends at 0.25 ns. The sampler
-     runs at tt take 27 trials in place of 36, each 20 % shorter, with the
-     same decisions.
+     The run that finds the samp delay ends at 0.25 ns. The sampler runs
+     at tt take 27 trials in place of 36. A trial ended 0.15 ns after the
+     replayed crossing for a while instead of 0.25 ns, and in the loop
+     bench's fit at ss of the two-core CI run of commit a64013b a trial
+     near the balance of the falling crossing was still unresolved there,
+     so the fit and the loop bench stopped. Trials end at 0.25 ns again.
    * Delta-T table. Code 8/0 is measured once and serves both halves. It
      repeated within 0.002 ps, and it follows 15/0 as the fine half's first
      edge did, so the fine table moved by at most 0.03 ps. The run holds 11
