@@ -96,8 +96,9 @@ The figures below come from `signoff run signoff/pll.toml` in a run of
 (`taskset -c 2-7`, run folders build/signoff/pll/spec/BENCH/CORNER), which
 was still running its ff loop bench at 1 ps and had not run the planted
 faults when this README was written. The ff loop figures below come
-from a run of the same loop bench by hand (run/loopff-gear2), made before
-the bias block's copies became degenerated stacks. Every figure
+from the two-core CI run of commit a64013b, whose loop bench differs only
+in the sampler trial's length, which stopped its ss fit (Design failures,
+section 6). Every figure
 is from the schematic with the estimated wire load of 0.15 fF a net. Most analog blocks still use devices longer than the
 kit's 20 nm gate, so Kvco, the band table and the pump's output resistance
 rest on the models' extrapolation; the DAC and the bias block's current
@@ -128,18 +129,17 @@ The table below gives the loop bench's figures.
 
 | Figure (transistors, loop bench) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
-| lock_ps (final 10 cycles) | 0.457 | 1.73 | 1.11 (by hand) | at most 5 | met |
-| inj_error_ps (settled, injection off) | withheld | 4.34 | withheld | at most 10 | pending |
-| error after 12 cycles and part still to come (ps) | +0.87, -2.66 | +5.18, -0.84 | -0.69, -1.89 (by hand) | | printed |
-| spur_dbc (serializer input) | -52.2 | -45.0 | -42.2 (by hand) | at most -30 | met |
-| power_mw (analog blocks) | 0.778 | 0.629 | 1.02 (by hand) | at most 8 at tt | met |
-| step_agree_pct (model against transistors, 20 cycles) | 4.15 | 3.65 | 1.15 (by hand) | at most 20 | met |
-| CPU-minutes of the loop bench | 33.5 | 32.6 | 67.6 (by hand) | 20 planned | over |
+| lock_ps (final 10 cycles) | 0.457 | 1.73 | 0.928 | at most 5 | met |
+| inj_error_ps (settled, injection off) | withheld | 4.34 | 0.387 | at most 10 | pending (tt) |
+| error after 12 cycles and part still to come (ps) | +0.87, -2.66 | +5.18, -0.84 | +0.35, -0.73 | | printed |
+| spur_dbc (serializer input) | -52.2 | -45.0 | -44.5 | at most -30 | met |
+| power_mw (analog blocks) | 0.778 | 0.629 | 1.02 | at most 8 at tt | met |
+| step_agree_pct (model against transistors, 20 cycles) | 4.15 | 3.65 | 8.01 | at most 20 | met |
+| CPU-minutes of the loop bench | 33.5 | 32.6 | 68.5 | 20 planned | over |
 
-The injection-off loop still drifts 0.04-0.09 ps a cycle after its 12
-cycles, which at the pump's time constant of 22-36 cycles leaves more than
-1 ps to come, so the bench withholds the timing figure (pending row
-injection_timing). The drift is a residual of about a quarter of a DAC
+At tt the injection-off loop still drifts 0.09 ps a cycle after its 12
+cycles, which at the pump's time constant leaves 2.66 ps to come, so the
+bench withholds the timing figure (pending row injection_timing). The drift is a residual of about a quarter of a DAC
 code, beyond what one free run resolves. At ff the deck stalls at a 2 ps
 step with the trapezoidal rule, and with Gear's method too, where a sampler
 decides. It is then repeated at 1 ps with its presets found again by free
@@ -307,17 +307,18 @@ CI (`.ci/run`) installs what it uses, runs `make test` and then the whole of
 
 The CPU time of the benches in the CI run named in section 3 is given in
 the table below, in CPU-minutes (user and system time that each bench
-prints or its ngspice children took).
+prints or its ngspice children took), with the ff loop bench from the
+two-core run of commit a64013b.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (fit, free runs and the 32-cycle deck) | 33.5 | 32.6 | 67.6 (by hand) |
+| loop (fit, free runs and the 32-cycle deck) | 33.5 | 32.6 | 68.5 |
 | model (fit, jitter budget, standby ring runs, model) | 10.3 | 10.1 | 11.0 |
 | ring | 5.9 | 6.0 | 9.4 |
 | DAC | 2.0 | 1.7 | 5.6 |
 | logic (once) | 2.9 | | |
 
-The loop deck takes about 47 CPU-seconds a reference cycle at a 2 ps step
+The loop deck takes about 45 CPU-seconds a reference cycle at a 2 ps step
 with its 640 transistors (3.5 Newton iterations a time point at about
 11 us a device). At ff the deck stalls at 2 ps and is repeated at 1 ps,
 which about doubles its cost. Against the CI run of commit 2f2014b, the
