@@ -335,8 +335,8 @@ two cores (pending row ci_budget). The loop decks at a 2 ps step, two free
 runs and a fit a corner take about 30 CPU-minutes at tt and ss and twice
 that at ff, and the planted pump-filter fault runs the model bench a second
 time at every corner, so a CI of this form needs about 180 CPU-minutes on
-this machine. The commits after d55d669 change the README and
-signoff/pending only.
+this machine. The commits after d55d669 change the README,
+doc/failures.rst and signoff/pending only.
 
 ## 6. Tools
 
