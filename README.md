@@ -94,11 +94,9 @@ subcircuit.
 The figures below come from `signoff run signoff/pll.toml` in a run of
 `.ci/run` on a clean clone of commit d55d669 on six cores of this machine
 (`taskset -c 2-7`, run folders build/signoff/pll/spec/BENCH/CORNER), which
-was still running its ff loop bench at 1 ps and had not run the planted
-faults when this README was written. The ff loop figures below come
-from the two-core CI run of commit a64013b, whose loop bench differs only
-in the sampler trial's length, which stopped its ss fit (Design failures,
-section 6). Every figure
+ended its spec check OPEN (16 of 26 rows met, every other one on the
+pending list) and was running the planted faults when this README was
+written. Every figure
 is from the schematic with the estimated wire load of 0.15 fF a net. Most analog blocks still use devices longer than the
 kit's 20 nm gate, so Kvco, the band table and the pump's output resistance
 rest on the models' extrapolation; the DAC and the bias block's current
@@ -135,7 +133,7 @@ The table below gives the loop bench's figures.
 | spur_dbc (serializer input) | -52.2 | -45.0 | -44.5 | at most -30 | met |
 | power_mw (analog blocks) | 0.778 | 0.629 | 1.02 | at most 8 at tt | met |
 | step_agree_pct (model against transistors, 20 cycles) | 4.15 | 3.65 | 8.01 | at most 20 | met |
-| CPU-minutes of the loop bench | 33.5 | 32.6 | 68.5 | 20 planned | over |
+| CPU-minutes of the loop bench | 33.5 | 32.6 | 65.2 | 20 planned | over |
 
 At tt the injection-off loop still drifts 0.09 ps a cycle after its 12
 cycles, which at the pump's time constant leaves 2.66 ps to come, so the
@@ -307,12 +305,11 @@ CI (`.ci/run`) installs what it uses, runs `make test` and then the whole of
 
 The CPU time of the benches in the CI run named in section 3 is given in
 the table below, in CPU-minutes (user and system time that each bench
-prints or its ngspice children took), with the ff loop bench from the
-two-core run of commit a64013b.
+prints or its ngspice children took).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (fit, free runs and the 32-cycle deck) | 33.5 | 32.6 | 68.5 |
+| loop (fit, free runs and the 32-cycle deck) | 33.5 | 32.6 | 65.2 |
 | model (fit, jitter budget, standby ring runs, model) | 10.3 | 10.1 | 11.0 |
 | ring | 5.9 | 6.0 | 9.4 |
 | DAC | 2.0 | 1.7 | 5.6 |
