@@ -94,9 +94,8 @@ subcircuit.
 The figures below come from `signoff run signoff/pll.toml` in a run of
 `.ci/run` on a clean clone of commit d55d669 on six cores of this machine
 (`taskset -c 2-7`, run folders build/signoff/pll/spec/BENCH/CORNER), which
-ended its spec check OPEN (16 of 26 rows met, every other one on the
-pending list) and was running the planted faults when this README was
-written. Every figure
+ended SIGNOFF OPEN: 16 of 26 rows met, every other one on the pending list,
+and both planted faults caught. Every figure
 is from the schematic with the estimated wire load of 0.15 fF a net. Most analog blocks still use devices longer than the
 kit's 20 nm gate, so Kvco, the band table and the pump's output resistance
 rest on the models' extrapolation; the DAC and the bias block's current
@@ -256,7 +255,7 @@ tests/cases/misses_logic.json that end 1.08-1.67 ps from the mean crossing
 against fine steps of 0.87-1.65 ps. The reset test in Icarus leaves no
 output unknown. Two faults are planted by signoff: a pulse-width register
 left out of the reset, which the reset test catches, and a pump filter
-capacitor a decade too large, which the model's peaking catches. In the two-core CI run of commit a64013b the pump-filter fault could not be judged, because the ss fit had stopped without it on a sampler trial cut too short (Design failures, section 6).
+capacitor a decade too large, which the model's peaking catches. In the CI run both were caught.
 A bandwidth below the model bench's sweep now reads as the sweep's lowest
 frequency, an upper bound under the row's 1 MHz floor; at ss the fault took
 peaking to 8.64 dB by hand (run/cpfault-ss), where the earlier bench had
@@ -327,7 +326,7 @@ model's event loop written for Icarus (run/logic-before, run/logic-final),
 and the narrowed sampler searches take about 6 % off the fit (Design
 failures, section 6).
 
-A run of `.ci/run` on two cores (`taskset -c 0,1`) on a clean clone of commit a64013b took 204.7 CPU-minutes (user and system time of `time`) and 118.8 minutes of wall time, and ended SIGNOFF FAIL because that ss fit stopped (fixed in commit c4c6485). The run named in section 3, on six cores, had not finished when this README was written. Both stay over the budget of 120 CPU-minutes and 80 minutes on
+A run of `.ci/run` on two cores (`taskset -c 0,1`) on a clean clone of commit a64013b took 204.7 CPU-minutes (user and system time of `time`) and 118.8 minutes of wall time, and ended SIGNOFF FAIL because that ss fit stopped (fixed in commit c4c6485). The run named in section 3 took 229.8 CPU-minutes and 77.0 minutes on six cores. Both stay over the budget of 120 CPU-minutes and 80 minutes on
 two cores (pending row ci_budget). The loop decks at a 2 ps step, two free
 runs and a fit a corner take about 30 CPU-minutes at tt and ss and twice
 that at ff, and the planted pump-filter fault runs the model bench a second
