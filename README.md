@@ -330,7 +330,7 @@ A run of `.ci/run` on two cores (`taskset -c 0,1`) on a clean clone of commit a6
 two cores (pending row ci_budget). The loop decks at a 2 ps step, two free
 runs and a fit a corner take about 30 CPU-minutes at tt and ss and twice
 that at ff, and the planted pump-filter fault runs the model bench a second
-time at every corner, so a CI of this form needs about 180 CPU-minutes on
+time at every corner, so a CI of this form needs 200-230 CPU-minutes on
 this machine. The commits after d55d669 change the README,
 doc/failures.rst and signoff/pending only.
 
