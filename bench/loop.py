@@ -206,6 +206,10 @@ class Presets:
     pass
 
 
+# The free run takes the loop deck's current tolerance, so that the null and
+# static phase it finds are those of the deck's solver settings.
+FREE_RUN = "abstol=1e-10"
+
 # The band-leg bias node is kicked when a run starts, and the ring reads
 # about 1.4 MHz fast over its first 3.2 ns at tt, so a run is read and
 # snapshotted from SETTLE on.
@@ -220,7 +224,8 @@ def ring_deck(corner, band, code, calibration, stop, extra=()):
     so vp rests at vmid, and the PFD compares fb with itself, so that its
     state is the idle one that the loop starts from.
     """
-    lines = block_fit.head(f"free run, band {band} code {code}", method=corner.method) + supplies()
+    lines = block_fit.head(f"free run, band {band} code {code}", extra=FREE_RUN,
+                           method=corner.method) + supplies()
     lines += levels(corner, "band", band, BAND_BITS)
     lines += block_fit.dac_sources(corner, code)
     lines += levels(corner, "dtc", calibration["dtc"], 4) + levels(corner, "dtf", calibration["dtf"], 4)
@@ -758,6 +763,14 @@ def edges_in(edges, start, stop):
 # Main
 # ----------------------------------------------------------------------------
 
+def picoseconds(step):
+    """A time step written as ngspice takes it ("4p") in picoseconds."""
+    match = re.fullmatch(r"([0-9.]+)p", step.strip())
+    if not match:
+        raise ValueError(f"time step {step!r} is not written in picoseconds")
+    return float(match.group(1))
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -844,31 +857,33 @@ def main():
             return presets, rises, deck
 
         pw_code = fitted["pulser"]["pw_code"]
-        presets, rises, deck = build()
-        transistors = netlist.count_transistors(netlist.expand_includes(folder / "loop_deck.sp"))
-        log(f"loop deck: {transistors} transistors, {len(rises) - 1} reference cycles")
 
         # closed loop
-        before = cpu_seconds()
         # At ff the trapezoidal 2 ps step stalled ("timestep too small") at
         # 2 and 1.9 ps, and Gear's method at 2 ps stalled too, about eight
         # cycles in (run/loopff-gear2); 1 ps ran through. Methods and steps
         # place the ring's frequency up to 0.2 % apart, so a repeat finds
-        # its presets again with its own free run.
-        retries = list(STALL_RETRIES)
+        # its presets again with its own free runs, which can stall too.
+        retries = [(method, step) for method, step in STALL_RETRIES
+                   if picoseconds(step) < picoseconds(corner.step)]
         while True:
+            before = cpu_seconds()
             try:
+                presets, rises, deck = build()
+                transistors = netlist.count_transistors(
+                    netlist.expand_includes(folder / "loop_deck.sp"))
+                log(f"loop deck: {transistors} transistors, {len(rises) - 1} reference cycles")
+                before = cpu_seconds()
                 sim.run_deck(deck, folder, "loop_run")
                 break
             except RuntimeError as error:
                 if "timestep too small" not in str(error).lower() or not retries:
                     raise
                 method, step = retries.pop(0)
-                log(f"the loop deck stalled ({corner.method}, {corner.step} step); presets and deck "
-                    f"again with {method} at {step}")
+                log(f"a run stalled ({corner.method}, {corner.step} step) after "
+                    f"{cpu_seconds() - before:.0f} CPU-s; presets and deck again with {method} at {step}")
                 for each in (corner, transistor):
                     each.method, each.step = method, step
-                presets, rises, deck = build()
         deck_cpu = cpu_seconds() - before
         data = netlist.read_raw(folder / "loop.raw")
         codes = codes_held(corner, data, rises, presets)
@@ -894,6 +909,7 @@ def main():
     log(f"figures from the {kind}, corner {corner.name}; the delta-T code and DAC offsets come "
         "from the model's calibration on the fit of this run")
     results["transistors"] = transistors
+    results["step_ps"] = picoseconds(corner.step)
     results["cpu_s_per_cycle"] = deck_cpu / (len(rises) - 1)
     results["loop_cpu_min"] = (cpu_seconds() - cpu_start) / 60
     results["wall_s"] = time.time() - started

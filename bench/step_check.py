@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
-FIGURES = ["lock_ps", "inj_error_ps", "spur_dbc", "power_mw", "step_agree_pct", "cpu_s_per_cycle"]
+FIGURES = ["step_ps", "lock_ps", "inj_error_ps", "spur_dbc", "power_mw", "step_agree_pct", "cpu_s_per_cycle"]
 
 
 def run(corner, step, folder, earlier=None):

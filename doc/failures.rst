@@ -501,6 +501,36 @@ A 4 ps time step (rejected)
    run (run/step4), and the loop deck at tt stalled where a sampler
    decides, so the step stays at 2 ps.
 
+A 4 ps time step, second try (rejected)
+   At 4 ps the tt free run at code 708 stalled at 4.01 ns even with the
+   deck's 100 pA current tolerance (run/st4-T708), and ran through with the
+   samplers or the reference path taken out (run/st4-T6, run/st4-T8): it
+   stalls as a sampler decides on a crossing. Reset devices on the
+   StrongARM's inner nodes let that run through (run/st4-S1), but the tt loop
+   deck stalled at 6.19 ns at 4 ps (run/lp4-stall) and at 29.7 ns at 3 ps
+   (run/lp3-tt). The ff free run at 4 ps stalled within 0.7 ns in every
+   variant tried: Gear's method, trapezoidal damping, tighter or looser
+   tolerances, gmin 1e-9, 200 iterations a point, another solver, 25 C
+   (run/st4-G to run/st4-Y2). Taking blocks out, the unloaded output of the
+   serializer's input gate stalled it on its own (run/st4-D1, run/st4-E1),
+   and with 5 fF there and the inner reset it stalled in the divider's first
+   TSPC stage as the ring clock fell (run/st4-SF3). At ss the loop deck ran
+   at 4 ps in 24.6 CPU-s a cycle against 43.5 at 2 ps in the CI run of
+   d55d669, but on that run's fit at 2 ps its step agreement read 16.9 %
+   against 3.65 % (run/loop4p-ss). The step stays at 2 ps. The inner reset is
+   not kept, because with it the ff deck at 2 ps stalled at 6.1 ns, against
+   49.5 ns without it on the same presets (run/lp2ff-samp, run/loop2p-ff). A
+   repeat after a stall now finds its presets again as well, since a free run
+   can stall too.
+
+Two-run form (not taken)
+   The ring, divider and tap copy are 110 of the deck's 640 devices, so a
+   settling run with them behavioural keeps about four fifths of the cost
+   of a cycle, and it still needs the 12 injection-off and 20 injected
+   cycles. With the ten transistor cycles beside it, the two runs would
+   cost more than the one run at 2 ps. The closed loop stays one run on
+   transistors.
+
 More than 32 outputs of d_cosim (fixed)
    With the steered DAC's 128 select lines on the logic's output vector,
    ngspice stalled at time zero with no message. It ran with 32 output bits

@@ -115,3 +115,16 @@ def test_ring_bias_ic_fails_on_a_missing_node(monkeypatch):
     monkeypatch.setattr(loop.sim, "run_deck", lambda deck, folder, name: "ring_vband = 0.41\nring_gate0 = x")
     with pytest.raises(loop.LoopError, match="gate0"):
         loop.ring_bias_ic(BiasCorner(), 9)
+
+
+def test_picoseconds_known_answer():
+    assert loop.picoseconds("4p") == 4.0
+    assert loop.picoseconds("1.9p") == 1.9
+    assert loop.picoseconds("2p") < loop.picoseconds("4p")
+
+
+def test_picoseconds_garbled_fails():
+    with pytest.raises(ValueError):
+        loop.picoseconds("4n")
+    with pytest.raises(ValueError):
+        loop.picoseconds("")
