@@ -2,7 +2,7 @@
 # ============================================================================
 # ring.py  band coverage of the loaded ring
 # ============================================================================
-"""Ring bench: the DAC's output at both ends, then every band at both.
+"""Ring bench: the DAC's output at both ends and vmid, then every band at both.
 
 Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR. By
 hand it takes --corner and works in run/ring-CORNER.
@@ -11,6 +11,7 @@ hand it takes --corner and works in run/ring-CORNER.
 import argparse
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -21,8 +22,12 @@ import sim  # noqa: E402
 ROOT = sim.ROOT
 DAC_DECK = ROOT / "bench" / "ring_dac.sp"
 RING_DECK = ROOT / "bench" / "ring.sp"
-DAC_FIGURES = ("vi_low_v", "vi_high_v", "rout_low_ohm", "rout_high_ohm", "cout_low_f", "cout_high_f")
+DAC_FIGURES = ("vi_low_v", "vi_high_v", "rout_low_ohm", "rout_high_ohm", "cout_low_f", "cout_high_f",
+               "vmid_v", "rmid_ohm", "cmid_f")
 RING_FIGURES = ("f_low_ghz", "f_high_ghz", "overlap_pct")
+BANDS = 32
+BAND_START = re.compile(r"^band \d")
+BAND_LINE = re.compile(r"^band (\d+) dac ([01]) frequency ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?) GHz$")
 
 
 class RingError(RuntimeError):
@@ -46,12 +51,37 @@ def pick(text, names, deck):
     return found
 
 
+def band_frequencies(text):
+    """Every band's frequency in GHz at both DAC ends, keyed (dac level, band)."""
+    found = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not BAND_START.match(line):
+            continue
+        match = BAND_LINE.match(line)
+        if not match:
+            raise RingError(f"ring.sp printed a garbled band line: {line!r}")
+        band, level, value = int(match.group(1)), int(match.group(2)), float(match.group(3))
+        if band >= BANDS or (level, band) in found:
+            raise RingError(f"ring.sp printed band {band} at DAC end {level} out of range or twice")
+        if not math.isfinite(value):
+            raise RingError(f"ring.sp printed a frequency that is not finite for band {band}")
+        found[(level, band)] = value
+    missing = [f"{band}/{level}" for level in (0, 1) for band in range(BANDS)
+               if (level, band) not in found]
+    if missing:
+        raise RingError(f"ring.sp printed no frequency for band/DAC end {', '.join(missing[:4])}"
+                        + (" and others" if len(missing) > 4 else ""))
+    return found
+
+
 def ring_text(levels):
     """The ring deck with the DAC's output at both ends as parameters."""
     lines = sim.wrap(RING_DECK).splitlines()
     params = [f".param vi_low={levels['vi_low_v']:.6f} vi_high={levels['vi_high_v']:.6f}",
               f".param rout_low={levels['rout_low_ohm']:.6g} rout_high={levels['rout_high_ohm']:.6g}",
-              f".param cout_low={levels['cout_low_f']:.6g} cout_high={levels['cout_high_f']:.6g}"]
+              f".param cout_low={levels['cout_low_f']:.6g} cout_high={levels['cout_high_f']:.6g}",
+              f".param vmid={levels['vmid_v']:.6f} rmid={levels['rmid_ohm']:.6g} cmid={levels['cmid_f']:.6g}"]
     return "\n".join(lines[:3] + params + lines[3:]) + "\n"
 
 
@@ -77,9 +107,10 @@ def main():
                             f"{levels['vi_high_v']:.4f} V at 1023 is not a falling range")
         passive = [name for name in DAC_FIGURES[2:] if not levels[name] > 0]
         if passive:
-            raise RingError(f"DAC output impedance is not a positive R and C: {', '.join(passive)}")
+            raise RingError(f"DAC or vmid output is not a positive level, R and C: {', '.join(passive)}")
         text = sim.run_deck(ring_text(levels), folder, "ring")
         bands = pick(text, RING_FIGURES, "ring.sp")
+        band_frequencies(text)
     except (RingError, RuntimeError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         return 1

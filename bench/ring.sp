@@ -13,7 +13,6 @@ Vdd     vdd     0   {vdd}
 Vss     vss     0   0
 Vinj    inj     0   0
 Ven     ring_en 0   {vdd}
-Vbiasen bias_en 0   {vdd}
 Vdiven  div_en  0   0
 Vsamp   samp    0   0
 
@@ -35,10 +34,12 @@ Cvi     vi      0   {cout_low + dac_level * (cout_high - cout_low)}
 * ----------------------------------------------------------------------------
 * Ring, its controls and its loads
 * ----------------------------------------------------------------------------
-Xbias bias_en ibias_cp ibias_dac vmid vdd vss bias
-* the pump's diode takes the bias copy; vp sits at vmid with the pump parked
-Ndiode ibias_cp ibias_cp vss vss nmos_lvt l=40n nfin=4
-Vpark vp vmid 0
+* vp parked at vmid, again as the Thevenin equivalent from bench/ring_dac.sp.
+* The ring takes nothing else from the bias block, whose 38 devices cost a
+* sixth of each time step.
+Vvp     vp_open 0   {vmid}
+Rvp     vp_open vp  {rmid}
+Cvp     vp      0   {cmid}
 
 Xring vp vi band4 band3 band2 band1 band0 inj ring_en p1 n1 p2 n2 vdd vss ring
 
@@ -64,7 +65,11 @@ Xsern clk_n vdd vss serializer_input
 
 * The steered DAC's code lines stalled the step on their sources' branch
 * currents at the default 1 pA; 100 pA is a thousandth of a unit current.
-.options method=trap klu rshunt=1e9 abstol=1e-10
+* The direct solve of the held start state never converges, so the operating
+* point goes straight to source stepping, about 220 iterations a run at ff
+* against 300 for gmin stepping.
+.options method=trap klu rshunt=1e9 abstol=1e-10 noopiter gminsteps=0
+.save v(p1) v(n1)
 
 * ----------------------------------------------------------------------------
 * Sweep every band at both DAC ends
@@ -76,15 +81,26 @@ set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
 let f_slow = vector(32) * 0
 let f_fast = vector(32) * 0
 let failures = 0
+let period_first = 0.8n
 
+* Each run reads at least two whole periods after 0.1 ns and one period of
+* settling, with the window sized from the band below, which is slower. The
+* first band at code 1023 takes its window from band 0 at code 0.
 foreach level 0 1
   alterparam dac_level = $level
-  let stop_time = 3.5n
-  let settle_time = 1n
+  if $level = 0
+    let stop_time = 3.5n
+    let settle_time = 1n
+  else
+    let stop_time = 0.1n + 4 * period_first
+    let settle_time = 0.1n + period_first
+  end
   foreach c $codes
     alterparam code = $c
     reset
-    tran 2p $&stop_time 0 2p
+    * The trapezoidal rule's phase error at 4 ps lowers the top band by
+    * 0.13-0.22 % against 2 ps, at half the points.
+    tran 4p $&stop_time 0 4p
 
     * rising crossings of p1 - n1 after the settling time, interpolated
     let swing = v(p1) - v(n1)
@@ -95,18 +111,23 @@ foreach level 0 1
     let t_after = time[1,$&last]
     let rising = (before lt 0) and (after ge 0) and (t_before gt settle_time)
     let t_cross = t_before - before * (t_after - t_before) / (after - before + 1e-12)
-    let count = mean(rising) * length(rising)
+    * rounded, because the mean times the length can fall just short of 3
+    let count = floor(mean(rising) * length(rising) + 0.5)
     if count >= 3
       let first = vecmin(rising * t_cross + (1 - rising))
       let final = vecmax(rising * t_cross)
       let period = (final - first) / (count - 1)
       let frequency = 1 / period / 1e9
-      let stop_time = 0.2n + 5 * period
-      let settle_time = 0.2n + 1.5 * period
+      let stop_time = 0.1n + 4 * period
+      let settle_time = 0.1n + period
+      if $c = 0
+        let period_first = period
+      end
     else
       let frequency = 0
       let failures = failures + 1
     end
+    echo "band $c dac $level frequency $&frequency GHz"
     if $level = 0
       let f_slow[$c] = frequency
     else

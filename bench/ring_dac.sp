@@ -1,6 +1,6 @@
-integral DAC output at both ends for the ring bench
+integral DAC output at both ends and vmid for the ring bench
 * ============================================================================
-* ring_dac.sp  DAC output at codes 0 and 1023
+* ring_dac.sp  DAC output at codes 0 and 1023, and vmid
 * ============================================================================
 
 .param dac_level = 0
@@ -36,8 +36,9 @@ Xdac
 * the pump's diode takes the bias copy; vp sits at vmid with the pump parked
 Ndiode ibias_cp ibias_cp vss vss nmos_lvt l=40n nfin=4
 
-* test current for the output impedance, zero at the operating point
-Itest vss vi dc 0 ac 1
+* test currents for the output impedances, zero at the operating point
+Itest    vss vi   dc 0 ac 1
+Itestmid vss vmid dc 0 ac 0
 
 * Output level, then its impedance at 1 kHz (resistance) and at 10 MHz
 * (capacitance from the admittance), at each end
@@ -68,6 +69,21 @@ foreach level 0 1
     echo "cout_high_f = $cout_text"
   end
 end
+
+* vmid, which the ring takes as vp, the same way
+op
+let level_v = v(vmid)
+echo "vmid_v = $&level_v"
+alter itest acmag = 0
+alter itestmid acmag = 1
+ac lin 1 1k 1k
+let impedance = v(vmid)
+let rout = real(impedance)
+echo "rmid_ohm = $&rout"
+ac lin 1 10meg 10meg
+let impedance = v(vmid)
+let cout = imag(1 / impedance) / (2 * pi * 10meg)
+echo "cmid_f = $&cout"
 .endc
 
 .end
