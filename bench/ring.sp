@@ -83,26 +83,29 @@ let f_fast = vector(32) * 0
 let failures = 0
 let period_first = 0.8n
 
-* Each run reads at least two whole periods after 0.1 ns and one period of
-* settling, with the window sized from the band below, which is slower. The
-* first band at code 1023 takes its window from band 0 at code 0.
+* Each run settles for 0.1 ns and three quarters of a period, past the first
+* rising crossing, then reads two periods' time. The window is sized from the
+* band below, which is slower, and the first band at code 1023 takes it from
+* band 0 at code 0. A window of two periods holds at least two crossings of
+* each direction, so the period comes from the rising and the falling spans
+* together, each a whole number of periods.
 foreach level 0 1
   alterparam dac_level = $level
   if $level = 0
-    let stop_time = 3.5n
     let settle_time = 1n
+    let stop_time = 2.2n
   else
-    let stop_time = 0.1n + 4 * period_first
-    let settle_time = 0.1n + period_first
+    let settle_time = 0.1n + 0.75 * period_first
+    let stop_time = settle_time + 2 * period_first + 8p
   end
   foreach c $codes
     alterparam code = $c
     reset
     * The trapezoidal rule's phase error at 4 ps lowers the top band by
-    * 0.13-0.22 % against 2 ps, at half the points.
+    * 0.15 % at tt and about 0.2 % at ff against 2 ps, at half the points.
     tran 4p $&stop_time 0 4p
 
-    * rising crossings of p1 - n1 after the settling time, interpolated
+    * crossings of p1 - n1 after the settling time, interpolated
     let swing = v(p1) - v(n1)
     let last = length(swing) - 1
     let before = swing[0,$&last - 1]
@@ -110,16 +113,18 @@ foreach level 0 1
     let t_before = time[0,$&last - 1]
     let t_after = time[1,$&last]
     let rising = (before lt 0) and (after ge 0) and (t_before gt settle_time)
+    let falling = (before ge 0) and (after lt 0) and (t_before gt settle_time)
     let t_cross = t_before - before * (t_after - t_before) / (after - before + 1e-12)
-    * rounded, because the mean times the length can fall just short of 3
-    let count = floor(mean(rising) * length(rising) + 0.5)
-    if count >= 3
-      let first = vecmin(rising * t_cross + (1 - rising))
-      let final = vecmax(rising * t_cross)
-      let period = (final - first) / (count - 1)
+    * rounded, because the mean times the length can fall just short of an integer
+    let count_rising = floor(mean(rising) * length(rising) + 0.5)
+    let count_falling = floor(mean(falling) * length(falling) + 0.5)
+    if (count_rising >= 2) and (count_falling >= 2)
+      let span_rising = vecmax(rising * t_cross) - vecmin(rising * t_cross + (1 - rising))
+      let span_falling = vecmax(falling * t_cross) - vecmin(falling * t_cross + (1 - falling))
+      let period = (span_rising + span_falling) / (count_rising + count_falling - 2)
       let frequency = 1 / period / 1e9
-      let stop_time = 0.1n + 4 * period
-      let settle_time = 0.1n + period
+      let settle_time = 0.1n + 0.75 * period
+      let stop_time = settle_time + 2 * period + 8p
       if $c = 0
         let period_first = period
       end
