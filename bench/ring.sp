@@ -102,7 +102,7 @@ foreach level 0 1
     alterparam code = $c
     reset
     * The trapezoidal rule's phase error at 4 ps lowers the top band by
-    * 0.15 % at tt and about 0.2 % at ff against 2 ps, at half the points.
+    * 0.15 % at tt and 0.18 % at ff against 2 ps, at half the points.
     tran 4p $&stop_time 0 4p
 
     * crossings of p1 - n1 after the settling time, interpolated
