@@ -1204,3 +1204,92 @@ Logic bench over its share of the CI time (open)
    would give, so the entry stays open. What is left is spread over the loop's
    arithmetic (about half), the logic (about a tenth) and the handling of
    the events, and no single part of it is worth more than a few percent.
+
+11. Ring bench
+==============
+
+Ring bench over its CPU budget (fixed)
+   The ring bench took 409 (tt), 323 (ss) and 645 CPU-s (ff) on this
+   machine, against a budget of 150 a corner (run/ring-before-CORNER).
+   ngspice's statistics of single runs showed where the time went. The
+   2 ps largest step set every time step, at 3.1 Newton iterations a point,
+   and the device evaluation took nine tenths of the time. The operating
+   point of each reset took about 500 iterations at tt, and about 2,500 at
+   ff, where both gmin stepping methods failed before source stepping found
+   it (run/exp/prof-tt, run/exp/prof-ff). The bias block, of which the ring
+   takes only vmid, was 38 of the deck's 216 devices. Each run settled for
+   0.2 ns and 1.5 periods and then read about 3.5 periods.
+
+   The following changes were made, each checked against the reference
+   band by band:
+
+   - vmid enters as its Thevenin equivalent, measured in bench/ring_dac.sp
+     as vi is. vmid is a resistive divider with its capacitor, and both
+     bands of a single-run check gave the same frequency to six digits
+     (run/exp/profth-tt).
+   - The largest step is 4 ps. The trapezoidal rule's phase error then
+     lowers the frequency by 0.04 % in band 0 and by 0.15 % (tt) and
+     0.18 % (ff) in band 31 (run/exp/settle-tt, run/exp/prof-ff against
+     run/exp/profth4-ff). No run stalled at any corner with the 100 pA
+     current tolerance.
+   - The operating point skips the direct solve, which never converged, and
+     goes straight to source stepping, about 220 iterations a run at ff
+     against 300 for gmin stepping (run/exp/instr-ff, run/exp/instrsrc-ff).
+   - Each run settles for 0.1 ns and three quarters of a period, which is
+     past the first rising crossing, and then runs two periods of the band
+     below. The period comes from the rising and the falling spans
+     together, each a whole number of periods. Started from the deck's
+     initial state, the ring's period is within 0.17 % of its settled value
+     from the first whole period on, and the rest decays with a time
+     constant of about 1 ns (run/exp/settle-tt).
+   - Only p1 and n1 are saved.
+   - Every ac analysis solves its own operating point, and the DAC deck
+     solved six with gmin stepping, 13.6 CPU-s at ss (run/exp/dac-ss).
+     Each DAC end now takes one ac sweep, read at 1 kHz and 10 MHz, and
+     source stepping finds the operating point in a tenth of the time,
+     within 20 uV of the former vi (run/exp/dacsrc-CORNER).
+
+   The table below gives the CPU time that the bench printed, in seconds,
+   before the changes (run/ring-before-CORNER), with the ring deck's changes
+   alone (run/ring-after-CORNER) and with all of them (run/ring-final-CORNER).
+
+   ======  ======  ==================  =====
+   Corner  Before  Ring deck changes   All
+   ======  ======  ==================  =====
+   tt      409.0   101.5               105.1
+   ss      323.0   130.8               107.3
+   ff      644.8   96.8                100.4
+   ======  ======  ==================  =====
+
+   The CPU time moves with the load from other jobs by up to a third. The
+   same deck of an earlier step took 109 CPU-s at tt in one run
+   (run/ring-b-tt) and 150 in another (run/ring-b2-tt), so the runs at tt
+   and ff with all changes do not show the 1.5 to 2 CPU-s that the DAC deck
+   saves there.
+
+   Against the reference, every band moved by -0.04 to -0.14 % at tt, -0.01
+   to -0.11 % at ss and -0.06 to -0.23 % at ff, and the figures by at most
+   0.23 % (f_high_ghz at ff) and 0.26 points (overlap_pct at ss). The runs
+   compare within bounds of 0.3 % on the band edges, 1 point on the overlap
+   and 0.5 % on each band with `python3 scripts/ring_compare.py
+   run/ring-before-CORNER run/ring-final-CORNER`.
+
+Crossing count one short (fixed)
+   With the windows cut to about three periods, bands 11 to 17 at code 0 and
+   7 to 13 at code 1023 read no frequency at tt (run/ring-a-tt). The count
+   of crossings was the mean of their flags times the vector length, which
+   came out just under 3, so the test for three crossings failed. Each count
+   is now rounded to the nearest integer. The reference runs had no such
+   failure.
+
+Start from the initial state without an operating point (rejected)
+   With `uic`, and vi and vp given initial values as well, every other node
+   starts at 0 V, the bias of the band legs among them. Band 31 at code 0
+   then ran at 2.82 GHz, the frequency of band 0, against 5.91 GHz from the
+   operating point at tt (run/exp/profuic-tt), so every run keeps its
+   operating point. Changing the band sources with `alter` in place of a
+   reset saved nothing, because every transient solves its operating point
+   from the start (run/exp/profalter-tt). Source stepping in 4 or 10 fixed
+   steps did not converge at ff (run/exp/psrc4-ff), and a relative
+   tolerance of 2e-3 cut the Newton iterations by only 2 %
+   (run/exp/prel-ff).

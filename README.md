@@ -149,7 +149,11 @@ from an operating point and the output impedance of the DAC and bias block
 with that output as a Thevenin source, since the DAC is static there. Its
 figures moved by less than 3e-6 against the deck with the whole DAC at tt,
 for half the CPU time (run/ringsrc3-tt against run/ringtime-tt). It gave
-the band rows.
+the band rows. vp enters in the same way as the Thevenin equivalent of
+vmid, and each band runs at a 4 ps largest step for 0.1 ns and three
+quarters of a period of settling and two periods of reading. Against the
+bench of the CI run this lowers every band by 0.01-0.23 % (Design
+failures, section 11).
 
 | Figure (transistors, ring bench) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
@@ -332,7 +336,9 @@ runs and a fit a corner take about 30 CPU-minutes at tt and ss and twice
 that at ff, and the planted pump-filter fault runs the model bench a second
 time at every corner, so a CI of this form needs 200-230 CPU-minutes on
 this machine. The commits after d55d669 change the README,
-doc/failures.rst and signoff/pending only.
+doc/failures.rst and signoff/pending only, apart from the ring bench. By
+hand on this machine it now takes 105 (tt), 107 (ss) and 100 CPU-seconds
+(ff) against 409, 323 and 645 before (Design failures, section 11).
 
 ## 6. Tools
 
