@@ -35,8 +35,8 @@ Cvi     vi      0   {cout_low + dac_level * (cout_high - cout_low)}
 * Ring, its controls and its loads
 * ----------------------------------------------------------------------------
 * vp parked at vmid, again as the Thevenin equivalent from bench/ring_dac.sp.
-* The ring takes nothing else from the bias block, whose 38 devices cost a
-* sixth of each time step.
+* The ring takes nothing else from the bias block, whose 38 devices with the
+* pump's diode cost about a fifth of each time step.
 Vvp     vp_open 0   {vmid}
 Rvp     vp_open vp  {rmid}
 Cvp     vp      0   {cmid}

@@ -1216,8 +1216,9 @@ Ring bench over its CPU budget (fixed)
    and the device evaluation took nine tenths of the time. The operating
    point of each reset took about 500 iterations at tt, and about 2,500 at
    ff, where both gmin stepping methods failed before source stepping found
-   it (run/exp/prof-tt, run/exp/prof-ff). The bias block, of which the ring
-   takes only vmid, was 38 of the deck's 216 devices. Each run settled for
+   it (run/exp/prof-tt, run/exp/prof-ff). The bias block and the pump's
+   diode, of which the ring takes only vmid, were 38 of the deck's 216
+   devices. Each run settled for
    0.2 ns and 1.5 periods and then read about 3.5 periods.
 
    The following changes were made, each checked against the reference
