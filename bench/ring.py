@@ -110,6 +110,7 @@ def main():
             raise RingError(f"DAC or vmid output is not a positive level, R and C: {', '.join(passive)}")
         text = sim.run_deck(ring_text(levels), folder, "ring")
         bands = pick(text, RING_FIGURES, "ring.sp")
+        # every band printed once
         band_frequencies(text)
     except (RingError, RuntimeError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
