@@ -42,6 +42,11 @@ ROOT = sim.ROOT
 # switch opened, so the sweep runs on the default sparse solver.
 OPTIONS = "reltol=1e-5"
 POINTS = {"carry": 3, "swap": 2, "travel": 1}
+# A line moves between EDGE after one sweep point and EDGE before the next,
+# so every point falls on a flat part of every line. With the kinks on the
+# points, the same swap fell back to gmin stepping in every seed, and shifting
+# all positions by 1000 made it pass.
+EDGE = 0.25
 PARAM = re.compile(r"^\s*\.param\s+([A-Za-z_]\w*)\s*=\s*(\S+)", re.IGNORECASE)
 NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)"
 READBACK = re.compile(r"delvtrand\s+(\d+)\s+(\S+)\s+=\s+" + NUMBER)
@@ -121,6 +126,10 @@ def ramp(levels, places, top):
     one that is released over the last. At a carry the top lines move over
     the middle point.
     """
+    if len(levels) != len(places) or len(places) < 2:
+        raise ValueError(f"{len(levels)} levels for {len(places)} positions")
+    if any(later - earlier < 1 for earlier, later in zip(places, places[1:])):
+        raise ValueError("positions must rise by at least one point")
     points = [(places[0], levels[0])]
     for index in range(1, len(levels)):
         before, after = levels[index - 1], levels[index]
@@ -133,9 +142,7 @@ def ramp(levels, places, top):
             end = start + 1
         elif end - start > 1:
             start = end - 1
-        if points[-1][0] < start:
-            points.append((start, before))
-        points.append((end, after))
+        points += [(start + EDGE, before), (end - EDGE, after)]
     if points[-1][0] < places[-1]:
         points.append((places[-1], levels[-1]))
     return ", ".join(f"{place},{level}" for place, level in points)

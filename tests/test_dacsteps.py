@@ -299,6 +299,33 @@ def test_taps_along_one_unit_change_at_one_point():
     assert sources["dac_tap30"](2.5) == pytest.approx(0.5)
 
 
+def test_every_sweep_point_sits_on_a_flat_part_of_every_line():
+    sources = line_sources(dac.deck(["npump"], [0], 0.015, SWEEP))
+    for place in range(dac.positions(SWEEP)[-1] + 1):
+        for name, level in sources.items():
+            held = level(place)
+            assert held in (0.0, 1.0), (name, place)
+            assert level(place - 0.2) == held and level(place + 0.2) == held, (name, place)
+
+
+def test_ramp_known_answer_of_a_swap_in_both_orders():
+    assert dac.ramp([0, 1, 1], [0, 2, 3], False) == "0,0, 0.25,0, 0.75,1, 3,1"
+    assert dac.ramp([1, 0, 0], [0, 2, 3], False) == "0,1, 1.25,1, 1.75,0, 3,0"
+
+
+def test_ramp_of_a_top_line_at_a_carry():
+    assert dac.ramp([1, 0], [0, 3], True) == "0,1, 1.25,1, 1.75,0, 3,0"
+
+
+def test_ramp_with_garbled_positions_fails():
+    with pytest.raises(ValueError):
+        dac.ramp([0, 1], [0, 2, 3], False)
+    with pytest.raises(ValueError):
+        dac.ramp([0, 1, 0], [0, 2, 2], False)
+    with pytest.raises(ValueError):
+        dac.ramp([0], [0], False)
+
+
 def test_deck_alters_every_device_of_every_seed():
     devices = ["n.xdut.nunit0", "n.xbias.npass0_upper", "npump"]
     text = dac.deck(devices, [0, 1, 2], 0.015, SWEEP)
