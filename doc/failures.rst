@@ -1204,3 +1204,109 @@ Logic bench over its share of the CI time (open)
    would give, so the entry stays open. What is left is spread over the loop's
    arithmetic (about half), the logic (about a tenth) and the handling of
    the events, and no single part of it is worth more than a few percent.
+
+11. Integral DAC, low end of vi and bench time
+==============================================
+
+Negative steps at the low end of vi (open)
+   The unit on the fine bus sits above the units on the top, not below
+   them. Its tap lies k unit currents times one segment above vi, so at
+   seed 8 at tt its leg sat at 0.112 V on tap 31 against 0.102 V for the
+   units on the top (code 959), and every step along the last taps and the
+   carry to the top lowers its leg by about 10 mV (run/diag/op8). At a leg
+   of 0.10 V the unit's source has 30-40 mV of drain voltage left behind its
+   60-85 mV of degeneration, so its current follows the leg. The loss flows
+   through Rbase and the string above the tap, about 41 segments, while the
+   step is one segment of the same current, so a step stays positive only
+   while the unit's output conductance over its current is below
+   1 / (k I Rpath), about 1.7 /V at k = 29 to 31. A nominal unit gives
+   2.9 /V at a leg of 0.10 V and 1.5 /V at 0.12 V (run/diag/unit/base-tt),
+   and unit 29 of seed 8, which carries 348 nA against 268 nA, gave 5.6 /V.
+   The seeds with a step at or below zero at tt (4, 8, 12 and 14) are the
+   ones whose vi at code 1023 is at or below 0.112 V, and vi at code 1023
+   ranges from 0.095 to 0.265 V over the seeds (run/base-tt). The three
+   attempts below did not clear it, so row dac_step_min stays pending.
+
+Attempt 1, wider fine and tap switches (rejected)
+   With three fins on every fine and tap switch, the fine unit's leg rose
+   from 0.112 to 0.115 V at code 959 of seed 8 at tt, and the step from
+   959 to 960 fell from -0.3 to -0.4 mV (run/diag/op8-sw3). A lower drop on
+   the fine path lifts the fine unit further above the top units, which is
+   the wrong way.
+
+Attempt 2, less degeneration (rejected)
+   With 120 kohm and 80 kohm per unit (the reference diode's resistors in
+   proportion), a nominal unit's output conductance at a leg of 0.10 V fell
+   from 2.9 to 1.8 and 1.7 /V, and its current offset for 15 mV rose from
+   12 % to 19 % and 23 % (run/diag/unit). The units then carried more than
+   the reference, so vi at code 0 of seed 8 fell from 0.512 to 0.497 and
+   0.487 V and the low end fell with it, and the steps from 958 to 959 and
+   959 to 960 stayed at -0.2 and -0.3 mV (run/diag/op8-r120,
+   run/diag/op8-r80). The headroom gained in the source is lost again in
+   vi.
+
+Attempt 3, slvt switches (rejected)
+   With slvt fins in place of lvt on every tap, fine and top switch, the
+   smallest step at ss fell from -0.58 to -1.12 LSB and the smallest step
+   without mismatch from 0.335 to 0.118 LSB, with vi's ends unchanged to
+   0.1 mV (run/slvt-ss). With slvt on the fine switches alone they fell to
+   -1.40 and -0.025 LSB (run/slvtfine-ss). The idle switches leak at 125 C,
+   and the leakage bypasses part of the string by an amount that changes
+   at every carry.
+
+What the low end needs
+   A fine unit whose current does not follow its tap needs about 0.1 V more
+   than vi's low end leaves, whether in the source or in a cascode on the
+   fine bus. The other way is a narrower spread of the DAC's current over
+   the seeds: for vi at code 1023 to stay at 0.12 V or more, the current may
+   rise by at most about 7 % at the worst of 20 seeds, against 26 % at seed
+   8 (14 % from the bias block's copy and 11 % from the DAC's reference
+   diode). Eight more reference instances would cut the diode's part by
+   about a third, within the DAC's device budget, but the copy's part is
+   in the bias block.
+
+Sweep points on pwl kinks (fixed)
+   Each code line is a pwl of the sweep position, and its kinks sat exactly
+   on the sweep points. The swap from code 769 to 768 fell back to gmin
+   stepping in all 21 seeds at tt (run/w/ttall). With the same codes and
+   every position shifted by 1000 it passed in seeds 0 and 8, and with
+   three more points before the first code it still failed, so the failure
+   follows the position's value, not the history of the sweep (run/w/A,
+   run/w/B). Every line now moves between 0.25 of a point after one sweep
+   point and 0.25 before the next, so each sweep point lies on a flat part
+   of every line and applies the same code as before. The points that fall
+   back to gmin stepping, including the first operating point of each of
+   the 21 sweeps, fell as the table shows, and the bench's figures agree
+   with the former ones within 0.002 LSB (run/base-CORNER against
+   run/edge-CORNER).
+
+   ======  =============  =============  ==============  ==============  ======  ======
+   Corner  Fallbacks      Fallbacks      Iterations a    Iterations a    CPU-s   CPU-s
+           before         after          point, before   point, after    before  after
+   ======  =============  =============  ==============  ==============  ======  ======
+   tt      86             47             13.5            11.6            142     126
+   ss      55             21             10.1            9.1             97      99
+   ff      312            268            36.8            33.3            309     322
+   ======  =============  =============  ==============  ==============  ======  ======
+
+   The CPU figures move by about 10 % with the load from other jobs on the
+   machine, which is why ss and ff read higher after with fewer iterations.
+
+Bench over its budget (open)
+   The bench still takes more than 90 CPU-s a corner. At ss nearly all of
+   its time is the sweep points themselves (about 7.5 Newton iterations
+   each) and the first operating point of each sweep (about 380), which
+   ngspice solves from scratch whatever state the circuit holds. At ff the
+   points that fall back to gmin stepping take about two thirds of the
+   iterations. They fall at the top of vi's range (travels between taps,
+   the last point of a carry and the opening of a tap switch), where the
+   lvt switches, with about 0.2 V of gate drive, run in weak inversion as
+   source followers. The following did not cut them (ff seeds 0-5 or tt
+   seeds 0-4, run/o and run/w): a swap in one point, a swap of three points
+   with the releasing line at half level, half steps of the sweep, the
+   codes in rising order, the sweeps in alternating directions, other
+   orders of the lines at a carry, a waypoint at tap 16 of each travel,
+   itl2 of 20 to 400, itl1 = 5, gminsteps = 1, noopiter (every point then
+   steps gmin), pivrel = 0.1, gmin = 1e-10 and rshunt = 1e12. slvt switches
+   left 3 fallbacks in ff seeds 0-5 against 63 (run/w/ff6-slvt), but fail
+   the steps at ss (attempt 3 above). Row dac_bench_budget stays pending.
