@@ -1254,6 +1254,18 @@ Attempt 3, slvt switches (rejected)
    and the leakage bypasses part of the string by an amount that changes
    at every carry.
 
+Attempt 4, reference diode as 20 instances (rejected)
+   With the reference diode as 20 instances of two fins, each with
+   120 kohm, in place of eight of five fins, the DAC grows by 12 devices
+   and keeps vi's ends to 0.1 mV without mismatch. vi at code 1023 then
+   spans 0.111-0.251 V over the seeds at tt against 0.095-0.265 V, and the
+   smallest step is 0.031 LSB at tt and -0.147 LSB at ss, both at seed 5,
+   code 991, whose vi at code 1023 is 0.111 and 0.114 V (run/ref20-tt,
+   run/ref20-ss). The offsets of every device are drawn afresh when the
+   device count changes, so the seeds are not the former ones. The
+   diode's share of the spread is smaller, but the bias block's copy
+   keeps most of it, and the DAC is then over its device budget.
+
 What the low end needs
    A fine unit whose current does not follow its tap needs about 0.1 V more
    than vi's low end leaves, whether in the source or in a cascode on the
