@@ -1259,9 +1259,10 @@ Attempt 4, reference diode as 20 instances (rejected)
    120 kohm, in place of eight of five fins, the DAC grows by 12 devices
    and keeps vi's ends to 0.1 mV without mismatch. vi at code 1023 then
    spans 0.111-0.251 V over the seeds at tt against 0.095-0.265 V, and the
-   smallest step is 0.031 LSB at tt and -0.147 LSB at ss, both at seed 5,
-   code 991, whose vi at code 1023 is 0.111 and 0.114 V (run/ref20-tt,
-   run/ref20-ss). The offsets of every device are drawn afresh when the
+   smallest step is 0.031 LSB at tt, -0.147 LSB at ss and 0.091 LSB at ff,
+   all at seed 5, code 991, whose vi at code 1023 is 0.111 V at tt and
+   0.114 V at ss (run/ref20-CORNER). The largest step is 1.66, 1.62 and
+   1.65 LSB. The offsets of every device are drawn afresh when the
    device count changes, so the seeds are not the former ones. The
    diode's share of the spread is smaller, but the bias block's copy
    keeps most of it, and the DAC is then over its device budget.
