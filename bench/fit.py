@@ -32,13 +32,14 @@ ROOT = sim.ROOT
 # Run plan
 # ----------------------------------------------------------------------------
 STEP            = "2p"      # the loop bench's step; 70 points a period at 7 GHz
-OTHER_STEP      = "1.9p"    # a time grid off the 2 ps one, for a run that stalled on it
-HALF_STEP       = "1p"
+OTHER_STEP      = 0.95      # a time grid just off the largest step, for a run that stalled on it
+HALF_STEP       = 0.5
 DAC_BITS        = 10
 BAND_BITS       = 5
 DAC_CODES       = list(range(0, 1024, 32)) + [1023]
 BAND_TABLE      = (0, 8, 16, 24, 31)   # bands measured; the others from a cubic
 MID_CODE        = 512
+SPLIT_CODE      = 768       # DC operating points: the last code of the first part
 SEARCH_CODE     = 768       # the logic's band search holds the DAC here
 VP_STEP         = 0.020     # vp offset for the gain on vp
 EDGE            = 30e-12    # reference source edges
@@ -92,10 +93,11 @@ class Corner:
 class Bench:
     """Runs decks in the fit folder and counts their CPU time."""
 
-    def __init__(self, folder, corner, log):
+    def __init__(self, folder, corner, log, step=STEP):
         self.folder = Path(folder)
         self.corner = corner
         self.log = log
+        self.step = step
         self.cpu = 0.0
 
     def run(self, name, lines, tight=False, retries=True):
@@ -116,15 +118,16 @@ class Bench:
         first, second = (tightened, lines) if tight else (lines, tightened)
 
         def stepped(step):
-            return [re.sub(rf"(?<=\s){STEP}(?=\s|$)", step, line)
+            return [re.sub(rf"(?<=\s){re.escape(self.step)}(?=\s|$)", step, line)
                     if line.strip().startswith("tran ") else line for line in first]
-        other, finer = stepped(OTHER_STEP), stepped(HALF_STEP)
+        other_step, half_step = scaled_step(self.step, OTHER_STEP), scaled_step(self.step, HALF_STEP)
+        other, finer = stepped(other_step), stepped(half_step)
         gear = [line.replace("method=trap", "method=gear") for line in first]
         attempts = [(first, None),
                     (gear, "Gear's method"),
                     (second, f"the {'default' if tight else 'tighter'} tolerances"),
-                    (other, f"a {OTHER_STEP} step"),
-                    (finer, f"a {HALF_STEP} step")]
+                    (other, f"a {other_step} step"),
+                    (finer, f"a {half_step} step")]
         for lines_now, change in attempts if retries else attempts[:1]:
             if change:
                 self.log(f"{name}: the time step stalled; run again with {change}")
@@ -167,6 +170,17 @@ class Bench:
         if bad:
             raise FitError(f"{deck} printed a value that is not finite for {', '.join(bad)}")
         return values
+
+
+def scaled_step(step, factor):
+    """A time step as SPICE text, `factor` times the given one, in ps."""
+    try:
+        value = measure.spice_number(step)
+    except (measure.MeasureError, ValueError, TypeError):
+        raise FitError(f"time step {step!r} is not a number") from None
+    if not (math.isfinite(value) and 0 < value < 1e-9):
+        raise FitError(f"time step {step!r} is not a time step of the fit")
+    return f"{value * factor * 1e12:.3g}p"
 
 
 def bits(value, width):
@@ -297,31 +311,53 @@ def dc_blocks(bench):
     vmid and vp, so Cp includes the pump's drains and the ring's vp gates.
     """
     corner = bench.corner
-    # KLU left a DAC code's operating point singular at ff (on a switch's
-    # inner node) where the default solver converges
-    lines = head("bias, DAC, pump and filter at DC and small signal", solver="")
-    lines += ["Vdda vdda 0 {vdd}", f"Vbias_en bias_en 0 {corner.level(1)}",
-              f"Vring_en ring_en 0 {corner.level(0)}", "Vinj inj 0 0",
-              f"Vcp_en cp_en 0 {corner.level(1)}", "Vup up 0 0", f"Vupb upb 0 {corner.level(1)}",
-              "Vdn dn 0 0", f"Vdnb dnb 0 {corner.level(1)}"]
-    lines += dac_sources(corner, 0) + levels(corner, "band", 16, BAND_BITS)
-    lines += ["xbias  bias_en ibias_cp ibias_dac vmid vdda 0 bias",
-              dac_instance(),
-              "xcp    up upb dn dnb cp_en ibias_cp vmid vp vdda 0 cp",
-              f"xring  vp vi {bus('band', BAND_BITS)} inj ring_en p1 n1 p2 n2 vdda 0 ring",
-              "* test currents, and vp held through Rhold for the pump currents",
-              "Ivi  0 vi   dc 0 ac 0", "Ivp  0 vp   dc 0 ac 0", "Imid 0 vmid dc 0 ac 0",
-              "Vhold hold 0 0.35", "Rhold hold vp 1e12"]
 
-    control = [".control", "op", *echo("vmid", "v(vmid)"), "set vmid_text = \"$&vmid\""]
-    state = dac_code.levels(0)
-    for code in DAC_CODES:
-        now = dac_code.levels(code)
-        changes = [f"alter v{name} dc = {corner.level(level)}" for name, level in now.items()
-                   if level != state[name]]
-        state = now
-        # code 0 reads the first operating point
-        control += changes + (["op"] if changes else []) + echo(f"vi_{code}", "v(vi)")
+    def circuit(code):
+        # KLU left a DAC code's operating point singular at ff (on a switch's
+        # inner node) where the default solver converges
+        lines = head("bias, DAC, pump and filter at DC and small signal", solver="")
+        lines += ["Vdda vdda 0 {vdd}", f"Vbias_en bias_en 0 {corner.level(1)}",
+                  f"Vring_en ring_en 0 {corner.level(0)}", "Vinj inj 0 0",
+                  f"Vcp_en cp_en 0 {corner.level(1)}", "Vup up 0 0", f"Vupb upb 0 {corner.level(1)}",
+                  "Vdn dn 0 0", f"Vdnb dnb 0 {corner.level(1)}"]
+        lines += dac_sources(corner, code) + levels(corner, "band", 16, BAND_BITS)
+        lines += ["xbias  bias_en ibias_cp ibias_dac vmid vdda 0 bias",
+                  dac_instance(),
+                  "xcp    up upb dn dnb cp_en ibias_cp vmid vp vdda 0 cp",
+                  f"xring  vp vi {bus('band', BAND_BITS)} inj ring_en p1 n1 p2 n2 vdda 0 ring",
+                  "* test currents, and vp held through Rhold for the pump currents",
+                  "Ivi  0 vi   dc 0 ac 0", "Ivp  0 vp   dc 0 ac 0", "Imid 0 vmid dc 0 ac 0",
+                  "Vhold hold 0 0.35", "Rhold hold vp 1e12"]
+        return lines
+
+    def code_steps(codes):
+        control = []
+        state = dac_code.levels(codes[0])
+        for code in codes:
+            now = dac_code.levels(code)
+            changes = [f"alter v{name} dc = {corner.level(level)}" for name, level in now.items()
+                       if level != state[name]]
+            state = now
+            # the first code reads the first operating point
+            control += changes + (["op"] if changes else []) + echo(f"vi_{code}", "v(vi)")
+        return control
+
+    # Each operating point from scratch goes through gmin stepping (0.75
+    # CPU-s at tt). Nodesets from one operating point let most codes converge
+    # in a few Newton steps, and a code that still fails falls back to gmin
+    # stepping with the same answer, so the codes are split at SPLIT_CODE and
+    # each part starts from the operating point at its upper end. The small-
+    # signal and pump runs stay at code 1023, as before.
+    low_codes = [code for code in DAC_CODES if code <= SPLIT_CODE]
+    high_codes = [code for code in DAC_CODES if code > SPLIT_CODE]
+    low_lines = circuit(low_codes[0]) + nodesets(bench, "dc_nodesets_low", circuit(low_codes[-1]))
+    high_lines = circuit(high_codes[0]) + nodesets(bench, "dc_nodesets_high", circuit(high_codes[-1]))
+
+    control = [".control", "op", *echo("vmid", "v(vmid)")] + code_steps(low_codes)
+    text = bench.run("dc_codes", low_lines + control + [".endc", ".end"])
+    vmid = bench.figures(text, ["vmid"], "dc_codes")["vmid"]
+
+    control = [".control", "op"] + code_steps(high_codes)
 
     # small signal: DAC output, then the two filter ports
     for frequency in POLE_HZ:
@@ -337,8 +373,8 @@ def dc_blocks(bench):
 
     # pump currents at vp = vmid and 0.1 V either side; a sweep converges at
     # ff where single operating points of the switched pump do not
-    control += ["alter @rhold[resistance] = 1e-3", "let hold_low = $vmid_text - 0.1",
-                "let hold_high = $vmid_text + 0.1", "set hold_low = \"$&hold_low\"",
+    control += ["alter @rhold[resistance] = 1e-3", f"let hold_low = {vmid:.6e} - 0.1",
+                f"let hold_high = {vmid:.6e} + 0.1", "set hold_low = \"$&hold_low\"",
                 "set hold_high = \"$&hold_high\""]
     states = {"idle": (0, 1, 0, 1), "up": (1, 0, 0, 1), "dn": (0, 1, 1, 0)}
     for name, (up, upb, dn, dnb) in states.items():
@@ -348,7 +384,7 @@ def dc_blocks(bench):
         for index, offset_name in enumerate(("low", "mid", "high")):
             control += echo(f"ihold_{name}_{offset_name}", f"i(vhold)[{index}]")
     control += [".endc", ".end"]
-    text = bench.run("dc_blocks", lines + control)
+    text += bench.run("dc_blocks", high_lines + control)
 
     names = (["vmid"] + [f"vi_{code}" for code in DAC_CODES]
              + [f"zvi_{part}_{frequency:.0f}" for frequency in POLE_HZ for part in ("re", "im")]
@@ -466,7 +502,7 @@ def ring_bands(bench, dc):
     control = [".control", "set filetype=binary", "set stop_time = 2.2n"]
     for band, code, name in runs:
         control += [f"alterparam band = {band}", f"alterparam vi_level = {vi[code]:.6f}", "reset",
-                    f"tran {STEP} $stop_time 0 {STEP}",
+                    f"tran {bench.step} $stop_time 0 {bench.step}",
                     f"write {name}.raw v(p1) v(n1) v(p2) v(n2)",
                     # next start: the state after the last rising crossing,
                     # and 3.3 periods of this band, which hold three rising
@@ -594,7 +630,7 @@ def ring_operating(bench, dc, band, start, band_hz, target, segments=SEGMENTS):
                        f"ring band {band} over DAC codes and vp", counting=True)
     lines += [".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items())]
     saved = " ".join(f"v({node})" for node in RING_NODES + BIAS_NODES)
-    lines += [".control", "set filetype=binary", f"tran {STEP} {now + 0.37e-12:.6e} 0 {STEP}",
+    lines += [".control", "set filetype=binary", f"tran {bench.step} {now + 0.37e-12:.6e} 0 {bench.step}",
               f"write {name}.raw {saved}", ".endc", ".end"]
     bench.run(name, lines)
 
@@ -714,7 +750,7 @@ def edge_run(bench, name, slots, delays, loads, low, prime=True, retry=True):
                                                   for when, slot in zip(changes, slots[1:])]
         lines += code_lines(corner, prefix, width, schedule)
     lines += [".control", "set filetype=binary", "save v(ref_in) v(ref) v(dref) v(inj) v(samp)",
-              f"tran {STEP} {stop:.6e} 0 {STEP} uic", f"write {name}.raw", ".endc", ".end"]
+              f"tran {bench.step} {stop:.6e} 0 {bench.step} uic", f"write {name}.raw", ".endc", ".end"]
     # The delay line alone, its outputs lightly loaded, has mostly stalled
     # with the default tolerances. A stall that both tolerances meet sits at
     # one source corner of one schedule, so a stalled run is first repeated
@@ -1044,7 +1080,7 @@ def samplers(bench, waves, pw_code):
     def trial(edge_expr):
         return [f"let edge = {edge_expr}",
                 f"alter @vsrc[pulse] = [ 0 {corner.vdd:.4f} $&edge {EDGE:.3e} {EDGE:.3e} 1n 2n ]",
-                f"tran {STEP} {stop:.6e} 0 {STEP}",
+                f"tran {bench.step} {stop:.6e} 0 {bench.step}",
                 "let last = length(time) - 1",
                 "let decision = v(sign1)[$&last]",
                 "set decision_text = \"$&decision\"",
@@ -1059,7 +1095,7 @@ def samplers(bench, waves, pw_code):
         control = [".control", "setplot const", "let unresolved = 0", "let misses = 0", "let wide = 0"]
         # samp delay from the source edge, then a first guess of the balance;
         # samp has risen long before the replayed crossing
-        control += [f"tran {STEP} {CROSS_AT:.6e} 0 {STEP}",
+        control += [f"tran {bench.step} {CROSS_AT:.6e} 0 {bench.step}",
                     f"meas tran samp_at when v(samp)={half:.4f} rise=1",
                     "let delay = samp_at - 50p - " + f"{EDGE / 2:.4e}",
                     "echo delay = $&delay", "set delay_text = \"$&delay\"", "setplot const",
@@ -1161,7 +1197,7 @@ def injection(bench, dc, timing, band, start, frequency, pw_code, fref, lag=0.0)
     lines += ring_loads() + reference_path()
     lines += ["xpfd   ref fb up upb dn dnb early vdda 0 pfd"]
     lines += [".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items())]
-    lines += [".control", "set filetype=binary", f"tran {STEP} {stop:.6e} 0 {STEP}",
+    lines += [".control", "set filetype=binary", f"tran {bench.step} {stop:.6e} 0 {bench.step}",
               f"write {name}.raw v(p1) v(n1) v(inj) v(samp) v(fb) v(ref_in) v(ref)", ".endc", ".end"]
     # At ff the 2 ps step stalls on the first pulse with both tolerances and
     # the run passes at 1 ps. A damped trapezoidal rule (xmu 0.4) passed at
@@ -1277,7 +1313,7 @@ def pfd_run(bench, rises, shifted, stop, period):
               "* the DAC's reference diode takes the bias block's second copy",
               "Ndacdiode ibias_dac ibias_dac 0 0 nmos_lvt l=40n nfin=8",
               ".control", "set filetype=binary", "save v(ref) v(fb) v(up) v(dn)",
-              f"tran {STEP} {stop:.6e} 0 {STEP} uic", "write pfd.raw", ".endc", ".end"]
+              f"tran {bench.step} {stop:.6e} 0 {bench.step} uic", "write pfd.raw", ".endc", ".end"]
     bench.run("pfd", lines)
     data = bench.raw("pfd.raw")
     time_axis = data["time"]
@@ -1296,11 +1332,12 @@ def pfd_run(bench, rises, shifted, stop, period):
 # Main
 # ----------------------------------------------------------------------------
 
-def run(folder, corner_name, log, frefs=None):
+def run(folder, corner_name, log, frefs=None, step=STEP):
     """Measures every block at the corner and writes folder/fit.json.
 
     The ring's operating points and the injection are measured at each
-    reference end in frefs, both ends of the corner by default.
+    reference end in frefs, both ends of the corner by default. Every
+    transient run takes `step` as its largest time step.
     """
     folder = Path(folder)
     sim.prepare(folder, corner_name, os.environ.get("SIGNOFF_HEADER"), None)
@@ -1308,9 +1345,11 @@ def run(folder, corner_name, log, frefs=None):
              else sim.cells_text(kit=False))
     (folder / "cells.spice").write_text(f".include {sim.kit_cells()}\n{cells}\n")
     corner = Corner(corner_name, (folder / "header.spice").read_text())
-    bench = Bench(folder, corner, log)
+    scaled_step(step, 1.0)
+    bench = Bench(folder, corner, log, step)
     log(f"fit at {corner_name}: vdd {corner.vdd} V, {corner.temp} C, fref "
-        f"{corner.fref[0] / 1e6:.1f}-{corner.fref[1] / 1e6:.1f} MHz, ndiv {corner.ndiv}")
+        f"{corner.fref[0] / 1e6:.1f}-{corner.fref[1] / 1e6:.1f} MHz, ndiv {corner.ndiv}, "
+        f"largest step {step}")
 
     def spent(stage):
         log(f"{stage}: {bench.cpu - spent.last:.1f} CPU seconds")
@@ -1391,6 +1430,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir")
+    parser.add_argument("--fref", type=float, action="append",
+                        help="reference frequency in Hz of one end to fit (repeatable); both ends by default")
+    parser.add_argument("--step", default=STEP, help="largest time step of every transient run")
     args = parser.parse_args()
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "run" / f"fit-{args.corner}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -1404,7 +1446,7 @@ def main():
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        result = run(folder, args.corner, log)
+        result = run(folder, args.corner, log, frefs=args.fref, step=args.step)
     except FitError as error:
         log(f"fit failed: {error}")
         return 1
