@@ -32,7 +32,7 @@ RULES = [
     (r"ring\.operating\[\d+\]\.kvp",                  "relative", 0.01),
     (r"ring\.operating\[\d+\]\.kvi",                  "relative", 0.01),
     (r"ring\.operating\[\d+\]\.vi\[\d+\]",            "absolute", 1e-4),
-    (r"(ring\.injection\[\d+\]\.)?inj_share",         "absolute", 0.01),
+    (r"ring\.(injection\[\d+\]\.)?inj_share",         "absolute", 0.01),
     (r"ring\.(injection\[\d+\]\.)?inj_null_error",    "absolute", 0.2e-12),
     (r"ring\.(injection\[\d+\]\.)?inj_curve_\w+\[\d+\]", "absolute", 0.2e-12),
     (r"ring\.injection\[\d+\]\.width",                "absolute", 0.2e-12),

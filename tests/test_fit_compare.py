@@ -40,6 +40,8 @@ def test_identical_fits_pass():
     (("ring", "band_hz", 1), 2.5e-4, False),
     (("ring", "operating", 0, "kvp"), -0.009, True),    # relative 1 %
     (("ring", "operating", 0, "kvp"), 0.011, False),
+    (("ring", "inj_share"), 0.018, True),               # absolute 0.01
+    (("ring", "inj_share"), 0.025, False),
     (("dtline", "centre0"), 0.09e-12 / 2.34e-10, True),  # absolute 0.1 ps
     (("dtline", "centre0"), 0.11e-12 / 2.34e-10, False),
 ])
