@@ -241,6 +241,10 @@ def head(title, solver="klu", extra="", method="trap"):
 # run/acct, by hand).
 PULSED_RING = "gminsteps=0 abstol=1e-10"
 
+# A free ring run at tt stalled at a 4 ps step with the default current
+# tolerance and ran with 100 pA, so the ring runs take it too.
+FREE_RING = "abstol=1e-10"
+
 
 def ring_loads():
     """The ring's own loads, as in the ring bench."""
@@ -444,7 +448,7 @@ def ring_lines(corner, vi, vp, band, title, counting=False):
     neither moves within a ring run, and a source at the level that the
     blocks give in the DC run stands in for their outputs.
     """
-    lines = head(title)
+    lines = head(title, extra=FREE_RING)
     enable = pwl([(0.0, 0.0), (20e-12, 0.0), (40e-12, corner.vdd)]) if counting else "0"
     lines += ["Vdda vdda 0 {vdd}", f"Vvi vi 0 {vi}", f"Vvp vp 0 {vp}",
               "Vinj inj 0 0", f"Vring_en ring_en 0 {corner.level(1)}", f"Vdiv_en div_en 0 {enable}",
@@ -676,6 +680,9 @@ SHORT   = 0.8e-9   # low time before an edge, where the fine node has settled
 SETTLED = 0.5e-12  # largest change of the fine range from SHORT to half a period
 PRIME   = 0.2e-9   # high time of a priming edge, long enough to pass the fine node at ss
 GAP     = 0.1e-9   # low time before a priming edge
+# Wait for the widths run's edges, scaled like a delay. The pulse ended
+# 0.40 ns after the source edge at ss (pw 3) and the run checks that it has.
+WIDTHS_WAIT = 0.35e-9
 
 
 def path_lines(corner, title, loads=True):
@@ -850,7 +857,7 @@ def reference_timing(bench):
     # settling, and a pulse-width change leaves no first-edge error, so this
     # run leaves a shorter low phase and primes only its first edge.
     slots = [(0, 0, pw) for pw in range(4)]
-    full = edge_run(bench, "timing_widths", slots, [0.5e-9] * 4, loads=True, low=SHORT,
+    full = edge_run(bench, "timing_widths", slots, [WIDTHS_WAIT] * 4, loads=True, low=SHORT,
                     prime=False)
     widths = [entry["width"] for entry in full]
     pw_codes = [measure.nearest_index(widths, 0.25 / (corner.ndiv * fref)) for fref in corner.fref]
@@ -929,7 +936,7 @@ SEED_SPAN   = 12e-12
 # lies on the grid of its full search, so a balance inside gives the full
 # search's answer in fewer trials; an end that never moves sends the search
 # over the full window.
-NEAR        = (1.25e-12, 6.25e-12)
+NEAR        = (3.4375e-12, 5.9375e-12)
 SEED_NEAR   = (-6e-12, 6e-12)
 
 
@@ -1339,13 +1346,13 @@ def run(folder, corner_name, log, frefs=None, step=STEP):
     reference end in frefs, both ends of the corner by default. Every
     transient run takes `step` as its largest time step.
     """
+    scaled_step(step, 1.0)
     folder = Path(folder)
     sim.prepare(folder, corner_name, os.environ.get("SIGNOFF_HEADER"), None)
     cells = (Path(os.environ["SIGNOFF_NETLIST"]).read_text() if os.environ.get("SIGNOFF_NETLIST")
              else sim.cells_text(kit=False))
     (folder / "cells.spice").write_text(f".include {sim.kit_cells()}\n{cells}\n")
     corner = Corner(corner_name, (folder / "header.spice").read_text())
-    scaled_step(step, 1.0)
     bench = Bench(folder, corner, log, step)
     log(f"fit at {corner_name}: vdd {corner.vdd} V, {corner.temp} C, fref "
         f"{corner.fref[0] / 1e6:.1f}-{corner.fref[1] / 1e6:.1f} MHz, ndiv {corner.ndiv}, "

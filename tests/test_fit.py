@@ -130,8 +130,8 @@ DECK = ["* deck", ".include header.spice", ".include cells.spice", ".options met
         "V1 a 0 1", ".control", "tran 2p 1n 0 2p uic", "  tran 2p 2n 0 2p", ".endc"]
 
 
-def stalling_bench(tmp_path, failures):
-    bench = fit.Bench(tmp_path, None, lambda message: None)
+def stalling_bench(tmp_path, failures, step=fit.STEP):
+    bench = fit.Bench(tmp_path, None, lambda message: None, step)
     tried = []
 
     def fake_run(name, lines):
@@ -174,6 +174,40 @@ def test_stall_five_times_fails(tmp_path):
     with pytest.raises(fit.FitError):
         bench.run("deck", DECK)
     assert len(tried) == 5
+
+
+def test_stall_repeats_follow_a_4p_step(tmp_path):
+    bench, tried = stalling_bench(tmp_path, 4, step="4p")
+    deck = [line.replace("2p", "4p") for line in DECK]
+    assert bench.run("deck", deck) == "done"
+    assert "tran 4p 1n 0 4p uic" in tried[0] and "tran 4p 1n 0 4p uic" in tried[1]
+    assert "tran 3.8p 1n 0 3.8p uic" in tried[3] and "  tran 3.8p 2n 0 3.8p" in tried[3]
+    assert "tran 2p 1n 0 2p uic" in tried[4] and "  tran 2p 2n 0 2p" in tried[4]
+
+
+def test_stall_repeats_leave_other_times_alone(tmp_path):
+    bench, tried = stalling_bench(tmp_path, 3, step="4p")
+    bench.run("deck", [".control", "tran 4p 14p 0 4p", ".endc"])
+    assert "tran 3.8p 14p 0 3.8p" in tried[3]
+
+
+def test_scaled_step_known_answers():
+    assert fit.scaled_step("2p", fit.OTHER_STEP) == "1.9p"
+    assert fit.scaled_step("2p", fit.HALF_STEP) == "1p"
+    assert fit.scaled_step("4p", fit.OTHER_STEP) == "3.8p"
+    assert fit.scaled_step("4e-12", fit.HALF_STEP) == "2p"
+
+
+@pytest.mark.parametrize("step", ["fast", "", None, "0", "-2p", "2n", "nan"])
+def test_scaled_step_garbled_fails(step):
+    with pytest.raises(fit.FitError):
+        fit.scaled_step(step, fit.HALF_STEP)
+
+
+def test_run_garbled_step_fails_before_any_run(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.run(tmp_path / "fit", "tt", lambda message: None, step="fast")
+    assert not (tmp_path / "fit").exists()
 
 
 def test_other_failure_is_not_retried(tmp_path):
@@ -318,7 +352,7 @@ def test_snapshot_without_a_crossing_or_node_fails():
 def test_near_steps_known_answer():
     assert fit.near_steps(10e-12, 7, (1.25e-12, 6.25e-12)) == 5
     assert fit.near_steps(12e-12, 6, (-3e-12, 3e-12)) == 4
-    assert fit.near_steps(fit.WINDOW, fit.STEPS, fit.NEAR) == 5
+    assert fit.near_steps(fit.WINDOW, fit.STEPS, fit.NEAR) == 4
     assert fit.near_steps(fit.SEED_SPAN, fit.SEED_STEPS, fit.SEED_NEAR) == 5
 
 
@@ -343,7 +377,7 @@ def full_bisection(balance, centre, window, steps):
     return (low + high) / 2
 
 
-def run_search(tmp_path, balance, ends, late_high=True, at_low=None):
+def run_search(tmp_path, balance, ends, late_high=True, at_low=None, near=(1.25e-12, 6.25e-12)):
     """Runs the generated search in ngspice with a trial that decides on the edge alone."""
     def trial(expression):
         decide = "gt" if late_high else "lt"
@@ -355,7 +389,7 @@ def run_search(tmp_path, balance, ends, late_high=True, at_low=None):
              "let guess = 100e-12"]
     if at_low is not None:
         lines.append(f"let at_low = {at_low}")
-    lines += fit.search(trial, "test", "guess", 10e-12, 7, (1.25e-12, 6.25e-12), ends)
+    lines += fit.search(trial, "test", "guess", 10e-12, 7, near, ends)
     lines += [*fit.echo("search_trials", "trials"), *fit.echo("search_wide", "wide"),
               *fit.echo("search_misses", "misses"), ".endc", ".end"]
     deck = tmp_path / "search.sp"
@@ -379,6 +413,17 @@ def test_search_gives_the_full_answer(tmp_path, offset, wide, late_high):
     # one end and five steps inside the near range; both ends and seven more over the
     # window (the echo keeps six digits, 1 fs here)
     assert found["search_trials"] == 6 + wide * 9
+
+
+@pytest.mark.parametrize("late_high", [True, False])
+@pytest.mark.parametrize("offset, wide", [(4.1e-12, 0), (5.4e-12, 0), (3.7e-12, 0),
+                                          (3.5e-12, 1), (5.85e-12, 1)])
+def test_search_over_the_fit_range(tmp_path, offset, wide, late_high):
+    found = run_search(tmp_path, 100e-12 + offset, "both", late_high, near=fit.NEAR)
+    expected = full_bisection(100e-12 + offset, 100e-12, fit.WINDOW, fit.STEPS)
+    assert found["edge_test"] == pytest.approx(expected, abs=1e-15)
+    assert found["search_wide"] == wide
+    assert found["search_trials"] == 5 + wide * 9
 
 
 def test_search_without_ends_takes_the_given_polarity(tmp_path):
