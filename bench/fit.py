@@ -100,7 +100,7 @@ class Bench:
         self.step = step
         self.cpu = 0.0
 
-    def run(self, name, lines, tight=False, retries=True):
+    def run(self, name, lines, tight=False, retries=True, expected=()):
         """Runs a deck; with `retries` a stalled time step gets more tries.
 
         The default charge tolerance (10 fC) is far above the charge on a
@@ -132,16 +132,16 @@ class Bench:
             if change:
                 self.log(f"{name}: the time step stalled; run again with {change}")
             try:
-                return self._run(name, lines_now)
+                return self._run(name, lines_now, expected)
             except FitError as error:
                 if ("timestep too small" not in str(error).lower() or lines_now is finer
                         or not retries):
                     raise
 
-    def _run(self, name, lines):
+    def _run(self, name, lines, expected=()):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            text = sim.run_deck("\n".join(lines) + "\n", self.folder, name)
+            text = sim.run_deck("\n".join(lines) + "\n", self.folder, name, expected=expected)
         except RuntimeError as error:
             raise FitError(str(error)) from None
         finally:
@@ -938,6 +938,11 @@ SEED_SPAN   = 12e-12
 # over the full window.
 NEAR        = (3.4375e-12, 5.9375e-12)
 SEED_NEAR   = (-6e-12, 6e-12)
+# A trial is decided when the latch outputs lie at least 0.85 vdd apart and
+# sign1 lies within a tenth of vdd of the rail that they give (latch outputs
+# can overshoot the rails by about 5 %).
+DONE        = 0.43
+HALTED      = ("doAnalyses: pause requested", "tran simulation interrupted")
 
 
 def sampler_devices(cells_text):
@@ -957,6 +962,15 @@ def sampler_devices(cells_text):
     if not names:
         raise FitError("no transistor found in the sampler subcircuit")
     return names
+
+
+def decided_source(vdd):
+    """Source on node done, positive once the p1/n1 sampler and sign1 agree."""
+    return (f"Bdone done 0 V = (v(xsamp1.outp) - v(xsamp1.outn)) * (v(sign1) - {vdd / 2:.4f})")
+
+
+def decided_stop(vdd):
+    return f"stop when v(done) > {DONE * vdd ** 2:.5f}"
 
 
 def replay(waves, centre, node):
@@ -1079,7 +1093,8 @@ def samplers(bench, waves, pw_code):
                   "xsamp2 p2 n2 samp sign2 vdda 0 sampler",
                   "* synchroniser inputs of the logic",
                   "xsync1 0 vdda sign1 sync1 INVx1_ASAP7_75t_R",
-                  "xsync2 0 vdda sign2 sync2 INVx1_ASAP7_75t_R"]
+                  "xsync2 0 vdda sign2 sync2 INVx1_ASAP7_75t_R",
+                  decided_source(corner.vdd)]
         lines += levels(corner, "pw", pw_code, 2)
         lines += [f"V{node} {node} 0 {replay(waves, centre, node)}" for node in RING_NODES]
         decks[kind] = lines + nodesets(bench, f"sampler_{kind}_op", lines)
@@ -1109,6 +1124,11 @@ def samplers(bench, waves, pw_code):
                     "destroy all",
                     "setplot const", "let delay = $delay_text",
                     f"let guess = {CROSS_AT:.4e} - {EDGE / 2:.4e} - delay"]
+        # A trial ends once its decision is made, 20 to 110 ps after samp at
+        # tt, instead of running to its stop time. Where the latch resolves
+        # against sign1 the condition never holds and the trial runs its full
+        # length as before.
+        control += [decided_stop(corner.vdd)]
         control += search(trial, "nominal", "guess", WINDOW, STEPS, NEAR, "both")
         if kind == "rise":
             control += [f"let sigma = {corner.vt_sigma:.5f}", "let nominal = (low + high) / 2"]
@@ -1122,7 +1142,7 @@ def samplers(bench, waves, pw_code):
         control += [*echo("unresolved_trials", "unresolved"), *echo("bracket_misses", "misses"),
                     *echo("wide_searches", "wide"), ".endc", ".end"]
         # the kit buffer's inner node stalls the step at ff with the default tolerances
-        text = bench.run(f"sampler_{kind}", lines + control, tight=True)
+        text = bench.run(f"sampler_{kind}", lines + control, tight=True, expected=HALTED)
         names = ["delay", "edge_nominal", "unresolved_trials", "bracket_misses", "wide_searches"]
         if kind == "rise":
             names += [f"edge_seed{seed}" for seed in range(1, SEEDS + 1)]

@@ -74,11 +74,13 @@ def prepare(folder, corner_name, header=None, netlist=None):
         Path(netlist).read_text() if netlist else cells_text())
 
 
-def run_deck(deck_text, folder, name="deck", timeout=None):
+def run_deck(deck_text, folder, name="deck", timeout=None, expected=()):
     """Runs a finished deck in folder and returns the log text.
 
     ngspice can abort on a failed time step and still exit 0, so the log is
-    searched too. Raises RuntimeError on any failure.
+    searched too. Raises RuntimeError on any failure. Log lines equal to one
+    of `expected` (such as the notes of a run halted by a stop condition)
+    are not failures.
     """
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
@@ -90,7 +92,7 @@ def run_deck(deck_text, folder, name="deck", timeout=None):
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if FATAL.search(line) and "warning" not in line.lower()
-           and "reltol" not in line.lower()]
+           and "reltol" not in line.lower() and line.strip() not in expected]
     if result.returncode != 0 or bad:
         tail = "\n".join(bad[:5]) or text[-800:]
         raise RuntimeError(f"ngspice failed on {deck} (exit {result.returncode}):\n{tail}")

@@ -134,7 +134,7 @@ def stalling_bench(tmp_path, failures, step=fit.STEP):
     bench = fit.Bench(tmp_path, None, lambda message: None, step)
     tried = []
 
-    def fake_run(name, lines):
+    def fake_run(name, lines, expected=()):
         tried.append(lines)
         if len(tried) <= failures:
             raise fit.FitError("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
@@ -214,7 +214,7 @@ def test_other_failure_is_not_retried(tmp_path):
     bench = fit.Bench(tmp_path, None, lambda message: None)
     tried = []
 
-    def fake_run(name, lines):
+    def fake_run(name, lines, expected=()):
         tried.append(lines)
         raise fit.FitError("singular matrix")
 
@@ -222,6 +222,61 @@ def test_other_failure_is_not_retried(tmp_path):
     with pytest.raises(fit.FitError):
         bench.run("deck", DECK)
     assert len(tried) == 1
+
+
+# ----------------------------------------------------------------------------
+# Sampler trials that end at their decision
+# ----------------------------------------------------------------------------
+
+def decided_run(tmp_path, outp, outn, sign, expected=fit.HALTED):
+    """Stop time of a 400 ps run whose latch outputs and sign1 follow PWL points in ps."""
+    def source(name, node, points):
+        return f"{name} {node} 0 PWL(" + " ".join(f"{t}p {v}" for t, v in points) + ")"
+
+    lines = ["* decided", ".subckt latch outp_drive outn_drive", "Rp outp_drive outp 1",
+             "Rn outn_drive outn 1", "Cp outp 0 1f", "Cn outn 0 1f", ".ends latch",
+             "xsamp1 dp dn latch", source("Vdp", "dp", outp), source("Vdn", "dn", outn),
+             source("Vsign", "sign1", sign), "Rsign sign1 0 1k", fit.decided_source(0.7),
+             ".control", fit.decided_stop(0.7), "tran 1p 400p 0 1p",
+             "let last = length(time) - 1", *fit.echo("stopped_at", "time[$&last]"),
+             *fit.echo("sign_at_stop", "v(sign1)[$&last]"), ".endc", ".end"]
+    bench = fit.Bench(tmp_path, None, lambda message: None)
+    text = bench.run("decided", lines, retries=False, expected=expected)
+    return bench.figures(text, ["stopped_at", "sign_at_stop"], "decided")
+
+
+def test_trial_ends_when_sign1_follows_the_latch_high(tmp_path):
+    # outn falls at 100-110 ps, sign1 rises over 120-140 ps and passes 0.63 V at 138 ps
+    found = decided_run(tmp_path, [(0, 0.7)], [(0, 0.7), (100, 0.7), (110, 0.0)],
+                        [(0, 0.0), (120, 0.0), (140, 0.7)])
+    assert 136e-12 < found["stopped_at"] < 141e-12
+    assert found["sign_at_stop"] > 0.63
+
+
+def test_trial_ends_when_sign1_follows_the_latch_low(tmp_path):
+    # outp falls at 100-110 ps and sign1 stays low, as when the latch keeps its state
+    found = decided_run(tmp_path, [(0, 0.7), (100, 0.7), (110, 0.0)], [(0, 0.7)], [(0, 0.0)])
+    assert 106e-12 < found["stopped_at"] < 111e-12
+    assert found["sign_at_stop"] < 0.07
+
+
+def test_trial_runs_on_while_sign1_disagrees(tmp_path):
+    # outp falls but sign1 stays high: no decision, the run goes to its end
+    found = decided_run(tmp_path, [(0, 0.7), (100, 0.7), (110, 0.0)], [(0, 0.7)], [(0, 0.7)])
+    assert found["stopped_at"] == pytest.approx(400e-12, abs=1e-13)
+
+
+def test_trial_runs_on_while_sign1_is_between_rails(tmp_path):
+    # sign1 held at 0.6 V (0.86 vdd) never counts as decided
+    found = decided_run(tmp_path, [(0, 0.7)], [(0, 0.7), (100, 0.7), (110, 0.0)],
+                        [(0, 0.0), (120, 0.0), (140, 0.6)])
+    assert found["stopped_at"] == pytest.approx(400e-12, abs=1e-13)
+
+
+def test_halted_run_is_a_failure_unless_expected(tmp_path):
+    with pytest.raises(fit.FitError):
+        decided_run(tmp_path, [(0, 0.7)], [(0, 0.7), (100, 0.7), (110, 0.0)],
+                    [(0, 0.0), (120, 0.0), (140, 0.7)], expected=())
 
 
 # ----------------------------------------------------------------------------
