@@ -242,8 +242,16 @@ def head(title, solver="klu", extra="", method="trap"):
 PULSED_RING = "gminsteps=0 abstol=1e-10"
 
 # A free ring run at tt stalled at a 4 ps step with the default current
-# tolerance and ran with 100 pA, so the ring runs take it too.
+# tolerance and ran with 100 pA, so the ring runs take it above 2 ps. At 2 ps
+# they keep the default, because the injection run at ff starts from the
+# operating run's state and failed at its first time point from one 50 uV
+# away (run/new3-ff-300).
 FREE_RING = "abstol=1e-10"
+
+
+def ring_options(step):
+    larger = measure.spice_number(scaled_step(step, 1.0)) > measure.spice_number(STEP) * 1.01
+    return FREE_RING if larger else ""
 
 
 def ring_loads():
@@ -441,14 +449,14 @@ def dc_blocks(bench):
 RING_NODES = ("p1", "n1", "p2", "n2")
 
 
-def ring_lines(corner, vi, vp, band, title, counting=False):
+def ring_lines(corner, vi, vp, band, title, counting=False, extra=""):
     """Ring with its loads; vi and vp are bench sources at the blocks' DC levels.
 
     The DAC's output pole is near 2 MHz and vmid is a resistive divider, so
     neither moves within a ring run, and a source at the level that the
     blocks give in the DC run stands in for their outputs.
     """
-    lines = head(title, extra=FREE_RING)
+    lines = head(title, extra=extra)
     enable = pwl([(0.0, 0.0), (20e-12, 0.0), (40e-12, corner.vdd)]) if counting else "0"
     lines += ["Vdda vdda 0 {vdd}", f"Vvi vi 0 {vi}", f"Vvp vp 0 {vp}",
               "Vinj inj 0 0", f"Vring_en ring_en 0 {corner.level(1)}", f"Vdiv_en div_en 0 {enable}",
@@ -496,7 +504,7 @@ def ring_bands(bench, dc):
     lines = [".param band=0 ic_p1={vdd} ic_n1=0 ic_p2={vdd/2} ic_n2={vdd/2}",
              f".param vi_level={vi[MID_CODE]:.6f}"]
     lines = ring_lines(corner, "{vi_level}", f"{dc['cp']['vmid']:.6f}", band_levels,
-                       "ring bands at DAC code 512") + lines
+                       "ring bands at DAC code 512", extra=ring_options(bench.step)) + lines
     lines += [".ic " + " ".join(f"v({node})={{ic_{node}}}" for node in RING_NODES)]
 
     # the measured bands at code 512, then the middle band again at the band
@@ -631,7 +639,8 @@ def ring_operating(bench, dc, band, start, band_hz, target, segments=SEGMENTS):
     band_levels = [corner.level(bit) for bit in bits(band, BAND_BITS)]
     name = f"operating_{band}"
     lines = ring_lines(corner, steps(vi_points), steps(vp_points), band_levels,
-                       f"ring band {band} over DAC codes and vp", counting=True)
+                       f"ring band {band} over DAC codes and vp", counting=True,
+                       extra=ring_options(bench.step))
     lines += [".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items())]
     saved = " ".join(f"v({node})" for node in RING_NODES + BIAS_NODES)
     lines += [".control", "set filetype=binary", f"tran {bench.step} {now + 0.37e-12:.6e} 0 {bench.step}",

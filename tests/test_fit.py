@@ -204,6 +204,14 @@ def test_scaled_step_garbled_fails(step):
         fit.scaled_step(step, fit.HALF_STEP)
 
 
+def test_ring_options_above_the_default_step():
+    assert fit.ring_options("2p") == "" and fit.ring_options("1p") == ""
+    assert fit.ring_options("4p") == fit.FREE_RING
+    assert fit.ring_options("2.5e-12") == fit.FREE_RING
+    with pytest.raises(fit.FitError):
+        fit.ring_options("slow")
+
+
 def test_run_garbled_step_fails_before_any_run(tmp_path):
     with pytest.raises(fit.FitError):
         fit.run(tmp_path / "fit", "tt", lambda message: None, step="fast")
