@@ -135,7 +135,7 @@ class Bench:
                 return self._run(name, lines_now, expected)
             except FitError as error:
                 if ("timestep too small" not in str(error).lower() or lines_now is finer
-                        or not retries):
+                        or not retries or starts_nowhere(error)):
                     raise
 
     def _run(self, name, lines, expected=()):
@@ -170,6 +170,12 @@ class Bench:
         if bad:
             raise FitError(f"{deck} printed a value that is not finite for {', '.join(bad)}")
         return values
+
+
+def starts_nowhere(error):
+    """True when a run found no solution at its first time point, which no
+    other step or tolerance has cured; the start itself must change."""
+    return "initial timepoint" in str(error).lower()
 
 
 def scaled_step(step, factor):
@@ -601,6 +607,7 @@ SEGMENTS = [(MID_CODE, 0.0, 5, 3), (MID_CODE, VP_STEP, 2, 2), (MID_CODE, -VP_STE
 # The band-leg bias node has a time constant of a few ns and is kicked when
 # a run starts, so the ring reads fast inside its first 3.2 ns.
 START_SETTLE = 3.5e-9
+LATER_START  = 0.35        # second start of the injection run, in periods after a crossing
 BIAS_NODES   = ("xring.vband",) + tuple(f"xring.gate{index}" for index in range(BAND_BITS))
 
 
@@ -674,9 +681,10 @@ def ring_operating(bench, dc, band, start, band_hz, target, segments=SEGMENTS):
     settled = {key: value[window] for key, value in data.items() if key != "time"}
     settled["time"] = data["time"][window]
     # A start right at a crossing left the injection run's first time point
-    # without a solution at ff, so it starts a tenth of a period later.
-    waves["start"], waves["start_lag"] = snapshot_at_rise(settled, RING_NODES + BIAS_NODES,
-                                                          lag=0.1 * period)
+    # without a solution at ff, so it starts a tenth of a period later, or
+    # LATER_START of a period later where that start has none either.
+    waves["starts"] = [snapshot_at_rise(settled, RING_NODES + BIAS_NODES, lag=lag * period)
+                       for lag in (0.1, LATER_START)]
     return {"band": band, "code": codes, "hz": [hz[code] for code in codes],
             "vi": [vi[code] for code in codes], "kvp": float(kvp), "code_null": null}, waves
 
@@ -1416,9 +1424,18 @@ def run(folder, corner_name, log, frefs=None, step=STEP):
         for point, waves in zip(operating, recorded):
             end = min(range(len(corner.fref)), key=lambda index: abs(corner.fref[index] - point["fref"]))
             pw_code = timing["pulser"]["pw_codes"][end]
-            injections.append(injection(bench, dc, timing, point["band"], waves["start"],
-                                  point["hz"][point["code"].index(MID_CODE)], pw_code,
-                                  point["fref"], waves["start_lag"]))
+            for index, (start, lag) in enumerate(waves["starts"]):
+                try:
+                    injections.append(injection(bench, dc, timing, point["band"], start,
+                                                point["hz"][point["code"].index(MID_CODE)],
+                                                pw_code, point["fref"], lag))
+                    break
+                except FitError as error:
+                    if index + 1 == len(waves["starts"]) or not starts_nowhere(error):
+                        raise
+                    log(f"injection at {point['fref'] / 1e6:.0f} MHz: no solution at the first time "
+                        f"point {lag * 1e12:.1f} ps after a crossing; start "
+                        f"{waves['starts'][index + 1][1] * 1e12:.1f} ps after one")
         injected = injections[-1]
         spent("injection and divider")
         sampled = samplers(bench, recorded[-1], timing["pulser"]["pw_code"])

@@ -218,6 +218,26 @@ def test_run_garbled_step_fails_before_any_run(tmp_path):
     assert not (tmp_path / "fit").exists()
 
 
+def test_no_solution_at_the_first_time_point_is_not_retried(tmp_path):
+    bench = fit.Bench(tmp_path, None, lambda message: None)
+    tried = []
+
+    def fake_run(name, lines, expected=()):
+        tried.append(lines)
+        raise fit.FitError('doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "p1"')
+
+    bench._run = fake_run
+    with pytest.raises(fit.FitError) as failure:
+        bench.run("deck", DECK)
+    assert len(tried) == 1 and fit.starts_nowhere(failure.value)
+
+
+def test_starts_nowhere_tells_a_start_from_a_stall():
+    assert fit.starts_nowhere(fit.FitError("TRAN:  Timestep too small; Initial Timepoint: trouble"))
+    assert not fit.starts_nowhere(fit.FitError("TRAN:  Timestep too small; time = 2.71e-10"))
+    assert not fit.starts_nowhere(fit.FitError(""))
+
+
 def test_other_failure_is_not_retried(tmp_path):
     bench = fit.Bench(tmp_path, None, lambda message: None)
     tried = []
