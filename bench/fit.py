@@ -1110,11 +1110,13 @@ def samplers(bench, waves, pw_code):
                   "xsamp2 p2 n2 samp sign2 vdda 0 sampler",
                   "* synchroniser inputs of the logic",
                   "xsync1 0 vdda sign1 sync1 INVx1_ASAP7_75t_R",
-                  "xsync2 0 vdda sign2 sync2 INVx1_ASAP7_75t_R",
-                  decided_source(corner.vdd)]
+                  "xsync2 0 vdda sign2 sync2 INVx1_ASAP7_75t_R"]
         lines += levels(corner, "pw", pw_code, 2)
         lines += [f"V{node} {node} 0 {replay(waves, centre, node)}" for node in RING_NODES]
-        decks[kind] = lines + nodesets(bench, f"sampler_{kind}_op", lines)
+        # The operating point for the nodesets is found without the stop
+        # condition's source, which made it stall at ss (run/fin-ss-300).
+        decks[kind] = (lines + nodesets(bench, f"sampler_{kind}_op", lines)
+                       + [decided_source(corner.vdd)])
 
     def trial(edge_expr):
         return [f"let edge = {edge_expr}",
