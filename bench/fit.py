@@ -1113,8 +1113,7 @@ def samplers(bench, waves, pw_code):
                   "xsync2 0 vdda sign2 sync2 INVx1_ASAP7_75t_R"]
         lines += levels(corner, "pw", pw_code, 2)
         lines += [f"V{node} {node} 0 {replay(waves, centre, node)}" for node in RING_NODES]
-        # The operating point for the nodesets is found without the stop
-        # condition's source, which made it stall at ss (run/fin-ss-300).
+        # the nodesets come from the deck without the stop condition's source
         decks[kind] = (lines + nodesets(bench, f"sampler_{kind}_op", lines)
                        + [decided_source(corner.vdd)])
 
