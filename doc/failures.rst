@@ -939,6 +939,121 @@ Sampler decision against the length of the replay (open)
    0.25 ns. A run with a longer replay would show how far the figures still
    move.
 
+Run time of the fit, second cut
+   The fit runs in the loop bench at one reference end and in the model
+   bench at both, at every corner, and the fault on the pump filter runs the
+   model bench again, so a CI runs it nine times. Nearly every time point of
+   its transient runs is taken at the largest step (500 points a ns at
+   2 ps), with about three Newton iterations a point, and the delay line's
+   140 devices alone take 1.2 ms an iteration at tt. The cost of a run thus
+   follows its simulated time and its device count. The cuts below leave
+   every figure within the bounds of scripts/fit_compare.py against the fit
+   before them: at tt against run/ref-tt-300 and run/ref-tt-both, and at ss
+   and ff against the fits of the CI run of commit d55d669 (loop bench for
+   one end, model bench for both).
+
+   * DAC operating points. An operating point from scratch fails its first
+     Newton try and goes through gmin stepping, 0.75 CPU-s a code at tt.
+     The codes up to 768 now start from the nodesets of the operating point
+     at code 768 and the others from those at code 1023, each found in a
+     run of its own. Most codes then converge in a few Newton steps, and a
+     code whose nodesets do not serve falls back to gmin stepping, so the
+     answer is the same operating point. Against the fits before, vi moved
+     by at most 4, 5 and 35 uV at tt, ss and ff (bound 100 uV), and the DC
+     part took 7 to 13 CPU-s in place of 25 to 42.
+   * Sampler trials. A trial now ends once its decision is made, by a stop
+     condition on a source that is positive when the p1/n1 latch outputs
+     lie at least 0.85 vdd apart and sign1 lies within a tenth of vdd of
+     the rail that they give. A trial near the balance resolved about
+     110 ps after samp and one 3 ps from it within 20 ps, where every trial
+     ran 245 ps after samp. A trial whose sign1 does not follow the latch
+     runs its full length and is judged as before. Every search gave the
+     same edge to the last digit at tt (run/exp-samp), and the sampler runs
+     take about 0.7 of their former time.
+   * Sampler search range. The nominal search bisects 3.44 to 5.94 ps after
+     its first guess in four steps instead of 1.25 to 6.25 ps in five, on
+     the same grid. The balance lay 4.14 to 5.39 ps after the guess at the
+     three corners of the CI run of commit d55d669.
+   * Widths run. The run waits 0.35 ns, scaled as a delay, before each code
+     change instead of 0.5 ns. The latest pulse ended 0.40 ns after its
+     source edge (ss, pw 3), and the run checks that every pulse has ended.
+   * Ring runs. Above a 2 ps step the band table and the operating runs
+     take the 100 pA current tolerance that a free ring run at tt needed at
+     4 ps. At 2 ps they keep the default (section 11).
+
+   Five further changes were tried and not taken. With the PFD's second
+   edge pair 1 ns after the first instead of a reference period, the
+   overlap moved by 0.22 ps (0.85 ps at 0.6 ns), because the pump's bias is
+   still settling from the supply ramp. A sampler replay written as a
+   B-source pwl function, which sets no breakpoints, took 274 time points a
+   trial instead of 533, but moved the nominal edge by 0.13 ps. The default
+   tolerances in the sampler runs moved it by 0.23 ps, and the tight charge
+   tolerance alone keeps it. Source stepping in place of gmin stepping made
+   the DC run no faster, and nodesets of the ring nodes alone did not let
+   the DAC's operating points converge without gmin stepping.
+
+   The simulation CPU time that the fit prints is given below in seconds.
+   The runs were made on the shared machine, whose load moves the time of
+   a fit by more than the last cuts are worth: run/new2-tt-300 and
+   run/new3-tt-300, which differ only in the sampler trials, took 250.1 and
+   283.9 CPU-s. The runs before
+   are the CI run of commit d55d669 (loop bench for one end, model bench
+   for both) and run/ref-tt-300 and run/ref-tt-both of this machine.
+
+   ======  ====  ==========  ==========  =========  ===================
+   Corner  Ends  Before, CI  Before      After      Run after
+   ======  ====  ==========  ==========  =========  ===================
+   tt      one   284.7       313.2       269.3      run/fin-tt-300
+   tt      both  439.5       446.8       TTBOTH     run/fin-tt-both
+   ss      one   278.5                   292.5      run/fin-ss-300
+   ss      both  444.7                   SSBOTH     run/fin-ss-both
+   ff      one   351.8                   283.6      run/fin-ff-300
+   ff      both  488.6                   FFBOTH     run/fin-ff-both
+   ======  ====  ==========  ==========  =========  ===================
+
+   The fit stays above 150 CPU-s a corner at 2 ps. The runs that are left
+   are held by the bounds or by the settling that they measure: the
+   operating run by its 3.5 ns start (L16 of the design review) and by the
+   segment settling of the first cut, the band table by its frequencies,
+   the code table and the probe by the settling of the delay line's fine
+   node, the injection run by the low phase before each pulse, and the
+   sampler runs by their replay length. A larger step shortens all of them
+   (next entry).
+
+Fit at a 4 ps step
+   `bench/fit.py --step 4p` (fit.run with step="4p") runs every transient
+   run of the fit at a largest step of 4 ps, and the stall repeats at
+   3.8 ps and 2 ps. The fit at one end (300 MHz) then took the CPU time and
+   the repeats below (at ff, until it stopped).
+
+   ======  =====  =================================  ==================
+   Corner  CPU-s  Repeats                            Run
+   ======  =====  =================================  ==================
+   tt      259.3  injection run ran at 2 ps          run/new3-tt-300-4p
+   ss      187.9  sampler run with Gear's method     run/new3-ss-300-4p
+   ff      182.5  widths run at 2 ps, fit stopped    run/fin-ff-300-4p
+   ======  =====  =================================  ==================
+
+   The repeats are described in section 11. Against the 2 ps fit of the
+   same revision (run/fin-tt-300, run/fin-ss-300) the ring runs about 0.1 %
+   slower at 4 ps in every band (0.13 % at tt and 0.11 % at ss at most), and
+   75 and 73 of the 214 figures move beyond the bounds of
+   scripts/fit_compare.py. The injection curve's errors move by up to
+   4.7 ps at tt, because its pulses are aimed from the slower ring. The
+   table gives the main figures.
+
+   ===========================  ======  ======  ======  ======
+   Figure                       tt 2p   tt 4p   ss 2p   ss 4p
+   ===========================  ======  ======  ======  ======
+   Null code                    843.02  849.24  760.64  768.16
+   Kvp (MHz/V)                  -168.1  -159.8  -140.4  -142.5
+   Injection share              0.485   0.483   0.329   0.328
+   Coarse code 15 (ps)          240.18  240.89  336.25  338.07
+   refbuf delay (ps)            28.47   28.96   35.27   35.59
+   Decision minus centre (ps)   -0.21   -0.30   5.47    5.44
+   Offset sigma (ps)            1.119   1.119   1.312   1.312
+   ===========================  ======  ======  ======  ======
+
 7. Integral DAC bench
 =====================
 
@@ -1204,3 +1319,42 @@ Logic bench over its share of the CI time (open)
    would give, so the entry stays open. What is left is spread over the loop's
    arithmetic (about half), the logic (about a tenth) and the handling of
    the events, and no single part of it is worth more than a few percent.
+
+11. Block fit at a 4 ps step
+============================
+
+Injection run stalled at a 4 ps step (open)
+   At tt the injection run stalled 0.27 ns into the run, where a sampler
+   decides on the first reference edge as p1 and n1 cross, with the ring's
+   p1 node named and a singular matrix on the inner drain node of the
+   serializer input's stand-in gate. The repeats with Gear's method, the
+   tighter tolerances and a 3.8 ps step stalled too, and the run passed at
+   2 ps (run/new3-tt-300-4p). By hand, a current tolerance of 1 nA stalled at
+   the same point, and trtol=1 passed it and stalled at 3.2 ns
+   (run/new1-tt-300-4p). At ss the sampler run at a rising crossing stalled
+   at 4 ps and passed with Gear's method (run/new3-ss-300-4p). The loop deck
+   holds the same ring, loads and samplers, so it is likely to meet the
+   same stall at 4 ps.
+
+Injection run without a start at ff (open)
+   The injection run starts from the operating run's state through .ic,
+   and at ff its first time point found no solution from some states
+   whatever the step, tolerance or stepping method. With the 100 pA current
+   tolerance on the ring runs at 2 ps the start moved by about 50 uV, and
+   both the start with the band-leg bias nodes and the one from the ring
+   nodes alone failed (run/new3-ff-300), where the same deck without it ran
+   after one repeat with Gear's method (run/fin-ff-300, and the CI run of
+   commit d55d669). So the ring runs keep the default tolerance at 2 ps. At
+   4 ps the fit at ff stopped there, with the start 25 ps after a crossing
+   and with a second start 78 ps after one (run/fin-ff-300-4p), and an
+   operating point with gmin stepping failed as well (run/new3-ff-300-4p,
+   by hand). A run that finds no solution at its first time point is no
+   longer repeated at other steps, and the injection run now tries the
+   second start before it stops. A start that does not rest on a
+   constrained operating point of the whole deck is still needed.
+
+Widths run stalled at ff at a 4 ps step (open)
+   At ff and 4 ps the widths run stalled with the default tolerances, with
+   the low phases 37 ps longer, with Gear's method, the tighter tolerances
+   and 3.8 ps, and passed at 2 ps (run/fin-ff-300-4p). The five stalled
+   tries took 34.7 CPU-s before the 19.3 of the run that passed.

@@ -281,7 +281,7 @@ section 6:
 | `make test` | builds the kit cell copy and the logic, and runs the measurement and logic tests |
 
 Other targets run one bench at one corner: `make block-NAME CORNER=ss`,
-`make ring`, `make fit` (the block fit alone), `make jitter`,
+`make ring`, `make fit` (the block fit alone at both reference ends; `bench/fit.py --fref 300e6 --step 4p` fits one end at another largest time step), `make jitter`,
 `make model-smoke` (cold starts of the model on the hand-made parameter sets),
 `make logic-bench`, `make reset-test`, `make fault-logic` (the early-injection
 slip on a copy of the tree), `make loop-behavioural` (the same loop with a
@@ -323,8 +323,11 @@ jitter budget's ring runs take about 0.6 of theirs with the bias block and
 DAC as the R and C of their outputs (run/jitter-fit-before,
 run/jitter-fit-after), the logic bench takes a third of its time with the
 model's event loop written for Icarus (run/logic-before, run/logic-final),
-and the narrowed sampler searches take about 6 % off the fit (Design
-failures, section 6).
+and the fit at tt took 269 CPU-seconds at one reference end and TTBOTH at
+both, against 285 and 440 in the CI run of commit d55d669, with its DAC
+operating points started from nodesets and its sampler trials ended at
+their decision. It stays above its budget of 150 CPU-seconds a corner at a
+2 ps step (Design failures, section 6).
 
 A run of `.ci/run` on two cores (`taskset -c 0,1`) on a clean clone of commit a64013b took 204.7 CPU-minutes (user and system time of `time`) and 118.8 minutes of wall time, and ended SIGNOFF FAIL because that ss fit stopped (fixed in commit c4c6485). The run named in section 3 took 229.8 CPU-minutes and 77.0 minutes on six cores. Both stay over the budget of 120 CPU-minutes and 80 minutes on
 two cores (pending row ci_budget). The loop decks at a 2 ps step, two free
