@@ -697,9 +697,6 @@ SHORT   = 0.8e-9   # low time before an edge, where the fine node has settled
 SETTLED = 0.5e-12  # largest change of the fine range from SHORT to half a period
 PRIME   = 0.2e-9   # high time of a priming edge, long enough to pass the fine node at ss
 GAP     = 0.1e-9   # low time before a priming edge
-# Wait for the widths run's edges, scaled like a delay. The pulse ended
-# 0.40 ns after the source edge at ss (pw 3) and the run checks that it has.
-WIDTHS_WAIT = 0.35e-9
 
 
 def path_lines(corner, title, loads=True):
@@ -874,7 +871,7 @@ def reference_timing(bench):
     # settling, and a pulse-width change leaves no first-edge error, so this
     # run leaves a shorter low phase and primes only its first edge.
     slots = [(0, 0, pw) for pw in range(4)]
-    full = edge_run(bench, "timing_widths", slots, [WIDTHS_WAIT] * 4, loads=True, low=SHORT,
+    full = edge_run(bench, "timing_widths", slots, [0.5e-9] * 4, loads=True, low=SHORT,
                     prime=False)
     widths = [entry["width"] for entry in full]
     pw_codes = [measure.nearest_index(widths, 0.25 / (corner.ndiv * fref)) for fref in corner.fref]
