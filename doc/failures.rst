@@ -974,29 +974,34 @@ Run time of the fit, second cut
      its first guess in four steps instead of 1.25 to 6.25 ps in five, on
      the same grid. The balance lay 4.14 to 5.39 ps after the guess at the
      three corners of the CI run of commit d55d669.
-   * Widths run. The run waits 0.35 ns, scaled as a delay, before each code
-     change instead of 0.5 ns. The latest pulse ended 0.40 ns after its
-     source edge (ss, pw 3), and the run checks that every pulse has ended.
    * Ring runs. Above a 2 ps step the band table and the operating runs
      take the 100 pA current tolerance that a free ring run at tt needed at
      4 ps. At 2 ps they keep the default (section 11).
 
-   Five further changes were tried and not taken. With the PFD's second
-   edge pair 1 ns after the first instead of a reference period, the
-   overlap moved by 0.22 ps (0.85 ps at 0.6 ns), because the pump's bias is
-   still settling from the supply ramp. A sampler replay written as a
-   B-source pwl function, which sets no breakpoints, took 274 time points a
-   trial instead of 533, but moved the nominal edge by 0.13 ps. The default
-   tolerances in the sampler runs moved it by 0.23 ps, and the tight charge
-   tolerance alone keeps it. Source stepping in place of gmin stepping made
-   the DC run no faster, and nodesets of the ring nodes alone did not let
-   the DAC's operating points converge without gmin stepping.
+   Six further changes were tried and not taken. A widths run that waited
+   0.35 ns instead of 0.5 ns before each code change (the latest pulse
+   ended 0.40 ns after its source edge, at ss) saved about 2 CPU-s and kept
+   every figure at tt, ss and ff with one end within its bounds, but it
+   moved the pulses' aim by 1 fs, and at ff the 250 MHz injection run then
+   stalled with the trapezoidal rule and ran with Gear's method, which
+   moved its curve by up to 2.9 ps (run/fin-ff-both, section 11). With the
+   PFD's second edge pair 1 ns after the first instead of a reference
+   period, the overlap moved by 0.22 ps (0.85 ps at 0.6 ns), because the
+   pump's bias is still settling from the supply ramp. A sampler replay
+   written as a B-source pwl function, which sets no breakpoints, took 274
+   time points a trial instead of 533, but moved the nominal edge by 0.13
+   ps. The default tolerances in the sampler runs moved it by 0.23 ps, and
+   the tight charge tolerance alone keeps it. Source stepping in place of
+   gmin stepping made the DC run no faster, and nodesets of the ring nodes
+   alone did not let the DAC's operating points converge without gmin
+   stepping.
 
    The simulation CPU time that the fit prints is given below in seconds.
    The runs were made on the shared machine, whose load moves the time of
    a fit by more than the last cuts are worth: run/new2-tt-300 and
    run/new3-tt-300, which differ only in the sampler trials, took 250.1 and
-   283.9 CPU-s. The runs before
+   283.9 CPU-s. The runs after were made with the 0.35 ns wait of the widths
+   run, apart from run/fin3-ff-both. The runs before
    are the CI run of commit d55d669 (loop bench for one end, model bench
    for both) and run/ref-tt-300 and run/ref-tt-both of this machine.
 
@@ -1004,12 +1009,18 @@ Run time of the fit, second cut
    Corner  Ends  Before, CI  Before      After      Run after
    ======  ====  ==========  ==========  =========  ===================
    tt      one   284.7       313.2       269.3      run/fin-tt-300
-   tt      both  439.5       446.8       TTBOTH     run/fin-tt-both
+   tt      both  439.5       446.8       361.9      run/fin-tt-both
    ss      one   278.5                   292.5      run/fin-ss-300
-   ss      both  444.7                   SSBOTH     run/fin-ss-both
+   ss      both  444.7                   349.4      run/fin-ss-both
    ff      one   351.8                   283.6      run/fin-ff-300
-   ff      both  488.6                   FFBOTH     run/fin-ff-both
+   ff      both  488.6                   FFBOTH     run/fin3-ff-both
    ======  ====  ==========  ==========  =========  ===================
+
+   Run side by side on the same machine, the fit before (the code of
+   commit f90e675, run/old2-tt-300) took 269.1 CPU-s at tt with one end and
+   the fit after (run/fin2-tt-300) 227.2, 16 % less, with every figure
+   within its bound. Alone under a light load the fit before took 224.7
+   (run/old-tt-300).
 
    The fit stays above 150 CPU-s a corner at 2 ps. The runs that are left
    are held by the bounds or by the settling that they measure: the
@@ -1352,6 +1363,18 @@ Injection run without a start at ff (open)
    longer repeated at other steps, and the injection run now tries the
    second start before it stops. A start that does not rest on a
    constrained operating point of the whole deck is still needed.
+
+Injection run at ff between two integration methods (open)
+   At ff the injection runs stall with the trapezoidal rule or not
+   depending on details far below any bound. The widths run's wait of
+   0.35 ns instead of 0.5 ns moved the pulses' aim by 1 fs, and the
+   250 MHz run, which ran with the trapezoidal rule in the CI run of commit
+   d55d669, stalled and ran with Gear's method (run/fin-ff-both). Gear's
+   method slows the ring by about 0.1 %, and the curve's errors moved by up
+   to 2.9 ps, the shifts by up to 1.1 ps and the pulse centre by 0.63 ps. The
+   300 MHz run takes Gear's method in both. The widths run waits 0.5 ns
+   again, which gives the same decks as before, but the ff figures of the
+   injection run rest on which method passes.
 
 Widths run stalled at ff at a 4 ps step (open)
    At ff and 4 ps the widths run stalled with the default tolerances, with

@@ -323,8 +323,8 @@ jitter budget's ring runs take about 0.6 of theirs with the bias block and
 DAC as the R and C of their outputs (run/jitter-fit-before,
 run/jitter-fit-after), the logic bench takes a third of its time with the
 model's event loop written for Icarus (run/logic-before, run/logic-final),
-and the fit at tt took 269 CPU-seconds at one reference end and TTBOTH at
-both, against 285 and 440 in the CI run of commit d55d669, with its DAC
+and the fit at tt, run side by side with the fit before it, takes 227
+CPU-seconds at one reference end against 269 (16 % less), with its DAC
 operating points started from nodesets and its sampler trials ended at
 their decision. It stays above its budget of 150 CPU-seconds a corner at a
 2 ps step (Design failures, section 6).
