@@ -50,7 +50,7 @@ SHARE_CROSSINGS = [8, 15, 22, 29, 36]          # rising crossings that get a pul
 SHARE_ERRORS    = [4e-12, -10e-12, 22e-12, -26e-12, 34e-12]   # aimed centre minus crossing
 SHARE_SMALL     = 2         # the first pulses give the share about the null
 SEEDS           = 3         # mismatch seeds of the sampler offset
-CPU_BUDGET      = 300.0
+CPU_BUDGET      = 150.0       # CPU-s a corner for the block measurements and the fit
 
 
 class FitError(RuntimeError):
