@@ -1000,8 +1000,10 @@ Run time of the fit, second cut
    The runs were made on the shared machine, whose load moves the time of
    a fit by more than the last cuts are worth: run/new2-tt-300 and
    run/new3-tt-300, which differ only in the sampler trials, took 250.1 and
-   283.9 CPU-s. The runs after were made with the 0.35 ns wait of the widths
-   run, apart from run/fin3-ff-both. The runs before
+   283.9 CPU-s, and the final code took 286.0 at tt with one end under a
+   heavier load (run/fin3-tt-300). The runs after were made with the
+   0.35 ns wait of the widths run, apart from run/fin3-ff-both and
+   run/fin3-tt-300. The runs before
    are the CI run of commit d55d669 (loop bench for one end, model bench
    for both) and run/ref-tt-300 and run/ref-tt-both of this machine.
 
@@ -1013,7 +1015,7 @@ Run time of the fit, second cut
    ss      one   278.5                   292.5      run/fin-ss-300
    ss      both  444.7                   349.4      run/fin-ss-both
    ff      one   351.8                   283.6      run/fin-ff-300
-   ff      both  488.6                   FFBOTH     run/fin3-ff-both
+   ff      both  488.6                   366.7      run/fin3-ff-both
    ======  ====  ==========  ==========  =========  ===================
 
    Run side by side on the same machine, the fit before (the code of
