@@ -1003,9 +1003,11 @@ Run time of the fit, second cut
    283.9 CPU-s, and the final code took 286.0 at tt with one end under a
    heavier load (run/fin3-tt-300). The runs after were made with the
    0.35 ns wait of the widths run, apart from run/fin3-ff-both and
-   run/fin3-tt-300. The runs before
-   are the CI run of commit d55d669 (loop bench for one end, model bench
-   for both) and run/ref-tt-300 and run/ref-tt-both of this machine.
+   run/fin3-tt-300. In run/fin-ss-300 the operating point for the sampler
+   nodesets at a falling crossing stalled twice before it passed with the
+   tighter tolerances (19 CPU-s). The runs before are the CI run of commit
+   d55d669 (loop bench for one end, model bench for both) and
+   run/ref-tt-300 and run/ref-tt-both of this machine.
 
    ======  ====  ==========  ==========  =========  ===================
    Corner  Ends  Before, CI  Before      After      Run after
