@@ -130,11 +130,11 @@ DECK = ["* deck", ".include header.spice", ".include cells.spice", ".options met
         "V1 a 0 1", ".control", "tran 2p 1n 0 2p uic", "  tran 2p 2n 0 2p", ".endc"]
 
 
-def stalling_bench(tmp_path, failures):
-    bench = fit.Bench(tmp_path, None, lambda message: None)
+def stalling_bench(tmp_path, failures, step=fit.STEP):
+    bench = fit.Bench(tmp_path, None, lambda message: None, step)
     tried = []
 
-    def fake_run(name, lines):
+    def fake_run(name, lines, expected=()):
         tried.append(lines)
         if len(tried) <= failures:
             raise fit.FitError("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
@@ -176,11 +176,73 @@ def test_stall_five_times_fails(tmp_path):
     assert len(tried) == 5
 
 
+def test_stall_repeats_follow_a_4p_step(tmp_path):
+    bench, tried = stalling_bench(tmp_path, 4, step="4p")
+    deck = [line.replace("2p", "4p") for line in DECK]
+    assert bench.run("deck", deck) == "done"
+    assert "tran 4p 1n 0 4p uic" in tried[0] and "tran 4p 1n 0 4p uic" in tried[1]
+    assert "tran 3.8p 1n 0 3.8p uic" in tried[3] and "  tran 3.8p 2n 0 3.8p" in tried[3]
+    assert "tran 2p 1n 0 2p uic" in tried[4] and "  tran 2p 2n 0 2p" in tried[4]
+
+
+def test_stall_repeats_leave_other_times_alone(tmp_path):
+    bench, tried = stalling_bench(tmp_path, 3, step="4p")
+    bench.run("deck", [".control", "tran 4p 14p 0 4p", ".endc"])
+    assert "tran 3.8p 14p 0 3.8p" in tried[3]
+
+
+def test_scaled_step_known_answers():
+    assert fit.scaled_step("2p", fit.OTHER_STEP) == "1.9p"
+    assert fit.scaled_step("2p", fit.HALF_STEP) == "1p"
+    assert fit.scaled_step("4p", fit.OTHER_STEP) == "3.8p"
+    assert fit.scaled_step("4e-12", fit.HALF_STEP) == "2p"
+
+
+@pytest.mark.parametrize("step", ["fast", "", None, "0", "-2p", "2n", "nan"])
+def test_scaled_step_garbled_fails(step):
+    with pytest.raises(fit.FitError):
+        fit.scaled_step(step, fit.HALF_STEP)
+
+
+def test_ring_options_above_the_default_step():
+    assert fit.ring_options("2p") == "" and fit.ring_options("1p") == ""
+    assert fit.ring_options("4p") == fit.FREE_RING
+    assert fit.ring_options("2.5e-12") == fit.FREE_RING
+    with pytest.raises(fit.FitError):
+        fit.ring_options("slow")
+
+
+def test_run_garbled_step_fails_before_any_run(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.run(tmp_path / "fit", "tt", lambda message: None, step="fast")
+    assert not (tmp_path / "fit").exists()
+
+
+def test_no_solution_at_the_first_time_point_is_not_retried(tmp_path):
+    bench = fit.Bench(tmp_path, None, lambda message: None)
+    tried = []
+
+    def fake_run(name, lines, expected=()):
+        tried.append(lines)
+        raise fit.FitError('doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "p1"')
+
+    bench._run = fake_run
+    with pytest.raises(fit.FitError) as failure:
+        bench.run("deck", DECK)
+    assert len(tried) == 1 and fit.starts_nowhere(failure.value)
+
+
+def test_starts_nowhere_tells_a_start_from_a_stall():
+    assert fit.starts_nowhere(fit.FitError("TRAN:  Timestep too small; Initial Timepoint: trouble"))
+    assert not fit.starts_nowhere(fit.FitError("TRAN:  Timestep too small; time = 2.71e-10"))
+    assert not fit.starts_nowhere(fit.FitError(""))
+
+
 def test_other_failure_is_not_retried(tmp_path):
     bench = fit.Bench(tmp_path, None, lambda message: None)
     tried = []
 
-    def fake_run(name, lines):
+    def fake_run(name, lines, expected=()):
         tried.append(lines)
         raise fit.FitError("singular matrix")
 
@@ -188,6 +250,61 @@ def test_other_failure_is_not_retried(tmp_path):
     with pytest.raises(fit.FitError):
         bench.run("deck", DECK)
     assert len(tried) == 1
+
+
+# ----------------------------------------------------------------------------
+# Sampler trials that end at their decision
+# ----------------------------------------------------------------------------
+
+def decided_run(tmp_path, outp, outn, sign, expected=fit.HALTED):
+    """Stop time of a 400 ps run whose latch outputs and sign1 follow PWL points in ps."""
+    def source(name, node, points):
+        return f"{name} {node} 0 PWL(" + " ".join(f"{t}p {v}" for t, v in points) + ")"
+
+    lines = ["* decided", ".subckt latch outp_drive outn_drive", "Rp outp_drive outp 1",
+             "Rn outn_drive outn 1", "Cp outp 0 1f", "Cn outn 0 1f", ".ends latch",
+             "xsamp1 dp dn latch", source("Vdp", "dp", outp), source("Vdn", "dn", outn),
+             source("Vsign", "sign1", sign), "Rsign sign1 0 1k", fit.decided_source(0.7),
+             ".control", fit.decided_stop(0.7), "tran 1p 400p 0 1p",
+             "let last = length(time) - 1", *fit.echo("stopped_at", "time[$&last]"),
+             *fit.echo("sign_at_stop", "v(sign1)[$&last]"), ".endc", ".end"]
+    bench = fit.Bench(tmp_path, None, lambda message: None)
+    text = bench.run("decided", lines, retries=False, expected=expected)
+    return bench.figures(text, ["stopped_at", "sign_at_stop"], "decided")
+
+
+def test_trial_ends_when_sign1_follows_the_latch_high(tmp_path):
+    # outn falls at 100-110 ps, sign1 rises over 120-140 ps and passes 0.63 V at 138 ps
+    found = decided_run(tmp_path, [(0, 0.7)], [(0, 0.7), (100, 0.7), (110, 0.0)],
+                        [(0, 0.0), (120, 0.0), (140, 0.7)])
+    assert 136e-12 < found["stopped_at"] < 141e-12
+    assert found["sign_at_stop"] > 0.63
+
+
+def test_trial_ends_when_sign1_follows_the_latch_low(tmp_path):
+    # outp falls at 100-110 ps and sign1 stays low, as when the latch keeps its state
+    found = decided_run(tmp_path, [(0, 0.7), (100, 0.7), (110, 0.0)], [(0, 0.7)], [(0, 0.0)])
+    assert 106e-12 < found["stopped_at"] < 111e-12
+    assert found["sign_at_stop"] < 0.07
+
+
+def test_trial_runs_on_while_sign1_disagrees(tmp_path):
+    # outp falls but sign1 stays high: no decision, the run goes to its end
+    found = decided_run(tmp_path, [(0, 0.7), (100, 0.7), (110, 0.0)], [(0, 0.7)], [(0, 0.7)])
+    assert found["stopped_at"] == pytest.approx(400e-12, abs=1e-13)
+
+
+def test_trial_runs_on_while_sign1_is_between_rails(tmp_path):
+    # sign1 held at 0.6 V (0.86 vdd) never counts as decided
+    found = decided_run(tmp_path, [(0, 0.7)], [(0, 0.7), (100, 0.7), (110, 0.0)],
+                        [(0, 0.0), (120, 0.0), (140, 0.6)])
+    assert found["stopped_at"] == pytest.approx(400e-12, abs=1e-13)
+
+
+def test_halted_run_is_a_failure_unless_expected(tmp_path):
+    with pytest.raises(fit.FitError):
+        decided_run(tmp_path, [(0, 0.7)], [(0, 0.7), (100, 0.7), (110, 0.0)],
+                    [(0, 0.0), (120, 0.0), (140, 0.7)], expected=())
 
 
 # ----------------------------------------------------------------------------
@@ -318,7 +435,7 @@ def test_snapshot_without_a_crossing_or_node_fails():
 def test_near_steps_known_answer():
     assert fit.near_steps(10e-12, 7, (1.25e-12, 6.25e-12)) == 5
     assert fit.near_steps(12e-12, 6, (-3e-12, 3e-12)) == 4
-    assert fit.near_steps(fit.WINDOW, fit.STEPS, fit.NEAR) == 5
+    assert fit.near_steps(fit.WINDOW, fit.STEPS, fit.NEAR) == 4
     assert fit.near_steps(fit.SEED_SPAN, fit.SEED_STEPS, fit.SEED_NEAR) == 5
 
 
@@ -343,7 +460,7 @@ def full_bisection(balance, centre, window, steps):
     return (low + high) / 2
 
 
-def run_search(tmp_path, balance, ends, late_high=True, at_low=None):
+def run_search(tmp_path, balance, ends, late_high=True, at_low=None, near=(1.25e-12, 6.25e-12)):
     """Runs the generated search in ngspice with a trial that decides on the edge alone."""
     def trial(expression):
         decide = "gt" if late_high else "lt"
@@ -355,7 +472,7 @@ def run_search(tmp_path, balance, ends, late_high=True, at_low=None):
              "let guess = 100e-12"]
     if at_low is not None:
         lines.append(f"let at_low = {at_low}")
-    lines += fit.search(trial, "test", "guess", 10e-12, 7, (1.25e-12, 6.25e-12), ends)
+    lines += fit.search(trial, "test", "guess", 10e-12, 7, near, ends)
     lines += [*fit.echo("search_trials", "trials"), *fit.echo("search_wide", "wide"),
               *fit.echo("search_misses", "misses"), ".endc", ".end"]
     deck = tmp_path / "search.sp"
@@ -379,6 +496,17 @@ def test_search_gives_the_full_answer(tmp_path, offset, wide, late_high):
     # one end and five steps inside the near range; both ends and seven more over the
     # window (the echo keeps six digits, 1 fs here)
     assert found["search_trials"] == 6 + wide * 9
+
+
+@pytest.mark.parametrize("late_high", [True, False])
+@pytest.mark.parametrize("offset, wide", [(4.1e-12, 0), (5.4e-12, 0), (3.7e-12, 0),
+                                          (3.5e-12, 1), (5.85e-12, 1)])
+def test_search_over_the_fit_range(tmp_path, offset, wide, late_high):
+    found = run_search(tmp_path, 100e-12 + offset, "both", late_high, near=fit.NEAR)
+    expected = full_bisection(100e-12 + offset, 100e-12, fit.WINDOW, fit.STEPS)
+    assert found["edge_test"] == pytest.approx(expected, abs=1e-15)
+    assert found["search_wide"] == wide
+    assert found["search_trials"] == 5 + wide * 9
 
 
 def test_search_without_ends_takes_the_given_polarity(tmp_path):
