@@ -547,7 +547,13 @@ Injection-off loop still moving after 12 cycles (open)
    time constant of 28.9 cycles that leaves -3.4 ps still to come and a
    settled error of -2.0 ps, so the bench withholds inj_error_ps. The drift
    is about 0.17 MHz of residual frequency, a quarter of a DAC code, beyond
-   what one free run resolves.
+   what one free run resolves. In the CI run of d55d669 only the tt deck
+   held its window one code above the free run's whole code (700 against
+   699), and its snapshot left the DAC's inner nodes at 699. A third free
+   run on the held code (700) left the drift at -0.085 ps a cycle against
+   -0.094, with -2.40 ps still to come (run/loop3pre-tt, on that run's tt
+   fit and calibration), so that is not the cause, and the third run is not
+   kept.
 
 Deck at 1 ps on presets found at 2 ps (open)
    At ff the loop deck stalled at 2 ps and at 1.9 ps where a sampler
