@@ -28,10 +28,8 @@ module integral_filter #(
 
   logic [WIDTH-1:0] accumulator;
   logic [WIDTH-1:0] step;
-  logic [3:0]       shift_limited;
 
-  assign shift_limited = (shift > FRACTION) ? 4'(FRACTION) : shift;
-  assign step          = WIDTH'(1) << shift_limited;
+  assign step = WIDTH'(1) << shift;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)

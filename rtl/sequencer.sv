@@ -84,13 +84,18 @@ module sequencer #(
   localparam logic [3:0]  CARRY_UP_FINE  = 4'(16 - FINE_PER_COARSE);
   localparam logic [3:0]  CARRY_DOWN_FINE = 4'(FINE_PER_COARSE - 1);
 
-  // Wake gain stages, 1/2, 1/8 and 1/32 LSB a cycle ahead of the TRACK gain
+  // Wake gain stages, 1/2 (1/4 once the ring has slipped), 1/8 and 1/32 LSB
+  // a cycle ahead of the TRACK gain, and 4 LSB a slip
   localparam logic [3:0]  WAKE_FAST_SHIFT    = 4'd11;
+  localparam logic [3:0]  WAKE_SLIPPED_SHIFT = 4'd10;
   localparam logic [3:0]  WAKE_MEDIUM_SHIFT  = 4'd9;
   localparam logic [3:0]  WAKE_SLOW_SHIFT    = 4'd7;
+  localparam logic [3:0]  WAKE_SLIP_SHIFT    = 4'd14;
   localparam logic [7:0]  WAKE_FAST_CYCLES   = 8'd112;
   localparam logic [7:0]  WAKE_MEDIUM_CYCLES = 8'd64;
   localparam logic [7:0]  WAKE_SLOW_CYCLES   = 8'd64;
+  localparam logic [7:0]  WAKE_CYCLES        = WAKE_FAST_CYCLES + WAKE_MEDIUM_CYCLES + WAKE_SLOW_CYCLES;
+  localparam logic [7:0]  WAKE_SLIP_START    = WAKE_CYCLES - 8'd4;
 
   localparam logic [2:0]  RESET_STATE    = WARM_RESET ? CAL_DT : BAND;
 
@@ -145,6 +150,9 @@ module sequencer #(
   logic        wake_check;
   logic [7:0]  boost_timer;
   logic        relock_pending;
+  logic        crossing_before;
+  logic        late_before;
+  logic        slipped;
 
   // ==========================================================================
   // Acquisition gain schedule
@@ -218,6 +226,21 @@ module sequencer #(
   assign cal_failing = !skip_cal && (range_end || cal_timer == CAL_TIMEOUT);
 
   // ==========================================================================
+  // Slips after a wake
+  // ==========================================================================
+
+  // At the standby limits the ring wakes further off than the injection can
+  // hold, so it slips and the XOR sign averages out. A slip crosses the
+  // midpoint between two crossings, where the stage-2 sign turns while the
+  // stage-1 sign holds, and the XOR sign after it gives the direction. The
+  // first cycles after a wake are skipped, because the synchronised signs
+  // still come from the stopped ring.
+  logic slip;
+
+  assign slip = boost_timer != 8'd0 && boost_timer <= WAKE_SLIP_START
+             && crossing != crossing_before && late != late_before;
+
+  // ==========================================================================
   // Next state
   // ==========================================================================
 
@@ -260,17 +283,23 @@ module sequencer #(
         filter_raise  = late;
         // After a wake the FTL starts at 1/2 LSB a cycle and steps down, so
         // a frequency error that standby left is taken out before the DAC's
-        // pole lets it hold static error under the injection. The 1/32 stage
-        // is there because the 1/8 stage ends up to 5 LSB past the null
-        // behind a slow DAC pole, which 1/64 takes over a microsecond to
-        // return. A stage never drops below the TRACK gain.
+        // pole lets it hold static error under the injection. A ring that
+        // has slipped gets 1/4 LSB instead, because its injection holds less
+        // than 1/2 LSB overshoots behind the pole, and it would slip again.
+        // The 1/32 stage is there because the 1/8 stage ends up to 5 LSB
+        // past the null, which 1/64 takes over a microsecond to return. A
+        // stage never drops below the TRACK gain.
         filter_shift  = track_shift;
         if (boost_timer > WAKE_MEDIUM_CYCLES + WAKE_SLOW_CYCLES && track_shift < WAKE_FAST_SHIFT)
-          filter_shift = WAKE_FAST_SHIFT;
+          filter_shift = (slip || slipped) ? WAKE_SLIPPED_SHIFT : WAKE_FAST_SHIFT;
         else if (boost_timer > WAKE_SLOW_CYCLES && track_shift < WAKE_MEDIUM_SHIFT)
           filter_shift = WAKE_MEDIUM_SHIFT;
         else if (boost_timer != 8'd0 && track_shift < WAKE_SLOW_SHIFT)
           filter_shift = WAKE_SLOW_SHIFT;
+        if (slip) begin
+          filter_raise = !late;
+          filter_shift = WAKE_SLIP_SHIFT;
+        end
       end
       CAL_FAIL: filter_enable = 1'b1;
       default: ;
@@ -323,9 +352,14 @@ module sequencer #(
       crossing_type  <= 1'b0;
       wake_check     <= 1'b0;
       boost_timer    <= '0;
+      crossing_before <= 1'b0;
+      late_before     <= 1'b0;
+      slipped         <= 1'b0;
     end else begin
-      state         <= next_state;
-      count_restart <= 1'b0;
+      state           <= next_state;
+      count_restart   <= 1'b0;
+      crossing_before <= crossing;
+      late_before     <= late;
 
       // Registered enables
       inj_en  <= next_state == TRACK;
@@ -385,7 +419,8 @@ module sequencer #(
               calibrated    <= !skip_cal;
             end
             wake_check  <= state == STANDBY;
-            boost_timer <= (state == STANDBY) ? WAKE_FAST_CYCLES + WAKE_MEDIUM_CYCLES + WAKE_SLOW_CYCLES : 8'd0;
+            slipped     <= 1'b0;
+            boost_timer <= (state == STANDBY) ? WAKE_CYCLES : 8'd0;
           end
           CAL_FAIL: begin
             cal_fail   <= 1'b1;
@@ -508,6 +543,8 @@ module sequencer #(
           TRACK: begin
             if (boost_timer != 8'd0)
               boost_timer <= boost_timer - 8'd1;
+            if (slip)
+              slipped <= 1'b1;
             // The crossing is judged as the last wake stage ends, because at
             // the standby limits' frequency error the injection can still
             // slip from one crossing to the other while the gain is high.
