@@ -150,8 +150,8 @@ module sequencer #(
   logic        wake_check;
   logic [7:0]  boost_timer;
   logic        relock_pending;
-  logic        crossing_before;
-  logic        late_before;
+  logic        crossing_last;
+  logic        late_last;
   logic        slipped;
 
   // ==========================================================================
@@ -238,7 +238,7 @@ module sequencer #(
   logic slip;
 
   assign slip = boost_timer != 8'd0 && boost_timer <= WAKE_SLIP_START
-             && crossing != crossing_before && late != late_before;
+             && crossing != crossing_last && late != late_last;
 
   // ==========================================================================
   // Next state
@@ -352,20 +352,22 @@ module sequencer #(
       crossing_type  <= 1'b0;
       wake_check     <= 1'b0;
       boost_timer    <= '0;
-      crossing_before <= 1'b0;
-      late_before     <= 1'b0;
-      slipped         <= 1'b0;
+      crossing_last  <= 1'b0;
+      late_last      <= 1'b0;
+      slipped        <= 1'b0;
     end else begin
-      state           <= next_state;
-      count_restart   <= 1'b0;
-      crossing_before <= crossing;
-      late_before     <= late;
+      state         <= next_state;
+      count_restart <= 1'b0;
 
       // Registered enables
       inj_en  <= next_state == TRACK;
       cp_en   <= next_state == ACQUIRE || next_state == CAL_DT || next_state == CAL_FAIL;
       ring_en <= next_state != STANDBY;
       div_en  <= next_state != STANDBY;
+
+      // Sampler signs of the cycle before
+      crossing_last <= crossing;
+      late_last     <= late;
 
       if (lost_clear)
         lost <= 1'b0;
