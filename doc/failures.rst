@@ -753,7 +753,7 @@ Bandwidth below the sweep (fixed)
    bandwidth row, and the bench prints how many cases were bounded
    (bw_below_sweep).
 
-Relock at the standby limits (open)
+Relock at the standby limits (fixed)
    A wake error typed in as 0.1 % stood for 2.7 C or 1.3 mV of change in
    standby. The transistor ring at the datasheet's limits (2 C, 3.5 mV)
    moves by 0.577 % at 250 MHz and 0.375 % at 300 MHz at tt, most of it
@@ -766,6 +766,8 @@ Relock at the standby limits (open)
    wake at 250 MHz settles within 2 us, the longest at 300 MHz takes
    1.33 us, and the flag disagrees on 13 wakes (run/model-ss). A wake gain
    stepped down in stages or a ring with less supply pushing is needed.
+   The stages alone did not reach it at ss and ff, and slip steps in the
+   wake did (section 12).
 
 6. Block fit
 ============
@@ -1324,3 +1326,64 @@ Start from the initial state without an operating point (rejected)
    steps did not converge at ff (run/exp/psrc4-ff), and a relative
    tolerance of 2e-3 cut the Newton iterations by only 2 %
    (run/exp/prel-ff).
+
+12. Relock after a wake
+=======================
+
+The runs below are the model bench's relock runs on the fits and jitter
+budgets of the CI run named in the README, with the wake errors that its
+standby ring runs gave (0.630 and 0.426 % at tt, 0.413 and 0.341 % at ss,
+0.912 and 0.628 % at ff, at 250 and 300 MHz). Each figure is the worst of
+the 32 wakes of one reference end that settle on the calibrated crossing.
+
+Wake gain stages blind to a slipping ring
+   At ss and 300 MHz the ring drifts 11.3 ps a reference cycle at 0.341 %,
+   while the largest correction of one pulse in the fitted injection curve
+   is about 5 ps, so the injection holds no more than about 0.15 %. The
+   ring slips, and the XOR sign averages out. At ff and 250 MHz the drift
+   is 31 ps a cycle, a quarter of the half period, so the XOR sign reads
+   late, late, early, early over and over. On the wake 0.912 % slow the DAC
+   code stayed within 1 LSB of 729 for 2 us, through the 1/2 LSB stage
+   (run/dbg/ff250). 16 wakes at ss and 32 at ff did not settle within
+   2 us (run/base-ss, run/base-ff).
+
+Slip steps with a first stage of 1/2 LSB
+   A slip crosses the midpoint between two crossings, where the stage-2
+   sign turns while the stage-1 sign holds, and the XOR sign after it
+   tells whether the ring ran ahead or behind. The logic now steps the
+   integral by 4 LSB against each slip while the wake gain runs. Every wake
+   then settled, but the 1/2 LSB stage carried the code past the null behind
+   the DAC's pole by more than the injection holds at ss and 300 MHz, and
+   the ring slipped again: 486 and 824 ns at ss, 383 and 506 ns at ff, 635
+   and 336 ns at tt (run/r1-CORNER). The same step with a first stage of
+   1/4 LSB gave 436 and 514 ns at ss, 382 and 290 ns at ff, 364 and 313 ns
+   at tt (run/r4-CORNER). Steps of 2 and 8 LSB with that stage gave a worst
+   of 584 and 487 ns (run/k13-CORNER, run/k15-CORNER). The 4 LSB step was
+   kept, because it holds the wake error down at a gain the DAC's pole
+   damps better.
+
+First stage of 1/4 LSB too slow where the injection holds
+   With 1/4 LSB the logic bench's wake of 0.35 % failed on the hand-made
+   sets logic_tt, logic_ss and logic_slow, at 1.3 to 4.2 us
+   (run/logic-1). There the injection holds the whole wake error at a
+   static phase near 30 ps, no slip is seen, and 1/4 LSB a cycle takes the
+   code down too slowly behind those sets' slow DAC pole. The first stage
+   is now 1/2 LSB a cycle and drops to 1/4 LSB from the first slip on, so
+   a ring whose injection does not hold the wake error never gets the gain
+   that overshoots it.
+
+   The model bench then gave 358 and 304 ns at tt, 412 and 622 ns at ss
+   and 394 and 315 ns at ff, every wake settled, and the INVERTED flag
+   agreed with the crossing on every wake (run/m-CORNER-1). Bandwidth and
+   peaking read as in that CI run. The logic bench had no failure and the
+   reset test no unknown bit (run/logic-2), and its wake cases gave the same
+   times as before. At 1.3 times the wake errors the worst was 664 ns
+   (run/bx-CORNER), and at 0.1 % (0.2 % at tt) 565 ns (run/bs-CORNER).
+
+Wakes on the other crossing (open)
+   31 to 33 of the 64 wakes at each corner still settle on the other
+   crossing (run/m-CORNER-1), as before. The injection captures the ring
+   at whichever crossing is nearest when its slips stop, so the wake phase
+   decides it. A ring release timed to land on the calibrated crossing, or
+   a deliberate slip of half a period when the wake check finds the other
+   crossing, is not built.

@@ -43,7 +43,7 @@ Address Name             Access Contents
 
 The fields of each register are given in the following table. A gain shift
 of n steps the integral accumulator by 2^n / 4096 LSB of the DAC a cycle, so
-10 is 1/4 LSB and 6 is 1/64 LSB.
+10 is 1/4 LSB, 6 is 1/64 LSB and 15, the largest, is 8 LSB.
 
 ============ ==== ============== ============== ==================================================
 Register     Bits Field          Reset          Function
@@ -138,9 +138,14 @@ Reset release                  second clk edge after ``rst_n`` rises
 Skipped calibration            TRACK on the SETTLE-th clk edge after release
 Wake crossing check            as the last wake gain stage ends, 240 cycles
                                after a wake into TRACK
-Wake gain                      1/2 LSB a cycle for 112 cycles, 1/8 LSB for
-                               64 cycles, 1/32 LSB for 64 cycles, then the
-                               TRACK gain
+Wake gain                      1/2 LSB a cycle for 112 cycles (1/4 LSB from
+                               the first slip on), 1/8 LSB for 64 cycles,
+                               1/32 LSB for 64 cycles, then the TRACK gain
+Wake slip                      stage-2 sign turns while stage-1 holds, from
+                               the fifth cycle after a wake to the end of the
+                               wake gain
+Wake slip step                 4 LSB for the cycle of each slip, raising the
+                               dac when the XOR sign after it is early
 ============================== ===============================================
 
 The fine carry assumes 12 fine steps to a coarse step (parameter
