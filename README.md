@@ -201,10 +201,14 @@ project's own row inverted_flag).
 | rj_ps at 250 / 300 MHz | 1.11 / 1.21 | 1.73 / 2.16 | 0.732 / 0.800 | | printed |
 | Kvco on vp at 300 MHz (MHz/V) | 168 | 140 | 202 | 110-230 planned | |
 
-About half of the wakes land on the other crossing, because at these wake
-errors the injection slips for a few hundred cycles before the wake gain
-has taken the error out. The wake gain stages were sized for a wake error
-of 0.35 %, and most of the error comes from the ring's supply pushing.
+At these wake errors the injection can't hold the ring at first, so it
+slips until the integral path has taken out enough of the error. While the
+wake gain runs, the logic steps the integral by 4 LSB against every slip
+that the samplers show, and it lowers the first wake gain once a slip has
+been seen (Design failures, section 12). The injection then captures the
+ring at whichever crossing is nearest, so about half of the wakes land on
+the other crossing. Most of the wake error comes from the ring's supply
+pushing.
 
 The random-jitter estimate at tt and 300 MHz, the worse end, splits as
 doc/jitter_budget.rst gives it, whose table and plot are generated from a
