@@ -1334,8 +1334,8 @@ The runs below are the model bench's relock runs on the fits and jitter
 budgets of the CI run named in the README, with the wake errors that its
 standby ring runs gave (0.630 and 0.426 % at tt, 0.413 and 0.341 % at ss,
 0.912 and 0.628 % at ff, at 250 and 300 MHz). Each figure is the worst,
-at one reference end, of the 32 wakes that settle on the calibrated
-crossing.
+at one reference end, over those of its 32 wakes that settle on the
+calibrated crossing.
 
 Wake gain stages blind to a slipping ring
    At ss and 300 MHz the ring drifts 11.3 ps a reference cycle at 0.341 %,
