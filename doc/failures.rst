@@ -1380,11 +1380,14 @@ First stage of 1/4 LSB too slow where the injection holds
    reset test no unknown bit (run/logic-3), and its wake cases gave the same
    times as before. At 1.3 times the wake errors the worst was 664 ns
    (run/bx-CORNER), and at 0.1 % (0.2 % at tt) 565 ns (run/bs-CORNER).
+   With the ring's phase walk and the crossing noise on, which the relock
+   runs leave off, every wake stayed within 12 ps from 440 ns on, so the
+   noise makes no false slips that matter (run/dbg/noisy-CORNER-FREF).
 
 Wakes on the other crossing (open)
-   31 to 33 of the 64 wakes at each corner still settle on the other
-   crossing (run/m-CORNER-2), as before. The injection captures the ring
-   at whichever crossing is nearest when its slips stop, so the wake phase
-   decides it. A ring release timed to land on the calibrated crossing, or
+   31 to 33 of the 64 wakes at each corner settle on the other crossing
+   (run/m-CORNER-2), against 34 at tt before. The injection captures the
+   ring at whichever crossing is nearest when its slips stop, so the wake
+   phase decides it. A ring release timed to land on the calibrated crossing, or
    a deliberate slip of half a period when the wake check finds the other
    crossing, is not built.
