@@ -291,7 +291,7 @@ module sequencer #(
         // stage never drops below the TRACK gain.
         filter_shift  = track_shift;
         if (boost_timer > WAKE_MEDIUM_CYCLES + WAKE_SLOW_CYCLES && track_shift < WAKE_FAST_SHIFT)
-          filter_shift = (slip || slipped) ? WAKE_SLIPPED_SHIFT : WAKE_FAST_SHIFT;
+          filter_shift = slipped ? WAKE_SLIPPED_SHIFT : WAKE_FAST_SHIFT;
         else if (boost_timer > WAKE_SLOW_CYCLES && track_shift < WAKE_MEDIUM_SHIFT)
           filter_shift = WAKE_MEDIUM_SHIFT;
         else if (boost_timer != 8'd0 && track_shift < WAKE_SLOW_SHIFT)
