@@ -1375,9 +1375,9 @@ First stage of 1/4 LSB too slow where the injection holds
 
    The model bench then gave 358 and 304 ns at tt, 412 and 622 ns at ss
    and 394 and 315 ns at ff, every wake settled, and the INVERTED flag
-   agreed with the crossing on every wake (run/m-CORNER-2). Bandwidth and
+   agreed with the crossing on every wake (run/m-CORNER-3). Bandwidth and
    peaking read as in that CI run. The logic bench had no failure and the
-   reset test no unknown bit (run/logic-3), and its wake cases gave the same
+   reset test no unknown bit (run/logic-4), and its wake cases gave the same
    times as before. At 1.3 times the wake errors the worst was 664 ns
    (run/bx-CORNER), and at 0.1 % (0.2 % at tt) 565 ns (run/bs-CORNER).
    With the ring's phase walk and the crossing noise on, which the relock
@@ -1386,7 +1386,7 @@ First stage of 1/4 LSB too slow where the injection holds
 
 Wakes on the other crossing (open)
    31 to 33 of the 64 wakes at each corner settle on the other crossing
-   (run/m-CORNER-2), against 34 at tt before. The injection captures the
+   (run/m-CORNER-3), against 34 at tt before. The injection captures the
    ring at whichever crossing is nearest when its slips stop, so the wake
    phase decides it. A ring release timed to land on the calibrated crossing, or
    a deliberate slip of half a period when the wake check finds the other
