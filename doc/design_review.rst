@@ -364,7 +364,9 @@ names, unless a run folder is given.
      - serious
      - Standby limits in the datasheet (2 C, 3.5 mV), the wake error from
        transistor ring runs at those limits in the model bench, inverted
-       wakes counted apart, and the wake gain stepped down in four stages.
+       wakes counted apart, the wake gain stepped down in stages, and a
+       4 LSB integral step against each slip that the samplers show while
+       the wake gain runs.
      - Model bench ``relock_ns``, ``inverted_wakes``; logic bench wake
        cases.
    * - L6

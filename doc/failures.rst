@@ -553,7 +553,14 @@ Injection-off loop still moving after 12 cycles (open)
    run on the held code (700) left the drift at -0.085 ps a cycle against
    -0.094, with -2.40 ps still to come (run/loop3pre-tt, on that run's tt
    fit and calibration), so that is not the cause, and the third run is not
-   kept.
+   kept. The free run parked the pump, while the window runs it on the
+   PFD's reset pulses. With the pump enabled in the free run as well (the
+   PFD still compares fb with itself), the null moved 0.11 codes down, and
+   on the tt fit and calibration of the CI run of 0776939 the window's
+   drift fell to -0.018 ps a cycle, with -0.49 ps still to come, giving
+   1.13 ps (lock 0.45 ps, spur -53.0 dBc, step agreement 3.0 %,
+   run/loopcp-tt). That free run is not yet in the bench, because it moves
+   the null at every corner and no CI run has covered it yet.
 
 Deck at 1 ps on presets found at 2 ps (open)
    At ff the loop deck stalled at 2 ps and at 1.9 ps where a sampler

@@ -92,9 +92,9 @@ subcircuit.
 ## 3. Results
 
 The figures below come from `signoff run signoff/pll.toml` in a run of
-`.ci/run` on a clean clone of commit d55d669 on six cores of this machine
+`.ci/run` on a clean clone of commit 0776939 on six cores of this machine
 (`taskset -c 2-7`, run folders build/signoff/pll/spec/BENCH/CORNER), which
-ended SIGNOFF OPEN: 16 of 26 rows met, every other one on the pending list,
+ended SIGNOFF OPEN: 17 of 26 rows met, every other one on the pending list,
 and both planted faults caught. Every figure
 is from the schematic with the estimated wire load of 0.15 fF a net. Most analog blocks still use devices longer than the
 kit's 20 nm gate, so Kvco, the band table and the pump's output resistance
@@ -126,22 +126,26 @@ The table below gives the loop bench's figures.
 
 | Figure (transistors, loop bench) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
-| lock_ps (final 10 cycles) | 0.457 | 1.73 | 0.928 | at most 5 | met |
-| inj_error_ps (settled, injection off) | withheld | 4.34 | 0.387 | at most 10 | pending (tt) |
-| error after 12 cycles and part still to come (ps) | +0.87, -2.66 | +5.18, -0.84 | +0.35, -0.73 | | printed |
-| spur_dbc (serializer input) | -52.2 | -45.0 | -44.5 | at most -30 | met |
+| lock_ps (final 10 cycles) | 0.461 | 1.88 | 0.928 | at most 5 | met |
+| inj_error_ps (settled, injection off) | withheld | 5.76 | 0.415 | at most 10 | pending (tt) |
+| error after 12 cycles and part still to come (ps) | +1.01, -2.07 | +5.37, +0.39 | +0.47, -0.89 | | printed |
+| spur_dbc (serializer input) | -52.3 | -44.0 | -44.5 | at most -30 | met |
 | power_mw (analog blocks) | 0.778 | 0.629 | 1.02 | at most 8 at tt | met |
-| step_agree_pct (model against transistors, 20 cycles) | 4.15 | 3.65 | 8.01 | at most 20 | met |
-| CPU-minutes of the loop bench | 33.5 | 32.6 | 65.2 | 20 planned | over |
+| step_agree_pct (model against transistors, 20 cycles) | 2.98 | 4.51 | 7.80 | at most 20 | met |
+| CPU-minutes of the loop bench | 29.8 | 29.1 | 64.2 | 20 planned | over |
 
-At tt the injection-off loop still drifts 0.09 ps a cycle after its 12
-cycles, which at the pump's time constant leaves 2.66 ps to come, so the
-bench withholds the timing figure (pending row injection_timing). The drift is a residual of about a quarter of a DAC
-code, beyond what one free run resolves. At ff the deck stalls at a 2 ps
-step with the trapezoidal rule, and with Gear's method too, where a sampler
-decides. It is then repeated at 1 ps with its presets found again by free
-runs at 1 ps, because the ring's frequency moves by up to 0.2 % with the
-step and the method (Design failures, section 3).
+At tt the injection-off loop still drifts 0.07 ps a cycle after its 12
+cycles, which at the pump's time constant leaves 2.07 ps to come, so the
+bench withholds the timing figure (pending row injection_timing). The free
+run that places the null parks the pump, which the window runs on the PFD's
+reset pulses. With the pump running in the free run too, the tt window
+drifted 0.018 ps a cycle and gave 1.13 ps on this run's tt fit by hand
+(run/loopcp-tt), but no CI run has covered that free run at every corner
+yet. At ff the deck stalls at a 2 ps step where a sampler decides, here
+after 124 CPU-seconds, and it is repeated at 1 ps with its presets found
+again by free runs at 1 ps, because the ring's frequency moves by up to
+0.2 % with the step and the method. A 4 ps step stalled at tt and ff in
+free runs and in the deck (Design failures, section 3).
 
 The ring bench (bench/ring.py) reads the DAC's output at codes 0 and 1023
 from an operating point and the output impedance of the DAC and bias block
@@ -152,14 +156,14 @@ for half the CPU time (run/ringsrc3-tt against run/ringtime-tt). It gave
 the band rows. vp enters in the same way as the Thevenin equivalent of
 vmid, and each band runs at a 4 ps largest step for 0.1 ns and three
 quarters of a period of settling and two periods of reading. Against the
-bench of the CI run this lowers every band by 0.01-0.23 % (Design
-failures, section 11).
+bench of the CI run of d55d669 at 2 ps this lowers every band by
+0.01-0.23 % (Design failures, section 11).
 
 | Figure (transistors, ring bench) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
 | f_low_ghz | 2.82 | 2.11 | 3.68 | at most 4.0 | met |
-| f_high_ghz | 6.31 | 6.06 | 6.80 | at least 4.8 | met |
-| overlap_pct | 73.3 | 59.5 | 82.9 | at least 30 | met |
+| f_high_ghz | 6.30 | 6.05 | 6.79 | at least 4.8 | met |
+| overlap_pct | 73.3 | 59.2 | 82.7 | at least 30 | met |
 
 The model bench (bench/model.py) measures the blocks again at its own
 corner and at both reference ends, adds the jitter budget and runs the
@@ -187,15 +191,15 @@ project's own row inverted_flag).
 
 | Figure (model) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
-| bw_min_mhz | 1.98 | 1.50 | 2.44 | at least 1 | met |
-| bw_max_mhz | 2.09 | 1.58 | 2.48 | at most 4 | met |
-| peaking_db | 0.144 | 0.021 | 0.158 | at most 2 | met |
-| bw_linear_mhz (integral path held) | 2.00 | 1.56 | 2.44 | | printed |
+| bw_min_mhz | 1.97 | 1.51 | 2.44 | at least 1 | met |
+| bw_max_mhz | 2.11 | 1.58 | 2.53 | at most 4 | met |
+| peaking_db | 0.144 | 0.019 | 0.184 | at most 2 | met |
+| bw_linear_mhz (integral path held) | 1.99 | 1.56 | 2.44 | | printed |
 | in-loop rms phase error, 250 / 300 MHz (ps) | 5.10 / 5.56 | 8.25 / 9.16 | 3.09 / 3.21 | | printed |
 | wake error at the standby limits, 250 / 300 MHz (%) | 0.630 / 0.426 | 0.413 / 0.341 | 0.912 / 0.628 | | printed |
-| relock_ns | 681 | over 2000 | over 2000 | at most 1000 | pending (ss, ff) |
-| wakes that did not settle within 2 us, of 64 | 0 | 16 | 32 | | printed |
-| inverted_wakes, of 64 | 34 | 24 | 17 | | printed |
+| relock_ns | 358 | 622 | 394 | at most 1000 | met |
+| wakes that did not settle within 2 us, of 64 | 0 | 0 | 0 | | printed |
+| inverted_wakes, of 64 | 31 | 33 | 33 | | printed |
 | inverted_flag_disagreements | 0 | 0 | 0 | 0 (own row) | met |
 | rj_ps (estimate, worse end) | 1.21 | 2.16 | 0.800 | at most 3.5 at tt | met |
 | rj_ps at 250 / 300 MHz | 1.11 / 1.21 | 1.73 / 2.16 | 0.732 / 0.800 | | printed |
@@ -225,27 +229,30 @@ feeds it and the pump's mirror input, and for the circuit without mismatch.
 The sweep holds the 128 codes around every carry (32k-2 to 32k+1), whose 95
 steps are the carries and the first and last steps of each segment, where a
 seed's largest and smallest steps lie (Design failures, section 9). Its
-figures by hand (run/dac18-CORNER) are given in the table below against the
-project's own rows of at most 4 and at least 0 LSB.
+figures in the CI run are given in the table below against the project's
+own rows of at most 4 and at least 0 LSB.
 
-| Figure (DAC bench, 20 seeds, by hand) | tt | ss | ff |
+| Figure (DAC bench, 20 seeds) | tt | ss | ff |
 |---|---|---|---|
 | largest step (LSB) | 1.72 (seed 8, code 31) | 1.78 (seed 8, code 31) | 1.66 (seed 8, code 31) |
 | smallest step (LSB) | -0.66 (seed 8, code 959) | -0.58 (seed 8, code 959) | -0.82 (seed 8, code 959) |
 | vi at codes 0 and 1023 without mismatch (V) | 0.552-0.157 | 0.523-0.153 | 0.579-0.162 |
 | DAC bias current without mismatch, over the seeds (uA) | 9.91, 8.43-11.65 | 7.85, 6.76-9.20 | 13.01, 10.99-15.31 |
-| CPU time (s) | 134 | 110 | 337 |
+| CPU time (s) | 78 | 69 | 269 |
 
 The bias block's pass device and copies are now degenerated stacks of 20 nm
 gates, which narrows the spread of the DAC's current over the seeds at tt
 from 5.15-18.41 uA to 8.43-11.65 uA. Seed 8, whose span is 14 % above
-nominal, still runs the unit on the fine bus out of headroom at the low end
-of vi (pending row pll:spec:dac_step_min). An Rbase of 6 kohm in place of
-18 kohm kept every step positive but lifted vi by 80-100 mV, and the ring
-bench then lost band 0 at code 0 at ss (run/ringdac-ss), so Rbase stays at
-18 kohm. The bench takes one to four times its budget of 90 CPU-seconds a
-corner, because some sweep points fall back to an operating point from
-scratch (pending row dac_bench_budget). `make dac-steps-full` sweeps every
+nominal, still loses its smallest steps at the low end of vi (pending row
+pll:spec:dac_step_min). There the unit on the fine bus sits about 10 mV
+above the units on the top, and at a leg near 0.10 V its current follows
+the leg, so the current it loses along the last taps outweighs its step of
+one segment. Wider or slvt switches, less degeneration, a higher vi and a
+reference diode of 20 instances were tried and missed (Design failures,
+sections 9 and 12). The code lines now move between sweep points rather
+than on them, which took most fallbacks to an operating point from scratch
+out of the sweep, and the bench keeps to its budget of 90 CPU-seconds a
+corner at tt and ss but not at ff (pending row dac_bench_budget). `make dac-steps-full` sweeps every
 code of every seed by hand as the check on the choice of codes. Its first
 run at tt, over seeds 0 to 2 on the 6 kohm DAC, stopped in each seed at a
 carry where no operating point was found (run/dac-full-tt-seeds0-2), so the
@@ -258,7 +265,7 @@ whose standby ends on a count-window boundary (it must stay in TRACK),
 locked across a wake, skip_cal where the bench allows it and where it does
 not, CAL_DT against the model's mean crossing to one fine step over 5 noise
 seeds at both ends, and frequency errors of 0.3 % (lock holds) and 0.5 %
-(lock is lost). In the CI run it reported no failed checks and 6 listed misses in 173.9 CPU-seconds, the CAL_DT cases of
+(lock is lost). In the CI run it reported no failed checks and 6 listed misses in 125.4 CPU-seconds, the CAL_DT cases of
 tests/cases/misses_logic.json that end 1.08-1.67 ps from the mean crossing
 against fine steps of 0.87-1.65 ps. The reset test in Icarus leaves no
 output unknown. Two faults are planted by signoff: a pulse-width register
@@ -316,36 +323,37 @@ prints or its ngspice children took).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (fit, free runs and the 32-cycle deck) | 33.5 | 32.6 | 65.2 |
-| model (fit, jitter budget, standby ring runs, model) | 10.3 | 10.1 | 11.0 |
-| ring | 5.9 | 6.0 | 9.4 |
-| DAC | 2.0 | 1.7 | 5.6 |
-| logic (once) | 2.9 | | |
+| loop (fit, free runs and the 32-cycle deck) | 29.8 | 29.1 | 64.2 |
+| model (fit, jitter budget, standby ring runs, model) | 7.8 | 7.6 | 8.3 |
+| ring | 1.4 | 1.5 | 1.3 |
+| DAC | 1.3 | 1.1 | 4.5 |
+| logic (once) | 2.1 | | |
 
-The loop deck takes about 45 CPU-seconds a reference cycle at a 2 ps step
-with its 640 transistors (3.5 Newton iterations a time point at about
-11 us a device). At ff the deck stalls at 2 ps and is repeated at 1 ps,
-which about doubles its cost. Against the CI run of commit 2f2014b, the
-ring bench takes half its time with the DAC as a Thevenin source, the
-jitter budget's ring runs take about 0.6 of theirs with the bias block and
-DAC as the R and C of their outputs (run/jitter-fit-before,
-run/jitter-fit-after), the logic bench takes a third of its time with the
-model's event loop written for Icarus (run/logic-before, run/logic-final),
-and the fit at tt, run side by side with the fit before it, takes 227
-CPU-seconds at one reference end against 269 (16 % less), with its DAC
-operating points started from nodesets and its sampler trials ended at
-their decision. It stays above its budget of 150 CPU-seconds a corner at a
-2 ps step (Design failures, section 6).
+The loop deck takes 40-46 CPU-seconds a reference cycle at a 2 ps step
+with its 640 transistors, about 3.5 Newton iterations a time point at about
+11 us a device. At ff the deck stalled at 2 ps after 124 CPU-seconds and
+was repeated at 1 ps, which about doubles its cost. Against the CI run of
+commit d55d669 the ring bench takes a quarter of its time with vp as a
+Thevenin source and a 4 ps step (its samplers are parked, so it does not
+stall there), the fit takes 16 % less with its DAC operating points
+started from nodesets and its sampler trials ended at their decision (227
+against 269 CPU-seconds at tt and one end, run side by side), the DAC bench
+moves its code lines between sweep points, and the logic bench runs its
+wake cases in 125 CPU-seconds. The fit stays above its budget of
+150 CPU-seconds a corner at a 2 ps step (Design failures, section 6).
 
-A run of `.ci/run` on two cores (`taskset -c 0,1`) on a clean clone of commit a64013b took 204.7 CPU-minutes (user and system time of `time`) and 118.8 minutes of wall time, and ended SIGNOFF FAIL because that ss fit stopped (fixed in commit c4c6485). The run named in section 3 took 229.8 CPU-minutes and 77.0 minutes on six cores. Both stay over the budget of 120 CPU-minutes and 80 minutes on
-two cores (pending row ci_budget). The loop decks at a 2 ps step, two free
-runs and a fit a corner take about 30 CPU-minutes at tt and ss and twice
-that at ff, and the planted pump-filter fault runs the model bench a second
-time at every corner, so a CI of this form needs 200-230 CPU-minutes on
-this machine. The commits after d55d669 change the README,
-doc/failures.rst and signoff/pending only, apart from the ring bench. By
-hand on this machine it now takes 105 (tt), 107 (ss) and 100 CPU-seconds
-(ff) against 409, 323 and 645 before (Design failures, section 11).
+The run named in section 3 took 193.0 CPU-minutes (user 191.7 and system
+1.3 of `time`) and 75.9 minutes on six cores. The planted faults, which
+run the model bench again at every corner and the logic bench once, took
+10.6 minutes of that wall time. The earlier run of commit d55d669 took 229.8 CPU-minutes
+and 77.0 minutes on six cores, and a run of commit a64013b on two cores
+(`taskset -c 0,1`) took 204.7 CPU-minutes and 118.8 minutes. Both stay
+over the budget of 120 CPU-minutes and 80 minutes on two cores (pending
+row ci_budget). Of the 193 CPU-minutes the three loop benches take 123,
+and the ff deck at 1 ps alone about 46. A 4 ps step stalled at tt and ff
+where a sampler decides, and the specification's two-run form would keep
+four fifths of a cycle's cost in its settling run (Design failures,
+section 3).
 
 ## 6. Tools
 
