@@ -220,9 +220,10 @@ def ring_deck(corner, band, code, calibration, stop, extra=()):
     """Free-running ring in the calibration setting, every node recorded.
 
     The samplers and the pulser are clocked by the reference through the
-    delay line at the model's codes, injection is gated, the pump is parked
-    so vp rests at vmid, and the PFD compares fb with itself, so that its
-    state is the idle one that the loop starts from.
+    delay line at the model's codes and injection is gated. The PFD compares
+    fb with itself, so that its state is the idle one that the loop starts
+    from, and the pump runs on its reset pulses as it does in lock, so that
+    their net charge and feedthrough on vp are part of the null.
     """
     lines = block_fit.head(f"free run, band {band} code {code}", extra=FREE_RUN,
                            method=corner.method) + supplies()
@@ -231,7 +232,7 @@ def ring_deck(corner, band, code, calibration, stop, extra=()):
     lines += levels(corner, "dtc", calibration["dtc"], 4) + levels(corner, "dtf", calibration["dtf"], 4)
     lines += levels(corner, "pw", calibration["pw"], 2)
     lines += [f"Vbias_en bias_en 0 {corner.level(1)}", f"Vring_en ring_en 0 {corner.level(1)}",
-              f"Vdiv_en div_en 0 {corner.level(1)}", f"Vcp_en cp_en 0 {corner.level(0)}",
+              f"Vdiv_en div_en 0 {corner.level(1)}", f"Vcp_en cp_en 0 {corner.level(1)}",
               "Vinj_en inj_en 0 0", "Vrefq ref fb 0"]
     rises = [0.3e-9 + index * corner.tref for index in range(int(stop / corner.tref) + 1)]
     lines += [pwl_edges(corner, rises, stop + 1e-9)]
