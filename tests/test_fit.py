@@ -218,15 +218,22 @@ def test_run_garbled_step_fails_before_any_run(tmp_path):
     assert not (tmp_path / "fit").exists()
 
 
-def test_no_solution_at_the_first_time_point_is_not_retried(tmp_path):
-    bench = fit.Bench(tmp_path, None, lambda message: None)
+def failing_bench(tmp_path, message):
+    """A bench whose every deck fails with message, and the decks it tried."""
+    bench = fit.Bench(tmp_path, None, lambda text: None)
     tried = []
 
     def fake_run(name, lines, expected=()):
         tried.append(lines)
-        raise fit.FitError('doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "p1"')
+        raise fit.FitError(message)
 
     bench._run = fake_run
+    return bench, tried
+
+
+def test_no_solution_at_the_first_time_point_is_not_retried(tmp_path):
+    bench, tried = failing_bench(
+        tmp_path, 'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "p1"')
     with pytest.raises(fit.FitError) as failure:
         bench.run("deck", DECK)
     assert len(tried) == 1 and fit.starts_nowhere(failure.value)
@@ -239,14 +246,7 @@ def test_starts_nowhere_tells_a_start_from_a_stall():
 
 
 def test_other_failure_is_not_retried(tmp_path):
-    bench = fit.Bench(tmp_path, None, lambda message: None)
-    tried = []
-
-    def fake_run(name, lines, expected=()):
-        tried.append(lines)
-        raise fit.FitError("singular matrix")
-
-    bench._run = fake_run
+    bench, tried = failing_bench(tmp_path, "singular matrix")
     with pytest.raises(fit.FitError):
         bench.run("deck", DECK)
     assert len(tried) == 1
