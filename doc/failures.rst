@@ -540,7 +540,7 @@ More than 32 outputs of d_cosim (fixed)
    the others are DC levels, and the bench stops when the logic's code
    leaves that span.
 
-Injection-off loop still moving after 12 cycles (open)
+Injection-off loop still moving after 12 cycles (fixed)
    With the steered DAC and the null from the free run, the tt loop deck's
    injection-off errors rose from +1.50 to +2.18 ps over two cycles and then
    fell to +1.41 ps, 0.12 ps a cycle at the end (run/lt2). With the pump's
@@ -559,8 +559,7 @@ Injection-off loop still moving after 12 cycles (open)
    on the tt fit and calibration of the CI run of 0776939 the window's
    drift fell to -0.018 ps a cycle, with -0.49 ps still to come, giving
    1.13 ps (lock 0.45 ps, spur -53.0 dBc, step agreement 3.0 %,
-   run/loopcp-tt). That free run is not yet in the bench, because it moves
-   the null at every corner and no CI run has covered it yet.
+   run/loopcp-tt). The free run now runs the pump.
 
 Deck at 1 ps on presets found at 2 ps (open)
    At ff the loop deck stalled at 2 ps and at 1.9 ps where a sampler

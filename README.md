@@ -92,9 +92,9 @@ subcircuit.
 ## 3. Results
 
 The figures below come from `signoff run signoff/pll.toml` in a run of
-`.ci/run` on a clean clone of commit 0776939 on six cores of this machine
+`.ci/run` on a clean clone of commit 5fa4528 on six cores of this machine
 (`taskset -c 2-7`, run folders build/signoff/pll/spec/BENCH/CORNER), which
-ended SIGNOFF OPEN: 17 of 26 rows met, every other one on the pending list,
+ended SIGNOFF OPEN: 18 of 26 rows met, every other one on the pending list,
 and both planted faults caught. Every figure
 is from the schematic with the estimated wire load of 0.15 fF a net. Most analog blocks still use devices longer than the
 kit's 20 nm gate, so Kvco, the band table and the pump's output resistance
@@ -106,7 +106,8 @@ end (bench/fit.py), runs the model's cold start through BAND, ACQUIRE,
 CAL_DT and TRACK on that fit, and takes the delta-T code, the DAC code held
 in CAL_DT and the code at which the model's FTL settles. A free run of the
 transistor ring in the calibration setting (samplers and pulser clocked by
-the reference, injection gated, pump parked) at the model's code, read over
+the reference, injection gated, the pump running on the PFD's reset pulses
+as in the injection-off window) at the model's code, read over
 whole reference periods from 3.5 ns on, places the null on transistors with
 the slope of the fitted curve at that code. The whole transistor deck then
 runs at fref = 300 MHz (4.8 GHz): 12 reference cycles with the pump on and
@@ -126,26 +127,24 @@ The table below gives the loop bench's figures.
 
 | Figure (transistors, loop bench) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
-| lock_ps (final 10 cycles) | 0.461 | 1.88 | 0.928 | at most 5 | met |
-| inj_error_ps (settled, injection off) | withheld | 5.76 | 0.415 | at most 10 | pending (tt) |
-| error after 12 cycles and part still to come (ps) | +1.01, -2.07 | +5.37, +0.39 | +0.47, -0.89 | | printed |
-| spur_dbc (serializer input) | -52.3 | -44.0 | -44.5 | at most -30 | met |
+| lock_ps (final 10 cycles) | 0.447 | 1.87 | 0.918 | at most 5 | met |
+| inj_error_ps (settled, injection off) | 1.13 | 6.07 | 1.88 | at most 10 | met |
+| error after 12 cycles and part still to come (ps) | +1.62, -0.49 | +5.51, +0.56 | +1.19, +0.69 | | printed |
+| spur_dbc (serializer input) | -53.0 | -43.9 | -44.6 | at most -30 | met |
 | power_mw (analog blocks) | 0.778 | 0.629 | 1.02 | at most 8 at tt | met |
-| step_agree_pct (model against transistors, 20 cycles) | 2.98 | 4.51 | 7.80 | at most 20 | met |
-| CPU-minutes of the loop bench | 29.8 | 29.1 | 64.2 | 20 planned | over |
+| step_agree_pct (model against transistors, 20 cycles) | 3.00 | 3.80 | 11.8 | at most 20 | met |
+| CPU-minutes of the loop bench | 34.7 | 33.8 | 79.5 | 20 planned | over |
 
-At tt the injection-off loop still drifts 0.07 ps a cycle after its 12
-cycles, which at the pump's time constant leaves 2.07 ps to come, so the
-bench withholds the timing figure (pending row injection_timing). The free
-run that places the null parks the pump, which the window runs on the PFD's
-reset pulses. With the pump running in the free run too, the tt window
-drifted 0.018 ps a cycle and gave 1.13 ps on this run's tt fit by hand
-(run/loopcp-tt), but no CI run has covered that free run at every corner
-yet. At ff the deck stalls at a 2 ps step where a sampler decides, here
-after 124 CPU-seconds, and it is repeated at 1 ps with its presets found
-again by free runs at 1 ps, because the ring's frequency moves by up to
-0.2 % with the step and the method. A 4 ps step stalled at tt and ff in
-free runs and in the deck (Design failures, section 3).
+The free run that places the null runs the pump on the PFD's reset pulses,
+as the injection-off window does. With the pump parked there, the tt window
+started off its settled static phase, drifted 0.07 ps a cycle after its 12
+cycles with 2.07 ps still to come, and the bench withheld the figure (CI
+run of commit 0776939). It now drifts 0.018 ps a cycle at tt. At ff the
+deck stalls at a 2 ps step where a sampler decides, here after 1075
+CPU-seconds, and it is repeated at 1 ps with its presets found again by
+free runs at 1 ps, because the ring's frequency moves by up to 0.2 % with
+the step and the method. A 4 ps step stalled at tt and ff in free runs and
+in the deck (Design failures, section 3).
 
 The ring bench (bench/ring.py) reads the DAC's output at codes 0 and 1023
 from an operating point and the output impedance of the DAC and bias block
@@ -323,15 +322,15 @@ prints or its ngspice children took).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (fit, free runs and the 32-cycle deck) | 29.8 | 29.1 | 64.2 |
-| model (fit, jitter budget, standby ring runs, model) | 7.8 | 7.6 | 8.3 |
-| ring | 1.4 | 1.5 | 1.3 |
-| DAC | 1.3 | 1.1 | 4.5 |
-| logic (once) | 2.1 | | |
+| loop (fit, free runs and the 32-cycle deck) | 34.7 | 33.8 | 79.5 |
+| model (fit, jitter budget, standby ring runs, model) | 9.5 | 9.9 | 10.3 |
+| ring | 2.1 | 2.2 | 2.0 |
+| DAC | 2.3 | 1.8 | 5.4 |
+| logic (once) | 3.4 | | |
 
 The loop deck takes 40-46 CPU-seconds a reference cycle at a 2 ps step
 with its 640 transistors, about 3.5 Newton iterations a time point at about
-11 us a device. At ff the deck stalled at 2 ps after 124 CPU-seconds and
+11 us a device. At ff the deck stalled at 2 ps after 1075 CPU-seconds and
 was repeated at 1 ps, which about doubles its cost. Against the CI run of
 commit d55d669 the ring bench takes a quarter of its time with vp as a
 Thevenin source and a 4 ps step (its samplers are parked, so it does not
@@ -342,15 +341,15 @@ moves its code lines between sweep points, and the logic bench runs its
 wake cases in 125 CPU-seconds. The fit stays above its budget of
 150 CPU-seconds a corner at a 2 ps step (Design failures, section 6).
 
-The run named in section 3 took 193.0 CPU-minutes (user 191.7 and system
-1.3 of `time`) and 75.9 minutes on six cores. The planted faults, which
-run the model bench again at every corner and the logic bench once, took
-10.6 minutes of that wall time. The earlier run of commit d55d669 took 229.8 CPU-minutes
-and 77.0 minutes on six cores, and a run of commit a64013b on two cores
+The run named in section 3 took 226.4 CPU-minutes (user 225.0 and
+system 1.4 of `time`) and 89.8 minutes on six cores. The run of commit
+0776939, the commit before the free run with the pump running, took
+193.0 CPU-minutes and 75.9 minutes on six cores, with the ff deck stalled
+after 124 CPU-seconds, and a run of commit a64013b on two cores
 (`taskset -c 0,1`) took 204.7 CPU-minutes and 118.8 minutes. Both stay
 over the budget of 120 CPU-minutes and 80 minutes on two cores (pending
-row ci_budget). Of the 193 CPU-minutes the three loop benches take 123,
-and the ff deck at 1 ps alone about 46. A 4 ps step stalled at tt and ff
+row ci_budget). Of the 226 CPU-minutes the three loop benches take 148,
+and the ff deck at 1 ps alone about 43. A 4 ps step stalled at tt and ff
 where a sampler decides, and the specification's two-run form would keep
 four fifths of a cycle's cost in its settling run (Design failures,
 section 3).
