@@ -328,7 +328,7 @@ prints or its ngspice children took).
 | DAC | 2.3 | 1.8 | 5.4 |
 | logic (once) | 3.4 | | |
 
-The loop deck takes 40-46 CPU-seconds a reference cycle at a 2 ps step
+The loop deck takes 40-48 CPU-seconds a reference cycle at a 2 ps step
 with its 640 transistors, about 3.5 Newton iterations a time point at about
 11 us a device. At ff the deck stalled at 2 ps after 1075 CPU-seconds and
 was repeated at 1 ps, which about doubles its cost. Against the CI run of
@@ -337,8 +337,10 @@ Thevenin source and a 4 ps step (its samplers are parked, so it does not
 stall there), the fit takes 16 % less with its DAC operating points
 started from nodesets and its sampler trials ended at their decision (227
 against 269 CPU-seconds at tt and one end, run side by side), the DAC bench
-moves its code lines between sweep points, and the logic bench runs its
-wake cases in 125 CPU-seconds. The fit stays above its budget of
+moves its code lines between sweep points, and the logic bench took 125
+and 204 CPU-seconds in the two runs named below. The model, ring, DAC and
+logic benches gave the same figures in both runs and took 30-60 % more CPU
+time in the later one, on the same machine. The fit stays above its budget of
 150 CPU-seconds a corner at a 2 ps step (Design failures, section 6).
 
 The run named in section 3 took 226.4 CPU-minutes (user 225.0 and
@@ -346,7 +348,7 @@ system 1.4 of `time`) and 89.8 minutes on six cores. The run of commit
 0776939, the commit before the free run with the pump running, took
 193.0 CPU-minutes and 75.9 minutes on six cores, with the ff deck stalled
 after 124 CPU-seconds, and a run of commit a64013b on two cores
-(`taskset -c 0,1`) took 204.7 CPU-minutes and 118.8 minutes. Both stay
+(`taskset -c 0,1`) took 204.7 CPU-minutes and 118.8 minutes. All three stay
 over the budget of 120 CPU-minutes and 80 minutes on two cores (pending
 row ci_budget). Of the 226 CPU-minutes the three loop benches take 148,
 and the ff deck at 1 ps alone about 43. A 4 ps step stalled at tt and ff
