@@ -13,7 +13,7 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 .PHONY: all build deps kit rtl synth test test-measure test-logic blocks block-% \
         ring fit loop loop-behavioural phase-check step-check model-smoke plots jitter \
         phase-noise-plot jitter-doc signoff pending clean logic-bench reset-test fault-logic \
-        dac-steps dac-steps-full
+        dac-steps dac-steps-full offwindow shunt-check
 
 all: build
 
@@ -104,6 +104,15 @@ phase-check: kit
 
 step-check: kit
 	$(PYTHON) bench/step_check.py tt
+# The loop bench's presets held for 60 injection-off cycles; FROM names an
+# earlier loop run at the same corner whose fit and calibration it takes
+offwindow: kit
+	$(PYTHON) bench/loop.py --corner $(CORNER) --off-cycles 60 --dir run/offwindow-$(CORNER) \
+	    $(if $(FROM),--fit $(FROM)/fit/fit.json --calibration $(FROM)/calibration.json)
+# One tt run with the node shunt at 1e12 in place of 1e9, on FROM's fit
+shunt-check: kit
+	$(PYTHON) bench/loop.py --corner tt --rshunt 1e12 --dir run/shunt-tt \
+	    $(if $(FROM),--fit $(FROM)/fit/fit.json --calibration $(FROM)/calibration.json)
 
 model-smoke:
 	$(PYTHON) model/run.py --dir run/core-smoke

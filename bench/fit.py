@@ -229,8 +229,11 @@ def code_lines(corner, prefix, width, schedule):
 TIGHT = ".options abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 
 
+RSHUNT = "1e9"   # on every node; the loop bench can raise it to show it carries nothing
+
+
 def head(title, solver="klu", extra="", method="trap"):
-    options = " ".join(word for word in (f"method={method}", solver, "rshunt=1e9", extra) if word)
+    options = " ".join(word for word in (f"method={method}", solver, f"rshunt={RSHUNT}", extra) if word)
     return [f"* {title}", ".include header.spice", ".include cells.spice", f".options {options}"]
 
 
@@ -581,6 +584,23 @@ def band_curve(bands, frequencies, count):
     if not np.all(np.diff(table) > 0):
         raise FitError("band table: the frequency does not rise with the band code")
     return table
+
+
+def searched_band(band_hz, band, entry, target):
+    """Band that the model's band search picks once band's curve is measured.
+
+    The model holds the measured band's own curve and the other bands as
+    the table scaled by that curve's rise from MID_CODE to SEARCH_CODE, and
+    the logic keeps the nearer of the two bands about the target.
+    """
+    codes, hertz = list(entry["code"]), list(entry["hz"])
+    if MID_CODE not in codes or SEARCH_CODE not in codes:
+        raise FitError(f"the operating run holds no frequency at codes {MID_CODE} and {SEARCH_CODE}")
+    at_search = hertz[codes.index(SEARCH_CODE)]
+    ratio = at_search / hertz[codes.index(MID_CODE)]
+    candidates = {index: value * ratio for index, value in enumerate(band_hz)}
+    candidates[band] = at_search
+    return min(candidates, key=lambda index: (abs(candidates[index] - target), index))
 
 
 def nearest_start(snapshots, band):
@@ -1410,6 +1430,16 @@ def run(folder, corner_name, log, frefs=None, step=STEP):
             band = operating_band(band_hz, target, search_ratio)
             entry, waves = ring_operating(bench, dc, band, nearest_start(starts, band), band_hz[band],
                                           target)
+            # The model scales the other bands by this band's own curve, so
+            # its band search can settle next door; the run then moves there
+            # once, so that the loop's band is a measured one.
+            searched = searched_band(band_hz, band, entry, target)
+            if searched != band:
+                log(f"fref {fref / 1e6:.1f} MHz: the model's band search on band {band}'s curve "
+                    f"picks band {searched}; operating run there")
+                band = searched
+                entry, waves = ring_operating(bench, dc, band, nearest_start(starts, band),
+                                              band_hz[band], target)
             operating.append({"fref": fref, **entry})
             recorded.append(waves)
             log(f"fref {fref / 1e6:.1f} MHz: band {band}, "

@@ -35,20 +35,23 @@ ROOT = sim.ROOT
 # Run plan
 # ----------------------------------------------------------------------------
 OFF_CYCLES     = 12       # pump on, injection off
-DRIFT_CYCLES   = 4        # last injection-off cycles whose drift is projected
+TIMING_CYCLES  = 12       # injection-off cycles that the timing error is read from
 PROJECTION_PS  = 1.0      # largest projected part of the injection timing error
-# A 30 ps step at the slow corner's share of 0.33 is under 0.6 ps after 10
-# injected cycles, so the lock window of the last 10 starts there.
-ON_CYCLES      = 20       # injection on, pump parked
+# The DAC's output pole settles in about 25 cycles, so the step is compared
+# over 40 and lock, spur and power come from the last of them.
+ON_CYCLES      = 40       # injection on, pump parked
 STEP_PS        = 30.0     # reference phase step at the first injected edge
 LOCK_CYCLES    = 10       # lock_ps window at the end
 SPUR_CYCLES    = 8        # spur and power window at the end
 EDGE_PS        = 30.0     # reference source edges
 DAC_BITS       = 10
 BAND_BITS      = 5
-PRERUNS        = 2        # free runs that may be needed to land on the null's code
-MAX_STEP       = "2p"     # 100 points a ring period; 1p is compared by make step-check
-STALL_RETRIES  = [("trap", "1p")]   # method and step of a repeat after a stall
+# Largest time step of the free run and the deck, from the start. A 4 ps
+# step stalled in the tt deck as samp rose on a near-zero sampler input, and
+# in the ff free run within its first nanosecond; ff stalled at 2 ps in the
+# decks of two CI runs and ran through at 1 ps (Design failures, section 3).
+STEPS          = {"tt": "2p", "ss": "2p", "ff": "1p"}
+LEAD_IN        = 0.25     # reference periods from the snapshot to the first fb edge
 
 
 class LoopError(RuntimeError):
@@ -71,7 +74,7 @@ class Corner:
         self.ndiv = int(float(os.environ.get("SIGNOFF_NDIV", params["ndiv"])))
         self.tref = 1.0 / self.fref
         self.target = self.ndiv * self.fref
-        self.step = MAX_STEP
+        self.step = STEPS[name]
         self.method = "trap"
 
     def level(self, bit):
@@ -125,6 +128,15 @@ def ring_core(corner):
         "Cserp  ser_p 0 {cwire}",
         "Csern  ser_n 0 {cwire}",
     ]
+
+
+def logic_inputs():
+    """The logic's first flip-flops, as their inputs load the analog nets."""
+    lines = ["* logic input flops on fb, early and the signs, clocked by the logic clock"]
+    for net in ("fb", "early", "sign1", "sign2"):
+        lines += [f"xin_{net} 0 vddd clk_logic {net} in_{net} DFFHQNx1_ASAP7_75t_R",
+                  f"Cin_{net} in_{net} 0 {{cwire}}"]
+    return lines
 
 
 def reference_path(ref="ref"):
@@ -236,7 +248,7 @@ def ring_deck(corner, band, code, calibration, stop, extra=()):
               "Vinj_en inj_en 0 0", "Vrefq ref fb 0"]
     rises = [0.3e-9 + index * corner.tref for index in range(int(stop / corner.tref) + 1)]
     lines += [pwl_edges(corner, rises, stop + 1e-9)]
-    lines += reference_path(ref="refp") + ring_core(corner)
+    lines += reference_path(ref="refp") + ring_core(corner) + logic_inputs()
     lines += [".ic v(p1)={vdd} v(n1)=0 v(p2)={vdd/2} v(n2)={vdd/2}"]
     if not corner.behavioural:
         lines.append(ring_bias_ic(corner, band))
@@ -274,12 +286,12 @@ def ring_bias_ic(corner, band):
 def prerun(corner, band, code, calibration, fit=None):
     """Free run at one whole code; its settled frequency and recorded nodes.
 
-    The snapshot for the loop sits 0.75 of a reference period before an fb
-    edge and at least SETTLE into the run, so the run ends one reference
+    The snapshot for the loop sits LEAD_IN of a reference period before an
+    fb edge and at least SETTLE into the run, so the run ends one reference
     period later. The frequency is read over whole reference periods after
     SETTLE, so that it holds the samplers' kick once a period.
     """
-    stop = SETTLE + 1.75 * corner.tref + 0.3e-9
+    stop = SETTLE + (1 + LEAD_IN) * corner.tref + 0.3e-9
     extra = [behavioural_cells(corner, fit)] if fit is not None else []
     deck = ring_deck(corner, band, code, calibration, stop, extra)
     sim.run_deck(deck, corner.folder, "preset_prerun")
@@ -321,12 +333,11 @@ def fitted_slope(operating, dac, near):
 def find_presets(corner, fitted, calibration, log):
     """DAC codes on the transistor ring from a free run and the model.
 
-    The free run holds the whole code nearest the model's injection-off code
+    The free run holds the whole code below the model's injection-off code
     in the calibration setting, and its settled frequency places the null
     on transistors with the fitted slope. The injection-off window then
     holds the model's calibration offset from its null, and TRACK starts at
-    the model's settled FTL offset (V1, S2). A free run more than a code
-    from the code so found is run again there.
+    the model's settled FTL offset (V1, S2).
     """
     presets = Presets()
     operating = operating_point(fitted, corner.fref)
@@ -341,15 +352,11 @@ def find_presets(corner, fitted, calibration, log):
     model_null = calibration["code_cal"] - calibration["held_residual_hz"] / slope
 
     whole = int(np.clip(np.floor(calibration["code_cal"]), 0, top))
-    for run in range(PRERUNS):
-        data, stop, frequency = prerun(corner, band, whole, calibration)
-        null = whole + (corner.target - frequency) / slope
-        code = null + calibration["code_cal"] - model_null
-        log(f"free run at code {whole}: {frequency / 1e9:.6f} GHz after {SETTLE * 1e9:.1f} ns, "
-            f"null {null:.2f} (model {model_null:.2f})")
-        if abs(np.floor(code) - whole) <= 1 or run == PRERUNS - 1:
-            break
-        whole = int(np.clip(np.floor(code), 0, top))
+    data, stop, frequency = prerun(corner, band, whole, calibration)
+    null = whole + (corner.target - frequency) / slope
+    code = null + calibration["code_cal"] - model_null
+    log(f"free run at code {whole}: {frequency / 1e9:.6f} GHz after {SETTLE * 1e9:.1f} ns, "
+        f"null {null:.2f} (model {model_null:.2f})")
     if not 0 < null < top:
         raise LoopError(f"DAC null {null:.1f} outside the code range: band {band} cannot reach "
                         f"{corner.target / 1e9} GHz")
@@ -369,6 +376,11 @@ def find_presets(corner, fitted, calibration, log):
     # the injection-off loop is the pump's proportional path: a fb lead e
     # moves the ring by Kvp Icp Rp e fref, and fb by 1/N of that
     presets.time_constant = corner.ndiv / (presets.icp_rp * abs(presets.kvp)) * corner.fref
+    # the pump filter's pole (Rp to vmid, Cp to ground) shapes the loop's two
+    # modes, and the DAC's output pole settles vi from its start
+    filter_ratio = math.exp(-corner.tref / (fitted["cp"]["rp"] * fitted["cp"]["cp"]))
+    presets.modes = (measure.loop_modes(1.0 / presets.time_constant, filter_ratio)
+                     + [(math.exp(-2 * math.pi * fitted["dac"]["pole_hz"] * corner.tref), 0.0)])
     presets.stage2_high_at_rise = measure.sign_at_rises(time_axis[window], diff1[window],
                                                         (data["v(p2)"] - data["v(n2)"])[window]) > 0
     vi_slope = np.polyfit(fitted["dac"]["code"], fitted["dac"]["vi"], 1)[0]
@@ -443,17 +455,17 @@ def snapshot(data, when, prefixes):
 def place_edges(corner, presets, offset, fitted, calibration, phase_shift, log):
     """Reference edges and .ic lines that start the loop in lock.
 
-    The ring and divider start at a snapshot of a free-running run, 0.75 of
-    a reference period before a fb edge. The reference is placed so that it
+    The ring and divider start at a snapshot of a free-running run, LEAD_IN
+    of a reference period before a fb edge. The reference is placed so that it
     trails fb by the settled offset.
     """
     data, stop = presets.prerun
     time_axis = data["time"]
     fb_rises = measure.crossings(time_axis, data["v(fb)"], corner.vdd / 2, "rise")
-    fb_rises = fb_rises[(fb_rises >= SETTLE + 0.75 * corner.tref) & (fb_rises < stop - 0.2e-9)]
+    fb_rises = fb_rises[(fb_rises >= SETTLE + LEAD_IN * corner.tref) & (fb_rises < stop - 0.2e-9)]
     if len(fb_rises) == 0:
         raise LoopError("the divider gave no fb edge in the settled part of the free run")
-    snap = fb_rises[0] - 0.75 * corner.tref + phase_shift
+    snap = fb_rises[0] - LEAD_IN * corner.tref + phase_shift
     first_fb = fb_rises[0] - snap
     first = first_fb + offset - fitted["refbuf"]["delay"]
     log(f"snapshot at {snap * 1e9:.4f} ns of the free run; first fb edge at {first_fb * 1e9:.4f} ns, "
@@ -536,10 +548,9 @@ def loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp,
     lines += levels(corner, "pw", pw_code, 2)
     lines += [f"Vbias_en bias_en 0 {corner.level(1)}", f"Vring_en ring_en 0 {corner.level(1)}",
               f"Vdiv_en div_en 0 {corner.level(1)}",
-              f"Vrst rst_a 0 PWL(0 0 {rises[0] - 0.5 * corner.tref:.6e} 0 "
-              f"{rises[0] - 0.5 * corner.tref + 20e-12:.6e} {vdd})"]
+              f"Vrst rst_a 0 PWL(0 0 {0.5 * rises[0]:.6e} 0 {0.5 * rises[0] + 20e-12:.6e} {vdd})"]
     lines += [pwl_edges(corner, rises, stop)]
-    lines += reference_path() + ring_core(corner)
+    lines += reference_path() + ring_core(corner) + logic_inputs()
 
     # DAC code lines that stay put over the run's codes are DC levels
     dynamic = dac_dynamic(presets)
@@ -593,8 +604,8 @@ CODE_MARGIN = 3   # codes either side of the planned ones whose lines the logic 
 
 def code_span(presets):
     """Lowest and highest DAC code that the run plans to visit, with a margin."""
-    low = min(presets.whole, presets.code_track) - CODE_MARGIN
-    high = max(presets.whole + 1, presets.code_track) + CODE_MARGIN
+    low = min(presets.whole, math.floor(presets.code), presets.code_track) - CODE_MARGIN
+    high = max(presets.whole + 1, math.ceil(presets.code), presets.code_track) + CODE_MARGIN
     top = (1 << DAC_BITS) - 1
     return max(low, 0), min(high, top)
 
@@ -691,7 +702,7 @@ def centre_after_samp(corner, data, rises):
     return float(np.mean(shifts))
 
 
-def analyse(corner, data, rises, time_constant, log):
+def analyse(corner, data, rises, modes, log):
     """Figures of the loop run from its recorded waveforms."""
     time_axis = data["time"]
     diff1 = data["v(p1)"] - data["v(n1)"]
@@ -710,17 +721,23 @@ def analyse(corner, data, rises, time_constant, log):
         if len(after) == 0:
             raise LoopError(f"no sampling edge after reference edge {index}")
         centres.append(after[0] + centre_shift)
-    errors = measure.nearest_offsets(centres, crossings1) * 1e12
-    drift, projection = measure.settled_projection(errors, DRIFT_CYCLES, time_constant)
+    every_error = measure.nearest_offsets(centres, crossings1) * 1e12
+    errors = every_error[:TIMING_CYCLES]
+    drift, projection = measure.modal_projection(errors, modes)
     results["inj_error_ps"] = abs(errors[-1] + projection)
     results["inj_error_end_ps"] = float(errors[-1])
     results["inj_projection_ps"] = projection
     results["drift_ps_per_cycle"] = drift
     log(f"pulse centre {centre_shift * 1e12:+.2f} ps from the samp edge (injected cycles); "
-        "injection-off errors (ps): " + " ".join(f"{value:+.2f}" for value in errors))
-    log(f"injection-off drift {drift:+.3f} ps a cycle over the last {DRIFT_CYCLES} cycles, time "
-        f"constant {time_constant:.1f} cycles: {projection:+.2f} ps still to come, settled error "
-        f"{errors[-1] + projection:+.2f} ps")
+        "injection-off errors (ps): " + " ".join(f"{value:+.2f}" for value in every_error))
+    log("injection-off modes a cycle: " + ", ".join(
+        f"{ratio:.4f}" + (f" at {angle:.3f} rad" if angle else "") for ratio, angle in modes)
+        + f"; fitted drift {drift:+.3f} ps a cycle at cycle {TIMING_CYCLES}, {projection:+.2f} ps "
+        f"still to come, settled error {errors[-1] + projection:+.2f} ps")
+    if len(every_error) > TIMING_CYCLES:
+        results["inj_error_long_ps"] = float(every_error[-1])
+        log(f"error at cycle {len(every_error)}: {every_error[-1]:+.2f} ps against "
+            f"{errors[-1] + projection:+.2f} ps projected from cycle {TIMING_CYCLES}")
 
     cycles = len(rises) - 1
     end = rises[-1]
@@ -779,24 +796,38 @@ def cpu_seconds():
 
 
 def main():
+    global OFF_CYCLES
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir")
     parser.add_argument("--behavioural", action="store_true")
-    parser.add_argument("--step", default=MAX_STEP, help="largest time step of every ring and loop run")
+    parser.add_argument("--step", help="largest time step of the free run and the deck "
+                        "(default: the corner's own)")
     parser.add_argument("--cycles", type=int, help="shorter run for debugging (total cycles)")
     parser.add_argument("--fit", help="fit.json of an earlier run at the same corner, to skip the fit")
     parser.add_argument("--calibration", help="calibration.json of an earlier run at the same "
                         "corner, to skip the model's calibration")
     parser.add_argument("--phase-ps", type=float, default=0.0,
                         help="extra starting phase of the reference, for the starting-phase check")
+    parser.add_argument("--off-cycles", type=int, default=OFF_CYCLES,
+                        help="injection-off cycles; above the default the run stops at their end")
+    parser.add_argument("--rshunt", default=block_fit.RSHUNT,
+                        help="shunt on every node of the free runs and the deck")
     args = parser.parse_args()
+    OFF_CYCLES = args.off_cycles
+    if OFF_CYCLES < TIMING_CYCLES:
+        parser.error(f"--off-cycles must be at least {TIMING_CYCLES}")
+    if OFF_CYCLES > TIMING_CYCLES and args.cycles is None:
+        # two injected cycles give the pulse centre against samp
+        args.cycles = OFF_CYCLES + 2
+    block_fit.RSHUNT = args.rshunt
 
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR")
                   or ROOT / "run" / f"loop{'-behavioural' if args.behavioural else ''}-{args.corner}")
     corner = Corner(args.corner, folder, args.behavioural)
     transistor = Corner(args.corner, folder, False)
-    corner.step = transistor.step = args.step
+    if args.step:
+        corner.step = transistor.step = args.step
     sim.prepare(folder, args.corner, os.environ.get("SIGNOFF_HEADER"), None)
     cells = (Path(os.environ["SIGNOFF_NETLIST"]).read_text() if os.environ.get("SIGNOFF_NETLIST")
              else sim.cells_text(kit=False))
@@ -860,36 +891,19 @@ def main():
         pw_code = fitted["pulser"]["pw_code"]
 
         # closed loop
-        # At ff the trapezoidal 2 ps step stalled ("timestep too small") at
-        # 2 and 1.9 ps, and Gear's method at 2 ps stalled too, about eight
-        # cycles in (run/loopff-gear2); 1 ps ran through. Methods and steps
-        # place the ring's frequency up to 0.2 % apart, so a repeat finds
-        # its presets again with its own free runs, which can stall too.
-        retries = [(method, step) for method, step in STALL_RETRIES
-                   if picoseconds(step) < picoseconds(corner.step)]
-        while True:
-            before = cpu_seconds()
-            try:
-                presets, rises, deck = build()
-                transistors = netlist.count_transistors(
-                    netlist.expand_includes(folder / "loop_deck.sp"))
-                log(f"loop deck: {transistors} transistors, {len(rises) - 1} reference cycles")
-                before = cpu_seconds()
-                sim.run_deck(deck, folder, "loop_run")
-                break
-            except RuntimeError as error:
-                if "timestep too small" not in str(error).lower() or not retries:
-                    raise
-                method, step = retries.pop(0)
-                log(f"a run stalled ({corner.method}, {corner.step} step) after "
-                    f"{cpu_seconds() - before:.0f} CPU-s; presets and deck again with {method} at {step}")
-                for each in (corner, transistor):
-                    each.method, each.step = method, step
+        # A deck that stalls fails the bench: a stall is a fault of the
+        # circuit or the deck, and a repeat at a finer step would double
+        # the cost and hide it.
+        presets, rises, deck = build()
+        transistors = netlist.count_transistors(netlist.expand_includes(folder / "loop_deck.sp"))
+        log(f"loop deck: {transistors} transistors, {len(rises) - 1} reference cycles")
+        before = cpu_seconds()
+        sim.run_deck(deck, folder, "loop_run")
         deck_cpu = cpu_seconds() - before
         data = netlist.read_raw(folder / "loop.raw")
         codes = codes_held(corner, data, rises, presets)
         log("DAC code at each reference edge: " + " ".join(str(code) for code in codes))
-        figures, response = analyse(corner, data, rises, presets.time_constant, log)
+        figures, response = analyse(corner, data, rises, presets.modes, log)
         results.update(figures)
 
         # model against transistors over the injected cycles
@@ -900,7 +914,10 @@ def main():
             measured = response[OFF_CYCLES:OFF_CYCLES + ON_CYCLES]
             log("model phase against the reference grid, per cycle (ps): "
                 + " ".join(f"{value * 1e12:.2f}" for value in expected))
-            results["step_agree_pct"] = measure.step_agreement(expected, measured, STEP_PS * 1e-12)
+            results["step_agree_pct"], reference = measure.step_agreement(expected, measured,
+                                                                         STEP_PS * 1e-12)
+            log(f"step response compared over {ON_CYCLES} cycles about the transistors' settled "
+                f"phase of {reference * 1e12:+.2f} ps")
     except (LoopError, RuntimeError, KeyError, ValueError, measure.MeasureError,
             netlist.NetlistError) as error:
         log(f"loop run failed: {type(error).__name__}: {error}")

@@ -107,25 +107,56 @@ def nearest_offsets(centres, edges):
     return np.array(result)
 
 
-def settled_projection(errors, cycles, time_constant):
-    """Last drift a cycle, and the part of the error still to come.
+def loop_modes(gain, filter_ratio):
+    """Per-cycle ratios of the two modes of the injection-off loop.
 
-    A first-order loop with a time constant of `time_constant` cycles heads
-    for a settled value s as s + a r^k, r = exp(-1/time_constant). s and a
-    are fitted to the last `cycles` errors; the part still to come is s
-    less the last error, and the drift is the fitted curve's last step.
+    The pump moves the fb error e by -gain x (x is vp's share of e after
+    the filter's pole) each cycle, and the filter takes x towards e as
+    x' = p x + (1 - p) e, p = filter_ratio. The modes are the roots of
+    r^2 - (1 + p) r + p + gain (1 - p) = 0; complex roots come back as
+    their magnitude and angle.
+    """
+    if not (math.isfinite(gain) and gain > 0 and 0 <= filter_ratio < 1):
+        raise MeasureError(f"loop gain {gain!r} or filter ratio {filter_ratio!r} out of range")
+    total = 1.0 + filter_ratio
+    product = filter_ratio + gain * (1.0 - filter_ratio)
+    discriminant = total * total - 4.0 * product
+    if discriminant >= 0:
+        root = math.sqrt(discriminant)
+        return [((total + root) / 2, 0.0), ((total - root) / 2, 0.0)]
+    magnitude = math.sqrt(product)
+    angle = math.atan2(math.sqrt(-discriminant) / 2, total / 2)
+    return [(magnitude, angle)]
+
+
+def modal_projection(errors, modes, skip=1):
+    """Settled value of a window of errors, its last drift and the part still to come.
+
+    The errors after the first `skip` are fitted as s + the sum of the given
+    modes (ratio, angle: a real mode r^k, or a pair r^k cos, r^k sin), so
+    that s is the value the window heads for. Returns the fitted curve's last
+    step and s less the last error.
     """
     values = np.asarray(errors, dtype=float)
-    if cycles < 2 or len(values) < cycles or not np.all(np.isfinite(values)):
-        raise MeasureError(f"projection needs {cycles} finite errors, got {len(values)}")
-    if not (math.isfinite(time_constant) and time_constant > 0):
-        raise MeasureError(f"time constant {time_constant!r} is not positive")
-    ratio = math.exp(-1.0 / time_constant)
-    powers = ratio ** np.arange(cycles)
-    design = np.column_stack([np.ones(cycles), powers])
-    (settled, amplitude), *_ = np.linalg.lstsq(design, values[-cycles:], rcond=None)
-    drift = amplitude * powers[-2] * (ratio - 1.0)
-    return float(drift), float(settled - values[-1])
+    if not len(modes) or not np.all(np.isfinite(values)):
+        raise MeasureError("projection needs finite errors and at least one mode")
+    columns = 1 + sum(2 if angle else 1 for _, angle in modes)
+    count = len(values) - skip
+    if skip < 0 or count < columns + 2:
+        raise MeasureError(f"projection of {columns} terms needs {columns + 2} errors, got {count}")
+    cycles = np.arange(skip, len(values), dtype=float)
+    design = [np.ones(count)]
+    for ratio, angle in modes:
+        if not 0 < ratio < 1:
+            raise MeasureError(f"mode ratio {ratio!r} is not within 0 to 1")
+        if angle:
+            design += [ratio ** cycles * np.cos(angle * cycles), ratio ** cycles * np.sin(angle * cycles)]
+        else:
+            design.append(ratio ** cycles)
+    design = np.column_stack(design)
+    coefficients, *_ = np.linalg.lstsq(design, values[skip:], rcond=None)
+    fitted = design @ coefficients
+    return float(fitted[-1] - fitted[-2]), float(coefficients[0] - values[-1])
 
 
 # ----------------------------------------------------------------------------
@@ -196,26 +227,27 @@ def unwrap_phase(values, period):
     return np.array(result)
 
 
-def step_agreement(first, second, step):
+def step_agreement(model, transistors, step):
     """Largest difference of two step responses, in percent of the step.
 
-    Each response is taken about its own settled value (the mean of its last
-    SETTLED_VALUES entries), so a constant offset between the two is not
-    counted but a different decay, overshoot or final slip is.
+    Both responses are taken about one reference, the transistors' settled
+    phase (the mean of their last SETTLED_VALUES entries), so a different
+    settled phase or a slow tail of the model counts in full. Returns the
+    figure and the reference.
     """
-    first = np.asarray(first, dtype=float)
-    second = np.asarray(second, dtype=float)
-    if len(first) != len(second):
-        raise MeasureError(f"responses of {len(first)} and {len(second)} cycles")
-    if len(first) <= SETTLED_VALUES:
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if len(model) != len(transistors):
+        raise MeasureError(f"responses of {len(model)} and {len(transistors)} cycles")
+    if len(model) <= SETTLED_VALUES:
         raise MeasureError("responses too short to settle")
-    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
         raise MeasureError("response holds a value that is not finite")
     if not step:
         raise MeasureError("zero step")
-    first = first - first[-SETTLED_VALUES:].mean()
-    second = second - second[-SETTLED_VALUES:].mean()
-    return float(np.max(np.abs(first - second)) / abs(step) * 100.0)
+    reference = float(transistors[-SETTLED_VALUES:].mean())
+    difference = (model - reference) - (transistors - reference)
+    return float(np.max(np.abs(difference)) / abs(step) * 100.0), reference
 
 
 # ----------------------------------------------------------------------------

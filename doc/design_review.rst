@@ -477,3 +477,113 @@ names, unless a run folder is given.
      - serious
      - Open, with L3.
      - Pending row ``corners``.
+
+5. Review of the third landing
+==============================
+
+The third landing was reviewed with a clean-clone CI, the tt and ss loops
+held for 30 injection-off cycles, and short decks that timed the loop's
+cost against its solver options (T1 to T14). The table below gives each
+finding with its fix and cover. Rows whose part is not built yet name
+their pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T1
+     - CI took 187-226 CPU-minutes and 119 minutes on two cores, against
+       120 CPU-minutes and 80 minutes. The loop decks took 148 of them,
+       with a stalled ff try thrown away before a repeat at 1 ps, and the
+       pump-filter fault reran the model bench at every corner.
+     - serious
+     - No repeat after a stall. Each corner runs from its start at the
+       step that runs through (2 ps at tt and ss, 1 ps at ff), because
+       4 ps stalled at tt and ff (Design failures, section 3). The
+       sampler's inner nodes are reset. One free run a corner, with the
+       fit's operating run in the band that the model picks. The fault
+       names a project row that holds peaking at tt alone.
+     - Pending row ``ci_budget`` with the CI run's figures.
+   * - T2
+     - The step response was compared over 20 cycles, each response about
+       its own last cycles.
+     - serious
+     - 40 injected cycles; both responses about the transistors' settled
+       phase. Lock, spur and power come from the last cycles of the same
+       run.
+     - Row ``model_agreement`` at every corner.
+   * - T3
+     - Half the wakes settle on the other crossing and stay there.
+     - serious
+     - Open.
+     - Pending row ``wake_crossing``.
+   * - T4
+     - The CAL_DT walk's carry leaves the mean of positions a fine step
+       late.
+     - serious
+     - Open.
+     - Pending row ``cal_dt_walk``.
+   * - T5
+     - The slip detector does not run in TRACK.
+     - serious
+     - Open.
+     - Pending row ``track_slip``.
+   * - T6
+     - The DAC's units lose headroom at the top codes, so the smallest step
+       goes negative.
+     - serious
+     - Open.
+     - Pending row ``pll:spec:dac_step_min``.
+   * - T7
+     - Every load bias of the ring follows the raw supply.
+     - serious
+     - Open.
+     - Pending row ``supply_pushing``.
+   * - T8
+     - The injection-off projection used one first-order time constant
+       from the last 4 cycles.
+     - minor
+     - The whole 12-cycle window is fitted with the loop's two modes (the
+       pump's proportional gain with its Rp Cp pole) and the DAC's output
+       pole. ``make offwindow`` holds the presets for 60 cycles.
+     - ``make offwindow`` at the three corners (README, section 3).
+   * - T9
+     - The bias block's start-up was not run again after its stacks, and
+       its bench alters sources that the deck no longer has.
+     - minor
+     - Open.
+     - Pending row ``bias_bench``.
+   * - T10
+     - The logic bench runs hand-made sets with a typed wake error.
+     - minor
+     - Open.
+     - Pending row ``logic_bench_sets``.
+   * - T11
+     - The reset test samples the outputs twice.
+     - minor
+     - Open.
+     - Pending row ``reset_test_span``.
+   * - T12
+     - Documents lag the design.
+     - minor
+     - Open.
+     - Pending row ``documents``.
+   * - T13
+     - fb, early, sign1, sign2 and the logic clock carry no gate load in
+       the deck, and a 1 GOhm shunt sits on every node.
+     - minor
+     - A kit flip-flop (DFFHQNx1) on each of fb, early, sign1 and sign2,
+       clocked by the logic clock, in the free run and the deck.
+       ``make shunt-check`` runs the tt loop with the shunt at 1e12.
+     - Loop bench; ``make shunt-check`` (README, section 3).
+   * - T14
+     - The pump's up/down mismatch is 4.17 % at ss and its dump nodes sit a
+       Vgs from the rails.
+     - minor
+     - Open.
+     - Pending row ``pump_dump``.

@@ -523,6 +523,28 @@ A 4 ps time step, second try (rejected)
    repeat after a stall now finds its presets again as well, since a free run
    can stall too.
 
+A 4 ps time step, third try (rejected at tt and ff)
+   The tt free run at code 693 stalled at 4.014 ns ("timestep too small",
+   the step cut to 5e-24 s) as samp rose while p1 and n1 closed on their
+   crossing. The node that ngspice names changes with the deck's node order
+   (ref, then a static delta-T inverter output once the PFD took fb on both
+   inputs), so it does not point at the cause. Reset devices on the
+   StrongARM's inner nodes ran the same deck through to 4.6 ns, where the
+   unreset sampler stalled, and the sampler now has them (xinp and xinn
+   otherwise sat a threshold below vdd, held only by the latch nMOS in weak
+   inversion). The whole tt deck with them still stalled at 6.187 ns
+   ("cause unrecorded", samp rising in the second reference cycle). At ff
+   the free run at 4 ps stalled between 17 and 593 ps whatever was taken
+   out (serializer gates, samplers, divider, PFD, delta-T line and pulser,
+   kit reference buffers, output buffer; each only moved the stall), with
+   the kit cells reduced to capacitance only (merged resistors), with
+   Gear's method, with abstol 1e-12, with vntol 1e-4, with a 0.5 ps print
+   step and without ngspice's HSPICE behaviour, and the default sparse
+   solver found no start at all. The same ff free run ran 3 ns at 2, 2.5
+   and 3 ps in 51, 47 and 45 CPU-s, so a larger step saves little at ff.
+   The corners now run from the start at the step that has run through:
+   2 ps at tt and ss, 1 ps at ff, with no repeat after a stall.
+
 Two-run form (not taken)
    The ring, divider and tap copy are 110 of the deck's 640 devices, so a
    settling run with them behavioural keeps about four fifths of the cost

@@ -16,7 +16,7 @@ from pathlib import Path
 
 CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx8_ASAP7_75t_R",
          "BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R",
-         "TIELOx1_ASAP7_75t_R"]
+         "TIELOx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 
 
 def subcircuits(text):

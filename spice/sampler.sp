@@ -34,12 +34,14 @@ Nlatchn2 outp     outn   xinn     vss  nmos_lvt  l=20n nfin=1
 Nlatchp1 outn     outp   vdd      vdd  pmos_lvt  l=20n nfin=1
 Nlatchp2 outp     outn   vdd      vdd  pmos_lvt  l=20n nfin=1
 
-* output reset, 1 fin: keeps the output load light
-* The internal nodes xinp and xinn recover only through the latch nMOS. The
-* sampling instant moves 0.1 ps over a samp rate of 240-335 MHz, and the first
-* sample after a long static reset can be up to 1 ps off.
+* output and inner reset, 1 fin: keeps the output load light
+* Without the inner pair xinp and xinn sat a threshold below vdd in reset,
+* held only by the latch nMOS in weak inversion, and a 4 ps time step
+* stalled as samp rose on a near-zero input.
 Nresetn  outn     samp   vdd      vdd  pmos_lvt  l=20n nfin=1
 Nresetp  outp     samp   vdd      vdd  pmos_lvt  l=20n nfin=1
+Ninnern  xinn     samp   vdd      vdd  pmos_lvt  l=20n nfin=1
+Ninnerp  xinp     samp   vdd      vdd  pmos_lvt  l=20n nfin=1
 
 * ----------------------------------------------------------------------------
 * Hold latch

@@ -326,6 +326,30 @@ def test_operating_band_needs_two_bands():
         fit.operating_band([4.0e9, 4.1e9], 4.0e9, 0.0)
 
 
+def operating_entry(at_mid, at_search):
+    return {"code": [0, 512, 768, 1023], "hz": [at_mid * 0.98, at_mid, at_search, at_search * 1.02]}
+
+
+def test_searched_band_from_the_measured_curve():
+    # table 4.613 / 4.712 GHz at code 512; the run in band 18 reads 4.611 and
+    # 4.7432 GHz, so band 19 scales to 4.847 GHz, nearer 4.8 than 4.7432
+    bands = [0.0] * 18 + [4.613e9, 4.712e9, 4.811e9]
+    assert fit.searched_band(bands, 18, operating_entry(4.611e9, 4.7432e9), 4.8e9) == 19
+    # a curve that rises less keeps band 18
+    assert fit.searched_band(bands, 18, operating_entry(4.611e9, 4.78e9), 4.8e9) == 18
+
+
+def test_searched_band_takes_the_lower_band_on_a_tie():
+    bands = [4.0e9, 4.2e9]
+    assert fit.searched_band(bands, 1, operating_entry(4.2e9, 4.2e9), 4.1e9) == 0
+    assert fit.searched_band(bands, 0, operating_entry(4.0e9, 4.0e9), 4.1e9) == 0
+
+
+def test_searched_band_needs_both_codes():
+    with pytest.raises(fit.FitError):
+        fit.searched_band([4.0e9, 4.1e9], 0, {"code": [0, 1023], "hz": [4.0e9, 4.1e9]}, 4.05e9)
+
+
 # ----------------------------------------------------------------------------
 # Delta-T code table from its bits
 # ----------------------------------------------------------------------------

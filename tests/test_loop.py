@@ -13,14 +13,20 @@ import loop  # noqa: E402
 
 
 class Presets:
-    def __init__(self, whole, track):
+    def __init__(self, whole, track, code=None):
         self.whole = whole
         self.code_track = track
+        self.code = whole + 0.4 if code is None else code
 
 
 def test_span_takes_the_margin_both_ways():
     assert loop.code_span(Presets(830, 834)) == (827, 837)
     assert loop.code_span(Presets(834, 830)) == (827, 838)
+
+
+def test_span_holds_the_held_code():
+    assert loop.code_span(Presets(830, 831, code=824.6)) == (821, 834)
+    assert loop.code_span(Presets(830, 831, code=836.2)) == (827, 840)
 
 
 def test_dynamic_lines_across_a_unit_carry():

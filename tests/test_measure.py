@@ -183,18 +183,23 @@ def decay(share, cycles=40, step=-30e-12, offset=0.0):
 def test_step_agreement_known_answer():
     # widest apart at the third cycle, -7.5 ps against -14.7 ps: 24 % of 30 ps
     fast, slow = decay(0.5), decay(0.3)
-    assert measure.step_agreement(fast, slow, 30e-12) == pytest.approx(24.0, abs=0.01)
+    figure, reference = measure.step_agreement(fast, slow, 30e-12)
+    assert figure == pytest.approx(24.0, abs=0.01)
+    assert reference == pytest.approx(slow[-4:].mean())
 
 
-def test_step_agreement_same_in_both_orders_and_ignores_offset():
+def test_step_agreement_same_in_both_orders_and_counts_an_offset():
     fast, slow = decay(0.5), decay(0.3, offset=7e-12)
-    assert measure.step_agreement(fast, slow, 30e-12) == pytest.approx(
-        measure.step_agreement(slow, fast, 30e-12))
-    assert measure.step_agreement(fast, decay(0.5, offset=7e-12), 30e-12) == pytest.approx(0.0, abs=1e-9)
+    assert measure.step_agreement(fast, slow, 30e-12)[0] == pytest.approx(
+        measure.step_agreement(slow, fast, 30e-12)[0])
+    # a settled phase 6 ps apart is 20 % of the step
+    figure, reference = measure.step_agreement(decay(0.5, offset=6e-12), decay(0.5), 30e-12)
+    assert figure == pytest.approx(20.0, abs=1e-6)
+    assert reference == pytest.approx(decay(0.5)[-4:].mean())
 
 
 def test_step_agreement_sees_a_swapped_sign():
-    assert measure.step_agreement(decay(0.5), -decay(0.5), 30e-12) == pytest.approx(200.0, abs=0.01)
+    assert measure.step_agreement(decay(0.5), -decay(0.5), 30e-12)[0] == pytest.approx(200.0, abs=0.01)
 
 
 @pytest.mark.parametrize("first, second", [
@@ -230,40 +235,78 @@ def test_unwrap_phase_fails_on_bad_input(values, period):
 # Injection-off projection
 # ----------------------------------------------------------------------------
 
-def first_order(settled, start, time_constant, count):
-    ratio = math.exp(-1.0 / time_constant)
-    return [settled + (start - settled) * ratio ** index for index in range(count)]
+def two_modes(settled, first, second, ratios, count):
+    return [settled + first * ratios[0] ** k + second * ratios[1] ** k for k in range(count)]
 
 
-def test_settled_projection_known_answer():
-    errors = first_order(3.0, -9.0, 30.0, 12)
-    drift, projection = measure.settled_projection(errors, 4, 30.0)
-    assert errors[-1] + projection == pytest.approx(3.0, abs=1e-9)
-    assert drift == pytest.approx(errors[-1] - errors[-2], rel=1e-6)
-    assert drift > 0
+def simulated_window(gain, filter_ratio, start, count):
+    """Errors of the injection-off loop itself, stepped cycle by cycle."""
+    error, filtered, errors = start, 0.0, []
+    for _ in range(count):
+        errors.append(error)
+        error, filtered = error - gain * filtered, filter_ratio * filtered + (1 - filter_ratio) * error
+    return errors
 
 
-def test_settled_projection_sign_follows_the_approach():
-    rising = first_order(-2.0, 6.0, 20.0, 12)
-    drift, projection = measure.settled_projection(rising, 4, 20.0)
+def test_loop_modes_known_answer():
+    modes = measure.loop_modes(0.0345, 0.8)
+    ratios = sorted(ratio for ratio, _ in modes)
+    assert ratios == pytest.approx([0.8445, 0.9555], abs=2e-4)
+    assert all(angle == 0.0 for _, angle in modes)
+
+
+def test_loop_modes_underdamped_pair():
+    (ratio, angle), = measure.loop_modes(0.2, 0.5)
+    assert ratio == pytest.approx(math.sqrt(0.5 + 0.2 * 0.5))
+    assert 0 < angle < math.pi / 2
+
+
+def test_modal_projection_known_answer():
+    ratios = [0.9555, 0.8445]
+    errors = two_modes(3.0, -9.0, 4.0, ratios, 12)
+    drift, projection = measure.modal_projection(errors, [(ratio, 0.0) for ratio in ratios])
+    assert errors[-1] + projection == pytest.approx(3.0, abs=1e-6)
+    assert drift == pytest.approx(errors[-1] - errors[-2], rel=1e-5)
+
+
+def test_modal_projection_follows_the_simulated_loop():
+    # the loop's own modes give back its settled value of zero from 12 cycles
+    gain, filter_ratio = 0.0345, 0.8
+    errors = [value + 2.0 for value in simulated_window(gain, filter_ratio, 10.0, 12)]
+    drift, projection = measure.modal_projection(errors, measure.loop_modes(gain, filter_ratio))
+    assert errors[-1] + projection == pytest.approx(2.0, abs=1e-6)
     assert drift < 0 and projection < 0
-    assert rising[-1] + projection == pytest.approx(-2.0, abs=1e-9)
 
 
-def test_settled_projection_time_constant_scales_it():
-    errors = first_order(0.0, 10.0, 30.0, 12)
-    _, right = measure.settled_projection(errors, 4, 30.0)
-    _, wrong = measure.settled_projection(errors, 4, 15.0)
+def test_modal_projection_sign_follows_the_approach():
+    ratios = [0.95, 0.8]
+    rising = two_modes(-2.0, 6.0, 1.0, ratios, 12)
+    falling = two_modes(2.0, -6.0, -1.0, ratios, 12)
+    modes = [(ratio, 0.0) for ratio in ratios]
+    _, up = measure.modal_projection(rising, modes)
+    _, down = measure.modal_projection(falling, modes)
+    assert up < 0 < down
+    assert up == pytest.approx(-down)
+
+
+def test_modal_projection_slower_mode_projects_further():
+    errors = two_modes(0.0, 10.0, 0.0, [0.95, 0.5], 12)
+    _, right = measure.modal_projection(errors, [(0.95, 0.0)])
+    _, wrong = measure.modal_projection(errors, [(0.9, 0.0)])
     assert abs(wrong) < 0.7 * abs(right)
 
 
-def test_settled_projection_bad_input_fails():
+def test_modal_projection_bad_input_fails():
     with pytest.raises(measure.MeasureError):
-        measure.settled_projection([1.0, 2.0], 4, 30.0)
+        measure.modal_projection([1.0, 2.0, 3.0, 4.0], [(0.9, 0.0)])
     with pytest.raises(measure.MeasureError):
-        measure.settled_projection([1.0, float("nan"), 2.0, 3.0], 4, 30.0)
+        measure.modal_projection([1.0, float("nan")] + [2.0] * 8, [(0.9, 0.0)])
     with pytest.raises(measure.MeasureError):
-        measure.settled_projection([1.0, 2.0, 3.0, 4.0], 4, 0.0)
+        measure.modal_projection([1.0] * 10, [(1.2, 0.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.modal_projection([1.0] * 10, [])
+    with pytest.raises(measure.MeasureError):
+        measure.loop_modes(0.0, 0.8)
 
 
 # ----------------------------------------------------------------------------
