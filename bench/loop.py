@@ -46,11 +46,11 @@ SPUR_CYCLES    = 8        # spur and power window at the end
 EDGE_PS        = 30.0     # reference source edges
 DAC_BITS       = 10
 BAND_BITS      = 5
-# Largest time step of the free run and the deck, from the start. A 4 ps
-# step stalled in the tt deck as samp rose on a near-zero sampler input, and
-# in the ff free run within its first nanosecond; ff stalled at 2 ps in the
-# decks of two CI runs and ran through at 1 ps (Design failures, section 3).
-STEPS          = {"tt": "2p", "ss": "2p", "ff": "1p"}
+# Largest time step and options of the free run and the deck, from the
+# start. At tt the 4 ps free run stalled as samp rose unless the truncation
+# tolerance was tightened, and at ff a 4 ps run found no solution within its
+# first nanosecond whatever was tried (Design failures, section 3).
+STEPS          = {"tt": ("4p", "trtol=1"), "ss": ("4p", ""), "ff": ("2p", "")}
 LEAD_IN        = 0.25     # reference periods from the snapshot to the first fb edge
 
 
@@ -74,8 +74,15 @@ class Corner:
         self.ndiv = int(float(os.environ.get("SIGNOFF_NDIV", params["ndiv"])))
         self.tref = 1.0 / self.fref
         self.target = self.ndiv * self.fref
-        self.step = STEPS[name]
+        self.step, self.extra = STEPS[name]
         self.method = "trap"
+        self.default_tolerances = False
+
+    def options(self, options):
+        """Deck options with the corner's own, or ngspice's default tolerances."""
+        if not self.default_tolerances:
+            return " ".join(word for word in (options, self.extra) if word)
+        return " ".join(word for word in options.split() if not word.startswith("abstol="))
 
     def level(self, bit):
         return f"{self.vdd if bit else 0.0:.4f}"
@@ -125,8 +132,11 @@ def ring_core(corner):
         "xsern  0 vddl clk_n ser_n INVx8_ASAP7_75t_R",
         "Cwirep clk_p 0 {10f*cscale}",
         "Cwiren clk_n 0 {10f*cscale}",
-        "Cserp  ser_p 0 {cwire}",
-        "Csern  ser_n 0 {cwire}",
+        "* The gate drives the clock pins of four serializer flops (0.475 fF",
+        "* each in the kit's typical Liberty). With the wire load alone its",
+        "* output was the deck's stiffest node and stalled the 4 ps step at tt.",
+        "Cserp  ser_p 0 {4*0.475f+cwire}",
+        "Csern  ser_n 0 {4*0.475f+cwire}",
     ]
 
 
@@ -237,7 +247,7 @@ def ring_deck(corner, band, code, calibration, stop, extra=()):
     from, and the pump runs on its reset pulses as it does in lock, so that
     their net charge and feedthrough on vp are part of the null.
     """
-    lines = block_fit.head(f"free run, band {band} code {code}", extra=FREE_RUN,
+    lines = block_fit.head(f"free run, band {band} code {code}", extra=corner.options(FREE_RUN),
                            method=corner.method) + supplies()
     lines += levels(corner, "band", band, BAND_BITS)
     lines += block_fit.dac_sources(corner, code)
@@ -541,7 +551,7 @@ def loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp,
     # The options of a running ring with pulses and clocked samplers (see
     # fit.PULSED_RING). The ring runs converge by gmin stepping at tt and ff
     # and have no pulses, so they keep the defaults.
-    lines = block_fit.head(f"closed loop at {corner.name}", extra=block_fit.PULSED_RING,
+    lines = block_fit.head(f"closed loop at {corner.name}", extra=corner.options(block_fit.PULSED_RING),
                            method=corner.method) + supplies()
     lines += levels(corner, "band", presets.band, BAND_BITS)
     lines += levels(corner, "dtc", calibration["dtc"], 4) + levels(corner, "dtf", calibration["dtf"], 4)
@@ -811,6 +821,8 @@ def main():
                         help="extra starting phase of the reference, for the starting-phase check")
     parser.add_argument("--off-cycles", type=int, default=OFF_CYCLES,
                         help="injection-off cycles; above the default the run stops at their end")
+    parser.add_argument("--default-tolerances", action="store_true",
+                        help="ngspice's default current tolerance in the free run and the deck")
     parser.add_argument("--rshunt", default=block_fit.RSHUNT,
                         help="shunt on every node of the free runs and the deck")
     args = parser.parse_args()
@@ -828,6 +840,8 @@ def main():
     transistor = Corner(args.corner, folder, False)
     if args.step:
         corner.step = transistor.step = args.step
+        corner.extra = transistor.extra = ""
+    corner.default_tolerances = transistor.default_tolerances = args.default_tolerances
     sim.prepare(folder, args.corner, os.environ.get("SIGNOFF_HEADER"), None)
     cells = (Path(os.environ["SIGNOFF_NETLIST"]).read_text() if os.environ.get("SIGNOFF_NETLIST")
              else sim.cells_text(kit=False))
@@ -842,7 +856,9 @@ def main():
         logfile.flush()
 
     log(f"corner {corner.name}: vdd {corner.vdd} V, fref {corner.fref / 1e6:.1f} MHz, "
-        f"target {corner.target / 1e9:.3f} GHz, time step {corner.step}")
+        f"target {corner.target / 1e9:.3f} GHz, time step {corner.step}"
+        + (f" with {corner.extra}" if corner.extra else "")
+        + (", default tolerances" if corner.default_tolerances else ""))
     started = time.time()
     cpu_start = cpu_seconds()
     results = {}

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# step_check.py  loop figures at a 2 ps and a 1 ps time step
+# step_check.py  tt loop at its own step against 2 ps
 # ============================================================================
 
 import subprocess
@@ -10,37 +10,54 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
-FIGURES = ["step_ps", "lock_ps", "inj_error_ps", "spur_dbc", "power_mw", "step_agree_pct", "cpu_s_per_cycle"]
+# figure, limit, and whether the limit is an upper one
+ROWS = [("lock_ps", 5.0, True), ("inj_error_ps", 10.0, True), ("spur_dbc", -30.0, True),
+        ("step_agree_pct", 20.0, True)]
+PRINTED = ["step_ps", "inj_error_end_ps", "power_mw", "cpu_s_per_cycle"]
+SHARE = 0.2   # largest move, as a share of the figure's margin
 
 
-def run(corner, step, folder, earlier=None):
+def run(corner, folder, extra, earlier=None):
     command = [sys.executable, str(sim.ROOT / "bench" / "loop.py"), "--corner", corner,
-               "--step", step, "--dir", str(folder)]
-    # The 1 ps run takes the 2 ps run's fit and calibration, so only the
-    # time step differs between the two.
+               "--dir", str(folder)] + extra
+    # The 2 ps run takes the first run's fit and calibration, so only the
+    # step and the tolerances differ between the two.
     if earlier:
         command += ["--fit", str(earlier / "fit" / "fit.json"),
                     "--calibration", str(earlier / "calibration.json")]
     result = subprocess.run(command, capture_output=True, text=True)
     (folder.parent / f"{folder.name}.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise SystemExit(f"step_check.py: loop run at {step} failed, see {folder}")
+        raise SystemExit(f"step_check.py: loop run in {folder} failed")
     figures = dict(sim.figures(result.stdout))
-    missing = [name for name in FIGURES if name not in figures]
+    if "inj_error_unsettled_ps" in figures:
+        figures["inj_error_ps"] = figures["inj_error_unsettled_ps"]
+    missing = [name for name, _, _ in ROWS if name not in figures]
     if missing:
-        raise SystemExit(f"step_check.py: the {step} run printed no {', '.join(missing)}")
+        raise SystemExit(f"step_check.py: {folder} printed no {', '.join(missing)}")
     return figures
 
 
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     base = sim.ROOT / "run"
-    coarse = run(corner, "2p", base / f"step-2p-{corner}")
-    fine = run(corner, "1p", base / f"step-1p-{corner}", base / f"step-2p-{corner}")
-    print(f"{'figure':<16} {'2 ps':>10} {'1 ps':>10} {'change':>10}")
-    for name in FIGURES:
-        print(f"{name:<16} {coarse[name]:>10.3f} {fine[name]:>10.3f} {coarse[name] - fine[name]:>+10.3f}")
-    return 0
+    own = run(corner, base / f"step-own-{corner}", [])
+    fine = run(corner, base / f"step-2p-{corner}", ["--step", "2p", "--default-tolerances"],
+               base / f"step-own-{corner}")
+    print(f"{'figure':<16} {'own step':>10} {'2 ps':>10} {'move':>9} {'margin':>9}  verdict")
+    failed = 0
+    for name, limit, upper in ROWS:
+        margin = (limit - fine[name]) if upper else (fine[name] - limit)
+        move = own[name] - fine[name]
+        verdict = "within" if abs(move) < SHARE * abs(margin) else "over"
+        failed += verdict == "over"
+        print(f"{name:<16} {own[name]:>10.3f} {fine[name]:>10.3f} {move:>+9.3f} {margin:>9.3f}  "
+              f"{verdict} a fifth of the margin")
+    for name in PRINTED:
+        if name in own and name in fine:
+            print(f"{name:<16} {own[name]:>10.3f} {fine[name]:>10.3f} {own[name] - fine[name]:>+9.3f}")
+    print(f"step_check_over = {failed}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

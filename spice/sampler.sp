@@ -62,7 +62,11 @@ Nclearn2 clearmid outp   vss      vss  nmos_lvt  l=20n nfin=1
 * ----------------------------------------------------------------------------
 Cw_inp_b    inp_b    vss  {cwire}
 Cw_inn_b    inn_b    vss  {cwire}
-Cw_tail     tail     vss  {cwire}
+* The tail net joins 16 fin terminals, about a third of the kit's extracted
+* INVx8 output net (0.75 fF for 48), so its diffusion adds 0.25 fF. With the
+* wire load alone samp kicked it 70 mV above vdd and the time step stalled
+* there at ff.
+Cw_tail     tail     vss  {cwire+0.25f}
 Cw_xinp     xinp     vss  {cwire}
 Cw_xinn     xinn     vss  {cwire}
 Cw_outp     outp     vss  {cwire}
