@@ -102,8 +102,10 @@ loop-behavioural: kit
 phase-check: kit
 	$(PYTHON) bench/phase_check.py $(CORNER)
 
+# ss is the corner whose loop runs at 4 ps. FROM names an earlier ss loop
+# run at that step (FOLDER, with FOLDER.out beside it).
 step-check: kit
-	$(PYTHON) bench/step_check.py tt
+	$(PYTHON) bench/step_check.py ss $(FROM)
 # The loop bench's presets held for 60 injection-off cycles; FROM names an
 # earlier loop run at the same corner whose fit and calibration it takes
 offwindow: kit

@@ -47,10 +47,10 @@ EDGE_PS        = 30.0     # reference source edges
 DAC_BITS       = 10
 BAND_BITS      = 5
 # Largest time step and options of the free run and the deck, from the
-# start. At tt the 4 ps free run stalled as samp rose unless the truncation
-# tolerance was tightened, and at ff a 4 ps run found no solution within its
-# first nanosecond whatever was tried (Design failures, section 3).
-STEPS          = {"tt": ("4p", "trtol=1"), "ss": ("4p", ""), "ff": ("2p", "")}
+# start. At tt the 4 ps free run stalled as samp rose, with a tightened
+# truncation tolerance too, and at ff a 4 ps run found no solution within
+# its first nanosecond whatever was tried (Design failures, section 3).
+STEPS          = {"tt": ("2p", ""), "ss": ("4p", ""), "ff": ("2p", "")}
 LEAD_IN        = 0.25     # reference periods from the snapshot to the first fb edge
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# step_check.py  tt loop at its own step against 2 ps
+# step_check.py  loop at its own step against 2 ps
 # ============================================================================
 
 import subprocess
@@ -38,19 +38,45 @@ def run(corner, folder, extra, earlier=None):
     return figures
 
 
+def judged(own, fine, limit, upper):
+    """Move of a figure, its margin at the fine step, and whether the move is within SHARE of it."""
+    margin = (limit - fine) if upper else (fine - limit)
+    if margin <= 0:
+        return own - fine, margin, False
+    move = own - fine
+    return move, margin, abs(move) < SHARE * margin
+
+
+def earlier_figures(folder):
+    """Figures of a finished loop run at the corner's own step, from its output."""
+    text = (folder.parent / f"{folder.name}.out").read_text()
+    figures = dict(sim.figures(text))
+    if "inj_error_unsettled_ps" in figures:
+        figures["inj_error_ps"] = figures["inj_error_unsettled_ps"]
+    missing = [name for name, _, _ in ROWS if name not in figures]
+    if missing:
+        raise SystemExit(f"step_check.py: {folder}.out holds no {', '.join(missing)}")
+    return figures
+
+
 def main():
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    corner = sys.argv[1] if len(sys.argv) > 1 else "ss"
     base = sim.ROOT / "run"
-    own = run(corner, base / f"step-own-{corner}", [])
-    fine = run(corner, base / f"step-2p-{corner}", ["--step", "2p", "--default-tolerances"],
-               base / f"step-own-{corner}")
+    # An earlier run at the corner's own step, whose output sits beside its
+    # folder as FOLDER.out, spares the first run.
+    if len(sys.argv) > 2:
+        earlier = Path(sys.argv[2]).resolve()
+        own = earlier_figures(earlier)
+    else:
+        earlier = base / f"step-own-{corner}"
+        own = run(corner, earlier, [])
+    fine = run(corner, base / f"step-2p-{corner}", ["--step", "2p", "--default-tolerances"], earlier)
     print(f"{'figure':<16} {'own step':>10} {'2 ps':>10} {'move':>9} {'margin':>9}  verdict")
     failed = 0
     for name, limit, upper in ROWS:
-        margin = (limit - fine[name]) if upper else (fine[name] - limit)
-        move = own[name] - fine[name]
-        verdict = "within" if abs(move) < SHARE * abs(margin) else "over"
-        failed += verdict == "over"
+        move, margin, within = judged(own[name], fine[name], limit, upper)
+        verdict = "within" if within else "over"
+        failed += not within
         print(f"{name:<16} {own[name]:>10.3f} {fine[name]:>10.3f} {move:>+9.3f} {margin:>9.3f}  "
               f"{verdict} a fifth of the margin")
     for name in PRINTED:

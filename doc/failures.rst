@@ -523,27 +523,59 @@ A 4 ps time step, second try (rejected)
    repeat after a stall now finds its presets again as well, since a free run
    can stall too.
 
-A 4 ps time step, third try (rejected at tt and ff)
+A 4 ps time step, third try (taken at ss)
    The tt free run at code 693 stalled at 4.014 ns ("timestep too small",
    the step cut to 5e-24 s) as samp rose while p1 and n1 closed on their
    crossing. The node that ngspice names changes with the deck's node order
    (ref, then a static delta-T inverter output once the PFD took fb on both
    inputs), so it does not point at the cause. Reset devices on the
-   StrongARM's inner nodes ran the same deck through to 4.6 ns, where the
-   unreset sampler stalled, and the sampler now has them (xinp and xinn
-   otherwise sat a threshold below vdd, held only by the latch nMOS in weak
-   inversion). The whole tt deck with them still stalled at 6.187 ns
-   ("cause unrecorded", samp rising in the second reference cycle). At ff
-   the free run at 4 ps stalled between 17 and 593 ps whatever was taken
-   out (serializer gates, samplers, divider, PFD, delta-T line and pulser,
-   kit reference buffers, output buffer; each only moved the stall), with
-   the kit cells reduced to capacitance only (merged resistors), with
-   Gear's method, with abstol 1e-12, with vntol 1e-4, with a 0.5 ps print
-   step and without ngspice's HSPICE behaviour, and the default sparse
-   solver found no start at all. The same ff free run ran 3 ns at 2, 2.5
-   and 3 ps in 51, 47 and 45 CPU-s, so a larger step saves little at ff.
-   The corners now run from the start at the step that has run through:
-   2 ps at tt and ss, 1 ps at ff, with no repeat after a stall.
+   StrongARM's inner nodes ran that deck through to 4.6 ns, and the sampler
+   now has them (xinp and xinn otherwise sat a threshold below vdd, held
+   only by the latch nMOS in weak inversion). The whole tt deck with them
+   still stalled at 6.187 ns ("cause unrecorded"). It ran through with the
+   serializer gate's output loaded by 2 fF and stalled at the same point
+   with the bridges that read the samplers tied off, so the serializer
+   gate, 24 fins on 0.15 fF, was the deck's stiffest node. That gate now
+   drives the clock pins of four serializer flops (0.475 fF each in the
+   kit's typical Liberty).
+
+   The tt free run of the next fit stalled at 0.685 ns, again as samp rose.
+   Taking the logic input flops out, the kit cells reduced to capacitance
+   only (merged resistors), a reltol of 1e-4, 50 iterations a point, the
+   default current tolerance, a shunt of 1e12 and a gmin of 1e-15 all
+   stalled at the same point. A truncation tolerance of 1 (trtol=1) and a
+   charge tolerance of 1e-18 ran through, the first in 105 CPU-s over the
+   whole 9.6 ns against 170 CPU-s at 2 ps. With trtol=1 and the sampler's
+   tail load below, the free run of the next tt loop run stalled at
+   7.35 ns, at its third sampling edge (run/final4-tt), so tt keeps 2 ps.
+
+   At ff the deck at 2 ps stalled at 1.10 ns as samp rose on the first
+   reference edge, also with trtol=1 and at 2 ps with a larger load on the
+   samplers' input buffers, and ran through at 1 ps (117 CPU-s a reference
+   cycle, too slow for CI). As samp rose it kicked the sampler's tail net
+   70 mV above vdd. With 0.5 fF on the tail net, or on the latch's four
+   nodes, the deck ran through, and with 0.4 fF on the tail it ran to
+   3.5 ns. The tail net joins 16 fin terminals, about a third of the kit's
+   extracted INVx8 output net (0.75 fF for 48), so it now carries 0.25 fF
+   of diffusion besides the wire load. ff runs at 2 ps.
+
+   At ff a 4 ps free run found no solution within 17-593 ps whatever was
+   taken out (serializer gates, samplers, divider, PFD, delta-T line and
+   pulser, kit reference buffers, output buffer; each only moved the
+   stall), with the kit cells reduced to capacitance only, with Gear's
+   method, with abstol 1e-12, with vntol 1e-4, with trtol=1, with the
+   sampler's tail load and without ngspice's HSPICE behaviour, and the
+   default sparse solver found no start at all. The same ff free run ran
+   3 ns at 2, 2.5 and 3 ps in 51, 47 and 45 CPU-s, so a larger step saves
+   little there. ss ran its whole deck at 4 ps, before the logic input
+   flops and the serializer flops' load, in 25.6 CPU-s a reference cycle
+   (run/l4-ss of a copy of the tree), and runs at 4 ps. The block fit keeps 2 ps. At 4 ps, before the sampler's
+   tail load, its tt injection run stalled at 4 and 3.8 ps, with Gear's
+   method and with the tighter tolerances, and ran at 2 ps, and its ss
+   sampler run stalled twice before it ran (run/fit4-tt, run/fit4-ss). Its
+   tt reference-path run stalled at 0.518 ns with trtol=1 and ran through
+   with the tail load. Each corner of the loop bench now runs from its
+   start at its own step, with no repeat after a stall.
 
 Two-run form (not taken)
    The ring, divider and tap copy are 110 of the deck's 640 devices, so a

@@ -80,7 +80,7 @@ subcircuit.
 | dtline | 108 | range 257.4 ps, coarse step 15.5-16.1 ps, fine step 1.17-1.21 ps (1.66-1.69 ps at ss) |
 | pulser | 24 | width 40-72 ps in four steps, samplers' decision within 0.52 ps of the pulse centre |
 | ring | 57 | 2.86-5.94 GHz over 32 bands with its real loads, band step <= 3.38 %, Kvco 166-169 MHz/V near 4.0 and 4.8 GHz, injection share 0.41 with a 55 ps pulse, 565 uW at 4.81 GHz |
-| sampler (x2) | 24 | input load 0.118 fF whatever samp does, offset 3.14 ps at 3 sigma over 20 seeds, resolves 0.25 ps |
+| sampler (x2) | 26 | input load 0.118 fF whatever samp does, offset 3.10 ps at 3 sigma over 20 seeds, resolves 0.25 ps (run/sampler-tt, with the inner reset and the tail's diffusion) |
 | divider | 49 | divides by 16 up to 12 GHz (8.5 GHz at ss), clock to fb 79 ps |
 | tapload | 4 | copy of the divider tap on n1 |
 | pfd | 35 | reset pulse 40 ps, no dead zone down to 1 ps |
@@ -300,8 +300,11 @@ Other targets run one bench at one corner: `make block-NAME CORNER=ss`,
 `make logic-bench`, `make reset-test`, `make fault-logic` (the early-injection
 slip on a copy of the tree), `make loop-behavioural` (the same loop with a
 behavioural ring and divider), `make phase-check` (two loop starts 20 ps
-apart), `make step-check` (the tt loop at a 2 ps and a 1 ps time step),
-`make dac-steps` (the DAC's codes around every carry over 20 mismatch seeds), `make dac-steps-full` (every DAC code), `make jitter-doc
+apart), `make step-check FROM=FOLDER` (the ss loop at 2 ps with ngspice's
+default tolerances on the fit and calibration of an ss loop run at its own
+step of 4 ps), `make offwindow CORNER=ss FROM=FOLDER` (the loop's presets held for
+60 injection-off cycles), `make shunt-check FROM=FOLDER` (the tt loop with the
+node shunt at 1e12), `make dac-steps` (the DAC's codes around every carry over 20 mismatch seeds), `make dac-steps-full` (every DAC code), `make jitter-doc
 JITTER=FOLDER` (the jitter document's table and plot from a run's
 jitter.json) and `make signoff`.
 
