@@ -111,9 +111,10 @@ step-check: kit
 offwindow: kit
 	$(PYTHON) bench/loop.py --corner $(CORNER) --off-cycles 60 --dir run/offwindow-$(CORNER) \
 	    $(if $(FROM),--fit $(FROM)/fit/fit.json --calibration $(FROM)/calibration.json)
-# One tt run with the node shunt at 1e12 in place of 1e9, on FROM's fit
+# The tt deck with the node shunt at 1e12 in place of 1e9, on FROM's fit. The
+# free run keeps 1e9: at 1e12 its operating point found no solution.
 shunt-check: kit
-	$(PYTHON) bench/loop.py --corner tt --rshunt 1e12 --dir run/shunt-tt \
+	$(PYTHON) bench/loop.py --corner tt --deck-rshunt 1e12 --dir run/shunt-tt \
 	    $(if $(FROM),--fit $(FROM)/fit/fit.json --calibration $(FROM)/calibration.json)
 
 model-smoke:

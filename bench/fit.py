@@ -229,11 +229,8 @@ def code_lines(corner, prefix, width, schedule):
 TIGHT = ".options abstol=1e-14 vntol=1e-7 chgtol=1e-17"
 
 
-RSHUNT = "1e9"   # on every node; the loop bench can raise it to show it carries nothing
-
-
 def head(title, solver="klu", extra="", method="trap"):
-    options = " ".join(word for word in (f"method={method}", solver, f"rshunt={RSHUNT}", extra) if word)
+    options = " ".join(word for word in (f"method={method}", solver, "rshunt=1e9", extra) if word)
     return [f"* {title}", ".include header.spice", ".include cells.spice", f".options {options}"]
 
 
@@ -280,6 +277,15 @@ def ring_loads():
         "xserp  clk_p vdda 0 serializer_input",
         "xsern  clk_n vdda 0 serializer_input",
     ]
+
+
+def logic_inputs():
+    """The logic's first flip-flops, as their inputs load the analog nets."""
+    lines = ["* logic input flops on fb, early and the signs, clocked by the logic clock"]
+    for net in ("fb", "early", "sign1", "sign2"):
+        lines += [f"xin_{net} 0 vddd clk_logic {net} in_{net} DFFHQNx1_ASAP7_75t_R",
+                  f"Cin_{net} in_{net} 0 {{cwire}}"]
+    return lines
 
 
 def reference_path():
@@ -1257,7 +1263,7 @@ def injection(bench, dc, timing, band, start, frequency, pw_code, fref, lag=0.0)
     lines += levels(corner, "pw", pw_code, 2)
     lines += [f"xring  vp vi {bus('band', BAND_BITS)} inj ring_en p1 n1 p2 n2 vdda 0 ring"]
     lines += ring_loads() + reference_path()
-    lines += ["xpfd   ref fb up upb dn dnb early vdda 0 pfd"]
+    lines += ["xpfd   ref fb up upb dn dnb early vdda 0 pfd"] + logic_inputs()
     lines += [".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items())]
     lines += [".control", "set filetype=binary", f"tran {bench.step} {stop:.6e} 0 {bench.step}",
               f"write {name}.raw v(p1) v(n1) v(inj) v(samp) v(fb) v(ref_in) v(ref)", ".endc", ".end"]

@@ -77,6 +77,7 @@ class Corner:
         self.step, self.extra = STEPS[name]
         self.method = "trap"
         self.default_tolerances = False
+        self.deck_rshunt = None
 
     def options(self, options):
         """Deck options with the corner's own, or ngspice's default tolerances."""
@@ -138,15 +139,6 @@ def ring_core(corner):
         "Cserp  ser_p 0 {4*0.475f+cwire}",
         "Csern  ser_n 0 {4*0.475f+cwire}",
     ]
-
-
-def logic_inputs():
-    """The logic's first flip-flops, as their inputs load the analog nets."""
-    lines = ["* logic input flops on fb, early and the signs, clocked by the logic clock"]
-    for net in ("fb", "early", "sign1", "sign2"):
-        lines += [f"xin_{net} 0 vddd clk_logic {net} in_{net} DFFHQNx1_ASAP7_75t_R",
-                  f"Cin_{net} in_{net} 0 {{cwire}}"]
-    return lines
 
 
 def reference_path(ref="ref"):
@@ -258,7 +250,7 @@ def ring_deck(corner, band, code, calibration, stop, extra=()):
               "Vinj_en inj_en 0 0", "Vrefq ref fb 0"]
     rises = [0.3e-9 + index * corner.tref for index in range(int(stop / corner.tref) + 1)]
     lines += [pwl_edges(corner, rises, stop + 1e-9)]
-    lines += reference_path(ref="refp") + ring_core(corner) + logic_inputs()
+    lines += reference_path(ref="refp") + ring_core(corner) + block_fit.logic_inputs()
     lines += [".ic v(p1)={vdd} v(n1)=0 v(p2)={vdd/2} v(n2)={vdd/2}"]
     if not corner.behavioural:
         lines.append(ring_bias_ic(corner, band))
@@ -386,11 +378,15 @@ def find_presets(corner, fitted, calibration, log):
     # the injection-off loop is the pump's proportional path: a fb lead e
     # moves the ring by Kvp Icp Rp e fref, and fb by 1/N of that
     presets.time_constant = corner.ndiv / (presets.icp_rp * abs(presets.kvp)) * corner.fref
-    # the pump filter's pole (Rp to vmid, Cp to ground) shapes the loop's two
-    # modes, and the DAC's output pole settles vi from its start
+    # The pump filter's pole (Rp to vmid, Cp to ground) shapes the loop's two
+    # modes, and the DAC's output pole settles vi from its start. The window
+    # is fitted with the slowest of them alone: with all three, near-equal
+    # ratios (0.9633 and 0.9630 at ss) left the settled value undetermined
+    # and the fit put it 14.6 ps from a window that had moved 0.3 ps.
     filter_ratio = math.exp(-corner.tref / (fitted["cp"]["rp"] * fitted["cp"]["cp"]))
-    presets.modes = (measure.loop_modes(1.0 / presets.time_constant, filter_ratio)
-                     + [(math.exp(-2 * math.pi * fitted["dac"]["pole_hz"] * corner.tref), 0.0)])
+    modes = (measure.loop_modes(1.0 / presets.time_constant, filter_ratio)
+             + [(math.exp(-2 * math.pi * fitted["dac"]["pole_hz"] * corner.tref), 0.0)])
+    presets.modes = [max(modes)]
     presets.stage2_high_at_rise = measure.sign_at_rises(time_axis[window], diff1[window],
                                                         (data["v(p2)"] - data["v(n2)"])[window]) > 0
     vi_slope = np.polyfit(fitted["dac"]["code"], fitted["dac"]["vi"], 1)[0]
@@ -498,13 +494,38 @@ def place_edges(corner, presets, offset, fitted, calibration, phase_shift, log):
     prefixes = ["xring", "xdiv", "xtapn", "xdac", "p1", "n1", "p2", "n2", "fb", "vi", "vp",
                 "vmid", "ringphase", "xpfd", "up", "upb", "dn", "dnb", "early", "xcp", "xbias",
                 "xsamp1", "xsamp2", "sign1", "sign2", "xout", "clk_p", "clk_n"]
-    # The free run holds the whole code, and the delta-sigma's fraction is
-    # added to vi, because the DAC's output pole is far slower than the run.
-    lines = snapshot(data, snap, prefixes)
-    vi_shift = (presets.code - presets.whole) * presets.vi_slope
-    lines = [f".ic v(vi)={float(np.interp(snap, time_axis, data['v(vi)'])) + vi_shift:.5f}"
-             if line.startswith(".ic v(vi)=") else line for line in lines]
+    # The free run holds a whole code some codes from the deck's, so the DAC
+    # starts from its own operating point at the deck's whole code: from the
+    # free run's state its output pole (about 25 cycles) dragged the ss
+    # injection-off window 1.4 ps over 30 cycles. The delta-sigma's fraction
+    # is added to vi.
+    lines = [line for line in snapshot(data, snap, prefixes)
+             if not line.startswith((".ic v(xdac.", ".ic v(vi)="))]
+    whole = int(np.floor(presets.code))
+    state = dac_state(corner, whole)
+    state["vi"] += (presets.code - whole) * presets.vi_slope
+    lines += [f".ic v({node})={value:.5f}" for node, value in sorted(state.items())]
     return rises, lines
+
+
+def dac_state(corner, code):
+    """DAC nodes and vi at an operating point with the bias block and pump, at a whole code."""
+    lines = block_fit.head(f"DAC at code {code}", method=corner.method) + supplies()
+    lines += block_fit.dac_sources(corner, code)
+    lines += [f"Vbias_en bias_en 0 {corner.level(1)}", f"Vcp_en cp_en 0 {corner.level(1)}",
+              "Vup up 0 0", f"Vupb upb 0 {corner.level(1)}", "Vdn dn 0 0", f"Vdnb dnb 0 {corner.level(1)}",
+              "xbias  bias_en ibias_cp ibias_dac vmid vdda 0 bias", block_fit.dac_instance(),
+              "xcp    up upb dn dnb cp_en ibias_cp vmid vp vdda 0 cp",
+              ".control", "set filetype=binary", "tran 1p 1p", "write dac_state.raw", ".endc", ".end"]
+    sim.run_deck("\n".join(lines) + "\n", corner.folder, "dac_state")
+    data = netlist.read_raw(corner.folder / "dac_state.raw")
+    found = {}
+    for line in snapshot(data, 0.0, ["xdac", "vi"]):
+        node, value = line[len(".ic v("):].split(")=")
+        found[node] = float(value)
+    if "vi" not in found:
+        raise LoopError("the DAC's operating point holds no vi")
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -553,6 +574,8 @@ def loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp,
     # and have no pulses, so they keep the defaults.
     lines = block_fit.head(f"closed loop at {corner.name}", extra=corner.options(block_fit.PULSED_RING),
                            method=corner.method) + supplies()
+    if corner.deck_rshunt:
+        lines.append(f".options rshunt={corner.deck_rshunt}")
     lines += levels(corner, "band", presets.band, BAND_BITS)
     lines += levels(corner, "dtc", calibration["dtc"], 4) + levels(corner, "dtf", calibration["dtf"], 4)
     lines += levels(corner, "pw", pw_code, 2)
@@ -560,7 +583,7 @@ def loop_deck(corner, presets, calibration, pw_code, rises, stop, ic_lines, vvp,
               f"Vdiv_en div_en 0 {corner.level(1)}",
               f"Vrst rst_a 0 PWL(0 0 {0.5 * rises[0]:.6e} 0 {0.5 * rises[0] + 20e-12:.6e} {vdd})"]
     lines += [pwl_edges(corner, rises, stop)]
-    lines += reference_path() + ring_core(corner) + logic_inputs()
+    lines += reference_path() + ring_core(corner) + block_fit.logic_inputs()
 
     # DAC code lines that stay put over the run's codes are DC levels
     dynamic = dac_dynamic(presets)
@@ -823,8 +846,9 @@ def main():
                         help="injection-off cycles; above the default the run stops at their end")
     parser.add_argument("--default-tolerances", action="store_true",
                         help="ngspice's default current tolerance in the free run and the deck")
-    parser.add_argument("--rshunt", default=block_fit.RSHUNT,
-                        help="shunt on every node of the free runs and the deck")
+    parser.add_argument("--deck-rshunt",
+                        help="shunt on every node of the deck; the free run keeps its own, which "
+                        "its operating point needs")
     args = parser.parse_args()
     OFF_CYCLES = args.off_cycles
     if OFF_CYCLES < TIMING_CYCLES:
@@ -832,7 +856,6 @@ def main():
     if OFF_CYCLES > TIMING_CYCLES and args.cycles is None:
         # two injected cycles give the pulse centre against samp
         args.cycles = OFF_CYCLES + 2
-    block_fit.RSHUNT = args.rshunt
 
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR")
                   or ROOT / "run" / f"loop{'-behavioural' if args.behavioural else ''}-{args.corner}")
@@ -842,6 +865,7 @@ def main():
         corner.step = transistor.step = args.step
         corner.extra = transistor.extra = ""
     corner.default_tolerances = transistor.default_tolerances = args.default_tolerances
+    corner.deck_rshunt = args.deck_rshunt
     sim.prepare(folder, args.corner, os.environ.get("SIGNOFF_HEADER"), None)
     cells = (Path(os.environ["SIGNOFF_NETLIST"]).read_text() if os.environ.get("SIGNOFF_NETLIST")
              else sim.cells_text(kit=False))

@@ -104,24 +104,40 @@ copies are 20 nm.
 The loop bench measures the blocks at its corner and at its own reference
 end (bench/fit.py), runs the model's cold start through BAND, ACQUIRE,
 CAL_DT and TRACK on that fit, and takes the delta-T code, the DAC code held
-in CAL_DT and the code at which the model's FTL settles. A free run of the
-transistor ring in the calibration setting (samplers and pulser clocked by
-the reference, injection gated, the pump running on the PFD's reset pulses
-as in the injection-off window) at the model's code, read over
-whole reference periods from 3.5 ns on, places the null on transistors with
-the slope of the fitted curve at that code. The whole transistor deck then
-runs at fref = 300 MHz (4.8 GHz): 12 reference cycles with the pump on and
-injection off at the model's held offset from the null, then 20 with
+in CAL_DT and the code at which the model's FTL settles. The fit measures
+the ring's operating run in the band that the model's band search picks,
+so that band's curve is a measured one. One free run of the transistor
+ring in the calibration setting (samplers and pulser clocked by the
+reference, injection gated, the pump running on the PFD's reset pulses as
+in the injection-off window) at the model's code, read over whole
+reference periods from 3.5 ns on, places the null on transistors with the
+slope of the fitted curve at that code. The whole transistor deck then
+starts a quarter of a reference period before the first fb edge and runs
+at fref = 300 MHz (4.8 GHz): 12 reference cycles with the pump on and
+injection off at the model's held offset from the null, then 40 with
 injection on, the pump parked, the FTL's code loaded on the edge that
 enables injection and a 30 ps reference step. The logic drives the DAC
 select lines that the run's codes can move, the others are DC levels, and
-the bench reads the logic's code back at every reference edge.
+the bench reads the logic's code back at every reference edge. fb, early,
+sign1 and sign2 each drive the D input of a kit flip-flop (DFFHQNx1)
+clocked by the logic clock, and the serializer's input gate drives the
+clock pins of four serializer flops.
+
+The free run and the deck run from their start at 2 ps at tt and ff and at
+4 ps at ss, with no repeat after a stall. A 4 ps step stalled at tt and ff
+where a sampler decides, and at ff from the first nanosecond on (Design
+failures, section 3).
 
 The injection timing error is the error after the 12th injection-off cycle
-plus the part that the drift of the last four cycles still brings at the
-pump's time constant (`inj_projection_ps`). Where that part exceeds 1 ps
-the loop had not settled, and the bench withholds `inj_error_ps` (it prints
-`inj_error_unsettled_ps` instead), so the row fails.
+plus the part still to come. That part comes from a fit of the whole window
+with the loop's own modes: the two of the pump's proportional path with its
+Rp Cp pole, and the DAC's output pole (`inj_projection_ps`). Where it
+exceeds 1 ps the loop had not settled, and the bench withholds
+`inj_error_ps` (it prints `inj_error_unsettled_ps` instead), so the row
+fails. The step response is compared over the 40 injected cycles, model
+and transistors both about the transistors' settled phase of their last
+four cycles, so a different settled phase counts in full. Lock, spur and
+power come from the last cycles of the same run.
 
 The table below gives the loop bench's figures.
 
