@@ -952,6 +952,7 @@ def main():
                                            STEP_PS * 1e-12, ON_CYCLES, log)
             expected = list(measure.unwrap_phase(expected, 1.0 / corner.target))
             measured = response[OFF_CYCLES:OFF_CYCLES + ON_CYCLES]
+            expected = list(measure.same_branch(expected, measured, 1.0 / corner.target))
             log("model phase against the reference grid, per cycle (ps): "
                 + " ".join(f"{value * 1e12:.2f}" for value in expected))
             results["step_agree_pct"], reference = measure.step_agreement(expected, measured,

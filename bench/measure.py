@@ -227,6 +227,22 @@ def unwrap_phase(values, period):
     return np.array(result)
 
 
+def same_branch(values, reference, period):
+    """values moved by whole periods so that their last entries sit nearest the reference's.
+
+    A ring phase against the reference grid is defined modulo the grid's
+    spacing, so two responses may sit a whole period apart.
+    """
+    values = np.asarray(values, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if not (period > 0 and len(values) >= SETTLED_VALUES and len(reference) >= SETTLED_VALUES):
+        raise MeasureError("branch alignment needs a positive period and settled values")
+    gap = values[-SETTLED_VALUES:].mean() - reference[-SETTLED_VALUES:].mean()
+    if not math.isfinite(gap):
+        raise MeasureError("response holds a value that is not finite")
+    return values - round(gap / period) * period
+
+
 def step_agreement(model, transistors, step):
     """Largest difference of two step responses, in percent of the step.
 

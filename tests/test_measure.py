@@ -198,6 +198,30 @@ def test_step_agreement_same_in_both_orders_and_counts_an_offset():
     assert reference == pytest.approx(decay(0.5)[-4:].mean())
 
 
+def test_same_branch_moves_by_whole_periods():
+    period = 208.3e-12
+    model = decay(0.5, offset=235.5e-12)
+    transistors = decay(0.5, offset=27.5e-12)
+    moved = measure.same_branch(model, transistors, period)
+    assert moved[-1] == pytest.approx(model[-1] - period)
+    # 235.5 - 208.3 = 27.2 ps against 27.5 ps: 1 % of the step
+    assert measure.step_agreement(moved, transistors, 30e-12)[0] == pytest.approx(1.0, abs=1e-6)
+    back = measure.same_branch(transistors, model, period)
+    assert back[-1] == pytest.approx(transistors[-1] + period)
+
+
+def test_same_branch_keeps_a_near_response():
+    near = decay(0.5, offset=3e-12)
+    assert np.allclose(measure.same_branch(near, decay(0.5), 208.3e-12), near)
+
+
+def test_same_branch_bad_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.same_branch(decay(0.5), decay(0.5), 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.same_branch([1.0, 2.0], decay(0.5), 208.3e-12)
+
+
 def test_step_agreement_sees_a_swapped_sign():
     assert measure.step_agreement(decay(0.5), -decay(0.5), 30e-12)[0] == pytest.approx(200.0, abs=0.01)
 
