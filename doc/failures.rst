@@ -577,6 +577,24 @@ A 4 ps time step, third try (taken at ss)
    with the tail load. Each corner of the loop bench now runs from its
    start at its own step, with no repeat after a stall.
 
+Injection-off window with its loop's modes (open)
+   The window's settled value was fitted with the pump loop's two modes
+   (its proportional gain with the Rp Cp pole) and the DAC's output pole.
+   At ss the slow loop mode and the DAC's mode came out at 0.9633 and
+   0.9630 a cycle, the fit could not tell them apart and put the settled
+   error 14.6 ps from a window that had moved 0.3 ps, where the same
+   presets held for 60 cycles stayed within -1.3 to -3.0 ps and ended at
+   -2.55 ps (run/offwindow-ss, deck of commit 9e55994). The window is now
+   fitted with the slowest mode alone, which projected -3.35 ps there. In
+   that run the DAC started from the free run's state some codes from the
+   deck's, and its output pole dragged the window by about 1.4 ps over 30
+   cycles, so the DAC now starts from its own operating point at the
+   deck's code. The windows of the CI run of commit 37d30fe still drift
+   0.05-0.13 ps a cycle after 12 cycles at every corner, and the part
+   still to come (1.6-2.3 ps) exceeds the bench's 1 ps bound, so the
+   timing figure is withheld (pending row). The drift's source is not
+   found yet.
+
 Two-run form (not taken)
    The ring, divider and tap copy are 110 of the deck's 640 devices, so a
    settling run with them behavioural keeps about four fifths of the cost
