@@ -548,10 +548,14 @@ their pending row.
      - The injection-off projection used one first-order time constant
        from the last 4 cycles.
      - minor
-     - The whole 12-cycle window is fitted with the loop's two modes (the
-       pump's proportional gain with its Rp Cp pole) and the DAC's output
-       pole. ``make offwindow`` holds the presets for 60 cycles.
-     - ``make offwindow`` at the three corners (README, section 3).
+     - The whole 12-cycle window is fitted with the slowest of the loop's
+       two modes (the pump's proportional gain with its Rp Cp pole) and the
+       DAC's output pole; with all three the near-equal ratios left the fit
+       undetermined. The DAC starts from its own operating point at the
+       deck's code. ``make offwindow`` holds the presets for 60 cycles.
+     - One 60-cycle run at ss of an earlier revision (Design failures,
+       section 3); tt and ff not run. Pending row
+       ``pll:spec:injection_timing``.
    * - T9
      - The bias block's start-up was not run again after its stacks, and
        its bench alters sources that the deck no longer has.
@@ -579,8 +583,10 @@ their pending row.
      - minor
      - A kit flip-flop (DFFHQNx1) on each of fb, early, sign1 and sign2,
        clocked by the logic clock, in the free run and the deck.
-       ``make shunt-check`` runs the tt loop with the shunt at 1e12.
-     - Loop bench; ``make shunt-check`` (README, section 3).
+       ``make shunt-check`` runs the tt deck with the shunt at 1e12 (the
+       free run's operating point found no solution at 1e12).
+     - Loop bench. The shunt check was not run to its end (pending row
+       ``shunt_check``).
    * - T14
      - The pump's up/down mismatch is 4.17 % at ss and its dump nodes sit a
        Vgs from the rails.

@@ -1661,6 +1661,25 @@ Bench over its budget (open)
    left 3 fallbacks in ff seeds 0-5 against 63 (run/w/ff6-slvt), but fail
    the steps at ss (attempt 3 above). Row dac_bench_budget stays pending.
 
+Fallbacks to gmin stepping at ff, traced (fix on a branch)
+   A logging pass-through around the kit's OSDI model traced one failing
+   point at ff (seed 0, carry 160 to 159). The first Newton iteration took
+   the line that releases the tap-0 switch its whole 0.735 V in one linear
+   solve, and with the switch in weak inversion at the top of vi the
+   extrapolated current came out about 27 times its value with the wrong
+   sign. The fine bus fell from 0.512 to 0.026 V, the top units' legs
+   swung to hundreds of volts and the point ended in NaN and gmin stepping
+   from zero. Tolerances, nodesets (which ngspice 45 applies again at every
+   DC point), KLU, half-level intermediate codes and other schedules did
+   not help. With closing lines seen whole and releasing lines at 0.4 of
+   their swing in a point's first iteration, and one point a swap except
+   onto the dump tap, the ff bench took 77.7 CPU-s against 223.5 for the
+   present one run beside it (54.7k against 177.6k iterations, 38 against
+   268 fallbacks), and every step stayed within 0.005 LSB at tt, ss and ff
+   (run/dacA-ff and run/dacA-ff-pair2-base). Only a share of 0.3 to 0.5
+   works. The change sits on the branch dac-release and has not been
+   through CI.
+
 13. Block fit at a 4 ps step
 ============================
 

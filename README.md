@@ -92,10 +92,11 @@ subcircuit.
 ## 3. Results
 
 The figures below come from `signoff run signoff/pll.toml` in a run of
-`.ci/run` on a clean clone of commit 5fa4528 on six cores of this machine
-(`taskset -c 2-7`, run folders build/signoff/pll/spec/BENCH/CORNER), which
-ended SIGNOFF OPEN: 18 of 26 rows met, every other one on the pending list,
-and both planted faults caught. Every figure
+`.ci/run` on a clean clone of commit fa6e656 on six cores of this machine
+(`taskset -c 2-7`, empty HOME, run folders build/signoff/pll/spec/BENCH/CORNER).
+Its spec check met 17 of 27 items. The injection timing was withheld at
+every corner and relock missed at ss (both on the pending list with their
+figures), and the other misses are rows not built yet. Every figure
 is from the schematic with the estimated wire load of 0.15 fF a net. Most analog blocks still use devices longer than the
 kit's 20 nm gate, so Kvco, the band table and the pump's output resistance
 rest on the models' extrapolation; the DAC and the bias block's current
@@ -143,24 +144,21 @@ The table below gives the loop bench's figures.
 
 | Figure (transistors, loop bench) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
-| lock_ps (final 10 cycles) | 0.447 | 1.87 | 0.918 | at most 5 | met |
-| inj_error_ps (settled, injection off) | 1.13 | 6.07 | 1.88 | at most 10 | met |
-| error after 12 cycles and part still to come (ps) | +1.62, -0.49 | +5.51, +0.56 | +1.19, +0.69 | | printed |
-| spur_dbc (serializer input) | -53.0 | -43.9 | -44.6 | at most -30 | met |
+| lock_ps (final 10 cycles) | 0.541 | 2.08 | 0.477 | at most 5 | met |
+| inj_error_ps (settled, injection off) | withheld (-0.84) | withheld (+7.96) | withheld (+6.50) | at most 10 | pending |
+| error after 12 cycles and part still to come (ps) | +1.40, -2.24 | +6.39, +1.57 | +4.21, +2.29 | | printed |
+| spur_dbc (serializer input) | -48.5 | -36.4 | -47.5 | at most -30 | met |
 | power_mw (analog blocks) | 0.778 | 0.629 | 1.02 | at most 8 at tt | met |
-| step_agree_pct (model against transistors, 20 cycles) | 3.00 | 3.80 | 11.8 | at most 20 | met |
-| CPU-minutes of the loop bench | 34.7 | 33.8 | 79.5 | 20 planned | over |
+| step_agree_pct (model against transistors, 40 cycles) | 4.20 | 6.70 | 19.4 | at most 20 | met |
+| time step (ps) | 2 | 4 | 2 | | |
+| CPU-seconds a reference cycle of the deck | 49.9 | 28.3 | 52.2 | | |
+| CPU-minutes of the loop bench | 50.3 | 30.7 | 52.5 | 20 planned | over |
 
-The free run that places the null runs the pump on the PFD's reset pulses,
-as the injection-off window does. With the pump parked there, the tt window
-started off its settled static phase, drifted 0.07 ps a cycle after its 12
-cycles with 2.07 ps still to come, and the bench withheld the figure (CI
-run of commit 0776939). It now drifts 0.018 ps a cycle at tt. At ff the
-deck stalls at a 2 ps step where a sampler decides, here after 1075
-CPU-seconds, and it is repeated at 1 ps with its presets found again by
-free runs at 1 ps, because the ring's frequency moves by up to 0.2 % with
-the step and the method. A 4 ps step stalled at tt and ff in free runs and
-in the deck (Design failures, section 3).
+The injection-off window still drifts 0.05-0.13 ps a cycle after its 12
+cycles at every corner, so the part still to come exceeds 1 ps and the
+bench withholds the timing error. Its source is not found yet (Design
+failures, section 3). At ff the step agreement of 19.4 % leaves little
+margin: the model's response is 5.8 ps from the transistors' at the step.
 
 The ring bench (bench/ring.py) reads the DAC's output at codes 0 and 1023
 from an operating point and the output impedance of the DAC and bias block
@@ -206,18 +204,17 @@ project's own row inverted_flag).
 
 | Figure (model) | tt | ss | ff | Limit | State |
 |---|---|---|---|---|---|
-| bw_min_mhz | 1.97 | 1.51 | 2.44 | at least 1 | met |
-| bw_max_mhz | 2.11 | 1.58 | 2.53 | at most 4 | met |
-| peaking_db | 0.144 | 0.019 | 0.184 | at most 2 | met |
-| bw_linear_mhz (integral path held) | 1.99 | 1.56 | 2.44 | | printed |
-| in-loop rms phase error, 250 / 300 MHz (ps) | 5.10 / 5.56 | 8.25 / 9.16 | 3.09 / 3.21 | | printed |
-| wake error at the standby limits, 250 / 300 MHz (%) | 0.630 / 0.426 | 0.413 / 0.341 | 0.912 / 0.628 | | printed |
-| relock_ns | 358 | 622 | 394 | at most 1000 | met |
+| bw_min_mhz | 1.94 | 1.49 | 2.44 | at least 1 | met |
+| bw_max_mhz | 1.99 | 1.58 | 2.48 | at most 4 | met |
+| peaking_db | 0.117 | 0.018 | 0.160 | at most 2 | met |
+| bw_linear_mhz (integral path held) | 1.97 | 1.56 | 2.44 | | printed |
+| wake error at the standby limits, 250 / 300 MHz (%) | 0.630 / 0.379 | 0.414 / 0.341 | 0.916 / 0.628 | | printed |
+| relock_ns | 422 | 1036 | 357 | at most 1000 | missed at ss (pending) |
 | wakes that did not settle within 2 us, of 64 | 0 | 0 | 0 | | printed |
-| inverted_wakes, of 64 | 31 | 33 | 33 | | printed |
+| inverted_wakes, of 64 | 34 | 32 | 30 | | printed |
 | inverted_flag_disagreements | 0 | 0 | 0 | 0 (own row) | met |
-| rj_ps (estimate, worse end) | 1.21 | 2.16 | 0.800 | at most 3.5 at tt | met |
-| rj_ps at 250 / 300 MHz | 1.11 / 1.21 | 1.73 / 2.16 | 0.732 / 0.800 | | printed |
+| rj_ps (estimate, worse end) | 1.20 | 2.16 | 0.800 | at most 3.5 at tt | met |
+| rj_ps at 250 / 300 MHz | 1.11 / 1.20 | 1.74 / 2.16 | 0.727 / 0.800 | | printed |
 | Kvco on vp at 300 MHz (MHz/V) | 168 | 140 | 202 | 110-230 planned | |
 
 At these wake errors the injection can't hold the ring at first, so it
@@ -253,7 +250,7 @@ own rows of at most 4 and at least 0 LSB.
 | smallest step (LSB) | -0.66 (seed 8, code 959) | -0.58 (seed 8, code 959) | -0.82 (seed 8, code 959) |
 | vi at codes 0 and 1023 without mismatch (V) | 0.552-0.157 | 0.523-0.153 | 0.579-0.162 |
 | DAC bias current without mismatch, over the seeds (uA) | 9.91, 8.43-11.65 | 7.85, 6.76-9.20 | 13.01, 10.99-15.31 |
-| CPU time (s) | 78 | 69 | 269 |
+| CPU time (s) | 110 | 87 | 241 |
 
 The bias block's pass device and copies are now degenerated stacks of 20 nm
 gates, which narrows the spread of the DAC's current over the seeds at tt
@@ -285,7 +282,7 @@ tests/cases/misses_logic.json that end 1.08-1.67 ps from the mean crossing
 against fine steps of 0.87-1.65 ps. The reset test in Icarus leaves no
 output unknown. Two faults are planted by signoff: a pulse-width register
 left out of the reset, which the reset test catches, and a pump filter
-capacitor a decade too large, which the model's peaking catches. In the CI run both were caught.
+capacitor a decade too large, which the model's peaking at tt catches. In the CI run both were caught.
 A bandwidth below the model bench's sweep now reads as the sweep's lowest
 frequency, an upper bound under the row's 1 MHz floor; at ss the fault took
 peaking to 8.64 dB by hand (run/cpfault-ss), where the earlier bench had
@@ -341,39 +338,25 @@ prints or its ngspice children took).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop (fit, free runs and the 32-cycle deck) | 34.7 | 33.8 | 79.5 |
-| model (fit, jitter budget, standby ring runs, model) | 9.5 | 9.9 | 10.3 |
-| ring | 2.1 | 2.2 | 2.0 |
-| DAC | 2.3 | 1.8 | 5.4 |
-| logic (once) | 3.4 | | |
+| loop (fit, one free run and the 52-cycle deck) | 50.3 | 30.7 | 52.5 |
+| model (fit, jitter budget, standby ring runs, model) | 9.6 | 9.1 | 9.8 |
+| ring | 1.4 | 1.4 | 1.3 |
+| DAC | 1.8 | 1.4 | 4.0 |
+| logic (once) | 2.7 | | |
 
-The loop deck takes 40-48 CPU-seconds a reference cycle at a 2 ps step
-with its 640 transistors, about 3.5 Newton iterations a time point at about
-11 us a device. At ff the deck stalled at 2 ps after 1075 CPU-seconds and
-was repeated at 1 ps, which about doubles its cost. Against the CI run of
-commit d55d669 the ring bench takes a quarter of its time with vp as a
-Thevenin source and a 4 ps step (its samplers are parked, so it does not
-stall there), the fit takes 16 % less with its DAC operating points
-started from nodesets and its sampler trials ended at their decision (227
-against 269 CPU-seconds at tt and one end, run side by side), the DAC bench
-moves its code lines between sweep points, and the logic bench took 125
-and 204 CPU-seconds in the two runs named below. The model, ring, DAC and
-logic benches gave the same figures in both runs and took 30-60 % more CPU
-time in the later one, on the same machine. The fit stays above its budget of
-150 CPU-seconds a corner at a 2 ps step (Design failures, section 6).
+The loop deck takes 50-52 CPU-seconds a reference cycle at 2 ps with its
+736-752 transistors (the logic input flops add 96) and 28 at 4 ps at ss.
+The planted pump-filter fault names a row that holds peaking at tt alone,
+so it runs the model bench once (faults 575 s in all in the two-core run).
 
-The run named in section 3 took 226.4 CPU-minutes (user 225.0 and
-system 1.4 of `time`) and 89.8 minutes on six cores. The run of commit
-0776939, the commit before the free run with the pump running, took
-193.0 CPU-minutes and 75.9 minutes on six cores, with the ff deck stalled
-after 124 CPU-seconds, and a run of commit a64013b on two cores
-(`taskset -c 0,1`) took 204.7 CPU-minutes and 118.8 minutes. All three stay
+A run of `.ci/run` on a clean clone of commit 7f67521, which differs from
+the one of section 3 only in the pending list, on two cores
+(`taskset -c 0,1`, empty HOME) took 203.2 CPU-minutes (user 202.2 and
+system 1.0 of `time`) and 108.2 minutes, and gave the same figures. That is
 over the budget of 120 CPU-minutes and 80 minutes on two cores (pending
-row ci_budget). Of the 226 CPU-minutes the three loop benches take 148,
-and the ff deck at 1 ps alone about 43. A 4 ps step stalled at tt and ff
-where a sampler decides, and the specification's two-run form would keep
-four fifths of a cycle's cost in its settling run (Design failures,
-section 3).
+row ci_budget). The three loop benches take 133 CPU-minutes of it, because
+the deck now holds 40 injected cycles and only ss runs at 4 ps (Design
+failures, section 3).
 
 ## 6. Tools
 
