@@ -29,12 +29,17 @@ def run(corner, folder, extra, earlier=None):
     (folder.parent / f"{folder.name}.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SystemExit(f"step_check.py: loop run in {folder} failed")
-    figures = dict(sim.figures(result.stdout))
+    return loop_figures(result.stdout, folder)
+
+
+def loop_figures(text, folder):
+    """The judged figures of a loop run's output, a withheld timing error included."""
+    figures = dict(sim.figures(text))
     if "inj_error_unsettled_ps" in figures:
         figures["inj_error_ps"] = figures["inj_error_unsettled_ps"]
     missing = [name for name, _, _ in ROWS if name not in figures]
     if missing:
-        raise SystemExit(f"step_check.py: {folder} printed no {', '.join(missing)}")
+        raise SystemExit(f"step_check.py: the output of {folder} holds no {', '.join(missing)}")
     return figures
 
 
@@ -47,18 +52,6 @@ def judged(own, fine, limit, upper):
     return move, margin, abs(move) < SHARE * margin
 
 
-def earlier_figures(folder):
-    """Figures of a finished loop run at the corner's own step, from its output."""
-    text = (folder.parent / f"{folder.name}.out").read_text()
-    figures = dict(sim.figures(text))
-    if "inj_error_unsettled_ps" in figures:
-        figures["inj_error_ps"] = figures["inj_error_unsettled_ps"]
-    missing = [name for name, _, _ in ROWS if name not in figures]
-    if missing:
-        raise SystemExit(f"step_check.py: {folder}.out holds no {', '.join(missing)}")
-    return figures
-
-
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "ss"
     base = sim.ROOT / "run"
@@ -66,7 +59,7 @@ def main():
     # folder as FOLDER.out, spares the first run.
     if len(sys.argv) > 2:
         earlier = Path(sys.argv[2]).resolve()
-        own = earlier_figures(earlier)
+        own = loop_figures((earlier.parent / f"{earlier.name}.out").read_text(), earlier)
     else:
         earlier = base / f"step-own-{corner}"
         own = run(corner, earlier, [])

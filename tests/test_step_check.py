@@ -33,3 +33,14 @@ def test_spur_margin_below_the_limit():
 
 def test_no_margin_is_never_within():
     assert step_check.judged(5.2, 5.1, 5.0, True)[2] is False
+
+
+def test_loop_figures_take_a_withheld_timing_error():
+    text = "lock_ps = 1.5\ninj_error_unsettled_ps = 7.9\nspur_dbc = -40\nstep_agree_pct = 6.7\n"
+    figures = step_check.loop_figures(text, "run")
+    assert figures["inj_error_ps"] == pytest.approx(7.9)
+
+
+def test_loop_figures_missing_one_fails():
+    with pytest.raises(SystemExit):
+        step_check.loop_figures("lock_ps = 1.5\nspur_dbc = -40\n", "run")
