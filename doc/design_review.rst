@@ -137,9 +137,9 @@ design as built, and every one held. The table gives the state of each.
      - serious
      - Start the spur and lock windows from the code at which the samplers'
        XOR balances with injection on.
-     - Still open. The spur row is met as measured (worst -32.8 dBc at ss),
-       but the measurement does not start from the balanced code yet. The
-       case stands as the pending row ``spur_settled_point``.
+     - Still open. The spur row is met as read before the integral path
+       settles (README, section 3), and the settled spur at ff is worse.
+       The case stands as the pending row ``spur_settled_point``.
    * - S3
      - CAL_DT counted its 512 cycles from entry, so a walk that starts 60 ps
        from the crossing was averaged 28 ps short of it.
@@ -593,3 +593,19 @@ their pending row.
      - minor
      - Open.
      - Pending row ``pump_dump``.
+
+6. Statements corrected
+=======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 60 35
+
+   * - ID
+     - What the documents left unsaid
+     - Now
+   * - D1
+     - Buffer duty came from an ideal drive, the spur from before the
+       integral path settles, the delta-T carry held only at the corners;
+       the ring's top bands stop at the passives crossing.
+     - Stated in words.

@@ -22,7 +22,8 @@ False operating point next to kit cells
 
 Output stage imbalance
    Equal 12/12-fin output devices gave 48 % duty and 4 ps of skew. The output
-   pMOS is 25 fins against 20 for the nMOS, which centres the duty at 49.9 %.
+   pMOS is 25 fins against 20 for the nMOS, which centres the duty at 49.9 %
+   with the block bench's ideal pulse drive of p2 and n2.
 
 Cross-coupled pair strength
    A 12-16 fin pair rejected input edge asymmetry better but widened the
@@ -33,8 +34,10 @@ Sensitivity to ring edge asymmetry (open)
    Duty moves about 0.12 % for each picosecond of difference between the p2/n2
    rise and fall times. With 54 ps rise against 41 ps fall at ss, the seeds
    spanned 49.3-54.0 %. The ring's edges at ss must stay within about 5 ps of
-   each other, or the buffer needs a duty corrector. The buffer bench is
-   pending.
+   each other, or the buffer needs a duty corrector. The ring's own p2 and
+   n2, with all their real loads, sit above half the supply for well under
+   half of each period, and the buffer passes most of that on: driven by
+   the ring it fails the 53 % limit at ff. The buffer bench is pending.
 
 1.2 dtline and pulser
 ---------------------
@@ -433,8 +436,10 @@ Fine step over 2 ps in the slow extreme (fixed)
    against 1.86-1.90 ps before), the parameter sets' fine tables are scaled
    by 0.89, and the logic's fine carry assumes 12 fine steps to a coarse
    step in place of 11, since the line now has 13.5 at ss and 11.5 at ff
-   (block fits by hand, run/l10); with 12 the carry never steps back. The
-   logic bench then passed every check (python3 bench/logic.py by hand,
+   (block fits by hand, run/l10); with 12 the carry never steps back at
+   the three corners (Control logic registers, section 5, says what it
+   does at fast and hot and at slow and cold). The logic bench then
+   passed every check (python3 bench/logic.py by hand,
    run/logic-fine2), logic_slow ending 1.81 ps from the noiseless code.
    The cost is at ss: the model's calibration kept delta-T code 9/6, whose
    pulse now sits about 1 ps later against the crossing, so the injection

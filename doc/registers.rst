@@ -149,9 +149,15 @@ Wake slip step                 4 LSB for the cycle of each slip, raising the
 ============================== ===============================================
 
 The fine carry assumes 12 fine steps to a coarse step (parameter
-``FINE_PER_COARSE``); the line has about 11.5 (ff) to 13.5 (tt, ss), so the
-carry moves the delay by half a step to about two and a half steps, and never
-back. The late sign of the calibration and of the FTL is
+``FINE_PER_COARSE``). At the three corners the line has about 11.5 (ff) to
+13.5 (tt, ss), so there the carry moves the delay by half a step to about two
+and a half steps, and never back. The corners pair ff with -40 C and ss with
+125 C. The fine loads are gate capacitances, which follow temperature far
+more than the coarse inverters' delays do, so inside the specified supply and
+temperature ranges the ratio spreads much wider: at fast and hot the up carry
+can move the delay back, and at slow and cold it moves it forward by many
+fine steps. No project bench runs the line at those two conditions. The late
+sign of the calibration and of the FTL is
 ``sign1 ^ sign2 ^ FTL_POLARITY``, and a late sign raises both the delay code
 and the dac code.
 

@@ -2,8 +2,9 @@
 
 pumpringclock is a clock multiplier for the transmitter of an 8-9.6 Gb/s
 half-rate serial link on the ASAP7 FinFET kit. It multiplies a 250-300 MHz
-reference by exactly 16 and drives the serializer's differential clock input
-at 4.0-4.8 GHz, from 0.7 V +-5 % and -40 to 125 C. A charge-pump loop with a
+reference by exactly 16 and drives the serializer's clock input, clk_p and
+clk_n, each into its own INVx8_ASAP7_75t_R gate, at 4.0-4.8 GHz, from 0.7 V
++-5 % and -40 to 125 C. A charge-pump loop with a
 digital integral path finds the frequency, a calibrated pulse injection sets
 the phase, and two sampling flops keep it there. The design is pre-layout, on
 the kit's predictive BSIM-CMG models.
@@ -87,7 +88,7 @@ subcircuit.
 | cp | 16 | Icp 20.0 uA, up/down mismatch 2.1 % over vp 0.25-0.45 V, pole 10.6 MHz |
 | dac | 166 | vi 0.649-0.230 V, LSB 0.410 mV, steps 0.71-1.07 LSB without mismatch, pole 2.03 MHz (run/dac-tt by hand, tt only since Rbase became 6 kohm) |
 | bias | 37 | 9.95 uA to the pump, vmid 0.350 V, vi moves 0.001 LSB with vp 0.1 V either side of vmid, starts in 15 ns (with the single pass device and copies; not rerun since they became degenerated stacks) |
-| outbuf | 16 | duty 49.9 %, 47.48-52.52 % over 20 mismatch seeds |
+| outbuf | 16 | no duty figure: its block bench drives p2 and n2 from ideal pulses, and driven by the ring the buffer fails the specification's 53 % at ff (duty read at half the supply on each output into its INVx8) |
 
 ## 3. Results
 
@@ -147,7 +148,7 @@ The table below gives the loop bench's figures.
 | lock_ps (final 10 cycles) | 0.541 | 2.08 | 0.477 | at most 5 | met |
 | inj_error_ps (settled, injection off) | withheld (-0.84) | withheld (+7.96) | withheld (+6.50) | at most 10 | pending |
 | error after 12 cycles and part still to come (ps) | +1.40, -2.24 | +6.39, +1.57 | +4.21, +2.29 | | printed |
-| spur_dbc (serializer input) | -48.5 | -36.4 | -47.5 | at most -30 | met |
+| spur_dbc (serializer input, read before the integral path settles) | -48.5 | -36.4 | -47.5 | at most -30 | met as read; the settled spur at ff is worse |
 | power_mw (analog blocks) | 0.778 | 0.629 | 1.02 | at most 8 at tt | met |
 | step_agree_pct (model against transistors, 40 cycles) | 4.20 | 6.70 | 19.4 | at most 20 | met |
 | time step (ps) | 2 | 4 | 2 | | |
