@@ -137,9 +137,8 @@ design as built, and every one held. The table gives the state of each.
      - serious
      - Start the spur and lock windows from the code at which the samplers'
        XOR balances with injection on.
-     - Still open. The spur row is met as read before the integral path
-       settles (README, section 3), and the settled spur at ff is worse.
-       The case stands as the pending row ``spur_settled_point``.
+     - Still open. The case stands as the pending row
+       ``spur_settled_point``.
    * - S3
      - CAL_DT counted its 512 cycles from entry, so a walk that starts 60 ps
        from the crossing was averaged 28 ps short of it.

@@ -36,8 +36,8 @@ Sensitivity to ring edge asymmetry (open)
    spanned 49.3-54.0 %. The ring's edges at ss must stay within about 5 ps of
    each other, or the buffer needs a duty corrector. The ring's own p2 and
    n2, with all their real loads, sit above half the supply for well under
-   half of each period, and the buffer passes most of that on: driven by
-   the ring it fails the 53 % limit at ff. The buffer bench is pending.
+   half of each period, and the buffer passes most of that on (pending rows
+   duty_low and duty_high).
 
 1.2 dtline and pulser
 ---------------------
